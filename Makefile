@@ -1,0 +1,53 @@
+# ------------------------------------------------------------------------------
+# Makefile                 Build, benches and tests of the read slice
+# ------------------------------------------------------------------------------
+
+PYTHON  := .venv/bin/python
+CONFIG  := signoff/readeq.toml
+TYPICAL := tt_25C_1v80
+
+.PHONY: all venv test pytest signoff lane channel odt clean
+
+all: test
+
+# ------------------------------------------------------------------------------
+# environment
+# ------------------------------------------------------------------------------
+
+venv: .venv/done
+
+.venv/done: requirements.txt
+	/usr/bin/python3 -m venv .venv
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: venv
+	$(PYTHON) -m pytest -q tests
+	signoff run $(CONFIG)
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+pytest: venv
+	$(PYTHON) -m pytest -q tests
+
+signoff: venv
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# benches while designing
+# ------------------------------------------------------------------------------
+
+lane: venv
+	signoff sim $(CONFIG) lane --corner $(TYPICAL)
+	$(PYTHON) -m readeq.plots eye build/signoff/readeq.sim.lane/spec/lane/$(TYPICAL) doc/img/eye_tt.png
+
+channel: venv
+	signoff sim $(CONFIG) channel
+	$(PYTHON) -m readeq.channel --plot doc/img/channel_loss.png
+
+clean:
+	rm -rf build

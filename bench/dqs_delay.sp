@@ -1,0 +1,138 @@
+dqs_delay code sweep
+* ------------------------------------------------------------------------------
+* dqs_delay.sp             Code sweep of the DQS delay line
+* ------------------------------------------------------------------------------
+
+.param bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+
+* ------------------------------------------------------------------------------
+* bench cells
+* ------------------------------------------------------------------------------
+.subckt tb_inverter a y vdd vss wn=0.84 wp=1.68
+xn      y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
+xp      y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1
+.ends tb_inverter
+
+* StrongARM clock pins: tail NMOS and four reset PMOS
+.subckt tb_slicer_clock clk vdd vss
+xtail   vss       clk       vss       vss   sky130_fd_pr__nfet_01v8  w=3     l=0.15  ad=0.87    as=0.87    pd=6.58   ps=6.58   nf=1
+xreset  vdd       clk       vdd       vdd   sky130_fd_pr__pfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58   ps=2.58   nf=1  m=4
+.ends tb_slicer_clock
+
+* deser clock pins, about 15 fF
+.subckt tb_deser_clock clk vdd vss
+xn      vss       clk       vss       vss   sky130_fd_pr__nfet_01v8  w=2.5   l=0.15  ad=0.725   as=0.725   pd=5.58   ps=5.58   nf=1
+xp      vdd       clk       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=0.15  ad=1.45    as=1.45    pd=10.58  ps=10.58  nf=1
+.ends tb_deser_clock
+
+* ------------------------------------------------------------------------------
+* supply, code and clock source
+* ------------------------------------------------------------------------------
+vsupply vdd       0  {vdd}
+vcode6  code6     0  {vdd*bit6}
+vcode5  code5     0  {vdd*bit5}
+vcode4  code4     0  {vdd*bit4}
+vcode3  code3     0  {vdd*bit3}
+vcode2  code2     0  {vdd*bit2}
+vcode1  code1     0  {vdd*bit1}
+vcode0  code0     0  {vdd*bit0}
+
+* 800 MHz, 40 ps edges, exactly 50 % at mid-rail
+vclock  source    0  pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)
+xdrive1 source    drive     vdd 0 tb_inverter  wn=0.84  wp=1.68
+xdrive2 drive     in        vdd 0 tb_inverter  wn=0.84  wp=1.68
+
+* ------------------------------------------------------------------------------
+* line, clock split and loads
+* ------------------------------------------------------------------------------
+xdelay  in out code6 code5 code4 code3 code2 code1 code0 vdd 0 dqs_delay
+xclocks out clk_e clk_o vdd 0 clk_gen
+
+xslice0 clk_e vdd 0 tb_slicer_clock
+xslice1 clk_e vdd 0 tb_slicer_clock
+xdeser0 clk_e vdd 0 tb_deser_clock
+cwire0  clk_e 0 10f                                $ wire, about 80 um
+xslice2 clk_o vdd 0 tb_slicer_clock
+xslice3 clk_o vdd 0 tb_slicer_clock
+xdeser1 clk_o vdd 0 tb_deser_clock
+cwire1  clk_o 0 10f                                $ wire, about 80 um
+cwire2  out   0 5f                                 $ wire, about 40 um
+
+* ------------------------------------------------------------------------------
+* sweep
+* ------------------------------------------------------------------------------
+* The fifth edges are measured, after the line has settled. clk_o starts high,
+* so its fifth rise follows the fifth fall of in.
+.control
+set num_threads=1
+option numdgt=7
+set wr_singlescale
+set wr_vecnames
+
+setplot const
+let code_list  = vector(128)
+let delay_even = vector(128)
+let delay_odd  = vector(128)
+let failed = 0
+
+let code = 0
+while code < 128
+  let rest = code
+  let weight = 64
+  let bit = 6
+  while bit >= 0
+    let value = 0
+    if rest >= weight
+      let value = 1
+      let rest = rest - weight
+    end
+    alterparam bit$&bit = $&value
+    let weight = weight / 2
+    let bit = bit - 1
+  end
+  reset
+  tran 2p 11n
+
+  let mid = 0.5*v(vdd)[0]
+  let in_rise = -1
+  let in_fall = -1
+  let even_rise = -1
+  let odd_rise = -1
+  meas tran in_rise   when v(in)=$&mid    rise=5
+  meas tran in_fall   when v(in)=$&mid    fall=5
+  meas tran even_rise when v(clk_e)=$&mid rise=5
+  meas tran odd_rise  when v(clk_o)=$&mid rise=5
+  if in_rise < 0 | in_fall < 0 | even_rise < 0 | odd_rise < 0
+    echo "dqs_delay: measure failed at code $&code"
+    let failed = 1
+  end
+  let code_list[code]  = code
+  let delay_even[code] = even_rise - in_rise
+  let delay_odd[code]  = odd_rise - in_fall
+  destroy $curplot
+  let code = code + 1
+end
+
+if failed > 0
+  echo "dqs_delay: sweep incomplete, no figures"
+  quit 1
+end
+
+let step_even = delay_even[1,127] - delay_even[0,126]
+let step_odd  = delay_odd[1,127] - delay_odd[0,126]
+let range_ps    = 1e12*min(delay_even[127] - delay_even[0], delay_odd[127] - delay_odd[0])
+let max_step_ps = 1e12*max(vecmax(step_even), vecmax(step_odd))
+let min_step_ps = 1e12*min(vecmin(step_even), vecmin(step_odd))
+let step_typ_ps = range_ps/127
+let dcd_ps      = 1e12*vecmax(abs(delay_odd - delay_even))
+let delay_even_ps = 1e12*delay_even
+let delay_odd_ps  = 1e12*delay_odd
+wrdata dqs_delay_table.txt code_list delay_even_ps delay_odd_ps
+
+echo "range_ps = $&range_ps"
+echo "max_step_ps = $&max_step_ps"
+echo "min_step_ps = $&min_step_ps"
+echo "step_typ_ps = $&step_typ_ps"
+echo "dcd_ps = $&dcd_ps"
+.endc
+.end
