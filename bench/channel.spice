@@ -12,11 +12,11 @@
 * added resistance and conductance at 1 GHz.
 
 .subckt coupled_cell a1 av a2 b1 bv b2
-+ ls=1.5n cs=0.6p kl=0.1 cm=0.04p rdc=0.03 rs=1 gd=1m
++ ls=1.5n cs=0.6p kl=0.018 cm=0.008p rdc=0.01 rs=1 gd=1m
 
-.param rs1 = {0.695*rs}           rs2 = {0.251*rs}           rs3 = {2.323*rs}
-.param ls1 = {rs1/(6.2832*150e6)} ls2 = {rs2/(6.2832*800e6)} ls3 = {rs3/(6.2832*4e9)}
-.param rd1 = {1/(0.571*gd)}       rd2 = {1/(4.733*gd)}
+.param rs1 = {0.695*rs}             rs2 = {0.251*rs}             rs3 = {2.323*rs}
+.param ls1 = {rs1/(6.2832*150e6)}   ls2 = {rs2/(6.2832*800e6)}   ls3 = {rs3/(6.2832*4e9)}
+.param rd1 = {1/(0.571*gd)}         rd2 = {1/(4.733*gd)}
 .param cd1 = {1/(6.2832*300e6*rd1)} cd2 = {1/(6.2832*3e9*rd2)}
 
 * aggressor 1
@@ -76,7 +76,7 @@ Cv2   bv   b2   {cm}
 * DIMM connector pins
 * ------------------------------------------------------------------------------
 
-.subckt connector a1 av a2 b1 bv b2 lp=1n kl=0.3 cp=0.3p
+.subckt connector a1 av a2 b1 bv b2 lp=1n kl=0.08 cp=0.6p cm=0.02p
 L1    a1   b1   {lp}
 Lv    av   bv   {lp}
 L2    a2   b2   {lp}
@@ -86,65 +86,100 @@ K12   L1   L2   {kl*kl}
 C1    b1   0    {cp}
 Cv    bv   0    {cp}
 C2    b2   0    {cp}
+C1v   b1   bv   {cm}
+Cv2   bv   b2   {cm}
 .ends connector
+
+* ------------------------------------------------------------------------------
+* cell types
+* ------------------------------------------------------------------------------
+* Every cell is 30 ps long, a tenth of a wavelength at 3.3 GHz. The package is
+* 45 ohm, the DIMM trace 40 ohm, the board trace and the stub 50 ohm.
+
+.subckt package_cell a1 av a2 b1 bv b2
+Xcell  a1 av a2 b1 bv b2  coupled_cell ls=1.35n cs=0.6667p kl=0.02  cm=0.008p rdc=0.02 rs=0.3   gd=0.2m
+.ends package_cell
+
+.subckt dimm_cell a1 av a2 b1 bv b2
+Xcell  a1 av a2 b1 bv b2  coupled_cell ls=1.2n  cs=0.75p   kl=0.018 cm=0.008p rdc=0.01 rs=1.045 gd=1m
+.ends dimm_cell
+
+.subckt board_cell a1 av a2 b1 bv b2
+Xcell  a1 av a2 b1 bv b2  coupled_cell ls=1.5n  cs=0.6p    kl=0.018 cm=0.008p rdc=0.01 rs=1.045 gd=1m
+.ends board_cell
+
+.subckt stub_cell a1 av a2 b1 bv b2
+Xcell  a1 av a2 b1 bv b2  coupled_cell ls=1.5n  cs=0.6p    kl=0.018 cm=0.008p rdc=0.01 rs=0.5   gd=0.5m
+.ends stub_cell
 
 * ------------------------------------------------------------------------------
 * DQ channel, DRAM end to controller end
 * ------------------------------------------------------------------------------
+* The first package cell is preceded by half a cell of capacitance, so the
+* ladder is symmetric and no port faces a bare series inductor. A bare
+* inductor against the driver's pad and ESD diodes stalls KLU transients.
 
 .subckt channel dram_a1 dram_v dram_a2 ctrl_a1 ctrl_v ctrl_a2
 
-* DRAM package, 45 ohm
-Xp1   dram_a1 dram_v dram_a2 p1a p1v p1b coupled_cell ls=1.35n cs=0.667p kl=0.08 cm=0.03p rdc=0.05 rs=0.3 gd=0.2m
-Xp2   p1a p1v p1b p2a p2v p2b             coupled_cell ls=1.35n cs=0.667p kl=0.08 cm=0.03p rdc=0.05 rs=0.3 gd=0.2m
+* DRAM package
+Chalf1   dram_a1  0  0.3333p
+Chalfv   dram_v   0  0.3333p
+Chalf2   dram_a2  0  0.3333p
+Xp1    dram_a1 dram_v dram_a2 p1a p1v p1b              package_cell
+Xp2    p1a p1v p1b            pa pv pb                 package_cell
 
-* DIMM trace, 40 ohm
-Xd1   p2a p2v p2b d1a d1v d1b             coupled_cell ls=1.2n cs=0.75p kl=0.1 cm=0.05p rdc=0.03 rs=1 gd=1m
-Xd2   d1a d1v d1b d2a d2v d2b             coupled_cell ls=1.2n cs=0.75p kl=0.1 cm=0.05p rdc=0.03 rs=1 gd=1m
-Xd3   d2a d2v d2b d3a d3v d3b             coupled_cell ls=1.2n cs=0.75p kl=0.1 cm=0.05p rdc=0.03 rs=1 gd=1m
-Xd4   d3a d3v d3b d4a d4v d4b             coupled_cell ls=1.2n cs=0.75p kl=0.1 cm=0.05p rdc=0.03 rs=1 gd=1m
+* DIMM trace
+Xd1    pa pv pb               d1a d1v d1b              dimm_cell
+Xd2    d1a d1v d1b            d2a d2v d2b              dimm_cell
+Xd3    d2a d2v d2b            d3a d3v d3b              dimm_cell
+Xd4    d3a d3v d3b            d4a d4v d4b              dimm_cell
+Xd5    d4a d4v d4b            d5a d5v d5b              dimm_cell
+Xd6    d5a d5v d5b            d6a d6v d6b              dimm_cell
+Xd7    d6a d6v d6b            d7a d7v d7b              dimm_cell
+Xd8    d7a d7v d7b            d8a d8v d8b              dimm_cell
+Xd9    d8a d8v d8b            d9a d9v d9b              dimm_cell
+Xd10   d9a d9v d9b            d10a d10v d10b           dimm_cell
+Xd11   d10a d10v d10b         d11a d11v d11b           dimm_cell
+Xd12   d11a d11v d11b         d12a d12v d12b           dimm_cell
+Xd13   d12a d12v d12b         d13a d13v d13b           dimm_cell
+Xd14   d13a d13v d13b         d14a d14v d14b           dimm_cell
+Xd15   d14a d14v d14b         d15a d15v d15b           dimm_cell
+Xd16   d15a d15v d15b         d16a d16v d16b           dimm_cell
+Xd17   d16a d16v d16b         d17a d17v d17b           dimm_cell
+Xd18   d17a d17v d17b         d18a d18v d18b           dimm_cell
+Xd19   d18a d18v d18b         d19a d19v d19b           dimm_cell
+Xd20   d19a d19v d19b         d20a d20v d20b           dimm_cell
+Xd21   d20a d20v d20b         d21a d21v d21b           dimm_cell
+Xd22   d21a d21v d21b         da dv db                 dimm_cell
 
-* connector and via stub
-Xc    d4a d4v d4b ca cv cb                connector
-Xs1   ca cv cb s1a s1v s1b                coupled_cell ls=1.5n cs=0.6p kl=0.1 cm=0.04p rdc=0.03 rs=0.5 gd=0.5m
-Xs2   s1a s1v s1b s2a s2v s2b             coupled_cell ls=1.5n cs=0.6p kl=0.1 cm=0.04p rdc=0.03 rs=0.5 gd=0.5m
-Xs3   s2a s2v s2b s3a s3v s3b             coupled_cell ls=1.5n cs=0.6p kl=0.1 cm=0.04p rdc=0.03 rs=0.5 gd=0.5m
+* DIMM connector and its via stub, open at the far end (quarter wave near 1.7 GHz)
+Xc     da dv db               ca cv cb                 connector lp=1n kl=0.08 cp=0.6p cm=0.02p
+Xs1    ca cv cb               s1a s1v s1b              stub_cell
+Xs2    s1a s1v s1b            s2a s2v s2b              stub_cell
+Xs3    s2a s2v s2b            s3a s3v s3b              stub_cell
+Xs4    s3a s3v s3b            sa sv sb                 stub_cell
 
-* board trace, 50 ohm
-Xb1   ca cv cb b1a b1v b1b                coupled_cell
-Xb2   b1a b1v b1b b2a b2v b2b             coupled_cell
-Xb3   b2a b2v b2b b3a b3v b3b             coupled_cell
-Xb4   b3a b3v b3b b4a b4v b4b             coupled_cell
-Xb5   b4a b4v b4b b5a b5v b5b             coupled_cell
-Xb6   b5a b5v b5b b6a b6v b6b             coupled_cell
-Xb7   b6a b6v b6b b7a b7v b7b             coupled_cell
-Xb8   b7a b7v b7b b8a b8v b8b             coupled_cell
-Xb9   b8a b8v b8b b9a b9v b9b             coupled_cell
-Xb10  b9a b9v b9b b10a b10v b10b          coupled_cell
-Xb11  b10a b10v b10b b11a b11v b11b       coupled_cell
-Xb12  b11a b11v b11b b12a b12v b12b       coupled_cell
-Xb13  b12a b12v b12b b13a b13v b13b       coupled_cell
-Xb14  b13a b13v b13b b14a b14v b14b       coupled_cell
-Xb15  b14a b14v b14b b15a b15v b15b       coupled_cell
-Xb16  b15a b15v b15b b16a b16v b16b       coupled_cell
-Xb17  b16a b16v b16b b17a b17v b17b       coupled_cell
-Xb18  b17a b17v b17b b18a b18v b18b       coupled_cell
-Xb19  b18a b18v b18b b19a b19v b19b       coupled_cell
-Xb20  b19a b19v b19b b20a b20v b20b       coupled_cell
-Xb21  b20a b20v b20b b21a b21v b21b       coupled_cell
-Xb22  b21a b21v b21b b22a b22v b22b       coupled_cell
-Xb23  b22a b22v b22b b23a b23v b23b       coupled_cell
-Xb24  b23a b23v b23b b24a b24v b24b       coupled_cell
-Xb25  b24a b24v b24b b25a b25v b25b       coupled_cell
-Xb26  b25a b25v b25b b26a b26v b26b       coupled_cell
-Xb27  b26a b26v b26b b27a b27v b27b       coupled_cell
-Xb28  b27a b27v b27b b28a b28v b28b       coupled_cell
-Xb29  b28a b28v b28b b29a b29v b29b       coupled_cell
-Xb30  b29a b29v b29b b30a b30v b30b       coupled_cell
+* board trace
+Xb1    ca cv cb               b1a b1v b1b              board_cell
+Xb2    b1a b1v b1b            b2a b2v b2b              board_cell
+Xb3    b2a b2v b2b            b3a b3v b3b              board_cell
+Xb4    b3a b3v b3b            b4a b4v b4b              board_cell
+Xb5    b4a b4v b4b            b5a b5v b5b              board_cell
+Xb6    b5a b5v b5b            b6a b6v b6b              board_cell
+Xb7    b6a b6v b6b            b7a b7v b7b              board_cell
+Xb8    b7a b7v b7b            b8a b8v b8b              board_cell
+Xb9    b8a b8v b8b            b9a b9v b9b              board_cell
+Xb10   b9a b9v b9b            b10a b10v b10b           board_cell
+Xb11   b10a b10v b10b         b11a b11v b11b           board_cell
+Xb12   b11a b11v b11b         b12a b12v b12b           board_cell
+Xb13   b12a b12v b12b         b13a b13v b13b           board_cell
+Xb14   b13a b13v b13b         b14a b14v b14b           board_cell
+Xb15   b14a b14v b14b         b15a b15v b15b           board_cell
+Xb16   b15a b15v b15b         ba bv bb                 board_cell
 
-* controller package, 45 ohm
-Xq1   b30a b30v b30b q1a q1v q1b          coupled_cell ls=1.35n cs=0.667p kl=0.08 cm=0.03p rdc=0.05 rs=0.3 gd=0.2m
-Xq2   q1a q1v q1b ctrl_a1 ctrl_v ctrl_a2  coupled_cell ls=1.35n cs=0.667p kl=0.08 cm=0.03p rdc=0.05 rs=0.3 gd=0.2m
+* controller package
+Xq1    ba bv bb               q1a q1v q1b              package_cell
+Xq2    q1a q1v q1b            ctrl_a1 ctrl_v ctrl_a2   package_cell
 .ends channel
 
 * ------------------------------------------------------------------------------

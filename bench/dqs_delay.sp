@@ -3,8 +3,6 @@ dqs_delay code sweep
 * dqs_delay.sp             Code sweep of the DQS delay line
 * ------------------------------------------------------------------------------
 
-.param bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
-
 * ------------------------------------------------------------------------------
 * bench cells
 * ------------------------------------------------------------------------------
@@ -29,13 +27,13 @@ xp      vdd       clk       vdd       vdd   sky130_fd_pr__pfet_01v8  w=5     l=0
 * supply, code and clock source
 * ------------------------------------------------------------------------------
 vsupply vdd       0  {vdd}
-vcode6  code6     0  {vdd*bit6}
-vcode5  code5     0  {vdd*bit5}
-vcode4  code4     0  {vdd*bit4}
-vcode3  code3     0  {vdd*bit3}
-vcode2  code2     0  {vdd*bit2}
-vcode1  code1     0  {vdd*bit1}
-vcode0  code0     0  {vdd*bit0}
+vcode6  code6     0  0
+vcode5  code5     0  0
+vcode4  code4     0  0
+vcode3  code3     0  0
+vcode2  code2     0  0
+vcode1  code1     0  0
+vcode0  code0     0  0
 
 * 800 MHz, 40 ps edges, exactly 50 % at mid-rail
 vclock  source    0  pulse(0 {vdd} 0.2n 40p 40p 585p 1.25n)
@@ -61,12 +59,11 @@ cwire2  out   0 5f                                 $ wire, about 40 um
 * ------------------------------------------------------------------------------
 * sweep
 * ------------------------------------------------------------------------------
-* The fifth edges are measured, after the line has settled. clk_o starts high,
-* so its fifth rise follows the fifth fall of in.
+* The second edges are measured. clk_o starts high, so its second rise follows
+* the second fall of in. The 10 ps step keeps the step error under 1 ps.
 .control
 set num_threads=1
 option numdgt=7
-set wr_singlescale
 set wr_vecnames
 
 setplot const
@@ -75,33 +72,35 @@ let delay_even = vector(128)
 let delay_odd  = vector(128)
 let failed = 0
 
+* The code bits move by alter on their sources, so the netlist is parsed
+* once for the whole sweep.
+let supply = @vsupply[dc]
 let code = 0
 while code < 128
   let rest = code
   let weight = 64
   let bit = 6
   while bit >= 0
-    let value = 0
+    let level = 0
     if rest >= weight
-      let value = 1
+      let level = supply
       let rest = rest - weight
     end
-    alterparam bit$&bit = $&value
+    alter vcode$&bit dc = $&level
     let weight = weight / 2
     let bit = bit - 1
   end
-  reset
-  tran 2p 11n
+  tran 10p 7n
 
   let mid = 0.5*v(vdd)[0]
   let in_rise = -1
   let in_fall = -1
   let even_rise = -1
   let odd_rise = -1
-  meas tran in_rise   when v(in)=$&mid    rise=5
-  meas tran in_fall   when v(in)=$&mid    fall=5
-  meas tran even_rise when v(clk_e)=$&mid rise=5
-  meas tran odd_rise  when v(clk_o)=$&mid rise=5
+  meas tran in_rise   when v(in)=$&mid    rise=2
+  meas tran in_fall   when v(in)=$&mid    fall=2
+  meas tran even_rise when v(clk_e)=$&mid rise=2
+  meas tran odd_rise  when v(clk_o)=$&mid rise=2
   if in_rise < 0 | in_fall < 0 | even_rise < 0 | odd_rise < 0
     echo "dqs_delay: measure failed at code $&code"
     let failed = 1
@@ -113,6 +112,7 @@ while code < 128
   let code = code + 1
 end
 
+* A failed measure keeps its old value, so any failure stops the run here.
 if failed > 0
   echo "dqs_delay: sweep incomplete, no figures"
   quit 1
@@ -127,7 +127,9 @@ let step_typ_ps = range_ps/127
 let dcd_ps      = 1e12*vecmax(abs(delay_odd - delay_even))
 let delay_even_ps = 1e12*delay_even
 let delay_odd_ps  = 1e12*delay_odd
-wrdata dqs_delay_table.txt code_list delay_even_ps delay_odd_ps
+setscale code_list
+set wr_singlescale
+wrdata dqs_delay_table.txt delay_even_ps delay_odd_ps
 
 echo "range_ps = $&range_ps"
 echo "max_step_ps = $&max_step_ps"

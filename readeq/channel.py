@@ -1,16 +1,18 @@
 # ------------------------------------------------------------------------------
-# channel.py               Channel loss, pulse and eye figures
+# channel.py               Channel loss, pulse, crosstalk and eye figures
 # ------------------------------------------------------------------------------
-"""Channel loss, pulse response, crosstalk and plain-eye estimate.
+"""Channel bench and the plain-eye estimate.
 
-Run as ``python -m readeq.channel --dir DIR`` to simulate the channel in DIR
-and print its figures, or ``python -m readeq.channel --plot
-doc/img/channel_loss.png`` to generate that figure from a fresh simulation.
+``python -m readeq.channel --dir DIR`` simulates bench/channel_ac.sp and
+bench/channel_pulse.sp in DIR and prints the channel's figures.
+``python -m readeq.channel --plot doc/img/channel_loss.png`` generates that
+figure from a fresh AC simulation.
 """
 
 import argparse
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -25,12 +27,19 @@ NYQUIST = 800e6
 UI = 625e-12
 VDD = 1.8
 
-# AC columns, as written by channel_ac.sp
+# pulse of channel_pulse.sp
+PULSE_RISE = 50e-12
+
+# edge of the linear driver stand-in, 0 to 100 %
+LINK_RISE = 80e-12
+
+# AC vectors written by channel_ac.sp
 THRU = "v(thru_out)"
 FEXT = ("v(fext1_out)", "v(fext2_out)")
 NEXT = ("v(next1_out)", "v(next2_out)")
 LINK = "v(link_out)"
 LINK_AGGRESSORS = ("v(linkx1_out)", "v(linkx2_out)")
+PULSE_OUT = "v(ctrl_v)"
 
 
 class ChannelDataError(ValueError):
@@ -38,15 +47,15 @@ class ChannelDataError(ValueError):
 
 
 # ------------------------------------------------------------------------------
-# reading ngspice results
+# ngspice results
 # ------------------------------------------------------------------------------
 
 def read_wrdata(path):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns the scale column and a dict of vectors by name. A name that
-    appears twice in a row (real and imaginary part of an AC vector) is
-    returned as one complex vector.
+    appears twice in a row (real and imaginary part of an AC vector) becomes
+    one complex vector.
     """
     path = Path(path)
     if not path.is_file():
@@ -56,17 +65,18 @@ def read_wrdata(path):
         raise ChannelDataError(f"{path}: fewer than two data rows")
 
     header = lines[0]
+    if any(len(row) != len(header) for row in lines[1:]):
+        raise ChannelDataError(f"{path}: rows do not match the {len(header)} header names")
     try:
         rows = np.array([[float(value) for value in row] for row in lines[1:]])
     except ValueError as error:
         raise ChannelDataError(f"{path}: non-numeric data ({error})") from None
-    if rows.ndim != 2 or rows.shape[1] != len(header):
-        raise ChannelDataError(f"{path}: rows do not match the {len(header)} header names")
     if not np.all(np.isfinite(rows)):
         raise ChannelDataError(f"{path}: data holds nan or inf")
+    # numdgt=7 can print two close transient points alike, so equal is allowed
     scale = rows[:, 0]
-    if np.any(np.diff(scale) <= 0):
-        raise ChannelDataError(f"{path}: scale column is not increasing")
+    if np.any(np.diff(scale) < 0):
+        raise ChannelDataError(f"{path}: scale column goes backwards")
 
     vectors = {}
     column = 1
@@ -81,11 +91,33 @@ def read_wrdata(path):
     return scale, vectors
 
 
-def vector(vectors, name, path=""):
-    """Fetch one vector, failing with the file's name if it is absent."""
+def pick(vectors, name, path):
+    """One vector by name, failing with the file's name if it is absent."""
     if name not in vectors:
         raise ChannelDataError(f"{path}: no vector {name}")
     return vectors[name]
+
+
+def run_deck(deck, directory):
+    """Run one bench deck in batch mode with directory as working folder.
+
+    The deck's output file is removed first, so a failed run can never
+    leave an older result behind.
+    """
+    directory = Path(directory)
+    directory.mkdir(parents=True, exist_ok=True)
+    output = directory / (AC_DATA if deck == AC_DECK else PULSE_DATA)
+    output.unlink(missing_ok=True)
+    log = directory / (Path(deck).stem + ".log")
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", str(BENCH / deck)], cwd=directory,
+                                stdout=stream, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "aborted" in text or "too small" in text.replace("IKR too small", ""):
+        raise ChannelDataError(f"ngspice failed on {deck}, see {log}")
+    if not output.is_file():
+        raise ChannelDataError(f"ngspice wrote no {output.name}, see {log}")
+    return output
 
 
 # ------------------------------------------------------------------------------
@@ -119,11 +151,10 @@ def crosstalk_db(freq, responses, frequency=NYQUIST):
 # ------------------------------------------------------------------------------
 
 def pulse_spectrum(freq, width, rise):
-    """Spectrum of a trapezoid pulse starting at t = 0.
+    """Spectrum of a unit trapezoid pulse that starts at t = 0.
 
-    The pulse ramps linearly over rise, is width long at half height and has
-    unit height, so it is a width-long rectangle convolved with a rise-long
-    box of unit area.
+    The pulse ramps linearly over rise and is width long at half height, so
+    it is a width-long rectangle convolved with a rise-long box of unit area.
     """
     freq = np.asarray(freq, dtype=float)
     rectangle = width * np.sinc(freq * width) * np.exp(-1j * np.pi * freq * width)
@@ -131,15 +162,18 @@ def pulse_spectrum(freq, width, rise):
     return rectangle * ramp
 
 
-def pulse_response(freq, response, width=UI, rise=50e-12, taper=0.2, oversample=1):
+def pulse_response(freq, response, width=UI, rise=PULSE_RISE, taper=0.2, oversample=1):
     """Pulse response from a transfer function sampled from df to fmax.
 
-    freq must be the uniform grid df, 2 df, ... N df. The DC point is taken as
-    the real part of a linear extrapolation through the first two points,
-    because a passive channel has a real DC gain. A raised-cosine taper over
-    the top fraction taper of the band suppresses Gibbs ringing. The time
-    record is 1/df long, starts at the pulse's own start (t = 0) and is
-    returned as (t, v).
+    freq must be the uniform grid df, 2 df, ... N df. The DC point is the
+    magnitude extrapolated as a + b f^2 through the first two points (the
+    magnitude of a real network is even in f), with the sign of the first
+    point's real part. A complex extrapolation would carry the delay's phase
+    into the DC gain. A raised-cosine taper over the top
+    fraction taper of the band suppresses Gibbs ringing. The record is 1/df
+    long and starts with the input pulse at t = 0, so a causal channel puts
+    nothing before t = 0 and the response must die out well before 1/df.
+    oversample zero-pads the spectrum for a finer time step. Returns (t, v).
     """
     freq = np.asarray(freq, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -149,16 +183,14 @@ def pulse_response(freq, response, width=UI, rise=50e-12, taper=0.2, oversample=
     if step <= 0 or not np.allclose(freq, step * np.arange(1, freq.size + 1), rtol=1e-6, atol=0):
         raise ValueError("frequencies must be the uniform grid df, 2 df, ... N df")
 
-    dc = (2 * response[0] - response[1]).real
+    dc = np.sign(response[0].real) * (4 * abs(response[0]) - abs(response[1])) / 3
     grid = np.concatenate(([0.0], freq))
     spectrum = np.concatenate(([dc], response)) * pulse_spectrum(grid, width, rise)
 
-    window = np.ones_like(grid)
-    start = grid[-1] * (1 - taper)
-    band = grid > start
     if taper > 0:
-        window[band] = 0.5 * (1 + np.cos(np.pi * (grid[band] - start) / (grid[-1] - start)))
-    spectrum *= window
+        start = grid[-1] * (1 - taper)
+        band = grid > start
+        spectrum[band] *= 0.5 * (1 + np.cos(np.pi * (grid[band] - start) / (grid[-1] - start)))
 
     points = 2 * (grid.size - 1) * oversample
     voltage = np.fft.irfft(spectrum, points) * points * step
@@ -172,9 +204,24 @@ def sample(time, voltage, instants):
 
 
 def cursors(time, voltage, main, ui=UI, before=2, after=40):
-    """Cursors h[-before] .. h[after] of a pulse response sampled about main."""
+    """Offsets and cursors h[-before] .. h[after] of a pulse sampled about main."""
     offsets = np.arange(-before, after + 1)
     return offsets, sample(time, voltage, main + offsets * ui)
+
+
+def compare_pulses(time_a, pulse_a, time_b, pulse_b, ui=UI):
+    """Relative differences in % of peak and of h1, each at its own peak.
+
+    Returns (peak error, h1 error), both taken relative to the second pulse.
+    """
+    peak_a, peak_b = np.argmax(pulse_a), np.argmax(pulse_b)
+    h1_a = sample(time_a, pulse_a, time_a[peak_a] + ui)
+    h1_b = sample(time_b, pulse_b, time_b[peak_b] + ui)
+    if pulse_b[peak_b] <= 0 or h1_b == 0:
+        raise ValueError("reference pulse has no positive peak or no h1")
+    peak_error = 100 * abs(pulse_a[peak_a] - pulse_b[peak_b]) / pulse_b[peak_b]
+    h1_error = 100 * abs(h1_a - h1_b) / abs(h1_b)
+    return float(peak_error), float(h1_error)
 
 
 # ------------------------------------------------------------------------------
@@ -182,7 +229,7 @@ def cursors(time, voltage, main, ui=UI, before=2, after=40):
 # ------------------------------------------------------------------------------
 
 def prbs7(length, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits as 0/1, from a nonzero seed."""
+    """PRBS7 (x^7 + x^6 + 1) bits as 0/1 from a nonzero 7-bit seed."""
     state = seed & 0x7F
     if state == 0:
         raise ValueError("PRBS7 seed must be nonzero")
@@ -194,67 +241,180 @@ def prbs7(length, seed=0x7F):
     return bits
 
 
-def eye_from_cursors(victim, aggressors=(), offset=0.0, dfe_taps=0):
-    """Worst-case eye height from cursor arrays, for +/-1 symbols.
-
-    victim holds h[-before] .. h[after] with the main cursor at index before,
-    given as (offsets, values). Each aggressor is the same at the victim's
-    sampling instant. dfe_taps post-cursors are taken as cancelled. offset is
-    the threshold's distance from the data centre. The result is twice the
-    smaller distance from the threshold to the lowest one and the highest zero,
-    and is negative when the eye is shut.
-    """
+def _split(victim):
     offsets, values = victim
     offsets = np.asarray(offsets)
     values = np.asarray(values, dtype=float)
-    main = values[offsets == 0]
-    if main.size != 1:
+    if np.count_nonzero(offsets == 0) != 1:
         raise ValueError("victim cursors need exactly one main cursor")
+    return offsets, values
+
+
+def eye_worst(victim, aggressors=(), offset=0.0, dfe_taps=0):
+    """Peak-distortion eye height from cursors of +/-1 symbols.
+
+    victim is (offsets, cursors) with offset 0 the main cursor, and every
+    aggressor is the same at the victim's sampling instant. The first
+    dfe_taps post-cursors count as cancelled. offset is the threshold's
+    distance from the data centre. The result is twice the smaller distance
+    from the threshold to the lowest one and the highest zero, negative for a
+    shut eye.
+    """
+    offsets, values = _split(victim)
     cancelled = (offsets >= 1) & (offsets <= dfe_taps)
-    residual = values[(offsets != 0) & ~cancelled]
-    distortion = np.sum(np.abs(residual))
-    for _, crosstalk in aggressors:
-        distortion += np.sum(np.abs(crosstalk))
-    return float(2 * (main[0] - distortion - abs(offset)))
+    distortion = np.sum(np.abs(values[(offsets != 0) & ~cancelled]))
+    distortion += sum(np.sum(np.abs(crosstalk)) for _, crosstalk in aggressors)
+    return float(2 * (values[offsets == 0][0] - distortion - abs(offset)))
 
 
 def eye_prbs7(victim, aggressors=(), offset=0.0, dfe_taps=0):
-    """Eye height over every bit of a PRBS7 with worst-case crosstalk.
+    """Eye height over every bit of a repeating PRBS7, worst-case crosstalk.
 
-    The victim's ISI comes from the PRBS7 pattern itself. Crosstalk is added
-    at its peak-distortion worst case, because the aggressors' patterns are
-    not locked to the victim's.
+    The victim's own ISI comes from the pattern. Crosstalk is added at its
+    peak-distortion worst case, because the aggressors' patterns are not
+    locked to the victim's. Arguments as for eye_worst.
     """
-    offsets, values = victim
-    offsets = np.asarray(offsets)
-    values = np.asarray(values, dtype=float)
+    offsets, values = _split(victim)
     symbols = 2 * prbs7(127) - 1
-    level = np.zeros(127)
-    for offset_k, h in zip(offsets, values):
-        if 1 <= offset_k <= dfe_taps:
-            continue
-        level += h * np.roll(symbols, offset_k)
-    crosstalk = sum(np.sum(np.abs(x)) for _, x in aggressors)
-    ones = level[symbols > 0].min() - crosstalk
-    zeros = level[symbols < 0].max() + crosstalk
-    return float(2 * min(ones - offset, offset - zeros))
+    level = np.zeros(symbols.size)
+    for shift, cursor in zip(offsets, values):
+        if not 1 <= shift <= dfe_taps:
+            level += cursor * np.roll(symbols, shift)
+    crosstalk = sum(np.sum(np.abs(values_x)) for _, values_x in aggressors)
+    lowest_one = level[symbols > 0].min() - crosstalk
+    highest_zero = level[symbols < 0].max() + crosstalk
+    return float(2 * min(lowest_one - offset, offset - highest_zero))
 
 
 def centred_eye(time, victim, aggressors=(), ui=UI, offset=0.0, dfe_taps=0,
-                method="worst", steps=64):
-    """Eye at the sampling phase that opens it most (delay-centred strobe).
+                method=eye_prbs7, steps=64):
+    """Eye at the sampling instant that opens it most (delay-centred strobe).
 
-    victim and each aggressor are pulse responses on the time axis, already
-    scaled to +/-1 symbols. Returns (eye, main instant, victim cursors). The
-    search covers one UI about the victim's peak.
+    victim and every aggressor are pulse responses on one time axis, scaled
+    to +/-1 symbols (half the response to a full-swing bit). The search
+    covers one UI about the victim's peak. Returns (eye, instant, victim
+    cursors).
     """
-    estimate = eye_from_cursors if method == "worst" else eye_prbs7
     peak = time[int(np.argmax(victim))]
     best = None
     for main in peak + np.linspace(-ui / 2, ui / 2, steps + 1):
         victim_cursors = cursors(time, victim, main, ui)
-        aggressor_cursors = [cursors(time, x, main, ui) for x in aggressors]
-        eye = estimate(victim_cursors, aggressor_cursors, offset, dfe_taps)
+        aggressor_cursors = [cursors(time, crosstalk, main, ui) for crosstalk in aggressors]
+        eye = method(victim_cursors, aggressor_cursors, offset, dfe_taps)
         if best is None or eye > best[0]:
             best = (eye, main, victim_cursors)
     return best
+
+
+# ------------------------------------------------------------------------------
+# bench
+# ------------------------------------------------------------------------------
+
+def ac_figures(ac_path):
+    """Loss, crosstalk and link figures from the AC result.
+
+    The cursors and eyes come from the linear driver stand-in of the deck at
+    typical levels (34 ohm, 48 ohm ODT, VDD 1.8 V), with the strobe centred
+    and worst-case crosstalk, as eye_prbs7 computes them.
+    """
+    freq, vectors = read_wrdata(ac_path)
+    thru = pick(vectors, THRU, ac_path)
+    figures = {
+        "loss_db": insertion_loss_db(freq, thru),
+        "fext_db": crosstalk_db(freq, [pick(vectors, name, ac_path) for name in FEXT]),
+        "next_db": crosstalk_db(freq, [pick(vectors, name, ac_path) for name in NEXT]),
+    }
+
+    # a full-swing bit of the driver stand-in, halved for +/-1 symbols
+    time, victim = pulse_response(freq, pick(vectors, LINK, ac_path), rise=LINK_RISE)
+    victim *= VDD / 2
+    aggressors = [pulse_response(freq, pick(vectors, name, ac_path), rise=LINK_RISE)[1] * VDD / 2
+                  for name in LINK_AGGRESSORS]
+    eye, main, (offsets, values) = centred_eye(time, victim, aggressors)
+    dfe_eye = centred_eye(time, victim, aggressors, dfe_taps=1)[0]
+    crosstalk = sum(np.sum(np.abs(cursors(time, x, main)[1])) for x in aggressors)
+    figures.update({
+        "h0_mv": 1e3 * values[offsets == 0][0],
+        "h1_mv": 1e3 * values[offsets == 1][0],
+        "h2_mv": 1e3 * values[offsets == 2][0],
+        "tail_mv": 1e3 * np.sum(np.abs(values[offsets >= 2])),
+        "precursor_mv": 1e3 * np.sum(np.abs(values[offsets < 0])),
+        "crosstalk_mv": 1e3 * crosstalk,
+        "eye_typ_mv": 1e3 * eye,
+        "dfe_eye_typ_mv": 1e3 * dfe_eye,
+    })
+    return freq, thru, figures
+
+
+def bench(directory):
+    """Run both decks in directory and return the figures."""
+    ac_path = run_deck(AC_DECK, directory)
+    freq, thru, figures = ac_figures(ac_path)
+
+    pulse_path = run_deck(PULSE_DECK, directory)
+    time, vectors = read_wrdata(pulse_path)
+    transient = pick(vectors, PULSE_OUT, pulse_path)
+    # the deck's source is 2 V behind 50 ohm, so its output is the S21 pulse
+    fft_time, fft_pulse = pulse_response(freq, thru, rise=PULSE_RISE, oversample=4)
+    peak_error, h1_error = compare_pulses(fft_time, fft_pulse, time, transient)
+    figures["pulse_peak_error_pct"] = peak_error
+    figures["pulse_h1_error_pct"] = h1_error
+    return figures
+
+
+def plot(path, directory):
+    """Generate the insertion loss and crosstalk figure from a fresh AC run."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ac_path = run_deck(AC_DECK, directory)
+    freq, vectors = read_wrdata(ac_path)
+    band = freq <= 3e9
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
+    axes.plot(freq[band] / 1e9, 20 * np.log10(np.abs(pick(vectors, THRU, ac_path)[band])),
+              label="insertion (S21)")
+    for label, names in (("FEXT, both aggressors", FEXT), ("NEXT, both aggressors", NEXT)):
+        power = sum(np.abs(pick(vectors, name, ac_path)[band]) ** 2 for name in names)
+        axes.plot(freq[band] / 1e9, 10 * np.log10(power), label=label)
+    loss = insertion_loss_db(freq, pick(vectors, THRU, ac_path))
+    axes.axvline(NYQUIST / 1e9, color="grey", linestyle=":")
+    axes.annotate(f"{loss:.2f} dB at 800 MHz", (NYQUIST / 1e9, -loss),
+                  xytext=(1.0, -8), arrowprops={"arrowstyle": "->"})
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("gain (dB), 50 ohm ports")
+    axes.set_xlim(0, 3)
+    axes.set_ylim(-70, 2)
+    axes.grid(True)
+    axes.legend(loc="lower left")
+    figure.tight_layout()
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m readeq.channel", description=__doc__.splitlines()[0])
+    parser.add_argument("--dir", help="working folder for the simulations")
+    parser.add_argument("--plot", help="write the loss and crosstalk PNG here")
+    arguments = parser.parse_args(argv)
+    if not arguments.dir and not arguments.plot:
+        parser.error("give --dir or --plot")
+
+    try:
+        if arguments.plot:
+            if arguments.dir:
+                plot(arguments.plot, arguments.dir)
+            else:
+                with tempfile.TemporaryDirectory() as scratch:
+                    plot(arguments.plot, scratch)
+        if arguments.dir:
+            for name, value in bench(arguments.dir).items():
+                print(f"{name} = {value:.4g}")
+    except (ChannelDataError, ValueError, OSError) as error:
+        print(f"channel: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -12,13 +12,10 @@ from readeq.decks import UI, START
 from readeq.prbs import prbs7, prbs9, prbs11
 
 CK_PERIOD = 2 * UI
-PULSE_BITS = 136
+PULSE_BITS = 104
 LANE_BITS = 176
 LEAD_UI = 16
-SAR_CYCLES = 7
-RAMP_SPAN = 0.32
-RAMP_TIME = 100e-9
-TABLE_SPLIT = 4
+CAL_CYCLES = 3
 
 
 # ------------------------------------------------------------------------------
@@ -58,72 +55,98 @@ def sampled_decisions(wave, node, clock, vdd):
 # Offset calibration: bracketing binary search, pad shunted to vref
 # ------------------------------------------------------------------------------
 
+SLICERS = ["v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)"]
+CLOCKS = ["v(xlane.clk_e)", "v(xlane.clk_e)", "v(xlane.clk_o)", "v(xlane.clk_o)"]
+
+
+def clocked_deck(corner, title, cycles, pad_source="", cal_en="0"):
+    """The lane clocked from CK through dqs_rx, with DC sources on the slicer codes."""
+    vdd = corner["vdd"]
+    sources, nodes = decks.slicer_code_sources()
+    body = (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd) + sources + pad_source
+            + decks.lane(0, None, ck="ck", ck_sel="vdd", cal_en=cal_en, odt_en_n="vdd",
+                         code_nodes_given=nodes, strobe_pads=True))
+    return decks.preamble(corner, title, channel=False) + body + ".end\n"
+
+
 def offset_search(corner, folder):
     vdd = corner["vdd"]
+    stop = START + (CAL_CYCLES + 2) * CK_PERIOD
+    deck = clocked_deck(corner, "offset search", CAL_CYCLES + 2, cal_en="vdd")
+    vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
     codes = [0, 0, 0, 0]
-    slicers = ["v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)"]
-    clocks = ["v(xlane.clk_e)", "v(xlane.clk_e)", "v(xlane.clk_o)", "v(xlane.clk_o)"]
-    stop = START + (SAR_CYCLES + 2) * CK_PERIOD
-    for bit in reversed(range(6)):
-        trial = [code + (1 << bit) for code in codes]
-        body = (decks.clock_source("ck", "ck", CK_PERIOD, START, SAR_CYCLES + 2, vdd)
-                + decks.lane(0, trial, ck="ck", ck_sel="vdd", cal_en="vdd", odt_en_n="vdd"))
-        wave = simulate(corner, "offset search step", body, f"tran 5p {stop:.4e}",
-                        ["v(xlane.clk_e)", "v(xlane.clk_o)", *slicers], folder,
-                        f"offset_{bit}", channel=False)
-        for index in range(4):
-            ones = sampled_decisions(wave, slicers[index].strip("v()").lower(),
-                                     clocks[index].strip("v()").lower(), vdd)
-            ones = ones[-SAR_CYCLES:]
-            # still above its threshold: the threshold must rise
-            if np.count_nonzero(ones) * 2 > len(ones):
-                codes[index] = trial[index]
+    with spice.Session(deck, folder, "offset") as session:
+        for bit in reversed(range(6)):
+            trial = [code + (1 << bit) for code in codes]
+            data = folder / f"offset_{bit}.txt"
+            session.command(*decks.slicer_code_alters(trial, vdd), f"tran 5p {stop:.4e}",
+                            f"wrdata {data} " + " ".join(vectors))
+            wave = waveform.read_wrdata(data, vectors)
+            for index in range(4):
+                ones = sampled_decisions(wave, SLICERS[index], CLOCKS[index], vdd)[-CAL_CYCLES:]
+                # still above its threshold: the threshold must rise
+                if np.count_nonzero(ones) * 2 > len(ones):
+                    codes[index] = trial[index]
     # keep the code above the flip
     return [min(code + 1, 63) for code in codes]
 
 
 # ------------------------------------------------------------------------------
-# DAC thresholds: slow ramp at the pad, two codes per slicer
+# DAC thresholds: slow ramps at the pad, two codes per slicer
 # ------------------------------------------------------------------------------
 
 RAMP_CODES = ([16, 48, 16, 48], [48, 16, 48, 16])
+RAMP_NEAR, RAMP_FAR = 0.09, 0.18
+RAMP_TIME = 30e-9
+RAMP_GAP = 2e-9
 
 
 def ramp_run(corner, folder, codes, name):
+    """Thresholds of the four slicers against vref, from two rising ramps."""
     vdd = corner["vdd"]
     vref = vref_nominal(corner)
-    low, high = vref - RAMP_SPAN / 2, vref + RAMP_SPAN / 2
-    stop = START + RAMP_TIME
+    low_start = START + RAMP_TIME
+    high_start = low_start + RAMP_GAP
+    stop = high_start + RAMP_TIME
+    points = [(0, vref - RAMP_FAR), (START, vref - RAMP_FAR), (low_start, vref - RAMP_NEAR),
+              (high_start, vref + RAMP_NEAR), (stop, vref + RAMP_FAR)]
     cycles = int(stop / CK_PERIOD) + 2
-    body = (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd)
-            + decks.pwl_source("ramp", "pad", [(0, low), (START, low), (stop, high)])
-            + decks.lane(0, codes, ck="ck", ck_sel="vdd", odt_en_n="vdd"))
-    vectors = ["v(pad)", "v(xlane.vref_e)", "v(xlane.vref_o)", "v(xlane.clk_e)",
-               "v(xlane.clk_o)", "v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)"]
-    wave = simulate(corner, "DAC threshold ramp", body, f"tran 5p {stop:.4e}", vectors,
+    sources, nodes = decks.slicer_code_sources(codes)
+    body = (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd) + sources
+            + decks.pwl_source("ramp", "pad", points)
+            + decks.lane(0, None, ck="ck", ck_sel="vdd", odt_en_n="vdd",
+                         code_nodes_given=nodes, strobe_pads=True))
+    vectors = ["v(pad)", "v(xlane.vref_e)", "v(xlane.vref_o)", *CLOCKS[1:3], *SLICERS]
+    wave = simulate(corner, "DAC threshold ramps", body, f"tran 5p {stop:.4e}", vectors,
                     folder, name, channel=False)
+    time = wave["time"]
     thresholds = []
     for index in range(4):
-        clock = "v(xlane.clk_e)" if index < 2 else "v(xlane.clk_o)"
-        vref_node = "v(xlane.vref_e)" if index < 2 else "v(xlane.vref_o)"
-        time = wave["time"]
-        rises = waveform.crossings(time, wave[clock], vdd / 2, "rising")
-        rises = rises[(rises > START) & (rises + 1.5 * UI < time[-1])]
-        ones = waveform.interpolate(time, wave[f"v(xlane.s{index})"], rises + 1.5 * UI) > vdd / 2
-        if ones.all() or not ones.any():
-            raise spice.SimulationError(f"{name}: slicer {index} never flips on the ramp")
-        first_one = int(np.argmax(ones))
-        if ones[first_one:].mean() < 0.9 or ones[:first_one].any():
-            raise spice.SimulationError(f"{name}: slicer {index} flips more than once on the ramp")
-        din = waveform.interpolate(time, wave["v(pad)"], rises)
-        ref = waveform.interpolate(time, wave[vref_node], rises)
-        crossing = 0.5 * (din[first_one - 1] + din[first_one]) - ref[first_one]
-        thresholds.append(crossing)
+        low_side = codes[index] < 32
+        window = (START, low_start) if low_side else (high_start, stop)
+        rises = waveform.crossings(time, wave[CLOCKS[index]], vdd / 2, "rising")
+        rises = rises[(rises > window[0] + CK_PERIOD) & (rises + 1.5 * UI < window[1])]
+        ones = waveform.interpolate(time, wave[SLICERS[index]], rises + 1.5 * UI) > vdd / 2
+        thresholds.append(ramp_crossing(rises, ones, time, wave["v(pad)"],
+                                        wave["v(xlane.vref_e)" if index < 2 else "v(xlane.vref_o)"],
+                                        f"{name}: slicer {index}"))
     return thresholds
 
 
+def ramp_crossing(rises, ones, time, din, vref, what):
+    """din less vref midway between the last 0 and the first 1 of a rising ramp."""
+    if ones.all() or not ones.any():
+        raise spice.SimulationError(f"{what} never flips on its ramp")
+    first_one = int(np.argmax(ones))
+    if not ones[first_one:].all():
+        raise spice.SimulationError(f"{what} flips more than once on its ramp")
+    at = rises[first_one - 1:first_one + 1]
+    level = waveform.interpolate(time, din, at) - waveform.interpolate(time, vref, at)
+    return float(level.mean())
+
+
 def dac_table(corner, folder):
-    """Slope and intercept of each slicer's threshold against its code."""
+    """Slope and midscale intercept of each slicer's threshold against its code."""
     with ThreadPoolExecutor(2) as pool:
         runs = [pool.submit(ramp_run, corner, folder, codes, f"ramp_{k}")
                 for k, codes in enumerate(RAMP_CODES)]
@@ -145,52 +168,57 @@ def threshold(table, index, code):
 # Aperture: where a slicer samples, against its clock crossing
 # ------------------------------------------------------------------------------
 
+APERTURE_STEP = 0.02
+APERTURE_SPAN = 250e-12
+APERTURE_CYCLES = 4
+
+
 def aperture(corner, folder):
+    """Offset from each half's clock crossing to the instant its slicers sample."""
     vdd = corner["vdd"]
     vref = vref_nominal(corner)
-    step = 0.02
-    cycles = 6
-    stop = START + cycles * CK_PERIOD
-    body_clock = decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd)
-    fixed = decks.lane(0, [32] * 4, ck="ck", ck_sel="vdd", odt_en_n="vdd")
-
-    def run(skew_even, skew_odd, name, clocks):
-        # even half: rising step; odd half: falling step one UI later
-        edge_e = clocks[0] + skew_even
-        edge_o = clocks[1] + skew_odd
-        points = [(0, vref - step), (edge_e - 10e-12, vref - step),
-                  (edge_e + 10e-12, vref + step), (edge_o - 10e-12, vref + step),
-                  (edge_o + 10e-12, vref - step), (stop, vref - step)]
-        body = body_clock + decks.pwl_source("din", "pad", points) + fixed
-        return simulate(corner, "aperture search", body, f"tran 2p {stop:.4e}",
-                        ["v(xlane.clk_e)", "v(xlane.clk_o)", "v(xlane.s0)", "v(xlane.s1)",
-                         "v(xlane.s2)", "v(xlane.s3)"], folder, name, channel=False)
-
-    # reference run for the clock crossings
-    reference_clocks = (START + 3 * CK_PERIOD - UI, START + 3 * CK_PERIOD)
-    wave = run(0, 0, "aperture_clock", reference_clocks)
-    time = wave["time"]
-    rise_e = waveform.crossings(time, wave["v(xlane.clk_e)"], vdd / 2, "rising")
-    rise_o = waveform.crossings(time, wave["v(xlane.clk_o)"], vdd / 2, "rising")
-    edge_e = rise_e[rise_e > START + 2 * CK_PERIOD][0]
-    edge_o = rise_o[rise_o > edge_e][0]
-
-    low = np.array([-250e-12, -250e-12])
-    high = np.array([250e-12, 250e-12])
-    for step_number in range(8):
-        middle = (low + high) / 2
-        wave = run(middle[0], middle[1], f"aperture_{step_number}", (edge_e, edge_o))
+    stop = START + APERTURE_CYCLES * CK_PERIOD
+    low_level, high_level = vref - APERTURE_STEP, vref + APERTURE_STEP
+    source = (f"vdin pad_src 0 PULSE({low_level:.5f} {high_level:.5f} {stop:.4e} 20p 20p "
+              f"{UI:.4e} {2 * stop:.4e})\nrdin pad_src pad {decks.SOURCE_OHM}\n")
+    deck = clocked_deck(corner, "aperture search", APERTURE_CYCLES, pad_source=source)
+    vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
+    with spice.Session(deck, folder, "aperture") as session:
+        data = folder / "aperture_clock.txt"
+        session.command(f"tran 2p {stop:.4e}", f"wrdata {data} " + " ".join(vectors))
+        wave = waveform.read_wrdata(data, vectors)
         time = wave["time"]
-        seen_e = np.mean([waveform.interpolate(time, wave[f"v(xlane.s{k})"], edge_e + UI / 2 + UI)
-                          for k in (0, 1)]) > vdd / 2
-        seen_o = np.mean([waveform.interpolate(time, wave[f"v(xlane.s{k})"], edge_o + UI / 2 + UI)
-                          for k in (2, 3)]) < vdd / 2
-        # the step came before the aperture when the new level was seen
-        for half, seen in enumerate((seen_e, seen_o)):
-            if seen:
-                low[half] = middle[half]
-            else:
-                high[half] = middle[half]
+        rise_e = waveform.crossings(time, wave["v(xlane.clk_e)"], vdd / 2, "rising")
+        edge_e = rise_e[rise_e > START + CK_PERIOD][0]
+        rise_o = waveform.crossings(time, wave["v(xlane.clk_o)"], vdd / 2, "rising")
+        edge_o = rise_o[rise_o > edge_e][0]
+
+        low = np.array([-APERTURE_SPAN, -APERTURE_SPAN])
+        high = np.array([APERTURE_SPAN, APERTURE_SPAN])
+        for step in range(7):
+            middle = (low + high) / 2
+            # even half sees a rising step, the odd half a falling one
+            rise_at = edge_e + middle[0]
+            width = edge_o + middle[1] - rise_at
+            data = folder / f"aperture_{step}.txt"
+            session.command(f"alter @vdin[pulse] = [ {low_level:.5f} {high_level:.5f} {rise_at:.5e} "
+                            f"20p 20p {width:.5e} {2 * stop:.4e} ]",
+                            f"tran 2p {stop:.4e}", f"wrdata {data} " + " ".join(vectors))
+            wave = waveform.read_wrdata(data, vectors)
+            time = wave["time"]
+            seen_e = np.mean([waveform.interpolate(time, wave[SLICERS[k]], edge_e + 1.5 * UI)
+                              for k in (0, 1)]) > vdd / 2
+            seen_o = np.mean([waveform.interpolate(time, wave[SLICERS[k]], edge_o + 1.5 * UI)
+                              for k in (2, 3)]) < vdd / 2
+            # the step came before the aperture when the new level was seen
+            for half, seen in enumerate((seen_e, seen_o)):
+                if seen:
+                    low[half] = middle[half]
+                else:
+                    high[half] = middle[half]
+    if np.any(high - low > APERTURE_SPAN) or np.any(np.abs(low) >= APERTURE_SPAN - 1e-12) \
+            or np.any(np.abs(high) >= APERTURE_SPAN - 1e-12):
+        raise spice.SimulationError("aperture search ran to the end of its span")
     return (low + high) / 2
 
 
@@ -198,90 +226,147 @@ def aperture(corner, folder):
 # Strobe table: DQS through the channel to the slicer clocks, every code
 # ------------------------------------------------------------------------------
 
-def strobe_run(corner, folder, codes, name):
-    """One run a code, each from rest, so the n-th clock edge belongs to the n-th DQS edge."""
-    vdd = corner["vdd"]
-    preamble_bits = 2
-    periods = 4
-    bits = np.concatenate([[0] * preamble_bits, decks.strobe_pattern(2 * periods + 8)])
-    stop = START + len(bits) * UI
-    body = decks.far_end(corner, None, None, None, strobe_bits=bits)
-    params = " ".join(f"d{bit}=0" for bit in range(7))
-    body += f".param {params}\n"
-    delay_nodes = []
-    for bit in reversed(range(7)):
-        body += f"vdly{bit} dly{bit} 0 {{d{bit}*vdd}}\n"
-        delay_nodes.append(f"dly{bit}")
-    body += decks.lane(0, [32] * 4, delay_nodes=delay_nodes)
-    vectors = ["v(dqs_t)", "v(dqs_c)", "v(xlane.clk_e)", "v(xlane.clk_o)"]
-    control, files = [], []
-    for code in codes:
-        control += [f"alterparam d{bit}={(code >> bit) & 1}" for bit in range(7)]
-        data = folder / f"{name}_{code}.txt"
-        control += ["reset", f"tran 5p {stop:.4e}", f"wrdata {data} " + " ".join(vectors)]
-        files.append(data)
-    text = (decks.preamble(corner, "strobe delay table") + body + "\n"
-            + spice.control(control, []) + "\n.end\n")
-    spice.run(text, folder, name)
+TABLE_PREAMBLE = 3
+TABLE_PERIODS = 3
+TABLE_SPLIT = 4
 
-    rows = []
-    launches = START + UI * (preamble_bits + 2 * np.arange(periods + 4))
-    for code, data in zip(codes, files):
-        wave = waveform.read_wrdata(data, vectors)
-        time = wave["time"]
+
+def strobe_deck(corner, strobe_bits, delay_source, title, through_channel):
+    """The strobe path, loaded by the quad and both deser, fed by DQS or by CK."""
+    if through_channel:
+        body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
+        body += decks.strobe_path("0", "0")
+        return decks.preamble(corner, title) + body + delay_source
+    body = decks.bit_source("ck", "ck", strobe_bits, corner["vdd"])
+    body += decks.neighbour("t", "dqs_t") + "\n" + decks.neighbour("c", "dqs_c") + "\n"
+    body += decks.strobe_path("ck", "vdd")
+    return decks.preamble(corner, title, channel=False) + body + delay_source
+
+
+def strobe_run(corner, folder, codes, entry, name, through_channel=False):
+    """Delays of both clocks for each code, with DQS running throughout.
+
+    The first code is held for a preamble, where the n-th clock edge belongs
+    to the n-th strobe edge. Each later code is set just before the strobe
+    edge that measures it enters the line, and held until that edge and its
+    falling partner have left it. Each measured edge is then the clock edge
+    nearest the previous code's delay, which a step far below one UI keeps
+    unambiguous.
+    """
+    vdd = corner["vdd"]
+    first = TABLE_PREAMBLE - 1
+    measured = np.concatenate([[first], TABLE_PREAMBLE + 1 + TABLE_PERIODS * np.arange(len(codes) - 1)])
+    periods = int(measured[-1]) + TABLE_PERIODS + 2
+    bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
+    launches = START + 2 * UI + 2 * UI * np.arange(periods)
+    stop = START + len(bits) * UI
+    source = ""
+    for bit in reversed(range(7)):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        points = [(0.0, levels[0])]
+        for k in range(1, len(codes)):
+            change = launches[measured[k]] + entry - 100e-12
+            points += [(change - 25e-12, levels[k - 1]), (change + 25e-12, levels[k])]
+        points.append((stop, levels[-1]))
+        source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)
+    deck = strobe_deck(corner, bits, source, "strobe delay table", through_channel)
+    vectors = ["v(dqs_t)", "v(dqs_c)", "v(strobe)", "v(clk_e)", "v(clk_o)"]
+    if not through_channel:
+        vectors[:2] = ["v(ck)", "v(0)"]
+    text, data = probe([f"tran 5p {stop:.4e}"], vectors, folder, name)
+    spice.run(deck + "\n" + spice.control(text, []) + "\n.end\n", folder, name)
+    wave = waveform.read_wrdata(data, vectors)
+    time = wave["time"]
+    if through_channel:
         difference = wave["v(dqs_t)"] - wave["v(dqs_c)"]
-        pad_rise = waveform.crossings(time, difference, 0.0, "rising")
-        pad_fall = waveform.crossings(time, difference, 0.0, "falling")
-        clk_e = waveform.crossings(time, wave["v(xlane.clk_e)"], vdd / 2, "rising")
-        clk_o = waveform.crossings(time, wave["v(xlane.clk_o)"], vdd / 2, "rising")
-        clk_e, clk_o = clk_e[clk_e > START], clk_o[clk_o > START]
-        pad_rise, pad_fall = pad_rise[pad_rise > START], pad_fall[pad_fall > START]
-        # third strobe period, counted from the first edge
-        edge = periods - 1
-        if min(len(clk_e), len(clk_o), len(pad_rise), len(pad_fall)) <= edge:
-            raise spice.SimulationError(f"{name}: code {code} gives too few strobe edges")
-        rows.append((code, clk_e[edge] - launches[edge], clk_o[edge] - launches[edge] - UI,
-                     clk_e[edge] - pad_rise[edge], clk_o[edge] - pad_fall[edge]))
+    else:
+        difference = wave["v(ck)"] - vdd / 2
+
+    def edges(values, threshold, direction):
+        found = waveform.crossings(time, values, threshold, direction)
+        return found[found > START]
+
+    pad = {"rise": edges(difference, 0.0, "rising"), "fall": edges(difference, 0.0, "falling")}
+    line = {"rise": edges(wave["v(strobe)"], vdd / 2, "rising"),
+            "fall": edges(wave["v(strobe)"], vdd / 2, "falling")}
+    clocks = {"rise": edges(wave["v(clk_e)"], vdd / 2, "rising"),
+              "fall": edges(wave["v(clk_o)"], vdd / 2, "rising")}
+    for group in (pad, line):
+        for key, found in group.items():
+            if len(found) < measured[-1] + 1:
+                raise spice.SimulationError(f"{name}: {len(found)} strobe {key} edges, "
+                                            f"{measured[-1] + 1} needed")
+    rows = []
+    delay = {key: clocks[key][0] - line[key][0] for key in ("rise", "fall")}
+    for k, code in enumerate(codes):
+        row = [code]
+        for key, launch_shift in (("rise", 0.0), ("fall", UI)):
+            start_edge = line[key][measured[k]]
+            nearest = clocks[key][int(np.argmin(np.abs(clocks[key] - start_edge - delay[key])))]
+            if abs(nearest - start_edge - delay[key]) > 0.4 * UI:
+                raise spice.SimulationError(f"{name}: lost the {key} edge at code {code}")
+            delay[key] = nearest - start_edge
+            row += [nearest - launches[measured[k]] - launch_shift,
+                    nearest - pad[key][measured[k]]]
+        rows.append((row[0], row[1], row[3], row[2], row[4],
+                     line["rise"][measured[k]] - launches[measured[k]],
+                     line["fall"][measured[k]] - launches[measured[k]] - UI))
     return rows
 
 
 def strobe_table(corner, folder):
+    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
+
+    The line and clk_gen are swept over every code with dqs_rx clocked from
+    CK, which needs no channel. DQS through the channel at code 0 gives the
+    part from the pad crossing to the line input, and the check that both
+    halves of the table meet there.
+    """
+    via_dqs = strobe_run(corner, folder, [0], 0.0, "strobe_dqs", through_channel=True)[0]
+    via_ck = strobe_run(corner, folder, [0], 0.0, "strobe_ck")[0]
     groups = np.array_split(np.arange(128), TABLE_SPLIT)
     with ThreadPoolExecutor(TABLE_SPLIT) as pool:
-        runs = [pool.submit(strobe_run, corner, folder, list(map(int, group)), f"strobe_{k}")
+        runs = [pool.submit(strobe_run, corner, folder, list(map(int, group)), via_ck[5], f"strobe_{k}")
                 for k, group in enumerate(groups)]
-        rows = [row for run in runs for row in run.result()]
-    return np.array(rows)
+        rows = np.array([row for run in runs for row in run.result()])
+    # line input to clock, then moved onto the DQS launch and pad crossing
+    table = np.zeros((128, 5))
+    table[:, 0] = rows[:, 0]
+    for column, entry in ((1, 5), (2, 6)):
+        from_line = rows[:, column] - via_ck[entry]
+        table[:, column] = from_line + via_dqs[entry]
+        table[:, column + 2] = table[:, column] - (via_dqs[column] - via_dqs[column + 2])
+    mismatch = abs(table[0, 1] - via_dqs[1])
+    return table, mismatch
 
 
 # ------------------------------------------------------------------------------
 # Pulse responses at the slicer input
 # ------------------------------------------------------------------------------
 
-PULSE_AT = {"victim": 16, "aggressor1": 56, "aggressor2": 96}
+PULSE_AT = {"victim": 8, "aggressor1": 40, "aggressor2": 72}
 
 
 def pulse_responses(corner, folder):
-    vdd = corner["vdd"]
+    """Single-bit responses at the pad over a low background, clocks parked on CK."""
     trains = {}
     for name, position in PULSE_AT.items():
         bits = np.zeros(PULSE_BITS, dtype=int)
         bits[position] = 1
         trains[name] = bits
-    body = decks.far_end(corner, trains["victim"], trains["aggressor1"], trains["aggressor2"],
-                         strobe_bits=decks.strobe_pattern(PULSE_BITS))
-    body += decks.lane(64, [32] * 4)
+    body = decks.far_end(corner, trains["victim"], trains["aggressor1"], trains["aggressor2"])
+    body += decks.lane(64, [32] * 4, ck_sel="vdd", strobe_pads=True)
     stop = START + PULSE_BITS * UI
     wave = simulate(corner, "pulse responses", body, f"tran 5p {stop:.4e}",
-                    ["v(pad)", "v(dqs_t)", "v(dqs_c)", "v(xlane.vref_e)"], folder, "pulse")
+                    ["v(pad)", "v(xlane.vref_e)"], folder, "pulse")
     time = wave["time"]
-    low = waveform.interpolate(time, wave["v(pad)"], START + (PULSE_AT["victim"] - 2) * UI)
-    grid = np.arange(0, 40 * UI, 5e-12)
+    low = waveform.interpolate(time, wave["v(pad)"], START + (PULSE_AT["victim"] - 1) * UI)
+    grid = np.arange(0, 30 * UI, 5e-12)
     responses = {}
     for name, position in PULSE_AT.items():
         launch = START + position * UI
         responses[name] = waveform.interpolate(time, wave["v(pad)"], launch + grid) - low
-    return grid, responses, low, float(np.mean(wave["v(xlane.vref_e)"]))
+    return grid, responses, float(low), float(np.mean(wave["v(xlane.vref_e)"]))
 
 
 # ------------------------------------------------------------------------------
@@ -447,7 +532,7 @@ def main():
         dac = pool.submit(dac_table, corner, folder)
         aperture_offset = pool.submit(aperture, corner, folder)
         grid, responses, low, vref = pulse.result()
-        table, offset_codes = table.result(), offset_codes.result()
+        (table, table_mismatch), offset_codes = table.result(), offset_codes.result()
         dac, aperture_offset = dac.result(), aperture_offset.result()
 
     # codes, in the order the training finds them
@@ -496,6 +581,7 @@ def main():
         "energy_pj": energy_pj,
         "strobe_code": delay_code,
         "strobe_error_ps": placement_error * 1e12,
+        "strobe_table_check_ps": table_mismatch * 1e12,
         "aperture_even_ps": aperture_offset[0] * 1e12,
         "aperture_odd_ps": aperture_offset[1] * 1e12,
         "lsb_mv": lsb * 1e3,

@@ -41,6 +41,8 @@ def control(run_lines, save):
     return "\n".join([
         ".control",
         "set num_threads=1",
+        "option klu",
+        "option rshunt=1e12",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
@@ -81,3 +83,75 @@ def finish(handle):
 def run(deck, folder, name):
     """Write the deck, run ngspice in batch and return its log text."""
     return finish(start(deck, folder, name))
+
+
+# ------------------------------------------------------------------------------
+# Interactive runs
+# ------------------------------------------------------------------------------
+
+SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=7"]
+
+
+class Session:
+    """One ngspice process in pipe mode, so a circuit is expanded once and run many times.
+
+    Expanding the kit's transistor subcircuits grows faster than linearly with
+    their count, which makes a whole lane cost about 40 s before its first
+    time step; searches therefore alter sources between runs in one session.
+    """
+
+    def __init__(self, deck, folder, name):
+        folder = Path(folder)
+        folder.mkdir(parents=True, exist_ok=True)
+        self.path = folder / f"{name}.sp"
+        self.path.write_text(deck)
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.marks = 0
+        self.command(*SETTINGS)
+
+    def command(self, *lines):
+        """Send commands and return what ngspice printed, or raise on an error."""
+        self.marks += 1
+        mark = f"end_of_command_{self.marks}"
+        try:
+            for line in (*lines, f"echo {mark}"):
+                self.process.stdin.write(line + "\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise SimulationError(f"{self.path}: ngspice has exited") from None
+        text = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                raise SimulationError(f"{self.path}: ngspice exited, see {self.log.name}")
+            self.log.write(line)
+            if line.strip() == mark:
+                break
+            text.append(line)
+        self.log.flush()
+        for line in text:
+            low = line.lower()
+            if any(word in low for word in FATAL_MARKS) and not any(
+                    quiet in low for quiet in HARMLESS) and "->" not in low:
+                raise SimulationError(f"{self.path}: {line.strip()}")
+        return "".join(text)
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+            except BrokenPipeError:
+                pass
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

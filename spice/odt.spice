@@ -21,8 +21,8 @@ Xen8   top8  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=2
 * ------------------------------------------------------------------------------
 * poly legs
 * ------------------------------------------------------------------------------
-* Each leg is 384 ohm. The kit adds a head of about 59 ohm to the 5.73 um
-* body, so the drawn length is set for 325 ohm including it.
+* Each leg is 384 ohm, of which 362 ohm is poly. The kit adds about 59 ohm of
+* head resistance to the 5.73 um body, and the drawn length of 5.09 um counts it.
 Xleg1  top1  pad  vss  sky130_fd_pr__res_high_po_5p73  l=5.09  $ widest variant, lowest current density
 Xleg2  top2  pad  vss  sky130_fd_pr__res_high_po_5p73  l=5.09  $ widest variant, lowest current density
 Xleg3  top3  pad  vss  sky130_fd_pr__res_high_po_5p73  l=5.09  $ widest variant, lowest current density

@@ -6,18 +6,18 @@
 * inverter
 * ------------------------------------------------------------------------------
 .subckt vref_gen_inv in out vdd vss
-Xp       out      in       vdd    vdd  sky130_fd_pr__pfet_01v8  w=1    l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ static decode only
-Xn       out      in       vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode only
+Xp       out       in        vdd      vdd  sky130_fd_pr__pfet_01v8  w=1   l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ static decode
+Xn       out       in        vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode
 .ends vref_gen_inv
 
 * ------------------------------------------------------------------------------
 * two-input NOR
 * ------------------------------------------------------------------------------
 .subckt vref_gen_nor a b out vdd vss
-Xpa      mid      a        vdd    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ two-high stack
-Xpb      out      b        mid    vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ two-high stack
-Xna      out      a        vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode only
-Xnb      out      b        vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode only
+Xpa      stack     a         vdd      vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ two-high stack
+Xpb      out       b         stack    vdd  sky130_fd_pr__pfet_01v8  w=2   l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ two-high stack
+Xna      out       a         vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode
+Xnb      out       b         vss      vss  sky130_fd_pr__nfet_01v8  w=0.5 l=0.15 nf=1 ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)}  $ static decode
 .ends vref_gen_nor
 
 * ------------------------------------------------------------------------------
@@ -27,22 +27,22 @@ Xnb      out      b        vss    vss  sky130_fd_pr__nfet_01v8  w=0.5  l=0.15 nf
 .subckt vref_gen_select sel[1] sel[0] tap_high tap_mid tap_low out vdd vss
 
 * decode
-Xinv1    sel[1]    sel1_n    vdd vss  vref_gen_inv
-Xinv0    sel[0]    sel0_n    vdd vss  vref_gen_inv
-Xnorh    sel[1]    sel0_n    pick_high  vdd vss  vref_gen_nor
-Xnorl    sel[0]    sel1_n    pick_low   vdd vss  vref_gen_nor
-Xnorm    pick_high pick_low  pick_mid   vdd vss  vref_gen_nor
-Xinvh    pick_high high_n    vdd vss  vref_gen_inv
-Xinvl    pick_low  low_n     vdd vss  vref_gen_inv
-Xinvm    pick_mid  mid_n     vdd vss  vref_gen_inv
+Xinv1    sel[1]    sel1_n    vdd       vss       vref_gen_inv
+Xinv0    sel[0]    sel0_n    vdd       vss       vref_gen_inv
+Xnorh    sel[1]    sel0_n    pick_high vdd       vss       vref_gen_nor
+Xnorl    sel[0]    sel1_n    pick_low  vdd       vss       vref_gen_nor
+Xnorm    pick_high pick_low  pick_mid  vdd       vss       vref_gen_nor
+Xinvh    pick_high high_n    vdd       vss       vref_gen_inv
+Xinvm    pick_mid  mid_n     vdd       vss       vref_gen_inv
+Xinvl    pick_low  low_n     vdd       vss       vref_gen_inv
 
 * transmission gates
-Xnh      tap_high pick_high out    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ low tap needs the nfet
-Xph      tap_high high_n   out    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ carries the upper taps
-Xnm      tap_mid  pick_mid out    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ low tap needs the nfet
-Xpm      tap_mid  mid_n    out    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ carries the upper taps
-Xnl      tap_low  pick_low out    vss  sky130_fd_pr__nfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ low tap needs the nfet
-Xpl      tap_low  low_n    out    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ carries the upper taps
+Xnh      tap_high  pick_high out      vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}  $ conducts near the low tap
+Xph      tap_high  high_n    out      vdd  sky130_fd_pr__pfet_01v8  w=16  l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}  $ output follows the pad step
+Xnm      tap_mid   pick_mid  out      vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}  $ conducts near the low tap
+Xpm      tap_mid   mid_n     out      vdd  sky130_fd_pr__pfet_01v8  w=16  l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}  $ output follows the pad step
+Xnl      tap_low   pick_low  out      vss  sky130_fd_pr__nfet_01v8  w=8   l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}  $ conducts near the low tap
+Xpl      tap_low   low_n     out      vdd  sky130_fd_pr__pfet_01v8  w=16  l=0.15 nf=1 ad={16*0.29} as={16*0.29} pd={2*(16+0.29)} ps={2*(16+0.29)}  $ output follows the pad step
 
 .ends vref_gen_select
 
@@ -52,10 +52,11 @@ Xpl      tap_low  low_n    out    vdd  sky130_fd_pr__pfet_01v8  w=4    l=0.15 nf
 .subckt vref_gen vref_e vref_o sel_e[1] sel_e[0] sel_o[1] sel_o[0] cal_en pad vdd vss
 
 * ladder
-* Every section is a whole number of identical units, so the taps hold their
-* ratio when head and body resistance move apart over the corners. The main tap
-* sits at 29/41 of VDD, which is exactly the centre of a 34 ohm driver against
-* 48 ohm, and the training taps sit 7 units (307 mV at 1.8 V) either side.
+* Every section is a whole number of identical 166 ohm units, so the taps keep
+* their ratio when head and body resistance move apart over the corners. The
+* main tap sits at 29/41 of VDD, exactly the data centre of a 34 ohm driver
+* against 48 ohm, and the training taps sit 7 units (307 mV at 1.8 V) either
+* side. The 41 units draw 0.26 mA at 1.8 V.
 Xunit1   vss       rung1     vss  sky130_fd_pr__res_high_po_5p73  l=1.65  $ matched unit
 Xunit2   rung1     rung2     vss  sky130_fd_pr__res_high_po_5p73  l=1.65  $ matched unit
 Xunit3   rung2     rung3     vss  sky130_fd_pr__res_high_po_5p73  l=1.65  $ matched unit
@@ -99,24 +100,24 @@ Xunit40  rung39    rung40    vss  sky130_fd_pr__res_high_po_5p73  l=1.65  $ matc
 Xunit41  rung40    vdd       vss  sky130_fd_pr__res_high_po_5p73  l=1.65  $ matched unit
 
 * tap decoupling
-Xdec_high  tap_high  vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=1  $ 1.8 pF, holds the tap
-Xdec_mid   tap_mid   vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=2  $ 3.6 pF, absorbs the calibration step
-Xdec_low   tap_low   vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=1  $ 1.8 pF, holds the tap
+Xdec_high  tap_high  vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=1  $ 1.8 pF, holds the tap
+Xdec_mid   tap_mid   vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=2  $ 3.6 pF, takes the pad charge
+Xdec_low   tap_low   vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=1  $ 1.8 pF, holds the tap
 
 * per-half select
 Xsel_e   sel_e[1] sel_e[0] tap_high tap_mid tap_low vref_e vdd vss  vref_gen_select
 Xsel_o   sel_o[1] sel_o[0] tap_high tap_mid tap_low vref_o vdd vss  vref_gen_select
 
 * output decoupling
-* The kickback of two StrongARM pairs lands here within a few tens of
-* picoseconds, before the select switch can respond, so the outputs carry their
+* The kickback of two StrongARM pairs lands on each output within a few tens
+* of picoseconds, too fast for the select switch, so each output carries its
 * own capacitance.
-Xdec_e     vref_e    vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=4  $ 7.3 pF, kickback below 2 mV
-Xdec_o     vref_o    vss  sky130_fd_pr__cap_mim_m3_1  w=30 l=30 m=4  $ 7.3 pF, kickback below 2 mV
+Xdec_e     vref_e    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=4  $ 7.3 pF, kickback under 2 mV
+Xdec_o     vref_o    vss  sky130_fd_pr__cap_mim_m3_1  w=30  l=30  m=4  $ 7.3 pF, kickback under 2 mV
 
 * calibration shunt
-Xinv_cal cal_en    cal_en_n  vdd vss  vref_gen_inv
-Xncal    pad      cal_en   tap_mid vss  sky130_fd_pr__nfet_01v8  w=1    l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}  $ small pad load
-Xpcal    pad      cal_en_n tap_mid vdd  sky130_fd_pr__pfet_01v8  w=2    l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}  $ settles 200 fF in ns
+Xinv_cal cal_en    cal_en_n  vdd       vss       vref_gen_inv
+Xncal    pad       cal_en    tap_mid  vss  sky130_fd_pr__nfet_01v8  w=4   l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}  $ half the pfet
+Xpcal    pad       cal_en_n  tap_mid  vdd  sky130_fd_pr__pfet_01v8  w=8   l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}  $ ODT leakage drop under 0.5 mV
 
 .ends vref_gen

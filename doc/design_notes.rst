@@ -1,0 +1,57 @@
+============
+Design notes
+============
+
+Each failure met while the lane was built is kept here with its cause and
+the fix that was taken.
+
+1. Pad pulled off vref by the ESD diodes
+========================================
+
+During offset calibration the pad sat 15 to 70 mV below vref although the
+shunt was closed. The kit's ESD diodes carry a default series resistance
+of 600 pohm, which gives ngspice a conductance near 1e11 S, and the solver
+then loses about 8 uA to rounding at a pad near 1.2 V. The diodes of
+dq_pad are now instantiated with ``rs_int=0``, as the kit's own ESD
+wrappers do, and the error fell below 1 uV.
+
+2. Floating DQS inputs in calibration decks
+===========================================
+
+The first offset-search deck left DQS_t and DQS_c unconnected, because the
+far end drives nothing during calibration. The operating point then failed
+on a singular matrix in dqs_rx and ngspice spent minutes in gmin and source
+stepping. Every deck now gives DQS_t and DQS_c their pads and ODT, as on
+the die, so the inputs rest at VDD.
+
+3. Subcircuit expansion time of the kit transistors
+===================================================
+
+A lane deck spent about 40 s in ngspice's subcircuit expansion before its
+first time step, and 1600 kit transistors took 41 s where 400 took 2 s.
+Each kit MOSFET is a subcircuit that carries its own binned model cards,
+and the expansion grows with the square of the instance count. The lane
+bench therefore runs each search (offset calibration, aperture) as one
+ngspice session in pipe mode that alters sources between transients, so
+the circuit is expanded once.
+
+4. An isolated DQS pulse does not toggle dqs_rx
+===============================================
+
+The first strobe-delay table sent one DQS pulse for each code so that the
+line would be empty whenever the code changed. Through the 10 dB channel a
+single 625 ps pulse reaches the pad with too little differential swing, and
+dqs_rx never switched. The table is now measured with the strobe running
+throughout. Each code is set just before the edge that measures it enters
+the line and held until that edge and its falling partner have left, and
+each clock edge is matched to the strobe edge nearest the previous code's
+delay.
+
+5. Operating point of the strobe-path deck
+==========================================
+
+The deck of the strobe path with the quad and both deserialisers as its
+load failed its transient operating point, although a plain ``op`` of the
+same deck converged. Every deck now sets ``option rshunt=1e12``, which
+places 1 Tohm from each node to ground (under 2 pA at 1.8 V), and the
+operating point converges.
