@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * Each output leg is a poly ballast resistor in series with a MOSFET. The
 * ballast is about 70% of a pull-down leg and 45% of a pull-up leg, which
-* keeps the pull-down within 8% of 34 ohm from 0.75 V to 1.27 V. A DRAM
+* keeps the pull-down within 10% of 34 ohm from 0.75 V to 1.27 V. A DRAM
 * calibrates its driver, so legs (pull-down) and legs_up (pull-up) are set per
 * corner from the table below. The pull-down is the pad voltage over the pad
 * current and the pull-up is (VDDQ - pad) over the current, both with the pad
@@ -70,7 +70,7 @@ Xrup    pad       leg_up    sky130_fd_pr__res_generic_po w=2 l=36 m={legs_up}   
 * The legs and diodes give about 200 fF at typical. The plain C is the pad
 * metal that brings the DRAM pad to 250 fF.
 
-Xesdn   vss       pad       sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18    $ small ESD clamp
-Xesdp   pad       vddq      sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=18    $ small ESD clamp
+Xesdn   vss       pad       sky130_fd_pr__diode_pw2nd_05v5 area=20 perim=18 rs_int=0 $ small ESD clamp
+Xesdp   pad       vddq      sky130_fd_pr__diode_pd2nw_05v5 area=20 perim=18 rs_int=0 $ small ESD clamp
 Cpad    pad       vss       45f
 .ends pod_driver

@@ -21,7 +21,7 @@ Vdrive   vdd_drv  0  {vdd}
 * clocks
 * ------------------------------------------------------------------------------
 * Each phase comes from a 100 ohm source with 50 ps edges through two kit
-* inverters sized like the lane's last clock buffer.
+* inverters, so the quad sees real clock edges and loads its own driver.
 Vclke    src_e    0  PULSE(0 {vdd} {tfirst}    50p 50p {ui-50p} {2*ui})
 Vclko    src_o    0  PULSE(0 {vdd} {tfirst+ui} 50p 50p {ui-50p} {2*ui})
 Rclke    src_e    in_e  100
@@ -35,8 +35,8 @@ Xbop1    mid_o  in_o   vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 a
 Xbon1    mid_o  in_o   0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
 Xbop2    clk_o  mid_o  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
 Xbon2    clk_o  mid_o  0       0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Cwclke   clk_e  0  10f
-Cwclko   clk_o  0  10f
+Cwclke   clk_e  0  10f   $ wire
+Cwclko   clk_o  0  10f   $ wire
 
 * ------------------------------------------------------------------------------
 * data and references
@@ -112,6 +112,7 @@ option numdgt=7
 let vddv    = @vquad[dc]
 let half    = vddv/2
 let vcm     = 0.707*vddv
+* training taps one main cursor either side of vref, and the data levels
 let vhi     = 0.868*vddv
 let vlo     = 0.546*vddv
 let dhigh   = 0.890*vddv

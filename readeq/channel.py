@@ -10,6 +10,7 @@ figure from a fresh AC simulation.
 """
 
 import argparse
+import os
 import subprocess
 import sys
 import tempfile
@@ -17,11 +18,14 @@ from pathlib import Path
 
 import numpy as np
 
+from readeq.prbs import prbs7
+
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 AC_DECK = "channel_ac.sp"
 AC_DATA = "channel_ac.txt"
 PULSE_DECK = "channel_pulse.sp"
 PULSE_DATA = "channel_pulse.txt"
+OUTPUTS = {AC_DECK: AC_DATA, PULSE_DECK: PULSE_DATA}
 
 NYQUIST = 800e6
 UI = 625e-12
@@ -106,7 +110,7 @@ def run_deck(deck, directory):
     """
     directory = Path(directory)
     directory.mkdir(parents=True, exist_ok=True)
-    output = directory / (AC_DATA if deck == AC_DECK else PULSE_DATA)
+    output = directory / OUTPUTS[deck]
     output.unlink(missing_ok=True)
     log = directory / (Path(deck).stem + ".log")
     with open(log, "w") as stream:
@@ -228,19 +232,6 @@ def compare_pulses(time_a, pulse_a, time_b, pulse_b, ui=UI):
 # eye estimates
 # ------------------------------------------------------------------------------
 
-def prbs7(length, seed=0x7F):
-    """PRBS7 (x^7 + x^6 + 1) bits as 0/1 from a nonzero 7-bit seed."""
-    state = seed & 0x7F
-    if state == 0:
-        raise ValueError("PRBS7 seed must be nonzero")
-    bits = np.empty(length, dtype=int)
-    for index in range(length):
-        new = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | new) & 0x7F
-        bits[index] = new
-    return bits
-
-
 def _split(victim):
     offsets, values = victim
     offsets = np.asarray(offsets)
@@ -275,7 +266,7 @@ def eye_prbs7(victim, aggressors=(), offset=0.0, dfe_taps=0):
     locked to the victim's. Arguments as for eye_worst.
     """
     offsets, values = _split(victim)
-    symbols = 2 * prbs7(127) - 1
+    symbols = 2 * prbs7(127).astype(int) - 1
     level = np.zeros(symbols.size)
     for shift, cursor in zip(offsets, values):
         if not 1 <= shift <= dfe_taps:
@@ -394,7 +385,8 @@ def plot(path, directory):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m readeq.channel", description=__doc__.splitlines()[0])
-    parser.add_argument("--dir", help="working folder for the simulations")
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="working folder for the simulations (default: $SIGNOFF_DIR)")
     parser.add_argument("--plot", help="write the loss and crosstalk PNG here")
     arguments = parser.parse_args(argv)
     if not arguments.dir and not arguments.plot:

@@ -7,7 +7,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from readeq import compare, decks, energy, eye, spice, waveform
+from readeq import codes, compare, decks, energy, sampling, spice, waveform
 from readeq.decks import UI, START
 from readeq.prbs import prbs7, prbs9, prbs11
 
@@ -43,14 +43,6 @@ def vref_nominal(corner):
     return 0.707 * corner["vdd"]
 
 
-def sampled_decisions(wave, node, clock, vdd):
-    """Slicer outputs read in the middle of each reset phase after an evaluation."""
-    time = wave["time"]
-    falls = waveform.crossings(time, wave[clock], vdd / 2, "falling")
-    falls = falls[falls + UI / 2 < time[-1]]
-    return waveform.interpolate(time, wave[node], falls + UI / 2) > vdd / 2
-
-
 # ------------------------------------------------------------------------------
 # Offset calibration: bracketing binary search, pad shunted to vref
 # ------------------------------------------------------------------------------
@@ -83,7 +75,7 @@ def offset_search(corner, folder):
                             f"wrdata {data} " + " ".join(vectors))
             wave = waveform.read_wrdata(data, vectors)
             for index in range(4):
-                ones = sampled_decisions(wave, SLICERS[index], CLOCKS[index], vdd)[-CAL_CYCLES:]
+                ones = sampling.sampled_decisions(wave, SLICERS[index], CLOCKS[index], vdd)[-CAL_CYCLES:]
                 # still above its threshold: the threshold must rise
                 if np.count_nonzero(ones) * 2 > len(ones):
                     codes[index] = trial[index]
@@ -127,22 +119,10 @@ def ramp_run(corner, folder, codes, name):
         rises = waveform.crossings(time, wave[CLOCKS[index]], vdd / 2, "rising")
         rises = rises[(rises > window[0] + CK_PERIOD) & (rises + 1.5 * UI < window[1])]
         ones = waveform.interpolate(time, wave[SLICERS[index]], rises + 1.5 * UI) > vdd / 2
-        thresholds.append(ramp_crossing(rises, ones, time, wave["v(pad)"],
+        thresholds.append(sampling.ramp_crossing(rises, ones, time, wave["v(pad)"],
                                         wave["v(xlane.vref_e)" if index < 2 else "v(xlane.vref_o)"],
                                         f"{name}: slicer {index}"))
     return thresholds
-
-
-def ramp_crossing(rises, ones, time, din, vref, what):
-    """din less vref midway between the last 0 and the first 1 of a rising ramp."""
-    if ones.all() or not ones.any():
-        raise spice.SimulationError(f"{what} never flips on its ramp")
-    first_one = int(np.argmax(ones))
-    if not ones[first_one:].all():
-        raise spice.SimulationError(f"{what} flips more than once on its ramp")
-    at = rises[first_one - 1:first_one + 1]
-    level = waveform.interpolate(time, din, at) - waveform.interpolate(time, vref, at)
-    return float(level.mean())
 
 
 def dac_table(corner, folder):
@@ -157,11 +137,6 @@ def dac_table(corner, folder):
         slope = (second[index] - first[index]) / (code_b - code_a)
         table.append((slope, first[index] - slope * (code_a - 32)))
     return table
-
-
-def threshold(table, index, code):
-    slope, at_mid = table[index]
-    return at_mid + slope * (code - 32)
 
 
 # ------------------------------------------------------------------------------
@@ -270,9 +245,8 @@ def strobe_run(corner, folder, codes, entry, name, through_channel=False):
         points.append((stop, levels[-1]))
         source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)
     deck = strobe_deck(corner, bits, source, "strobe delay table", through_channel)
-    vectors = ["v(dqs_t)", "v(dqs_c)", "v(strobe)", "v(clk_e)", "v(clk_o)"]
-    if not through_channel:
-        vectors[:2] = ["v(ck)", "v(0)"]
+    vectors = ["v(strobe)", "v(clk_e)", "v(clk_o)"]
+    vectors = (["v(dqs_t)", "v(dqs_c)"] if through_channel else ["v(ck)"]) + vectors
     text, data = probe([f"tran 5p {stop:.4e}"], vectors, folder, name)
     spice.run(deck + "\n" + spice.control(text, []) + "\n.end\n", folder, name)
     wave = waveform.read_wrdata(data, vectors)
@@ -296,21 +270,16 @@ def strobe_run(corner, folder, codes, entry, name, through_channel=False):
             if len(found) < measured[-1] + 1:
                 raise spice.SimulationError(f"{name}: {len(found)} strobe {key} edges, "
                                             f"{measured[-1] + 1} needed")
+    tracked = {key: sampling.track_edges(line[key], clocks[key], measured, 0.4 * UI)
+               for key in ("rise", "fall")}
     rows = []
-    delay = {key: clocks[key][0] - line[key][0] for key in ("rise", "fall")}
     for k, code in enumerate(codes):
-        row = [code]
-        for key, launch_shift in (("rise", 0.0), ("fall", UI)):
-            start_edge = line[key][measured[k]]
-            nearest = clocks[key][int(np.argmin(np.abs(clocks[key] - start_edge - delay[key])))]
-            if abs(nearest - start_edge - delay[key]) > 0.4 * UI:
-                raise spice.SimulationError(f"{name}: lost the {key} edge at code {code}")
-            delay[key] = nearest - start_edge
-            row += [nearest - launches[measured[k]] - launch_shift,
-                    nearest - pad[key][measured[k]]]
-        rows.append((row[0], row[1], row[3], row[2], row[4],
-                     line["rise"][measured[k]] - launches[measured[k]],
-                     line["fall"][measured[k]] - launches[measured[k]] - UI))
+        index = measured[k]
+        rise, fall = tracked["rise"][k], tracked["fall"][k]
+        rows.append((code, rise - launches[index], fall - launches[index] - UI,
+                     rise - pad["rise"][index], fall - pad["fall"][index],
+                     line["rise"][index] - launches[index],
+                     line["fall"][index] - launches[index] - UI))
     return rows
 
 
@@ -322,13 +291,14 @@ def strobe_table(corner, folder):
     part from the pad crossing to the line input, and the check that both
     halves of the table meet there.
     """
-    via_dqs = strobe_run(corner, folder, [0], 0.0, "strobe_dqs", through_channel=True)[0]
-    via_ck = strobe_run(corner, folder, [0], 0.0, "strobe_ck")[0]
     groups = np.array_split(np.arange(128), TABLE_SPLIT)
     with ThreadPoolExecutor(TABLE_SPLIT) as pool:
+        via_dqs = pool.submit(strobe_run, corner, folder, [0], 0.0, "strobe_dqs", True)
+        via_ck = strobe_run(corner, folder, [0], 0.0, "strobe_ck")[0]
         runs = [pool.submit(strobe_run, corner, folder, list(map(int, group)), via_ck[5], f"strobe_{k}")
                 for k, group in enumerate(groups)]
         rows = np.array([row for run in runs for row in run.result()])
+        via_dqs = via_dqs.result()[0]
     # line input to clock, then moved onto the DQS launch and pad crossing
     table = np.zeros((128, 5))
     table[:, 0] = rows[:, 0]
@@ -373,80 +343,6 @@ def pulse_responses(corner, folder):
 # Link model at one phase: the training stand-in
 # ------------------------------------------------------------------------------
 
-def model_levels(grid, responses, low, phase, victim, aggressors):
-    """Slicer-input samples of a periodic pattern by superposition of pulses."""
-    count = len(victim)
-    cursors = int(grid[-1] // UI)
-    levels = np.full(count, low)
-    for name, bits in (("victim", victim), *zip(("aggressor1", "aggressor2"), aggressors)):
-        taps = np.interp(phase + UI * np.arange(cursors), grid, responses[name])
-        for k, tap in enumerate(taps):
-            levels += tap * np.roll(bits, k)
-    return levels
-
-
-def conditional_terms(levels, bits):
-    previous = np.roll(bits, 1)
-    means = [levels[(bits == now) & (previous == before)].mean()
-             for now in (0, 1) for before in (0, 1)]
-    h1 = 0.5 * (levels[previous == 1].mean() - levels[previous == 0].mean())
-    return h1, float(np.mean(means))
-
-
-def dfe_eye(levels, bits, centre, h1):
-    previous = np.roll(bits, 1)
-    thresholds = centre + np.where(previous == 1, h1, -h1)
-    return 2 * min((levels - thresholds)[bits == 1].min(), (thresholds - levels)[bits == 0].min())
-
-
-def choose_phase(grid, responses, low, vref):
-    victim = prbs7(127)
-    aggressors = (prbs9(127 * 4)[:127], prbs11(127 * 4)[:127])
-    peak = grid[int(np.argmax(responses["victim"]))]
-    phases = np.arange(peak - UI, peak + UI, 5e-12)
-    eyes, plain = [], []
-    for phase in phases:
-        levels = model_levels(grid, responses, low, phase, victim, aggressors)
-        h1, centre = conditional_terms(levels, victim)
-        eyes.append(dfe_eye(levels, victim, centre, h1))
-        plain.append(dfe_eye(levels, victim, vref, 0.0))
-    eyes = np.array(eyes)
-    open_phases = phases[eyes > 0]
-    if len(open_phases) == 0:
-        raise spice.SimulationError("the model finds no open DFE eye at any phase")
-    # widest open window, then its centre
-    breaks = np.flatnonzero(np.diff(open_phases) > 6e-12)
-    windows = np.split(open_phases, breaks + 1)
-    widest = max(windows, key=lambda window: window[-1] - window[0])
-    phase = 0.5 * (widest[0] + widest[-1])
-    levels = model_levels(grid, responses, low, phase, victim, aggressors)
-    h1, centre = conditional_terms(levels, victim)
-    delay_centred = phases[int(np.argmax(plain))]
-    return {
-        "phase": phase,
-        "h1": h1,
-        "centre": centre,
-        "eye": dfe_eye(levels, victim, centre, h1),
-        "window": widest[-1] - widest[0],
-        "plain_eye": max(plain),
-        "plain_phase": delay_centred,
-    }
-
-
-def choose_strobe(table, aperture_offset, phase):
-    """The delay code whose apertures on both edges land nearest the phase."""
-    def wrap(value):
-        return (value + UI / 2) % UI - UI / 2
-    errors = np.maximum(np.abs(wrap(table[:, 1] + aperture_offset[0] - phase)),
-                        np.abs(wrap(table[:, 2] + aperture_offset[1] - phase)))
-    best = int(np.argmin(errors))
-    return int(table[best, 0]), float(errors[best])
-
-
-# ------------------------------------------------------------------------------
-# The transistor lane
-# ------------------------------------------------------------------------------
-
 def lane_run(corner, folder, delay_code, codes, bits=LANE_BITS, name="lane"):
     victim = prbs7(bits)
     aggressor1, aggressor2 = prbs9(bits, seed=0x1A5), prbs11(bits, seed=0x3C7)
@@ -459,64 +355,6 @@ def lane_run(corner, folder, delay_code, codes, bits=LANE_BITS, name="lane"):
                "v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "v(qo0)",
                "i(vdd_ip)"]
     return simulate(corner, "PRBS7 lane", body, f"tran 2p {stop:.4e}", vectors, folder, name), victim
-
-
-def word_bits(wave, clock, half, vdd):
-    """Bits of one half, oldest first, read at the falling edge of its word clock."""
-    time = wave["time"]
-    reads = waveform.crossings(time, wave[clock], vdd / 2, "falling")
-    words = [waveform.interpolate(time, wave[f"v(q{half}{bit})"], reads) > vdd / 2
-             for bit in (3, 2, 1, 0)]
-    return np.stack(words, axis=1).reshape(-1).astype(np.uint8), np.repeat(reads, 4)
-
-
-def aperture_samples(wave, vdd, offsets):
-    """Slicer-input voltage and vref at each aperture, in time order, with the half."""
-    time = wave["time"]
-    samples = []
-    for half, clock, vref in ((0, "v(xlane.clk_e)", "v(xlane.vref_e)"),
-                              (1, "v(xlane.clk_o)", "v(xlane.vref_o)")):
-        edges = waveform.crossings(time, wave[clock], vdd / 2, "rising") + offsets[half]
-        edges = edges[(edges > START) & (edges < time[-1])]
-        samples += [(t, half) for t in edges]
-    samples.sort()
-    times = np.array([t for t, _ in samples])
-    halves = np.array([h for _, h in samples])
-    din = waveform.interpolate(time, wave["v(pad)"], times)
-    vref = np.where(halves == 0, waveform.interpolate(time, wave["v(xlane.vref_e)"], times),
-                    waveform.interpolate(time, wave["v(xlane.vref_o)"], times))
-    return times, halves, din, vref
-
-
-def lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift=0.0):
-    """Eye at the apertures (moved by shift) about each bit's selected threshold."""
-    times, halves, din, vref = aperture_samples(wave, vdd, offsets + shift)
-    index = np.rint((times - shift - START - phase) / UI).astype(int)
-    keep = (times - shift > start) & (index >= 1) & (index < len(victim))
-    index, halves, din, vref = index[keep], halves[keep], din[keep], vref[keep]
-    previous = victim[index - 1]
-    # slicers 0 and 2 hold the upper thresholds
-    upper = np.where(halves == 0, deltas[0], deltas[2])
-    lower = np.where(halves == 0, deltas[1], deltas[3])
-    thresholds = vref + np.where(previous == 1, upper, lower)
-    return eye.speculative_eye(din, victim[index], thresholds), len(index)
-
-
-def centre_offset(wave, vdd, offsets, phase, victim, deltas, start):
-    """Shift of the apertures to the middle of the open eye, in seconds."""
-    shifts = np.arange(-0.45 * UI, 0.45 * UI, 5e-12)
-    heights = np.array([lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift)[0].height
-                        for shift in shifts])
-    open_shifts = shifts[heights > 0]
-    if len(open_shifts) == 0:
-        return float("nan"), shifts, heights
-    return 0.5 * (open_shifts[0] + open_shifts[-1]), shifts, heights
-
-
-def clamp_code(value, flags, index):
-    if not 0 <= value <= 63:
-        flags.append(index)
-    return int(min(max(value, 0), 63))
 
 
 def main():
@@ -536,33 +374,33 @@ def main():
         dac, aperture_offset = dac.result(), aperture_offset.result()
 
     # codes, in the order the training finds them
-    model = choose_phase(grid, responses, low, vref)
-    delay_code, placement_error = choose_strobe(table, aperture_offset, model["phase"])
+    model = codes.choose_phase(grid, responses, low, vref)
+    delay_code, placement_error = codes.choose_strobe(table, aperture_offset, model["phase"])
     lsb = float(np.mean([slope for slope, _ in dac]))
     h1_codes = int(np.rint(model["h1"] / lsb))
     centre_codes = int(np.rint((model["centre"] - vref) / lsb))
     flags = []
-    codes = [clamp_code(offset_codes[index] + centre_codes + sign * h1_codes, flags, index)
-             for index, sign in enumerate((1, -1, 1, -1))]
-    deltas = [threshold(dac, index, code) for index, code in enumerate(codes)]
+    slicer_codes = [codes.clamp_code(offset_codes[index] + centre_codes + sign * h1_codes, flags, index)
+                    for index, sign in enumerate((1, -1, 1, -1))]
+    deltas = [codes.threshold(dac, index, code) for index, code in enumerate(slicer_codes)]
 
     # the lane with those codes
-    wave, victim = lane_run(corner, folder, delay_code, codes)
+    wave, victim = lane_run(corner, folder, delay_code, slicer_codes)
     time = wave["time"]
     channel_delay = grid[int(np.argmax(responses["victim"]))]
     start = START + channel_delay + LEAD_UI * UI
-    even_bits, even_reads = word_bits(wave, "v(rclk200)", "e", vdd)
-    odd_bits, odd_reads = word_bits(wave, "v(rclk200_o)", "o", vdd)
+    even_bits, even_reads = sampling.word_bits(wave, "v(rclk200)", "e", vdd)
+    odd_bits, odd_reads = sampling.word_bits(wave, "v(rclk200_o)", "o", vdd)
     pattern = prbs7(127)
     even = compare.compare(compare.half_reference(pattern, 0), even_bits,
                            int(np.count_nonzero(even_reads < start + 8 * UI)))
     odd = compare.compare(compare.half_reference(pattern, 1), odd_bits,
                           int(np.count_nonzero(odd_reads < start + 8 * UI)))
 
-    middle, eye_bits = lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
-    early, _ = lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, -0.2 * UI)
-    late, _ = lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, 0.2 * UI)
-    shift, _, _ = centre_offset(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
+    middle, eye_bits = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
+    early, _ = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, -0.2 * UI)
+    late, _ = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, 0.2 * UI)
+    shift, _, _ = sampling.centre_offset(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
     step = float(np.median(np.diff(table[:, 1])))
     stop = time[-1]
     energy_pj = energy.energy_per_bit(time, [(wave["i(vdd_ip)"], vdd)], start, stop,
@@ -597,7 +435,7 @@ def main():
     }
     for index in range(4):
         figures[f"offset_code{index}"] = offset_codes[index]
-        figures[f"code{index}"] = codes[index]
+        figures[f"code{index}"] = slicer_codes[index]
     for name, value in figures.items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
     np.savetxt(folder / "strobe_table.txt", table, header="code rise_launch fall_launch rise_pad fall_pad (s)")

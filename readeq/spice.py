@@ -45,7 +45,7 @@ def control(run_lines, save):
         "option rshunt=1e12",
         "set wr_singlescale",
         "set wr_vecnames",
-        "option numdgt=7",
+        "option numdgt=10",
         *run_lines,
         *save,
         "quit 0",
@@ -90,7 +90,7 @@ def run(deck, folder, name):
 # ------------------------------------------------------------------------------
 
 SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=7"]
+            "option numdgt=10"]
 
 
 class Session:

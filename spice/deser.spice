@@ -59,30 +59,28 @@ Xop      q         s1        vdd   vdd  sky130_fd_pr__pfet_01v8  w={wpo} l=0.15 
 .subckt deser d s[1] s[0] clk clk_n q[3] q[2] q[1] q[0] obs[1] obs[0] rclk200 rclk100 vdd vss
 
 * retiming clock
-* The retiming flops run on clk_n delayed by four inverters. This brings their
-* setup time at the pins well inside the loop budget at slow and spends hold
-* margin instead, of which there is plenty because d stays valid for 150 ps
-* after clk_n at fast.
-Xlate1   clk_n        late1        vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
+* The retiming flops are clocked by clk and clk_n each inverted three times,
+* which is clk_n late by three gate delays. This brings their setup time at the
+* pins well inside the loop budget at slow and spends hold margin instead,
+* which stays ample because d holds for 150 ps after clk_n at fast.
+Xlate1   clk          late1        vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
 Xlate2   late1        late2        vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
-Xlate3   late2        late3        vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
-Xlate4   late3        late         vdd vss  deser_inverter  wn=0.84 wp=1.68   $ three flops
-Xlaten1  clk          late_n1      vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
+Xlate3   late2        late         vdd vss  deser_inverter  wn=0.84 wp=1.68   $ three flops
+Xlaten1  clk_n        late_n1      vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
 Xlaten2  late_n1      late_n2      vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
-Xlaten3  late_n2      late_n3      vdd vss  deser_inverter  wn=0.42 wp=0.84   $ minimum, sets delay
-Xlaten4  late_n3      late_n       vdd vss  deser_inverter  wn=0.84 wp=1.68   $ three flops
+Xlaten3  late_n2      late_n       vdd vss  deser_inverter  wn=0.84 wp=1.68   $ three flops
 
 * retiming, one UI after the sampling edge
 * The slicer outputs are retimed with d, so obs[1:0] always come from the
 * same sampling edge as q[0] whatever the slicer delay.
-Xretime  d       retimed      late     late_n       vdd vss  deser_flop
-Xretime1 s[1]    retimed1     late     late_n       vdd vss  deser_flop
-Xretime0 s[0]    retimed0     late     late_n       vdd vss  deser_flop
+Xretime  d           retimed      late     late_n       vdd vss  deser_flop
+Xretime1 s[1]        retimed1     late     late_n       vdd vss  deser_flop
+Xretime0 s[0]        retimed0     late     late_n       vdd vss  deser_flop
 
 * shift register, oldest bit in shift3
-Xshift1  retimed shift1       clk_n    clk          vdd vss  deser_flop
-Xshift2  shift1  shift2       clk_n    clk          vdd vss  deser_flop
-Xshift3  shift2  shift3       clk_n    clk          vdd vss  deser_flop
+Xshift1  retimed     shift1       clk_n    clk          vdd vss  deser_flop
+Xshift2  shift1      shift2       clk_n    clk          vdd vss  deser_flop
+Xshift3  shift2      shift3       clk_n    clk          vdd vss  deser_flop
 
 * ripple dividers on clk_n
 * The word edge trails clk_n by the ripple delay of two dividers, which puts
@@ -104,12 +102,12 @@ Xrclk100 eighth_bar   rclk100      vdd vss  deser_inverter  wn=0.84 wp=1.68   $ 
 * word and observation registers
 * These load on the falling edge of rclk200, so q and obs hold still for half
 * a period on either side of the rising edge at which the logic takes them.
-Xword3   shift3  q[3]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
-Xword2   shift2  q[2]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
-Xword1   shift1  q[1]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
-Xword0   retimed q[0]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
-Xobs1    retimed1 obs[1]      load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
-Xobs0    retimed0 obs[0]      load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xword3   shift3      q[3]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xword2   shift2      q[2]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xword1   shift1      q[1]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xword0   retimed     q[0]         load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xobs1    retimed1    obs[1]       load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
+Xobs0    retimed0    obs[0]       load_bar rclk200      vdd vss  deser_flop  wno=0.64 wpo=1.26   $ port load and wire
 
 * wire
 Cwclk    clk          vss  3f     $ wire, spine over four flops

@@ -144,121 +144,121 @@ xin2    buf       n0        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ drives
 * loaded neighbour as every later one.
 * bit0, bit1, bit2, first half
 xline1  n0        n1        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload12   n1    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.62
-xload11   n1    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.62
-xload10   n1    bit0     bit0_n   vdd vss dqs_delay_load  units=1  wcap=0.62
+xload12   n1    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.675  $ 2 of 4 units
+xload11   n1    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ 1 of 2 units
+xload10   n1    bit0     bit0_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ the single unit
 xline2  n1        n2        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload22   n2    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.62
-xload21   n2    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.62
-xload20   n2    bit0     bit0_n   vdd vss dqs_delay_load  units=1  wcap=0.62
+xload22   n2    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.675  $ 2 of 4 units
+xload21   n2    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ 1 of 2 units
+xload20   n2    bit0     bit0_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ the single unit
 
 * spacer
 xline3  n2        n3        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
 
 * bit1, bit2, second half
 xline4  n3        n4        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload42   n4    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.62
-xload41   n4    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.62
+xload42   n4    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.675  $ 2 of 4 units
+xload41   n4    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ 1 of 2 units
 xline5  n4        n5        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload52   n5    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.62
-xload51   n5    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.62
+xload52   n5    bit2     bit2_n   vdd vss dqs_delay_load  units=2  wcap=0.675  $ 2 of 4 units
+xload51   n5    bit1     bit1_n   vdd vss dqs_delay_load  units=1  wcap=0.675  $ 1 of 2 units
 
 * spacer
 xline6  n5        n6        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
 
 * bit3, first half
 xline7  n6        n7        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload73   n7    bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.62
+xload73   n7    bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.675  $ 4 of 8 units
 xline8  n7        n8        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload83   n8    bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.62
+xload83   n8    bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.675  $ 4 of 8 units
 
 * spacer
 xline9  n8        n9        vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
 
 * bit3, second half
 xline10 n9        n10       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload103  n10   bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.62
+xload103  n10   bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.675  $ 4 of 8 units
 xline11 n10       n11       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload113  n11   bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.62
+xload113  n11   bit3     bit3_n   vdd vss dqs_delay_load  units=4  wcap=0.675  $ 4 of 8 units
 
 * spacer
 xline12 n11       n12       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
 
 * lead-in, always on
 xline13 n12       n13       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xlead13   n13   vdd      vss       vdd vss dqs_delay_load  units=8
+xlead13   n13   vdd      vss       vdd vss dqs_delay_load  units=8              $ same as a run node
 xline14 n13       n14       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xlead14   n14   vdd      vss       vdd vss dqs_delay_load  units=8
+xlead14   n14   vdd      vss       vdd vss dqs_delay_load  units=8              $ same as a run node
 
 * therm1
 xline15 n14       n15       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload151  n15   therm1   therm1_n   vdd vss dqs_delay_load  units=8
+xload151  n15   therm1   therm1_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline16 n15       n16       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload161  n16   therm1   therm1_n   vdd vss dqs_delay_load  units=8
+xload161  n16   therm1   therm1_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline17 n16       n17       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload171  n17   therm1   therm1_n   vdd vss dqs_delay_load  units=8
+xload171  n17   therm1   therm1_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline18 n17       n18       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload181  n18   therm1   therm1_n   vdd vss dqs_delay_load  units=8
+xload181  n18   therm1   therm1_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm2
 xline19 n18       n19       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload192  n19   therm2   therm2_n   vdd vss dqs_delay_load  units=8
+xload192  n19   therm2   therm2_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline20 n19       n20       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload202  n20   therm2   therm2_n   vdd vss dqs_delay_load  units=8
+xload202  n20   therm2   therm2_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline21 n20       n21       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload212  n21   therm2   therm2_n   vdd vss dqs_delay_load  units=8
+xload212  n21   therm2   therm2_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline22 n21       n22       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload222  n22   therm2   therm2_n   vdd vss dqs_delay_load  units=8
+xload222  n22   therm2   therm2_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm3
 xline23 n22       n23       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload233  n23   therm3   therm3_n   vdd vss dqs_delay_load  units=8
+xload233  n23   therm3   therm3_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline24 n23       n24       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload243  n24   therm3   therm3_n   vdd vss dqs_delay_load  units=8
+xload243  n24   therm3   therm3_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline25 n24       n25       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload253  n25   therm3   therm3_n   vdd vss dqs_delay_load  units=8
+xload253  n25   therm3   therm3_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline26 n25       n26       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload263  n26   therm3   therm3_n   vdd vss dqs_delay_load  units=8
+xload263  n26   therm3   therm3_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm4
 xline27 n26       n27       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload274  n27   therm4   therm4_n   vdd vss dqs_delay_load  units=8
+xload274  n27   therm4   therm4_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline28 n27       n28       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload284  n28   therm4   therm4_n   vdd vss dqs_delay_load  units=8
+xload284  n28   therm4   therm4_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline29 n28       n29       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload294  n29   therm4   therm4_n   vdd vss dqs_delay_load  units=8
+xload294  n29   therm4   therm4_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline30 n29       n30       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload304  n30   therm4   therm4_n   vdd vss dqs_delay_load  units=8
+xload304  n30   therm4   therm4_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm5
 xline31 n30       n31       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload315  n31   therm5   therm5_n   vdd vss dqs_delay_load  units=8
+xload315  n31   therm5   therm5_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline32 n31       n32       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload325  n32   therm5   therm5_n   vdd vss dqs_delay_load  units=8
+xload325  n32   therm5   therm5_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline33 n32       n33       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload335  n33   therm5   therm5_n   vdd vss dqs_delay_load  units=8
+xload335  n33   therm5   therm5_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline34 n33       n34       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload345  n34   therm5   therm5_n   vdd vss dqs_delay_load  units=8
+xload345  n34   therm5   therm5_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm6
 xline35 n34       n35       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload356  n35   therm6   therm6_n   vdd vss dqs_delay_load  units=8
+xload356  n35   therm6   therm6_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline36 n35       n36       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload366  n36   therm6   therm6_n   vdd vss dqs_delay_load  units=8
+xload366  n36   therm6   therm6_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline37 n36       n37       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload376  n37   therm6   therm6_n   vdd vss dqs_delay_load  units=8
+xload376  n37   therm6   therm6_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline38 n37       n38       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload386  n38   therm6   therm6_n   vdd vss dqs_delay_load  units=8
+xload386  n38   therm6   therm6_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * therm7
 xline39 n38       n39       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload397  n39   therm7   therm7_n   vdd vss dqs_delay_load  units=8
+xload397  n39   therm7   therm7_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline40 n39       n40       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload407  n40   therm7   therm7_n   vdd vss dqs_delay_load  units=8
+xload407  n40   therm7   therm7_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline41 n40       n41       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload417  n41   therm7   therm7_n   vdd vss dqs_delay_load  units=8
+xload417  n41   therm7   therm7_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 xline42 n41       n42       vdd vss dqs_delay_inv    wn=1     wp=3.5    $ sets ps per fF
-xload427  n42   therm7   therm7_n   vdd vss dqs_delay_load  units=8
+xload427  n42   therm7   therm7_n   vdd vss dqs_delay_load  units=8              $ 8 of 32 half loads
 
 * output buffer
 xout1   n42       obuf      vdd vss dqs_delay_inv    wn=1     wp=3.5    $ restores the edge

@@ -46,10 +46,12 @@ xmir3d  mir_b     mir_b     vdd       vdd   sky130_fd_pr__pfet_01v8  w=2     l=0
 xmir3o  amp_b     mir_b     vdd       vdd   sky130_fd_pr__pfet_01v8  w=2     l=0.15  ad=0.58    as=0.58    pd=4.58   ps=4.58   nf=1        $ same as xmir2o
 
 * rail-to-rail, edges tied together
+* The cross-coupled pair is as strong as the stage that drives it, so the
+* two swapped paths cross together and the strobe keeps its duty cycle.
 xsqa    amp_a     sq_a      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ first CMOS stage
 xsqb    amp_b     sq_b      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ first CMOS stage
-xtieab  sq_a      sq_b      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ weak, averages edges
-xtieba  sq_b      sq_a      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ weak, averages edges
+xtieab  sq_a      sq_b      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ pulls the pair into step
+xtieba  sq_b      sq_a      vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ pulls the pair into step
 xbufa   sq_a      rx        vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ true strobe
 xbufb   sq_b      rx_dummy  vdd vss dqs_rx_inv  wn=0.84  wp=2.52   $ matches the load of sq_a
 

@@ -10,24 +10,24 @@
 .subckt slicer_quad_strongarm clk inp inn outp outn xp xn vdd vss
 
 * tail and input pair
-Xtail    tail      clk      vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1       ad={3*0.29}   as={3*0.29}   pd={2*(3+0.29)}   ps={2*(3+0.29)}   $ integration current
-Xinp     xp        inp      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ lvt for 1.2 V common mode
-Xinn     xn        inn      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ matches input device
+Xtail    tail      clk      vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ integration current
+Xinp     xp        inp      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ lvt for 1.2 V common mode
+Xinn     xn        inn      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ matches input device
 
 * regenerative latch
-Xlatnp   outp      outn     xp      vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ regeneration gm
-Xlatnn   outn      outp     xn      vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ regeneration gm
-Xlatpp   outp      outn     vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ restores the high side
-Xlatpn   outn      outp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ restores the high side
+Xlatnp   outp      outn     xp      vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ regeneration gm
+Xlatnn   outn      outp     xn      vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ regeneration gm
+Xlatpp   outp      outn     vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ restores the high side
+Xlatpn   outn      outp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ restores the high side
 
 * precharge
 * The DAC current flows through Xprexp and Xprexn during reset and sets the
 * starting imbalance of xp and xn. Their size sets the DAC gain, so it must
 * change together with the unit current.
-Xpreop   outp      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1       ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ reset within half a cycle
-Xpreon   outn      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1       ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ reset within half a cycle
-Xprexp   xp        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1       ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ sets DAC gain
-Xprexn   xn        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1       ad={1.2*0.29} as={1.2*0.29} pd={2*(1.2+0.29)} ps={2*(1.2+0.29)} $ sets DAC gain
+Xpreop   outp      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ reset within half a cycle
+Xpreon   outn      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ reset within half a cycle
+Xprexp   xp        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ sets DAC gain
+Xprexn   xn        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ sets DAC gain
 
 .ends slicer_quad_strongarm
 
@@ -40,22 +40,22 @@ Xprexn   xn        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.
 .subckt slicer_quad_latch outp outn q qb vdd vss
 
 * input inverters
-Xsetp    set       outp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1       ad={2*0.29}   as={2*0.29}   pd={2*(2+0.29)}   ps={2*(2+0.29)}   $ fast rising set
-Xsetn    set       outp     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1       ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ falls during reset
-Xresp    reset     outn     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1       ad={2*0.29}   as={2*0.29}   pd={2*(2+0.29)}   ps={2*(2+0.29)}   $ fast rising reset
-Xresn    reset     outn     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1       ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ falls during reset
+Xsetp    set       outp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1               ad={2*0.29}    as={2*0.29}    pd={2*(2+0.29)}    ps={2*(2+0.29)}    $ fast rising set
+Xsetn    set       outp     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1               ad={0.5*0.29}  as={0.5*0.29}  pd={2*(0.5+0.29)}  ps={2*(0.5+0.29)}  $ falls during reset
+Xresp    reset     outn     vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1               ad={2*0.29}    as={2*0.29}    pd={2*(2+0.29)}    ps={2*(2+0.29)}    $ fast rising reset
+Xresn    reset     outn     vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1               ad={0.5*0.29}  as={0.5*0.29}  pd={2*(0.5+0.29)}  ps={2*(0.5+0.29)}  $ falls during reset
 
 * q = nor(reset, qb)
-Xqp1     qm        reset    vdd     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ two-high stack
-Xqp2     q         qb       qm      vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ two-high stack
-Xqn1     q         reset    vss     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ pulls q low
-Xqn2     q         qb       vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1       ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ hold
+Xqp1     qm        reset    vdd     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ two-high stack
+Xqp2     q         qb       qm      vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ two-high stack
+Xqn1     q         reset    vss     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ pulls q low
+Xqn2     q         qb       vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1               ad={0.5*0.29}  as={0.5*0.29}  pd={2*(0.5+0.29)}  ps={2*(0.5+0.29)}  $ hold
 
 * qb = nor(set, q)
-Xbp1     bm        set      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ two-high stack
-Xbp2     qb        q        bm      vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1       ad={4*0.29}   as={4*0.29}   pd={2*(4+0.29)}   ps={2*(4+0.29)}   $ two-high stack
-Xbn1     qb        set      vss     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1       ad={1.5*0.29} as={1.5*0.29} pd={2*(1.5+0.29)} ps={2*(1.5+0.29)} $ pulls qb low
-Xbn2     qb        q        vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1       ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ hold
+Xbp1     bm        set      vdd     vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ two-high stack
+Xbp2     qb        q        bm      vdd  sky130_fd_pr__pfet_01v8     w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ two-high stack
+Xbn1     qb        set      vss     vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ pulls qb low
+Xbn2     qb        q        vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1               ad={0.5*0.29}  as={0.5*0.29}  pd={2*(0.5+0.29)}  ps={2*(0.5+0.29)}  $ hold
 
 .ends slicer_quad_latch
 
@@ -71,20 +71,20 @@ Xbn2     qb        q        vss     vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.
 .subckt slicer_quad_mux sel a_b b_b q vdd vss
 
 * select inverter
-Xselp    selb      sel      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1       ad={2*0.29}   as={2*0.29}   pd={2*(2+0.29)}   ps={2*(2+0.29)}   $ drives two gates
-Xseln    selb      sel      vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1       ad={1*0.29}   as={1*0.29}   pd={2*(1+0.29)}   ps={2*(1+0.29)}   $ drives two gates
+Xselp    selb      sel      vdd     vdd  sky130_fd_pr__pfet_01v8     w=2    l=0.15 nf=1               ad={2*0.29}    as={2*0.29}    pd={2*(2+0.29)}    ps={2*(2+0.29)}    $ drives two gates
+Xseln    selb      sel      vss     vss  sky130_fd_pr__nfet_01v8     w=1    l=0.15 nf=1               ad={1*0.29}    as={1*0.29}    pd={2*(1+0.29)}    ps={2*(1+0.29)}    $ drives two gates
 
 * pull-down sel.a_b + selb.b_b
-Xna      q         a_b      na      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1       ad={3*0.29}   as={3*0.29}   pd={2*(3+0.29)}   ps={2*(3+0.29)}   $ two-high stack
-Xnsel    na        sel      vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1       ad={3*0.29}   as={3*0.29}   pd={2*(3+0.29)}   ps={2*(3+0.29)}   $ two-high stack
-Xnb      q         b_b      nb      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1       ad={3*0.29}   as={3*0.29}   pd={2*(3+0.29)}   ps={2*(3+0.29)}   $ two-high stack
-Xnselb   nb        selb     vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1       ad={3*0.29}   as={3*0.29}   pd={2*(3+0.29)}   ps={2*(3+0.29)}   $ two-high stack
+Xna      q         a_b      na      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ two-high stack
+Xnsel    na        sel      vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ two-high stack
+Xnb      q         b_b      nb      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ two-high stack
+Xnselb   nb        selb     vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ two-high stack
 
 * pull-up (a_b' + sel').(b_b' + selb')
-Xpa      q         a_b      pm      vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1       ad={6*0.29}   as={6*0.29}   pd={2*(6+0.29)}   ps={2*(6+0.29)}   $ drives about 35 fF
-Xpsel    q         sel      pm      vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1       ad={6*0.29}   as={6*0.29}   pd={2*(6+0.29)}   ps={2*(6+0.29)}   $ drives about 35 fF
-Xpb      pm        b_b      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1       ad={6*0.29}   as={6*0.29}   pd={2*(6+0.29)}   ps={2*(6+0.29)}   $ drives about 35 fF
-Xpselb   pm        selb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1       ad={6*0.29}   as={6*0.29}   pd={2*(6+0.29)}   ps={2*(6+0.29)}   $ drives about 35 fF
+Xpa      q         a_b      pm      vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1               ad={6*0.29}    as={6*0.29}    pd={2*(6+0.29)}    ps={2*(6+0.29)}    $ drives about 35 fF
+Xpsel    q         sel      pm      vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1               ad={6*0.29}    as={6*0.29}    pd={2*(6+0.29)}    ps={2*(6+0.29)}    $ drives about 35 fF
+Xpb      pm        b_b      vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1               ad={6*0.29}    as={6*0.29}    pd={2*(6+0.29)}    ps={2*(6+0.29)}    $ drives about 35 fF
+Xpselb   pm        selb     vdd     vdd  sky130_fd_pr__pfet_01v8     w=6    l=0.15 nf=1               ad={6*0.29}    as={6*0.29}    pd={2*(6+0.29)}    ps={2*(6+0.29)}    $ drives about 35 fF
 
 .ends slicer_quad_mux
 

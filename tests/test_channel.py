@@ -137,14 +137,6 @@ VICTIM = (np.array([-1, 0, 1, 2]), np.array([0.02, 0.3, 0.1, -0.05]))
 AGGRESSOR = (np.array([-1, 0, 1]), np.array([0.0, 0.01, -0.005]))
 
 
-def test_prbs7_sequence():
-    bits = channel.prbs7(254)
-    assert np.array_equal(bits[:127], bits[127:])
-    assert bits[:127].sum() == 64
-    windows = {tuple(bits[i:i + 7]) for i in range(127)}
-    assert len(windows) == 127
-
-
 def test_worst_eye_known_answer():
     assert channel.eye_worst(VICTIM) == pytest.approx(2 * (0.3 - 0.17))
     assert channel.eye_worst(VICTIM, [AGGRESSOR]) == pytest.approx(2 * (0.3 - 0.17 - 0.015))

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# sampling.py              Decisions, words and eyes from lane waveforms
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+from readeq import eye, spice, waveform
+from readeq.decks import START, UI
+
+
+def sampled_decisions(wave, node, clock, vdd):
+    """Slicer outputs read in the middle of each reset phase after an evaluation."""
+    time = wave["time"]
+    falls = waveform.crossings(time, wave[clock], vdd / 2, "falling")
+    falls = falls[falls + UI / 2 < time[-1]]
+    return waveform.interpolate(time, wave[node], falls + UI / 2) > vdd / 2
+
+
+def ramp_crossing(rises, ones, time, din, vref, what):
+    """din less vref midway between the last 0 and the first 1 of a rising ramp."""
+    if ones.all() or not ones.any():
+        raise spice.SimulationError(f"{what} never flips on its ramp")
+    first_one = int(np.argmax(ones))
+    if not ones[first_one:].all():
+        raise spice.SimulationError(f"{what} flips more than once on its ramp")
+    at = rises[first_one - 1:first_one + 1]
+    level = waveform.interpolate(time, din, at) - waveform.interpolate(time, vref, at)
+    return float(level.mean())
+
+
+def word_bits(wave, clock, half, vdd):
+    """Bits of one half, oldest first, read at the falling edge of its word clock."""
+    time = wave["time"]
+    reads = waveform.crossings(time, wave[clock], vdd / 2, "falling")
+    words = [waveform.interpolate(time, wave[f"v(q{half}{bit})"], reads) > vdd / 2
+             for bit in (3, 2, 1, 0)]
+    return np.stack(words, axis=1).reshape(-1).astype(np.uint8), np.repeat(reads, 4)
+
+
+def aperture_samples(wave, vdd, offsets):
+    """Slicer-input voltage and vref at each aperture, in time order, with the half."""
+    time = wave["time"]
+    samples = []
+    for half, clock, vref in ((0, "v(xlane.clk_e)", "v(xlane.vref_e)"),
+                              (1, "v(xlane.clk_o)", "v(xlane.vref_o)")):
+        edges = waveform.crossings(time, wave[clock], vdd / 2, "rising") + offsets[half]
+        edges = edges[(edges > START) & (edges < time[-1])]
+        samples += [(t, half) for t in edges]
+    samples.sort()
+    times = np.array([t for t, _ in samples])
+    halves = np.array([h for _, h in samples])
+    din = waveform.interpolate(time, wave["v(pad)"], times)
+    vref = np.where(halves == 0, waveform.interpolate(time, wave["v(xlane.vref_e)"], times),
+                    waveform.interpolate(time, wave["v(xlane.vref_o)"], times))
+    return times, halves, din, vref
+
+
+def lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift=0.0):
+    """Eye at the apertures (moved by shift) about each bit's selected threshold."""
+    times, halves, din, vref = aperture_samples(wave, vdd, offsets + shift)
+    index = np.rint((times - shift - START - phase) / UI).astype(int)
+    keep = (times - shift > start) & (index >= 1) & (index < len(victim))
+    index, halves, din, vref = index[keep], halves[keep], din[keep], vref[keep]
+    previous = victim[index - 1]
+    # slicers 0 and 2 hold the upper thresholds
+    upper = np.where(halves == 0, deltas[0], deltas[2])
+    lower = np.where(halves == 0, deltas[1], deltas[3])
+    thresholds = vref + np.where(previous == 1, upper, lower)
+    return eye.speculative_eye(din, victim[index], thresholds), len(index)
+
+
+def centre_offset(wave, vdd, offsets, phase, victim, deltas, start):
+    """Shift of the apertures to the middle of the open eye, in seconds."""
+    shifts = np.arange(-0.45 * UI, 0.45 * UI, 5e-12)
+    heights = np.array([lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift)[0].height
+                        for shift in shifts])
+    open_shifts = shifts[heights > 0]
+    if len(open_shifts) == 0:
+        return float("nan"), shifts, heights
+    return 0.5 * (open_shifts[0] + open_shifts[-1]), shifts, heights
+
+
+def track_edges(inputs, outputs, measured, limit):
+    """Output edge of each measured input edge, for a delay that drifts slowly.
+
+    The first input edge is taken to cause the first output edge. Each later
+    measured edge is matched to the output edge nearest the delay found for
+    the one before; a jump larger than the limit raises.
+    """
+    inputs, outputs = np.asarray(inputs, dtype=float), np.asarray(outputs, dtype=float)
+    if len(inputs) == 0 or len(outputs) == 0:
+        raise ValueError("no edges to track")
+    if max(measured) >= len(inputs):
+        raise ValueError(f"edge {max(measured)} asked for, {len(inputs)} input edges found")
+    delay = outputs[0] - inputs[0]
+    found = []
+    for index in measured:
+        nearest = outputs[int(np.argmin(np.abs(outputs - inputs[index] - delay)))]
+        if abs(nearest - inputs[index] - delay) > limit:
+            raise ValueError(f"lost the edge at input edge {index}")
+        delay = nearest - inputs[index]
+        found.append(nearest)
+    return np.array(found)
