@@ -3,6 +3,8 @@ odt_dc DC levels and centre of the ODT against the far-end driver
 * odt_dc.sp                ODT against the far-end driver at DC
 * ------------------------------------------------------------------------------
 
+.include $ROOT/bench/pod_driver.spice
+
 * ------------------------------------------------------------------------------
 * driver calibration
 * ------------------------------------------------------------------------------

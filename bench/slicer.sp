@@ -306,7 +306,7 @@ alter vrefe dc = $&vcm
 alter vrefo dc = $&vcm
 alter vlevel dc = 0
 
-* levels per UI: two lead-in UIs, then the blocks
+* levels per UI: two settling UIs, then the blocks
 let level = vector(42)*0 + dlow
 let b = 0
 while b < 8

@@ -55,3 +55,23 @@ load failed its transient operating point, although a plain ``op`` of the
 same deck converged. Every deck now sets ``option rshunt=1e12``, which
 places 1 Tohm from each node to ground (under 2 pA at 1.8 V), and the
 operating point converges.
+
+6. Strobe edge moved at a thermometer boundary
+==============================================
+
+In the first strobe table the rising edge at code 16 came out 100 ps early,
+while codes 15 and 17 sat on the 11 ps line. Code 16 flips the four low
+bits and the first thermometer bit together, and the code had been set only
+100 ps before the measuring edge entered the line, so the decoder was still
+settling when the edge passed its first loads. The table now sets each code
+300 ps ahead of its edge and holds it for four strobe periods. The same
+hazard applies whenever the logic moves the code while the strobe runs,
+which is why the code is moved one step at a time.
+
+7. One mismatch draw for all copies of a device
+===============================================
+
+A first DAC showed 1.35 LSB of DNL on mismatch sample 1. The kit's mismatch
+expressions scale with the instance parameter ``mult``, not with the
+simulator's ``m``, so ``m=N`` alone gave N copies one shared draw. The DAC
+and slicer cells now write ``m=N mult=N``, as the kit's netlisters do.

@@ -202,7 +202,7 @@ def aperture(corner, folder):
 # ------------------------------------------------------------------------------
 
 TABLE_PREAMBLE = 3
-TABLE_PERIODS = 3
+TABLE_PERIODS = 4
 TABLE_SPLIT = 4
 
 
@@ -240,7 +240,7 @@ def strobe_run(corner, folder, codes, entry, name, through_channel=False):
         levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
         points = [(0.0, levels[0])]
         for k in range(1, len(codes)):
-            change = launches[measured[k]] + entry - 100e-12
+            change = launches[measured[k]] + entry - 300e-12
             points += [(change - 25e-12, levels[k - 1]), (change + 25e-12, levels[k])]
         points.append((stop, levels[-1]))
         source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)

@@ -9,14 +9,14 @@
 * ------------------------------------------------------------------------------
 * The enables sit on the VDD side of the legs, so their drain junctions hang
 * behind the poly and add almost nothing to the pad capacitance.
-Xen1   top1  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen2   top2  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen3   top3  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen4   top4  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen5   top5  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen6   top6  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen7   top7  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
-Xen8   top8  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen1   top1  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen2   top2  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen3   top3  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen4   top4  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen5   top5  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen6   top6  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen7   top7  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
+Xen8   top8  odt_en_n  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7  l=0.15  nf=1  m=20  mult=20  ad={7*0.29}  as={7*0.29}  pd={2*(7+0.29)}  ps={2*(7+0.29)}  $ about 6% of the leg
 
 * ------------------------------------------------------------------------------
 * poly legs
