@@ -200,12 +200,21 @@ def slicer_code_alters(codes, vdd):
 # Strobe path alone
 # ------------------------------------------------------------------------------
 
-def strobe_path(ck, ck_sel):
+def strobe_path(ck, ck_sel, loads="all"):
     """The lane's strobe path with its wire loads, driving the quad and both deser.
 
     The quad decides a fixed 100 mV input, so its clocks and the deser see
-    their working load without a data path.
+    their working load without a data path. With loads="quad" the deser are
+    left out.
     """
+    deser = """
+xdes_e q_e s1 s0 clk_e clk_o qe3 qe2 qe1 qe0 obs1 obs0
++      rclk200 rclk100 vdd 0                                deser
+xdes_o q_o s3 s2 clk_o clk_e qo3 qo2 qo1 qo0 obs3 obs2
++      rclk200_o rclk100_o vdd 0                            deser
+"""
+    if loads not in ("all", "quad"):
+        raise ValueError(f"loads must be 'all' or 'quad', not {loads!r}")
     return f"xrx    dqs_t dqs_c {ck} {ck_sel} strobe vdd 0 dqs_rx\n" + """
 xdly   strobe strobe_d dly6 dly5 dly4 dly3 dly2 dly1 dly0
 +      vdd 0                                                dqs_delay
@@ -220,8 +229,4 @@ vdin   din  0 DC {0.707*vdd+0.1}
 xquad  din mid mid clk_e clk_o
 +      inj_p3 inj_p2 inj_p1 inj_p0 inj_n3 inj_n2 inj_n1 inj_n0
 +      q_e q_o s3 s2 s1 s0 vdd 0                            slicer_quad
-xdes_e q_e s1 s0 clk_e clk_o qe3 qe2 qe1 qe0 obs1 obs0
-+      rclk200 rclk100 vdd 0                                deser
-xdes_o q_o s3 s2 clk_o clk_e qo3 qo2 qo1 qo0 obs3 obs2
-+      rclk200_o rclk100_o vdd 0                            deser
-"""
+""" + (deser if loads == "all" else "")

@@ -2,6 +2,7 @@
 # lane.py                  Lane bench: block runs, codes, PRBS7 lane
 # ------------------------------------------------------------------------------
 
+import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -87,8 +88,8 @@ def offset_search(corner, folder):
 # DAC thresholds: slow ramps at the pad, two codes per slicer
 # ------------------------------------------------------------------------------
 
-RAMP_CODES = ([16, 48, 16, 48], [48, 16, 48, 16])
-RAMP_NEAR, RAMP_FAR = 0.09, 0.18
+RAMP_CODES = ([22, 42, 22, 42], [42, 22, 42, 22])
+RAMP_NEAR, RAMP_FAR = 0.04, 0.16
 RAMP_TIME = 30e-9
 RAMP_GAP = 2e-9
 
@@ -206,19 +207,19 @@ TABLE_PERIODS = 4
 TABLE_SPLIT = 4
 
 
-def strobe_deck(corner, strobe_bits, delay_source, title, through_channel):
-    """The strobe path, loaded by the quad and both deser, fed by DQS or by CK."""
+def strobe_deck(corner, strobe_bits, delay_source, title, through_channel, loads):
+    """The strobe path fed by DQS through the channel or by CK, with its loads."""
     if through_channel:
         body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
-        body += decks.strobe_path("0", "0")
+        body += decks.strobe_path("0", "0", loads)
         return decks.preamble(corner, title) + body + delay_source
     body = decks.bit_source("ck", "ck", strobe_bits, corner["vdd"])
     body += decks.neighbour("t", "dqs_t") + "\n" + decks.neighbour("c", "dqs_c") + "\n"
-    body += decks.strobe_path("ck", "vdd")
+    body += decks.strobe_path("ck", "vdd", loads)
     return decks.preamble(corner, title, channel=False) + body + delay_source
 
 
-def strobe_run(corner, folder, codes, entry, name, through_channel=False):
+def strobe_run(corner, folder, codes, entry, name, through_channel=False, loads="all"):
     """Delays of both clocks for each code, with DQS running throughout.
 
     The first code is held for a preamble, where the n-th clock edge belongs
@@ -244,7 +245,7 @@ def strobe_run(corner, folder, codes, entry, name, through_channel=False):
             points += [(change - 25e-12, levels[k - 1]), (change + 25e-12, levels[k])]
         points.append((stop, levels[-1]))
         source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)
-    deck = strobe_deck(corner, bits, source, "strobe delay table", through_channel)
+    deck = strobe_deck(corner, bits, source, "strobe delay table", through_channel, loads)
     vectors = ["v(strobe)", "v(clk_e)", "v(clk_o)"]
     vectors = (["v(dqs_t)", "v(dqs_c)"] if through_channel else ["v(ck)"]) + vectors
     text, data = probe([f"tran 5p {stop:.4e}"], vectors, folder, name)
@@ -286,27 +287,30 @@ def strobe_run(corner, folder, codes, entry, name, through_channel=False):
 def strobe_table(corner, folder):
     """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
 
-    The line and clk_gen are swept over every code with dqs_rx clocked from
-    CK, which needs no channel. DQS through the channel at code 0 gives the
-    part from the pad crossing to the line input, and the check that both
-    halves of the table meet there.
+    DQS through the channel into the whole strobe path with all its loads
+    gives the delays at code 0. The line's change with the code is then
+    swept over every code with dqs_rx clocked from CK and the quad alone on
+    the clocks, because the deserialisers' clock load does not depend on the
+    code and costs most of the simulation time. A CK run with every load at
+    code 0 checks that the two feeds meet.
     """
     groups = np.array_split(np.arange(128), TABLE_SPLIT)
-    with ThreadPoolExecutor(TABLE_SPLIT) as pool:
+    with ThreadPoolExecutor(TABLE_SPLIT + 2) as pool:
         via_dqs = pool.submit(strobe_run, corner, folder, [0], 0.0, "strobe_dqs", True)
-        via_ck = strobe_run(corner, folder, [0], 0.0, "strobe_ck")[0]
-        runs = [pool.submit(strobe_run, corner, folder, list(map(int, group)), via_ck[5], f"strobe_{k}")
+        via_ck = pool.submit(strobe_run, corner, folder, [0], 0.0, "strobe_ck")
+        entry = strobe_run(corner, folder, [0], 0.0, "strobe_entry", loads="quad")[0][5]
+        runs = [pool.submit(strobe_run, corner, folder, list(map(int, group)), entry,
+                            f"strobe_{k}", loads="quad")
                 for k, group in enumerate(groups)]
         rows = np.array([row for run in runs for row in run.result()])
-        via_dqs = via_dqs.result()[0]
-    # line input to clock, then moved onto the DQS launch and pad crossing
+        via_dqs, via_ck = via_dqs.result()[0], via_ck.result()[0]
     table = np.zeros((128, 5))
     table[:, 0] = rows[:, 0]
-    for column, entry in ((1, 5), (2, 6)):
-        from_line = rows[:, column] - via_ck[entry]
-        table[:, column] = from_line + via_dqs[entry]
+    for column in (1, 2):
+        table[:, column] = via_dqs[column] + rows[:, column] - rows[0, column]
         table[:, column + 2] = table[:, column] - (via_dqs[column] - via_dqs[column + 2])
-    mismatch = abs(table[0, 1] - via_dqs[1])
+    # both feeds, line input to slicer clock
+    mismatch = abs((via_ck[1] - via_ck[5]) - (via_dqs[1] - via_dqs[5]))
     return table, mismatch
 
 
@@ -357,55 +361,74 @@ def lane_run(corner, folder, delay_code, codes, bits=LANE_BITS, name="lane"):
     return simulate(corner, "PRBS7 lane", body, f"tran 2p {stop:.4e}", vectors, folder, name), victim
 
 
-def main():
-    corner = spice.corner()
-    folder = corner["dir"]
-    vdd = corner["vdd"]
-
-    # block runs at this corner
+def block_runs(corner, folder):
+    """Every block simulation the codes need, run side by side."""
     with ThreadPoolExecutor(5) as pool:
         pulse = pool.submit(pulse_responses, corner, folder)
         table = pool.submit(strobe_table, corner, folder)
-        offset_codes = pool.submit(offset_search, corner, folder)
+        offsets = pool.submit(offset_search, corner, folder)
         dac = pool.submit(dac_table, corner, folder)
-        aperture_offset = pool.submit(aperture, corner, folder)
+        apertures = pool.submit(aperture, corner, folder)
         grid, responses, low, vref = pulse.result()
-        (table, table_mismatch), offset_codes = table.result(), offset_codes.result()
-        dac, aperture_offset = dac.result(), aperture_offset.result()
+        table, table_mismatch = table.result()
+        return {
+            "grid": grid, "responses": responses, "low": low, "vref": vref,
+            "table": table, "table_mismatch": table_mismatch,
+            "offset_codes": offsets.result(), "dac": dac.result(),
+            "aperture": apertures.result(),
+        }
 
-    # codes, in the order the training finds them
-    model = codes.choose_phase(grid, responses, low, vref)
-    delay_code, placement_error = codes.choose_strobe(table, aperture_offset, model["phase"])
-    lsb = float(np.mean([slope for slope, _ in dac]))
-    h1_codes = int(np.rint(model["h1"] / lsb))
-    centre_codes = int(np.rint((model["centre"] - vref) / lsb))
+
+def choose_codes(blocks):
+    """Strobe and slicer codes in the order the training finds them."""
+    model = codes.choose_phase(blocks["grid"], blocks["responses"], blocks["low"], blocks["vref"])
+    delay_code, placement_error = codes.choose_strobe(blocks["table"], blocks["aperture"],
+                                                      model["phase"])
+    # each slicer's own step, as the adaptation would find it
+    slopes = [slope for slope, _ in blocks["dac"]]
+    lsb = float(np.mean(slopes))
+    centre = model["centre"] - blocks["vref"]
     flags = []
-    slicer_codes = [codes.clamp_code(offset_codes[index] + centre_codes + sign * h1_codes, flags, index)
+    slicer_codes = [codes.clamp_code(blocks["offset_codes"][index]
+                                     + int(np.rint((centre + sign * model["h1"]) / slopes[index])),
+                                     flags, index)
                     for index, sign in enumerate((1, -1, 1, -1))]
-    deltas = [codes.threshold(dac, index, code) for index, code in enumerate(slicer_codes)]
+    h1_codes = [(slicer_codes[upper] - slicer_codes[upper + 1]) / 2 for upper in (0, 2)]
+    centre_codes = int(np.rint(centre / lsb))
+    return {
+        "model": model, "delay_code": delay_code, "placement_error": placement_error,
+        "lsb": lsb, "h1_codes": h1_codes, "centre_codes": centre_codes, "flags": flags,
+        "slicer_codes": slicer_codes,
+        "deltas": [codes.threshold(blocks["dac"], index, code)
+                   for index, code in enumerate(slicer_codes)],
+    }
 
-    # the lane with those codes
-    wave, victim = lane_run(corner, folder, delay_code, slicer_codes)
+
+def measure(corner, wave, victim, blocks, choice):
+    """Bits, eyes and energy of a lane run, as the figures of the bench."""
+    vdd = corner["vdd"]
+    model = choice["model"]
     time = wave["time"]
-    channel_delay = grid[int(np.argmax(responses["victim"]))]
+    channel_delay = blocks["grid"][int(np.argmax(blocks["responses"]["victim"]))]
     start = START + channel_delay + LEAD_UI * UI
-    even_bits, even_reads = sampling.word_bits(wave, "v(rclk200)", "e", vdd)
-    odd_bits, odd_reads = sampling.word_bits(wave, "v(rclk200_o)", "o", vdd)
     pattern = prbs7(127)
-    even = compare.compare(compare.half_reference(pattern, 0), even_bits,
-                           int(np.count_nonzero(even_reads < start + 8 * UI)))
-    odd = compare.compare(compare.half_reference(pattern, 1), odd_bits,
-                          int(np.count_nonzero(odd_reads < start + 8 * UI)))
+    halves = []
+    for phase, clock, half in ((0, "v(rclk200)", "e"), (1, "v(rclk200_o)", "o")):
+        bits, reads = sampling.word_bits(wave, clock, half, vdd)
+        lead_in = int(np.count_nonzero(reads < start + 8 * UI))
+        halves.append(compare.compare(compare.half_reference(pattern, phase), bits, lead_in))
+    even, odd = halves
 
-    middle, eye_bits = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
-    early, _ = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, -0.2 * UI)
-    late, _ = sampling.lane_eye(wave, vdd, aperture_offset, model["phase"], victim, deltas, start, 0.2 * UI)
-    shift, _, _ = sampling.centre_offset(wave, vdd, aperture_offset, model["phase"], victim, deltas, start)
+    arguments = (wave, vdd, blocks["aperture"], model["phase"], victim, choice["deltas"], start)
+    middle, eye_bits = sampling.lane_eye(*arguments)
+    early, _ = sampling.lane_eye(*arguments, -0.2 * UI)
+    late, _ = sampling.lane_eye(*arguments, 0.2 * UI)
+    shift, _, _ = sampling.centre_offset(*arguments)
+    table = blocks["table"]
     step = float(np.median(np.diff(table[:, 1])))
     stop = time[-1]
     energy_pj = energy.energy_per_bit(time, [(wave["i(vdd_ip)"], vdd)], start, stop,
                                       (stop - start) / UI)
-
     figures = {
         "errors": even.errors + odd.errors,
         "bits": even.bits + odd.bits,
@@ -417,28 +440,43 @@ def main():
         "eye_late_mv": late.height * 1e3,
         "eye_centre_codes": shift / step,
         "energy_pj": energy_pj,
-        "strobe_code": delay_code,
-        "strobe_error_ps": placement_error * 1e12,
-        "strobe_table_check_ps": table_mismatch * 1e12,
-        "aperture_even_ps": aperture_offset[0] * 1e12,
-        "aperture_odd_ps": aperture_offset[1] * 1e12,
-        "lsb_mv": lsb * 1e3,
+        "strobe_code": choice["delay_code"],
+        "strobe_error_ps": choice["placement_error"] * 1e12,
+        "strobe_table_check_ps": blocks["table_mismatch"] * 1e12,
+        "aperture_even_ps": blocks["aperture"][0] * 1e12,
+        "aperture_odd_ps": blocks["aperture"][1] * 1e12,
+        "lsb_mv": choice["lsb"] * 1e3,
         "h1_mv": model["h1"] * 1e3,
-        "centre_mv": (model["centre"] - vref) * 1e3,
-        "h1_codes": h1_codes,
-        "centre_codes": centre_codes,
+        "centre_mv": (model["centre"] - blocks["vref"]) * 1e3,
+        "h1_codes_even": choice["h1_codes"][0],
+        "h1_codes_odd": choice["h1_codes"][1],
+        "lsb_even_mv": float(np.mean([slope for slope, _ in blocks["dac"][:2]])) * 1e3,
+        "lsb_odd_mv": float(np.mean([slope for slope, _ in blocks["dac"][2:]])) * 1e3,
+        "centre_codes": choice["centre_codes"],
         "model_phase_ps": model["phase"] * 1e12,
         "model_window_ps": model["window"] * 1e12,
         "model_dfe_eye_mv": model["eye"] * 1e3,
         "model_plain_eye_mv": model["plain_eye"] * 1e3,
-        "code_flags": len(flags),
+        "code_flags": len(choice["flags"]),
     }
     for index in range(4):
-        figures[f"offset_code{index}"] = offset_codes[index]
-        figures[f"code{index}"] = slicer_codes[index]
-    for name, value in figures.items():
+        figures[f"offset_code{index}"] = blocks["offset_codes"][index]
+        figures[f"code{index}"] = choice["slicer_codes"][index]
+    return figures
+
+
+def main():
+    corner = spice.corner()
+    folder = corner["dir"]
+    blocks = block_runs(corner, folder)
+    with open(folder / "blocks.pickle", "wb") as out:
+        pickle.dump(blocks, out)
+    np.savetxt(folder / "strobe_table.txt", blocks["table"],
+               header="code, clk_e and clk_o from launch, from the pad crossing (s)")
+    choice = choose_codes(blocks)
+    wave, victim = lane_run(corner, folder, choice["delay_code"], choice["slicer_codes"])
+    for name, value in measure(corner, wave, victim, blocks, choice).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
-    np.savetxt(folder / "strobe_table.txt", table, header="code rise_launch fall_launch rise_pad fall_pad (s)")
     return 0
 
 

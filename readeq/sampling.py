@@ -29,9 +29,13 @@ def ramp_crossing(rises, ones, time, din, vref, what):
 
 
 def word_bits(wave, clock, half, vdd):
-    """Bits of one half, oldest first, read at the falling edge of its word clock."""
+    """Bits of one half, oldest first, read at the rising edge of its word clock.
+
+    The deserialiser loads its words on the falling edge, so they are stable
+    about the rising one.
+    """
     time = wave["time"]
-    reads = waveform.crossings(time, wave[clock], vdd / 2, "falling")
+    reads = waveform.crossings(time, wave[clock], vdd / 2, "rising")
     words = [waveform.interpolate(time, wave[f"v(q{half}{bit})"], reads) > vdd / 2
              for bit in (3, 2, 1, 0)]
     return np.stack(words, axis=1).reshape(-1).astype(np.uint8), np.repeat(reads, 4)

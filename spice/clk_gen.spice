@@ -13,22 +13,22 @@ xp      y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.
 * ------------------------------------------------------------------------------
 * clock split
 * ------------------------------------------------------------------------------
-* Both sampling edges leave the cell as rising edges through the same pair of
-* stages. The odd path has one more rising stage (xodd0), so its driver has a
-* wider PMOS to give that time back. A dummy gate on even1 keeps the two
-* middle stages equally loaded.
+* Both sampling edges leave the cell as rising edges through identical middle
+* stages and drivers, so the two clocks have the same edges at the same load.
+* The even path carries an always-on pass gate in place of the odd path's extra
+* inversion. Its resistance into the gate of xeven1 is sized to the delay of
+* xodd0, which leaves the odd clock about 2 ps late at every corner and offsets
+* the short high phase of the delay line output.
 .subckt clk_gen in clk_e clk_o vdd vss
 
 * even path
-xeven1  in        even1     vdd vss clk_gen_inv  wn=1.26  wp=3.78   $ fanout 6 to driver
-xeven2  even1     clk_e     vdd vss clk_gen_inv  wn=3     wp=9      $ 60 fF slicer and deser load
+xpassn  even0     vdd       in        vss   sky130_fd_pr__nfet_01v8  w=1.4   l=0.15  ad=0.406   as=0.406   pd=3.38   ps=3.38   nf=1  $ delay equals xodd0
+xpassp  even0     vss       in        vdd   sky130_fd_pr__pfet_01v8  w=2.8   l=0.15  ad=0.812   as=0.812   pd=6.18   ps=6.18   nf=1  $ twice the nfet, flat resistance
+xeven1  even0     even1     vdd vss clk_gen_inv  wn=1.8   wp=5.4    $ fanout 3 to driver
+xeven2  even1     clk_e     vdd vss clk_gen_inv  wn=5     wp=15     $ 60 fF slicer and deser load
 
 * odd path
-xodd0   in        odd0      vdd vss clk_gen_inv  wn=2     wp=5      $ fast, light inversion
-xodd1   odd0      odd1      vdd vss clk_gen_inv  wn=1.26  wp=3.78   $ same as even1
-xodd2   odd1      clk_o     vdd vss clk_gen_inv  wn=4.8   wp=20.7   $ rise gains back xodd0
-
-* load match on even1
-xdummyp vdd       even1     vdd       vdd   sky130_fd_pr__pfet_01v8  w=11.7  l=0.15  ad=3.393   as=3.393   pd=23.98  ps=23.98  nf=1  $ xodd2 PMOS excess
-xdummyn vss       even1     vss       vss   sky130_fd_pr__nfet_01v8  w=1.8   l=0.15  ad=0.522   as=0.522   pd=4.18   ps=4.18   nf=1  $ xodd2 NMOS excess
+xodd0   in        odd0      vdd vss clk_gen_inv  wn=1.26  wp=3.78   $ light load on in
+xodd1   odd0      odd1      vdd vss clk_gen_inv  wn=1.8   wp=5.4    $ same as xeven1
+xodd2   odd1      clk_o     vdd vss clk_gen_inv  wn=5     wp=15     $ same as xeven2
 .ends clk_gen

@@ -92,8 +92,8 @@ def test_word_bits_oldest_first_from_own_half():
     time = axis(6 * NS)
     reads = np.array([2.0, 4.5]) * NS
     wave = {"time": time,
-            "v(rclk200_o)": clock(time, reads - 0.5 * NS, 0.5 * NS),
-            "v(rclk200)": clock(time, reads - 0.9 * NS, 0.5 * NS)}
+            "v(rclk200_o)": clock(time, reads, 0.5 * NS),
+            "v(rclk200)": clock(time, reads - 0.4 * NS, 0.5 * NS)}
     words = {"o": [[1, 0, 0, 0], [0, 1, 1, 1]], "e": [[0, 1, 1, 0], [1, 1, 0, 1]]}
     for half, (first, second) in words.items():
         for position, bit in zip((3, 2, 1, 0), zip(first, second)):
