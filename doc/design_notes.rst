@@ -75,3 +75,23 @@ A first DAC showed 1.35 LSB of DNL on mismatch sample 1. The kit's mismatch
 expressions scale with the instance parameter ``mult``, not with the
 simulator's ``m``, so ``m=N`` alone gave N copies one shared draw. The DAC
 and slicer cells now write ``m=N mult=N``, as the kit's netlisters do.
+
+8. Lane runs killed for memory
+==============================
+
+The first runs of the lane bench at the slow and fast corners together were
+killed by the kernel. Each deck that holds the whole lane takes about
+1.5 GB, because every kit transistor carries its own copy of the binned
+models, and the two corners had eighteen ngspice processes between them.
+All benches now share one count of ngspice processes, one for each core and
+for each 2 GB of memory, taken by locking slot files under ``build/``.
+
+9. Even and odd clocks with different edges
+===========================================
+
+In the lane at typical, clk_e rises in 97 ps and clk_o in 59 ps, because
+clk_gen matched the delay of its two paths with a wider PMOS in the odd
+driver. The StrongARMs integrate during the rising clock edge, so the
+threshold DAC step measured in the lane came out larger on the even half
+than on the odd half. The lane bench now measures the step of every slicer
+in place and forms each code with its own step.

@@ -38,8 +38,8 @@ such, and its row stands in ``signoff/pending``.
      - high
      - The centre term learned from the four conditional levels is added to
        every slicer code.
-     - ``bench/odt_dc.sp`` at the three corners prints the centre error. The
-       lane bench prints the centre term it applies (``centre_mv``).
+     - The odt bench prints the centre error at the three corners. The lane
+       bench prints the centre term it applies (``centre_mv``).
    * - DR3
      - The model placed the strobe by the delay line alone, while the real
        aperture follows dqs_rx, the line, clk_gen and the StrongARM.
@@ -71,7 +71,7 @@ such, and its row stands in ``signoff/pending``.
      - high
      - About 10 ps a step at typical or more, loads that do not fall at fast,
        thermometer upper bits.
-     - ``bench/dqs_delay.sp`` at the three corners.
+     - The dqs_delay bench at the three corners, all 128 codes.
    * - DR7
      - A noiseless simulation never gives an observation bit that is high
        half the time, so a search that waits for it never ends.
@@ -116,7 +116,8 @@ such, and its row stands in ``signoff/pending``.
      - high
      - The line is sized for a range of one UI plus a window, about 1015 ps
        at fast, within 25 ps steps at slow.
-     - ``bench/dqs_delay.sp`` prints the range at fast. A model sweep of the
+     - The project's row ``dqs_range_window`` holds the range at fast to
+       1015 ps or more on the dqs_delay bench. A model sweep of the
        DQS-to-DQ skew over one UI is not built yet.
    * - R3
      - h1 learned at the training common modes is applied at the mission
@@ -132,4 +133,4 @@ such, and its row stands in ``signoff/pending``.
      - medium
      - Resolve time measured at both speculative thresholds, both
        polarities, each after a full-swing opposite bit.
-     - ``bench/slicer.sp`` reports the worst of those cases.
+     - The slicer bench reports the worst of those cases as ``resolve_ps``.

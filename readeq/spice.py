@@ -2,8 +2,10 @@
 # spice.py                 ngspice batch runs for the benches
 # ------------------------------------------------------------------------------
 
+import fcntl
 import os
 import subprocess
+import time
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,6 +18,45 @@ HARMLESS = ("warning", "no compatibility mode selected")
 
 class SimulationError(RuntimeError):
     pass
+
+
+# ------------------------------------------------------------------------------
+# Slots
+# ------------------------------------------------------------------------------
+# A lane deck holds about 1.5 GB, because every kit transistor carries its own
+# copy of the binned models. The benches of all corners therefore share one
+# count of ngspice processes, one per core and 2 GB of memory, taken by
+# locking slot files under build/.
+
+SLOT_FOLDER = ROOT / "build" / "ngspice-slots"
+SLOT_MEMORY_GB = 2
+SLOT_POLL = 0.5
+
+
+def slot_count():
+    with open("/proc/meminfo") as info:
+        total_kb = next(int(line.split()[1]) for line in info if line.startswith("MemTotal"))
+    return max(1, min(os.cpu_count() or 1, total_kb // (SLOT_MEMORY_GB * 1024 * 1024)))
+
+
+def take_slot():
+    """Lock a free slot file and return it; waits while every slot is taken."""
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    count = slot_count()
+    while True:
+        for index in range(count):
+            handle = open(SLOT_FOLDER / f"slot{index}", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(SLOT_POLL)
+
+
+def give_slot(handle):
+    fcntl.flock(handle, fcntl.LOCK_UN)
+    handle.close()
 
 
 def corner():
@@ -59,16 +100,18 @@ def start(deck, folder, name):
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / f"{name}.sp"
     path.write_text(deck)
+    slot = take_slot()
     log = open(folder / f"{name}.log", "w")
     process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder,
                                stdout=log, stderr=subprocess.STDOUT)
-    return process, path, log
+    return process, path, log, slot
 
 
 def finish(handle):
     """Wait for a run and return its log text, or raise if it failed."""
-    process, path, log = handle
+    process, path, log, slot = handle
     status = process.wait()
+    give_slot(slot)
     log.close()
     text = Path(log.name).read_text(errors="replace")
     if status != 0:
@@ -107,6 +150,7 @@ class Session:
         self.path = folder / f"{name}.sp"
         self.path.write_text(deck)
         self.log = open(folder / f"{name}.log", "w")
+        self.slot = take_slot()
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder,
                                         stdin=subprocess.PIPE, stdout=subprocess.PIPE,
                                         stderr=subprocess.STDOUT, text=True, bufsize=1)
@@ -148,6 +192,9 @@ class Session:
             except BrokenPipeError:
                 pass
             self.process.wait()
+        if self.slot is not None:
+            give_slot(self.slot)
+            self.slot = None
         self.log.close()
 
     def __enter__(self):

@@ -30,13 +30,44 @@ clk_o rises. Each mux output is retimed on the other half's clock before the
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run named in its last
-column. A figure from a schematic was simulated with junction areas and
-estimated wire loads; no block is drawn yet, so no figure is extracted.
+The table below gives the figures of the sign-off run named under it. Every
+figure comes from a schematic simulated with junction areas and estimated
+wire loads, since no block is drawn yet, and none is from an extracted
+layout. Each error count gives the bits compared. A PRBS7 run of this length
+proves no low error rate.
 
-| Figure | Value | Limit | Source | Run |
-|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, typical | pending | 0 | schematic | |
+| Figure | Typical | Slow | Fast | Limit | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors at 1.6 Gb/s, bits compared | RESULT_ERRORS | | | 0 errors, 127 bits or more | schematic |
+| Vertical eye about the selected threshold | RESULT_EYE | | | 120 mV at slow, extracted | schematic |
+| Eye 0.2 UI early and late | RESULT_EYE_SIDES | | | | schematic |
+| Eye centre from the chosen strobe code | RESULT_CENTRE | | | two codes | schematic |
+| Strobe code chosen | RESULT_STROBE | | | | schematic |
+| Energy per bit, ODT excluded | RESULT_ENERGY | | | 8 pJ/bit at typical | schematic |
+| Data centre against vref, ODT against the driver at DC | RESULT_ODT | | | | schematic |
+| Slicer resolve time, 20 mV, worst case | RESULT_RESOLVE | | | 450 ps at slow, extracted | schematic |
+| Threshold DAC step | RESULT_LSB | | | 7 to 9 mV at typical | schematic |
+| DQS delay range, largest and smallest step | RESULT_DQS | | | 625 ps at fast, 25 ps, 0 ps | schematic |
+| Channel loss at 800 MHz | RESULT_LOSS | | | 10 to 11 dB | channel model |
+
+RESULT_RUN
+
+The slicer codes of the lane come from a search in the lane bench, not from
+the training logic, which is not written yet. The search follows the
+training order: a bracketing binary search of each slicer's offset with the
+pad shunted to vref and the slicers clocked from CK, then the strobe code
+that places both halves' apertures at the centre of the widest open window
+of a superposition model built from the measured pulse responses, then h1
+and the centre term from the model's four conditional levels, each turned
+into codes by that slicer's own measured DAC step. The DAC step is measured
+in the lane itself, where each half is clocked by clk_gen.
+
+The bench measures the strobe path from the DQS pad crossing to the slicer
+clocks for every delay code and both edges. DQS through the channel into the
+whole strobe path gives the delays at code 0, and the line's change with
+the code is swept with dqs_rx clocked from CK and only the quad on the
+clocks, because the deserialisers' clock load does not depend on the code.
+The aperture of each half is found with a 20 mV step at the pad.
 
 ## 3. Blocks
 
@@ -78,15 +109,47 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
-The benches are listed below.
+The benches are listed below, with their duration in the run named in
+section 2.
 
-| Bench | Kind | What it measures |
-|---|---|---|
-| lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane |
-| channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 |
-| `bench/odt_dc.sp` | deck, run by hand | ODT against the far-end driver at DC, with the data centre's distance from vref |
+| Bench | Kind | What it measures | Duration |
+|---|---|---|---|
+| lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane | RESULT_T_LANE |
+| slicer | deck, every corner | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | RESULT_T_SLICER |
+| dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | RESULT_T_DQS |
+| odt | deck, every corner | ODT against the far-end driver at DC, with the data centre's distance from vref | RESULT_T_ODT |
+| channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 | RESULT_T_CHANNEL |
+
+CI took RESULT_CI_TIME on 8 cores in that run. The lane bench dominates,
+because ngspice spends about 40 s expanding the kit's transistor
+subcircuits before each lane deck and the lane costs several CPU seconds
+for each bit simulated.
+
+The channel, far-end driver and DRAM pad are bench models in `bench/`, not
+cells of the IP. The channel is the project's own RLGC model of a
+controller package, a board trace, a DIMM connector with a via stub and a
+DRAM package, with two coupled aggressors. No compliance with a standard is
+claimed. The far end is a transistor POD driver of 34 ohm at every corner,
+as a calibrated DRAM driver is, with a 250 fF pad.
 
 ## 5. Open items
 
 Every row of the specification that is not met, and every part not built
-yet, stands in `signoff/pending` with its reason.
+yet, stands in `signoff/pending` with its reason, and CI prints that list.
+The block budgets of the plan that the first-cut circuits miss are listed
+below. None of them is a row of the specification, and each was measured on
+the block's own bench at the corner named.
+
+| Block | Budget | Measured |
+|---|---|---|
+| slicer_quad | Mux 60 ps, select or data to output, slow | 138 ps; clock to mux output is 359 ps against the 510 ps of slicer and mux together |
+| dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −6.7 ps at slow, code 127 |
+| dqs_delay with clock buffers | 3.0 mW at typical | 3.56 mW at code 127, over budget above about code 79 |
+| clk_gen | Skew of the two sampling edges about 5 ps | 9.5 ps at typical |
+| vref_gen | 0.5 mW | 0.62 mW at fast (0.48 mW at typical) |
+| vref_gen | Calibration shunt settles in about 30 ns | Pad within 0.5 mV of vref in 26 to 77 ns, within 1 mV absolute in 67 to 148 ns; the logic must wait 200 ns after cal_en |
+| dac6 | 8 mV a step at every common mode | Measured in the lane at typical, the even and odd halves differ (lane figures lsb_even_mv and lsb_odd_mv), and the step at the training taps differs from the mission step by about ±24% |
+
+The bench models miss two of their own aims. The far-end driver's rising
+edge is 26 ps at fast, under the 40 ps aimed for, and its pad is 320 fF at
+slow against 250 fF.
