@@ -361,6 +361,18 @@ def lane_run(corner, folder, delay_code, codes, bits=LANE_BITS, name="lane"):
     return simulate(corner, "PRBS7 lane", body, f"tran 2p {stop:.4e}", vectors, folder, name), victim
 
 
+def odt_centre(corner, folder):
+    """The odt bench's deck at this corner: data centre against vref at DC, in mV."""
+    lines = (spice.ROOT / "bench" / "odt_dc.sp").read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
+    deck = (f"* ODT against the far-end driver at DC\n.include {corner['header']}\n"
+            f".include {corner['netlist']}\n{body}\n")
+    found = spice.printed_figures(spice.run(deck, folder, "odt_dc"))
+    if "centre_error_mv" not in found:
+        raise spice.SimulationError("the ODT deck printed no centre error")
+    return found["centre_error_mv"]
+
+
 def block_runs(corner, folder):
     """Every block simulation the codes need, run side by side."""
     with ThreadPoolExecutor(5) as pool:
@@ -369,13 +381,14 @@ def block_runs(corner, folder):
         offsets = pool.submit(offset_search, corner, folder)
         dac = pool.submit(dac_table, corner, folder)
         apertures = pool.submit(aperture, corner, folder)
+        odt = pool.submit(odt_centre, corner, folder)
         grid, responses, low, vref = pulse.result()
         table, table_mismatch = table.result()
         return {
             "grid": grid, "responses": responses, "low": low, "vref": vref,
             "table": table, "table_mismatch": table_mismatch,
             "offset_codes": offsets.result(), "dac": dac.result(),
-            "aperture": apertures.result(),
+            "aperture": apertures.result(), "odt_centre": odt.result(),
         }
 
 
@@ -448,6 +461,7 @@ def measure(corner, wave, victim, blocks, choice):
         "lsb_mv": choice["lsb"] * 1e3,
         "h1_mv": model["h1"] * 1e3,
         "centre_mv": (model["centre"] - blocks["vref"]) * 1e3,
+        "odt_centre_error_mv": blocks["odt_centre"],
         "h1_codes_even": choice["h1_codes"][0],
         "h1_codes_odd": choice["h1_codes"][1],
         "lsb_even_mv": float(np.mean([slope for slope, _ in blocks["dac"][:2]])) * 1e3,

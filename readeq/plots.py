@@ -13,27 +13,14 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from readeq import waveform
+from readeq import spice, waveform
 from readeq.decks import UI
-
-
-def figures(log):
-    """The `name = number` lines of a bench log."""
-    values = {}
-    for line in Path(log).read_text().splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            try:
-                values[name.strip()] = float(value)
-            except ValueError:
-                pass
-    return values
 
 
 def eye_plot(folder, out, log=None):
     folder = Path(folder)
     log = Path(log) if log else folder / "command.log"
-    found = figures(log)
+    found = spice.printed_figures(Path(log).read_text())
     for name in ("eye_mv", "errors", "bits", "strobe_code"):
         if name not in found:
             raise ValueError(f"{log}: no figure {name}")

@@ -4,6 +4,7 @@
 
 import fcntl
 import os
+import re
 import subprocess
 import time
 from pathlib import Path
@@ -18,6 +19,20 @@ HARMLESS = ("warning", "no compatibility mode selected")
 
 class SimulationError(RuntimeError):
     pass
+
+
+FIGURE_LINE = re.compile(r"^\s*\w+ = [-+0-9.eE]+\s*$")
+
+
+def fatal_line(text):
+    """The first line of a log that voids the run, or None."""
+    for line in text.splitlines():
+        low = line.lower()
+        if FIGURE_LINE.match(line) or "->" in low:
+            continue
+        if any(mark in low for mark in FATAL_MARKS) and not any(quiet in low for quiet in HARMLESS):
+            return line.strip()
+    return None
 
 
 # ------------------------------------------------------------------------------
@@ -116,10 +131,9 @@ def finish(handle):
     text = Path(log.name).read_text(errors="replace")
     if status != 0:
         raise SimulationError(f"{path}: ngspice exited {status}, see {log.name}")
-    for line in text.lower().splitlines():
-        if any(mark in line for mark in FATAL_MARKS) and not any(
-                quiet in line for quiet in HARMLESS):
-            raise SimulationError(f"{path}: {line.strip()}")
+    fatal = fatal_line(text)
+    if fatal:
+        raise SimulationError(f"{path}: {fatal}")
     return text
 
 
@@ -177,11 +191,9 @@ class Session:
                 break
             text.append(line)
         self.log.flush()
-        for line in text:
-            low = line.lower()
-            if any(word in low for word in FATAL_MARKS) and not any(
-                    quiet in low for quiet in HARMLESS) and "->" not in low:
-                raise SimulationError(f"{self.path}: {line.strip()}")
+        fatal = fatal_line("".join(text))
+        if fatal:
+            raise SimulationError(f"{self.path}: {fatal}")
         return "".join(text)
 
     def close(self):
@@ -202,3 +214,16 @@ class Session:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def printed_figures(text):
+    """The `name = number` lines of a bench log, as a dict."""
+    values = {}
+    for line in text.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            try:
+                values[name.strip()] = float(value)
+            except ValueError:
+                pass
+    return values
