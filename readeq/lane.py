@@ -146,7 +146,7 @@ def dac_table(corner, folder):
 
 APERTURE_STEP = 0.02
 APERTURE_SPAN = 250e-12
-APERTURE_CYCLES = 4
+APERTURE_CYCLES = 6
 
 
 def aperture(corner, folder):
