@@ -80,11 +80,12 @@ and slicer cells now write ``m=N mult=N``, as the kit's netlisters do.
 ==============================
 
 The first runs of the lane bench at the slow and fast corners together were
-killed by the kernel. Each deck that holds the whole lane takes about
-1.5 GB, because every kit transistor carries its own copy of the binned
-models, and the two corners had eighteen ngspice processes between them.
-All benches now share one count of ngspice processes, one for each core and
-for each 2 GB of memory, taken by locking slot files under ``build/``.
+killed by the kernel. A deck that holds the whole lane takes 1.5 GB, and
+2.8 GB with the channel and far end, because every kit transistor carries
+its own copy of the binned models, and the two corners had eighteen ngspice
+processes between them. All benches now share one count of ngspice
+processes, one for each core and for each 3 GB of memory, taken by locking
+slot files under ``build/``.
 
 9. Even and odd clocks with different edges
 ===========================================

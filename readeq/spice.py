@@ -38,13 +38,13 @@ def fatal_line(text):
 # ------------------------------------------------------------------------------
 # Slots
 # ------------------------------------------------------------------------------
-# A lane deck holds about 1.5 GB, because every kit transistor carries its own
-# copy of the binned models. The benches of all corners therefore share one
-# count of ngspice processes, one per core and 2 GB of memory, taken by
-# locking slot files under build/.
+# A lane deck holds up to about 3 GB, because every kit transistor carries
+# its own copy of the binned models. The benches of all corners therefore
+# share one count of ngspice processes, one per core and 3 GB of memory,
+# taken by locking slot files under build/.
 
 SLOT_FOLDER = ROOT / "build" / "ngspice-slots"
-SLOT_MEMORY_GB = 2
+SLOT_MEMORY_GB = 3
 SLOT_POLL = 0.5
 
 
