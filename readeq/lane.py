@@ -24,8 +24,9 @@ CAL_CYCLES = 3
 # ------------------------------------------------------------------------------
 
 def probe(lines, vectors, folder, name):
+    """Keep only the vectors written out, which holds a long lane to a few hundred MB."""
     data = folder / f"{name}.txt"
-    return lines + [f"wrdata {data} " + " ".join(vectors)], data
+    return ["save " + " ".join(vectors)] + lines + [f"wrdata {data} " + " ".join(vectors)], data
 
 
 def deck(corner, title, body, run, vectors, folder, name, channel=True):
@@ -69,6 +70,7 @@ def offset_search(corner, folder):
     vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
     codes = [0, 0, 0, 0]
     with spice.Session(deck, folder, "offset") as session:
+        session.command("save " + " ".join(vectors))
         for bit in reversed(range(6)):
             trial = [code + (1 << bit) for code in codes]
             data = folder / f"offset_{bit}.txt"
@@ -160,6 +162,7 @@ def aperture(corner, folder):
     deck = clocked_deck(corner, "aperture search", APERTURE_CYCLES, pad_source=source)
     vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
     with spice.Session(deck, folder, "aperture") as session:
+        session.command("save " + " ".join(vectors))
         data = folder / "aperture_clock.txt"
         session.command(f"tran 2p {stop:.4e}", f"wrdata {data} " + " ".join(vectors))
         wave = waveform.read_wrdata(data, vectors)
