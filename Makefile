@@ -49,5 +49,10 @@ channel: venv
 	signoff sim $(CONFIG) channel
 	$(PYTHON) -m readeq.channel --plot doc/img/channel_loss.png
 
+odt: venv
+	for corner in tt_25C_1v80 ss_125C_1v71 ff_n40C_1v89; do \
+	    signoff sim $(CONFIG) odt --corner $$corner || exit 1; \
+	done
+
 clean:
 	rm -rf build

@@ -120,7 +120,7 @@ Clx25   lx2_b2    0          {cctrl}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 ac lin 2000 10meg 20g
 wrdata channel_ac.txt v(thru_out) v(fext1_out) v(fext2_out) v(next1_out) v(next2_out) v(link_out) v(linkx1_out) v(linkx2_out)
 .endc

@@ -22,7 +22,7 @@ set num_threads=1
 option klu
 set wr_singlescale
 set wr_vecnames
-option numdgt=7
+option numdgt=10
 tran 2p 15n 0 5p
 wrdata channel_pulse.txt v(ctrl_v)
 .endc

@@ -18,6 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
+from readeq import waveform
 from readeq.prbs import prbs7
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
@@ -55,43 +56,12 @@ class ChannelDataError(ValueError):
 # ------------------------------------------------------------------------------
 
 def read_wrdata(path):
-    """Read a wrdata file written with wr_singlescale and wr_vecnames.
-
-    Returns the scale column and a dict of vectors by name. A name that
-    appears twice in a row (real and imaginary part of an AC vector) becomes
-    one complex vector.
-    """
-    path = Path(path)
-    if not path.is_file():
-        raise ChannelDataError(f"{path}: no such result file")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise ChannelDataError(f"{path}: fewer than two data rows")
-
-    header = lines[0]
-    if any(len(row) != len(header) for row in lines[1:]):
-        raise ChannelDataError(f"{path}: rows do not match the {len(header)} header names")
+    """The scale column and a dict of vectors by name, from the shared reader."""
     try:
-        rows = np.array([[float(value) for value in row] for row in lines[1:]])
-    except ValueError as error:
-        raise ChannelDataError(f"{path}: non-numeric data ({error})") from None
-    if not np.all(np.isfinite(rows)):
-        raise ChannelDataError(f"{path}: data holds nan or inf")
-    # numdgt=7 can print two close transient points alike, so equal is allowed
-    scale = rows[:, 0]
-    if np.any(np.diff(scale) < 0):
-        raise ChannelDataError(f"{path}: scale column goes backwards")
-
-    vectors = {}
-    column = 1
-    while column < len(header):
-        name = header[column]
-        if column + 1 < len(header) and header[column + 1] == name:
-            vectors[name] = rows[:, column] + 1j * rows[:, column + 1]
-            column += 2
-        else:
-            vectors[name] = rows[:, column]
-            column += 1
+        vectors = waveform.read_wrdata(path)
+    except waveform.WaveformError as error:
+        raise ChannelDataError(str(error)) from None
+    scale = vectors.pop(next(iter(vectors)))
     return scale, vectors
 
 
