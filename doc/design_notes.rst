@@ -96,3 +96,12 @@ driver. The StrongARMs integrate during the rising clock edge, so the
 threshold DAC step measured in the lane came out larger on the even half
 than on the odd half. The lane bench now measures the step of every slicer
 in place and forms each code with its own step.
+
+10. Aperture search too short at the slow corner
+================================================
+
+The first clean sign-off run stopped the lane bench at the slow corner,
+because the aperture search ran four CK periods and the slow strobe path
+placed the odd half's decision after the end of the transient. The search
+now runs six periods, and a sample outside the waveform still fails the
+bench rather than reading a clamped value.

@@ -107,6 +107,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `make test` | Makes the Python environment, runs pytest, runs `signoff run signoff/readeq.toml` whole and prints `signoff/pending` |
 | `make lane` | Runs the lane bench at typical and writes `doc/img/eye_tt.png` |
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
+| `make odt` | Runs the ODT bench at the three corners |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
 The benches are listed below, with their duration in the run named in
@@ -117,7 +118,7 @@ section 2.
 | lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane | RESULT_T_LANE |
 | slicer | deck, every corner | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | RESULT_T_SLICER |
 | dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | RESULT_T_DQS |
-| odt | deck, every corner | ODT against the far-end driver at DC, with the data centre's distance from vref | RESULT_T_ODT |
+| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner and prints `odt_centre_error_mv` | not in the run |
 | channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 | RESULT_T_CHANNEL |
 
 CI took RESULT_CI_TIME on 8 cores in that run. The lane bench dominates,
