@@ -94,8 +94,11 @@ In the lane at typical, clk_e rises in 97 ps and clk_o in 59 ps, because
 clk_gen matched the delay of its two paths with a wider PMOS in the odd
 driver. The StrongARMs integrate during the rising clock edge, so the
 threshold DAC step measured in the lane came out larger on the even half
-than on the odd half. The lane bench now measures the step of every slicer
-in place and forms each code with its own step.
+than on the odd half. clk_gen now has identical drivers on both paths, with
+an always-on pass gate in the even path in place of the odd path's extra
+inversion, and the steps in the lane are 8.47 and 8.34 mV at typical. The
+lane bench also measures the step of every slicer in place and forms each
+code with its own step.
 
 10. Aperture search too short at the slow corner
 ================================================

@@ -9,8 +9,9 @@ other half's last decision. Each slicer's threshold and offset trim are one
 6-bit code on a current DAC at its input pair, 8 mV a step. Every block is
 hand-written SPICE on the kit's devices.
 
-This release holds the whole lane as first-cut transistors, closed at the
-typical corner. The training logic, the link model, the layout of the
+This release holds the whole lane as first-cut transistors. It was closed
+at the typical corner, and its PRBS7 run passes at the slow and fast
+corners too. The training logic, the link model, the layout of the
 slicer quad, the IBIS file and the AMI model are not built yet (section 5).
 
 ## 1. Block diagram
@@ -38,19 +39,30 @@ proves no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, bits compared | RESULT_ERRORS | | | 0 errors, 127 bits or more | schematic |
-| Vertical eye about the selected threshold | RESULT_EYE | | | 120 mV at slow, extracted | schematic |
-| Eye 0.2 UI early and late | RESULT_EYE_SIDES | | | | schematic |
-| Eye centre from the chosen strobe code | RESULT_CENTRE | | | two codes | schematic |
-| Strobe code chosen | RESULT_STROBE | | | | schematic |
-| Energy per bit, ODT excluded | RESULT_ENERGY | | | 8 pJ/bit at typical | schematic |
-| Data centre against vref, ODT against the driver at DC | RESULT_ODT | | | | schematic |
-| Slicer resolve time, 20 mV, worst case | RESULT_RESOLVE | | | 450 ps at slow, extracted | schematic |
-| Threshold DAC step | RESULT_LSB | | | 7 to 9 mV at typical | schematic |
-| DQS delay range, largest and smallest step | RESULT_DQS | | | 625 ps at fast, 25 ps, 0 ps | schematic |
-| Channel loss at 800 MHz | RESULT_LOSS | | | 10 to 11 dB | channel model |
+| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 144 | 0 in 148 | 0 in 144 | 0 errors, 127 bits or more | schematic |
+| Vertical eye about the selected threshold | 287 mV | 316 mV | 257 mV | 120 mV at slow, extracted | schematic |
+| Eye 0.2 UI early and late | 151 and 193 mV | 162 and 193 mV | 151 and 169 mV | | schematic |
+| Eye centre from the chosen strobe code | +1.6 codes | +0.9 codes | +1.5 codes | two codes | schematic |
+| Strobe code chosen | 29 | 10 | 107 | | schematic |
+| Energy per bit, ODT excluded | 3.59 pJ/bit | 3.11 pJ/bit | 4.61 pJ/bit | 8 pJ/bit at typical | schematic |
+| Data centre against vref, ODT against the driver at DC | +0.6 mV | −37.7 mV | +43.9 mV | | schematic |
+| h1 and centre term applied | 106 and +17 mV | 108 and −35 mV | 102 and +61 mV | | schematic |
+| Threshold DAC step in the lane, even and odd half | 8.47 and 8.34 mV | 8.10 and 8.35 mV | 8.34 and 8.34 mV | | schematic |
+| Slicer resolve time, 20 mV, worst case | 266 ps | 357 ps | | 450 ps at slow, extracted | schematic |
+| Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | | 7 to 9 mV at typical | schematic |
+| DAC step at vref_hi and vref_lo | 9.85 and 6.36 mV | 10.36 and 7.58 mV | | | schematic |
+| DQS delay range | | | 1146 ps | 625 ps at fast | schematic |
+| Largest and smallest DQS delay step | 14.0 and 8.2 ps | 22.0 and 12.9 ps | 11.4 and 2.8 ps | 25 ps, 0 ps | schematic |
+| Channel loss at 800 MHz | 10.83 dB | | | 10 to 11 dB | channel model |
 
-RESULT_RUN
+These figures come from one run of `.ci/run` in a clean clone of commit
+94c605e on 2026-12-20, which ended in `SIGNOFF OPEN`. The commits after it
+and before this release changed the channel bench's file reader, the
+Makefile and the documents only. The slicer bench runs at the typical and
+slow corners, where its rows are set. `doc/img/eye_tt.png` shows the slicer
+input at typical from the lane bench of that run, drawn by `python -m
+readeq.plots eye` from its folder, and `doc/img/channel_loss.png` is made by
+`make channel`.
 
 The slicer codes of the lane come from a search in the lane bench, not from
 the training logic, which is not written yet. The search follows the
@@ -115,16 +127,18 @@ section 2.
 
 | Bench | Kind | What it measures | Duration |
 |---|---|---|---|
-| lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane | RESULT_T_LANE |
-| slicer | deck, every corner | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | RESULT_T_SLICER |
-| dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | RESULT_T_DQS |
+| lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane | 45 to 50 min |
+| slicer | deck, typical and slow | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | 5 min |
+| dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | 15 to 18 min |
 | odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner and prints `odt_centre_error_mv` | not in the run |
-| channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 | RESULT_T_CHANNEL |
+| channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 | 20 s |
 
-CI took RESULT_CI_TIME on 8 cores in that run. The lane bench dominates,
-because ngspice spends about 40 s expanding the kit's transistor
-subcircuits before each lane deck and the lane costs several CPU seconds
-for each bit simulated.
+CI took 50 minutes (3017 s) on 8 cores in that run, over the 30 minutes
+aimed for. All benches start together, and the lane bench of each corner
+sets the length. Its block runs take about 25 minutes and its final PRBS7
+transient about 20 minutes, because the whole lane costs several CPU
+seconds for each bit simulated and ngspice spends about 40 s expanding the
+kit's transistor subcircuits before each lane deck.
 
 The channel, far-end driver and DRAM pad are bench models in `bench/`, not
 cells of the IP. The channel is the project's own RLGC model of a
@@ -144,12 +158,11 @@ the block's own bench at the corner named.
 | Block | Budget | Measured |
 |---|---|---|
 | slicer_quad | Mux 60 ps, select or data to output, slow | 138 ps; clock to mux output is 359 ps against the 510 ps of slicer and mux together |
-| dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −6.7 ps at slow, code 127 |
+| dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −3.3 ps at slow through the whole strobe path at code 0; the dqs_delay bench's own input gives up to 13.3 ps at slow over all codes |
 | dqs_delay with clock buffers | 3.0 mW at typical | 3.56 mW at code 127, over budget above about code 79 |
-| clk_gen | Skew of the two sampling edges about 5 ps | 9.5 ps at typical |
 | vref_gen | 0.5 mW | 0.62 mW at fast (0.48 mW at typical) |
 | vref_gen | Calibration shunt settles in about 30 ns | Pad within 0.5 mV of vref in 26 to 77 ns, within 1 mV absolute in 67 to 148 ns; the logic must wait 200 ns after cal_en |
-| dac6 | 8 mV a step at every common mode | Measured in the lane at typical, the even and odd halves differ (lane figures lsb_even_mv and lsb_odd_mv), and the step at the training taps differs from the mission step by about ±24% |
+| dac6 | 8 mV a step at every common mode | The step at the training taps differs from the mission step by about ±24% (section 2) |
 
 The bench models miss two of their own aims. The far-end driver's rising
 edge is 26 ps at fast, under the 40 ps aimed for, and its pad is 320 fF at
