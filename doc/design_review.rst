@@ -38,8 +38,9 @@ such, and its row stands in ``signoff/pending``.
      - high
      - The centre term learned from the four conditional levels is added to
        every slicer code.
-     - The odt bench prints the centre error at the three corners. The lane
-       bench prints the centre term it applies (``centre_mv``).
+     - The lane bench runs the odt deck at its corner and prints the centre
+       error (``odt_centre_error_mv``) beside the centre term it applies
+       (``centre_mv``) at all three corners. ``make odt`` runs the deck alone.
    * - DR3
      - The model placed the strobe by the delay line alone, while the real
        aperture follows dqs_rx, the line, clk_gen and the StrongARM.
