@@ -53,13 +53,18 @@ SLICERS = ["v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)"]
 CLOCKS = ["v(xlane.clk_e)", "v(xlane.clk_e)", "v(xlane.clk_o)", "v(xlane.clk_o)"]
 
 
-def clocked_deck(corner, title, cycles, pad_source="", cal_en="0"):
+def clocked_body(corner, cycles, pad_source="", cal_en="0", codes=(32, 32, 32, 32)):
     """The lane clocked from CK through dqs_rx, with DC sources on the slicer codes."""
-    vdd = corner["vdd"]
-    sources, nodes = decks.slicer_code_sources()
-    body = (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd) + sources + pad_source
+    sources, nodes = decks.slicer_code_sources(codes)
+    return (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, corner["vdd"]) + sources
+            + pad_source
             + decks.lane(0, None, ck="ck", ck_sel="vdd", cal_en=cal_en, odt_en_n="vdd",
                          code_nodes_given=nodes, strobe_pads=True))
+
+
+def clocked_deck(corner, title, cycles, pad_source="", cal_en="0"):
+    """The clocked lane as a whole deck, for a session that alters its codes."""
+    body = clocked_body(corner, cycles, pad_source, cal_en)
     return decks.preamble(corner, title, channel=False) + body + ".end\n"
 
 
@@ -105,12 +110,8 @@ def ramp_run(corner, folder, codes, name):
     stop = high_start + RAMP_TIME
     points = [(0, vref - RAMP_FAR), (START, vref - RAMP_FAR), (low_start, vref - RAMP_NEAR),
               (high_start, vref + RAMP_NEAR), (stop, vref + RAMP_FAR)]
-    cycles = int(stop / CK_PERIOD) + 2
-    sources, nodes = decks.slicer_code_sources(codes)
-    body = (decks.clock_source("ck", "ck", CK_PERIOD, START, cycles, vdd) + sources
-            + decks.pwl_source("ramp", "pad", points)
-            + decks.lane(0, None, ck="ck", ck_sel="vdd", odt_en_n="vdd",
-                         code_nodes_given=nodes, strobe_pads=True))
+    body = clocked_body(corner, int(stop / CK_PERIOD) + 2,
+                        pad_source=decks.pwl_source("ramp", "pad", points), codes=codes)
     vectors = ["v(pad)", "v(xlane.vref_e)", "v(xlane.vref_o)", *CLOCKS[1:3], *SLICERS]
     wave = simulate(corner, "DAC threshold ramps", body, f"tran 5p {stop:.4e}", vectors,
                     folder, name, channel=False)
@@ -223,7 +224,7 @@ def strobe_deck(corner, strobe_bits, delay_source, title, through_channel, loads
 
 
 def strobe_run(corner, folder, codes, entry, name, through_channel=False, loads="all"):
-    """Delays of both clocks for each code, with DQS running throughout.
+    """Delays of both clocks for each code, with the strobe running throughout.
 
     The first code is held for a preamble, where the n-th clock edge belongs
     to the n-th strobe edge. Each later code is set just before the strobe

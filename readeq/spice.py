@@ -92,16 +92,15 @@ def corner():
     }
 
 
+SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12", "set wr_singlescale",
+            "set wr_vecnames", "option numdgt=10"]
+
+
 def control(run_lines, save):
     """A control block that runs once and writes the named vectors."""
     return "\n".join([
         ".control",
-        "set num_threads=1",
-        "option klu",
-        "option rshunt=1e12",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=10",
+        *SETTINGS,
         *run_lines,
         *save,
         "quit 0",
@@ -145,10 +144,6 @@ def run(deck, folder, name):
 # ------------------------------------------------------------------------------
 # Interactive runs
 # ------------------------------------------------------------------------------
-
-SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12", "set wr_singlescale", "set wr_vecnames",
-            "option numdgt=10"]
-
 
 class Session:
     """One ngspice process in pipe mode, so a circuit is expanded once and run many times.
