@@ -51,7 +51,11 @@ SLOT_POLL = 0.5
 def slot_count():
     with open("/proc/meminfo") as info:
         total_kb = next(int(line.split()[1]) for line in info if line.startswith("MemTotal"))
-    return max(1, min(os.cpu_count() or 1, total_kb // (SLOT_MEMORY_GB * 1024 * 1024)))
+    count = max(1, min(os.cpu_count() or 1, total_kb // (SLOT_MEMORY_GB * 1024 * 1024)))
+    # a share of the machine, for work beside other simulations
+    if os.environ.get("READEQ_SLOTS"):
+        count = max(1, min(count, int(os.environ["READEQ_SLOTS"])))
+    return count
 
 
 def take_slot():
