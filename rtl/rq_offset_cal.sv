@@ -38,7 +38,7 @@ module rq_offset_cal (
             else
                 trial[k] = 6'((7'(low[k]) + 7'(high[k])) >> 1);
             trial_code[6*k +: 6]  = trial[k];
-            offset_code[6*k +: 6] = pinned[k] ? (above_low[k] ? 6'd0 : 6'd63) : high[k];
+            offset_code[6*k +: 6] = !done ? 6'd32 : pinned[k] ? (above_low[k] ? 6'd0 : 6'd63) : high[k];
         end
     end
 

@@ -84,58 +84,93 @@ module rq_sequencer (
     // ---------------------------------------------------------------------
     // Controls towards the slices
     // ---------------------------------------------------------------------
+    logic       next_div_rst, next_ck_sel, next_cal_en, next_odt_en_n;
+    logic [1:0] next_sel_e, next_sel_o, next_pattern;
+    logic       next_hold_start, next_mode_cal, next_mode_lms, next_dfe_on, next_lock_request;
+
     always_comb begin
-        div_rst    = 1'b1;
-        ck_sel     = 1'b0;
-        cal_en     = 1'b0;
-        odt_en_n   = 1'b0;
-        sel_e      = 2'd0;
-        sel_o      = 2'd0;
-        pattern    = PATTERN_IDLE;
-        hold_start = 1'b0;
-        mode_cal   = 1'b0;
-        mode_lms   = 1'b0;
-        dfe_on     = learnt;
-        lock_request = 1'b0;
+        next_div_rst    = 1'b1;
+        next_ck_sel     = 1'b0;
+        next_cal_en     = 1'b0;
+        next_odt_en_n   = 1'b0;
+        next_sel_e      = 2'd0;
+        next_sel_o      = 2'd0;
+        next_pattern    = PATTERN_IDLE;
+        next_hold_start = 1'b0;
+        next_mode_cal   = 1'b0;
+        next_mode_lms   = 1'b0;
+        next_dfe_on     = learnt;
+        next_lock_request = 1'b0;
         case (state)
             IDLE: begin
-                odt_en_n   = 1'b1;
-                hold_start = 1'b1;
+                next_odt_en_n   = 1'b1;
+                next_hold_start = 1'b1;
             end
             CAL_WAKE, CAL: begin
-                div_rst  = state == CAL_WAKE && timer < 22'd16;
-                ck_sel   = 1'b1;
-                cal_en   = 1'b1;
-                odt_en_n = 1'b1;
-                mode_cal = 1'b1;
+                next_div_rst  = state == CAL_WAKE && timer < 22'd16;
+                next_ck_sel   = 1'b1;
+                next_cal_en   = 1'b1;
+                next_odt_en_n = 1'b1;
+                next_mode_cal = 1'b1;
             end
             BURST_WAKE: begin
-                div_rst = timer < 22'd16;
-                pattern = PATTERN_PRBS;
+                next_div_rst = timer < 22'd16;
+                next_pattern = PATTERN_PRBS;
             end
             COARSE: begin
-                div_rst = 1'b0;
-                pattern = PATTERN_PRBS;
+                next_div_rst = 1'b0;
+                next_pattern = PATTERN_PRBS;
             end
             LOCK, FINE: begin
-                div_rst      = 1'b0;
-                pattern      = PATTERN_PRBS;
-                lock_request = state == LOCK;
+                next_div_rst      = 1'b0;
+                next_pattern      = PATTERN_PRBS;
+                next_lock_request = state == LOCK;
             end
             LMS: begin
-                div_rst      = 1'b0;
-                pattern      = PATTERN_PRBS;
-                lock_request = 1'b1;
-                mode_lms     = 1'b1;
-                sel_e        = 2'd1;
-                sel_o        = 2'd2;
+                next_div_rst      = 1'b0;
+                next_pattern      = PATTERN_PRBS;
+                next_lock_request = 1'b1;
+                next_mode_lms     = 1'b1;
+                next_sel_e        = 2'd1;
+                next_sel_o        = 2'd2;
             end
             ALIGN: begin
-                div_rst = 1'b0;
-                pattern = PATTERN_MARKER;
+                next_div_rst = 1'b0;
+                next_pattern = PATTERN_MARKER;
             end
             default: ;
         endcase
+    end
+
+    // registered, because div_rst resets the strobe-domain flops and must not glitch
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            div_rst      <= 1'b1;
+            ck_sel       <= 1'b0;
+            cal_en       <= 1'b0;
+            odt_en_n     <= 1'b1;
+            sel_e        <= 2'd0;
+            sel_o        <= 2'd0;
+            pattern      <= PATTERN_IDLE;
+            hold_start   <= 1'b1;
+            mode_cal     <= 1'b0;
+            mode_lms     <= 1'b0;
+            dfe_on       <= 1'b0;
+            lock_request <= 1'b0;
+        end else begin
+            div_rst      <= next_div_rst;
+            ck_sel       <= next_ck_sel;
+            cal_en       <= next_cal_en;
+            odt_en_n     <= next_odt_en_n;
+            sel_e        <= next_sel_e;
+            sel_o        <= next_sel_o;
+            pattern      <= next_pattern;
+            hold_start   <= next_hold_start;
+            mode_cal     <= next_mode_cal;
+            mode_lms     <= next_mode_lms;
+            dfe_on       <= next_dfe_on;
+            lock_request <= next_lock_request;
+        end
     end
 
     // ---------------------------------------------------------------------

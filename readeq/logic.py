@@ -1,0 +1,189 @@
+# ------------------------------------------------------------------------------
+# logic.py                 Logic bench: training RTL on the link model
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import os
+import pickle
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TESTS = ROOT / "tests" / "logic"
+CASES = ROOT / "tests" / "cases"
+TOP = "rq_top"
+
+
+# ------------------------------------------------------------------------------
+# Build and run
+# ------------------------------------------------------------------------------
+
+def build(build_dir, always=True):
+    """Compile the RTL; with always=False a compiled copy that is up to date is kept."""
+    from cocotb_tools.runner import get_runner
+
+    runner = get_runner("icarus")
+    build_dir = Path(build_dir)
+    build_dir.mkdir(parents=True, exist_ok=True)
+    saved = sys.stdout
+    with open(build_dir / "build.log", "a") as stream:
+        try:
+            sys.stdout = stream
+            runner.build(sources=sorted(RTL.glob("*.sv")), hdl_toplevel=TOP, build_dir=build_dir,
+                         timescale=("1ns", "1ps"), build_args=["-g2012"], always=always,
+                         log_file=build_dir / "build.log")
+        finally:
+            sys.stdout = saved
+    return runner
+
+
+def run_job(build_dir, work_dir, job):
+    """Run one job in Icarus and return its result, or None when it could not run."""
+    work_dir = Path(work_dir)
+    work_dir.mkdir(parents=True, exist_ok=True)
+    job_file = work_dir / "job.pickle"
+    result_file = work_dir / "result.json"
+    result_file.unlink(missing_ok=True)
+    job_file.write_bytes(pickle.dumps(job))
+
+    runner = build(build_dir, always=False)
+    # the runner hands its own sys.path to the simulator as PYTHONPATH
+    for folder in (str(ROOT), str(TESTS)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = dict(LOGIC_JOB=str(job_file), LOGIC_RESULT=str(result_file))
+    log = work_dir / "run.log"
+    saved = sys.stdout, sys.stderr
+    with open(log, "w") as stream:
+        try:
+            sys.stdout = sys.stderr = stream
+            runner.test(hdl_toplevel=TOP, test_module="test_logic", build_dir=build_dir,
+                        test_dir=work_dir, extra_env=environment, timescale=("1ns", "1ps"),
+                        results_xml=str(work_dir / "results.xml"))
+        except Exception as error:  # the case counts as not run
+            print(f"run failed: {error}", file=stream)
+        finally:
+            sys.stdout, sys.stderr = saved
+    if not result_file.exists():
+        return None
+    return json.loads(result_file.read_text())
+
+
+# ------------------------------------------------------------------------------
+# Cases
+# ------------------------------------------------------------------------------
+
+def load_blocks(corner):
+    blocks = json.loads((CASES / f"logic_blocks_{corner}.json").read_text())
+    blocks["grid"] = np.asarray(blocks["grid"])
+    blocks["responses"] = {name: np.asarray(value) for name, value in blocks["responses"].items()}
+    blocks["thresholds"] = {name: np.asarray(value) for name, value in blocks["thresholds"].items()}
+    blocks["table"] = np.asarray(blocks["table"])
+    blocks["aperture"] = np.asarray(blocks["aperture"])
+    return blocks
+
+
+def case_blocks(case):
+    blocks = load_blocks(case["corner"])
+    if "delay_scale" in case:
+        table = blocks["table"].copy()
+        table[:, 1:] = table[0, 1:] + (table[:, 1:] - table[0, 1:]) * case["delay_scale"]
+        blocks["table"] = table
+    if "vref_hi_shift_mv" in case:
+        blocks["vref_hi"] += case["vref_hi_shift_mv"] * 1e-3
+    return blocks
+
+
+def jobs():
+    table = json.loads((CASES / "logic_cases.json").read_text())["cases"]
+    standin = bool(os.environ.get("READEQ_LOGIC_STANDIN"))
+    result = {"reset": dict(case=dict(check="reset"), standin=standin)}
+    for name, case in table.items():
+        result[name] = dict(case=case, blocks=case_blocks(case), dqs=case["dqs"], standin=standin)
+    return result
+
+
+def slots():
+    count = os.cpu_count() or 1
+    if os.environ.get("READEQ_SLOTS"):
+        count = min(count, int(os.environ["READEQ_SLOTS"]))
+    return max(1, count)
+
+
+# ------------------------------------------------------------------------------
+# Training for the model bench
+# ------------------------------------------------------------------------------
+
+def train(blocks, dqs, start_code=64, work_dir=None):
+    """Train eight DQs on the given blocks.
+
+    dqs holds eight dicts of Dq arguments (seed, offset_mv, skew_ps,
+    step_scale, divider_phase). Returns each DQ's final codes, the training
+    time in microseconds counted by the logic's own clock, the status, and a
+    trace of (time in us, [(codes, dly)] per DQ).
+    """
+    work_dir = Path(work_dir or tempfile.mkdtemp(prefix="logic_"))
+    build_dir = work_dir / "build"
+    build(build_dir)
+    job = dict(case=dict(check="train", start_code=start_code), blocks=blocks, dqs=list(dqs),
+               standin=bool(os.environ.get("READEQ_LOGIC_STANDIN")))
+    result = run_job(build_dir, work_dir / "train", job)
+    if result is None:
+        raise RuntimeError(f"the training run did not finish, see {work_dir / 'train' / 'run.log'}")
+    return dict(dqs=result["dqs"], training_us=result["training_us"], trace=result["trace"],
+                done=bool(result["done"]), timed_out=bool(result["timed_out"]),
+                flags=dict(calibration=result["cal_flags"], level=result["level_flags"],
+                           sum=result["sum_flags"], window=result["dq_flags"] & 0xFF))
+
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    build_dir = work / "build"
+    build(build_dir)
+
+    table = jobs()
+    only = sys.argv[1:]
+    if only:
+        table = {name: job for name, job in table.items() if name in only}
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(max_workers=slots()) as pool:
+        futures = {pool.submit(run_job, build_dir, work / name, job): name for name, job in table.items()}
+        for future in concurrent.futures.as_completed(futures):
+            results[futures[future]] = future.result()
+
+    failures = unknown = 0
+    broken = []
+    for name in table:
+        result = results[name]
+        if result is None:
+            broken.append(name)
+            print(f"case {name}: could not run, see {work / name / 'run.log'}")
+            continue
+        unknown += result.get("unknown_outputs", 0)
+        time = f"{result['training_us']:.1f} us" if result.get("training_us") else "no training time"
+        if result["misses"]:
+            failures += 1
+            print(f"case {name}: MISS ({time})")
+            for miss in result["misses"]:
+                print(f"    {miss}")
+        else:
+            print(f"case {name}: pass ({time})")
+
+    print(f"failures = {failures + len(broken)}")
+    print(f"cases = {len(table)}")
+    print(f"unknown_outputs = {unknown}")
+    if broken:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,406 @@
+# ------------------------------------------------------------------------------
+# test_logic.py            cocotb cases of the training logic
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import pickle
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import reference  # noqa: E402
+
+PATTERNS = ("idle", "prbs7", "marker", "idle")
+STATES = ("IDLE", "CAL_WAKE", "CAL", "BURST_WAKE", "COARSE", "LOCK", "LMS", "FINE", "ALIGN", "DONE", "FAIL")
+UI = 625e-12
+WORD_NS = 5.0
+LIMIT_US = 1500.0
+
+OUTPUTS = ("code", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst",
+           "pattern", "word", "word_valid", "train_done", "train_error", "prdata", "pready", "pslverr")
+
+# register addresses
+CONTROL, STATUS, CYCLES = 0x000, 0x004, 0x008
+CAL_FLAGS, LEVEL_FLAGS, SUM_FLAGS, DQ_FLAGS = 0x010, 0x014, 0x018, 0x01C
+SWEEP, RATIO = 0x040, 0x04C
+DQ_BASE = 0x100
+
+
+# ------------------------------------------------------------------------------
+# Job
+# ------------------------------------------------------------------------------
+
+def load_job():
+    """The job pickled by readeq.logic: blocks, DQ parameters and case settings."""
+    with open(os.environ["LOGIC_JOB"], "rb") as handle:
+        return pickle.load(handle)
+
+
+def model_class(job):
+    if job.get("standin"):
+        import standin
+        return standin.Dq
+    from readeq import model
+    return model.Dq
+
+
+def unknown_bits(handle):
+    return sum(1 for character in str(handle.value).lower() if character in "xz")
+
+
+# ------------------------------------------------------------------------------
+# APB
+# ------------------------------------------------------------------------------
+
+async def apb_write(dut, address, data):
+    await RisingEdge(dut.clk)
+    dut.psel.value = 1
+    dut.pwrite.value = 1
+    dut.paddr.value = address
+    dut.pwdata.value = data
+    dut.penable.value = 0
+    await RisingEdge(dut.clk)
+    dut.penable.value = 1
+    await RisingEdge(dut.clk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    dut.pwrite.value = 0
+
+
+async def apb_read(dut, address):
+    await RisingEdge(dut.clk)
+    dut.psel.value = 1
+    dut.pwrite.value = 0
+    dut.paddr.value = address
+    dut.penable.value = 0
+    await RisingEdge(dut.clk)
+    dut.penable.value = 1
+    await ReadOnly()
+    text = str(dut.prdata.value).lower()
+    if any(character in "xz" for character in text):
+        dut._log.warning(f"register {address:#05x} reads {text}")
+        apb_read.unknown += sum(character in "xz" for character in text)
+    value = int(text.replace("x", "0").replace("z", "0"), 2)
+    await RisingEdge(dut.clk)
+    dut.psel.value = 0
+    dut.penable.value = 0
+    return value
+
+
+apb_read.unknown = 0
+
+
+def signed8(value):
+    return value - 256 if value & 0x80 else value
+
+
+# ------------------------------------------------------------------------------
+# Slices: eight model DQs behind one strobe timing
+# ------------------------------------------------------------------------------
+
+class Slices:
+    def __init__(self, dut, dqs, parked=None):
+        self.dut = dut
+        self.dqs = dqs
+        self.buffers = [[] for _ in dqs]
+        self.parked = [False] * 8
+        self.park_rule = parked
+        self.park_since = None
+        self.trace = []
+        self.last_trace = -1.0
+        self.marker_words = []
+
+    def controls(self):
+        dut = self.dut
+        code = int(dut.code.value)
+        dly = int(dut.dly.value)
+        sel_e = int(dut.sel_e.value) & 3
+        sel_o = int(dut.sel_o.value) & 3
+        common = dict(sel_e=sel_e, sel_o=sel_o, cal_en=int(dut.cal_en.value) & 1,
+                      ck_sel=int(dut.ck_sel.value) & 1, odt_en_n=int(dut.odt_en_n.value) & 1,
+                      div_rst=int(dut.div_rst.value) & 1, pattern=PATTERNS[int(dut.pattern.value)])
+        result = []
+        for d in range(8):
+            codes = [(code >> (24 * d + 6 * k)) & 63 for k in range(4)]
+            result.append(dict(common, codes=codes, dly=(dly >> (7 * d)) & 127))
+        return result
+
+    def state(self):
+        return STATES[int(self.dut.sequencer.state.value)]
+
+    async def run(self):
+        dut = self.dut
+        rclk100 = 0
+        while True:
+            await Timer(WORD_NS / 2, unit="ns")
+            div_rst = int(dut.div_rst.value) & 1
+            ck_sel = int(dut.ck_sel.value) & 1
+            pattern = PATTERNS[int(dut.pattern.value)]
+            running = not div_rst and (ck_sel or pattern != "idle")
+            enabled = 0
+            if running:
+                for d in range(8):
+                    if not self.parked[d]:
+                        enabled |= 1 << d
+            dut.rclk200.value = enabled
+
+            await Timer(WORD_NS / 2, unit="ns")
+            dut.rclk200.value = 0
+            if div_rst:
+                rclk100 = 0
+            else:
+                rclk100 = (rclk100 ^ enabled) & enabled | (rclk100 & ~enabled & 0xFF)
+            dut.rclk100.value = rclk100
+            if not enabled:
+                continue
+
+            self.apply_park_rule()
+            if any(not self.buffers[d] for d in range(8) if enabled >> d & 1):
+                controls = self.controls()
+                now = cocotb.utils.get_sim_time("us")
+                if now - self.last_trace >= 0.5:
+                    self.last_trace = now
+                    self.trace.append((now, [(c["codes"], c["dly"]) for c in controls]))
+                for d in range(8):
+                    if enabled >> d & 1 and not self.buffers[d]:
+                        q, obs = self.dqs[d].words(controls[d], 2)
+                        self.buffers[d].extend(zip(q, obs))
+            q_all, obs_all = 0, 0
+            for d in range(8):
+                if enabled >> d & 1 and self.buffers[d]:
+                    q_row, obs_row = self.buffers[d].pop(0)
+                    q_value = sum(int(bit) << (7 - i) for i, bit in enumerate(q_row))
+                    obs_value = sum(int(bit) << i for i, bit in enumerate(obs_row))
+                    q_all |= q_value << (8 * d)
+                    obs_all |= obs_value << (4 * d)
+            dut.q.value = q_all
+            dut.obs.value = obs_all
+
+    def apply_park_rule(self):
+        rule = self.park_rule
+        if not rule or self.parked[rule["dq"]]:
+            return
+        if self.state() == rule["state"]:
+            now = cocotb.utils.get_sim_time("us")
+            if self.park_since is None:
+                self.park_since = now
+            if now - self.park_since >= rule.get("after_us", 0.0):
+                self.parked[rule["dq"]] = True
+
+
+# ------------------------------------------------------------------------------
+# Bring-up
+# ------------------------------------------------------------------------------
+
+async def reset(dut):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "q", "obs", "rclk200", "rclk100"):
+        getattr(dut, name).value = 0
+    # reset is asserted after time zero so that every flop sees its edge
+    dut.rst_n.value = 1
+    await Timer(1, unit="ns")
+    dut.rst_n.value = 0
+    cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
+    await Timer(55, unit="ns")
+    dut.rst_n.value = 1
+    await Timer(20, unit="ns")
+
+
+def step_ratio(blocks, half):
+    mission = np.asarray(blocks["thresholds"]["mission"])
+    training = np.asarray(blocks["thresholds"]["training"])
+    slicers = (0, 1) if half == 0 else (2, 3)
+    ratios = [(training[k, 40] - training[k, 24]) / (mission[k, 40] - mission[k, 24]) for k in slicers]
+    return int(round(np.mean(ratios) * 256))
+
+
+async def read_results(dut):
+    status = await apb_read(dut, STATUS)
+    result = dict(
+        status=status,
+        busy=status & 1, done=status >> 1 & 1, error=status >> 2 & 1, timed_out=status >> 3 & 1,
+        align_ok=status >> 4 & 1, timeout_state=STATES[status >> 12 & 15], state=STATES[status >> 16 & 15],
+        iterations=status >> 20 & 15, active=status >> 24 & 255,
+        cycles=await apb_read(dut, CYCLES),
+        cal_flags=await apb_read(dut, CAL_FLAGS),
+        level_flags=await apb_read(dut, LEVEL_FLAGS),
+        sum_flags=await apb_read(dut, SUM_FLAGS),
+        dq_flags=await apb_read(dut, DQ_FLAGS),
+        dqs=[],
+    )
+    for d in range(8):
+        codes = await apb_read(dut, DQ_BASE + 16 * d)
+        offsets = await apb_read(dut, DQ_BASE + 16 * d + 4)
+        taps = await apb_read(dut, DQ_BASE + 16 * d + 8)
+        errors = await apb_read(dut, DQ_BASE + 16 * d + 12)
+        result["dqs"].append(dict(
+            codes=[codes >> (8 * k) & 63 for k in range(4)],
+            offsets=[offsets >> (8 * k) & 63 for k in range(4)],
+            h1=signed8(taps & 255), centre=signed8(taps >> 8 & 255), dly=taps >> 16 & 127,
+            bit_slip=taps >> 24 & 15, word_slip=taps >> 28 & 3, errors=errors))
+    result["training_us"] = result["cycles"] * 0.01
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def expected_offsets(blocks, parameters):
+    return [reference.offset_code(blocks, k, parameters["offset_mv"][k], parameters["step_scale"][k])
+            for k in range(4)]
+
+
+def check(job, blocks, result, aligned_words):
+    case = job["case"]
+    kind = case.get("check", "train")
+    misses = []
+
+    def expect(condition, text):
+        if not condition:
+            misses.append(text)
+
+    if kind == "train":
+        return misses
+
+    if kind == "parked":
+        expect(result["timed_out"], "no time-out with the strobe parked")
+        expect(result["timeout_state"] in (case["park_state"], "CAL_WAKE", "BURST_WAKE"),
+               f"time-out in {result['timeout_state']}, parked in {case['park_state']}")
+        expect(not (result["active"] >> case["park_dq"] & 1), "parked DQ still shows strobe activity")
+        return misses
+
+    expect(result["done"] and not result["timed_out"],
+           f"training did not finish (state {result['state']}, time-out in {result['timeout_state']})")
+
+    if kind == "no_window":
+        expect(result["dq_flags"] & 0xFF == 0xFF, f"no-window flags {result['dq_flags'] & 0xFF:#04x}, not 0xff")
+        return misses
+
+    if kind == "offset_beyond_trim":
+        bit = 4 * case["dq"] + case["slicer"]
+        expect(result["cal_flags"] >> bit & 1, "pinned offset not flagged")
+        expect(result["cal_flags"] & ~(1 << bit) == 0, f"other calibration flags {result['cal_flags']:#010x}")
+        return misses
+
+    if kind == "level_flag":
+        bit = 4 * case["dq"] + case["slicer"]
+        expect(result["level_flags"] >> bit & 1, "level at the DAC rail not flagged")
+        return misses
+
+    if kind == "sum_flag":
+        bit = 4 * case["dq"] + case["slicer"]
+        expect(result["sum_flags"] >> bit & 1, "code sum below zero not flagged")
+        dq = result["dqs"][case["dq"]]
+        expect(dq["codes"][case["slicer"]] == 0, f"clamped code {dq['codes'][case['slicer']]}, not 0")
+        return misses
+
+    # normal training and the start-code cases
+    expect(result["align_ok"], "words not aligned across the DQs")
+    expect(result["cal_flags"] == 0 and result["level_flags"] == 0 and result["sum_flags"] == 0
+           and result["dq_flags"] & 0xFF == 0,
+           f"flags set: cal {result['cal_flags']:#x} level {result['level_flags']:#x} "
+           f"sum {result['sum_flags']:#x} window {result['dq_flags'] & 0xFF:#x}")
+    expect(result["training_us"] <= 2000, f"training took {result['training_us']:.1f} us")
+    if aligned_words:
+        rows = {tuple(row) for row in aligned_words}
+        expect(all(len(set(row)) == 1 for row in rows), "aligned words differ between DQs")
+    tolerance = 0.05 if kind == "centre" else 0.1
+    for d, parameters in enumerate(job["dqs"]):
+        dq = result["dqs"][d]
+        wanted = expected_offsets(blocks, parameters)
+        for k in range(4):
+            expect(abs(dq["offsets"][k] - wanted[k]) <= 1,
+                   f"DQ{d} slicer {k} offset code {dq['offsets'][k]}, expected {wanted[k]}")
+        centre, h1_volts = reference.eye_centre(blocks, parameters["skew_ps"])
+        if centre is None:
+            misses.append(f"DQ{d}: the reference finds no eye")
+            continue
+        step = np.mean([reference.mission_step(blocks, k, parameters["step_scale"][k]) for k in range(4)])
+        table = np.asarray(blocks["table"])
+        ui_per_code = (table[-1, 1] - table[0, 1]) / 127 / UI
+        expect(abs(dq["dly"] - centre) * ui_per_code <= tolerance,
+               f"DQ{d} delay code {dq['dly']}, eye centre {centre:.1f} "
+               f"({abs(dq['dly'] - centre) * ui_per_code:.3f} UI off)")
+        expect(abs(dq["h1"] - h1_volts / step) <= 1,
+               f"DQ{d} h1 {dq['h1']} codes, model {h1_volts / step:.2f} at the eye centre")
+    return misses
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def training(dut):
+    job = load_job()
+    case = job["case"]
+    if case.get("check") == "reset":
+        await reset_case(dut, job)
+        return
+    blocks = job["blocks"]
+    Dq = model_class(job)
+    dqs = [Dq(blocks, p["seed"], offset_mv=tuple(p["offset_mv"]), skew_ps=p["skew_ps"],
+              step_scale=tuple(p["step_scale"]), divider_phase=p["divider_phase"]) for p in job["dqs"]]
+
+    await reset(dut)
+    park = None
+    if "park_dq" in case:
+        park = dict(dq=case["park_dq"], state=case["park_state"], after_us=case.get("park_after_us", 0.0))
+    slices = Slices(dut, dqs, park)
+    cocotb.start_soon(slices.run())
+
+    await apb_write(dut, RATIO, step_ratio(blocks, 0) | step_ratio(blocks, 1) << 16)
+    start = case.get("start_code", 64)
+    await apb_write(dut, SWEEP, start | 64 << 8 | 6 << 16 | 6 << 24)
+    await apb_write(dut, CONTROL, 1)
+
+    # aligned words of the last marker words
+    aligned = []
+    started = cocotb.utils.get_sim_time("us")
+    while cocotb.utils.get_sim_time("us") - started < LIMIT_US:
+        await RisingEdge(dut.clk)
+        state = slices.state()
+        if state == "ALIGN" and int(dut.valid.value):
+            word = int(dut.word.value)
+            aligned.append([word >> (16 * d) & 0xFFFF for d in range(8)])
+            aligned = aligned[-8:]
+        if state in ("DONE", "FAIL"):
+            break
+
+    result = await read_results(dut)
+    result["aligned"] = aligned
+    result["trace"] = slices.trace
+    result["misses"] = check(job, blocks, result, aligned)
+    result["unknown_outputs"] = 0
+    Path(os.environ["LOGIC_RESULT"]).write_text(json.dumps(result))
+
+
+async def reset_case(dut, job):
+    """Reset with no strobe, then a start that must end by time-out, all outputs known."""
+    await reset(dut)
+    await Timer(200, unit="ns")
+    unknown = sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    await apb_write(dut, 0x020, 4)
+    await apb_write(dut, CONTROL, 1)
+    await Timer(2, unit="us")
+    for _ in range(200):
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        unknown += sum(unknown_bits(getattr(dut, name)) for name in OUTPUTS)
+    await Timer(1, unit="ns")
+    result = await read_results(dut)
+    unknown += apb_read.unknown
+    result["unknown_outputs"] = unknown
+    result["misses"] = []
+    if unknown:
+        result["misses"].append(f"{unknown} unknown output bits")
+    if not result["timed_out"]:
+        result["misses"].append("no time-out without a strobe")
+    Path(os.environ["LOGIC_RESULT"]).write_text(json.dumps(result))
