@@ -29,8 +29,9 @@ module rq_dqs_sweep (
     typedef enum logic [2:0] {IDLE, MOVE, SKIP, MEASURE, NEXT, SCAN, RESULT} state_t;
 
     state_t       state;
-    logic         fine, centring, second_range, failed;
-    logic [6:0]   target, range_end, right_start, centre, scan_index;
+    logic         fine, centring, second_range, failed, last_pass;
+    logic         direction_set, outward;
+    logic [6:0]   target, centre, scan_index, walked;
     logic [7:0]   word_count;
     logic [127:0] passed, measured;
 
@@ -38,16 +39,8 @@ module rq_dqs_sweep (
     logic       in_run, seen_fail, found;
     logic [6:0] run_first, run_last, best_first, best_last;
 
-    function automatic logic [6:0] clip_low(input logic [6:0] code, input logic [3:0] span);
-        return code > 7'(span) ? code - 7'(span) : 7'd0;
-    endfunction
-
-    function automatic logic [6:0] clip_high(input logic [6:0] code, input logic [3:0] span);
-        return 8'(code) + 8'(span) > 8'd127 ? 7'd127 : code + 7'(span);
-    endfunction
-
     assign busy      = state != IDLE;
-    assign ignore    = state != MEASURE || word_count < 8'(skip_words);
+    assign ignore    = busy && (state != MEASURE || word_count < 8'(skip_words));
     assign measuring = state == MEASURE && !ignore;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -58,9 +51,11 @@ module rq_dqs_sweep (
             centring     <= 1'b0;
             second_range <= 1'b0;
             failed       <= 1'b0;
+            last_pass    <= 1'b0;
+            direction_set <= 1'b0;
+            outward      <= 1'b0;
+            walked       <= '0;
             target       <= '0;
-            range_end    <= '0;
-            right_start  <= '0;
             centre       <= '0;
             scan_index   <= '0;
             word_count   <= '0;
@@ -89,16 +84,15 @@ module rq_dqs_sweep (
                         fine         <= start_fine;
                         centring     <= 1'b0;
                         second_range <= 1'b0;
+                        direction_set <= 1'b0;
+                        walked       <= '0;
                         done         <= 1'b0;
                         state        <= MOVE;
                         if (start_coarse) begin
                             target    <= '0;
                             no_window <= 1'b0;
-                        end else begin
-                            target      <= clip_low(window_left, fine_span);
-                            range_end   <= clip_high(window_left, fine_span);
-                            right_start <= clip_low(window_right, fine_span);
-                        end
+                        end else
+                            target <= window_left;
                     end
                 end
 
@@ -132,30 +126,45 @@ module rq_dqs_sweep (
                     if (word_count + 1'b1 >= 8'(skip_words) + measure_words) begin
                         passed[dly]   <= !(failed || word_error);
                         measured[dly] <= 1'b1;
+                        last_pass     <= !(failed || word_error);
                         state         <= NEXT;
                     end else
                         word_count <= word_count + 1'b1;
                 end
 
+                // fine: from each coarse edge, walk out while passing or in while failing
                 NEXT: begin
-                    state <= MOVE;
+                    state      <= MOVE;
+                    scan_index <= '0;
+                    in_run     <= 1'b0;
+                    seen_fail  <= 1'b0;
+                    found      <= 1'b0;
                     if (!fine) begin
                         if (dly > 7'd123)
                             state <= SCAN;
                         else
                             target <= dly + 7'd4;
-                    end else if (dly < range_end) begin
-                        target <= dly + 1'b1;
-                    end else if (!second_range) begin
-                        second_range <= 1'b1;
-                        target       <= right_start;
-                        range_end    <= clip_high(window_right, fine_span);
-                    end else
-                        state <= SCAN;
-                    scan_index <= '0;
-                    in_run     <= 1'b0;
-                    seen_fail  <= 1'b0;
-                    found      <= 1'b0;
+                    end else begin
+                        logic going_out, going_down, stop;
+                        going_out  = direction_set ? outward : last_pass;
+                        going_down = going_out ^ second_range;
+                        stop = going_out != last_pass
+                            || (going_down ? dly == 7'd0 : dly == 7'd127)
+                            || (!going_out && (second_range ? dly <= window_left : dly >= window_right))
+                            || walked >= {fine_span, 2'b00};
+                        direction_set <= 1'b1;
+                        outward       <= going_out;
+                        walked        <= walked + 1'b1;
+                        if (!stop)
+                            target <= going_down ? dly - 1'b1 : dly + 1'b1;
+                        else if (!second_range) begin
+                            second_range  <= 1'b1;
+                            direction_set <= 1'b0;
+                            walked        <= '0;
+                            target        <= window_right;
+                        end else
+                            state <= SCAN;
+                    end
                 end
 
                 // widest run of passing codes with a measured failure on both sides

@@ -43,6 +43,7 @@ module rq_sequencer (
     output logic         lms_start,
     output logic [31:0]  bit_slip,
     output logic [15:0]  word_slip,
+    output logic [7:0]   excluded,
 
     // status
     output logic [3:0]   state_code,
@@ -69,7 +70,6 @@ module rq_sequencer (
     align_t      align_step;
     logic [21:0] timer;
     logic [15:0] limit;
-    logic [7:0]  excluded;
     logic        learnt;
     logic [5:0]  align_words;
     logic [1:0]  word_position;

@@ -51,6 +51,7 @@ module rq_top (
     logic         clear, hold_start, mode_cal, mode_lms, dfe_on;
     logic         cal_start, coarse_start, fine_start, lock_request, lms_start;
     logic [31:0]  bit_slip;
+    logic [7:0]   excluded;
     logic [15:0]  word_slip;
     logic [3:0]   state_code, timeout_state, iteration;
     logic         busy, done, timed_out, align_ok;
@@ -158,6 +159,7 @@ module rq_top (
         .lms_start      (lms_start),
         .bit_slip       (bit_slip),
         .word_slip      (word_slip),
+        .excluded       (excluded),
         .state_code     (state_code),
         .busy           (busy),
         .done           (done),
@@ -243,7 +245,7 @@ module rq_top (
             .hold_start    (hold_start),
             .cal_start     (cal_start),
             .coarse_start  (coarse_start),
-            .fine_start    (fine_start),
+            .fine_start    (fine_start && !excluded[d]),
             .lock_request  (lock_request),
             .lms_start     (lms_start),
             .cal_done      (cal_done[d]),

@@ -364,9 +364,13 @@ async def training(dut):
     # aligned words of the last marker words
     aligned = []
     started = cocotb.utils.get_sim_time("us")
+    previous = None
     while cocotb.utils.get_sim_time("us") - started < LIMIT_US:
         await RisingEdge(dut.clk)
         state = slices.state()
+        if state != previous:
+            dut._log.info(f"state {state}, dly {[(int(dut.dly.value) >> 7 * d) & 127 for d in range(8)]}")
+            previous = state
         if state == "ALIGN" and int(dut.valid.value):
             word = int(dut.word.value)
             aligned.append([word >> (16 * d) & 0xFFFF for d in range(8)])
