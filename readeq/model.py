@@ -1,0 +1,698 @@
+# ------------------------------------------------------------------------------
+# model.py                 Bit-by-bit link model of one DQ
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import pickle
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from readeq.decks import UI
+from readeq.prbs import prbs7, prbs9, prbs11
+
+NOISE = 5e-3
+JITTER = 10e-12
+BER = 1e-12
+
+CODES = 64
+DELAY_CODES = 128
+DAC_ZERO = 32
+
+# slicer indices: (upper, lower) threshold of each half
+HALVES = ((0, 1), (2, 3))
+LINES = ("victim", "aggressor1", "aggressor2")
+
+# the lane bench's aggressor sequences
+AGGRESSOR_SEEDS = (0x1A5, 0x3C7)
+
+# Sent on every DQ in time order, 16 bits a period. Its 16 rotations all
+# differ, so one period fixes both the bit and the word slip.
+MARKER = np.array([0, 0, 0, 0, 1, 1, 1, 1, 0, 0, 1, 1, 0, 1, 0, 1], dtype=np.uint8)
+
+# reference select codes
+VREF, VREF_HI, VREF_LO = 0, 1, 2
+
+BATHTUB_STEP = 1e-12
+JITTER_SPREAD = 8
+
+
+class ModelError(ValueError):
+    """Block results that are missing, malformed or asked for outside what was measured."""
+
+
+# ------------------------------------------------------------------------------
+# Block results
+# ------------------------------------------------------------------------------
+
+def check_blocks(blocks):
+    """Raise ModelError unless blocks holds every entry the model reads, well formed."""
+    for key in ("grid", "responses", "low", "vref", "vref_hi", "vref_lo", "thresholds",
+                "table", "aperture"):
+        if key not in blocks:
+            raise ModelError(f"blocks have no {key!r}")
+    grid = np.asarray(blocks["grid"], dtype=float)
+    if grid.ndim != 1 or grid.size < 16 or np.any(np.diff(grid) <= 0) or not np.all(np.isfinite(grid)):
+        raise ModelError("grid must be a rising 1-D time axis")
+    if grid[-1] - grid[0] < 4 * UI:
+        raise ModelError("grid must span at least four UI")
+    for name in LINES:
+        response = np.asarray(blocks["responses"].get(name, []), dtype=float)
+        if response.shape != grid.shape or not np.all(np.isfinite(response)):
+            raise ModelError(f"response {name!r} is missing, of another length or not finite")
+    for key in ("low", "vref", "vref_hi", "vref_lo"):
+        if not np.isfinite(float(blocks[key])):
+            raise ModelError(f"{key} is not finite")
+    for name in ("mission", "training"):
+        table = np.asarray(blocks["thresholds"].get(name, np.empty(0)), dtype=float)
+        if table.shape != (4, CODES):
+            raise ModelError(f"{name} thresholds must be an array (4, {CODES})")
+        for slicer in range(4):
+            measured = np.flatnonzero(np.isfinite(table[slicer]))
+            if measured.size < 2:
+                raise ModelError(f"{name} thresholds of slicer {slicer} hold fewer than two codes")
+            if np.any(np.diff(table[slicer, measured]) <= 0):
+                raise ModelError(f"{name} thresholds of slicer {slicer} do not rise with the code")
+    table = np.asarray(blocks["table"], dtype=float)
+    if table.shape != (DELAY_CODES, 5) or not np.all(np.isfinite(table)):
+        raise ModelError(f"strobe table must be a finite array ({DELAY_CODES}, 5)")
+    if not np.array_equal(table[:, 0], np.arange(DELAY_CODES)):
+        raise ModelError("strobe table rows must be codes 0 to 127 in order")
+    aperture = np.asarray(blocks["aperture"], dtype=float)
+    if aperture.shape != (2,) or not np.all(np.isfinite(aperture)):
+        raise ModelError("aperture must hold two finite times")
+    return blocks
+
+
+def load_blocks(path):
+    """Blocks from the lane bench's pickle or from a JSON test case."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    try:
+        if path.suffix == ".json":
+            text = json.loads(path.read_text())
+            blocks = {
+                "grid": np.array(text["grid"], dtype=float),
+                "responses": {name: np.array(text["responses"][name], dtype=float) for name in LINES},
+                "thresholds": {name: np.array(text["thresholds"][name], dtype=float)
+                               for name in ("mission", "training")},
+                "table": np.array(text["table"], dtype=float),
+                "aperture": np.array(text["aperture"], dtype=float),
+            }
+            for key in ("low", "vref", "vref_hi", "vref_lo", "odt_centre"):
+                if key in text:
+                    blocks[key] = float(text[key])
+        else:
+            with open(path, "rb") as stream:
+                blocks = pickle.load(stream)
+    except (KeyError, TypeError, ValueError, pickle.UnpicklingError, EOFError) as error:
+        raise ModelError(f"{path}: unreadable blocks ({error})") from None
+    return check_blocks(blocks)
+
+
+def threshold(blocks, table, slicer, code):
+    """Measured threshold (V, about the slicer's own reference) at a code.
+
+    Codes between two measured ones are interpolated; a code outside the
+    measured span raises, because the DAC bends there.
+    """
+    row = np.asarray(blocks["thresholds"][table][slicer], dtype=float)
+    measured = np.flatnonzero(np.isfinite(row))
+    if not measured[0] <= code <= measured[-1]:
+        raise ModelError(f"{table} threshold of slicer {slicer} asked at code {code}, "
+                         f"measured from {measured[0]} to {measured[-1]}")
+    return float(np.interp(code, measured, row[measured]))
+
+
+def nearest_code(blocks, table, slicer, level):
+    """The measured-span code whose threshold lies nearest a level about the reference."""
+    row = np.asarray(blocks["thresholds"][table][slicer], dtype=float)
+    measured = np.flatnonzero(np.isfinite(row))
+    codes = np.arange(measured[0], measured[-1] + 1)
+    values = np.interp(codes, measured, row[measured])
+    if not values[0] - 0.5 * (values[1] - values[0]) <= level <= values[-1] + 0.5 * (values[-1] - values[-2]):
+        raise ModelError(f"slicer {slicer} needs {1e3 * level:.1f} mV, beyond its measured "
+                         f"{table} codes {measured[0]} to {measured[-1]}")
+    return int(codes[np.argmin(np.abs(values - level))])
+
+
+def instants(blocks, delay_code, skew=0.0):
+    """Each half's sampling instant after the launch of the bit its clock edge is aligned with.
+
+    DQS leaves the far end edge-aligned with DQ, the rising edge with an even
+    bit and the falling one with the next, so the table's times from each
+    launch plus the aperture place the even and the odd samples on the pulse.
+    """
+    if not 0 <= int(delay_code) < DELAY_CODES or int(delay_code) != delay_code:
+        raise ModelError(f"delay code {delay_code} outside 0 to {DELAY_CODES - 1}")
+    row = np.asarray(blocks["table"], dtype=float)[int(delay_code)]
+    aperture = np.asarray(blocks["aperture"], dtype=float)
+    return np.array([row[1] + aperture[0] + skew, row[2] + aperture[1] + skew])
+
+
+# ------------------------------------------------------------------------------
+# Pulse sampling: y_n = sum_k h_k x_(n-k)
+# ------------------------------------------------------------------------------
+
+def cursors(grid, response, instant, first=None, last=None):
+    """Cursors h_k = h(instant + k UI) and their slopes dh/dt, over the recorded response.
+
+    Bit n - k adds x_(n-k) h_k to sample n. Negative k are later bits (pre-cursors).
+    """
+    grid = np.asarray(grid, dtype=float)
+    response = np.asarray(response, dtype=float)
+    if first is None:
+        first = int(np.ceil((grid[0] - instant) / UI - 1e-9))
+    if last is None:
+        last = int(np.floor((grid[-1] - instant) / UI + 1e-9))
+    ks = np.arange(first, last + 1)
+    at = instant + ks * UI
+    inside = (at >= grid[0]) & (at <= grid[-1])
+    values = np.where(inside, np.interp(at, grid, response), 0.0)
+    slopes = np.where(inside, np.interp(at, grid, np.gradient(response, grid)), 0.0)
+    return ks, values, slopes
+
+
+def main_cursor(grid, victim, instant):
+    """k of the largest victim cursor: sample n decides bit n - k."""
+    ks, values, _ = cursors(grid, victim, instant)
+    return int(ks[np.argmax(values)])
+
+
+@dataclass
+class PatternSamples:
+    """One PRBS7 period of one half's samples, with the worst crosstalk of each bit.
+
+    With several instants, levels and slopes hold one row and the crosstalk
+    one entry per instant.
+    """
+    bits: np.ndarray          # bit decided
+    previous: np.ndarray      # bit before it
+    levels: np.ndarray        # victim's level above low at each sample (V)
+    slopes: np.ndarray        # its slope (V/s)
+    crosstalk_one: np.ndarray   # aggressor sum that lowers a one the most (V)
+    crosstalk_zero: np.ndarray  # aggressor sum that raises a zero the most (V)
+    crosstalk_mean: np.ndarray  # aggressor sum for random aggressor bits (V)
+
+
+def pattern_samples(blocks, instant, main=None, victim=None):
+    """Victim levels over one period of a repeating pattern, sampled at one or more instants.
+
+    The aggressors run on their own sequences, unlocked to the victim, so
+    each bit is given their peak-distortion worst case.
+    """
+    grid = np.asarray(blocks["grid"], dtype=float)
+    times = np.atleast_1d(np.asarray(instant, dtype=float))
+    victim = prbs7(127).astype(int) if victim is None else np.asarray(victim, dtype=int)
+    main = main_cursor(grid, blocks["responses"]["victim"], times[0]) if main is None else main
+    first = int(np.ceil((grid[0] - times.max()) / UI - 1e-9))
+    last = int(np.floor((grid[-1] - times.min()) / UI + 1e-9))
+    ks = np.arange(first, last + 1)
+    at = times[:, None] + ks[None, :] * UI
+    inside = (at >= grid[0]) & (at <= grid[-1])
+
+    def sampled(response, slope=False):
+        response = np.asarray(response, dtype=float)
+        if slope:
+            response = np.gradient(response, grid)
+        return np.where(inside, np.interp(at, grid, response), 0.0)
+
+    # bit j - k of the pattern under cursor k at sample j
+    shifted = np.stack([np.roll(victim, k) for k in ks]).astype(float)
+    levels = sampled(blocks["responses"]["victim"]) @ shifted
+    slopes = sampled(blocks["responses"]["victim"], slope=True) @ shifted
+    crosstalk = [sampled(blocks["responses"][name]) for name in LINES[1:]]
+    one = sum(np.minimum(values, 0).sum(axis=1) for values in crosstalk)
+    zero = sum(np.maximum(values, 0).sum(axis=1) for values in crosstalk)
+    mean = sum(0.5 * values.sum(axis=1) for values in crosstalk)
+    if np.ndim(instant) == 0:
+        levels, slopes, one, zero, mean = levels[0], slopes[0], one[0], zero[0], mean[0]
+    return PatternSamples(np.roll(victim, main), np.roll(victim, main + 1), levels, slopes,
+                          one, zero, mean)
+
+
+def selected(samples, upper, lower):
+    """Each bit's threshold: the upper one after a one, the lower after a zero."""
+    return np.where(samples.previous == 1, upper, lower)
+
+
+def margins(samples, upper, lower):
+    """Noiseless distance of each bit from its selected threshold, both above low."""
+    thresholds = selected(samples, upper, lower)
+    one = np.asarray(samples.crosstalk_one)[..., None]
+    zero = np.asarray(samples.crosstalk_zero)[..., None]
+    return np.where(samples.bits == 1, samples.levels + one - thresholds,
+                    thresholds - samples.levels - zero)
+
+
+# ------------------------------------------------------------------------------
+# Eyes
+# ------------------------------------------------------------------------------
+
+def half_eye(blocks, instant, upper, lower, main=None):
+    """Eye height of one half about its thresholds (V, absolute), worst bit and crosstalk."""
+    samples = pattern_samples(blocks, instant, main)
+    low = float(blocks["low"])
+    return 2 * float(np.min(margins(samples, upper - low, lower - low)))
+
+
+def mission_thresholds(blocks, codes, offsets=(0, 0, 0, 0)):
+    """Absolute threshold (V) of each slicer at its code, on vref."""
+    return [float(blocks["vref"]) + threshold(blocks, "mission", slicer, codes[slicer]) + offsets[slicer]
+            for slicer in range(4)]
+
+
+@dataclass
+class Eye:
+    height: float             # the smaller half (V)
+    even: float
+    odd: float
+
+
+def dfe_eye(blocks, codes, delay_code, offsets=(0, 0, 0, 0), skew=0.0):
+    """Eye of each half about the thresholds its mux selects, at given codes."""
+    thresholds = mission_thresholds(blocks, codes, offsets)
+    heights = [half_eye(blocks, instant, thresholds[upper], thresholds[lower])
+               for instant, (upper, lower) in zip(instants(blocks, delay_code, skew), HALVES)]
+    return Eye(min(heights), *heights)
+
+
+def dfe_eye_mv(blocks, codes, delay_code):
+    return 1e3 * dfe_eye(blocks, codes, delay_code).height
+
+
+def plain_eye_at(blocks, delay_code, level=None):
+    """Eye of a plain slicer (no DFE) at vref, or at another level, both halves."""
+    level = float(blocks["vref"]) if level is None else level
+    heights = [half_eye(blocks, instant, level, level) for instant in instants(blocks, delay_code)]
+    return Eye(min(heights), *heights)
+
+
+def widest_window(codes, passing):
+    """First and last code of the widest run of passing codes, or None."""
+    best, start = None, None
+    for index, ok in enumerate(list(passing) + [False]):
+        if ok and start is None:
+            start = index
+        elif not ok and start is not None:
+            if best is None or codes[index - 1] - codes[start] > best[1] - best[0]:
+                best = (codes[start], codes[index - 1])
+            start = None
+    return best
+
+
+def centre_code(window):
+    return int(math.floor(0.5 * (window[0] + window[1]) + 0.5))
+
+
+@dataclass
+class PlainEye:
+    height: float             # V
+    delay_code: int
+    window: tuple             # first and last passing code of the coarse sweep
+
+
+def plain_eye(blocks, step=4):
+    """Plain-slicer eye at vref, with the strobe where the coarse centring places it.
+
+    Every step-th delay code is tried with both halves deciding against vref,
+    and the strobe is set in the middle of the widest run of codes whose
+    noiseless eye is open on both halves.
+    """
+    check_blocks(blocks)
+    codes = list(range(0, DELAY_CODES, step))
+    heights = [plain_eye_at(blocks, code).height for code in codes]
+    window = widest_window(codes, [height > 0 for height in heights])
+    if window is None:
+        best = codes[int(np.argmax(heights))]
+        return PlainEye(max(heights), best, (best, best))
+    code = centre_code(window)
+    return PlainEye(plain_eye_at(blocks, code).height, code, window)
+
+
+def plain_eye_mv(blocks):
+    return 1e3 * plain_eye(blocks).height
+
+
+# ------------------------------------------------------------------------------
+# Training stand-in: the codes the logic converges to, noiseless
+# ------------------------------------------------------------------------------
+
+def conditional_levels(blocks, instant):
+    """Median level above low of each (bit, previous bit) class, with mean crosstalk.
+
+    Sign-sign LMS on one class settles where half its samples lie above,
+    which is the median.
+    """
+    samples = pattern_samples(blocks, instant)
+    return {(bit, before): float(np.median(samples.levels[(samples.bits == bit)
+                                                          & (samples.previous == before)]))
+            + samples.crosstalk_mean
+            for bit in (0, 1) for before in (0, 1)}
+
+
+def dfe_terms(blocks, delay_code):
+    """h1 and the centre (V, the centre absolute), as the adaptation finds them.
+
+    The even half follows the two levels of a one on vref_hi and the odd half
+    the two levels of a zero on vref_lo. Each half's h1 is half the
+    difference of its levels and both are averaged; the centre is the mean
+    of the four levels.
+    """
+    even, odd = (conditional_levels(blocks, instant) for instant in instants(blocks, delay_code))
+    h1 = 0.25 * ((even[1, 1] - even[1, 0]) + (odd[0, 1] - odd[0, 0]))
+    centre = 0.25 * (even[1, 1] + even[1, 0] + odd[0, 1] + odd[0, 0])
+    return h1, float(blocks["low"]) + centre
+
+
+def codes_for(blocks, h1, centre):
+    vref = float(blocks["vref"])
+    targets = (centre + h1 - vref, centre - h1 - vref)
+    return [nearest_code(blocks, "mission", slicer, targets[slicer % 2]) for slicer in range(4)]
+
+
+@dataclass
+class Training:
+    delay_code: int
+    codes: list
+    h1: float                 # V
+    centre: float             # V, absolute
+    eye: Eye
+    window: tuple
+    rounds: int
+
+
+def train(blocks, rounds=8):
+    """Coarse centring, then adaptation and fine centring until the code settles."""
+    code = plain_eye(blocks).delay_code
+    window = (code, code)
+    for round_ in range(1, rounds + 1):
+        h1, centre = dfe_terms(blocks, code)
+        slicer_codes = codes_for(blocks, h1, centre)
+        sweep = list(range(DELAY_CODES))
+        opened = [dfe_eye(blocks, slicer_codes, other).height > 0 for other in sweep]
+        window = widest_window(sweep, opened)
+        if window is None:
+            raise ModelError(f"no delay code opens the DFE eye at codes {slicer_codes}")
+        moved, code = abs(centre_code(window) - code), centre_code(window)
+        if moved <= 1:
+            break
+    h1, centre = dfe_terms(blocks, code)
+    slicer_codes = codes_for(blocks, h1, centre)
+    return Training(code, slicer_codes, h1, centre, dfe_eye(blocks, slicer_codes, code), window, round_)
+
+
+# ------------------------------------------------------------------------------
+# Bathtub at a bit error rate
+# ------------------------------------------------------------------------------
+
+def q_function(x):
+    return 0.5 * np.frompyfunc(math.erfc, 1, 1)(np.asarray(x, dtype=float) / math.sqrt(2)).astype(float)
+
+
+def q_inverse(rate):
+    """x with Q(x) = rate, by bisection (7.034 at 1e-12)."""
+    low, high = 0.0, 40.0
+    for _ in range(200):
+        middle = 0.5 * (low + high)
+        if 0.5 * math.erfc(middle / math.sqrt(2)) > rate:
+            low = middle
+        else:
+            high = middle
+    return 0.5 * (low + high)
+
+
+@dataclass
+class Bathtub:
+    shifts: np.ndarray        # strobe shift from the sample (s)
+    rates: np.ndarray         # estimated bit error rate of the worst bit
+    left: float               # open span before the sample at the rate asked (s)
+    right: float              # and after it
+
+
+def bathtub(blocks, instant, upper, lower, noise=NOISE, jitter=JITTER, rate=BER, span=UI):
+    """Worst-bit error rate of one half against a shift of its sampling instant.
+
+    At each shift, the vertical noise gives every bit of the pattern the rate
+    Q(margin / noise), and the random jitter spreads the instant, so that
+    rate is averaged over a Gaussian of the jitter's rms about the shift. The
+    worst bit gives the bathtub, and where it crosses the rate asked gives
+    the open span on each side of the sample. Thresholds are absolute (V).
+    """
+    low = float(blocks["low"])
+    main = main_cursor(blocks["grid"], blocks["responses"]["victim"], instant)
+    reach = JITTER_SPREAD * jitter
+    steps = int(round((span + reach) / BATHTUB_STEP))
+    fine = BATHTUB_STEP * np.arange(-steps, steps + 1)
+    table = margins(pattern_samples(blocks, instant + fine, main), upper - low, lower - low)
+    vertical = q_function(table / noise) if noise > 0 else (table <= 0).astype(float)
+
+    if jitter > 0:
+        offsets = BATHTUB_STEP * np.arange(-int(round(reach / BATHTUB_STEP)),
+                                           int(round(reach / BATHTUB_STEP)) + 1)
+        weights = np.exp(-0.5 * (offsets / jitter) ** 2)
+        weights /= weights.sum()
+        spread = np.array([np.convolve(column, weights, mode="valid") for column in vertical.T]).T
+        shifts = fine[len(offsets) // 2:len(fine) - len(offsets) // 2]
+    else:
+        spread, shifts = vertical, fine
+    rates = spread.max(axis=1)
+
+    left = right = 0.0
+    centre = int(np.argmin(np.abs(shifts)))
+    if rates[centre] <= rate:
+        right = edge(shifts[centre:], rates[centre:], rate)
+        left = -edge(shifts[centre::-1], rates[centre::-1], rate)
+    return Bathtub(shifts, rates, left, right)
+
+
+def edge(shifts, rates, rate):
+    """Where the rate first rises past the rate asked, interpolated in log rate."""
+    above = np.flatnonzero(rates > rate)
+    if above.size == 0:
+        return float(shifts[-1])
+    k = int(above[0])
+    low, high = math.log10(max(rates[k - 1], 1e-300)), math.log10(rates[k])
+    fraction = (math.log10(rate) - low) / (high - low)
+    return float(shifts[k - 1] + fraction * (shifts[k] - shifts[k - 1]))
+
+
+@dataclass
+class Margin:
+    margin: float             # UI, both halves' common open span about the sample
+    left: float               # UI before the sample, the smaller half
+    right: float              # UI after it
+    halves: list = field(default_factory=list)
+
+
+def margin(blocks, codes, delay_code, noise=NOISE, jitter=JITTER, rate=BER,
+           offsets=(0, 0, 0, 0), skew=0.0):
+    """Estimated timing margin about the trained delay code and thresholds.
+
+    A delay code moves both halves together, so the margin is the span the
+    strobe can move both ways with each half at the rate asked: the smaller
+    half's span before the sample plus the smaller half's span after it. A
+    duty-cycle error therefore shows as the two halves' spans disagreeing.
+    """
+    check_blocks(blocks)
+    thresholds = mission_thresholds(blocks, codes, offsets)
+    halves = [bathtub(blocks, instant, thresholds[upper], thresholds[lower], noise, jitter, rate)
+              for instant, (upper, lower) in zip(instants(blocks, delay_code, skew), HALVES)]
+    left = min(half.left for half in halves)
+    right = min(half.right for half in halves)
+    return Margin((left + right) / UI, left / UI, right / UI, halves)
+
+
+def margin_ui(blocks, codes, delay_code, noise=NOISE, jitter=JITTER, rate=BER):
+    return margin(blocks, codes, delay_code, noise, jitter, rate).margin
+
+
+# ------------------------------------------------------------------------------
+# One DQ for the logic bench
+# ------------------------------------------------------------------------------
+
+PATTERNS = ("idle", "prbs7", "marker")
+HISTORY = 64
+
+
+def speculative_decisions(upper, lower, previous):
+    """Mux outputs d_n = upper_n if d_(n-1) else lower_n, from the previous d.
+
+    Where both slicers agree, d_n is known outright. Between such samples each
+    d_n copies d_(n-1) (upper 1, lower 0) or inverts it (upper 0, lower 1), so
+    d_n is the last known decision XOR the count of inversions since it.
+    """
+    upper = np.asarray(upper, dtype=bool)
+    lower = np.asarray(lower, dtype=bool)
+    known = upper == lower
+    inverts = ~upper & lower
+    index = np.arange(upper.size)
+    anchor = np.maximum.accumulate(np.where(known, index, -1))
+    count = np.cumsum(inverts)
+    start_value = np.where(anchor >= 0, upper[np.maximum(anchor, 0)], bool(previous))
+    since = count - np.where(anchor >= 0, count[np.maximum(anchor, 0)], 0)
+    return start_value ^ (since % 2 == 1)
+
+
+class Dq:
+    """One DQ: far-end patterns through the measured pulses into four slicers, two muxes and 1:4 deserialisers."""
+
+    def __init__(self, blocks, seed, offset_mv=(0, 0, 0, 0), skew_ps=0.0, step_scale=(1, 1, 1, 1),
+                 divider_phase=0, noise=NOISE, jitter=JITTER, prbs_start=None):
+        self.blocks = check_blocks(blocks)
+        if len(offset_mv) != 4 or len(step_scale) != 4:
+            raise ModelError("offset_mv and step_scale need one value for each of the four slicers")
+        if not 0 <= divider_phase <= 3:
+            raise ModelError(f"divider phase {divider_phase} outside 0 to 3")
+        self.offsets = 1e-3 * np.asarray(offset_mv, dtype=float)
+        self.scales = np.asarray(step_scale, dtype=float)
+        self.skew = 1e-12 * skew_ps
+        self.noise, self.jitter = noise, jitter
+        self.random = np.random.default_rng(seed)
+        self.starts = (int(self.random.integers(127)) if prbs_start is None else int(prbs_start) % 127,
+                       int(self.random.integers(511)), int(self.random.integers(2047)))
+        self.sequences = (prbs7(127), prbs9(511, seed=AGGRESSOR_SEEDS[0]),
+                          prbs11(2047, seed=AGGRESSOR_SEEDS[1]))
+
+        # bits sent before `position`, oldest first; the line idles high
+        self.sent = np.ones((3, HISTORY), dtype=np.uint8)
+        self.position = 0
+        self.previous = 0
+        self.skip = 2 * int(divider_phase)
+        self.strobe_active = True
+        self.cache = {}
+
+    # --------------------------------------------------------------------------
+    # what the far end sends
+
+    def bits(self, pattern, start, count):
+        """Victim and aggressor bits at UI indices start .. start + count - 1."""
+        index = np.arange(start, start + count)
+        if pattern == "idle":
+            return np.ones((3, count), dtype=np.uint8)
+        if pattern == "marker":
+            return np.broadcast_to(MARKER[index % MARKER.size], (3, count)).copy()
+        return np.stack([sequence[(index + offset) % sequence.size]
+                         for sequence, offset in zip(self.sequences, self.starts)])
+
+    # --------------------------------------------------------------------------
+    # what the slicers see
+
+    def timing(self, delay_code):
+        """Cursors and slopes of the three lines for each half at a delay code, on one k range."""
+        key = ("timing", delay_code)
+        if key not in self.cache:
+            grid = self.blocks["grid"]
+            times = instants(self.blocks, delay_code, self.skew)
+            first = min(int(np.ceil((grid[0] - t) / UI - 1e-9)) for t in times)
+            last = max(int(np.floor((grid[-1] - t) / UI + 1e-9)) for t in times)
+            if last > HISTORY or first < -HISTORY:
+                raise ModelError("pulse responses reach further than the model's bit history")
+            halves = []
+            for instant in times:
+                taps = [cursors(grid, self.blocks["responses"][name], instant, first, last)
+                        for name in LINES]
+                halves.append((np.stack([values for _, values, _ in taps]),
+                               np.stack([slopes for _, _, slopes in taps])))
+            self.cache[key] = (first, last, halves)
+        return self.cache[key]
+
+    def thresholds(self, codes, sel_e, sel_o):
+        """Absolute threshold of each slicer (V), with its offset and DAC step scale."""
+        key = ("thresholds", tuple(codes), sel_e, sel_o)
+        if key not in self.cache:
+            values = []
+            for slicer in range(4):
+                select = sel_e if slicer < 2 else sel_o
+                if select == VREF:
+                    table, reference = "mission", self.blocks["vref"]
+                elif (select, slicer < 2) in ((VREF_HI, True), (VREF_LO, False)):
+                    table = "training"
+                    reference = self.blocks["vref_hi"] if slicer < 2 else self.blocks["vref_lo"]
+                else:
+                    raise ModelError(f"slicer {slicer} has no thresholds measured on select {select}")
+                zero = threshold(self.blocks, table, slicer, DAC_ZERO)
+                moved = threshold(self.blocks, table, slicer, codes[slicer]) - zero
+                values.append(float(reference) + zero + self.scales[slicer] * moved + self.offsets[slicer])
+            self.cache[key] = np.array(values)
+        return self.cache[key]
+
+    def levels(self, sent, first, last, halves, count):
+        """Slicer-input samples n = 0 .. count - 1 from the bits about them.
+
+        sent holds bits from n = -last to n = count - 1 - first. Each half takes
+        its own samples, even n on the rising strobe edge. The jitter moves a
+        sample along the local slope of the waveform.
+        """
+        values = np.zeros(count)
+        slopes = np.zeros(count)
+        for half, (taps, tap_slopes) in enumerate(halves):
+            for line in range(3):
+                # np.convolve flips the taps, which lines k up with bit n - k
+                full = np.convolve(sent[line].astype(float), taps[line], mode="valid")
+                values[half::2] += full[half::2]
+                full = np.convolve(sent[line].astype(float), tap_slopes[line], mode="valid")
+                slopes[half::2] += full[half::2]
+        return float(self.blocks["low"]) + values, slopes
+
+    # --------------------------------------------------------------------------
+    # words
+
+    def check(self, controls):
+        for key in ("codes", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern"):
+            if key not in controls:
+                raise ModelError(f"controls have no {key!r}")
+        if controls["pattern"] not in PATTERNS:
+            raise ModelError(f"pattern {controls['pattern']!r} is not one of {PATTERNS}")
+        codes = [int(code) for code in controls["codes"]]
+        if len(codes) != 4 or not all(0 <= code < CODES for code in codes):
+            raise ModelError(f"slicer codes {controls['codes']} must be four codes 0 to 63")
+        if controls["odt_en_n"] and controls["pattern"] != "idle" and not controls["cal_en"]:
+            raise ModelError("the pulse responses were measured with the ODT on")
+        return codes
+
+    def words(self, controls, count):
+        """q (count, 8) and obs (count, 4) for count rclk200 words, 8 UI each."""
+        codes = self.check(controls)
+        pattern = controls["pattern"]
+        samples = 8 * count + self.skip
+        self.strobe_active = bool(controls["ck_sel"]) or pattern != "idle"
+
+        first, last, halves = self.timing(int(controls["dly"]))
+        upcoming = self.bits(pattern, self.position, samples + max(0, -first))
+        sent = np.concatenate([self.sent, upcoming], axis=1)[:, HISTORY - last:HISTORY + samples - first]
+        self.sent = np.concatenate([self.sent, upcoming[:, :samples]], axis=1)[:, -HISTORY:]
+        self.position += samples
+
+        empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8))
+        if not self.strobe_active:
+            return empty
+
+        if controls["cal_en"]:
+            values, slopes = np.full(samples, float(self.blocks["vref"])), np.zeros(samples)
+        else:
+            values, slopes = self.levels(sent, first, last, halves, samples)
+        values = values + self.random.normal(0.0, self.noise, samples)
+        values += slopes * self.random.normal(0.0, self.jitter, samples)
+
+        limits = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
+        odd = np.arange(samples) % 2 == 1
+        upper = values > np.where(odd, limits[2], limits[0])
+        lower = values > np.where(odd, limits[3], limits[1])
+        decided = speculative_decisions(upper, lower, self.previous)
+        self.previous = int(decided[-1])
+
+        if controls["div_rst"]:
+            # dividers held: no word clock, and the first word after release starts on the next rising edge
+            self.skip = 0
+            return empty
+        skip, self.skip = self.skip, 0
+        decided, upper, lower = decided[skip:], upper[skip:], lower[skip:]
+
+        words = decided.reshape(count, 8).astype(np.uint8)
+        q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
+        obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
+        return q, obs
