@@ -410,7 +410,8 @@ def train(blocks, rounds=8):
 # ------------------------------------------------------------------------------
 
 def q_function(x):
-    return 0.5 * np.frompyfunc(math.erfc, 1, 1)(np.asarray(x, dtype=float) / math.sqrt(2)).astype(float)
+    return np.asarray(0.5 * np.frompyfunc(math.erfc, 1, 1)(np.asarray(x, dtype=float) / math.sqrt(2)),
+                      dtype=float)
 
 
 def q_inverse(rate):
@@ -517,24 +518,32 @@ def margin_ui(blocks, codes, delay_code, noise=NOISE, jitter=JITTER, rate=BER):
 PATTERNS = ("idle", "prbs7", "marker")
 HISTORY = 64
 
+# calls of up to this many samples take their levels from windows, longer ones by convolution
+SHORT = 256
+
 
 def speculative_decisions(upper, lower, previous):
     """Mux outputs d_n = upper_n if d_(n-1) else lower_n, from the previous d.
 
     Where both slicers agree, d_n is known outright. Between such samples each
     d_n copies d_(n-1) (upper 1, lower 0) or inverts it (upper 0, lower 1), so
-    d_n is the last known decision XOR the count of inversions since it.
+    d_n is the last known decision XOR the parity of the inversions since it.
     """
-    upper = np.asarray(upper, dtype=bool)
-    lower = np.asarray(lower, dtype=bool)
-    known = upper == lower
-    inverts = ~upper & lower
-    index = np.arange(upper.size)
-    anchor = np.maximum.accumulate(np.where(known, index, -1))
-    count = np.cumsum(inverts)
-    start_value = np.where(anchor >= 0, upper[np.maximum(anchor, 0)], bool(previous))
-    since = count - np.where(anchor >= 0, count[np.maximum(anchor, 0)], 0)
-    return start_value ^ (since % 2 == 1)
+    # the previous decision leads as a known sample
+    upper = np.concatenate([[bool(previous)], np.asarray(upper, dtype=bool)])
+    lower = np.concatenate([[bool(previous)], np.asarray(lower, dtype=bool)])
+    parity = np.logical_xor.accumulate(~upper & lower)
+    anchor = np.where(upper == lower, np.arange(upper.size, dtype=np.int32), 0)
+    np.maximum.accumulate(anchor, out=anchor)
+    return ((upper ^ parity)[anchor] ^ parity)[1:]
+
+
+def cyclic(sequence, start, count):
+    """count bits of a repeating sequence from position start."""
+    begin = start % sequence.size
+    if begin + count <= sequence.size:
+        return sequence[begin:begin + count]
+    return np.resize(np.roll(sequence, -begin), count)
 
 
 class Dq:
@@ -558,7 +567,7 @@ class Dq:
                           prbs11(2047, seed=AGGRESSOR_SEEDS[1]))
 
         # bits sent before `position`, oldest first; the line idles high
-        self.sent = np.ones((3, HISTORY), dtype=np.uint8)
+        self.sent = np.ones((3, HISTORY))
         self.position = 0
         self.previous = 0
         self.skip = 2 * int(divider_phase)
@@ -570,13 +579,15 @@ class Dq:
 
     def bits(self, pattern, start, count):
         """Victim and aggressor bits at UI indices start .. start + count - 1."""
-        index = np.arange(start, start + count)
         if pattern == "idle":
-            return np.ones((3, count), dtype=np.uint8)
+            return np.ones((3, count))
+        sent = np.empty((3, count))
         if pattern == "marker":
-            return np.broadcast_to(MARKER[index % MARKER.size], (3, count)).copy()
-        return np.stack([sequence[(index + offset) % sequence.size]
-                         for sequence, offset in zip(self.sequences, self.starts)])
+            sent[:] = cyclic(MARKER, start, count)
+            return sent
+        for line, (sequence, offset) in enumerate(zip(self.sequences, self.starts)):
+            sent[line] = cyclic(sequence, start + offset, count)
+        return sent
 
     # --------------------------------------------------------------------------
     # what the slicers see
@@ -595,8 +606,8 @@ class Dq:
             for instant in times:
                 taps = [cursors(grid, self.blocks["responses"][name], instant, first, last)
                         for name in LINES]
-                halves.append((np.stack([values for _, values, _ in taps]),
-                               np.stack([slopes for _, _, slopes in taps])))
+                # value and slope of each tap as one complex number, k from first to last
+                halves.append(np.stack([values + 1j * slopes for _, values, slopes in taps]))
             self.cache[key] = (first, last, halves)
         return self.cache[key]
 
@@ -620,23 +631,28 @@ class Dq:
             self.cache[key] = np.array(values)
         return self.cache[key]
 
-    def levels(self, sent, first, last, halves, count):
-        """Slicer-input samples n = 0 .. count - 1 from the bits about them.
+    def levels(self, sent, halves, count):
+        """Slicer-input samples n = 0 .. count - 1 and their slopes, from the bits about them.
 
         sent holds bits from n = -last to n = count - 1 - first. Each half takes
-        its own samples, even n on the rising strobe edge. The jitter moves a
-        sample along the local slope of the waveform.
+        its own samples, even n on the rising strobe edge.
         """
-        values = np.zeros(count)
+        values = np.full(count, float(self.blocks["low"]))
         slopes = np.zeros(count)
-        for half, (taps, tap_slopes) in enumerate(halves):
+        if count <= SHORT:
+            windows = np.lib.stride_tricks.sliding_window_view(sent, sent.shape[1] - count + 1, axis=1)
+            for half, taps in enumerate(halves):
+                # window n runs from bit n - last to n - first, the taps from k = first
+                result = np.einsum("lsk,lk->s", windows[:, half::2, ::-1], taps)
+                values[half::2] += result.real
+                slopes[half::2] += result.imag
+            return values, slopes
+        for half, taps in enumerate(halves):
             for line in range(3):
                 # np.convolve flips the taps, which lines k up with bit n - k
-                full = np.convolve(sent[line].astype(float), taps[line], mode="valid")
-                values[half::2] += full[half::2]
-                full = np.convolve(sent[line].astype(float), tap_slopes[line], mode="valid")
-                slopes[half::2] += full[half::2]
-        return float(self.blocks["low"]) + values, slopes
+                values[half::2] += np.convolve(sent[line], taps[line].real, mode="valid")[half::2]
+                slopes[half::2] += np.convolve(sent[line], taps[line].imag, mode="valid")[half::2]
+        return values, slopes
 
     # --------------------------------------------------------------------------
     # words
@@ -658,6 +674,9 @@ class Dq:
         """q (count, 8) and obs (count, 4) for count rclk200 words, 8 UI each."""
         codes = self.check(controls)
         pattern = controls["pattern"]
+        if controls["div_rst"]:
+            # dividers held: no word clock, and the first word after release starts on the next rising edge
+            self.skip = 0
         samples = 8 * count + self.skip
         self.strobe_active = bool(controls["ck_sel"]) or pattern != "idle"
 
@@ -674,20 +693,21 @@ class Dq:
         if controls["cal_en"]:
             values, slopes = np.full(samples, float(self.blocks["vref"])), np.zeros(samples)
         else:
-            values, slopes = self.levels(sent, first, last, halves, samples)
-        values = values + self.random.normal(0.0, self.noise, samples)
-        values += slopes * self.random.normal(0.0, self.jitter, samples)
+            values, slopes = self.levels(sent, halves, samples)
+        noise, jitter = self.random.standard_normal((2, samples))
+        values += self.noise * noise
+        values += self.jitter * slopes * jitter
 
         limits = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
-        odd = np.arange(samples) % 2 == 1
-        upper = values > np.where(odd, limits[2], limits[0])
-        lower = values > np.where(odd, limits[3], limits[1])
+        upper = np.empty(samples, dtype=bool)
+        lower = np.empty(samples, dtype=bool)
+        for half, (top, bottom) in enumerate(HALVES):
+            np.greater(values[half::2], limits[top], out=upper[half::2])
+            np.greater(values[half::2], limits[bottom], out=lower[half::2])
         decided = speculative_decisions(upper, lower, self.previous)
         self.previous = int(decided[-1])
 
         if controls["div_rst"]:
-            # dividers held: no word clock, and the first word after release starts on the next rising edge
-            self.skip = 0
             return empty
         skip, self.skip = self.skip, 0
         decided, upper, lower = decided[skip:], upper[skip:], lower[skip:]
