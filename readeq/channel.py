@@ -1,7 +1,7 @@
 # ------------------------------------------------------------------------------
 # channel.py               Channel loss, pulse, crosstalk and eye figures
 # ------------------------------------------------------------------------------
-"""Channel bench and the plain-eye estimate.
+"""Channel bench: loss, crosstalk, pulse check and the link model's eyes.
 
 ``python -m readeq.channel --dir DIR`` simulates bench/channel_ac.sp and
 bench/channel_pulse.sp in DIR and prints the channel's figures.
@@ -18,8 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readeq import waveform
-from readeq.prbs import prbs7
+from readeq import model, waveform
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
 AC_DECK = "channel_ac.sp"
@@ -199,75 +198,6 @@ def compare_pulses(time_a, pulse_a, time_b, pulse_b, ui=UI):
 
 
 # ------------------------------------------------------------------------------
-# eye estimates
-# ------------------------------------------------------------------------------
-
-def _split(victim):
-    offsets, values = victim
-    offsets = np.asarray(offsets)
-    values = np.asarray(values, dtype=float)
-    if np.count_nonzero(offsets == 0) != 1:
-        raise ValueError("victim cursors need exactly one main cursor")
-    return offsets, values
-
-
-def eye_worst(victim, aggressors=(), offset=0.0, dfe_taps=0):
-    """Peak-distortion eye height from cursors of +/-1 symbols.
-
-    victim is (offsets, cursors) with offset 0 the main cursor, and every
-    aggressor is the same at the victim's sampling instant. The first
-    dfe_taps post-cursors count as cancelled. offset is the threshold's
-    distance from the data centre. The result is twice the smaller distance
-    from the threshold to the lowest one and the highest zero, negative for a
-    shut eye.
-    """
-    offsets, values = _split(victim)
-    cancelled = (offsets >= 1) & (offsets <= dfe_taps)
-    distortion = np.sum(np.abs(values[(offsets != 0) & ~cancelled]))
-    distortion += sum(np.sum(np.abs(crosstalk)) for _, crosstalk in aggressors)
-    return float(2 * (values[offsets == 0][0] - distortion - abs(offset)))
-
-
-def eye_prbs7(victim, aggressors=(), offset=0.0, dfe_taps=0):
-    """Eye height over every bit of a repeating PRBS7, worst-case crosstalk.
-
-    The victim's own ISI comes from the pattern. Crosstalk is added at its
-    peak-distortion worst case, because the aggressors' patterns are not
-    locked to the victim's. Arguments as for eye_worst.
-    """
-    offsets, values = _split(victim)
-    symbols = 2 * prbs7(127).astype(int) - 1
-    level = np.zeros(symbols.size)
-    for shift, cursor in zip(offsets, values):
-        if not 1 <= shift <= dfe_taps:
-            level += cursor * np.roll(symbols, shift)
-    crosstalk = sum(np.sum(np.abs(values_x)) for _, values_x in aggressors)
-    lowest_one = level[symbols > 0].min() - crosstalk
-    highest_zero = level[symbols < 0].max() + crosstalk
-    return float(2 * min(lowest_one - offset, offset - highest_zero))
-
-
-def centred_eye(time, victim, aggressors=(), ui=UI, offset=0.0, dfe_taps=0,
-                method=eye_prbs7, steps=64):
-    """Eye at the sampling instant that opens it most (delay-centred strobe).
-
-    victim and every aggressor are pulse responses on one time axis, scaled
-    to +/-1 symbols (half the response to a full-swing bit). The search
-    covers one UI about the victim's peak. Returns (eye, instant, victim
-    cursors).
-    """
-    peak = time[int(np.argmax(victim))]
-    best = None
-    for main in peak + np.linspace(-ui / 2, ui / 2, steps + 1):
-        victim_cursors = cursors(time, victim, main, ui)
-        aggressor_cursors = [cursors(time, crosstalk, main, ui) for crosstalk in aggressors]
-        eye = method(victim_cursors, aggressor_cursors, offset, dfe_taps)
-        if best is None or eye > best[0]:
-            best = (eye, main, victim_cursors)
-    return best
-
-
-# ------------------------------------------------------------------------------
 # bench
 # ------------------------------------------------------------------------------
 
@@ -275,8 +205,8 @@ def ac_figures(ac_path):
     """Loss, crosstalk and link figures from the AC result.
 
     The cursors and eyes come from the linear driver stand-in of the deck at
-    typical levels (34 ohm, 48 ohm ODT, VDD 1.8 V), with the strobe centred
-    and worst-case crosstalk, as eye_prbs7 computes them.
+    typical levels (34 ohm, 48 ohm ODT, VDD 1.8 V), through the link model
+    with the strobe centred in the open window and worst-case crosstalk.
     """
     freq, vectors = read_wrdata(ac_path)
     thru = pick(vectors, THRU, ac_path)
@@ -286,14 +216,18 @@ def ac_figures(ac_path):
         "next_db": crosstalk_db(freq, [pick(vectors, name, ac_path) for name in NEXT]),
     }
 
-    # a full-swing bit of the driver stand-in, halved for +/-1 symbols
+    # a full-swing bit of the driver stand-in over a low background
     time, victim = pulse_response(freq, pick(vectors, LINK, ac_path), rise=LINK_RISE)
-    victim *= VDD / 2
-    aggressors = [pulse_response(freq, pick(vectors, name, ac_path), rise=LINK_RISE)[1] * VDD / 2
-                  for name in LINK_AGGRESSORS]
-    eye, main, (offsets, values) = centred_eye(time, victim, aggressors)
-    dfe_eye = centred_eye(time, victim, aggressors, dfe_taps=1)[0]
-    crosstalk = sum(np.sum(np.abs(cursors(time, x, main)[1])) for x in aggressors)
+    responses = {"victim": victim * VDD}
+    for line, name in zip(("aggressor1", "aggressor2"), LINK_AGGRESSORS):
+        responses[line] = pulse_response(freq, pick(vectors, name, ac_path), rise=LINK_RISE)[1] * VDD
+    eye, main = model.centred_eye(time, responses)
+    dfe_eye = model.centred_eye(time, responses, dfe=True)[0]
+
+    # cursors of +/-1 symbols, half those of a full-swing bit
+    offsets, values = cursors(time, victim * VDD / 2, main)
+    crosstalk = sum(np.sum(np.abs(cursors(time, responses[line] / 2, main)[1]))
+                    for line in ("aggressor1", "aggressor2"))
     figures.update({
         "h0_mv": 1e3 * values[offsets == 0][0],
         "h1_mv": 1e3 * values[offsets == 1][0],

@@ -355,17 +355,48 @@ def conditional_levels(blocks, instant):
 
 
 def dfe_terms(blocks, delay_code):
-    """h1 and the centre (V, the centre absolute), as the adaptation finds them.
+    """h1 and the centre (V, the centre absolute), as the adaptation finds them."""
+    return terms_at(blocks, *instants(blocks, delay_code))
+
+
+def terms_at(blocks, even_instant, odd_instant):
+    """h1 and the centre from the conditional levels at each half's instant.
 
     The even half follows the two levels of a one on vref_hi and the odd half
     the two levels of a zero on vref_lo. Each half's h1 is half the
     difference of its levels and both are averaged; the centre is the mean
     of the four levels.
     """
-    even, odd = (conditional_levels(blocks, instant) for instant in instants(blocks, delay_code))
+    even, odd = conditional_levels(blocks, even_instant), conditional_levels(blocks, odd_instant)
     h1 = 0.25 * ((even[1, 1] - even[1, 0]) + (odd[0, 1] - odd[0, 0]))
     centre = 0.25 * (even[1, 1] + even[1, 0] + odd[0, 1] + odd[0, 0])
-    return h1, float(blocks["low"]) + centre
+    return float(h1), float(blocks["low"]) + float(centre)
+
+
+def centred_eye(grid, responses, dfe=False, steps=125):
+    """Eye at the middle of the widest run of open instants, for pulses without a strobe table.
+
+    The instants cover one UI about the victim's peak. A plain slicer sits at
+    the data centre (half of every line's DC level), and with dfe the
+    thresholds are the centre and h1 that the adaptation finds at each
+    instant. Returns (height in V, instant).
+    """
+    blocks = {"grid": np.asarray(grid, dtype=float), "responses": responses, "low": 0.0}
+    victim = np.asarray(responses["victim"], dtype=float)
+    peak = blocks["grid"][int(np.argmax(victim))]
+    times = peak + np.linspace(-UI / 2, UI / 2, steps + 1)
+    heights = []
+    for instant in times:
+        if dfe:
+            h1, centre = terms_at(blocks, instant, instant)
+        else:
+            samples = pattern_samples(blocks, instant)
+            _, values, _ = cursors(blocks["grid"], victim, instant)
+            h1, centre = 0.0, 0.5 * values.sum() + float(samples.crosstalk_mean)
+        heights.append(half_eye(blocks, instant, centre + h1, centre - h1))
+    window = widest_window(list(range(len(times))), [height > 0 for height in heights])
+    middle = int(np.argmax(heights)) if window is None else centre_code(window)
+    return heights[middle], float(times[middle])
 
 
 def codes_for(blocks, h1, centre):

@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from readeq import channel
+from readeq import channel, model
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -130,41 +130,37 @@ def test_transient_pulse_matches_fft(tmp_path):
 
 
 # ------------------------------------------------------------------------------
-# eye estimates
+# eye estimates through the link model
 # ------------------------------------------------------------------------------
 
-VICTIM = (np.array([-1, 0, 1, 2]), np.array([0.02, 0.3, 0.1, -0.05]))
-AGGRESSOR = (np.array([-1, 0, 1]), np.array([0.0, 0.01, -0.005]))
+def two_triangles(step=2.5e-12):
+    """0.3 V and 0.1 V triangles one UI apart, each one UI to either foot."""
+    time = np.arange(0, 10e-9, step)
+    shape = lambda centre: np.clip(1 - np.abs(time - centre) / channel.UI, 0, None)
+    victim = 0.3 * shape(3e-9) + 0.1 * shape(3e-9 + channel.UI)
+    return time, {"victim": victim, "aggressor1": np.zeros(time.size), "aggressor2": np.zeros(time.size)}
 
 
-def test_worst_eye_known_answer():
-    assert channel.eye_worst(VICTIM) == pytest.approx(2 * (0.3 - 0.17))
-    assert channel.eye_worst(VICTIM, [AGGRESSOR]) == pytest.approx(2 * (0.3 - 0.17 - 0.015))
-    assert channel.eye_worst(VICTIM, [AGGRESSOR], dfe_taps=1) == pytest.approx(2 * (0.3 - 0.07 - 0.015))
-    for offset in (0.02, -0.02):
-        assert channel.eye_worst(VICTIM, offset=offset) == pytest.approx(2 * (0.3 - 0.17 - 0.02))
+def test_centred_eye_known_answer():
+    # cursors 0.3u, 0.3 - 0.2u, 0.1 - 0.1u at u = t/UI after the peak, 0.3 - 0.3u and so on before it:
+    # the plain eye 2 (0.1 - 0.2u) is open from -UI/3 to UI/2, and the sweep's centre is 52.5 ps late
+    time, responses = two_triangles()
+    eye, instant = model.centred_eye(time, responses)
+    assert instant == pytest.approx(3e-9 + 52.5e-12, abs=1e-13)
+    assert eye == pytest.approx(2 * (0.1 - 0.2 * 52.5 / 625), abs=1e-6)
 
 
-def test_prbs_eye_known_answer():
-    # PRBS7 holds every 4-bit pattern, so it meets the peak-distortion worst case
-    assert channel.eye_prbs7(VICTIM) == pytest.approx(channel.eye_worst(VICTIM))
-    assert channel.eye_prbs7(VICTIM, [AGGRESSOR], dfe_taps=1) == pytest.approx(2 * (0.3 - 0.07 - 0.015))
-    for offset in (0.03, -0.03):
-        assert channel.eye_prbs7(VICTIM, offset=offset) == pytest.approx(2 * (0.3 - 0.17 - 0.03))
+def test_centred_eye_counts_crosstalk():
+    time, responses = two_triangles()
+    responses["aggressor1"] = 0.02 * np.clip(1 - np.abs(time - 3e-9) / channel.UI, 0, None)
+    eye, instant = model.centred_eye(time, responses)
+    assert eye < 2 * (0.1 - 0.2 * 52.5 / 625) - 0.015
 
 
-def test_prbs_eye_below_worst_for_long_tail():
-    offsets = np.arange(0, 12)
-    values = np.array([0.3] + [0.02] * 11)
-    # eleven ones in a row never occur in PRBS7, so the pattern eye is wider
-    assert channel.eye_prbs7((offsets, values)) > channel.eye_worst((offsets, values)) + 0.05
-
-
-def test_centred_eye_finds_peak():
-    time = np.arange(0, 10e-9, 1e-12)
-    early = np.clip(1 - np.abs(time - 3e-9) / channel.UI, 0, None)
-    victim = 0.3 * early + 0.1 * np.clip(1 - np.abs(time - 3.625e-9) / channel.UI, 0, None)
-    eye, instant, (offsets, values) = channel.centred_eye(time, victim, steps=250)
-    assert instant == pytest.approx(3e-9, abs=2e-12)
-    assert values[offsets == 0][0] == pytest.approx(0.3, abs=1e-3)
-    assert eye == pytest.approx(2 * (0.3 - 0.1), abs=2e-3)
+def test_centred_dfe_eye_cancels_h1():
+    time, responses = two_triangles()
+    plain = model.centred_eye(time, responses)[0]
+    dfe, instant = model.centred_eye(time, responses, dfe=True)
+    # at the peak the DFE eye is the whole main cursor
+    assert dfe > plain + 0.05
+    assert dfe <= 0.3 + 1e-9
