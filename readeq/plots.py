@@ -66,3 +66,69 @@ def main(argv):
 
 if __name__ == "__main__":
     sys.exit(main(sys.argv))
+
+
+# ------------------------------------------------------------------------------
+# Link model figures
+# ------------------------------------------------------------------------------
+
+def training_trace_plot(trace, out, title="Training of one DQ on the link model"):
+    """Slicer and delay codes against time, from a trace of the training.
+
+    trace holds "time_us" (N), "codes" (N, 4) and "delay" (N), and may hold
+    "phases", a list of (time_us, name) at which each step starts.
+    """
+    for name in ("time_us", "codes", "delay"):
+        if name not in trace:
+            raise ValueError(f"training trace has no {name!r}")
+    time = np.asarray(trace["time_us"], dtype=float)
+    codes = np.asarray(trace["codes"], dtype=float)
+    delay = np.asarray(trace["delay"], dtype=float)
+    if time.ndim != 1 or time.size < 2 or codes.shape != (time.size, 4) or delay.shape != time.shape:
+        raise ValueError("training trace needs N times, N x 4 slicer codes and N delay codes")
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(8, 6), dpi=80, sharex=True)
+    for slicer, label in enumerate(("even upper", "even lower", "odd upper", "odd lower")):
+        upper.step(time, codes[:, slicer], where="post", label=f"slicer {slicer}, {label}")
+    upper.set_ylabel("slicer code")
+    upper.set_ylim(-2, 65)
+    upper.legend(loc="upper right", fontsize=8)
+    lower.step(time, delay, where="post", color="tab:purple")
+    lower.set_ylabel("delay code")
+    lower.set_ylim(-2, 129)
+    lower.set_xlabel("time (µs)")
+    for axes in (upper, lower):
+        for start, name in trace.get("phases", []):
+            axes.axvline(start, color="grey", linewidth=0.6, linestyle=":")
+            if axes is upper:
+                axes.annotate(name, (start, 63), fontsize=7, rotation=90, va="top")
+        axes.grid(alpha=0.3)
+    upper.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
+def bathtub_plot(result, out, title="Bathtub estimate, link model"):
+    """Both halves' worst-bit error rate against the strobe shift, from model.margin."""
+    if len(result.halves) != 2:
+        raise ValueError("a bathtub plot needs both halves of a margin result")
+    figure, axes = plt.subplots(figsize=(8, 5), dpi=80)
+    for half, label in zip(result.halves, ("even half (clk_e)", "odd half (clk_o)")):
+        rates = np.clip(half.rates, 1e-40, 1)
+        axes.semilogy(half.shifts / UI, rates, label=label)
+    axes.axhline(1e-12, color="grey", linewidth=0.8, linestyle="--", label="1e-12")
+    axes.axvline(-result.left, color="tab:red", linewidth=0.8)
+    axes.axvline(result.right, color="tab:red", linewidth=0.8,
+                 label=f"margin {result.margin:.3f} UI")
+    axes.axvline(0, color="black", linewidth=0.6, linestyle=":")
+    axes.set_xlabel("strobe shift from the trained code (UI)")
+    axes.set_ylabel("bit error rate, worst bit")
+    axes.set_ylim(1e-40, 1)
+    axes.set_xlim(-1, 1)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="lower left", fontsize=8)
+    axes.set_title(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
