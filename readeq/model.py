@@ -747,3 +747,35 @@ class Dq:
         q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
         obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
         return q, obs
+
+
+# ------------------------------------------------------------------------------
+# Figures of the model bench
+# ------------------------------------------------------------------------------
+
+def figures(blocks, codes=None, delay_code=None):
+    """The model's figures at one corner, about given codes or the training stand-in's."""
+    check_blocks(blocks)
+    plain = plain_eye(blocks)
+    training = train(blocks)
+    if codes is None or delay_code is None:
+        codes, delay_code = training.codes, training.delay_code
+    found = margin(blocks, codes, delay_code)
+    eye = dfe_eye(blocks, codes, delay_code)
+    values = {
+        "plain_eye_mv":     1e3 * plain.height,
+        "plain_code":       plain.delay_code,
+        "dfe_eye_mv":       1e3 * eye.height,
+        "dfe_eye_even_mv":  1e3 * eye.even,
+        "dfe_eye_odd_mv":   1e3 * eye.odd,
+        "margin_ui":        found.margin,
+        "margin_left_ui":   found.left,
+        "margin_right_ui":  found.right,
+        "strobe_code":      int(delay_code),
+        "h1_mv":            1e3 * training.h1,
+        "centre_mv":        1e3 * (training.centre - float(blocks["vref"])),
+        "ideal_code":       training.delay_code,
+    }
+    for slicer in range(4):
+        values[f"code{slicer}"] = int(codes[slicer])
+    return values

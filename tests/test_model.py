@@ -435,3 +435,13 @@ def test_dq_short_and_long_calls_agree(cursors):
 def test_case_files_say_they_are_generated():
     for name in ("model_cursors.json", "model_triangle.json"):
         assert "make_model_cases.py" in json.loads((CASES / name).read_text())["header"]
+
+
+def test_figures_of_the_model_bench(cursors):
+    found = model.figures(cursors)
+    assert found["plain_eye_mv"] == pytest.approx(90.0, abs=1e-6)
+    assert found["strobe_code"] == found["ideal_code"]
+    given = model.figures(cursors, [36, 20, 38, 24], 60)
+    assert given["dfe_eye_mv"] == pytest.approx(149.76, abs=1e-6)
+    assert given["margin_ui"] == pytest.approx(model.margin_ui(cursors, [36, 20, 38, 24], 60))
+    assert given["code2"] == 38
