@@ -108,3 +108,13 @@ because the aperture search ran four CK periods and the slow strobe path
 placed the odd half's decision after the end of the transient. The search
 now runs six periods, and a sample outside the waveform still fails the
 bench rather than reading a clamped value.
+
+11. Words after a divider reset in the link model
+==================================================
+
+The first link model kept a DQ's random divider phase through a divider
+reset, so the first word after div_rst was released started up to three
+strobe periods late, and the data held under reset used that offset too.
+Its known-answer test against PRBS7 caught it. A held divider now clears
+the offset, and the first word after release starts on the next rising
+strobe edge, as the deserialiser's reset does.
