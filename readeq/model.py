@@ -58,6 +58,9 @@ def check_blocks(blocks):
         raise ModelError("grid must be a rising 1-D time axis")
     if grid[-1] - grid[0] < 4 * UI:
         raise ModelError("grid must span at least four UI")
+    for key in ("responses", "thresholds"):
+        if not isinstance(blocks[key], dict):
+            raise ModelError(f"{key} must be a dict")
     for name in LINES:
         response = np.asarray(blocks["responses"].get(name, []), dtype=float)
         if response.shape != grid.shape or not np.all(np.isfinite(response)):
@@ -315,26 +318,66 @@ class PlainEye:
     window: tuple             # first and last passing code of the coarse sweep
 
 
-def plain_eye(blocks, step=4):
-    """Plain-slicer eye at vref, with the strobe where the coarse centring places it.
+def plain_eye(blocks, step=4, level=None):
+    """Plain-slicer eye at vref (or at another level), with the strobe where the coarse centring places it.
 
-    Every step-th delay code is tried with both halves deciding against vref,
-    and the strobe is set in the middle of the widest run of codes whose
-    noiseless eye is open on both halves.
+    Every step-th delay code is tried with both halves deciding against the
+    level, and the strobe is set in the middle of the widest run of codes
+    whose noiseless eye is open on both halves.
     """
     check_blocks(blocks)
     codes = list(range(0, DELAY_CODES, step))
-    heights = [plain_eye_at(blocks, code).height for code in codes]
+    heights = [plain_eye_at(blocks, code, level).height for code in codes]
     window = widest_window(codes, [height > 0 for height in heights])
     if window is None:
         best = codes[int(np.argmax(heights))]
         return PlainEye(max(heights), best, (best, best))
     code = centre_code(window)
-    return PlainEye(plain_eye_at(blocks, code).height, code, window)
+    return PlainEye(plain_eye_at(blocks, code, level).height, code, window)
 
 
 def plain_eye_mv(blocks):
     return 1e3 * plain_eye(blocks).height
+
+
+def sequence_eye(blocks, codes, delay_code, victim, aggressors, start=0):
+    """Eye at given codes over given bit sequences, as the transistor lane sends them.
+
+    Bit n of each sequence is launched n UI after bit 0, with even n aligned
+    with a rising DQS edge. Samples from start on whose whole pulse history
+    lies inside the sequences are counted, each against the threshold that the
+    bit before it selects. Returns (Eye, bits counted).
+    """
+    check_blocks(blocks)
+    thresholds = mission_thresholds(blocks, codes)
+    lines = [np.asarray(bits, dtype=float) for bits in (victim, *aggressors)]
+    if len(lines) != 3 or len({line.size for line in lines}) != 1:
+        raise ModelError("sequence eye needs a victim and two aggressors of one length")
+    grid, low = blocks["grid"], float(blocks["low"])
+    heights = []
+    counted = 0
+    for half, instant in enumerate(instants(blocks, delay_code)):
+        ks, _, _ = cursors(grid, blocks["responses"]["victim"], instant)
+        main = main_cursor(grid, blocks["responses"]["victim"], instant)
+        level = np.full(lines[0].size, low)
+        for line, name in zip(lines, LINES):
+            _, values, _ = cursors(grid, blocks["responses"][name], instant, ks[0], ks[-1])
+            full = np.convolve(line, values)
+            # sample n takes bit n - k under cursor k, from k = ks[0]
+            level += full[np.arange(level.size) - ks[0]] if ks[0] <= 0 else \
+                np.concatenate([np.zeros(ks[0]), full[:level.size - ks[0]]])
+        n = np.arange(level.size)
+        keep = (n % 2 == half) & (n >= start) & (n - ks[-1] >= 0) & (n - ks[0] < level.size) \
+            & (n - main - 1 >= 0)
+        bits, previous = lines[0][n[keep] - main], lines[0][n[keep] - main - 1]
+        upper, lower = thresholds[HALVES[half][0]], thresholds[HALVES[half][1]]
+        selected_levels = np.where(previous == 1, upper, lower)
+        margin = np.where(bits == 1, level[keep] - selected_levels, selected_levels - level[keep])
+        if margin.size == 0 or not (np.any(bits == 1) and np.any(bits == 0)):
+            raise ModelError("sequences too short for an eye after the pulse history")
+        heights.append(2 * float(margin.min()))
+        counted += int(margin.size)
+    return Eye(min(heights), *heights), counted
 
 
 # ------------------------------------------------------------------------------
@@ -656,9 +699,12 @@ class Dq:
                     reference = self.blocks["vref_hi"] if slicer < 2 else self.blocks["vref_lo"]
                 else:
                     raise ModelError(f"slicer {slicer} has no thresholds measured on select {select}")
-                zero = threshold(self.blocks, table, slicer, DAC_ZERO)
-                moved = threshold(self.blocks, table, slicer, codes[slicer]) - zero
-                values.append(float(reference) + zero + self.scales[slicer] * moved + self.offsets[slicer])
+                value = threshold(self.blocks, table, slicer, codes[slicer])
+                if self.scales[slicer] != 1:
+                    # the step scales about the DAC's zero, which must then be measured
+                    zero = threshold(self.blocks, table, slicer, DAC_ZERO)
+                    value = zero + self.scales[slicer] * (value - zero)
+                values.append(float(reference) + value + self.offsets[slicer])
             self.cache[key] = np.array(values)
         return self.cache[key]
 
@@ -765,6 +811,7 @@ def figures(blocks, codes=None, delay_code=None):
     values = {
         "plain_eye_mv":     1e3 * plain.height,
         "plain_code":       plain.delay_code,
+        "plain_eye_centre_mv": 1e3 * plain_eye(blocks, level=training.centre).height,
         "dfe_eye_mv":       1e3 * eye.height,
         "dfe_eye_even_mv":  1e3 * eye.even,
         "dfe_eye_odd_mv":   1e3 * eye.odd,

@@ -445,3 +445,32 @@ def test_figures_of_the_model_bench(cursors):
     assert given["dfe_eye_mv"] == pytest.approx(149.76, abs=1e-6)
     assert given["margin_ui"] == pytest.approx(model.margin_ui(cursors, [36, 20, 38, 24], 60))
     assert given["code2"] == 38
+
+
+def test_sequence_eye_without_crosstalk(cursors):
+    victim = prbs7(127 * 3)
+    quiet = np.zeros(victim.size)
+    eye, counted = model.sequence_eye(cursors, [36, 20, 38, 24], 60, victim, (quiet, quiet), start=10)
+    even = 2 * min(0.35 - (0.2 + mission(0, 36)), 0.25 - (0.2 + mission(1, 20)),
+                   (0.2 + mission(0, 36)) - 0.12, (0.2 + mission(1, 20)) - 0.02)
+    assert eye.even == pytest.approx(even, abs=1e-9)
+    assert counted == 127 * 3 - 10 - 1
+
+
+def test_sequence_eye_lies_inside_the_worst_case(cursors):
+    victim = prbs7(300)
+    random = np.random.default_rng(0)
+    aggressors = random.integers(0, 2, (2, 300))
+    eye, _ = model.sequence_eye(cursors, [36, 20, 38, 24], 60, victim, aggressors)
+    worst = model.dfe_eye(cursors, [36, 20, 38, 24], 60)
+    assert worst.height <= eye.height <= worst.height + 0.03
+
+
+def test_sequence_eye_needs_matching_sequences(cursors):
+    with pytest.raises(model.ModelError):
+        model.sequence_eye(cursors, [36, 20, 38, 24], 60, prbs7(200), (np.zeros(200), np.zeros(100)))
+
+
+def test_plain_eye_at_another_level(triangle):
+    found = model.plain_eye(triangle, level=VREF + 0.02)
+    assert found.height == pytest.approx(2 * (0.4 * (1 - 15 / 500) - 0.22), abs=1e-9)
