@@ -594,6 +594,7 @@ HISTORY = 64
 
 # calls of up to this many samples take their levels from windows, longer ones by convolution
 SHORT = 256
+SHORT_LOOP = 64
 
 
 def speculative_decisions(upper, lower, previous):
@@ -603,9 +604,19 @@ def speculative_decisions(upper, lower, previous):
     d_n copies d_(n-1) (upper 1, lower 0) or inverts it (upper 0, lower 1), so
     d_n is the last known decision XOR the parity of the inversions since it.
     """
+    upper = np.asarray(upper, dtype=bool)
+    lower = np.asarray(lower, dtype=bool)
+    if upper.size <= SHORT_LOOP:
+        decided = []
+        state = bool(previous)
+        for top, bottom in zip(upper.tolist(), lower.tolist()):
+            state = top if state else bottom
+            decided.append(state)
+        return np.array(decided, dtype=bool)
+
     # the previous decision leads as a known sample
-    upper = np.concatenate([[bool(previous)], np.asarray(upper, dtype=bool)])
-    lower = np.concatenate([[bool(previous)], np.asarray(lower, dtype=bool)])
+    upper = np.concatenate([[bool(previous)], upper])
+    lower = np.concatenate([[bool(previous)], lower])
     parity = np.logical_xor.accumulate(~upper & lower)
     anchor = np.where(upper == lower, np.arange(upper.size, dtype=np.int32), 0)
     np.maximum.accumulate(anchor, out=anchor)
@@ -676,13 +687,13 @@ class Dq:
             last = max(int(np.floor((grid[-1] - t) / UI + 1e-9)) for t in times)
             if last > HISTORY or first < -HISTORY:
                 raise ModelError("pulse responses reach further than the model's bit history")
-            halves = []
-            for instant in times:
-                taps = [cursors(grid, self.blocks["responses"][name], instant, first, last)
-                        for name in LINES]
-                # value and slope of each tap as one complex number, k from first to last
-                halves.append(np.stack([values + 1j * slopes for _, values, slopes in taps]))
-            self.cache[key] = (first, last, halves)
+            # kernels (half, line, k from first to last, value or slope)
+            kernels = np.array([[np.stack(cursors(grid, self.blocks["responses"][name], instant,
+                                                  first, last)[1:], axis=1)
+                                 for name in LINES] for instant in times])
+            # windows hold k from last down to first: (line, k, even value and slope, odd value and slope)
+            windows = kernels[:, :, ::-1, :].transpose(1, 2, 0, 3).reshape(3, last - first + 1, 4)
+            self.cache[key] = (first, last, kernels, np.ascontiguousarray(windows))
         return self.cache[key]
 
     def thresholds(self, codes, sel_e, sel_o):
@@ -708,7 +719,7 @@ class Dq:
             self.cache[key] = np.array(values)
         return self.cache[key]
 
-    def levels(self, sent, halves, count):
+    def levels(self, sent, kernels, windows, count):
         """Slicer-input samples n = 0 .. count - 1 and their slopes, from the bits about them.
 
         sent holds bits from n = -last to n = count - 1 - first. Each half takes
@@ -716,19 +727,20 @@ class Dq:
         """
         values = np.full(count, float(self.blocks["low"]))
         slopes = np.zeros(count)
+        length = sent.shape[1] - count + 1
         if count <= SHORT:
-            windows = np.lib.stride_tricks.sliding_window_view(sent, sent.shape[1] - count + 1, axis=1)
-            for half, taps in enumerate(halves):
-                # window n runs from bit n - last to n - first, the taps from k = first
-                result = np.einsum("lsk,lk->s", windows[:, half::2, ::-1], taps)
-                values[half::2] += result.real
-                slopes[half::2] += result.imag
+            # row n of the windows holds bits n - last .. n - first
+            index = np.arange(count)[:, None] + np.arange(length)[None, :]
+            result = np.tensordot(sent[:, index], windows, axes=([0, 2], [0, 1]))
+            for half in (0, 1):
+                values[half::2] += result[half::2, 2 * half]
+                slopes[half::2] += result[half::2, 2 * half + 1]
             return values, slopes
-        for half, taps in enumerate(halves):
+        for half in (0, 1):
             for line in range(3):
-                # np.convolve flips the taps, which lines k up with bit n - k
-                values[half::2] += np.convolve(sent[line], taps[line].real, mode="valid")[half::2]
-                slopes[half::2] += np.convolve(sent[line], taps[line].imag, mode="valid")[half::2]
+                # np.convolve flips the kernel, which lines k up with bit n - k
+                values[half::2] += np.convolve(sent[line], kernels[half, line, :, 0], mode="valid")[half::2]
+                slopes[half::2] += np.convolve(sent[line], kernels[half, line, :, 1], mode="valid")[half::2]
         return values, slopes
 
     # --------------------------------------------------------------------------
@@ -757,7 +769,7 @@ class Dq:
         samples = 8 * count + self.skip
         self.strobe_active = bool(controls["ck_sel"]) or pattern != "idle"
 
-        first, last, halves = self.timing(int(controls["dly"]))
+        first, last, kernels, windows = self.timing(int(controls["dly"]))
         upcoming = self.bits(pattern, self.position, samples + max(0, -first))
         sent = np.concatenate([self.sent, upcoming], axis=1)[:, HISTORY - last:HISTORY + samples - first]
         self.sent = np.concatenate([self.sent, upcoming[:, :samples]], axis=1)[:, -HISTORY:]
@@ -770,7 +782,7 @@ class Dq:
         if controls["cal_en"]:
             values, slopes = np.full(samples, float(self.blocks["vref"])), np.zeros(samples)
         else:
-            values, slopes = self.levels(sent, halves, samples)
+            values, slopes = self.levels(sent, kernels, windows, samples)
         noise, jitter = self.random.standard_normal((2, samples))
         values += self.noise * noise
         values += self.jitter * slopes * jitter
@@ -809,19 +821,19 @@ def figures(blocks, codes=None, delay_code=None):
     found = margin(blocks, codes, delay_code)
     eye = dfe_eye(blocks, codes, delay_code)
     values = {
-        "plain_eye_mv":     1e3 * plain.height,
-        "plain_code":       plain.delay_code,
-        "plain_eye_centre_mv": 1e3 * plain_eye(blocks, level=training.centre).height,
-        "dfe_eye_mv":       1e3 * eye.height,
-        "dfe_eye_even_mv":  1e3 * eye.even,
-        "dfe_eye_odd_mv":   1e3 * eye.odd,
-        "margin_ui":        found.margin,
-        "margin_left_ui":   found.left,
-        "margin_right_ui":  found.right,
-        "strobe_code":      int(delay_code),
-        "h1_mv":            1e3 * training.h1,
-        "centre_mv":        1e3 * (training.centre - float(blocks["vref"])),
-        "ideal_code":       training.delay_code,
+        "plain_eye_mv":         1e3 * plain.height,
+        "plain_code":           plain.delay_code,
+        "plain_eye_centre_mv":  1e3 * plain_eye(blocks, level=training.centre).height,
+        "dfe_eye_mv":           1e3 * eye.height,
+        "dfe_eye_even_mv":      1e3 * eye.even,
+        "dfe_eye_odd_mv":       1e3 * eye.odd,
+        "margin_ui":            found.margin,
+        "margin_left_ui":       found.left,
+        "margin_right_ui":      found.right,
+        "strobe_code":          int(delay_code),
+        "h1_mv":                1e3 * training.h1,
+        "centre_mv":            1e3 * (training.centre - float(blocks["vref"])),
+        "ideal_code":           training.delay_code,
     }
     for slicer in range(4):
         values[f"code{slicer}"] = int(codes[slicer])
