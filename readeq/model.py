@@ -664,6 +664,9 @@ class Dq:
 
     def bits(self, pattern, start, count):
         """Victim and aggressor bits at UI indices start .. start + count - 1."""
+        # A far end that does not drive leaves the pad at the ODT's level, the
+        # level of a long run of ones. An undriven pad with the ODT off is taken
+        # as high too, because no response was measured for it.
         if pattern == "idle":
             return np.ones((3, count))
         sent = np.empty((3, count))
@@ -762,6 +765,9 @@ class Dq:
     def words(self, controls, count):
         """q (count, 8) and obs (count, 4) for count rclk200 words, 8 UI each."""
         codes = self.check(controls)
+        if int(count) != count or count < 0:
+            raise ModelError(f"word count {count} must be a whole number, 0 or more")
+        count = int(count)
         pattern = controls["pattern"]
         if controls["div_rst"]:
             # dividers held: no word clock, and the first word after release starts on the next rising edge
@@ -776,7 +782,7 @@ class Dq:
         self.position += samples
 
         empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8))
-        if not self.strobe_active:
+        if not self.strobe_active or samples == 0:
             return empty
 
         if controls["cal_en"]:

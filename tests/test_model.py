@@ -474,3 +474,11 @@ def test_sequence_eye_needs_matching_sequences(cursors):
 def test_plain_eye_at_another_level(triangle):
     found = model.plain_eye(triangle, level=VREF + 0.02)
     assert found.height == pytest.approx(2 * (0.4 * (1 - 15 / 500) - 0.22), abs=1e-9)
+
+
+def test_dq_zero_words_and_a_bad_count(cursors):
+    dq = model.Dq(cursors, 0)
+    q, obs = dq.words(CONTROLS, 0)
+    assert q.shape == (0, 8) and obs.shape == (0, 4)
+    with pytest.raises(model.ModelError):
+        dq.words(CONTROLS, -1)
