@@ -522,9 +522,14 @@ def bathtub(blocks, instant, upper, lower, noise=NOISE, jitter=JITTER, rate=BER,
     reach = JITTER_SPREAD * jitter
     steps = int(round((span + reach) / BATHTUB_STEP))
     fine = BATHTUB_STEP * np.arange(-steps, steps + 1)
-    table = margins(pattern_samples(blocks, instant + fine, main), upper - low, lower - low)
-    vertical = q_function(table / noise) if noise > 0 else (table <= 0).astype(float)
 
+    # noiseless distance of every bit from its threshold, at each shift
+    distances = margins(pattern_samples(blocks, instant + fine, main), upper - low, lower - low)
+
+    # vertical noise: each bit's error rate at each shift
+    vertical = q_function(distances / noise) if noise > 0 else (distances <= 0).astype(float)
+
+    # random jitter: each rate averaged over the Gaussian spread of the instant
     if jitter > 0:
         offsets = BATHTUB_STEP * np.arange(-int(round(reach / BATHTUB_STEP)),
                                            int(round(reach / BATHTUB_STEP)) + 1)
@@ -534,6 +539,8 @@ def bathtub(blocks, instant, upper, lower, noise=NOISE, jitter=JITTER, rate=BER,
         shifts = fine[len(offsets) // 2:len(fine) - len(offsets) // 2]
     else:
         spread, shifts = vertical, fine
+
+    # the worst bit, and where it crosses the rate asked
     rates = spread.max(axis=1)
 
     left = right = 0.0
