@@ -482,3 +482,21 @@ def test_dq_zero_words_and_a_bad_count(cursors):
     assert q.shape == (0, 8) and obs.shape == (0, 4)
     with pytest.raises(model.ModelError):
         dq.words(CONTROLS, -1)
+
+
+def test_dq_error_rate_agrees_with_the_bathtub(triangle):
+    # 205 ps before the peak an isolated one sits 36 mV above vref on a 0.8 mV/ps
+    # edge, so one bit in 127/32 fails at Q(36 / sqrt(5^2 + 8^2)) with noise and jitter
+    blocks = with_duty_error(triangle, 0.0)
+    controls = dict(CONTROLS, codes=[32] * 4, dly=45)
+    instant = model.instants(blocks, 45)[0]
+    tub = model.bathtub(blocks, instant, VREF, VREF)
+    worst = tub.rates[np.argmin(np.abs(tub.shifts))]
+    rate = 0.5 * math.erfc(36 / math.sqrt(2 * (25 + 64)))
+    assert worst == pytest.approx(rate, rel=0.01)
+
+    dq = model.Dq(blocks, 123, prbs_start=0)
+    q, _ = dq.words(controls, 250000)
+    sent = prbs7(127)[np.arange(2000000) % 127]
+    errors = np.count_nonzero(stream(q) != sent)
+    assert errors == pytest.approx(2000000 * 32 / 127 * rate, rel=0.4)
