@@ -118,3 +118,30 @@ strobe periods late, and the data held under reset used that offset too.
 Its known-answer test against PRBS7 caught it. A held divider now clears
 the offset, and the first word after release starts on the next rising
 strobe edge, as the deserialiser's reset does.
+
+12. Divider reset glitching in the training logic
+==================================================
+
+The first sequencer formed div_rst in a combinational block that set it
+high by default and low in the running states. Icarus showed a zero-width
+high pulse each time the block ran, and every pulse reset the strobe-domain
+FIFO pointers, so the FIFO counted words with no strobe and the activity
+flags came up while DQS was parked. The sequencer's outputs towards the
+slices, div_rst among them, now come from flops.
+
+13. PRBS checker that never locked
+==================================
+
+The strobe sweep told the checker to ignore every word whenever it was not
+measuring, idle included, so the lock after the coarse sweep waited for a
+clean word that never came and ended by time-out. The sweep now masks words
+only while it steps the delay code or drops the words after a step.
+
+14. Fine centring with a fixed span
+===================================
+
+The first fine sweep checked six codes on either side of each coarse edge.
+With the DFE on the window is wider than the coarse one, its right edge lay
+beyond the span, and every DQ of the typical case reported no complete
+window. Each fine edge search now starts at its coarse edge and walks
+outward while the code passes, or inward while it fails, up to 24 codes.

@@ -118,7 +118,7 @@ controller clock cycles (640 ns).
      - MARKER
      - [15:0] marker word sent on all eight DQs for word alignment
      - RW
-     - 0xB38D
+     - 0x0F35
    * - 0x100 + 0x10·n
      - CODES
      - [5:0], [13:8], [21:16], [29:24] codes applied to slicers 0 to 3

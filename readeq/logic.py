@@ -101,10 +101,9 @@ def case_blocks(case):
 
 def jobs():
     table = json.loads((CASES / "logic_cases.json").read_text())["cases"]
-    standin = bool(os.environ.get("READEQ_LOGIC_STANDIN"))
-    result = {"reset": dict(case=dict(check="reset"), standin=standin)}
+    result = {"reset": dict(case=dict(check="reset"))}
     for name, case in table.items():
-        result[name] = dict(case=case, blocks=case_blocks(case), dqs=case["dqs"], standin=standin)
+        result[name] = dict(case=case, blocks=case_blocks(case), dqs=case["dqs"])
     return result
 
 
@@ -130,8 +129,7 @@ def train(blocks, dqs, start_code=64, work_dir=None):
     work_dir = Path(work_dir or tempfile.mkdtemp(prefix="logic_"))
     build_dir = work_dir / "build"
     build(build_dir)
-    job = dict(case=dict(check="train", start_code=start_code), blocks=blocks, dqs=list(dqs),
-               standin=bool(os.environ.get("READEQ_LOGIC_STANDIN")))
+    job = dict(case=dict(check="train", start_code=start_code), blocks=blocks, dqs=list(dqs))
     result = run_job(build_dir, work_dir / "train", job)
     if result is None:
         raise RuntimeError(f"the training run did not finish, see {work_dir / 'train' / 'run.log'}")

@@ -90,7 +90,7 @@ module rq_apb_regs (
             lms_words      <= 16'd512;
             ratio_even     <= 10'd256;
             ratio_odd      <= 10'd256;
-            marker         <= 16'hb38d;
+            marker         <= 16'h0f35;
         end else begin
             start       <= write && paddr == CONTROL && pwdata[0];
             count_clear <= write && paddr == CONTROL && pwdata[1];

@@ -108,7 +108,7 @@ def spread(rng, seed_base):
                offset_mv=np.round(rng.normal(0.0, 15.0, 4), 1).tolist(),
                skew_ps=round(float(rng.uniform(-60.0, 60.0)), 1),
                step_scale=np.round(rng.uniform(0.95, 1.05, 4), 3).tolist(),
-               divider_phase=int(rng.integers(0, 8)))
+               divider_phase=int(rng.integers(0, 4)))
             for d in range(8)]
 
 
@@ -134,10 +134,10 @@ def cases():
     # a delay line too short to hold a window with a failure on both sides
     table["no_window"] = dict(corner="tt", dqs=spread(rng, 500), check="no_window", delay_scale=0.15)
 
-    # dividers in eight different states
+    # dividers in each of their four states
     dqs = spread(rng, 600)
     for d in range(8):
-        dqs[d]["divider_phase"] = d
+        dqs[d]["divider_phase"] = d % 4
     table["divider_states"] = dict(corner="tt", dqs=dqs, check="normal")
 
     # DQS-to-DQ skew over one UI

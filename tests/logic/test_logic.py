@@ -16,6 +16,7 @@ from cocotb.triggers import ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import reference  # noqa: E402
+from readeq import model  # noqa: E402
 
 PATTERNS = ("idle", "prbs7", "marker", "idle")
 STATES = ("IDLE", "CAL_WAKE", "CAL", "BURST_WAKE", "COARSE", "LOCK", "LMS", "FINE", "ALIGN", "DONE", "FAIL")
@@ -41,14 +42,6 @@ def load_job():
     """The job pickled by readeq.logic: blocks, DQ parameters and case settings."""
     with open(os.environ["LOGIC_JOB"], "rb") as handle:
         return pickle.load(handle)
-
-
-def model_class(job):
-    if job.get("standin"):
-        import standin
-        return standin.Dq
-    from readeq import model
-    return model.Dq
 
 
 def unknown_bits(handle):
@@ -155,6 +148,13 @@ class Slices:
             dut.rclk200.value = 0
             if div_rst:
                 rclk100 = 0
+                # held dividers: the model still sees the strobe and restarts its words
+                if ck_sel or pattern != "idle":
+                    controls = self.controls()
+                    for d in range(8):
+                        if not self.parked[d]:
+                            self.dqs[d].words(controls[d], 1)
+                            self.buffers[d].clear()
             else:
                 rclk100 = (rclk100 ^ enabled) & enabled | (rclk100 & ~enabled & 0xFF)
             dut.rclk100.value = rclk100
@@ -318,16 +318,18 @@ def check(job, blocks, result, aligned_words):
         for k in range(4):
             expect(abs(dq["offsets"][k] - wanted[k]) <= 1,
                    f"DQ{d} slicer {k} offset code {dq['offsets'][k]}, expected {wanted[k]}")
-        centre, h1_volts = reference.eye_centre(blocks, parameters["skew_ps"])
-        if centre is None:
-            misses.append(f"DQ{d}: the reference finds no eye")
+        try:
+            centre, h1_volts = reference.model_centre(blocks, parameters["skew_ps"])
+        except model.ModelError as error:
+            misses.append(f"DQ{d}: the model finds no eye ({error})")
             continue
         step = np.mean([reference.mission_step(blocks, k, parameters["step_scale"][k]) for k in range(4)])
+        # either of two eyes one UI apart is a good centre, because the marker aligns the words
         table = np.asarray(blocks["table"])
-        ui_per_code = (table[-1, 1] - table[0, 1]) / 127 / UI
-        expect(abs(dq["dly"] - centre) * ui_per_code <= tolerance,
-               f"DQ{d} delay code {dq['dly']}, eye centre {centre:.1f} "
-               f"({abs(dq['dly'] - centre) * ui_per_code:.3f} UI off)")
+        offset_ui = (table[dq["dly"], 1] - table[int(centre), 1]) / UI
+        offset_ui -= round(offset_ui)
+        expect(abs(offset_ui) <= tolerance,
+               f"DQ{d} delay code {dq['dly']}, model eye centre {centre} ({offset_ui:+.3f} UI off)")
         expect(abs(dq["h1"] - h1_volts / step) <= 1,
                f"DQ{d} h1 {dq['h1']} codes, model {h1_volts / step:.2f} at the eye centre")
     return misses
@@ -345,8 +347,7 @@ async def training(dut):
         await reset_case(dut, job)
         return
     blocks = job["blocks"]
-    Dq = model_class(job)
-    dqs = [Dq(blocks, p["seed"], offset_mv=tuple(p["offset_mv"]), skew_ps=p["skew_ps"],
+    dqs = [model.Dq(blocks, p["seed"], offset_mv=tuple(p["offset_mv"]), skew_ps=p["skew_ps"],
               step_scale=tuple(p["step_scale"]), divider_phase=p["divider_phase"]) for p in job["dqs"]]
 
     await reset(dut)
