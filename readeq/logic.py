@@ -6,6 +6,7 @@ import concurrent.futures
 import json
 import os
 import pickle
+import shutil
 import sys
 import tempfile
 from pathlib import Path
@@ -24,17 +25,27 @@ TOP = "rq_top"
 # ------------------------------------------------------------------------------
 
 def build(build_dir, always=True):
-    """Compile the RTL; with always=False a compiled copy that is up to date is kept."""
+    """Compile the RTL into build_dir from its own copy of the sources.
+
+    With always=True the sources are copied afresh and compiled. Each case's
+    process calls it with always=False, which reuses that compiled copy, so
+    an edit of rtl/ during a run never rebuilds under a running case.
+    """
     from cocotb_tools.runner import get_runner
 
     runner = get_runner("icarus")
     build_dir = Path(build_dir)
-    build_dir.mkdir(parents=True, exist_ok=True)
+    sources = build_dir / "rtl"
+    if always:
+        shutil.rmtree(sources, ignore_errors=True)
+        sources.mkdir(parents=True)
+        for source in sorted(RTL.glob("*.sv")):
+            shutil.copy2(source, sources / source.name)
     saved = sys.stdout
     with open(build_dir / "build.log", "a") as stream:
         try:
             sys.stdout = stream
-            runner.build(sources=sorted(RTL.glob("*.sv")), hdl_toplevel=TOP, build_dir=build_dir,
+            runner.build(sources=sorted(sources.glob("*.sv")), hdl_toplevel=TOP, build_dir=build_dir,
                          timescale=("1ns", "1ps"), build_args=["-g2012"], always=always,
                          log_file=build_dir / "build.log")
         finally:

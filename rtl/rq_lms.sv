@@ -24,13 +24,16 @@ module rq_lms (
 
     localparam int AVERAGE_LOG2 = 6;
 
-    typedef enum logic [1:0] {IDLE, SETTLE, TRAIN, FINISH} state_t;
+    typedef enum logic [1:0] {IDLE, SETTLE, TRAIN, SCALE} state_t;
 
     state_t      state;
     logic [15:0] word_count;
     logic [5:0]  level [4];
     logic [12:0] level_sum [4];
     logic [3:0]  rising [2], falling [2];
+    logic [3:0]  bit_index;
+    logic signed [26:0] h1_product, centre_product;
+    logic signed [14:0] even_difference, odd_difference, even_sum, odd_sum;
 
 
     // samples per word: even q0 at bits 9 and 1, odd q0 at bits 8 and 0;
@@ -58,6 +61,9 @@ module rq_lms (
             word_count <= '0;
             pinned     <= '0;
             done       <= 1'b0;
+            bit_index      <= '0;
+            h1_product     <= '0;
+            centre_product <= '0;
             for (int k = 0; k < 4; k++) begin
                 level[k]     <= 6'd32;
                 level_sum[k] <= '0;
@@ -101,15 +107,28 @@ module rq_lms (
                         if (word_count >= train_words - (16'd1 << AVERAGE_LOG2))
                             level_sum[k] <= level_sum[k] + 13'(level[k]);
                     end
-                    if (word_count + 1'b1 >= train_words)
-                        state <= FINISH;
-                    else
+                    if (word_count + 1'b1 >= train_words) begin
+                        state          <= SCALE;
+                        bit_index      <= '0;
+                        h1_product     <= '0;
+                        centre_product <= '0;
+                    end else
                         word_count <= word_count + 1'b1;
                 end
 
-                FINISH: begin
-                    state <= IDLE;
-                    done  <= 1'b1;
+                // step ratios applied by shift and add, one ratio bit a cycle
+                SCALE: begin
+                    h1_product <= h1_product
+                        + (ratio_even[bit_index] ? 27'(even_difference) <<< bit_index : 27'sd0)
+                        + (ratio_odd[bit_index]  ? 27'(odd_difference)  <<< bit_index : 27'sd0);
+                    centre_product <= centre_product
+                        + (ratio_even[bit_index] ? 27'(even_sum) <<< bit_index : 27'sd0)
+                        + (ratio_odd[bit_index]  ? 27'(odd_sum)  <<< bit_index : 27'sd0);
+                    if (bit_index == 4'd9) begin
+                        state <= IDLE;
+                        done  <= 1'b1;
+                    end else
+                        bit_index <= bit_index + 1'b1;
                 end
 
                 default: state <= IDLE;
@@ -118,28 +137,31 @@ module rq_lms (
     end
 
     // frozen h1 and centre in mission codes, six fraction bits until rounding
-    localparam int W = 30;
+    localparam int W = 24;
 
-    logic signed [W-1:0] mean [4], offset [4];
-    logic signed [W-1:0] even_difference, odd_difference, even_sum, odd_sum;
+    logic signed [13:0]  mean [4], offset [4];
     logic signed [W-1:0] h1_scaled, centre_scaled;
 
     always_comb begin
         for (int k = 0; k < 4; k++) begin
-            mean[k]   = W'($signed({1'b0, level_sum[k]})) - (W'(32) <<< AVERAGE_LOG2);
-            offset[k] = (W'($signed({1'b0, offset_code[6*k +: 6]})) - W'(32)) <<< AVERAGE_LOG2;
+            mean[k]   = $signed({1'b0, level_sum[k]}) - 14'sd2048;
+            offset[k] = $signed({2'b0, offset_code[6*k +: 6], 6'b0}) - 14'sd2048;
         end
-        even_difference = ((mean[0] - mean[1]) * $signed({1'b0, ratio_even}) >>> 8) - (offset[0] - offset[1]);
-        odd_difference  = ((mean[2] - mean[3]) * $signed({1'b0, ratio_odd})  >>> 8) - (offset[2] - offset[3]);
-        even_sum        = ((mean[0] + mean[1]) * $signed({1'b0, ratio_even}) >>> 8) - (offset[0] + offset[1]);
-        odd_sum         = ((mean[2] + mean[3]) * $signed({1'b0, ratio_odd})  >>> 8) - (offset[2] + offset[3]);
+        even_difference = 15'(mean[0]) - 15'(mean[1]);
+        odd_difference  = 15'(mean[2]) - 15'(mean[3]);
+        even_sum        = 15'(mean[0]) + 15'(mean[1]);
+        odd_sum         = 15'(mean[2]) + 15'(mean[3]);
 
         // h1 is half of each half's level difference, averaged over both halves
-        h1_scaled     = (even_difference + odd_difference + (W'(1) <<< (AVERAGE_LOG2 + 1))) >>> (AVERAGE_LOG2 + 2);
-        centre_scaled = (even_sum + odd_sum + (W'(1) <<< (AVERAGE_LOG2 + 1))) >>> (AVERAGE_LOG2 + 2);
+        h1_scaled = W'(h1_product >>> 8)
+                  - W'(offset[0]) + W'(offset[1]) - W'(offset[2]) + W'(offset[3])
+                  + (W'(1) <<< (AVERAGE_LOG2 + 1));
+        centre_scaled = W'(centre_product >>> 8)
+                      - W'(offset[0]) - W'(offset[1]) - W'(offset[2]) - W'(offset[3])
+                      + (W'(1) <<< (AVERAGE_LOG2 + 1));
     end
 
-    assign h1     = 8'(h1_scaled);
-    assign centre = 8'(centre_scaled);
+    assign h1     = 8'(h1_scaled >>> (AVERAGE_LOG2 + 2));
+    assign centre = 8'(centre_scaled >>> (AVERAGE_LOG2 + 2));
 
 endmodule
