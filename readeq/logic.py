@@ -163,16 +163,30 @@ def main():
     only = sys.argv[1:]
     if only:
         table = {name: job for name, job in table.items() if name in only}
+    results = run_all(build_dir, work, table)
+    sys.exit(report(table, results, work))
+
+
+def run_all(build_dir, work, table):
+    """Each case in its own process, as many at once as slots() allows."""
     results = {}
     with concurrent.futures.ProcessPoolExecutor(max_workers=slots()) as pool:
         futures = {pool.submit(run_job, build_dir, work / name, job): name for name, job in table.items()}
         for future in concurrent.futures.as_completed(futures):
-            results[futures[future]] = future.result()
+            try:
+                results[futures[future]] = future.result()
+            except Exception as error:  # reported as a case that could not run
+                print(f"case {futures[future]}: {error}")
+                results[futures[future]] = None
+    return results
 
+
+def report(table, results, work):
+    """Print each case and the figures; the exit status is 1 when a case could not run."""
     failures = unknown = 0
     broken = []
     for name in table:
-        result = results[name]
+        result = results.get(name)
         if result is None:
             broken.append(name)
             print(f"case {name}: could not run, see {work / name / 'run.log'}")
@@ -190,8 +204,7 @@ def main():
     print(f"failures = {failures + len(broken)}")
     print(f"cases = {len(table)}")
     print(f"unknown_outputs = {unknown}")
-    if broken:
-        sys.exit(1)
+    return 1 if broken else 0
 
 
 if __name__ == "__main__":
