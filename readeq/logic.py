@@ -134,8 +134,8 @@ def train(blocks, dqs, start_code=64, work_dir=None):
 
     dqs holds eight dicts of Dq arguments (seed, offset_mv, skew_ps,
     step_scale, divider_phase). Returns each DQ's final codes, the training
-    time in microseconds counted by the logic's own clock, the status, and a
-    trace of (time in us, [(codes, dly)] per DQ).
+    time in microseconds counted by the logic's own clock, the status, and
+    for each DQ a trace of (time in us, four slicer codes, delay code).
     """
     work_dir = Path(work_dir or tempfile.mkdtemp(prefix="logic_"))
     build_dir = work_dir / "build"
@@ -144,7 +144,9 @@ def train(blocks, dqs, start_code=64, work_dir=None):
     result = run_job(build_dir, work_dir / "train", job)
     if result is None:
         raise RuntimeError(f"the training run did not finish, see {work_dir / 'train' / 'run.log'}")
-    return dict(dqs=result["dqs"], training_us=result["training_us"], trace=result["trace"],
+    trace = [[(time, codes, dly) for time, rows in result["trace"] for codes, dly in [rows[d]]]
+             for d in range(len(dqs))]
+    return dict(dqs=result["dqs"], training_us=result["training_us"], trace=trace,
                 done=bool(result["done"]), timed_out=bool(result["timed_out"]),
                 flags=dict(calibration=result["cal_flags"], level=result["level_flags"],
                            sum=result["sum_flags"], window=result["dq_flags"] & 0xFF))
