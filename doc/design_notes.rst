@@ -145,3 +145,13 @@ With the DFE on the window is wider than the coarse one, its right edge lay
 beyond the span, and every DQ of the typical case reported no complete
 window. Each fine edge search now starts at its coarse edge and walks
 outward while the code passes, or inward while it fails, up to 24 codes.
+
+15. Fine window running off the delay line
+==========================================
+
+In the skew case one DQ's coarse window lay near code 0. With the DFE on,
+its left edge moved below code 0, the fine search found no failing code on
+that side, and the DQ was flagged although a complete window existed one
+UI later. A fine search that finds no complete window now keeps the
+previous window and centre, and only a coarse sweep without a complete
+window sets the flag.

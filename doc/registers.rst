@@ -57,7 +57,8 @@ controller clock cycles (640 ns).
      - 0
    * - 0x01C
      - DQ_FLAGS
-     - [7:0] no complete passing window, per DQ; [15:8] checker locked, per DQ
+     - [7:0] no complete passing window in the coarse sweep, per DQ; [15:8]
+       checker locked, per DQ
      - R
      - 0
    * - 0x020

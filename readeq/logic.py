@@ -41,15 +41,18 @@ def build(build_dir, always=True):
         sources.mkdir(parents=True)
         for source in sorted(RTL.glob("*.sv")):
             shutil.copy2(source, sources / source.name)
-    saved = sys.stdout
+    sys.stdout.flush()
+    saved = os.dup(1)
     with open(build_dir / "build.log", "a") as stream:
+        os.dup2(stream.fileno(), 1)
         try:
-            sys.stdout = stream
             runner.build(sources=sorted(sources.glob("*.sv")), hdl_toplevel=TOP, build_dir=build_dir,
                          timescale=("1ns", "1ps"), build_args=["-g2012"], always=always,
                          log_file=build_dir / "build.log")
         finally:
-            sys.stdout = saved
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
     return runner
 
 
@@ -68,18 +71,27 @@ def run_job(build_dir, work_dir, job):
         if folder not in sys.path:
             sys.path.insert(0, folder)
     environment = dict(LOGIC_JOB=str(job_file), LOGIC_RESULT=str(result_file))
+    # the simulator writes to the process's own descriptors, so they go to the case's log
     log = work_dir / "run.log"
-    saved = sys.stdout, sys.stderr
+    sys.stdout.flush()
+    sys.stderr.flush()
+    saved = os.dup(1), os.dup(2)
     with open(log, "w") as stream:
+        os.dup2(stream.fileno(), 1)
+        os.dup2(stream.fileno(), 2)
         try:
-            sys.stdout = sys.stderr = stream
             runner.test(hdl_toplevel=TOP, test_module="test_logic", build_dir=build_dir,
                         test_dir=work_dir, extra_env=environment, timescale=("1ns", "1ps"),
                         results_xml=str(work_dir / "results.xml"))
         except Exception as error:  # the case counts as not run
-            print(f"run failed: {error}", file=stream)
+            print(f"run failed: {error}", file=sys.stderr, flush=True)
         finally:
-            sys.stdout, sys.stderr = saved
+            sys.stdout.flush()
+            sys.stderr.flush()
+            os.dup2(saved[0], 1)
+            os.dup2(saved[1], 2)
+            os.close(saved[0])
+            os.close(saved[1])
     if not result_file.exists():
         return None
     return json.loads(result_file.read_text())

@@ -38,6 +38,9 @@ module rq_dqs_sweep (
     // window search state
     logic       in_run, seen_fail, found;
     logic [6:0] run_first, run_last, best_first, best_last;
+    logic [6:0] middle;
+
+    assign middle = 7'((8'(best_first) + 8'(best_last) + 8'd1) >> 1);
 
     assign busy      = state != IDLE;
     assign ignore    = busy && (state != MEASURE || word_count < 8'(skip_words));
@@ -193,22 +196,24 @@ module rq_dqs_sweep (
                         scan_index <= scan_index + 1'b1;
                 end
 
+                // a fine window that runs off the line keeps the previous window and centre
                 RESULT: begin
                     centring <= 1'b1;
                     state    <= MOVE;
                     if (found) begin
                         window_left  <= best_first;
                         window_right <= best_last;
-                        target       <= 7'((8'(best_first) + 8'(best_last)) >> 1);
-                        settled      <= fine &&
-                            (7'((8'(best_first) + 8'(best_last)) >> 1) - centre + 7'd1) <= 7'd2;
-                        centre       <= 7'((8'(best_first) + 8'(best_last)) >> 1);
+                        target       <= middle;
+                        settled      <= fine && 7'(middle - centre + 7'd1) <= 7'd2;
+                        centre       <= middle;
+                    end else if (fine) begin
+                        settled <= 1'b1;
+                        target  <= centre;
                     end else begin
                         no_window <= 1'b1;
                         settled   <= 1'b1;
-                        target    <= fine ? centre : default_code;
-                        if (!fine)
-                            centre <= default_code;
+                        target    <= default_code;
+                        centre    <= default_code;
                     end
                 end
 
