@@ -6,7 +6,7 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/readeq.toml
 TYPICAL := tt_25C_1v80
 
-.PHONY: all venv test pytest signoff lane channel odt clean
+.PHONY: all venv test pytest signoff lane channel odt logic synth clean
 
 all: test
 
@@ -53,6 +53,12 @@ odt: venv
 	for corner in tt_25C_1v80 ss_125C_1v71 ff_n40C_1v89; do \
 	    signoff sim $(CONFIG) odt --corner $$corner || exit 1; \
 	done
+
+logic: venv
+	signoff sim $(CONFIG) logic
+
+synth:
+	yosys -p "read_slang rtl/*.sv --top rq_top; synth -top rq_top; stat"
 
 clean:
 	rm -rf build

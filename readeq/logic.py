@@ -42,17 +42,21 @@ def build(build_dir, always=True):
         for source in sorted(RTL.glob("*.sv")):
             shutil.copy2(source, sources / source.name)
     sys.stdout.flush()
-    saved = os.dup(1)
+    sys.stderr.flush()
+    saved = os.dup(1), os.dup(2)
     with open(build_dir / "build.log", "a") as stream:
         os.dup2(stream.fileno(), 1)
+        os.dup2(stream.fileno(), 2)
         try:
             runner.build(sources=sorted(sources.glob("*.sv")), hdl_toplevel=TOP, build_dir=build_dir,
                          timescale=("1ns", "1ps"), build_args=["-g2012"], always=always,
                          log_file=build_dir / "build.log")
         finally:
             sys.stdout.flush()
-            os.dup2(saved, 1)
-            os.close(saved)
+            sys.stderr.flush()
+            for descriptor, copy in enumerate(saved, start=1):
+                os.dup2(copy, descriptor)
+                os.close(copy)
     return runner
 
 
