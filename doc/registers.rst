@@ -93,8 +93,9 @@ controller clock cycles (640 ns).
      - 256
    * - 0x040
      - SWEEP
-     - [6:0] start delay code, [14:8] default delay code, [19:16] fine
-       span in codes, [27:24] words dropped after each delay step
+     - [6:0] start delay code, [14:8] default delay code, [19:16] longest
+       walk of a fine edge search in units of four codes, [27:24] words
+       dropped after each delay step
      - RW
      - 0x0606_4040
    * - 0x044
@@ -181,8 +182,9 @@ training then stops with STATUS[3] set and the phase in STATUS[15:12].
        and vref_lo (odd half); h1 and the centre term are frozen.
    * - 7
      - FINE
-     - Codes around both window edges are checked with the DFE on. States
-       5 to 7 repeat until the delay code moves by one or less.
+     - With the DFE on, each window edge is searched from its last value,
+       outward while codes pass and inward while they fail. States 5 to 7
+       repeat until the delay code moves by one or less.
    * - 8
      - ALIGN
      - The marker word sets each DQ's bit and word slip.
