@@ -155,3 +155,13 @@ that side, and the DQ was flagged although a complete window existed one
 UI later. A fine search that finds no complete window now keeps the
 previous window and centre, and only a coarse sweep without a complete
 window sets the flag.
+
+16. No-window case with a window in it
+======================================
+
+The first no-window case shortened the delay line to 127 ps and expected
+every DQ to be flagged. With the model's noise and jitter the passing
+window at the typical corner is only about 100 ps wide, so three DQs found
+a complete window inside the short line and were rightly not flagged. The
+case now shortens the line to 51 ps, less than any passing window of the
+model, and still expects all eight flags.

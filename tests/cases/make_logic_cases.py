@@ -134,7 +134,7 @@ def cases():
                                     park_dq=2, park_state="COARSE", park_after_us=8.0)
 
     # a delay line too short to hold a window with a failure on both sides
-    table["no_window"] = dict(corner="tt", dqs=spread(rng, 500), check="no_window", delay_scale=0.1)
+    table["no_window"] = dict(corner="tt", dqs=spread(rng, 500), check="no_window", delay_scale=0.04)
 
     # dividers in each of their four states
     dqs = spread(rng, 600)
