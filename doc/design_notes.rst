@@ -161,7 +161,8 @@ window sets the flag.
 
 The first no-window case shortened the delay line to 127 ps and expected
 every DQ to be flagged. With the model's noise and jitter the passing
-window at the typical corner is only about 100 ps wide, so three DQs found
-a complete window inside the short line and were rightly not flagged. The
-case now shortens the line to 51 ps, less than any passing window of the
-model, and still expects all eight flags.
+window at the typical corner is only about 100 ps wide, and on a line of
+51 ps placed across an eye edge the noise still left runs of passing codes
+between failing ones, so several DQs found complete windows and were
+rightly not flagged. The case now places a 51 ps line inside every DQ's
+eye, where each code passes, and expects all eight flags.

@@ -133,8 +133,12 @@ def cases():
     table["parked_in_sweep"] = dict(corner="tt", dqs=spread(rng, 400), check="parked",
                                     park_dq=2, park_state="COARSE", park_after_us=8.0)
 
-    # a delay line too short to hold a window with a failure on both sides
-    table["no_window"] = dict(corner="tt", dqs=spread(rng, 500), check="no_window", delay_scale=0.04)
+    # a 51 ps delay line placed inside every DQ's eye: each code passes, so no
+    # window has a failing code on both sides
+    dqs = spread(rng, 500)
+    for d in range(8):
+        dqs[d]["skew_ps"] = 470.0
+    table["no_window"] = dict(corner="tt", dqs=dqs, check="no_window", delay_scale=0.04)
 
     # dividers in each of their four states
     dqs = spread(rng, 600)
