@@ -108,3 +108,61 @@ because the aperture search ran four CK periods and the slow strobe path
 placed the odd half's decision after the end of the transient. The search
 now runs six periods, and a sample outside the waveform still fails the
 bench rather than reading a clamped value.
+
+11. Words after a divider reset in the link model
+==================================================
+
+The first link model kept a DQ's random divider phase through a divider
+reset, so the first word after div_rst was released started up to three
+strobe periods late, and the data held under reset used that offset too.
+Its known-answer test against PRBS7 caught it. A held divider now clears
+the offset, and the first word after release starts on the next rising
+strobe edge, as the deserialiser's reset does.
+
+12. Divider reset glitching in the training logic
+==================================================
+
+The first sequencer formed div_rst in a combinational block that set it
+high by default and low in the running states. Icarus showed a zero-width
+high pulse each time the block ran, and every pulse reset the strobe-domain
+FIFO pointers, so the FIFO counted words with no strobe and the activity
+flags came up while DQS was parked. The sequencer's outputs towards the
+slices, div_rst among them, now come from flops.
+
+13. PRBS checker that never locked
+==================================
+
+The strobe sweep told the checker to ignore every word whenever it was not
+measuring, idle included, so the lock after the coarse sweep waited for a
+clean word that never came and ended by time-out. The sweep now masks words
+only while it steps the delay code or drops the words after a step.
+
+14. Fine centring with a fixed span
+===================================
+
+The first fine sweep checked six codes on either side of each coarse edge.
+With the DFE on the window is wider than the coarse one, its right edge lay
+beyond the span, and every DQ of the typical case reported no complete
+window. Each fine edge search now starts at its coarse edge and walks
+outward while the code passes, or inward while it fails, up to 24 codes.
+
+15. Fine window running off the delay line
+==========================================
+
+In the skew case one DQ's coarse window lay near code 0. With the DFE on,
+its left edge moved below code 0, the fine search found no failing code on
+that side, and the DQ was flagged although a complete window existed one
+UI later. A fine search that finds no complete window now keeps the
+previous window and centre, and only a coarse sweep without a complete
+window sets the flag.
+
+16. No-window case with a window in it
+======================================
+
+The first no-window case shortened the delay line to 127 ps and expected
+every DQ to be flagged. With the model's noise and jitter the passing
+window at the typical corner is only about 100 ps wide, and on a line of
+51 ps placed across an eye edge the noise still left runs of passing codes
+between failing ones, so several DQs found complete windows and were
+rightly not flagged. The case now places a 51 ps line inside every DQ's
+eye, where each code passes, and expects all eight flags.

@@ -1,0 +1,225 @@
+// -----------------------------------------------------------------------------
+// rq_dqs_sweep.sv          Strobe delay sweep and window search
+// -----------------------------------------------------------------------------
+
+module rq_dqs_sweep (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       hold_start,
+    input  logic       start_coarse,
+    input  logic       start_fine,
+    input  logic       valid,
+    input  logic       word_error,
+    input  logic [6:0] start_code,
+    input  logic [6:0] default_code,
+    input  logic [3:0] fine_span,
+    input  logic [3:0] skip_words,
+    input  logic [7:0] measure_words,
+    output logic [6:0] dly,
+    output logic       ignore,
+    output logic       measuring,
+    output logic [6:0] window_left,
+    output logic [6:0] window_right,
+    output logic       no_window,
+    output logic       settled,
+    output logic       busy,
+    output logic       done
+);
+
+    typedef enum logic [2:0] {IDLE, MOVE, SKIP, MEASURE, NEXT, SCAN, RESULT} state_t;
+
+    state_t       state;
+    logic         fine, centring, second_range, failed, last_pass;
+    logic         direction_set, outward;
+    logic [6:0]   target, centre, scan_index, walked;
+    logic [7:0]   word_count;
+    logic [127:0] passed, measured;
+
+    // window search state
+    logic       in_run, seen_fail, found;
+    logic [6:0] run_first, run_last, best_first, best_last;
+    logic [6:0] middle;
+
+    assign middle = 7'((8'(best_first) + 8'(best_last) + 8'd1) >> 1);
+
+    assign busy      = state != IDLE;
+    assign ignore    = busy && (state != MEASURE || word_count < 8'(skip_words));
+    assign measuring = state == MEASURE && !ignore;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state        <= IDLE;
+            dly          <= '0;
+            fine         <= 1'b0;
+            centring     <= 1'b0;
+            second_range <= 1'b0;
+            failed       <= 1'b0;
+            last_pass    <= 1'b0;
+            direction_set <= 1'b0;
+            outward      <= 1'b0;
+            walked       <= '0;
+            target       <= '0;
+            centre       <= '0;
+            scan_index   <= '0;
+            word_count   <= '0;
+            passed       <= '0;
+            measured     <= '0;
+            in_run       <= 1'b0;
+            seen_fail    <= 1'b0;
+            found        <= 1'b0;
+            run_first    <= '0;
+            run_last     <= '0;
+            best_first   <= '0;
+            best_last    <= '0;
+            window_left  <= '0;
+            window_right <= '0;
+            no_window    <= 1'b0;
+            settled      <= 1'b0;
+            done         <= 1'b0;
+        end else begin
+            case (state)
+                IDLE: begin
+                    if (hold_start)
+                        dly <= start_code;
+                    if (start_coarse || start_fine) begin
+                        passed       <= '0;
+                        measured     <= '0;
+                        fine         <= start_fine;
+                        centring     <= 1'b0;
+                        second_range <= 1'b0;
+                        direction_set <= 1'b0;
+                        walked       <= '0;
+                        done         <= 1'b0;
+                        state        <= MOVE;
+                        if (start_coarse) begin
+                            target    <= '0;
+                            no_window <= 1'b0;
+                        end else
+                            target <= window_left;
+                    end
+                end
+
+                // one code step, then the next words are dropped
+                MOVE: begin
+                    word_count <= '0;
+                    failed     <= 1'b0;
+                    if (dly == target) begin
+                        if (centring) begin
+                            state <= IDLE;
+                            done  <= 1'b1;
+                        end else
+                            state <= MEASURE;
+                    end else begin
+                        dly   <= dly < target ? dly + 1'b1 : dly - 1'b1;
+                        state <= SKIP;
+                    end
+                end
+
+                SKIP: if (valid) begin
+                    if (word_count + 1'b1 >= 8'(skip_words)) begin
+                        word_count <= '0;
+                        state      <= MOVE;
+                    end else
+                        word_count <= word_count + 1'b1;
+                end
+
+                MEASURE: if (valid) begin
+                    if (word_error)
+                        failed <= 1'b1;
+                    if (word_count + 1'b1 >= 8'(skip_words) + measure_words) begin
+                        passed[dly]   <= !(failed || word_error);
+                        measured[dly] <= 1'b1;
+                        last_pass     <= !(failed || word_error);
+                        state         <= NEXT;
+                    end else
+                        word_count <= word_count + 1'b1;
+                end
+
+                // fine: from each coarse edge, walk out while passing or in while failing
+                NEXT: begin
+                    state      <= MOVE;
+                    scan_index <= '0;
+                    in_run     <= 1'b0;
+                    seen_fail  <= 1'b0;
+                    found      <= 1'b0;
+                    if (!fine) begin
+                        if (dly > 7'd123)
+                            state <= SCAN;
+                        else
+                            target <= dly + 7'd4;
+                    end else begin
+                        logic going_out, going_down, stop;
+                        going_out  = direction_set ? outward : last_pass;
+                        going_down = going_out ^ second_range;
+                        stop = going_out != last_pass
+                            || (going_down ? dly == 7'd0 : dly == 7'd127)
+                            || (!going_out && (second_range ? dly <= window_left : dly >= window_right))
+                            || walked >= {fine_span, 2'b00};
+                        direction_set <= 1'b1;
+                        outward       <= going_out;
+                        walked        <= walked + 1'b1;
+                        if (!stop)
+                            target <= going_down ? dly - 1'b1 : dly + 1'b1;
+                        else if (!second_range) begin
+                            second_range  <= 1'b1;
+                            direction_set <= 1'b0;
+                            walked        <= '0;
+                            target        <= window_right;
+                        end else
+                            state <= SCAN;
+                    end
+                end
+
+                // widest run of passing codes with a measured failure on both sides
+                SCAN: begin
+                    if (measured[scan_index]) begin
+                        if (passed[scan_index]) begin
+                            if (!in_run) begin
+                                in_run    <= 1'b1;
+                                run_first <= scan_index;
+                            end
+                            run_last <= scan_index;
+                        end else begin
+                            if (in_run && seen_fail &&
+                                (!found || run_last - run_first > best_last - best_first)) begin
+                                found      <= 1'b1;
+                                best_first <= run_first;
+                                best_last  <= run_last;
+                            end
+                            in_run    <= 1'b0;
+                            seen_fail <= 1'b1;
+                        end
+                    end
+                    if (scan_index == 7'd127)
+                        state <= RESULT;
+                    else
+                        scan_index <= scan_index + 1'b1;
+                end
+
+                // a fine window that runs off the line keeps the previous window and centre
+                RESULT: begin
+                    centring <= 1'b1;
+                    state    <= MOVE;
+                    if (found) begin
+                        window_left  <= best_first;
+                        window_right <= best_last;
+                        target       <= middle;
+                        settled      <= fine && 7'(middle - centre + 7'd1) <= 7'd2;
+                        centre       <= middle;
+                    end else if (fine) begin
+                        settled <= 1'b1;
+                        target  <= centre;
+                    end else begin
+                        no_window <= 1'b1;
+                        settled   <= 1'b1;
+                        target    <= default_code;
+                        centre    <= default_code;
+                    end
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
