@@ -84,7 +84,7 @@ def run_job(build_dir, work_dir, job):
         os.dup2(stream.fileno(), 1)
         os.dup2(stream.fileno(), 2)
         try:
-            runner.test(hdl_toplevel=TOP, test_module="test_logic", build_dir=build_dir,
+            runner.test(hdl_toplevel=TOP, test_module="training_cases", build_dir=build_dir,
                         test_dir=work_dir, extra_env=environment, timescale=("1ns", "1ps"),
                         results_xml=str(work_dir / "results.xml"))
         except Exception as error:  # the case counts as not run

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_logic.py            cocotb cases of the training logic
+# training_cases.py       cocotb cases of the training logic
 # ------------------------------------------------------------------------------
 
 import json
