@@ -421,6 +421,23 @@ def choose_codes(blocks):
     }
 
 
+WORD_CLOCKS = (("e", "v(rclk200)", "v(xlane.clk_e)"), ("o", "v(rclk200_o)", "v(xlane.clk_o)"))
+
+
+def received_lane(wave, vdd, aperture, phase, start, victim):
+    """Both halves' words after the lead-in against the sent bits, one depth for both."""
+    time = wave["time"]
+    halves = []
+    for half, (name, word_clock, clock) in enumerate(WORD_CLOCKS):
+        bits, reads = sampling.word_bits(wave, word_clock, name, vdd)
+        reads = reads[::4]
+        keep = reads > start + 8 * UI
+        edges = waveform.crossings(time, wave[clock], vdd / 2, "rising")
+        halves += [bits.reshape(-1, 4)[keep].reshape(-1),
+                   sampling.sample_indices(edges, reads[keep], aperture[half], phase)]
+    return compare.compare_lane(victim, *halves)
+
+
 def measure(corner, wave, victim, blocks, choice):
     """Bits, eyes and energy of a lane run, as the figures of the bench."""
     vdd = corner["vdd"]
@@ -428,13 +445,7 @@ def measure(corner, wave, victim, blocks, choice):
     time = wave["time"]
     channel_delay = blocks["grid"][int(np.argmax(blocks["responses"]["victim"]))]
     start = START + channel_delay + LEAD_UI * UI
-    pattern = prbs7(127)
-    halves = []
-    for phase, clock, half in ((0, "v(rclk200)", "e"), (1, "v(rclk200_o)", "o")):
-        bits, reads = sampling.word_bits(wave, clock, half, vdd)
-        lead_in = int(np.count_nonzero(reads < start + 8 * UI))
-        halves.append(compare.compare(compare.half_reference(pattern, phase), bits, lead_in))
-    even, odd = halves
+    lane = received_lane(wave, vdd, blocks["aperture"], model["phase"], start, victim)
 
     arguments = (wave, vdd, blocks["aperture"], model["phase"], victim, choice["deltas"], start)
     middle, eye_bits = sampling.lane_eye(*arguments)
@@ -447,10 +458,16 @@ def measure(corner, wave, victim, blocks, choice):
     energy_pj = energy.energy_per_bit(time, [(wave["i(vdd_ip)"], vdd)], start, stop,
                                       (stop - start) / UI)
     figures = {
-        "errors": even.errors + odd.errors,
-        "bits": even.bits + odd.bits,
-        "errors_even": even.errors,
-        "errors_odd": odd.errors,
+        "errors": lane.errors,
+        "bits": lane.bits,
+        "errors_even": lane.errors_even,
+        "errors_odd": lane.errors_odd,
+        "bits_even": lane.bits_even,
+        "bits_odd": lane.bits_odd,
+        "offset_clocks": lane.depth,
+        "offset_even_clocks": lane.depth_even,
+        "offset_odd_clocks": lane.depth_odd,
+        "offset_margin_bits": lane.second_errors - lane.errors,
         "eye_mv": middle.height * 1e3,
         "eye_bits": eye_bits,
         "eye_early_mv": early.height * 1e3,

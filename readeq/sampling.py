@@ -41,6 +41,24 @@ def word_bits(wave, clock, half, vdd):
     return np.stack(words, axis=1).reshape(-1).astype(np.uint8), np.repeat(reads, 4)
 
 
+def sample_indices(edges, reads, aperture, phase):
+    """Index of the sent bit at the slicer when each word bit was sampled.
+
+    At pipeline depth 0, q0 of a word read at time t was sampled on the last
+    clock edge before t and q3 three edges before that; the sample lies the
+    aperture after its edge. Bit n is at its sampling point phase after
+    START + n UI. Returns one index for each bit, oldest first, as
+    word_bits orders them.
+    """
+    edges = np.asarray(edges, dtype=float)
+    reads = np.asarray(reads, dtype=float)
+    last = np.searchsorted(edges, reads) - 1
+    if np.any(last < 3):
+        raise ValueError("a word was read before four clock edges of its half")
+    sampled = edges[last[:, None] + np.array([-3, -2, -1, 0])] + aperture
+    return np.rint((sampled - START - phase) / UI).astype(int).reshape(-1)
+
+
 def aperture_samples(wave, vdd, offsets):
     """Slicer-input voltage and vref at each aperture, in time order, with the half."""
     time = wave["time"]

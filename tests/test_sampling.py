@@ -6,7 +6,8 @@ import numpy as np
 import pytest
 
 from readeq.decks import START, UI
-from readeq.sampling import (aperture_samples, centre_offset, lane_eye, ramp_crossing, sampled_decisions,
+from readeq.sampling import (aperture_samples, centre_offset, lane_eye, ramp_crossing, sample_indices,
+                             sampled_decisions,
                              track_edges, word_bits)
 from readeq.spice import SimulationError
 
@@ -250,3 +251,21 @@ def test_jump_past_limit_raises():
 def test_missing_edges_raise(inputs, outputs, measured):
     with pytest.raises(ValueError):
         track_edges(inputs, outputs, measured, 0.4 * UI)
+
+
+# ------------------------------------------------------------------------------
+# Sent-bit index of each word bit
+# ------------------------------------------------------------------------------
+
+def test_sample_indices_from_edges_before_each_read():
+    phase = 300 * PS
+    edges = START + phase - 40 * PS + 2 * UI * np.arange(12) + UI
+    reads = np.array([edges[5] + 0.3 * NS, edges[9] + 0.1 * NS])
+    found = sample_indices(edges, reads, 40 * PS, phase)
+    assert list(found) == [5, 7, 9, 11, 13, 15, 17, 19]
+
+
+def test_sample_indices_before_four_edges_raise():
+    edges = START + 2 * UI * np.arange(6)
+    with pytest.raises(ValueError, match="four clock edges"):
+        sample_indices(edges, [edges[2] + PS], 0.0, 0.0)
