@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 # Lines that void a run even when ngspice exits 0
 FATAL_MARKS = ("error", "timestep too small", "singular matrix", "aborted",
-               "no such vector", "fatal")
+               "no such vector", "no such command", "fatal")
 HARMLESS = ("warning", "no compatibility mode selected")
 
 
@@ -48,14 +48,19 @@ SLOT_MEMORY_GB = 3
 SLOT_POLL = 0.5
 
 
+def slot_limit(cpus, total_kb, requested=None):
+    """One slot for each core and for each SLOT_MEMORY_GB, capped by a request."""
+    count = max(1, min(cpus, total_kb // (SLOT_MEMORY_GB * 1024 * 1024)))
+    # a share of the machine, for work beside other simulations
+    if requested:
+        count = max(1, min(count, int(requested)))
+    return count
+
+
 def slot_count():
     with open("/proc/meminfo") as info:
         total_kb = next(int(line.split()[1]) for line in info if line.startswith("MemTotal"))
-    count = max(1, min(os.cpu_count() or 1, total_kb // (SLOT_MEMORY_GB * 1024 * 1024)))
-    # a share of the machine, for work beside other simulations
-    if os.environ.get("READEQ_SLOTS"):
-        count = max(1, min(count, int(os.environ["READEQ_SLOTS"])))
-    return count
+    return slot_limit(os.cpu_count() or 1, total_kb, os.environ.get("READEQ_SLOTS"))
 
 
 def take_slot():

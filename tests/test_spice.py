@@ -4,7 +4,7 @@
 
 import pytest
 
-from readeq.spice import fatal_line, printed_figures, slot_count
+from readeq.spice import fatal_line, printed_figures, slot_count, slot_limit
 
 LOG = """Circuit: * offset search
 Warning: singular matrix:  check node dqs_c
@@ -23,6 +23,7 @@ def test_figure_named_error_is_not_fatal():
     "doanalyses: TRAN:  Timestep too small; time = 4.5975e-08",
     "Error: no such vector 0",
     "run simulation(s) aborted",
+    "tram: no such command available in ngspice",
 ])
 def test_failures_are_fatal(line):
     assert fatal_line(LOG + line + "\n") == line
@@ -37,5 +38,22 @@ def test_no_figures_in_a_garbled_log():
     assert printed_figures("low_v: 0.7474\n= 3\n") == {}
 
 
-def test_slot_count_is_positive():
-    assert slot_count() >= 1
+GB = 1024 * 1024
+
+
+@pytest.mark.parametrize("cpus, memory_gb, requested, slots", [
+    (8, 24, None, 8),
+    (8, 12, None, 4),
+    (2, 24, None, 2),
+    (8, 2, None, 1),
+    (8, 24, "4", 4),
+    (8, 12, "6", 4),
+    (8, 24, "0", 1),
+])
+def test_slot_limit_by_cores_memory_and_request(cpus, memory_gb, requested, slots):
+    assert slot_limit(cpus, memory_gb * GB, requested) == slots
+
+
+def test_slot_count_follows_the_request(monkeypatch):
+    monkeypatch.setenv("READEQ_SLOTS", "1")
+    assert slot_count() == 1
