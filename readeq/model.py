@@ -851,3 +851,25 @@ def figures(blocks, codes=None, delay_code=None):
     for slicer in range(4):
         values[f"code{slicer}"] = int(codes[slicer])
     return values
+
+
+def main(argv=None):
+    import argparse
+    import sys
+
+    parser = argparse.ArgumentParser(prog="python -m readeq.model",
+                                     description="Link model figures from one corner's block results")
+    parser.add_argument("blocks", help="blocks.pickle of the lane bench, or a JSON case")
+    arguments = parser.parse_args(argv)
+    try:
+        found = figures(load_blocks(arguments.blocks))
+    except ModelError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

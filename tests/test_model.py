@@ -500,3 +500,15 @@ def test_dq_error_rate_agrees_with_the_bathtub(triangle):
     sent = prbs7(127)[np.arange(2000000) % 127]
     errors = np.count_nonzero(stream(q) != sent)
     assert errors == pytest.approx(2000000 * 32 / 127 * rate, rel=0.4)
+
+
+def test_command_prints_the_figures(capsys):
+    assert model.main([str(CASES / "model_cursors.json")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["plain_eye_mv"]) == pytest.approx(90.0)
+    assert "margin_ui" in printed
+
+
+def test_command_fails_on_a_missing_file(tmp_path, capsys):
+    assert model.main([str(tmp_path / "blocks.pickle")]) == 1
+    assert "model:" in capsys.readouterr().err
