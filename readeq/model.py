@@ -2,9 +2,11 @@
 # model.py                 Bit-by-bit link model of one DQ
 # ------------------------------------------------------------------------------
 
+import argparse
 import json
 import math
 import pickle
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -854,9 +856,6 @@ def figures(blocks, codes=None, delay_code=None):
 
 
 def main(argv=None):
-    import argparse
-    import sys
-
     parser = argparse.ArgumentParser(prog="python -m readeq.model",
                                      description="Link model figures from one corner's block results")
     parser.add_argument("blocks", help="blocks.pickle of the lane bench, or a JSON case")
