@@ -166,3 +166,89 @@ window at the typical corner is only about 100 ps wide, and on a line of
 between failing ones, so several DQs found complete windows and were
 rightly not flagged. The case now places a 51 ps line inside every DQ's
 eye, where each code passes, and expects all eight flags.
+
+17. Time steps of the strobe table and the lane transient
+=========================================================
+
+Two time-step cuts were compared at the typical corner on 20 December 2026
+and neither was taken. The strobe table's decks run with a 5 ps step. With
+the same step and a 20 ps maximum, clk_e at code 0 moved from 2086.55 to
+2115.23 ps and codes 0 to 15 differed by 22.5 to 32.2 ps, more than a
+delay step. The PRBS7 lane transient (176 bits, delay code 29, slicer codes
+46, 20, 46, 20) at 5 ps against 2 ps gave identical word bits and the same
+energy, 3.586 pJ/bit, but the eye moved from 283.4 to 282.3 mV, 0.2 UI
+early from 240.1 to 242.9 mV and late from 129.5 to 126.7 mV. The eyes are
+given to 1 mV, so the transient stays at 2 ps. A cut of this kind needs
+either a stated eye resolution of a few mV or a finer read of the
+waveform.
+
+18. Block decks that cost more than the lane
+============================================
+
+The block measurements were moved off the whole lane onto block decks (the
+quad with its DACs, bias, vref_gen, both deser and clk_gen for the offsets,
+the thresholds and the aperture, and the far end with the channel into the
+pad, ODT and quad for the pulses). At typical they took about 86 CPU-minutes
+against 12 aimed for, because the strobe table alone took 48 and the
+threshold tables were found by binary searches of the pad level, several
+transients a code, on a deck that still carried both deser. The training
+thresholds, with the even half on vref_hi and the odd half on vref_lo, also
+failed to bracket at code 44, because the pad moves 614 mV between slots
+through an RC of about 45 ps. Neither change is in this release. The cost
+is in the strobe table and in the number of transients, so the next step
+is a lighter strobe load for the code sweep and one ramp per code group
+for the thresholds.
+
+19. A shorter DAC mirror that bent the code line
+================================================
+
+Shortening dac6's mirror devices from l=2 to l=0.5 at the same widths
+raised the worst unit source's margin above saturation from −132 to
++242 mV at slow, and the step at typical was 8.94 mV, but the threshold at
+typical missed the straight line by −50 mV at code 8 and +147 mV at code
+56, far worse than before. The cause was not found, and the change is not
+in this release. A wider mirror (w=1, eight outputs) was tried first and
+drifted 16 mV over the first clocks. A mux of one AOI222 gate with an
+output inverter was slower than the present AOI22 (204 against 259 ps of
+loop slack at typical) and was dropped.
+
+20. Strobe-path bench with every real load
+==========================================
+
+A dqs_delay bench with POD drivers into the DQS pads, the byte's seven
+other receivers, the quad and the deser clock pins as the line's load cost
+38 CPU-minutes at typical and did not finish within 30 minutes at slow.
+With those loads the duty-cycle error of the strobe path at slow came out
+at 9.4 ps over codes 0 to 93, against the 5 ps budget. The bench, the
+parked-pair detector in dqs_rx, the divider reset of the deser and the
+secondary ESD resistor of dq_pad built with it are not in this release,
+because the lane was not run with them at every corner. The detector held
+the strobe low within 1.5 mV with both pads at VDD at the three sign-off
+corners, and the ESD resistor adds about 4 ps of RC at din.
+
+21. ODT at the crossed corners
+==============================
+
+The ODT deck (the odt cell against the 34 ohm driver at DC) was run once
+outside CI at the crossed corners on 20 December 2026, with a dq_pad that
+carried a secondary ESD resistor, which does not move a DC level. At the
+two crossed corners at 1.71 V the far-end driver took the slow corner's
+legs, chosen by supply, so it was not 34 ohm there. The results are listed
+below, all on the schematic.
+
+=====================  ========  ============  ============  =========
+Corner                 Low (V)   Centre (V)    Centre error  ODT (ohm)
+                                               (mV)
+=====================  ========  ============  ============  =========
+tt_25C_1v80            0.7475    1.2737        0.56          48.04
+ss_125C_1v71           0.6337    1.1719        -37.67        57.31
+ff_n40C_1v89           0.8714    1.3807        43.85         40.26
+ss_n40C_1v71           0.5661    1.1380        -71.47        47.39
+ff_125C_1v71           0.6035    1.1568        -52.76        50.42
+tt_25C_1v80_rchigh     0.7371    1.2686        -4.61         54.18
+tt_25C_1v80_rclow      0.7746    1.2873        14.10         41.55
+=====================  ========  ============  ============  =========
+
+The crossed corners at 1.71 V move the centre 53 to 71 mV from vref, more
+than the sign-off corners, partly because the driver there was not 34 ohm.
+No other block's bench has been run at the crossed corners yet.

@@ -28,9 +28,10 @@ such, and its row stands in ``signoff/pending``.
      - high
      - Coarse sweep with the DFE off, checker lock, adaptation, fine sweep
        with the DFE on, repeated until the code moves by one step or less.
-     - Not built yet: model and logic runs at slow from delay codes 0, 32,
-       64 and 96. The lane bench follows the same order in its own code
-       search (section 2).
+     - Logic cases ``start_0_ss`` to ``start_96_ss`` of the logic bench,
+       each ending with h1 within one code of the model's value and the
+       delay code within 0.05 UI of the model's centre. The transistor lane
+       still takes its codes from the lane script's own search.
    * - DR2
      - The uncalibrated ODT moves the data centre 38 mV below and 44 mV
        above vref at the extreme corners, which offset calibration cannot
@@ -64,28 +65,33 @@ such, and its row stands in ``signoff/pending``.
      - high
      - Logic on the controller clock, CK selected into dqs_rx for
        calibration, strobe-activity flag.
-     - dqs_rx has the CK select, and the lane bench's offset search clocks
-       the slicers from CK with the pad shunted to vref. The logic cases and
-       the Icarus reset test are not built yet.
+     - Logic cases ``parked_in_calibration`` and ``parked_in_sweep``, whose
+       time-outs and flags set, and the Icarus reset test with no strobe,
+       which counts unknown outputs (``logic.unknown_outputs``).
    * - DR6
      - The delay range at fast could fall short of 625 ps.
      - high
      - About 10 ps a step at typical or more, loads that do not fall at fast,
        thermometer upper bits.
-     - The dqs_delay bench at the three corners, all 128 codes.
+     - The dqs_delay bench at the three corners, all 128 codes, and the
+       logic case ``no_window``. Cases with a pass map that wraps across
+       codes 0 and 127 and with two windows of unequal width are not built
+       yet.
    * - DR7
      - A noiseless simulation never gives an observation bit that is high
        half the time, so a search that waits for it never ends.
      - medium
      - Bracketing binary search on the majority of the observation bits.
-     - The lane bench's offset search uses that rule. The mismatch bench of
-       20 samples is not built yet.
+     - The logic's offset search and the lane bench's use that rule, and
+       the logic case ``offset_beyond_trim`` sets the flag. The mismatch
+       bench of 20 samples is not built yet.
    * - DR8
      - DAC saturation outside offset calibration went unflagged.
      - medium
      - Codes formed in a wider signed adder and flagged before clamping.
-     - The lane bench flags and counts clamped codes (``code_flags``). The
-       logic cases are not built yet.
+     - Logic cases ``level_beyond_dac`` (offset +6 codes, level +27 codes)
+       and ``sum_below_zero`` (offset −18 codes, h1 of 19 codes), both
+       flagged. The lane bench counts clamped codes (``code_flags``).
    * - DR9
      - CI ran past 30 minutes.
      - medium
@@ -109,8 +115,10 @@ such, and its row stands in ``signoff/pending``.
      - high
      - Planned: a bit and word slip per DQ in the gearbox, set from a marker
        word on all eight DQs.
-     - Not built yet. The lane bench aligns each half on its own and prints
-       both offsets.
+     - Logic case ``divider_states``, in which the eight DQs' dividers start
+       in different states and every DQ presents the marker in the same
+       word position. The model's marker gives a slip of 0 in every case,
+       so a non-zero slip is not exercised yet.
    * - R2
      - At fast, a delay range of one UI only cannot always hold a complete
        passing window when code 0 already passes.
@@ -118,8 +126,8 @@ such, and its row stands in ``signoff/pending``.
      - The line is sized for a range of one UI plus a window, about 1015 ps
        at fast, within 25 ps steps at slow.
      - The project's row ``dqs_range_window`` holds the range at fast to
-       1015 ps or more on the dqs_delay bench. A model sweep of the
-       DQS-to-DQ skew over one UI is not built yet.
+       1015 ps or more on the dqs_delay bench. Logic case ``skew_one_ui``
+       trains eight DQs whose DQS-to-DQ skews step across one UI.
    * - R3
      - h1 learned at the training common modes is applied at the mission
        common mode, where the DAC step differs.
@@ -127,7 +135,8 @@ such, and its row stands in ``signoff/pending``.
      - Planned: the mean h1 of both halves for all four slicers and a step
        ratio per half before the centre term.
      - The slicer bench prints the step at vref_hi and vref_lo. The logic
-       is not built yet.
+       applies a step ratio per half from a register, and the normal
+       training cases use DQs with their own DAC step scales.
    * - R4
      - The resolve time measured at midscale from a small input is not the
        worst operating point.
@@ -135,3 +144,115 @@ such, and its row stands in ``signoff/pending``.
      - Resolve time measured at both speculative thresholds, both
        polarities, each after a full-swing opposite bit.
      - The slicer bench reports the worst of those cases as ``resolve_ps``.
+
+3. Review of the first lane
+===========================
+
+The first lane, with all ten cells as first-cut transistors, was reviewed by
+readers who had no part in it. One read the cells and bench models, one the
+lane bench and its measurement code, and one counted CI's time. The table
+below keeps their findings. A finding that is still open has its key in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - Each half was aligned on its own, and every decimated half of PRBS7
+       is a PRBS7, so swapped halves, a duplicated half and a one-UI slip
+       passed with no error.
+     - high
+     - Each received bit carries the index of the bit sent at its sampling
+       time, and one pipeline depth is searched for both halves together.
+     - pytest cases in ``tests/test_compare.py`` with swapped halves, a half
+       copied into both, a slip of one UI and of one word. The lane prints
+       each half's errors and depth.
+   * - L2
+     - The DAC's unit sources leave saturation at the slow corner, and the
+       threshold at code 15 is 17.6 mV off the line.
+     - medium
+     - Open (``review_dac_headroom``).
+     - Not built yet.
+   * - L3
+     - The slicer bench dropped the slowest DFE loop paths, and the mux
+       takes 154 ps against 60 ps.
+     - medium
+     - Open (``review_loop_slack``).
+     - Not built yet.
+   * - L4
+     - A parked strobe leaves dqs_rx undefined and the dividers free.
+     - high in use
+     - Open (``review_parked_strobe``). The logic drives div_rst and its
+       cases park the strobe.
+     - Logic cases ``parked_in_calibration`` and ``parked_in_sweep``. The
+       transistor case is not built yet.
+   * - L5
+     - The strobe path was sized for one slice while the plan shared it.
+     - medium
+     - Open (``review_byte_strobe_load``).
+     - Not built yet.
+   * - L6
+     - The deser's word clock races q[0] and obs by one gate delay.
+     - medium
+     - Open (``review_word_clock_race``).
+     - Not built yet.
+   * - L7
+     - No secondary ESD protects the thin-oxide receiver gates.
+     - medium
+     - Open (``review_secondary_esd``).
+     - Not built yet.
+   * - L8
+     - A step of the delay code across a thermometer boundary can move an
+       edge by 0.16 UI.
+     - low to medium
+     - The logic moves the code one step at a time and its checker drops
+       the words after each step. The line itself is open
+       (``review_delay_code_step``).
+     - Not built yet on transistors.
+   * - L9
+     - Wire loads and next-stage loads are missing in places.
+     - low
+     - Open (``review_wire_loads``).
+     - Not built yet.
+   * - L10
+     - The eye was taken about thresholds extrapolated from two codes, at an
+       aperture found at midscale.
+     - medium
+     - Open (``review_eye_thresholds``). The link model reads measured
+       threshold tables and refuses a code outside them.
+     - Not built yet in the lane.
+   * - L11
+     - Printed checks with no row could never fail.
+     - medium
+     - Open (``review_lane_rows``).
+     - Not built yet.
+   * - L12
+     - Rows that the specification wants extracted pass on the schematic.
+     - low
+     - Pending key ``schematic_rows`` until the quad is drawn.
+     - ``signoff/pending``.
+   * - L13
+     - Mutations of the lane's arithmetic left every test passing, a test of
+       the slot count could not fail, and a misspelled pipe-mode command
+       passed the log check.
+     - medium
+     - "no such command" voids a run, and the slot count is tested against
+       cores, memory and its cap. The arithmetic is open
+       (``review_lane_arithmetic``).
+     - ``tests/test_spice.py``.
+   * - L14
+     - CI costs about 295 CPU-minutes, past the limit on a 2-core machine.
+     - medium, high on a small machine
+     - Open (``ci_time``).
+     - CI prints its wall and CPU time.
+   * - L15
+     - A deck aborts when a source edge falls between time-grid points.
+     - medium
+     - Open (``review_offgrid_edges``).
+     - Not built yet.
