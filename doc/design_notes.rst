@@ -230,7 +230,8 @@ corners, and the ESD resistor adds about 4 ps of RC at din.
 ==============================
 
 The ODT deck (the odt cell against the 34 ohm driver at DC) was run once
-outside CI at the crossed corners on 20 December 2026, with a dq_pad that
+outside CI at the crossed corners on 20 December 2026, from a configuration
+of crossed corners that is not part of this release, with a dq_pad that
 carried a secondary ESD resistor, which does not move a DC level. At the
 two crossed corners at 1.71 V the far-end driver took the slow corner's
 legs, chosen by supply, so it was not 34 ohm there. The results are listed
