@@ -6,7 +6,7 @@ PYTHON  := .venv/bin/python
 CONFIG  := signoff/readeq.toml
 TYPICAL := tt_25C_1v80
 
-.PHONY: all venv test pytest signoff lane channel odt logic synth clean
+.PHONY: all venv test pytest signoff lane channel odt logic trace synth clean
 
 all: test
 
@@ -56,6 +56,10 @@ odt: venv
 
 logic: venv
 	signoff sim $(CONFIG) logic
+
+trace: venv
+	SIGNOFF_DIR=build/logic $(PYTHON) -m readeq.logic normal_tt
+	$(PYTHON) -m readeq.plots trace build/logic/normal_tt/result.json 0 doc/img/training_trace.png
 
 synth:
 	yosys -p "read_slang rtl/*.sv --top rq_top; synth -top rq_top; stat"

@@ -2,8 +2,10 @@
 # plots.py                 Datasheet figures from bench runs
 # ------------------------------------------------------------------------------
 # `python -m readeq.plots eye RUN_FOLDER OUT.png` generates doc/img/eye_tt.png
-# from the folder of a lane run.
+# from the folder of a lane run, and `python -m readeq.plots trace RESULT DQ
+# OUT.png` doc/img/training_trace.png from a case of the logic bench.
 
+import json
 import sys
 from pathlib import Path
 
@@ -56,16 +58,6 @@ def eye_plot(folder, out, log=None):
     figure.savefig(out)
 
 
-def main(argv):
-    if len(argv) not in (4, 5) or argv[1] != "eye":
-        print("usage: python -m readeq.plots eye RUN_FOLDER OUT.png [LOG]", file=sys.stderr)
-        return 2
-    eye_plot(*argv[2:])
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))
 
 
 # ------------------------------------------------------------------------------
@@ -132,3 +124,52 @@ def bathtub_plot(result, out, title="Bathtub estimate, link model"):
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
+
+
+# ------------------------------------------------------------------------------
+# Logic bench results
+# ------------------------------------------------------------------------------
+
+def logic_trace(result, dq):
+    """One DQ's trace from a logic bench case, as training_trace_plot takes it.
+
+    The case's result holds "trace", a list of (time in us, one (codes,
+    delay code) pair for each DQ).
+    """
+    if "trace" not in result:
+        raise ValueError("the logic case's result has no trace")
+    rows = result["trace"]
+    try:
+        time = [float(when) for when, _ in rows]
+        codes = [[int(code) for code in slices[dq][0]] for _, slices in rows]
+        delay = [int(slices[dq][1]) for _, slices in rows]
+    except (TypeError, ValueError, IndexError) as error:
+        raise ValueError(f"the logic case's trace is garbled: {error}") from None
+    return {"time_us": np.array(time), "codes": np.array(codes), "delay": np.array(delay)}
+
+
+def trace_plot(result_path, dq, out):
+    result = json.loads(Path(result_path).read_text())
+    name = Path(result_path).parent.name
+    training_trace_plot(logic_trace(result, int(dq)), out,
+                        title=f"Training of DQ {dq} on the link model, logic case {name}")
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv):
+    if len(argv) in (4, 5) and argv[1] == "eye":
+        eye_plot(*argv[2:])
+        return 0
+    if len(argv) == 5 and argv[1] == "trace":
+        trace_plot(*argv[2:])
+        return 0
+    print("usage: python -m readeq.plots eye RUN_FOLDER OUT.png [LOG]\n"
+          "       python -m readeq.plots trace RESULT.json DQ OUT.png", file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -50,3 +50,30 @@ def test_bathtub_writes_a_png(tmp_path):
 def test_bathtub_needs_both_halves(tmp_path):
     with pytest.raises(ValueError):
         plots.bathtub_plot(model.Margin(0.5, 0.25, 0.25, []), tmp_path / "bathtub.png")
+
+
+# ------------------------------------------------------------------------------
+# Traces of the logic bench
+# ------------------------------------------------------------------------------
+
+def logic_result():
+    # DQ 1 differs from DQ 0 in every field, so a swapped DQ shows
+    return {"trace": [[0.5, [[[32, 32, 32, 32], 64], [[31, 33, 30, 34], 60]]],
+                      [1.0, [[[40, 25, 41, 24], 64], [[39, 26, 38, 27], 61]]]]}
+
+
+def test_logic_trace_takes_its_own_dq():
+    found = plots.logic_trace(logic_result(), 1)
+    assert list(found["time_us"]) == [0.5, 1.0]
+    assert found["codes"].tolist() == [[31, 33, 30, 34], [39, 26, 38, 27]]
+    assert list(found["delay"]) == [60, 61]
+
+
+@pytest.mark.parametrize("result", [
+    {},
+    {"trace": [[0.5, [[[32, 32, 32], 64]]], [1.0, "garbled"]]},
+    {"trace": [[0.5, [[[32, 32, 32, 32], 64]]]]},
+])
+def test_logic_trace_rejects_a_bad_result(result):
+    with pytest.raises(ValueError):
+        plots.logic_trace(result, 1)
