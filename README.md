@@ -9,10 +9,13 @@ other half's last decision. Each slicer's threshold and offset trim are one
 6-bit code on a current DAC at its input pair, 8 mV a step. Every block is
 hand-written SPICE on the kit's devices.
 
-This release holds the whole lane as first-cut transistors. It was closed
-at the typical corner, and its PRBS7 run passes at the slow and fast
-corners too. The training logic, the link model, the layout of the
-slicer quad, the IBIS file and the AMI model are not built yet (section 5).
+This release holds the whole lane as first-cut transistors, the training
+logic of a byte in SystemVerilog and a bit-by-bit link model, on which the
+logic trains eight DQs in its own testbench. The lane's PRBS7 run passes at
+the typical, slow and fast corners, but its codes still come from a search
+in the lane bench, not from the logic. The model bench, the layout of the
+slicer quad, the IBIS file, the AMI model and the logic's flow are not built
+yet (section 5).
 
 ## 1. Block diagram
 
@@ -22,6 +25,9 @@ slicer quad, the IBIS file and the AMI model are not built yet (section 5).
  vref_gen ─ vref_e, vref_o, taps, cal shunt ────┘  2 DFE muxes        dividers /2 /4 /8
                                                    ▲ dac6 x4 ◄─ dac_bias
  DQS_t/c ─ dqs_rx (CK select) ─ dqs_delay (7 b) ─ clk_gen ─ clk_e / clk_o
+
+ logic on clk (100 MHz), eight DQs: sequencer, offset search, SS-LMS h1 and centre,
+ DQS sweep, PRBS7 checker, gearbox with bit and word slip, FIFO, code adders, APB
 ```
 
 DQS is edge-aligned with DQ at the pad, and the delay line places the strobe
@@ -104,6 +110,56 @@ Slicers 0 and 1 belong to the even half and slicers 2 and 3 to the odd half.
 The even slicers hold the upper and the lower threshold in that order, and
 so do the odd ones. A slicer decides 1 when din is above its threshold,
 vref + (code − 32) · 8 mV.
+
+The training logic of a byte is synthesisable SystemVerilog in `rtl/`, one
+module a file, on the controller clock (clk, 100 MHz). It trains the eight
+DQs at once in the order offset search, coarse strobe sweep with the DFE
+off, checker lock, sign-sign LMS of h1 and the centre term, and fine sweep
+with the DFE on, repeated until the delay code moves by one step or less.
+Every phase has a time-out, and every code is formed in a wider signed
+adder and flagged before it is clamped. The registers are described in the
+register map (Training logic registers, section 1). The modules are listed
+below.
+
+| Module | Function |
+|---|---|
+| rq_top | Byte top with the APB port and the slice ports of eight DQs, DQ d in bits [w·d +: w] |
+| rq_sequencer | Training phases of all eight DQs, time-outs, strobe-activity flags, registered slice controls |
+| rq_dq_train | One DQ: FIFO, gearbox, checker, offset search, LMS, strobe sweep and the four code adders |
+| rq_offset_cal | Bracketing binary search on the majority of the observation bits, flag at code 0 or 63 |
+| rq_lms | Sign-sign LMS of the four conditional levels, h1 and centre from the means of the last codes, step ratio per half |
+| rq_dqs_sweep | Coarse and fine centring, one delay step at a time, words after a step dropped |
+| rq_prbs_check | Self-synchronising PRBS7 checker that free-runs as the LMS reference, error counter |
+| rq_gearbox | 2:1 of the two halves' 4-bit words into 16 bits |
+| rq_word_align | Bit and word slip from the marker word sent on every DQ |
+| rq_async_fifo | Gray-pointer FIFO from the strobe domain into clk |
+| rq_code_adder | Offset + centre ± h1 in a signed sum, flagged before the clamp |
+| rq_apb_regs | Control, status, flags, codes, error counters and time-out limits |
+
+The byte's slice ports are listed below.
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| code | out | 8 × 4 × 6 | slicer codes, offset binary |
+| dly | out | 8 × 7 | strobe delay code, moved one step at a time |
+| sel_e, sel_o | out | 8 × 2 each | reference select per half |
+| cal_en, ck_sel, odt_en_n | out | 8 each | calibration shunt, CK into dqs_rx, ODT enable |
+| div_rst | out | 8 | divider reset while the strobe is parked |
+| q | in | 8 × 8 | two halves' 4 bits at rclk200 |
+| obs | in | 8 × 4 | observation bits of the four slicers |
+| rclk200, rclk100 | in | 8 each | strobe-domain word clocks |
+| pattern | out | 2 | what the far end is asked to send (idle, PRBS7, marker) |
+
+The link model (`readeq/model.py`) computes each received sample as
+y_n = Σ h_k·x_(n−k) plus crosstalk and noise from the pulse responses that
+a bench measured at the slicer input, samples it at each half's aperture
+from the measured strobe-path table for the delay code in use, and decides
+it with the four speculative slicers, whose thresholds it reads from
+measured tables of threshold against code at the mission and training
+references, and the 2:1 mux. It refuses a code outside the measured span.
+It gives the DFE and plain-slicer eyes and a bathtub estimate of the timing
+margin at 1e-12 with 10 ps rms jitter and 5 mV rms noise, and one DQ's
+words for the logic's testbench.
 
 ## 4. Benches, tests and sign-off
 
