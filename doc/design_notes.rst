@@ -177,10 +177,15 @@ the same step and a 20 ps maximum, clk_e at code 0 moved from 2086.55 to
 delay step. The PRBS7 lane transient (176 bits, delay code 29, slicer codes
 46, 20, 46, 20) at 5 ps against 2 ps gave identical word bits and the same
 energy, 3.586 pJ/bit, but the eye moved from 283.4 to 282.3 mV, 0.2 UI
-early from 240.1 to 242.9 mV and late from 129.5 to 126.7 mV. The eyes are
-given to 1 mV, so the transient stays at 2 ps. A cut of this kind needs
-either a stated eye resolution of a few mV or a finer read of the
-waveform.
+early from 240.1 to 242.9 mV and late from 129.5 to 126.7 mV, and the eye
+centre from −2.4 to −2.9 codes.
+
+The clean-clone CI run of commit e8fd0fa then stopped the lane bench at
+every corner after 90 minutes, while its 2 ps transients were still
+running, and the dqs_delay deck after 30 minutes. The lane transient now
+runs at 5 ps, and the lane's eye heights are stated to 5 mV and the eye
+centre to one code, the spread that this comparison shows between the two
+steps. The bits and the energy were identical.
 
 18. Block decks that cost more than the lane
 ============================================

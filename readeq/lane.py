@@ -15,6 +15,7 @@ from readeq.prbs import prbs7, prbs9, prbs11
 CK_PERIOD = 2 * UI
 PULSE_BITS = 104
 LANE_BITS = 176
+LANE_STEP = "5p"
 LEAD_UI = 16
 CAL_CYCLES = 3
 
@@ -362,7 +363,8 @@ def lane_run(corner, folder, delay_code, codes, bits=LANE_BITS, name="lane"):
                "v(xlane.clk_o)", "v(rclk200)", "v(rclk200_o)",
                "v(qe3)", "v(qe2)", "v(qe1)", "v(qe0)", "v(qo3)", "v(qo2)", "v(qo1)", "v(qo0)",
                "i(vdd_ip)"]
-    return simulate(corner, "PRBS7 lane", body, f"tran 2p {stop:.4e}", vectors, folder, name), victim
+    return (simulate(corner, "PRBS7 lane", body, f"tran {LANE_STEP} {stop:.4e}", vectors, folder, name),
+            victim)
 
 
 def odt_centre(corner, folder):
