@@ -62,13 +62,35 @@ proves no low error rate.
 | Channel loss at 800 MHz | 10.83 dB | | | 10 to 11 dB | channel model |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-94c605e on 2026-12-20, which ended in `SIGNOFF OPEN`. The commits after it
-and before this release changed the channel bench's file reader, the
-Makefile and the documents only. The slicer bench runs at the typical and
-slow corners, where its rows are set. `doc/img/eye_tt.png` shows the slicer
-input at typical from the lane bench of that run, drawn by `python -m
-readeq.plots eye` from its folder, and `doc/img/channel_loss.png` is made by
-`make channel`.
+94c605e on 2026-12-20, which ended in `SIGNOFF OPEN`. The circuits, the
+lane's decks and the other deck benches have not changed since. The lane
+bench now compares both halves at one common latency (section 4), and its
+final transient runs at 5 ps in place of 2 ps, which gave identical bits and
+energy and eyes within 3 mV in a comparison at typical, so its eyes are
+stated to 5 mV from now on. No whole CI run of this release has finished
+(section 4). The slicer bench runs at the typical and slow corners, where
+its rows are set. `doc/img/eye_tt.png` shows the slicer input at typical
+from the lane bench of that run, drawn by `python -m readeq.plots eye` from
+its folder, and `doc/img/channel_loss.png` is made by `make channel`.
+
+The training logic's figures below come from its logic bench in the
+clean-clone CI run of commit e8fd0fa on 2026-12-20, in which the logic and
+the link model were as in this release. Each case trains eight DQs on the
+link model, with 10 ps rms jitter and 5 mV rms noise, from model blocks
+written by a committed generator for the corner named.
+
+| Figure | Typical | Slow | Fast | Limit | Source |
+|---|---|---|---|---|---|
+| Training of eight DQs, offset, h1, centre and strobe | 106.6 µs | 73.3 µs | 121.0 µs | 2 ms | model |
+| Training from delay codes 0, 32, 64 and 96 | | 82.1, 71.2, 99.8 and 90.2 µs | | | model |
+| Logic cases failed, of cases run | 0 of 16 | | | 0, at least 8 | RTL on the model |
+| Output bits unknown after reset | 0 | | | 0 | RTL, Icarus |
+
+`doc/img/training_trace.png` shows the codes of DQ 0 against time in the
+typical case of that run, drawn by `python -m readeq.plots trace` from the
+case's result. The link model is not yet run on blocks measured at a
+corner, so the timing margin, the plain-slicer eye and the model's
+agreement with the transistor eye have no figure yet.
 
 The slicer codes of the lane come from a search in the lane bench, not from
 the training logic, which is not written yet. The search follows the
@@ -176,10 +198,13 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `make lane` | Runs the lane bench at typical and writes `doc/img/eye_tt.png` |
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
 | `make odt` | Runs the ODT bench at the three corners |
+| `make logic` | Runs the logic bench, every case of the training logic on the link model |
+| `make trace` | Runs the logic bench's typical case and writes `doc/img/training_trace.png` |
+| `make synth` | Synthesises the training logic in Yosys and prints its cells |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
-The benches are listed below, with their duration in the run named in
-section 2.
+The benches are listed below, with their duration in the clean-clone CI
+run of commit 94c605e, or for the logic bench in that of e8fd0fa.
 
 | Bench | Kind | What it measures | Duration |
 |---|---|---|---|
@@ -187,14 +212,29 @@ section 2.
 | slicer | deck, typical and slow | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | 5 min |
 | dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | 15 to 18 min |
 | odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner and prints `odt_centre_error_mv` | not in the run |
-| channel | command, no corner | Insertion loss and crosstalk of the channel model, and its pulse against an FFT of S21 | 20 s |
+| channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | 20 s |
+| logic | command, no corner | 16 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, each case its own process, and a reset test that counts unknown outputs | 18 min |
 
-CI took 50 minutes (3017 s) on 8 cores in that run, over the 30 minutes
-aimed for. All benches start together, and the lane bench of each corner
-sets the length. Its block runs take about 25 minutes and its final PRBS7
-transient about 20 minutes, because the whole lane costs several CPU
-seconds for each bit simulated and ngspice spends about 40 s expanding the
-kit's transistor subcircuits before each lane deck.
+CI took 50 minutes (3017 s) on 8 cores in the run of 94c605e, over the 30
+minutes aimed for. All benches start together, and the lane bench of each
+corner sets the length. The CI run of e8fd0fa, on a machine about 1.75
+times slower for each ngspice process and with the logic bench added,
+ended in `SIGNOFF FAIL`: the lane bench's block runs took 52 to 61 minutes
+and its 2 ps transients about 37 CPU-minutes each, so signoff stopped the
+lane at every corner after its 90-minute limit, and the dqs_delay deck had
+swept 63 to 85 of its 128 codes when it was stopped after 30 minutes. The
+lane's transient now runs at 5 ps, and the limits are 110 minutes for the
+lane, 90 for the dqs_delay deck and 60 for the slicer deck and the logic
+bench. A CI run with these settings has not been made. CI prints its wall
+time and the CPU time of every process it waited for.
+
+The lane bench compares the received bits with those sent at one latency
+for both halves. Each received bit carries the index of the bit that was at
+the slicer at its sampling time, and one pipeline depth is searched for the
+whole interleaved stream, because every decimated half of PRBS7 is itself a
+PRBS7 and a search for each half alone would pass swapped or slipped halves.
+The bench prints each half's errors and depth and the margin in errors to
+the next depth.
 
 The channel, far-end driver and DRAM pad are bench models in `bench/`, not
 cells of the IP. The channel is the project's own RLGC model of a
@@ -207,6 +247,8 @@ as a calibrated DRAM driver is, with a 250 fF pad.
 
 Every row of the specification that is not met, and every part not built
 yet, stands in `signoff/pending` with its reason, and CI prints that list.
+The findings of the review of the first lane that are still open are kept
+there under keys that begin with `review_`, and in the design review.
 The block budgets of the plan that the first-cut circuits miss are listed
 below. None of them is a row of the specification, and each was measured on
 the block's own bench at the corner named.
