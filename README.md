@@ -217,12 +217,13 @@ run of commit 94c605e, or for the logic bench in that of e8fd0fa.
 
 CI took 50 minutes (3017 s) on 8 cores in the run of 94c605e, over the 30
 minutes aimed for. All benches start together, and the lane bench of each
-corner sets the length. The CI run of e8fd0fa, on a machine about 1.75
-times slower for each ngspice process and with the logic bench added,
-ended in `SIGNOFF FAIL`: the lane bench's block runs took 52 to 61 minutes
-and its 2 ps transients about 37 CPU-minutes each, so signoff stopped the
-lane at every corner after its 90-minute limit, and the dqs_delay deck had
-swept 63 to 85 of its 128 codes when it was stopped after 30 minutes. The
+corner sets the length. The CI run of e8fd0fa, with the logic bench
+added, ended in `SIGNOFF FAIL`. The lane bench's block runs took 52 to 61
+minutes, and its 2 ps transients had run for more than 35 CPU-minutes each
+without finishing, against about 20 in the run of 94c605e, when signoff
+stopped the lane at every corner after its 90-minute limit. The dqs_delay
+deck had swept 63 to 85 of its 128 codes when it was stopped after 30
+minutes. The
 lane's transient now runs at 5 ps, and the limits are 110 minutes for the
 lane, 90 for the dqs_delay deck and 60 for the slicer deck and the logic
 bench. A CI run with these settings has not been made. CI prints its wall
