@@ -218,7 +218,9 @@ run of commit 94c605e, or for the logic bench in that of e8fd0fa.
 CI took 50 minutes (3017 s) on 8 cores in the run of 94c605e, over the 30
 minutes aimed for. All benches start together, and the lane bench of each
 corner sets the length. The CI run of e8fd0fa, with the logic bench
-added, ended in `SIGNOFF FAIL`. The lane bench's block runs took 52 to 61
+added, took 5851 s and 429 CPU-minutes and ended in `SIGNOFF FAIL`. The
+planted logic fault ran for 377 s after the benches and was caught. The
+lane bench's block runs took 52 to 61
 minutes, and its 2 ps transients had run for more than 35 CPU-minutes each
 without finishing, against about 20 in the run of 94c605e, when signoff
 stopped the lane at every corner after its 90-minute limit. The dqs_delay
