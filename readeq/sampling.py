@@ -49,10 +49,23 @@ def sample_indices(edges, reads, aperture, phase):
     aperture after its edge. Bit n is at its sampling point phase after
     START + n UI. Returns one index for each bit, oldest first, as
     word_bits orders them.
+
+    The words are read at one phase of their half's clock. Where that phase
+    lies within a few ps of a clock edge, the last edge before each read
+    alternates between two edges, so every read is taken half a clock period
+    past the mean phase before the edge is found.
     """
     edges = np.asarray(edges, dtype=float)
     reads = np.asarray(reads, dtype=float)
-    last = np.searchsorted(edges, reads) - 1
+    if len(edges) < 2 or len(reads) == 0:
+        raise ValueError("no clock edges or no word reads")
+    period = float(np.median(np.diff(edges)))
+    before = np.searchsorted(edges, reads) - 1
+    if np.any(before < 0):
+        raise ValueError("a word was read before the first clock edge of its half")
+    angle = 2 * np.pi * (reads - edges[before]) / period
+    mean_phase = period * np.arctan2(np.mean(np.sin(angle)), np.mean(np.cos(angle))) / (2 * np.pi)
+    last = np.searchsorted(edges, reads - mean_phase + period / 2) - 1
     if np.any(last < 3):
         raise ValueError("a word was read before four clock edges of its half")
     sampled = edges[last[:, None] + np.array([-3, -2, -1, 0])] + aperture

@@ -269,3 +269,20 @@ def test_sample_indices_before_four_edges_raise():
     edges = START + 2 * UI * np.arange(6)
     with pytest.raises(ValueError, match="four clock edges"):
         sample_indices(edges, [edges[2] + PS], 0.0, 0.0)
+
+
+def test_sample_indices_hold_for_reads_astride_an_edge():
+    # reads alternate 4 ps after and 4 ps before an edge of their half
+    phase = 300 * PS
+    edges = START + phase + 2 * UI * np.arange(20)
+    reads = edges[[6, 10, 14]] + np.array([4, -4, 4]) * PS
+    found = sample_indices(edges, reads, 0.0, phase).reshape(3, 4)
+    assert np.all(np.diff(found[:, 3]) == 8)
+    assert list(found[0]) == [6, 8, 10, 12]
+
+
+def test_sample_indices_without_edges_raise():
+    with pytest.raises(ValueError):
+        sample_indices([], [START], 0.0, 0.0)
+    with pytest.raises(ValueError):
+        sample_indices(START + 2 * UI * np.arange(6), [], 0.0, 0.0)
