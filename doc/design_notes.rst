@@ -258,3 +258,19 @@ tt_25C_1v80_rclow      0.7746    1.2873        14.10         41.55
 The crossed corners at 1.71 V move the centre 53 to 71 mV from vref, more
 than the sign-off corners, partly because the driver there was not 34 ohm.
 No other block's bench has been run at the crossed corners yet.
+
+22. Word reads astride a clock edge at the slow corner
+======================================================
+
+The lane's comparison first took each word's newest bit as sampled on the
+last edge of its half's clock before the word was read. At the slow corner
+the odd half's word clock rises within 10 ps of a clk_o edge, before it in
+some words and after it in others, so those words were indexed one clock
+period apart and the lane showed 20 errors in 148 bits at the best common
+depth, while each half alone matched PRBS7 with none. The sampling edge is
+now found from the mean phase of all reads against the clock, taken half a
+period away from it. The 5 ps lane transient at the slow corner, run on
+20 December 2026 from the blocks of the clean-clone CI run of e8fd0fa, then
+gives 0 errors in 148 bits at one depth for both halves, and at typical 0
+in 144. A word clock that close to a data clock edge is the race of the
+design review's finding L6 seen from the outside.
