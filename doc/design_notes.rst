@@ -182,10 +182,25 @@ centre from −2.4 to −2.9 codes.
 
 The clean-clone CI run of commit e8fd0fa then stopped the lane bench at
 every corner after 90 minutes, while its 2 ps transients were still
-running, and the dqs_delay deck after 30 minutes. The lane transient now
-runs at 5 ps, and the lane's eye heights are stated to 5 mV and the eye
-centre to one code, the spread that this comparison shows between the two
-steps. The bits and the energy were identical.
+running, and the dqs_delay deck after 30 minutes. The 5 ps transient was
+then run at the three corners from that run's blocks, which give the same
+codes as the clean-clone run of 94c605e, and compared with that run's 2 ps
+lane, as listed below.
+
+=============  =============  =========================  ================  ============
+Corner         Errors, bits   Eye, early, late (mV)      Eye centre        Energy
+                                                         (codes)           (pJ/bit)
+=============  =============  =========================  ================  ============
+tt, 2 ps       0 in 144       287, 151, 193              +1.6              3.59
+tt, 5 ps       0 in 144       287, 154, 191              +1.6              3.59
+ss, 2 ps       0 in 148       316, 162, 193              +0.9              3.11
+ss, 5 ps       0 in 148       315, 164, 192              +0.9              3.11
+ff, 2 ps       0 in 144       257, 151, 169              +1.5              4.61
+ff, 5 ps       0 in 144       257, 155, 166              +1.2              4.61
+=============  =============  =========================  ================  ============
+
+The lane transient now runs at 5 ps. Its eye heights are stated to 5 mV and
+the eye centre to half a code, the spread between the two steps.
 
 18. Block decks that cost more than the lane
 ============================================

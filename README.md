@@ -65,10 +65,13 @@ These figures come from one run of `.ci/run` in a clean clone of commit
 94c605e on 2026-12-20, which ended in `SIGNOFF OPEN`. The circuits, the
 lane's decks and the other deck benches have not changed since. The lane
 bench now compares both halves at one common latency (section 4), and its
-final transient runs at 5 ps in place of 2 ps, which gave identical bits and
-energy and eyes within 3 mV in a comparison at typical, so its eyes are
-stated to 5 mV from now on. No whole CI run of this release has finished
-(section 4). The slicer bench runs at the typical and slow corners, where
+final transient runs at 5 ps in place of 2 ps. Run at the three corners on
+20 December 2026 from the blocks of the CI run of commit e8fd0fa, which
+give the same codes, the 5 ps lane gave the same errors and bits and
+energy as the table, with the present comparison, and eyes within 4 mV of
+it (design note 22 and the table of design note 17), so the lane's eyes
+are stated to 5 mV from now on. No whole CI run of this release has
+finished (section 4). The slicer bench runs at the typical and slow corners, where
 its rows are set. `doc/img/eye_tt.png` shows the slicer input at typical
 from the lane bench of that run, drawn by `python -m readeq.plots eye` from
 its folder, and `doc/img/channel_loss.png` is made by `make channel`.
