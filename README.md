@@ -71,10 +71,11 @@ give the same codes, the 5 ps lane gave the same errors and bits and
 energy as the table, with the present comparison, and eyes within 4 mV of
 it (design note 22 and the table of design note 17), so the lane's eyes
 are stated to 5 mV from now on. No whole CI run of this release has
-finished (section 4). The slicer bench runs at the typical and slow corners, where
-its rows are set. `doc/img/eye_tt.png` shows the slicer input at typical
-from the lane bench of that run, drawn by `python -m readeq.plots eye` from
-its folder, and `doc/img/channel_loss.png` is made by `make channel`.
+finished (section 4). The slicer bench runs at the typical and slow
+corners, where its rows are set. `doc/img/eye_tt.png` shows the slicer
+input at typical from the lane bench of the run of 94c605e, drawn by
+`python -m readeq.plots eye` from its folder, and `doc/img/channel_loss.png`
+is made by `make channel`.
 
 The training logic's figures below come from its logic bench in the
 clean-clone CI run of commit e8fd0fa on 2026-12-20, in which the logic and
