@@ -264,10 +264,19 @@ def half_eye(blocks, instant, upper, lower, main=None):
     return 2 * float(np.min(margins(samples, upper - low, lower - low)))
 
 
-def mission_thresholds(blocks, codes, offsets=(0, 0, 0, 0)):
-    """Absolute threshold (V) of each slicer at its code, on vref."""
-    return [float(blocks["vref"]) + threshold(blocks, "mission", slicer, codes[slicer]) + offsets[slicer]
-            for slicer in range(4)]
+def mission_thresholds(blocks, codes, offsets=(0, 0, 0, 0), scales=(1, 1, 1, 1)):
+    """Absolute threshold (V) of each slicer at its code, on vref.
+
+    A DAC step scale other than 1 acts about the DAC's zero, as in Dq.
+    """
+    values = []
+    for slicer in range(4):
+        value = threshold(blocks, "mission", slicer, codes[slicer])
+        if scales[slicer] != 1:
+            zero = threshold(blocks, "mission", slicer, DAC_ZERO)
+            value = zero + scales[slicer] * (value - zero)
+        values.append(float(blocks["vref"]) + value + offsets[slicer])
+    return values
 
 
 @dataclass
@@ -573,7 +582,7 @@ class Margin:
 
 
 def margin(blocks, codes, delay_code, noise=NOISE, jitter=JITTER, rate=BER,
-           offsets=(0, 0, 0, 0), skew=0.0):
+           offsets=(0, 0, 0, 0), skew=0.0, scales=(1, 1, 1, 1)):
     """Estimated timing margin about the trained delay code and thresholds.
 
     A delay code moves both halves together, so the margin is the span the
@@ -582,7 +591,7 @@ def margin(blocks, codes, delay_code, noise=NOISE, jitter=JITTER, rate=BER,
     duty-cycle error therefore shows as the two halves' spans disagreeing.
     """
     check_blocks(blocks)
-    thresholds = mission_thresholds(blocks, codes, offsets)
+    thresholds = mission_thresholds(blocks, codes, offsets, scales)
     halves = [bathtub(blocks, instant, thresholds[upper], thresholds[lower], noise, jitter, rate)
               for instant, (upper, lower) in zip(instants(blocks, delay_code, skew), HALVES)]
     left = min(half.left for half in halves)

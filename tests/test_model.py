@@ -512,3 +512,13 @@ def test_command_prints_the_figures(capsys):
 def test_command_fails_on_a_missing_file(tmp_path, capsys):
     assert model.main([str(tmp_path / "blocks.pickle")]) == 1
     assert "model:" in capsys.readouterr().err
+
+
+def test_mission_thresholds_scale_about_the_dac_zero(cursors):
+    codes = [44, 20, 50, 14]
+    plain = model.mission_thresholds(cursors, codes)
+    scaled = model.mission_thresholds(cursors, codes, scales=(2, 1, 0.5, 1))
+    for slicer, scale in enumerate((2, 1, 0.5, 1)):
+        zero = VREF + mission(slicer, 32)
+        assert scaled[slicer] - zero == pytest.approx(scale * (plain[slicer] - zero), abs=1e-9)
+    assert scaled[0] > plain[0] and scaled[2] < plain[2]
