@@ -58,6 +58,66 @@ def eye_plot(folder, out, log=None):
     figure.savefig(out)
 
 
+def conditional_eye_plot(wave, samples, thresholds, out, title):
+    """Slicer input about vref around each aperture, split by the bit before.
+
+    samples holds each aperture's "times", "halves", "bits" and "previous"
+    (0 or 1), and thresholds the four slicer thresholds about vref (V). Each
+    panel draws the threshold its half selects and marks the worst one and
+    zero at the aperture, whose distance is the panel's eye height.
+    """
+    for name in ("times", "halves", "bits", "previous"):
+        if name not in samples:
+            raise ValueError(f"eye samples have no {name!r}")
+    thresholds = np.asarray(thresholds, dtype=float)
+    if thresholds.shape != (4,) or not np.all(np.isfinite(thresholds)):
+        raise ValueError("four finite thresholds are needed")
+    time = np.asarray(wave["time"], dtype=float)
+    pad = np.asarray(wave["v(pad)"], dtype=float)
+    vrefs = (np.asarray(wave["v(xlane.vref_e)"], dtype=float),
+             np.asarray(wave["v(xlane.vref_o)"], dtype=float))
+    times = np.asarray(samples["times"], dtype=float)
+    halves, bits, previous = (np.asarray(samples[name]) for name in ("halves", "bits", "previous"))
+    if not len(times) or not times.shape == halves.shape == bits.shape == previous.shape:
+        raise ValueError("eye samples are empty or of unequal lengths")
+
+    figure, panels = plt.subplots(1, 2, figsize=(10, 5), dpi=80, sharey=True)
+    colours = ("tab:blue", "tab:green")
+    for panel, before in zip(panels, (1, 0)):
+        chosen = np.flatnonzero(previous == before)
+        for k in chosen:
+            window = (time > times[k] - UI) & (time < times[k] + UI)
+            level = (pad[window] - vrefs[halves[k]][window]) * 1e3
+            panel.plot((time[window] - times[k]) * 1e12, level, color=colours[halves[k]],
+                       linewidth=0.6, alpha=0.5, antialiased=False)
+        margins = []
+        for half, name in ((0, "even"), (1, "odd")):
+            selected = thresholds[2 * half + (0 if before else 1)]
+            panel.axhline(selected * 1e3, color=colours[half], linewidth=1.0, linestyle="--",
+                          label=f"{name} threshold {selected * 1e3:.1f} mV")
+            mine = chosen[halves[chosen] == half]
+            at = np.array([np.interp(times[k], time, pad - vrefs[half]) for k in mine])
+            margins += list(np.where(bits[mine] == 1, at - selected, selected - at))
+            for bit in (0, 1):
+                picked = at[bits[mine] == bit]
+                if len(picked):
+                    worst = picked.min() if bit else picked.max()
+                    panel.plot(0, worst * 1e3, marker="v" if bit else "^", color=colours[half],
+                               markersize=7)
+        panel.axvline(0, color="tab:red", linewidth=0.8)
+        height = 2 * min(margins) * 1e3 if margins else float("nan")
+        panel.set_title(f"previous bit {before}: eye {height:.0f} mV", fontsize=10)
+        panel.set_xlim(-UI * 1e12, UI * 1e12)
+        panel.set_xlabel("time from aperture (ps)")
+        panel.legend(loc="upper right", fontsize=8)
+        panel.grid(alpha=0.3)
+    panels[0].set_ylabel("slicer input less vref (mV)")
+    figure.suptitle(title, fontsize=10)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 # ------------------------------------------------------------------------------
 # Link model figures
 # ------------------------------------------------------------------------------
