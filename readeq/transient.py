@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from readeq import compare, decks, energy, eye, model, sampling, spice, waveform
+from readeq import compare, decks, energy, eye, model, plots, sampling, spice, waveform
 from readeq.decks import START, UI
 from readeq.prbs import prbs7, prbs9, prbs11
 
@@ -383,3 +383,19 @@ def figures(corner, waves, victims, blocks, applied, delay_code, slicer_codes):
     for index, depth in enumerate(lane.segment_depths):
         found[f"offset_segment{index + 1}_clocks"] = depth
     return found
+
+
+def eye_plot(corner, waves, victims, blocks, applied, delay_code, out, run_name):
+    """Conditional eyes of the segment that limits the eye, as a PNG named after its run."""
+    thresholds, aperture = check_inputs(waves, victims, applied, [32] * 4)
+    vdd = corner["vdd"]
+    phases = sampling_phases(blocks, delay_code)
+    start = lead_in_end(blocks)
+    heights = [segments_eye([wave], [np.asarray(victim)], vdd, aperture, phases, thresholds,
+                            start)[0].height for wave, victim in zip(waves, victims)]
+    index = int(np.argmin(heights))
+    samples = aperture_bits(waves[index], vdd, aperture, phases, np.asarray(victims[index]), start)
+    title = (f"{run_name}: slicer input at the aperture, segment {index + 1} of {len(waves)}, "
+             f"eye {heights[index] * 1e3:.0f} mV")
+    plots.conditional_eye_plot(waves[index], samples, thresholds, out, title)
+    return index

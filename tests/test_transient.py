@@ -139,6 +139,11 @@ def test_sampling_phases_name_the_decided_bit():
     assert phases == pytest.approx(expected, abs=1e-15)
 
 
+def test_lead_in_ends_sixteen_ui_after_the_channel_delay():
+    blocks = blocks_with(5.90e-9, 5.88e-9, [0.0, 0.0])
+    assert transient.lead_in_end(blocks) == pytest.approx(START + 2.2e-9 + 16 * UI)
+
+
 # ------------------------------------------------------------------------------
 # Eyes on a synthetic lane
 # ------------------------------------------------------------------------------
@@ -146,14 +151,14 @@ def test_sampling_phases_name_the_decided_bit():
 TIMING = 0.3 * UI
 
 
-def synthetic_wave(victim, h1_even=0.05, h1_odd=0.03, vref=1.2):
+def synthetic_wave(victim, h1_even=0.05, h1_odd=0.03, vref=1.2, timing=TIMING):
     """Slicer input of a lane whose even and odd bits see their own h1."""
     bits = len(victim)
     time = np.arange(0, START + bits * UI + 1e-13, 5e-12)
-    index = np.clip(np.floor((time - START - TIMING) / UI + 0.5).astype(int), 1, bits - 1)
+    index = np.clip(np.floor((time - START - timing) / UI + 0.5).astype(int), 1, bits - 1)
     h1 = np.where(index % 2 == 0, h1_even, h1_odd)
     pad = vref + 0.3 * (2 * victim[index] - 1.0) + h1 * (2 * victim[index - 1] - 1.0)
-    phase = (time - START - TIMING) / (2 * UI)
+    phase = (time - START - timing) / (2 * UI)
     clock_e = np.where((phase - np.floor(phase)) < 0.5, 1.8, 0.0)
     clock_o = np.where((phase - 0.5 - np.floor(phase - 0.5)) < 0.5, 1.8, 0.0)
     wave = {"time": time, "v(pad)": pad, "v(xlane.vref_e)": np.full_like(time, vref),
@@ -294,3 +299,26 @@ def test_conditional_eye_plot_needs_samples_and_thresholds(tmp_path):
     del samples["previous"]
     with pytest.raises(ValueError):
         plots.conditional_eye_plot(wave, samples, [0.05, -0.05, 0.03, -0.03], tmp_path / "b.png", "x")
+
+
+def lane_waves(h1_first, h1_second):
+    """Every segment of a synthetic lane sampled 2.2 ns after each launch."""
+    waves, victims = [], []
+    for (first, bits), h1 in zip(transient.SEGMENTS, (h1_first, h1_second)):
+        victim = transient.sequences(first, bits)[0]
+        wave = synthetic_wave(victim, h1_even=h1, timing=2.2e-9)
+        for name in transient.VECTORS:
+            wave.setdefault(waveform.vector_key(name), np.zeros_like(wave["time"]))
+        waves.append(wave)
+        victims.append(victim)
+    return waves, victims
+
+
+@pytest.mark.parametrize("h1, limiting", [((0.05, 0.07), 1), ((0.07, 0.05), 0)])
+def test_eye_plot_shows_the_segment_that_limits_the_eye(tmp_path, h1, limiting):
+    blocks = blocks_with(2.2e-9 + 6 * UI, 2.2e-9 + 6 * UI, [0.0, 0.0])
+    waves, victims = lane_waves(*h1)
+    applied = {"thresholds": [0.05, -0.05, 0.03, -0.03], "aperture": [0.0, 0.0]}
+    out = tmp_path / "eye.png"
+    assert transient.eye_plot({"vdd": 1.8}, waves, victims, blocks, applied, 0, out, "run") == limiting
+    assert out.read_bytes().startswith(PNG)
