@@ -4,6 +4,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -11,14 +12,14 @@ from readeq import compare, decks, energy, eye, model, plots, sampling, spice, w
 from readeq.decks import START, UI
 from readeq.prbs import prbs7, prbs9, prbs11
 
-STEP = "5p"
+LANE_STEP = "5p"
 LEAD_UI = 16
 PERIOD = 127
 
-# First bit in the sequences and bits sent, for each segment. Each segment
-# compares about its length less 33 bits (lead-in, the first word pair and
-# the pipeline at the end), so two segments 64 bits apart cover the period
-# with a word pair to spare at either end.
+# First bit in the sequences and bits sent, for each segment. A segment
+# compares about its length less 32 bits (lead-in, the first word pair and
+# the pipeline at the end), 72 of 104 at typical, so two segments 64 bits
+# apart cover the period with a word pair to spare.
 SEGMENTS = ((0, 104), (64, 104))
 
 AGGRESSOR_SEEDS = (0x1A5, 0x3C7)
@@ -50,6 +51,7 @@ def sequences(first, bits):
 
 def segment_deck(corner, folder, delay_code, slicer_codes, index):
     first, bits = SEGMENTS[index]
+    folder = Path(folder)
     if first % 2:
         # an odd start would hand the even bits to clk_o
         raise TransientError(f"segment {index + 1} starts on odd bit {first}")
@@ -60,7 +62,7 @@ def segment_deck(corner, folder, delay_code, slicer_codes, index):
     stop = START + bits * UI
     name = f"lane_{index + 1}"
     data = folder / f"{name}.txt"
-    control = spice.control(["save " + " ".join(VECTORS), f"tran {STEP} {stop:.4e}",
+    control = spice.control(["save " + " ".join(VECTORS), f"tran {LANE_STEP} {stop:.4e}",
                              f"wrdata {data} " + " ".join(VECTORS)], [])
     title = f"PRBS7 lane, bits {first} to {first + bits - 1}"
     text = decks.preamble(corner, title) + body + "\n" + control + "\n.end\n"
@@ -69,12 +71,15 @@ def segment_deck(corner, folder, delay_code, slicer_codes, index):
 
 def run_segment(corner, folder, delay_code, slicer_codes, index):
     text, name, data, victim = segment_deck(corner, folder, delay_code, slicer_codes, index)
+    # a waveform left by an earlier run must not stand in for this one
+    data.unlink(missing_ok=True)
     spice.run(text, folder, name)
     return waveform.read_wrdata(data, VECTORS), victim
 
 
 def run(corner, folder, delay_code, slicer_codes):
     """Every segment of the lane at once, each in its own ngspice process."""
+    check_codes(delay_code, slicer_codes)
     with ThreadPoolExecutor(len(SEGMENTS)) as pool:
         runs = [pool.submit(run_segment, corner, folder, delay_code, slicer_codes, index)
                 for index in range(len(SEGMENTS))]
@@ -103,7 +108,8 @@ def check_wave(wave, index):
             raise TransientError(f"segment {index + 1}: {name} is missing, short or not finite")
 
 
-def check_inputs(waves, victims, applied, slicer_codes):
+def check_inputs(waves, victims, applied):
+    """Raise unless every segment and the applied values are whole; returns the latter."""
     if len(waves) != len(SEGMENTS) or len(victims) != len(SEGMENTS):
         raise TransientError(f"{len(SEGMENTS)} segments expected, got {len(waves)} waveforms "
                              f"and {len(victims)} victim streams")
@@ -118,9 +124,14 @@ def check_inputs(waves, victims, applied, slicer_codes):
         raise TransientError("applied thresholds must be four finite values")
     if aperture.shape != (2,) or not np.all(np.isfinite(aperture)):
         raise TransientError("applied aperture must be two finite times")
+    return thresholds, aperture
+
+
+def check_codes(delay_code, slicer_codes):
+    if not 0 <= int(delay_code) < 128:
+        raise TransientError(f"delay code {delay_code} is not a code 0 to 127")
     if len(slicer_codes) != 4 or not all(0 <= int(code) < 64 for code in slicer_codes):
         raise TransientError(f"slicer codes {slicer_codes} are not four codes 0 to 63")
-    return thresholds, aperture
 
 
 # ------------------------------------------------------------------------------
@@ -329,7 +340,8 @@ def eye_centre_shift(waves, victims, vdd, aperture, phases, thresholds, start):
 
 def figures(corner, waves, victims, blocks, applied, delay_code, slicer_codes):
     """Printed figures of the lane over every segment, at the codes applied."""
-    thresholds, aperture = check_inputs(waves, victims, applied, slicer_codes)
+    thresholds, aperture = check_inputs(waves, victims, applied)
+    check_codes(delay_code, slicer_codes)
     vdd = corner["vdd"]
     phases = sampling_phases(blocks, delay_code)
     start = lead_in_end(blocks)
@@ -387,7 +399,7 @@ def figures(corner, waves, victims, blocks, applied, delay_code, slicer_codes):
 
 def eye_plot(corner, waves, victims, blocks, applied, delay_code, out, run_name):
     """Conditional eyes of the segment that limits the eye, as a PNG named after its run."""
-    thresholds, aperture = check_inputs(waves, victims, applied, [32] * 4)
+    thresholds, aperture = check_inputs(waves, victims, applied)
     vdd = corner["vdd"]
     phases = sampling_phases(blocks, delay_code)
     start = lead_in_end(blocks)

@@ -221,7 +221,8 @@ def inputs():
 
 def test_clean_inputs_pass_the_checks():
     waves, victims = inputs()
-    transient.check_inputs(waves, victims, APPLIED, [40, 24, 40, 24])
+    transient.check_inputs(waves, victims, APPLIED)
+    transient.check_codes(64, [40, 24, 40, 24])
 
 
 def drop_vector(waves, victims):
@@ -255,19 +256,25 @@ def test_a_garbled_waveform_fails(spoil):
     waves, victims = inputs()
     spoil(waves, victims)
     with pytest.raises(transient.TransientError):
-        transient.check_inputs(waves, victims, APPLIED, [40, 24, 40, 24])
+        transient.check_inputs(waves, victims, APPLIED)
 
 
-@pytest.mark.parametrize("applied, codes", [
-    ({"thresholds": [0.1, -0.1, 0.1], "aperture": [0.0, 0.0]}, [40, 24, 40, 24]),
-    ({"thresholds": [0.1, -0.1, 0.1, np.nan], "aperture": [0.0, 0.0]}, [40, 24, 40, 24]),
-    ({"thresholds": [0.1, -0.1, 0.1, -0.1]}, [40, 24, 40, 24]),
-    (APPLIED, [40, 24, 64, 24]),
+@pytest.mark.parametrize("applied", [
+    {"thresholds": [0.1, -0.1, 0.1], "aperture": [0.0, 0.0]},
+    {"thresholds": [0.1, -0.1, 0.1, np.nan], "aperture": [0.0, 0.0]},
+    {"thresholds": [0.1, -0.1, 0.1, -0.1]},
 ])
-def test_bad_applied_values_fail(applied, codes):
+def test_bad_applied_values_fail(applied):
     waves, victims = inputs()
     with pytest.raises(transient.TransientError):
-        transient.check_inputs(waves, victims, applied, codes)
+        transient.check_inputs(waves, victims, applied)
+
+
+@pytest.mark.parametrize("delay_code, codes", [(128, [40, 24, 40, 24]), (64, [40, 24, 64, 24]),
+                                               (64, [40, 24, 40])])
+def test_bad_codes_fail(delay_code, codes):
+    with pytest.raises(transient.TransientError):
+        transient.check_codes(delay_code, codes)
 
 
 def test_figures_refuse_a_garbled_waveform():
