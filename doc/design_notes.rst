@@ -289,3 +289,44 @@ period away from it. The 5 ps lane transient at the slow corner, run on
 gives 0 errors in 148 bits at one depth for both halves, and at typical 0
 in 144. A word clock that close to a data clock edge is the race of the
 design review's finding L6 seen from the outside.
+
+23. Lane transient in two segments
+==================================
+
+The final lane transient of 176 bits at 5 ps is replaced by two segments of
+104 bits at 5 ps, each run in its own ngspice process at the same time. The
+second segment starts at bit 64 of the same PRBS7, PRBS9 and PRBS11
+sequences, each segment has its own lead-in of 16 UI after the channel
+delay, and both are compared at one common depth, so that together they
+compare every bit of the PRBS7 period. Each half's sampling phase is taken
+from the strobe table and aperture at the applied delay code and moved back
+by the model's main cursor (6 UI at both corners), which gives 2138 and
+2128 ps at typical against the model's 2137.5 ps.
+
+Both segments were run once at typical and once at slow on 20 December
+2026, from the netlists and blocks of the clean-clone CI run and at its
+codes (strobe code 29 and slicer codes 47, 22, 47, 21 at typical, 10 and 41,
+14, 41, 15 at slow). The thresholds of that run's two-code DAC line stood
+in for thresholds measured at the applied codes. The single runs were
+measured again with the same code. The results are listed below.
+
+=======================  ===============  ===============  ===============  ===============
+Figure                   Single, typical  Split, typical   Single, slow     Split, slow
+=======================  ===============  ===============  ===============  ===============
+Errors in bits compared  0 in 144         0 in 144         0 in 148         0 in 152
+Distinct bits compared   144              136              148              140
+Common depth (clocks)    3                3 and 3          3                3 and 3
+Eye (mV)                 286.58           286.62           315.29           315.34
+Eye, ±0.2 UI (mV)        154.25, 190.65   154.29, 190.69   163.70, 191.94   163.70, 191.89
+Eye centre (codes)       1.60             1.60             0.91             0.91
+Energy (pJ/bit)          3.588            3.585            3.111            3.109
+Wall time (s)            1248             797              1287             814
+CPU time (s)             about 1200       753 and 753      about 1200       768 and 737
+=======================  ===============  ===============  ===============  ===============
+
+The split run takes 0.64 of the single run's wall time and about 1.25 times
+its CPU time, because each segment repeats the lead-in, the tail and the
+expansion of the kit's subcircuits. The single runs' wall times come from
+their file times and their CPU time from the sign-off logs of the first
+lane. Seven to nine other ngspice processes shared the 8 cores during the
+split runs.
