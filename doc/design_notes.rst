@@ -307,8 +307,9 @@ Both segments were run once at typical and once at slow on 20 December
 2026, from the netlists and blocks of the clean-clone CI run and at its
 codes (strobe code 29 and slicer codes 47, 22, 47, 21 at typical, 10 and 41,
 14, 41, 15 at slow). The thresholds of that run's two-code DAC line stood
-in for thresholds measured at the applied codes. The single runs were
-measured again with the same code. The results are listed below.
+in for thresholds measured at the applied codes. The figures of the single
+runs were measured again from their saved waveforms with the same code as
+the split runs. The results are listed below.
 
 =======================  ===============  ===============  ===============  ===============
 Figure                   Single, typical  Split, typical   Single, slow     Split, slow
@@ -328,5 +329,5 @@ The split run takes 0.64 of the single run's wall time and about 1.25 times
 its CPU time, because each segment repeats the lead-in, the tail and the
 expansion of the kit's subcircuits. The single runs' wall times come from
 their file times and their CPU time from the sign-off logs of the first
-lane. Seven to nine other ngspice processes shared the 8 cores during the
+lane. Other benches' ngspice processes shared the 8 cores during both
 split runs.
