@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
-TOP = "rq_top"
+TOP = "rq_bench"
 
 
 # ------------------------------------------------------------------------------
@@ -39,7 +39,7 @@ def build(build_dir, always=True):
     if always:
         shutil.rmtree(sources, ignore_errors=True)
         sources.mkdir(parents=True)
-        for source in sorted(RTL.glob("*.sv")):
+        for source in sorted(RTL.glob("*.sv")) + [TESTS / f"{TOP}.sv"]:
             shutil.copy2(source, sources / source.name)
     sys.stdout.flush()
     sys.stderr.flush()

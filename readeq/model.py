@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import contextlib
+import functools
 import json
 import math
 import pickle
@@ -183,7 +185,13 @@ def cursors(grid, response, instant, first=None, last=None):
 
 def main_cursor(grid, victim, instant):
     """k of the largest victim cursor: sample n decides bit n - k."""
-    ks, values, _ = cursors(grid, victim, instant)
+    grid = np.asarray(grid, dtype=float)
+    first = int(np.ceil((grid[0] - instant) / UI - 1e-9))
+    last = int(np.floor((grid[-1] - instant) / UI + 1e-9))
+    ks = np.arange(first, last + 1)
+    at = instant + ks * UI
+    inside = (at >= grid[0]) & (at <= grid[-1])
+    values = np.where(inside, np.interp(at, grid, np.asarray(victim, dtype=float)), 0.0)
     return int(ks[np.argmax(values)])
 
 
@@ -203,15 +211,58 @@ class PatternSamples:
     crosstalk_mean: np.ndarray  # aggressor sum for random aggressor bits (V)
 
 
+@functools.cache
+def training_pattern():
+    pattern = prbs7(127).astype(int)
+    pattern.flags.writeable = False
+    return pattern
+
+
+@functools.cache
+def rotations(size, first, last):
+    """Row k - first holds the indices of np.roll(pattern, k), for k from first to last."""
+    index = (np.arange(size)[None, :] - np.arange(first, last + 1)[:, None]) % size
+    index.flags.writeable = False
+    return index
+
+
+# samples kept while one training runs, by blocks and instant
+remembered = None
+
+
+@contextlib.contextmanager
+def remembering_samples():
+    """Keep each instant's pattern samples while the block results stay as they are.
+
+    The training stand-in sweeps the same delay codes in every round, and
+    the samples at a code depend on nothing else.
+    """
+    global remembered
+    saved, remembered = remembered, {}
+    try:
+        yield
+    finally:
+        remembered = saved
+
+
 def pattern_samples(blocks, instant, main=None, victim=None):
     """Victim levels over one period of a repeating pattern, sampled at one or more instants.
 
     The aggressors run on their own sequences, unlocked to the victim, so
     each bit is given their peak-distortion worst case.
     """
+    if remembered is not None and main is None and victim is None and np.ndim(instant) == 0:
+        key = (id(blocks), float(instant))
+        if key not in remembered:
+            remembered[key] = sampled_pattern(blocks, instant)
+        return remembered[key]
+    return sampled_pattern(blocks, instant, main, victim)
+
+
+def sampled_pattern(blocks, instant, main=None, victim=None):
     grid = np.asarray(blocks["grid"], dtype=float)
     times = np.atleast_1d(np.asarray(instant, dtype=float))
-    victim = prbs7(127).astype(int) if victim is None else np.asarray(victim, dtype=int)
+    victim = training_pattern() if victim is None else np.asarray(victim, dtype=int)
     main = main_cursor(grid, blocks["responses"]["victim"], times[0]) if main is None else main
     first = int(np.ceil((grid[0] - times.max()) / UI - 1e-9))
     last = int(np.floor((grid[-1] - times.min()) / UI + 1e-9))
@@ -226,7 +277,7 @@ def pattern_samples(blocks, instant, main=None, victim=None):
         return np.where(inside, np.interp(at, grid, response), 0.0)
 
     # bit j - k of the pattern under cursor k at sample j
-    shifted = np.stack([np.roll(victim, k) for k in ks]).astype(float)
+    shifted = victim[rotations(victim.size, first, last)].astype(float)
     levels = sampled(blocks["responses"]["victim"]) @ shifted
     slopes = sampled(blocks["responses"]["victim"], slope=True) @ shifted
     crosstalk = [sampled(blocks["responses"][name]) for name in LINES[1:]]
@@ -463,6 +514,11 @@ class Training:
 
 def train(blocks, rounds=8):
     """Coarse centring, then adaptation and fine centring until the code settles."""
+    with remembering_samples():
+        return training_rounds(blocks, rounds)
+
+
+def training_rounds(blocks, rounds):
     code = plain_eye(blocks).delay_code
     window = (code, code)
     for round_ in range(1, rounds + 1):
@@ -757,6 +813,15 @@ class Dq:
 
     # --------------------------------------------------------------------------
     # words
+
+    def snapshot(self):
+        """Where the far end, the mux and the noise stand, to return to with rewind()."""
+        return (self.sent, self.position, self.previous, self.skip, self.strobe_active,
+                self.random.bit_generator.state)
+
+    def rewind(self, snapshot):
+        self.sent, self.position, self.previous, self.skip, self.strobe_active, state = snapshot
+        self.random.bit_generator.state = state
 
     def check(self, controls):
         for key in ("codes", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern"):

@@ -43,6 +43,26 @@ def test_short_delay_line_scales_every_step():
 
 
 # ------------------------------------------------------------------------------
+# Controls of the bench
+# ------------------------------------------------------------------------------
+
+def test_controls_decoded_per_dq():
+    training_cases = pytest.importorskip("training_cases")
+    code = sum((7 * d + k) << (24 * d + 6 * k) for d in range(8) for k in range(4))
+    dly = sum((100 + d) << (7 * d) for d in range(8))
+    # marker, div_rst 0, odt_en_n 1, ck_sel 0, cal_en 1, sel_o 2, sel_e 1
+    rest = 2 << 8 | 1 << 6 | 1 << 4 | 2 << 2 | 1
+    controls = training_cases.decoded(rest << 248 | dly << 192 | code)
+    assert [c["codes"] for c in controls] == [[7 * d + k for k in range(4)] for d in range(8)]
+    assert [c["dly"] for c in controls] == [100 + d for d in range(8)]
+    for c in controls:
+        assert (c["sel_e"], c["sel_o"], c["cal_en"], c["ck_sel"], c["odt_en_n"], c["div_rst"]) == (1, 2, 1, 0, 1, 0)
+        assert c["pattern"] == "marker"
+    assert training_cases.decoded(1 << 255)[0]["div_rst"] == 1
+    assert training_cases.decoded(1 << 253)[0]["ck_sel"] == 1
+
+
+# ------------------------------------------------------------------------------
 # Summary
 # ------------------------------------------------------------------------------
 

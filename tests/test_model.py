@@ -191,6 +191,14 @@ def test_plain_eye_without_an_open_code(cursors):
     assert found.window[0] == found.window[1] == found.delay_code
 
 
+def test_training_stand_in_keeps_no_samples_after_it(cursors):
+    first = model.train(cursors)
+    assert model.remembered is None
+    moved = dict(cursors, low=cursors["low"] + 0.05)
+    assert model.train(moved).h1 == pytest.approx(first.h1)
+    assert model.train(moved).centre == pytest.approx(first.centre + 0.05)
+
+
 def test_training_stand_in_settles_inside_the_eye(cursors):
     training = model.train(cursors)
     assert training.eye.height > model.plain_eye(cursors).height
@@ -310,6 +318,18 @@ def test_dq_keeps_its_state_between_calls(cursors):
     parts = [pieces.words(CONTROLS, count) for count in (1, 1, 3, 45)]
     assert np.array_equal(q, np.concatenate([part[0] for part in parts]))
     assert np.array_equal(obs, np.concatenate([part[1] for part in parts]))
+
+
+def test_dq_rewind_replays_the_same_words(cursors):
+    dq = model.Dq(cursors, 7)
+    dq.words(CONTROLS, 3)
+    mark = dq.snapshot()
+    q, obs = dq.words(CONTROLS, 20)
+    dq.words(dict(CONTROLS, dly=40, pattern="marker"), 7)
+    dq.rewind(mark)
+    again, again_obs = dq.words(CONTROLS, 20)
+    assert np.array_equal(q, again) and np.array_equal(obs, again_obs)
+    assert not np.array_equal(q, dq.words(CONTROLS, 20)[0])
 
 
 def test_dq_word_order_with_the_marker(cursors):

@@ -11,8 +11,7 @@ from pathlib import Path
 import numpy as np
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import First, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import reference  # noqa: E402
@@ -98,101 +97,148 @@ def signed8(value):
 # Slices: eight model DQs behind one strobe timing
 # ------------------------------------------------------------------------------
 
+# reasons of rq_bench for a new batch
+EXHAUSTED, CHANGED, HELD = 1, 2, 3
+DEPTH = 64
+FIRST_BATCH = 4
+
+
+def decoded(raw):
+    """The link model's controls of each DQ from rq_bench's control vector."""
+    code = raw & (1 << 192) - 1
+    dly = raw >> 192 & (1 << 56) - 1
+    rest = raw >> 248
+    common = dict(sel_e=rest & 3, sel_o=rest >> 2 & 3, cal_en=rest >> 4 & 1, ck_sel=rest >> 5 & 1,
+                  odt_en_n=rest >> 6 & 1, div_rst=rest >> 7 & 1, pattern=PATTERNS[rest >> 8 & 3])
+    return [dict(common, codes=[(code >> (24 * d + 6 * k)) & 63 for k in range(4)], dly=(dly >> (7 * d)) & 127)
+            for d in range(8)]
+
+
+class Stream:
+    """One DQ's model and the words it has made that the bench has not used yet."""
+
+    def __init__(self, dq):
+        self.dq = dq
+        self.snapshot = None
+        self.controls = None
+        self.used = 0
+        self.q = np.zeros(0, dtype=np.uint8)
+        self.obs = np.zeros(0, dtype=np.uint8)
+
+    def use(self, count):
+        self.used += count
+        self.q, self.obs = self.q[count:], self.obs[count:]
+
+    def take_back(self):
+        """Return the model to the end of the words used, made with the same controls."""
+        if self.q.size:
+            self.dq.rewind(self.snapshot)
+            if self.used:
+                self.dq.words(self.controls, self.used)
+            self.q, self.obs = self.q[:0], self.obs[:0]
+
+    def make(self, controls, count):
+        self.snapshot, self.controls, self.used = self.dq.snapshot(), controls, 0
+        q, obs = self.dq.words(controls, count)
+        self.q = np.packbits(q, axis=1)[:, 0]
+        self.obs = np.packbits(obs, axis=1, bitorder="little")[:, 0]
+
+
 class Slices:
+    """Batches of model words for rq_bench, which clocks them into the DQs.
+
+    The bench asks for a batch when the last one is used up, when a control
+    has changed since it was made, and for each word clock while the
+    dividers are held. A DQ whose controls changed is rewound to the start
+    of its words and replays those used, and the others keep their words.
+    """
+
     def __init__(self, dut, dqs, parked=None):
         self.dut = dut
-        self.dqs = dqs
-        self.buffers = [[] for _ in dqs]
-        self.parked = [False] * 8
+        self.streams = [Stream(dq) for dq in dqs]
+        self.parked = 0
         self.park_rule = parked
-        self.park_since = None
         self.trace = []
         self.last_trace = -1.0
-        self.marker_words = []
-
-    def controls(self):
-        dut = self.dut
-        code = int(dut.code.value)
-        dly = int(dut.dly.value)
-        sel_e = int(dut.sel_e.value) & 3
-        sel_o = int(dut.sel_o.value) & 3
-        common = dict(sel_e=sel_e, sel_o=sel_o, cal_en=int(dut.cal_en.value) & 1,
-                      ck_sel=int(dut.ck_sel.value) & 1, odt_en_n=int(dut.odt_en_n.value) & 1,
-                      div_rst=int(dut.div_rst.value) & 1, pattern=PATTERNS[int(dut.pattern.value)])
-        result = []
-        for d in range(8):
-            codes = [(code >> (24 * d + 6 * k)) & 63 for k in range(4)]
-            result.append(dict(common, codes=codes, dly=(dly >> (7 * d)) & 127))
-        return result
+        self.size = FIRST_BATCH
+        self.requests = {EXHAUSTED: 0, CHANGED: 0, HELD: 0}
+        self.remade = 0
 
     def state(self):
-        return STATES[int(self.dut.sequencer.state.value)]
+        return STATES[int(self.dut.top.sequencer.state.value)]
+
+    def active(self):
+        return [stream for d, stream in enumerate(self.streams) if not self.parked >> d & 1]
 
     async def run(self):
         dut = self.dut
-        rclk100 = 0
+        if self.park_rule:
+            cocotb.start_soon(self.park())
+        dut.strobe_on.value = 1
         while True:
-            await Timer(WORD_NS / 2, unit="ns")
-            div_rst = int(dut.div_rst.value) & 1
-            ck_sel = int(dut.ck_sel.value) & 1
-            pattern = PATTERNS[int(dut.pattern.value)]
-            running = not div_rst and (ck_sel or pattern != "idle")
-            enabled = 0
-            if running:
-                for d in range(8):
-                    if not self.parked[d]:
-                        enabled |= 1 << d
-            dut.rclk200.value = enabled
+            await dut.asked.value_change
+            asked = int(dut.asked.value)
+            reason = int(dut.reason.value)
+            self.requests[reason] += 1
+            raw = int(dut.controls.value)
+            controls = decoded(raw)
+            taken = int(dut.taken.value)
+            for stream in self.active():
+                stream.use(taken)
 
-            await Timer(WORD_NS / 2, unit="ns")
-            dut.rclk200.value = 0
-            if div_rst:
-                rclk100 = 0
-                # held dividers: the model still sees the strobe and restarts its words
-                if ck_sel or pattern != "idle":
-                    controls = self.controls()
-                    for d in range(8):
-                        if not self.parked[d]:
-                            self.dqs[d].words(controls[d], 1)
-                            self.buffers[d].clear()
+            if reason == HELD:
+                for stream, control in zip(self.streams, controls):
+                    if stream in self.active():
+                        stream.take_back()
+                        stream.dq.words(control, 1)
+                dut.count.value = 0
             else:
-                rclk100 = (rclk100 ^ enabled) & enabled | (rclk100 & ~enabled & 0xFF)
-            dut.rclk100.value = rclk100
-            if not enabled:
-                continue
-
-            self.apply_park_rule()
-            if any(not self.buffers[d] for d in range(8) if enabled >> d & 1):
-                controls = self.controls()
                 now = cocotb.utils.get_sim_time("us")
                 if now - self.last_trace >= 0.5:
                     self.last_trace = now
                     self.trace.append((now, [(c["codes"], c["dly"]) for c in controls]))
-                for d in range(8):
-                    if enabled >> d & 1 and not self.buffers[d]:
-                        q, obs = self.dqs[d].words(controls[d], 2)
-                        self.buffers[d].extend(zip(q, obs))
-            q_all, obs_all = 0, 0
-            for d in range(8):
-                if enabled >> d & 1 and self.buffers[d]:
-                    q_row, obs_row = self.buffers[d].pop(0)
-                    q_value = sum(int(bit) << (7 - i) for i, bit in enumerate(q_row))
-                    obs_value = sum(int(bit) << i for i, bit in enumerate(obs_row))
-                    q_all |= q_value << (8 * d)
-                    obs_all |= obs_value << (4 * d)
-            dut.q.value = q_all
-            dut.obs.value = obs_all
+                self.fill(controls, reason)
+                dut.seen.value = raw
+            dut.answered.value = asked
 
-    def apply_park_rule(self):
+    def fill(self, controls, reason):
+        """Give every DQ the same number of words and load them into the bench."""
+        active = self.active()
+        for stream, control in zip(self.streams, controls):
+            if stream in active and stream.controls != control:
+                self.remade += stream.q.size > 0
+                stream.take_back()
+        left = max((stream.q.size for stream in active), default=0)
+        if not left:
+            self.size = min(2 * self.size, DEPTH) if reason == EXHAUSTED else FIRST_BATCH
+        count = left or self.size
+        for stream, control in zip(self.streams, controls):
+            if stream in active and not stream.q.size:
+                stream.make(control, count)
+
+        q_bytes = np.zeros((count, 8), dtype=np.uint8)
+        obs_nibbles = np.zeros((count, 8), dtype=np.uint8)
+        for d, stream in enumerate(self.streams):
+            if stream in active:
+                q_bytes[:, d] = stream.q
+                obs_nibbles[:, d] = stream.obs
+        obs_bytes = obs_nibbles[:, 0::2] | obs_nibbles[:, 1::2] << 4
+        self.dut.q_batch.value = int.from_bytes(q_bytes.tobytes(), "little")
+        self.dut.obs_batch.value = int.from_bytes(obs_bytes.tobytes(), "little")
+        self.dut.count.value = count
+
+    async def park(self):
+        """Park one DQ's strobe once the sequencer has been in a state for a while."""
         rule = self.park_rule
-        if not rule or self.parked[rule["dq"]]:
-            return
-        if self.state() == rule["state"]:
-            now = cocotb.utils.get_sim_time("us")
-            if self.park_since is None:
-                self.park_since = now
-            if now - self.park_since >= rule.get("after_us", 0.0):
-                self.parked[rule["dq"]] = True
+        state = self.dut.top.sequencer.state
+        while self.state() != rule["state"]:
+            await state.value_change
+        if rule.get("after_us", 0.0) > 0:
+            await Timer(rule["after_us"], unit="us")
+            while self.state() != rule["state"]:
+                await state.value_change
+        self.parked |= 1 << rule["dq"]
+        self.dut.parked.value = self.parked
 
 
 # ------------------------------------------------------------------------------
@@ -200,13 +246,12 @@ class Slices:
 # ------------------------------------------------------------------------------
 
 async def reset(dut):
-    for name in ("psel", "penable", "pwrite", "paddr", "pwdata", "q", "obs", "rclk200", "rclk100"):
+    for name in ("psel", "penable", "pwrite", "paddr", "pwdata"):
         getattr(dut, name).value = 0
     # reset is asserted after time zero so that every flop sees its edge
     dut.rst_n.value = 1
     await Timer(1, unit="ns")
     dut.rst_n.value = 0
-    cocotb.start_soon(Clock(dut.clk, 10, unit="ns").start())
     await Timer(55, unit="ns")
     dut.rst_n.value = 1
     await Timer(20, unit="ns")
@@ -364,21 +409,29 @@ async def training(dut):
 
     # aligned words of the last marker words
     aligned = []
-    started = cocotb.utils.get_sim_time("us")
+    started = cocotb.utils.get_sim_time("ps")
     previous = None
-    while cocotb.utils.get_sim_time("us") - started < LIMIT_US:
-        await RisingEdge(dut.clk)
+    while (elapsed := cocotb.utils.get_sim_time("ps") - started) < LIMIT_US * 1e6:
+        # outside ALIGN only a change of state matters; in it, every clock edge
+        at_edge = previous == "ALIGN"
+        if at_edge:
+            await RisingEdge(dut.clk)
+        else:
+            await First(dut.top.sequencer.state.value_change, Timer(round(LIMIT_US * 1e6 - elapsed), unit="ps"))
         state = slices.state()
         if state != previous:
             dut._log.info(f"state {state}, dly {[(int(dut.dly.value) >> 7 * d) & 127 for d in range(8)]}")
             previous = state
-        if state == "ALIGN" and int(dut.valid.value):
+        if at_edge and state == "ALIGN" and int(dut.top.valid.value):
             word = int(dut.word.value)
             aligned.append([word >> (16 * d) & 0xFFFF for d in range(8)])
             aligned = aligned[-8:]
         if state in ("DONE", "FAIL"):
             break
 
+    dut._log.info("batches: " + ", ".join(f"{name} {slices.requests[reason]}" for name, reason in
+                                        (("used up", EXHAUSTED), ("controls changed", CHANGED), ("held", HELD)))
+                  + f", DQs remade {slices.remade}")
     result = await read_results(dut)
     result["aligned"] = aligned
     result["trace"] = slices.trace
