@@ -823,6 +823,24 @@ class Dq:
         self.sent, self.position, self.previous, self.skip, self.strobe_active, state = snapshot
         self.random.bit_generator.state = state
 
+    def resume(self, snapshot, controls, count, last):
+        """Return to a snapshot, then pass count words with running dividers whose last decision was last.
+
+        Nothing is sliced and no noise is drawn, so a testbench can take back
+        words it made ahead and did not use at a fraction of their cost. The
+        noise carries on from where it stands, so no sample draws it twice.
+        """
+        self.sent, self.position, self.previous, self.skip, self.strobe_active, _ = snapshot
+        if not count:
+            return
+        samples = 8 * count + self.skip
+        upcoming = self.bits(controls["pattern"], self.position, samples)
+        self.sent = np.concatenate([self.sent, upcoming], axis=1)[:, -HISTORY:]
+        self.position += samples
+        self.skip = 0
+        self.previous = int(last)
+        self.strobe_active = bool(controls["ck_sel"]) or controls["pattern"] != "idle"
+
     def check(self, controls):
         for key in ("codes", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern"):
             if key not in controls:

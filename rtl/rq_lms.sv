@@ -38,20 +38,20 @@ module rq_lms (
 
     // samples per word: even q0 at bits 9 and 1, odd q0 at bits 8 and 0;
     // slicer k follows the level of (bit, previous bit) = ~k
-    always_comb begin
-        for (int half_word = 0; half_word < 2; half_word++) begin
-            for (int k = 0; k < 4; k++) begin
-                int position;
-                logic [1:0] seen;
-                position = (k < 2 ? 9 : 8) - 8 * half_word;
-                seen = {pattern[position], pattern[position+1]};
-                rising[half_word][k]  = seen == ~2'(k) &&  obs[k + 4 * (1 - half_word)];
-                falling[half_word][k] = seen == ~2'(k) && !obs[k + 4 * (1 - half_word)];
-            end
+    // Continuous assignments rather than a loop in always_comb, which Icarus
+    // runs anew for every word of every DQ at a large cost to the logic bench.
+    logic [7:0] in_class;
+
+    for (genvar half_word = 0; half_word < 2; half_word++) begin : halves
+        for (genvar k = 0; k < 4; k++) begin : slicers
+            localparam int POSITION = (k < 2 ? 9 : 8) - 8 * half_word;
+            assign in_class[4 * half_word + k] = {pattern[POSITION], pattern[POSITION + 1]} == ~2'(k);
         end
-        for (int k = 0; k < 4; k++)
-            level_code[6*k +: 6] = level[k];
+        assign rising[half_word]  = in_class[4 * half_word +: 4] &  obs[4 * (1 - half_word) +: 4];
+        assign falling[half_word] = in_class[4 * half_word +: 4] & ~obs[4 * (1 - half_word) +: 4];
     end
+
+    assign level_code = {level[3], level[2], level[1], level[0]};
 
     assign busy = state != IDLE;
 

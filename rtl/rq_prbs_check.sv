@@ -25,31 +25,22 @@ module rq_prbs_check (
     logic [1:0]  clean_words;
 
     // x^7 + x^6 + 1, newest bit at index 0
-    function automatic logic [15:0] extend(input logic [6:0] state);
-        logic [22:0] bits;
-        bits = {state, 16'b0};
-        for (int i = 15; i >= 0; i--)
-            bits[i] = bits[i+6] ^ bits[i+7];
-        return bits[15:0];
-    endfunction
+    // Continuous assignments rather than a loop in always_comb, which Icarus
+    // runs anew for every word of every DQ at a large cost to the logic bench.
+    logic [22:0] extended, received;
 
-    function automatic logic [15:0] check(input logic [6:0] state, input logic [15:0] word);
-        logic [22:0] bits;
-        bits = {state, word};
-        for (int i = 15; i >= 0; i--)
-            check[i] = bits[i] ^ bits[i+6] ^ bits[i+7];
-    endfunction
+    assign extended[22:16] = generator;
+    for (genvar i = 0; i < 16; i++) begin : extend
+        assign extended[i] = extended[i+6] ^ extended[i+7];
+    end
 
-    assign predicted   = extend(generator);
-    assign sync_errors = check(history, data);
+    assign received    = {history, data};
+    assign predicted   = extended[15:0];
+    assign sync_errors = received[15:0] ^ received[21:6] ^ received[22:7];
     assign run_errors  = data ^ predicted;
     assign errors      = free_run ? run_errors : sync_errors;
 
-    always_comb begin
-        error_bits = '0;
-        for (int i = 0; i < 16; i++)
-            error_bits = error_bits + 5'(errors[i]);
-    end
+    assign error_bits = 5'($countones(errors));
 
     assign word_error = valid && !ignore && (errors != '0);
 

@@ -23,18 +23,24 @@ module rq_word_align (
     assign stream = {previous, data};
 
     // slip s takes the 16 bits that start s bits after the previous word
+    // Continuous assignments rather than a loop in always_comb, which Icarus
+    // runs anew for every word of every DQ at a large cost to the logic bench.
+    logic [15:0] window [16];
+    logic [15:0] match;
+
+    for (genvar s = 0; s < 16; s++) begin : slip
+        assign window[s] = stream[31 - s -: 16];
+        assign match[s]  = window[s] == marker;
+    end
+
+    assign slipped      = window[bit_slip];
+    assign marker_found = valid && match != '0;
+
     always_comb begin
-        slipped      = stream[31 -: 16];
-        marker_found = 1'b0;
-        marker_slip  = '0;
-        for (int s = 15; s >= 0; s--) begin
-            if (4'(s) == bit_slip)
-                slipped = stream[31 - s -: 16];
-            if (stream[31 - s -: 16] == marker) begin
-                marker_found = valid;
-                marker_slip  = 4'(s);
-            end
-        end
+        marker_slip = '0;
+        for (int s = 15; s >= 0; s--)
+            if (match[s])
+                marker_slip = 4'(s);
     end
 
     always_ff @(posedge clk or negedge rst_n) begin

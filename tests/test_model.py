@@ -332,6 +332,18 @@ def test_dq_rewind_replays_the_same_words(cursors):
     assert not np.array_equal(q, dq.words(CONTROLS, 20)[0])
 
 
+def test_dq_resume_takes_back_unused_words(cursors):
+    made = model.Dq(cursors, 7, noise=0.0, jitter=0.0, divider_phase=1)
+    used = model.Dq(cursors, 7, noise=0.0, jitter=0.0, divider_phase=1)
+    mark = made.snapshot()
+    q, _ = made.words(CONTROLS, 12)
+    used.words(CONTROLS, 5)
+    made.resume(mark, CONTROLS, 5, q[4, 7])
+    later = dict(CONTROLS, dly=50)
+    assert np.array_equal(made.words(later, 9)[0], used.words(later, 9)[0])
+    assert made.position == used.position and made.previous == used.previous
+
+
 def test_dq_word_order_with_the_marker(cursors):
     dq = model.Dq(cursors, 2, noise=0.0, jitter=0.0)
     q, _ = dq.words(dict(CONTROLS, pattern="marker"), 4)

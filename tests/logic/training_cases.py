@@ -100,7 +100,7 @@ def signed8(value):
 # reasons of rq_bench for a new batch
 EXHAUSTED, CHANGED, HELD = 1, 2, 3
 DEPTH = 64
-FIRST_BATCH = 4
+FIRST_BATCH = 8
 
 
 def decoded(raw):
@@ -122,19 +122,21 @@ class Stream:
         self.snapshot = None
         self.controls = None
         self.used = 0
+        self.last = 0
         self.q = np.zeros(0, dtype=np.uint8)
         self.obs = np.zeros(0, dtype=np.uint8)
 
     def use(self, count):
+        if count:
+            # the word's last decision, odd q3, is the low bit of its packed q
+            self.last = int(self.q[count - 1]) & 1
         self.used += count
         self.q, self.obs = self.q[count:], self.obs[count:]
 
     def take_back(self):
         """Return the model to the end of the words used, made with the same controls."""
         if self.q.size:
-            self.dq.rewind(self.snapshot)
-            if self.used:
-                self.dq.words(self.controls, self.used)
+            self.dq.resume(self.snapshot, self.controls, self.used, self.last)
             self.q, self.obs = self.q[:0], self.obs[:0]
 
     def make(self, controls, count):
@@ -149,8 +151,8 @@ class Slices:
 
     The bench asks for a batch when the last one is used up, when a control
     has changed since it was made, and for each word clock while the
-    dividers are held. A DQ whose controls changed is rewound to the start
-    of its words and replays those used, and the others keep their words.
+    dividers are held. A DQ whose controls changed takes back the words it
+    made ahead, and the others keep theirs for the next batches.
     """
 
     def __init__(self, dut, dqs, parked=None):
@@ -202,26 +204,24 @@ class Slices:
             dut.answered.value = asked
 
     def fill(self, controls, reason):
-        """Give every DQ the same number of words and load them into the bench."""
+        """Load the bench with as many words as every DQ has ready, making more where none are left."""
         active = self.active()
         for stream, control in zip(self.streams, controls):
             if stream in active and stream.controls != control:
                 self.remade += stream.q.size > 0
                 stream.take_back()
-        left = max((stream.q.size for stream in active), default=0)
-        if not left:
-            self.size = min(2 * self.size, DEPTH) if reason == EXHAUSTED else FIRST_BATCH
-        count = left or self.size
+        self.size = min(2 * self.size, DEPTH) if reason == EXHAUSTED else FIRST_BATCH
         for stream, control in zip(self.streams, controls):
             if stream in active and not stream.q.size:
-                stream.make(control, count)
+                stream.make(control, self.size)
+        count = min((stream.q.size for stream in active), default=0)
 
         q_bytes = np.zeros((count, 8), dtype=np.uint8)
         obs_nibbles = np.zeros((count, 8), dtype=np.uint8)
         for d, stream in enumerate(self.streams):
             if stream in active:
-                q_bytes[:, d] = stream.q
-                obs_nibbles[:, d] = stream.obs
+                q_bytes[:, d] = stream.q[:count]
+                obs_nibbles[:, d] = stream.obs[:count]
         obs_bytes = obs_nibbles[:, 0::2] | obs_nibbles[:, 1::2] << 4
         self.dut.q_batch.value = int.from_bytes(q_bytes.tobytes(), "little")
         self.dut.obs_batch.value = int.from_bytes(obs_bytes.tobytes(), "little")
