@@ -164,10 +164,11 @@ def instants(blocks, delay_code, skew=0.0):
 # Pulse sampling: y_n = sum_k h_k x_(n-k)
 # ------------------------------------------------------------------------------
 
-def cursors(grid, response, instant, first=None, last=None):
+def cursors(grid, response, instant, first=None, last=None, slope=None):
     """Cursors h_k = h(instant + k UI) and their slopes dh/dt, over the recorded response.
 
     Bit n - k adds x_(n-k) h_k to sample n. Negative k are later bits (pre-cursors).
+    slope may hold dh/dt on the grid, computed once for many instants.
     """
     grid = np.asarray(grid, dtype=float)
     response = np.asarray(response, dtype=float)
@@ -179,7 +180,8 @@ def cursors(grid, response, instant, first=None, last=None):
     at = instant + ks * UI
     inside = (at >= grid[0]) & (at <= grid[-1])
     values = np.where(inside, np.interp(at, grid, response), 0.0)
-    slopes = np.where(inside, np.interp(at, grid, np.gradient(response, grid)), 0.0)
+    slope = np.gradient(response, grid) if slope is None else slope
+    slopes = np.where(inside, np.interp(at, grid, slope), 0.0)
     return ks, values, slopes
 
 
@@ -757,11 +759,24 @@ class Dq:
                 raise ModelError("pulse responses reach further than the model's bit history")
             # kernels (half, line, k from first to last, value or slope)
             kernels = np.array([[np.stack(cursors(grid, self.blocks["responses"][name], instant,
-                                                  first, last)[1:], axis=1)
+                                                  first, last, self.slope(name))[1:], axis=1)
                                  for name in LINES] for instant in times])
             # windows hold k from last down to first: (line, k, even value and slope, odd value and slope)
             windows = kernels[:, :, ::-1, :].transpose(1, 2, 0, 3).reshape(3, last - first + 1, 4)
             self.cache[key] = (first, last, kernels, np.ascontiguousarray(windows))
+        return self.cache[key]
+
+    def slope(self, name):
+        key = ("slope", name)
+        if key not in self.cache:
+            grid = np.asarray(self.blocks["grid"], dtype=float)
+            self.cache[key] = np.gradient(np.asarray(self.blocks["responses"][name], dtype=float), grid)
+        return self.cache[key]
+
+    def threshold(self, table, slicer, code):
+        key = ("threshold", table, slicer, code)
+        if key not in self.cache:
+            self.cache[key] = threshold(self.blocks, table, slicer, code)
         return self.cache[key]
 
     def thresholds(self, codes, sel_e, sel_o):
@@ -778,10 +793,10 @@ class Dq:
                     reference = self.blocks["vref_hi"] if slicer < 2 else self.blocks["vref_lo"]
                 else:
                     raise ModelError(f"slicer {slicer} has no thresholds measured on select {select}")
-                value = threshold(self.blocks, table, slicer, codes[slicer])
+                value = self.threshold(table, slicer, codes[slicer])
                 if self.scales[slicer] != 1:
                     # the step scales about the DAC's zero, which must then be measured
-                    zero = threshold(self.blocks, table, slicer, DAC_ZERO)
+                    zero = self.threshold(table, slicer, DAC_ZERO)
                     value = zero + self.scales[slicer] * (value - zero)
                 values.append(float(reference) + value + self.offsets[slicer])
             self.cache[key] = np.array(values)
@@ -856,6 +871,11 @@ class Dq:
 
     def words(self, controls, count):
         """q (count, 8) and obs (count, 4) for count rclk200 words, 8 UI each."""
+        q, obs, _ = self.sampled_words(controls, count)
+        return q, obs
+
+    def sampled_words(self, controls, count):
+        """words(), and the eight slicer-input samples (V) of each word for retuned()."""
         codes = self.check(controls)
         if int(count) != count or count < 0:
             raise ModelError(f"word count {count} must be a whole number, 0 or more")
@@ -873,7 +893,7 @@ class Dq:
         self.sent = np.concatenate([self.sent, upcoming[:, :samples]], axis=1)[:, -HISTORY:]
         self.position += samples
 
-        empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8))
+        empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8), np.zeros((0, 8)))
         if not self.strobe_active or samples == 0:
             return empty
 
@@ -885,24 +905,45 @@ class Dq:
         values += self.noise * noise
         values += self.jitter * slopes * jitter
 
+        upper, lower, decided = self.decisions(values, codes, controls, self.previous)
+        if controls["div_rst"]:
+            return empty
+        skip, self.skip = self.skip, 0
+        q, obs = sliced(decided[skip:], upper[skip:], lower[skip:], count)
+        return q, obs, values[skip:].reshape(count, 8)
+
+    def retuned(self, controls, values, previous):
+        """Words from samples already taken, decided against the thresholds of controls.
+
+        A DAC code settles well within a word, so a code that changes after
+        words were made ahead changes only their decisions. values holds each
+        word's eight samples, as sampled_words() gives them, and previous is
+        the decision before the first.
+        """
+        codes = self.check(controls)
+        upper, lower, decided = self.decisions(values.reshape(-1), codes, controls, previous)
+        return sliced(decided, upper, lower, values.shape[0])
+
+    def decisions(self, values, codes, controls, previous):
+        """Both slicers of each half and the mux output, which the model then takes as its last."""
+        samples = values.size
         limits = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
         upper = np.empty(samples, dtype=bool)
         lower = np.empty(samples, dtype=bool)
         for half, (top, bottom) in enumerate(HALVES):
             np.greater(values[half::2], limits[top], out=upper[half::2])
             np.greater(values[half::2], limits[bottom], out=lower[half::2])
-        decided = speculative_decisions(upper, lower, self.previous)
+        decided = speculative_decisions(upper, lower, previous)
         self.previous = int(decided[-1])
+        return upper, lower, decided
 
-        if controls["div_rst"]:
-            return empty
-        skip, self.skip = self.skip, 0
-        decided, upper, lower = decided[skip:], upper[skip:], lower[skip:]
 
-        words = decided.reshape(count, 8).astype(np.uint8)
-        q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
-        obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
-        return q, obs
+def sliced(decided, upper, lower, count):
+    """q and obs of count words from their samples' decisions."""
+    words = decided.reshape(count, 8).astype(np.uint8)
+    q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
+    obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
+    return q, obs
 
 
 # ------------------------------------------------------------------------------

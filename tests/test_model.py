@@ -344,6 +344,20 @@ def test_dq_resume_takes_back_unused_words(cursors):
     assert made.position == used.position and made.previous == used.previous
 
 
+def test_dq_retuned_decides_the_same_samples_again(cursors):
+    dq = model.Dq(cursors, 7, divider_phase=2)
+    q, obs, samples = dq.sampled_words(CONTROLS, 10)
+    assert samples.shape == (10, 8)
+    previous = model.Dq(cursors, 7, divider_phase=2)
+    previous.words(CONTROLS, 3)
+    again, again_obs = dq.retuned(CONTROLS, samples[3:], previous.previous)
+    assert np.array_equal(again, q[3:]) and np.array_equal(again_obs, obs[3:])
+    assert dq.previous == q[-1, 7]
+    ones = dq.retuned(dict(CONTROLS, codes=[6, 6, 6, 6]), samples, 0)[0].sum()
+    zeros = dq.retuned(dict(CONTROLS, codes=[58, 58, 58, 58]), samples, 0)[0].sum()
+    assert zeros < q.sum() < ones
+
+
 def test_dq_word_order_with_the_marker(cursors):
     dq = model.Dq(cursors, 2, noise=0.0, jitter=0.0)
     q, _ = dq.words(dict(CONTROLS, pattern="marker"), 4)

@@ -99,6 +99,9 @@ def signed8(value):
 
 # reasons of rq_bench for a new batch
 EXHAUSTED, CHANGED, HELD = 1, 2, 3
+
+# controls that move a DQ's samples rather than only its thresholds
+SAMPLING = ("dly", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern")
 DEPTH = 64
 FIRST_BATCH = 8
 
@@ -125,23 +128,39 @@ class Stream:
         self.last = 0
         self.q = np.zeros(0, dtype=np.uint8)
         self.obs = np.zeros(0, dtype=np.uint8)
+        self.samples = np.zeros((0, 8))
 
     def use(self, count):
         if count:
             # the word's last decision, odd q3, is the low bit of its packed q
             self.last = int(self.q[count - 1]) & 1
         self.used += count
-        self.q, self.obs = self.q[count:], self.obs[count:]
+        self.q, self.obs, self.samples = self.q[count:], self.obs[count:], self.samples[count:]
+
+    def follow(self, controls):
+        """Bring the words not yet used in line with new controls."""
+        if not self.q.size:
+            self.controls = controls
+            return False
+        if self.used and all(controls[key] == self.controls[key] for key in SAMPLING):
+            self.controls = controls
+            self.pack(*self.dq.retuned(controls, self.samples, self.last))
+            return False
+        self.take_back()
+        return True
 
     def take_back(self):
-        """Return the model to the end of the words used, made with the same controls."""
+        """Return the model to the end of the words used."""
         if self.q.size:
             self.dq.resume(self.snapshot, self.controls, self.used, self.last)
-            self.q, self.obs = self.q[:0], self.obs[:0]
+            self.q, self.obs, self.samples = self.q[:0], self.obs[:0], self.samples[:0]
 
     def make(self, controls, count):
         self.snapshot, self.controls, self.used = self.dq.snapshot(), controls, 0
-        q, obs = self.dq.words(controls, count)
+        q, obs, self.samples = self.dq.sampled_words(controls, count)
+        self.pack(q, obs)
+
+    def pack(self, q, obs):
         self.q = np.packbits(q, axis=1)[:, 0]
         self.obs = np.packbits(obs, axis=1, bitorder="little")[:, 0]
 
@@ -151,8 +170,9 @@ class Slices:
 
     The bench asks for a batch when the last one is used up, when a control
     has changed since it was made, and for each word clock while the
-    dividers are held. A DQ whose controls changed takes back the words it
-    made ahead, and the others keep theirs for the next batches.
+    dividers are held. A DQ whose threshold codes changed decides the words
+    it made ahead again from their samples, one whose sampling changed takes
+    them back, and the others keep theirs for the next batches.
     """
 
     def __init__(self, dut, dqs, parked=None):
@@ -208,8 +228,7 @@ class Slices:
         active = self.active()
         for stream, control in zip(self.streams, controls):
             if stream in active and stream.controls != control:
-                self.remade += stream.q.size > 0
-                stream.take_back()
+                self.remade += stream.follow(control)
         self.size = min(2 * self.size, DEPTH) if reason == EXHAUSTED else FIRST_BATCH
         for stream, control in zip(self.streams, controls):
             if stream in active and not stream.q.size:
