@@ -808,22 +808,28 @@ class Dq:
         sent holds bits from n = -last to n = count - 1 - first. Each half takes
         its own samples, even n on the rising strobe edge.
         """
+        if count <= SHORT:
+            return self.window_levels(sent, windows, count)
         values = np.full(count, float(self.blocks["low"]))
         slopes = np.zeros(count)
-        length = sent.shape[1] - count + 1
-        if count <= SHORT:
-            # row n of the windows holds bits n - last .. n - first
-            index = np.arange(count)[:, None] + np.arange(length)[None, :]
-            result = np.tensordot(sent[:, index], windows, axes=([0, 2], [0, 1]))
-            for half in (0, 1):
-                values[half::2] += result[half::2, 2 * half]
-                slopes[half::2] += result[half::2, 2 * half + 1]
-            return values, slopes
         for half in (0, 1):
             for line in range(3):
                 # np.convolve flips the kernel, which lines k up with bit n - k
                 values[half::2] += np.convolve(sent[line], kernels[half, line, :, 0], mode="valid")[half::2]
                 slopes[half::2] += np.convolve(sent[line], kernels[half, line, :, 1], mode="valid")[half::2]
+        return values, slopes
+
+    def window_levels(self, sent, windows, count):
+        """levels() from the windows, one row of bits for each sample."""
+        values = np.full(count, float(self.blocks["low"]))
+        slopes = np.zeros(count)
+        length = sent.shape[1] - count + 1
+        # row n of the windows holds bits n - last .. n - first
+        index = np.arange(count)[:, None] + np.arange(length)[None, :]
+        result = np.tensordot(sent[:, index], windows, axes=([0, 2], [0, 1]))
+        for half in (0, 1):
+            values[half::2] += result[half::2, 2 * half]
+            slopes[half::2] += result[half::2, 2 * half + 1]
         return values, slopes
 
     # --------------------------------------------------------------------------
@@ -841,20 +847,70 @@ class Dq:
     def resume(self, snapshot, controls, count, last):
         """Return to a snapshot, then pass count words with running dividers whose last decision was last.
 
-        Nothing is sliced and no noise is drawn, so a testbench can take back
-        words it made ahead and did not use at a fraction of their cost. The
-        noise carries on from where it stands, so no sample draws it twice.
+        Nothing is sliced, so a testbench can take back words it made ahead
+        and did not use at a fraction of their cost. The noise drawn for the
+        words passed is drawn again and dropped, which leaves the generator
+        exactly where making them in calls of whole words had left it.
         """
-        self.sent, self.position, self.previous, self.skip, self.strobe_active, _ = snapshot
+        self.sent, self.position, self.previous, self.skip, self.strobe_active, state = snapshot
+        self.random.bit_generator.state = state
         if not count:
             return
         samples = 8 * count + self.skip
+        self.random.standard_normal(2 * samples)
         upcoming = self.bits(controls["pattern"], self.position, samples)
         self.sent = np.concatenate([self.sent, upcoming], axis=1)[:, -HISTORY:]
         self.position += samples
         self.skip = 0
         self.previous = int(last)
         self.strobe_active = bool(controls["ck_sel"]) or controls["pattern"] != "idle"
+
+    def paired_words(self, controls, pairs):
+        """pairs calls of sampled_words(controls, 2) in a row, made at once.
+
+        The words, the samples, the noise drawn and the state left are exactly
+        those of the calls, so a testbench that asks for two words at a time
+        can make many ahead. The pulse sums of all pairs are one matrix
+        product, whose rows the BLAS sums as in a product of their own.
+        """
+        running = bool(controls["ck_sel"]) or controls["pattern"] != "idle"
+        if controls["div_rst"] or not running or pairs < 1:
+            parts = [self.sampled_words(controls, 2) for _ in range(pairs)]
+            if not parts:
+                return self.sampled_words(controls, 0)
+            return tuple(np.concatenate(part) for part in zip(*parts))
+        codes = self.check(controls)
+        skip = self.skip
+        total = 16 * pairs + skip
+        self.strobe_active = True
+
+        first, last, kernels, windows = self.timing(int(controls["dly"]))
+        upcoming = self.bits(controls["pattern"], self.position, total + max(0, -first))
+        line = np.concatenate([self.sent, upcoming], axis=1)
+        self.sent = line[:, total:total + HISTORY]
+        self.position += total
+
+        # call i takes samples start .. start + length - 1, the first with the skip
+        starts = [0] + [skip + 16 * i for i in range(1, pairs)]
+        lengths = [16 + skip] + [16] * (pairs - 1)
+        if controls["cal_en"]:
+            values, slopes = np.full(total, float(self.blocks["vref"])), np.zeros(total)
+        else:
+            values, slopes = self.window_levels(line[:, HISTORY - last:HISTORY + total - first], windows, total)
+
+        # each call draws its noise, then its jitter
+        drawn = self.random.standard_normal(2 * total)
+        noise, jitter = np.empty(total), np.empty(total)
+        for start, length in zip(starts, lengths):
+            noise[start:start + length] = drawn[2 * start:2 * start + length]
+            jitter[start:start + length] = drawn[2 * start + length:2 * (start + length)]
+        values += self.noise * noise
+        values += self.jitter * slopes * jitter
+
+        upper, lower, decided = self.decisions(values, codes, controls, self.previous)
+        self.skip = 0
+        q, obs = sliced(decided[skip:], upper[skip:], lower[skip:], 2 * pairs)
+        return q, obs, values[skip:].reshape(2 * pairs, 8)
 
     def check(self, controls):
         for key in ("codes", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern"):

@@ -333,15 +333,29 @@ def test_dq_rewind_replays_the_same_words(cursors):
 
 
 def test_dq_resume_takes_back_unused_words(cursors):
-    made = model.Dq(cursors, 7, noise=0.0, jitter=0.0, divider_phase=1)
-    used = model.Dq(cursors, 7, noise=0.0, jitter=0.0, divider_phase=1)
+    made = model.Dq(cursors, 7, divider_phase=1)
+    used = model.Dq(cursors, 7, divider_phase=1)
     mark = made.snapshot()
     q, _ = made.words(CONTROLS, 12)
-    used.words(CONTROLS, 5)
-    made.resume(mark, CONTROLS, 5, q[4, 7])
+    used.words(CONTROLS, 6)
+    made.resume(mark, CONTROLS, 6, q[5, 7])
     later = dict(CONTROLS, dly=50)
     assert np.array_equal(made.words(later, 9)[0], used.words(later, 9)[0])
     assert made.position == used.position and made.previous == used.previous
+
+
+@pytest.mark.parametrize("phase, pairs", [(0, 1), (2, 3), (3, 40)])
+@pytest.mark.parametrize("change", [{}, {"pattern": "marker"}, {"cal_en": 1}])
+def test_dq_pairs_made_at_once_equal_pair_by_pair(cursors, phase, pairs, change):
+    controls = dict(CONTROLS, ck_sel=1, **change)
+    whole = model.Dq(cursors, 3, offset_mv=(4, -3, 2, 0), divider_phase=phase)
+    pieces = model.Dq(cursors, 3, offset_mv=(4, -3, 2, 0), divider_phase=phase)
+    made = whole.paired_words(controls, pairs)
+    parts = [pieces.sampled_words(controls, 2) for _ in range(pairs)]
+    for got, wanted in zip(made, zip(*parts)):
+        assert np.array_equal(got, np.concatenate(wanted))
+    assert whole.random.bit_generator.state == pieces.random.bit_generator.state
+    assert np.array_equal(whole.words(CONTROLS, 5)[0], pieces.words(CONTROLS, 5)[0])
 
 
 def test_dq_retuned_decides_the_same_samples_again(cursors):

@@ -12,6 +12,7 @@ module rq_bench #(
     localparam int EXHAUSTED = 1;
     localparam int CHANGED   = 2;
     localparam int HELD      = 3;
+    localparam int TRACE     = 4;
 
     // APB and reset, driven by the test
     logic         clk = 1'b0;
@@ -45,10 +46,11 @@ module rq_bench #(
     logic [7:0]            count = '0;
     logic [257:0]          seen = '0;
     logic [31:0]           answered = '0;
+    logic [63:0]           trace_due = '0;
 
     // word feed, read by the test
     logic [31:0]           asked = '0;
-    logic [1:0]            reason = '0;
+    logic [2:0]            reason = '0;
     logic [7:0]            taken = '0;
     logic [7:0]            enabled = '0;
     logic [257:0]          controls;
@@ -71,7 +73,7 @@ module rq_bench #(
     // Strobe-domain word clocks, 200 MHz
     // -------------------------------------------------------------------------
     task automatic ask(input int why);
-        reason = 2'(why);
+        reason = 3'(why);
         asked  = asked + 1;
         wait (answered == asked);
         taken = '0;
@@ -98,10 +100,13 @@ module rq_bench #(
             rclk100 = rclk100 & ~enabled | ~rclk100 & enabled;
         end
         if (enabled != 8'h00) begin
+            // the model takes its controls at the first word of each pair
             if (taken == count)
                 ask(EXHAUSTED);
-            else if (controls != seen)
+            else if (!taken[0] && controls != seen)
                 ask(CHANGED);
+            else if (!taken[0] && $time >= trace_due)
+                ask(TRACE);
             q     = q_batch[64*taken +: 64];
             obs   = obs_batch[32*taken +: 32];
             taken = taken + 1'b1;

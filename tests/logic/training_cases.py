@@ -98,7 +98,8 @@ def signed8(value):
 # ------------------------------------------------------------------------------
 
 # reasons of rq_bench for a new batch
-EXHAUSTED, CHANGED, HELD = 1, 2, 3
+EXHAUSTED, CHANGED, HELD, TRACE = 1, 2, 3, 4
+TRACE_US = 0.5
 
 # controls that move a DQ's samples rather than only its thresholds
 SAMPLING = ("dly", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern")
@@ -138,7 +139,7 @@ class Stream:
         self.q, self.obs, self.samples = self.q[count:], self.obs[count:], self.samples[count:]
 
     def follow(self, controls):
-        """Bring the words not yet used in line with new controls."""
+        """Bring the words not yet used in line with new controls, at the start of a pair."""
         if not self.q.size:
             self.controls = controls
             return False
@@ -150,14 +151,19 @@ class Stream:
         return True
 
     def take_back(self):
-        """Return the model to the end of the words used."""
-        if self.q.size:
-            self.dq.resume(self.snapshot, self.controls, self.used, self.last)
-            self.q, self.obs, self.samples = self.q[:0], self.obs[:0], self.samples[:0]
+        """Return the model to the end of the last pair of words begun."""
+        if not self.q.size:
+            return
+        whole, last = self.used, self.last
+        if self.used % 2:
+            whole, last = self.used + 1, int(self.q[0]) & 1
+        if whole < self.used + self.q.size:
+            self.dq.resume(self.snapshot, self.controls, whole, last)
+        self.q, self.obs, self.samples = self.q[:0], self.obs[:0], self.samples[:0]
 
     def make(self, controls, count):
         self.snapshot, self.controls, self.used = self.dq.snapshot(), controls, 0
-        q, obs, self.samples = self.dq.sampled_words(controls, count)
+        q, obs, self.samples = self.dq.paired_words(controls, count // 2)
         self.pack(q, obs)
 
     def pack(self, q, obs):
@@ -168,9 +174,12 @@ class Stream:
 class Slices:
     """Batches of model words for rq_bench, which clocks them into the DQs.
 
+    The model is asked for words in pairs, each at the controls of its
+    first word, and paired_words() makes many pairs at once with exactly
+    the words, noise and state of pair-by-pair calls.
     The bench asks for a batch when the last one is used up, when a control
-    has changed since it was made, and for each word clock while the
-    dividers are held. A DQ whose threshold codes changed decides the words
+    has changed at the start of a pair, when a point of the trace is due,
+    and for each word clock while the dividers are held. A DQ whose threshold codes changed decides the words
     it made ahead again from their samples, one whose sampling changed takes
     them back, and the others keep theirs for the next batches.
     """
@@ -183,7 +192,7 @@ class Slices:
         self.trace = []
         self.last_trace = -1.0
         self.size = FIRST_BATCH
-        self.requests = {EXHAUSTED: 0, CHANGED: 0, HELD: 0}
+        self.requests = {EXHAUSTED: 0, CHANGED: 0, HELD: 0, TRACE: 0}
         self.remade = 0
 
     def state(self):
@@ -216,9 +225,11 @@ class Slices:
                 dut.count.value = 0
             else:
                 now = cocotb.utils.get_sim_time("us")
-                if now - self.last_trace >= 0.5:
+                if now - self.last_trace >= TRACE_US:
                     self.last_trace = now
                     self.trace.append((now, [(c["codes"], c["dly"]) for c in controls]))
+                    # the bench asks again from a nanosecond before the next point is due
+                    dut.trace_due.value = max(0, int((now + TRACE_US) * 1e3) - 1)
                 self.fill(controls, reason)
                 dut.seen.value = raw
             dut.answered.value = asked
@@ -229,7 +240,10 @@ class Slices:
         for stream, control in zip(self.streams, controls):
             if stream in active and stream.controls != control:
                 self.remade += stream.follow(control)
-        self.size = min(2 * self.size, DEPTH) if reason == EXHAUSTED else FIRST_BATCH
+        if reason == EXHAUSTED:
+            self.size = min(2 * self.size, DEPTH)
+        elif reason == CHANGED:
+            self.size = FIRST_BATCH
         for stream, control in zip(self.streams, controls):
             if stream in active and not stream.q.size:
                 stream.make(control, self.size)
@@ -449,7 +463,8 @@ async def training(dut):
             break
 
     dut._log.info("batches: " + ", ".join(f"{name} {slices.requests[reason]}" for name, reason in
-                                        (("used up", EXHAUSTED), ("controls changed", CHANGED), ("held", HELD)))
+                                        (("used up", EXHAUSTED), ("controls changed", CHANGED), ("held", HELD),
+                                         ("trace", TRACE)))
                   + f", DQs remade {slices.remade}")
     result = await read_results(dut)
     result["aligned"] = aligned
