@@ -289,3 +289,19 @@ period away from it. The 5 ps lane transient at the slow corner, run on
 gives 0 errors in 148 bits at one depth for both halves, and at typical 0
 in 144. A word clock that close to a data clock edge is the race of the
 design review's finding L6 seen from the outside.
+
+23. Logic bench words made ahead with other noise
+=================================================
+
+The logic bench was first sped up by asking the link model for many words
+of each DQ at once and taking back those made ahead when a control changed.
+Its 16 cases ran in 6.4 CPU-minutes, but the noise of each sample then came
+from other draws than when the testbench asked for two words at a time.
+The slow-corner cases trained in 73 to 87 us instead of 71 to 100 us, and
+start_96_ss missed its h1 check by 0.34 codes (DQ7 learnt 5 codes, the
+model gives 6.34 at the eye centre). The model now makes many pairs of
+words in one call with exactly the words, noise and state of pair-by-pair
+calls, controls are taken at the first word of each pair as before, a
+DQ that takes back words draws their noise again, and a strobe is parked
+on the same falling edge of the word clock as before. Every case then
+gives the same result file as before, word for word.

@@ -20,7 +20,7 @@ from readeq import model  # noqa: E402
 PATTERNS = ("idle", "prbs7", "marker", "idle")
 STATES = ("IDLE", "CAL_WAKE", "CAL", "BURST_WAKE", "COARSE", "LOCK", "LMS", "FINE", "ALIGN", "DONE", "FAIL")
 UI = 625e-12
-WORD_NS = 5.0
+WORD_PS = 5000
 LIMIT_US = 1500.0
 
 OUTPUTS = ("code", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst",
@@ -203,9 +203,10 @@ class Slices:
 
     async def run(self):
         dut = self.dut
+        dut.strobe_on.value = 1
+        self.first_fall = cocotb.utils.get_sim_time("ps") + WORD_PS
         if self.park_rule:
             cocotb.start_soon(self.park())
-        dut.strobe_on.value = 1
         while True:
             await dut.asked.value_change
             asked = int(dut.asked.value)
@@ -261,17 +262,34 @@ class Slices:
         self.dut.count.value = count
 
     async def park(self):
-        """Park one DQ's strobe once the sequencer has been in a state for a while."""
-        rule = self.park_rule
-        state = self.dut.top.sequencer.state
-        while self.state() != rule["state"]:
-            await state.value_change
-        if rule.get("after_us", 0.0) > 0:
-            await Timer(rule["after_us"], unit="us")
-            while self.state() != rule["state"]:
-                await state.value_change
+        """Park one DQ's strobe once the sequencer has been in a state for a while.
+
+        The rule is judged at the falling edges of the word clock on which
+        words are taken, from the first such edge in the state, and the
+        strobe stops from the next rising edge.
+        """
+        rule, dut = self.park_rule, self.dut
+        after = rule.get("after_us", 0.0)
+        since = None
+        while True:
+            if self.state() != rule["state"]:
+                await dut.top.sequencer.state.value_change
+            now = cocotb.utils.get_sim_time("ps")
+            wait = (self.first_fall - now) % WORD_PS or WORD_PS
+            if since is not None and after > 0:
+                # skip to two edges before the rule can hold
+                due = round((since + after) * 1e6) - 2 * WORD_PS
+                wait += max(0, (due - now - wait) // WORD_PS * WORD_PS)
+            await Timer(wait, unit="ps")
+            if self.state() != rule["state"] or not int(dut.enabled.value):
+                continue
+            now = cocotb.utils.get_sim_time("us")
+            if since is None:
+                since = now
+            if now - since >= after:
+                break
         self.parked |= 1 << rule["dq"]
-        self.dut.parked.value = self.parked
+        dut.parked.value = self.parked
 
 
 # ------------------------------------------------------------------------------
