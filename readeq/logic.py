@@ -25,7 +25,7 @@ TOP = "rq_bench"
 # ------------------------------------------------------------------------------
 
 def build(build_dir, always=True):
-    """Compile the RTL into build_dir from its own copy of the sources.
+    """Compile the RTL and its testbench top into build_dir from their own copy.
 
     With always=True the sources are copied afresh and compiled. Each case's
     process calls it with always=False, which reuses that compiled copy, so

@@ -12,6 +12,7 @@ from readeq import logic
 
 sys.path.insert(0, str(Path(__file__).resolve().parent / "logic"))
 import reference  # noqa: E402
+import training_cases  # noqa: E402
 
 
 # ------------------------------------------------------------------------------
@@ -47,7 +48,6 @@ def test_short_delay_line_scales_every_step():
 # ------------------------------------------------------------------------------
 
 def test_controls_decoded_per_dq():
-    training_cases = pytest.importorskip("training_cases")
     code = sum((7 * d + k) << (24 * d + 6 * k) for d in range(8) for k in range(4))
     dly = sum((100 + d) << (7 * d) for d in range(8))
     # marker, div_rst 0, odt_en_n 1, ck_sel 0, cal_en 1, sel_o 2, sel_e 1

@@ -177,11 +177,13 @@ class Slices:
     The model is asked for words in pairs, each at the controls of its
     first word, and paired_words() makes many pairs at once with exactly
     the words, noise and state of pair-by-pair calls.
+
     The bench asks for a batch when the last one is used up, when a control
     has changed at the start of a pair, when a point of the trace is due,
-    and for each word clock while the dividers are held. A DQ whose threshold codes changed decides the words
-    it made ahead again from their samples, one whose sampling changed takes
-    them back, and the others keep theirs for the next batches.
+    and for each word clock while the dividers are held. A DQ whose
+    threshold codes changed decides the words it made ahead again from
+    their samples, one whose sampling changed takes them back, and the
+    others keep theirs for the next batches.
     """
 
     def __init__(self, dut, dqs, parked=None):
@@ -194,6 +196,7 @@ class Slices:
         self.size = FIRST_BATCH
         self.requests = {EXHAUSTED: 0, CHANGED: 0, HELD: 0, TRACE: 0}
         self.remade = 0
+        self.first_fall = None
 
     def state(self):
         return STATES[int(self.dut.top.sequencer.state.value)]
