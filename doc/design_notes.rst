@@ -110,7 +110,7 @@ now runs six periods, and a sample outside the waveform still fails the
 bench rather than reading a clamped value.
 
 11. Words after a divider reset in the link model
-==================================================
+=================================================
 
 The first link model kept a DQ's random divider phase through a divider
 reset, so the first word after div_rst was released started up to three
@@ -120,7 +120,7 @@ the offset, and the first word after release starts on the next rising
 strobe edge, as the deserialiser's reset does.
 
 12. Divider reset glitching in the training logic
-==================================================
+=================================================
 
 The first sequencer formed div_rst in a combinational block that set it
 high by default and low in the running states. Icarus showed a zero-width
@@ -331,3 +331,19 @@ expansion of the kit's subcircuits. The single runs' wall times come from
 their file times and their CPU time from the sign-off logs of the first
 lane. Other benches' ngspice processes shared the 8 cores during both
 split runs.
+
+24. Logic bench words made ahead with other noise
+=================================================
+
+The logic bench was first sped up by asking the link model for many words
+of each DQ at once and taking back those made ahead when a control changed.
+Its 16 cases ran in 6.4 CPU-minutes, but the noise of each sample then came
+from other draws than when the testbench asked for two words at a time.
+The slow-corner cases trained in 73 to 87 us instead of 71 to 100 us, and
+start_96_ss missed its h1 check by 0.34 codes (DQ7 learnt 5 codes, the
+model gives 6.34 at the eye centre). The model now makes many pairs of
+words in one call with exactly the words, noise and state of pair-by-pair
+calls, controls are taken at the first word of each pair as before, a
+DQ that takes back words draws their noise again, and a strobe is parked
+on the same falling edge of the word clock as before. Every case then
+gives the same result file as before, word for word.

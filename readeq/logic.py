@@ -17,7 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
-TOP = "rq_top"
+TOP = "rq_bench"
 
 
 # ------------------------------------------------------------------------------
@@ -25,7 +25,7 @@ TOP = "rq_top"
 # ------------------------------------------------------------------------------
 
 def build(build_dir, always=True):
-    """Compile the RTL into build_dir from its own copy of the sources.
+    """Compile the RTL and its testbench top into build_dir from their own copy.
 
     With always=True the sources are copied afresh and compiled. Each case's
     process calls it with always=False, which reuses that compiled copy, so
@@ -39,7 +39,7 @@ def build(build_dir, always=True):
     if always:
         shutil.rmtree(sources, ignore_errors=True)
         sources.mkdir(parents=True)
-        for source in sorted(RTL.glob("*.sv")):
+        for source in sorted(RTL.glob("*.sv")) + [TESTS / f"{TOP}.sv"]:
             shutil.copy2(source, sources / source.name)
     sys.stdout.flush()
     sys.stderr.flush()

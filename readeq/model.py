@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import contextlib
+import functools
 import json
 import math
 import pickle
@@ -162,10 +164,11 @@ def instants(blocks, delay_code, skew=0.0):
 # Pulse sampling: y_n = sum_k h_k x_(n-k)
 # ------------------------------------------------------------------------------
 
-def cursors(grid, response, instant, first=None, last=None):
+def cursors(grid, response, instant, first=None, last=None, slope=None):
     """Cursors h_k = h(instant + k UI) and their slopes dh/dt, over the recorded response.
 
     Bit n - k adds x_(n-k) h_k to sample n. Negative k are later bits (pre-cursors).
+    slope may hold dh/dt on the grid, computed once for many instants.
     """
     grid = np.asarray(grid, dtype=float)
     response = np.asarray(response, dtype=float)
@@ -177,13 +180,20 @@ def cursors(grid, response, instant, first=None, last=None):
     at = instant + ks * UI
     inside = (at >= grid[0]) & (at <= grid[-1])
     values = np.where(inside, np.interp(at, grid, response), 0.0)
-    slopes = np.where(inside, np.interp(at, grid, np.gradient(response, grid)), 0.0)
+    slope = np.gradient(response, grid) if slope is None else slope
+    slopes = np.where(inside, np.interp(at, grid, slope), 0.0)
     return ks, values, slopes
 
 
 def main_cursor(grid, victim, instant):
     """k of the largest victim cursor: sample n decides bit n - k."""
-    ks, values, _ = cursors(grid, victim, instant)
+    grid = np.asarray(grid, dtype=float)
+    first = int(np.ceil((grid[0] - instant) / UI - 1e-9))
+    last = int(np.floor((grid[-1] - instant) / UI + 1e-9))
+    ks = np.arange(first, last + 1)
+    at = instant + ks * UI
+    inside = (at >= grid[0]) & (at <= grid[-1])
+    values = np.where(inside, np.interp(at, grid, np.asarray(victim, dtype=float)), 0.0)
     return int(ks[np.argmax(values)])
 
 
@@ -203,15 +213,58 @@ class PatternSamples:
     crosstalk_mean: np.ndarray  # aggressor sum for random aggressor bits (V)
 
 
+@functools.cache
+def training_pattern():
+    pattern = prbs7(127).astype(int)
+    pattern.flags.writeable = False
+    return pattern
+
+
+@functools.cache
+def rotations(size, first, last):
+    """Row k - first holds the indices of np.roll(pattern, k), for k from first to last."""
+    index = (np.arange(size)[None, :] - np.arange(first, last + 1)[:, None]) % size
+    index.flags.writeable = False
+    return index
+
+
+# samples kept while one training runs, by blocks and instant
+remembered = None
+
+
+@contextlib.contextmanager
+def remembering_samples():
+    """Keep each instant's pattern samples while the block results stay as they are.
+
+    The training stand-in sweeps the same delay codes in every round, and
+    the samples at a code depend on nothing else.
+    """
+    global remembered
+    saved, remembered = remembered, {}
+    try:
+        yield
+    finally:
+        remembered = saved
+
+
 def pattern_samples(blocks, instant, main=None, victim=None):
     """Victim levels over one period of a repeating pattern, sampled at one or more instants.
 
     The aggressors run on their own sequences, unlocked to the victim, so
     each bit is given their peak-distortion worst case.
     """
+    if remembered is not None and main is None and victim is None and np.ndim(instant) == 0:
+        key = (id(blocks), float(instant))
+        if key not in remembered:
+            remembered[key] = sampled_pattern(blocks, instant)
+        return remembered[key]
+    return sampled_pattern(blocks, instant, main, victim)
+
+
+def sampled_pattern(blocks, instant, main=None, victim=None):
     grid = np.asarray(blocks["grid"], dtype=float)
     times = np.atleast_1d(np.asarray(instant, dtype=float))
-    victim = prbs7(127).astype(int) if victim is None else np.asarray(victim, dtype=int)
+    victim = training_pattern() if victim is None else np.asarray(victim, dtype=int)
     main = main_cursor(grid, blocks["responses"]["victim"], times[0]) if main is None else main
     first = int(np.ceil((grid[0] - times.max()) / UI - 1e-9))
     last = int(np.floor((grid[-1] - times.min()) / UI + 1e-9))
@@ -226,7 +279,7 @@ def pattern_samples(blocks, instant, main=None, victim=None):
         return np.where(inside, np.interp(at, grid, response), 0.0)
 
     # bit j - k of the pattern under cursor k at sample j
-    shifted = np.stack([np.roll(victim, k) for k in ks]).astype(float)
+    shifted = victim[rotations(victim.size, first, last)].astype(float)
     levels = sampled(blocks["responses"]["victim"]) @ shifted
     slopes = sampled(blocks["responses"]["victim"], slope=True) @ shifted
     crosstalk = [sampled(blocks["responses"][name]) for name in LINES[1:]]
@@ -472,6 +525,11 @@ class Training:
 
 def train(blocks, rounds=8):
     """Coarse centring, then adaptation and fine centring until the code settles."""
+    with remembering_samples():
+        return training_rounds(blocks, rounds)
+
+
+def training_rounds(blocks, rounds):
     code = plain_eye(blocks).delay_code
     window = (code, code)
     for round_ in range(1, rounds + 1):
@@ -710,11 +768,24 @@ class Dq:
                 raise ModelError("pulse responses reach further than the model's bit history")
             # kernels (half, line, k from first to last, value or slope)
             kernels = np.array([[np.stack(cursors(grid, self.blocks["responses"][name], instant,
-                                                  first, last)[1:], axis=1)
+                                                  first, last, self.slope(name))[1:], axis=1)
                                  for name in LINES] for instant in times])
             # windows hold k from last down to first: (line, k, even value and slope, odd value and slope)
             windows = kernels[:, :, ::-1, :].transpose(1, 2, 0, 3).reshape(3, last - first + 1, 4)
             self.cache[key] = (first, last, kernels, np.ascontiguousarray(windows))
+        return self.cache[key]
+
+    def slope(self, name):
+        key = ("slope", name)
+        if key not in self.cache:
+            grid = np.asarray(self.blocks["grid"], dtype=float)
+            self.cache[key] = np.gradient(np.asarray(self.blocks["responses"][name], dtype=float), grid)
+        return self.cache[key]
+
+    def threshold(self, table, slicer, code):
+        key = ("threshold", table, slicer, code)
+        if key not in self.cache:
+            self.cache[key] = threshold(self.blocks, table, slicer, code)
         return self.cache[key]
 
     def thresholds(self, codes, sel_e, sel_o):
@@ -731,10 +802,10 @@ class Dq:
                     reference = self.blocks["vref_hi"] if slicer < 2 else self.blocks["vref_lo"]
                 else:
                     raise ModelError(f"slicer {slicer} has no thresholds measured on select {select}")
-                value = threshold(self.blocks, table, slicer, codes[slicer])
+                value = self.threshold(table, slicer, codes[slicer])
                 if self.scales[slicer] != 1:
                     # the step scales about the DAC's zero, which must then be measured
-                    zero = threshold(self.blocks, table, slicer, DAC_ZERO)
+                    zero = self.threshold(table, slicer, DAC_ZERO)
                     value = zero + self.scales[slicer] * (value - zero)
                 values.append(float(reference) + value + self.offsets[slicer])
             self.cache[key] = np.array(values)
@@ -746,17 +817,10 @@ class Dq:
         sent holds bits from n = -last to n = count - 1 - first. Each half takes
         its own samples, even n on the rising strobe edge.
         """
+        if count <= SHORT:
+            return self.window_levels(sent, windows, count)
         values = np.full(count, float(self.blocks["low"]))
         slopes = np.zeros(count)
-        length = sent.shape[1] - count + 1
-        if count <= SHORT:
-            # row n of the windows holds bits n - last .. n - first
-            index = np.arange(count)[:, None] + np.arange(length)[None, :]
-            result = np.tensordot(sent[:, index], windows, axes=([0, 2], [0, 1]))
-            for half in (0, 1):
-                values[half::2] += result[half::2, 2 * half]
-                slopes[half::2] += result[half::2, 2 * half + 1]
-            return values, slopes
         for half in (0, 1):
             for line in range(3):
                 # np.convolve flips the kernel, which lines k up with bit n - k
@@ -764,8 +828,98 @@ class Dq:
                 slopes[half::2] += np.convolve(sent[line], kernels[half, line, :, 1], mode="valid")[half::2]
         return values, slopes
 
+    def window_levels(self, sent, windows, count):
+        """levels() from the windows, one row of bits for each sample."""
+        values = np.full(count, float(self.blocks["low"]))
+        slopes = np.zeros(count)
+        length = sent.shape[1] - count + 1
+        # row n of the windows holds bits n - last .. n - first
+        index = np.arange(count)[:, None] + np.arange(length)[None, :]
+        result = np.tensordot(sent[:, index], windows, axes=([0, 2], [0, 1]))
+        for half in (0, 1):
+            values[half::2] += result[half::2, 2 * half]
+            slopes[half::2] += result[half::2, 2 * half + 1]
+        return values, slopes
+
     # --------------------------------------------------------------------------
     # words
+
+    def snapshot(self):
+        """Where the far end, the mux and the noise stand, to return to with rewind()."""
+        return (self.sent, self.position, self.previous, self.skip, self.strobe_active,
+                self.random.bit_generator.state)
+
+    def rewind(self, snapshot):
+        self.sent, self.position, self.previous, self.skip, self.strobe_active, state = snapshot
+        self.random.bit_generator.state = state
+
+    def resume(self, snapshot, controls, count, last):
+        """Return to a snapshot, then pass count words with running dividers whose last decision was last.
+
+        Nothing is sliced, so a testbench can take back words it made ahead
+        and did not use at a fraction of their cost. The noise drawn for the
+        words passed is drawn again and dropped, which leaves the generator
+        exactly where making them in calls of whole words had left it.
+        """
+        self.sent, self.position, self.previous, self.skip, self.strobe_active, state = snapshot
+        self.random.bit_generator.state = state
+        if not count:
+            return
+        samples = 8 * count + self.skip
+        self.random.standard_normal(2 * samples)
+        upcoming = self.bits(controls["pattern"], self.position, samples)
+        self.sent = np.concatenate([self.sent, upcoming], axis=1)[:, -HISTORY:]
+        self.position += samples
+        self.skip = 0
+        self.previous = int(last)
+        self.strobe_active = bool(controls["ck_sel"]) or controls["pattern"] != "idle"
+
+    def paired_words(self, controls, pairs):
+        """pairs calls of sampled_words(controls, 2) in a row, made at once.
+
+        The words, the samples, the noise drawn and the state left are exactly
+        those of the calls, so a testbench that asks for two words at a time
+        can make many ahead. The pulse sums of all pairs are one matrix
+        product, whose rows the BLAS sums as in a product of their own.
+        """
+        running = bool(controls["ck_sel"]) or controls["pattern"] != "idle"
+        if controls["div_rst"] or not running or pairs < 1:
+            parts = [self.sampled_words(controls, 2) for _ in range(pairs)]
+            if not parts:
+                return self.sampled_words(controls, 0)
+            return tuple(np.concatenate(part) for part in zip(*parts))
+        codes = self.check(controls)
+        skip = self.skip
+        total = 16 * pairs + skip
+        self.strobe_active = True
+
+        first, last, kernels, windows = self.timing(int(controls["dly"]))
+        upcoming = self.bits(controls["pattern"], self.position, total + max(0, -first))
+        line = np.concatenate([self.sent, upcoming], axis=1)
+        self.sent = line[:, total:total + HISTORY]
+        self.position += total
+
+        # call i takes samples start .. start + length - 1, the first with the skip
+        starts = [0] + [skip + 16 * i for i in range(1, pairs)]
+        lengths = [16 + skip] + [16] * (pairs - 1)
+        if controls["cal_en"]:
+            values, slopes = np.full(total, float(self.blocks["vref"])), np.zeros(total)
+        else:
+            values, slopes = self.window_levels(line[:, HISTORY - last:HISTORY + total - first], windows, total)
+
+        # each call draws its noise, then its jitter
+        drawn = self.random.standard_normal(2 * total)
+        noise, jitter = np.empty(total), np.empty(total)
+        for start, length in zip(starts, lengths):
+            noise[start:start + length] = drawn[2 * start:2 * start + length]
+            jitter[start:start + length] = drawn[2 * start + length:2 * (start + length)]
+        values += self.noise * noise
+        values += self.jitter * slopes * jitter
+
+        upper, lower, decided = self.decisions(values, codes, controls, self.previous)
+        self.skip = 0
+        q, obs = sliced(decided[skip:], upper[skip:], lower[skip:], 2 * pairs)
+        return q, obs, values[skip:].reshape(2 * pairs, 8)
 
     def check(self, controls):
         for key in ("codes", "dly", "sel_e", "sel_o", "cal_en", "ck_sel", "odt_en_n", "div_rst", "pattern"):
@@ -782,6 +936,11 @@ class Dq:
 
     def words(self, controls, count):
         """q (count, 8) and obs (count, 4) for count rclk200 words, 8 UI each."""
+        q, obs, _ = self.sampled_words(controls, count)
+        return q, obs
+
+    def sampled_words(self, controls, count):
+        """words(), and the eight slicer-input samples (V) of each word for retuned()."""
         codes = self.check(controls)
         if int(count) != count or count < 0:
             raise ModelError(f"word count {count} must be a whole number, 0 or more")
@@ -799,7 +958,7 @@ class Dq:
         self.sent = np.concatenate([self.sent, upcoming[:, :samples]], axis=1)[:, -HISTORY:]
         self.position += samples
 
-        empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8))
+        empty = (np.zeros((0, 8), dtype=np.uint8), np.zeros((0, 4), dtype=np.uint8), np.zeros((0, 8)))
         if not self.strobe_active or samples == 0:
             return empty
 
@@ -811,24 +970,45 @@ class Dq:
         values += self.noise * noise
         values += self.jitter * slopes * jitter
 
+        upper, lower, decided = self.decisions(values, codes, controls, self.previous)
+        if controls["div_rst"]:
+            return empty
+        skip, self.skip = self.skip, 0
+        q, obs = sliced(decided[skip:], upper[skip:], lower[skip:], count)
+        return q, obs, values[skip:].reshape(count, 8)
+
+    def retuned(self, controls, values, previous):
+        """Words from samples already taken, decided against the thresholds of controls.
+
+        A DAC code settles well within a word, so a code that changes after
+        words were made ahead changes only their decisions. values holds each
+        word's eight samples, as sampled_words() gives them, and previous is
+        the decision before the first.
+        """
+        codes = self.check(controls)
+        upper, lower, decided = self.decisions(values.reshape(-1), codes, controls, previous)
+        return sliced(decided, upper, lower, values.shape[0])
+
+    def decisions(self, values, codes, controls, previous):
+        """Both slicers of each half and the mux output, which the model then takes as its last."""
+        samples = values.size
         limits = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
         upper = np.empty(samples, dtype=bool)
         lower = np.empty(samples, dtype=bool)
         for half, (top, bottom) in enumerate(HALVES):
             np.greater(values[half::2], limits[top], out=upper[half::2])
             np.greater(values[half::2], limits[bottom], out=lower[half::2])
-        decided = speculative_decisions(upper, lower, self.previous)
+        decided = speculative_decisions(upper, lower, previous)
         self.previous = int(decided[-1])
+        return upper, lower, decided
 
-        if controls["div_rst"]:
-            return empty
-        skip, self.skip = self.skip, 0
-        decided, upper, lower = decided[skip:], upper[skip:], lower[skip:]
 
-        words = decided.reshape(count, 8).astype(np.uint8)
-        q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
-        obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
-        return q, obs
+def sliced(decided, upper, lower, count):
+    """q and obs of count words from their samples' decisions."""
+    words = decided.reshape(count, 8).astype(np.uint8)
+    q = np.concatenate([words[:, 0::2], words[:, 1::2]], axis=1)
+    obs = np.stack([upper[6::8], lower[6::8], upper[7::8], lower[7::8]], axis=1).astype(np.uint8)
+    return q, obs
 
 
 # ------------------------------------------------------------------------------

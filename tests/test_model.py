@@ -191,6 +191,14 @@ def test_plain_eye_without_an_open_code(cursors):
     assert found.window[0] == found.window[1] == found.delay_code
 
 
+def test_training_stand_in_keeps_no_samples_after_it(cursors):
+    first = model.train(cursors)
+    assert model.remembered is None
+    moved = dict(cursors, low=cursors["low"] + 0.05)
+    assert model.train(moved).h1 == pytest.approx(first.h1)
+    assert model.train(moved).centre == pytest.approx(first.centre + 0.05)
+
+
 def test_training_stand_in_settles_inside_the_eye(cursors):
     training = model.train(cursors)
     assert training.eye.height > model.plain_eye(cursors).height
@@ -310,6 +318,58 @@ def test_dq_keeps_its_state_between_calls(cursors):
     parts = [pieces.words(CONTROLS, count) for count in (1, 1, 3, 45)]
     assert np.array_equal(q, np.concatenate([part[0] for part in parts]))
     assert np.array_equal(obs, np.concatenate([part[1] for part in parts]))
+
+
+def test_dq_rewind_replays_the_same_words(cursors):
+    dq = model.Dq(cursors, 7)
+    dq.words(CONTROLS, 3)
+    mark = dq.snapshot()
+    q, obs = dq.words(CONTROLS, 20)
+    dq.words(dict(CONTROLS, dly=40, pattern="marker"), 7)
+    dq.rewind(mark)
+    again, again_obs = dq.words(CONTROLS, 20)
+    assert np.array_equal(q, again) and np.array_equal(obs, again_obs)
+    assert not np.array_equal(q, dq.words(CONTROLS, 20)[0])
+
+
+def test_dq_resume_takes_back_unused_words(cursors):
+    made = model.Dq(cursors, 7, divider_phase=1)
+    used = model.Dq(cursors, 7, divider_phase=1)
+    mark = made.snapshot()
+    q, _ = made.words(CONTROLS, 12)
+    used.words(CONTROLS, 6)
+    made.resume(mark, CONTROLS, 6, q[5, 7])
+    later = dict(CONTROLS, dly=50)
+    assert np.array_equal(made.words(later, 9)[0], used.words(later, 9)[0])
+    assert made.position == used.position and made.previous == used.previous
+
+
+@pytest.mark.parametrize("phase, pairs", [(0, 1), (2, 3), (3, 40)])
+@pytest.mark.parametrize("change", [{}, {"pattern": "marker"}, {"cal_en": 1}])
+def test_dq_pairs_made_at_once_equal_pair_by_pair(cursors, phase, pairs, change):
+    controls = dict(CONTROLS, ck_sel=1, **change)
+    whole = model.Dq(cursors, 3, offset_mv=(4, -3, 2, 0), divider_phase=phase)
+    pieces = model.Dq(cursors, 3, offset_mv=(4, -3, 2, 0), divider_phase=phase)
+    made = whole.paired_words(controls, pairs)
+    parts = [pieces.sampled_words(controls, 2) for _ in range(pairs)]
+    for got, wanted in zip(made, zip(*parts)):
+        assert np.array_equal(got, np.concatenate(wanted))
+    assert whole.random.bit_generator.state == pieces.random.bit_generator.state
+    assert np.array_equal(whole.words(CONTROLS, 5)[0], pieces.words(CONTROLS, 5)[0])
+
+
+def test_dq_retuned_decides_the_same_samples_again(cursors):
+    dq = model.Dq(cursors, 7, divider_phase=2)
+    q, obs, samples = dq.sampled_words(CONTROLS, 10)
+    assert samples.shape == (10, 8)
+    previous = model.Dq(cursors, 7, divider_phase=2)
+    previous.words(CONTROLS, 3)
+    again, again_obs = dq.retuned(CONTROLS, samples[3:], previous.previous)
+    assert np.array_equal(again, q[3:]) and np.array_equal(again_obs, obs[3:])
+    assert dq.previous == q[-1, 7]
+    ones = dq.retuned(dict(CONTROLS, codes=[6, 6, 6, 6]), samples, 0)[0].sum()
+    zeros = dq.retuned(dict(CONTROLS, codes=[58, 58, 58, 58]), samples, 0)[0].sum()
+    assert zeros < q.sum() < ones
 
 
 def test_dq_word_order_with_the_marker(cursors):
