@@ -70,8 +70,11 @@ def bit_source(name, node, bits, high, low=0.0, start=START, period=UI):
 # Far end and channel
 # ------------------------------------------------------------------------------
 
-def far_end(corner, victim, aggressor1, aggressor2, strobe_bits=None):
-    """POD drivers on the victim, the aggressors and DQS, through the channels."""
+def far_end(corner, victim, aggressor1, aggressor2, strobe_bits=None, skews=(0.0, 0.0)):
+    """POD drivers on the victim, the aggressors and DQS, through the channels.
+
+    skews delays the two aggressors' streams against the victim, in seconds.
+    """
     down, up = DRIVER_LEGS[corner["process"] or "tt"]
     legs = f"legs={down} legs_up={up}"
     vdd = corner["vdd"]
@@ -79,8 +82,8 @@ def far_end(corner, victim, aggressor1, aggressor2, strobe_bits=None):
     if victim is not None:
         lines += [
             bit_source("data_v", "data_v", victim, vdd),
-            bit_source("data_a1", "data_a1", aggressor1, vdd),
-            bit_source("data_a2", "data_a2", aggressor2, vdd),
+            bit_source("data_a1", "data_a1", aggressor1, vdd, start=START + skews[0]),
+            bit_source("data_a2", "data_a2", aggressor2, vdd, start=START + skews[1]),
             f"xdrv_v  data_v  vddq dram_v  vddq 0 pod_driver {legs}",
             f"xdrv_a1 data_a1 vddq dram_a1 vddq 0 pod_driver {legs}",
             f"xdrv_a2 data_a2 vddq dram_a2 vddq 0 pod_driver {legs}",

@@ -75,12 +75,12 @@ def offset_search(corner, folder):
     deck = clocked_deck(corner, "offset search", CAL_CYCLES + 2, cal_en="vdd")
     vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
     codes = [0, 0, 0, 0]
-    with spice.Session(deck, folder, "offset") as session:
+    with spice.Session(deck, folder, "offset", f"5p {stop:.4e}") as session:
         session.command("save " + " ".join(vectors))
         for bit in reversed(range(6)):
             trial = [code + (1 << bit) for code in codes]
             data = folder / f"offset_{bit}.txt"
-            session.command(*decks.slicer_code_alters(trial, vdd), f"tran 5p {stop:.4e}",
+            session.command(*decks.slicer_code_alters(trial, vdd), "run",
                             f"wrdata {data} " + " ".join(vectors))
             wave = waveform.read_wrdata(data, vectors)
             for index in range(4):
@@ -163,10 +163,10 @@ def aperture(corner, folder):
               f"{UI:.4e} {2 * stop:.4e})\nrdin pad_src pad {decks.SOURCE_OHM}\n")
     deck = clocked_deck(corner, "aperture search", APERTURE_CYCLES, pad_source=source)
     vectors = ["v(xlane.clk_e)", "v(xlane.clk_o)", *SLICERS]
-    with spice.Session(deck, folder, "aperture") as session:
+    with spice.Session(deck, folder, "aperture", f"2p {stop:.4e}") as session:
         session.command("save " + " ".join(vectors))
         data = folder / "aperture_clock.txt"
-        session.command(f"tran 2p {stop:.4e}", f"wrdata {data} " + " ".join(vectors))
+        session.command("run", f"wrdata {data} " + " ".join(vectors))
         wave = waveform.read_wrdata(data, vectors)
         time = wave["time"]
         rise_e = waveform.crossings(time, wave["v(xlane.clk_e)"], vdd / 2, "rising")
@@ -184,7 +184,7 @@ def aperture(corner, folder):
             data = folder / f"aperture_{step}.txt"
             session.command(f"alter @vdin[pulse] = [ {low_level:.5f} {high_level:.5f} {rise_at:.5e} "
                             f"20p 20p {width:.5e} {2 * stop:.4e} ]",
-                            f"tran 2p {stop:.4e}", f"wrdata {data} " + " ".join(vectors))
+                            "run", f"wrdata {data} " + " ".join(vectors))
             wave = waveform.read_wrdata(data, vectors)
             time = wave["time"]
             seen_e = np.mean([waveform.interpolate(time, wave[SLICERS[k]], edge_e + 1.5 * UI)

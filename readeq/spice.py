@@ -101,16 +101,38 @@ def corner():
     }
 
 
-SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12", "set wr_singlescale",
-            "set wr_vecnames", "option numdgt=10"]
+# Breakpoint floor
+# This ngspice build keeps source breakpoints down to 1e-10 of the maximum
+# step (0.5 zs at 5 ps), finer than the rounding of its own time sum. A source
+# corner that falls on the time grid is then reached by a zeptosecond step, at
+# which the kit's device charges no longer converge ('Timestep too small').
+# A 1 fs floor moves no corner by more than 1 fs. ngspice honours minbreak only
+# in the deck's own .tran card run by `run`, because a typed tran command copies
+# every other option but this one.
+MIN_BREAK = "1e-15"
+
+SETTINGS = ["set num_threads=1", "option klu", "option rshunt=1e12",
+            f"option minbreak={MIN_BREAK}", "set wr_singlescale", "set wr_vecnames",
+            "option numdgt=10"]
+
+
+def transient_card(run_lines):
+    """The run lines with their tran line made a .tran card and `run`."""
+    cards = [line for line in run_lines if line.split()[:1] == ["tran"]]
+    if len(cards) > 1:
+        raise ValueError("a deck holds one transient")
+    lines = ["run" if line in cards else line for line in run_lines]
+    return ["." + card for card in cards], lines
 
 
 def control(run_lines, save):
     """A control block that runs once and writes the named vectors."""
+    cards, lines = transient_card(run_lines)
     return "\n".join([
+        *cards,
         ".control",
         *SETTINGS,
-        *run_lines,
+        *lines,
         *save,
         "quit 0",
         ".endc",
@@ -162,11 +184,15 @@ class Session:
     time step; searches therefore alter sources between runs in one session.
     """
 
-    def __init__(self, deck, folder, name):
+    def __init__(self, deck, folder, name, transient):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         self.path = folder / f"{name}.sp"
-        self.path.write_text(deck)
+        # the transient is the deck's own card, so `run` keeps minbreak
+        body, end, tail = deck.rpartition(".end")
+        if not end or tail.strip():
+            raise SimulationError(f"{self.path}: the deck does not close with .end")
+        self.path.write_text(f"{body}.tran {transient}\n.end\n")
         self.log = open(folder / f"{name}.log", "w")
         self.slot = take_slot()
         self.process = subprocess.Popen(["ngspice", "-p", self.path.name], cwd=folder,
@@ -177,6 +203,8 @@ class Session:
 
     def command(self, *lines):
         """Send commands and return what ngspice printed, or raise on an error."""
+        if any(line.split()[:1] == ["tran"] for line in lines):
+            raise ValueError("a session runs its own .tran card with `run`")
         self.marks += 1
         mark = f"end_of_command_{self.marks}"
         try:

@@ -4,7 +4,8 @@
 
 import pytest
 
-from readeq.spice import fatal_line, printed_figures, slot_count, slot_limit
+from readeq.spice import (MIN_BREAK, Session, SimulationError, control, fatal_line,
+                          printed_figures, slot_count, slot_limit, transient_card)
 
 LOG = """Circuit: * offset search
 Warning: singular matrix:  check node dqs_c
@@ -57,3 +58,36 @@ def test_slot_limit_by_cores_memory_and_request(cpus, memory_gb, requested, slot
 def test_slot_count_follows_the_request(monkeypatch):
     monkeypatch.setenv("READEQ_SLOTS", "1")
     assert slot_count() == 1
+
+
+def test_transient_becomes_the_deck_card():
+    text = control(["save v(pad)", "tran 5p 6.6000e-08", "wrdata out.txt v(pad)"], [])
+    lines = text.splitlines()
+    assert lines[0] == ".tran 5p 6.6000e-08"
+    assert lines.index("run") == lines.index("wrdata out.txt v(pad)") - 1
+    assert not any(line.startswith("tran") for line in lines)
+    assert f"option minbreak={MIN_BREAK}" in lines[:lines.index("run")]
+
+
+def test_control_without_a_transient_keeps_its_lines():
+    assert transient_card(["op", "print all"]) == ([], ["op", "print all"])
+
+
+def test_two_transients_in_one_deck_are_refused():
+    with pytest.raises(ValueError):
+        control(["tran 5p 1n", "tran 2p 1n"], [])
+
+
+def test_minimum_breakpoint_sits_between_rounding_and_the_step():
+    assert 1e-19 < float(MIN_BREAK) <= 1e-15
+
+
+def test_session_refuses_a_typed_transient():
+    session = Session.__new__(Session)
+    with pytest.raises(ValueError):
+        session.command("alter vdin dc=0.9", "tran 2p 1n")
+
+
+def test_session_needs_a_closed_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        Session("* open deck\nr1 a 0 1k\n", tmp_path, "open", "5p 1n")
