@@ -18,7 +18,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readeq import decks, lane, spice, waveform
+from readeq import decks, lane, spice
 from readeq.decks import START, UI
 
 STEP = 5e-12
@@ -38,19 +38,16 @@ def body(corner):
 
 
 def run(corner, folder):
-    """Figures of the run: time points, smallest step and the aggressor's crosstalk."""
+    """Figures of the run: its time points and its smallest step."""
     stop = START + BITS * UI
     wave = lane.simulate(corner, "aggressor edge off the grid", body(corner),
                          f"tran {STEP * 1e12:g}p {stop:.4e}", ["v(pad)"], Path(folder), "offgrid")
-    time, pad = wave["time"], wave["v(pad)"]
+    time = wave["time"]
     if len(time) < stop / STEP or time[-1] < stop * (1 - 1e-9):
         raise spice.SimulationError(f"the run ended at {time[-1]:.4e} s, short of {stop:.4e} s")
-    quiet = waveform.interpolate(time, pad, START + (AGGRESSOR_BIT - 1) * UI)
-    window = time > START + AGGRESSOR_BIT * UI
     return {
         "points": len(time),
         "smallest_step_fs": float(np.diff(time).min() * 1e15),
-        "crosstalk_mv": float(np.max(np.abs(pad[window] - quiet)) * 1e3),
     }
 
 
