@@ -289,3 +289,64 @@ period away from it. The 5 ps lane transient at the slow corner, run on
 gives 0 errors in 148 bits at one depth for both halves, and at typical 0
 in 144. A word clock that close to a data clock edge is the race of the
 design review's finding L6 seen from the outside.
+
+23. Source corners on the time grid
+===================================
+
+The pulse-response deck stopped with 'Timestep too small' when the first
+aggressor's stream was delayed by 2.5 ps, at that aggressor's first corner
+(25.9775 ns at typical) and with a dac6 filter capacitor named as the node.
+Delays of 1.3 ps on the first aggressor and 2.7 ps on the second ran.
+
+With a 5 ps maximum step ngspice leaves each source corner by steps of 0.5,
+1, 2 and 4 ps and then takes exact 5 ps steps while the circuit is quiet, so
+its time points lie 2.5 ps off every corner it has passed. A later corner an
+odd multiple of 2.5 ps away lies on a time point in exact arithmetic. The
+time is a running sum, and after a few thousand steps its rounding leaves the
+time point about 1e-21 s short of the corner. This ngspice build (with
+XSPICE) keeps breakpoints down to 1e-10 of the maximum step, 5e-22 s here,
+and so steps 1e-21 s to reach the corner. At such a step the kit devices'
+charges do not converge, the step is cut to its minimum of 5e-23 s and the
+run stops. The node named is whichever fails to converge first, the filter
+capacitor of dac2 or dac3 in the runs here, so it moves between runs. Corner
+times printed with six digits are exact multiples of 0.1 ps, so more digits
+would change nothing, and two sources' corners 3 fs apart ran with 0.2 fs
+steps. Runs without KLU were not tried.
+
+Every transient now runs with option minbreak=1e-15 (readeq/spice.py), which
+drops a corner lying within 1 fs after a time point and merges corners
+closer than 1 fs. The source is still evaluated exactly at every time point,
+so a corner is missed by 1 fs at most. ngspice applies minbreak only to the
+deck's own .tran card run with `run`, because a tran command typed in the
+control block copies every option except this one. The batch decks therefore
+write their transient as a card, and a session is opened with its transient
+and sends `run` after each alter. The case is tests/cases/offgrid_edges.py
+(victim and second aggressor on the grid, first aggressor 2.5 ps late,
+26.6 ns of lane), and tests/test_breakpoints.py checks the floor and a
+session's run on small decks.
+
+The runs below were made on 20 December 2026 with the corner files of the
+clean-clone CI run of e8fd0fa, at typical unless a corner is given. The cut
+down deck is the pulse deck shortened to 2.875 ns, with one bit on each line.
+
+=================================  ===============  ===============================
+Deck                               Floor            Result
+=================================  ===============  ===============================
+Pulse deck, aggressors +1.3/+2.7   none             ran, 13243 points
+Pulse deck, aggressor 1 +2.5 ps    none             stopped at 25.9775 ns
+Cut down, corner 1e-21 s late      none             stopped at 1.6225 ns
+Cut down, corner 1e-21 s late      1 fs, typed tran stopped at 1.6225 ns
+Cut down, corner 1e-21 s late      1 fs             ran, 595 points
+Cut down, aggressors +3/+6 fs      none             ran, smallest step 0.19 fs
+offgrid_edges                      none             stopped at 25.3525 ns
+offgrid_edges                      1 fs             ran, 5345 points
+offgrid_edges, ss_125C_1v71        1 fs             ran, 5345 points
+offgrid_edges, ff_n40C_1v89        1 fs             FF_RESULT
+Pulse deck, aggressor 1 +2.5 ps    1 fs             S25_RESULT
+=================================  ===============  ===============================
+
+The pulse deck on the grid with the floor, against the CI run without it,
+kept the same 13244 time points. Its pulse responses agree within 0.15 uV, and
+its low level and vref within 0.01 uV. The raw pad waveform differs by up to
+0.18 mV only in the settling between 0.78 and 2.8 ns, before the first edge
+and outside every response window.
