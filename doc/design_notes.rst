@@ -305,9 +305,9 @@ odd multiple of 2.5 ps away lies on a time point in exact arithmetic. The
 time is a running sum, and after a few thousand steps its rounding leaves the
 time point about 1e-21 s short of the corner. This ngspice build (with
 XSPICE) keeps breakpoints down to 1e-10 of the maximum step, 5e-22 s here,
-and so steps 1e-21 s to reach the corner. At such a step the kit devices'
-charges do not converge, the step is cut to its minimum of 5e-23 s and the
-run stops. The node named is whichever fails to converge first, the filter
+and so steps 1e-21 s to reach the corner. At such a step the Newton
+iteration on the kit devices does not converge, the step is cut to its
+minimum of 5e-23 s and the run stops. The node named is whichever fails to converge first, the filter
 capacitor of dac2 or dac3 in the runs here, so it moves between runs. Corner
 times printed with six digits are exact multiples of 0.1 ps, so more digits
 would change nothing, and two sources' corners 3 fs apart ran with 0.2 fs
@@ -322,8 +322,9 @@ control block copies every option except this one. The batch decks therefore
 write their transient as a card, and a session is opened with its transient
 and sends `run` after each alter. The case is tests/cases/offgrid_edges.py
 (victim and second aggressor on the grid, first aggressor 2.5 ps late,
-26.6 ns of lane), and tests/test_breakpoints.py checks the floor and a
-session's run on small decks.
+26.6 ns of lane). It costs about 5 CPU-minutes a corner, too much for CI,
+so its runs are recorded below. tests/test_breakpoints.py, which needs
+ngspice but no kit, checks the floor and a session's run on small decks.
 
 The runs below were made on 20 December 2026 with the corner files of the
 clean-clone CI run of e8fd0fa, at typical unless a corner is given. The cut
@@ -341,7 +342,7 @@ Cut down, aggressors +3/+6 fs      none             ran, smallest step 0.19 fs
 offgrid_edges                      none             stopped at 25.3525 ns
 offgrid_edges                      1 fs             ran, 5345 points
 offgrid_edges, ss_125C_1v71        1 fs             ran, 5345 points
-offgrid_edges, ff_n40C_1v89        1 fs             FF_RESULT
+offgrid_edges, ff_n40C_1v89        1 fs             ran, 5345 points
 Pulse deck, aggressor 1 +2.5 ps    1 fs             S25_RESULT
 =================================  ===============  ===============================
 

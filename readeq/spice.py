@@ -105,7 +105,7 @@ def corner():
 # This ngspice build keeps source breakpoints down to 1e-10 of the maximum
 # step (0.5 zs at 5 ps), finer than the rounding of its own time sum. A source
 # corner that falls on the time grid is then reached by a zeptosecond step, at
-# which the kit's device charges no longer converge ('Timestep too small').
+# which Newton iteration on the kit devices fails ('Timestep too small').
 # A 1 fs floor moves no corner by more than 1 fs. ngspice honours minbreak only
 # in the deck's own .tran card run by `run`, because a typed tran command copies
 # every other option but this one.
