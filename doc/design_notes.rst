@@ -330,21 +330,21 @@ The runs below were made on 20 December 2026 with the corner files of the
 clean-clone CI run of e8fd0fa, at typical unless a corner is given. The cut
 down deck is the pulse deck shortened to 2.875 ns, with one bit on each line.
 
-=================================  ===============  ===============================
-Deck                               Floor            Result
-=================================  ===============  ===============================
-Pulse deck, aggressors +1.3/+2.7   none             ran, 13243 points
-Pulse deck, aggressor 1 +2.5 ps    none             stopped at 25.9775 ns
-Cut down, corner 1e-21 s late      none             stopped at 1.6225 ns
-Cut down, corner 1e-21 s late      1 fs, typed tran stopped at 1.6225 ns
-Cut down, corner 1e-21 s late      1 fs             ran, 595 points
-Cut down, aggressors +3/+6 fs      none             ran, smallest step 0.19 fs
-offgrid_edges                      none             stopped at 25.3525 ns
-offgrid_edges                      1 fs             ran, 5345 points
-offgrid_edges, ss_125C_1v71        1 fs             ran, 5345 points
-offgrid_edges, ff_n40C_1v89        1 fs             ran, 5345 points
-Pulse deck, aggressor 1 +2.5 ps    1 fs             S25_RESULT
-=================================  ===============  ===============================
+================================  ================  ==========================
+Deck                              Floor             Result
+================================  ================  ==========================
+Pulse deck, aggressors +1.3/+2.7  none              ran, 13243 points
+Pulse deck, aggressor 1 +2.5 ps   none              stopped at 25.9775 ns
+Cut down, corner 1e-21 s late     none              stopped at 1.6225 ns
+Cut down, corner 1e-21 s late     1 fs, typed tran  stopped at 1.6225 ns
+Cut down, corner 1e-21 s late     1 fs              ran, 595 points
+Cut down, aggressors +3/+6 fs     none              ran, smallest step 0.19 fs
+offgrid_edges                     none              stopped at 25.3525 ns
+offgrid_edges                     1 fs              ran, 5345 points
+offgrid_edges, ss_125C_1v71       1 fs              ran, 5345 points
+offgrid_edges, ff_n40C_1v89       1 fs              ran, 5345 points
+Pulse deck, aggressor 1 +2.5 ps   1 fs              ran, 13232 points
+================================  ================  ==========================
 
 The pulse deck on the grid with the floor, against the CI run without it,
 kept the same 13244 time points. Its pulse responses agree within 0.15 uV, and
