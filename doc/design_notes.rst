@@ -346,8 +346,10 @@ offgrid_edges, ff_n40C_1v89       1 fs              ran, 5345 points
 Pulse deck, aggressor 1 +2.5 ps   1 fs              ran, 13232 points
 ================================  ================  ==========================
 
-The pulse deck on the grid with the floor, against the CI run without it,
-kept the same 13244 time points. Its pulse responses agree within 0.15 uV, and
-its low level and vref within 0.01 uV. The raw pad waveform differs by up to
-0.18 mV only in the settling between 0.78 and 2.8 ns, before the first edge
-and outside every response window.
+The pulse deck on the grid was run at typical by the old path (typed tran,
+no floor) and by the new one. Both wrote identical waveform files, 13244
+time points with every value equal to the tenth digit, so the pulse
+responses do not move. Against the CI run's own waveform, both differ by up
+to 0.18 mV only in the settling between 0.78 and 2.8 ns, before the first
+edge and outside every response window, and the pulse responses agree
+within 0.15 uV.
