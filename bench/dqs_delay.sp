@@ -61,6 +61,11 @@ cwire2  out   0 5f                                 $ wire, about 40 um
 * ------------------------------------------------------------------------------
 * The second edges are measured. clk_o starts high, so its second rise follows
 * the second fall of in. The 10 ps step keeps the step error under 1 ps.
+* Each transient stops about 450 ps after the slow corner's second rise of
+* clk_o, which comes 15.2 ps later for each code (4.82 ns at code 0), and
+* never later than 7 ns. The time points up to the stop are those of a
+* longer run, so the figures do not change, and an edge beyond the stop
+* fails its measure.
 .control
 set num_threads=1
 option numdgt=7
@@ -71,6 +76,12 @@ let code_list  = vector(128)
 let delay_even = vector(128)
 let delay_odd  = vector(128)
 let failed = 0
+let stop_base  = 5.3e-9
+let stop_slope = 15e-12
+let stop_most  = 7e-9
+let stop = 0
+let margin = 1
+save v(vdd) v(in) v(clk_e) v(clk_o)
 
 * The code bits move by alter on their sources, so the netlist is parsed
 * once for the whole sweep.
@@ -90,7 +101,8 @@ while code < 128
     let weight = weight / 2
     let bit = bit - 1
   end
-  tran 10p 7n
+  let stop = min(stop_most, stop_base + stop_slope*code)
+  tran 10p $&stop
 
   let mid = 0.5*v(vdd)[0]
   let in_rise = -1
@@ -105,6 +117,7 @@ while code < 128
     echo "dqs_delay: measure failed at code $&code"
     let failed = 1
   end
+  let margin = min(margin, min(stop - odd_rise, stop - even_rise))
   let code_list[code]  = code
   let delay_even[code] = even_rise - in_rise
   let delay_odd[code]  = odd_rise - in_fall
@@ -136,5 +149,7 @@ echo "max_step_ps = $&max_step_ps"
 echo "min_step_ps = $&min_step_ps"
 echo "step_typ_ps = $&step_typ_ps"
 echo "dcd_ps = $&dcd_ps"
+let stop_margin_ps = 1e12*margin
+echo "stop_margin_ps = $&stop_margin_ps"
 .endc
 .end

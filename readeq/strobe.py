@@ -1,0 +1,386 @@
+# ------------------------------------------------------------------------------
+# strobe.py                Strobe path and channel block decks
+# ------------------------------------------------------------------------------
+
+import math
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from readeq import decks, sampling, spice, waveform
+from readeq.decks import START, UI
+
+PERIOD = 2 * UI
+
+# ------------------------------------------------------------------------------
+# Strobe table settings
+# ------------------------------------------------------------------------------
+
+PREAMBLE = 3                # strobe periods ahead of the first measured edge
+SETUP = 150e-12             # code change to the measured edge at the line input
+CLEAR = 75e-12              # falling partner past the last changed load to the next change
+CODE_EDGE = 50e-12
+PILOT_STEP = 10e-12
+ANCHOR_HOLD = 4
+ANCHOR_TAIL = 2
+SWEEP_TAIL = 1
+SPLIT = 4
+SWEEP_STEP = 5e-12
+ANCHOR_STEP = 5e-12
+CODES = 128
+
+# Last line node that the loads of each group of code bits reach in
+# dqs_delay, and the way a falling strobe edge crosses it. Bits 0 to 2 load
+# n1 to n5 and bit 3 n7 to n11; the upper bits go through the decoder, whose
+# gates can glitch, so a change there waits for the whole line.
+REACH = (
+    (3, "v(xdly.n5)",   "rising"),
+    (4, "v(xdly.n11)",  "rising"),
+    (7, "v(strobe_d)",  "falling"),
+)
+
+
+# ------------------------------------------------------------------------------
+# Deck pieces
+# ------------------------------------------------------------------------------
+
+def path_deck(corner, strobe_bits, delay_source, title, through_channel, loads):
+    """The strobe path fed by DQS through the channel or by CK, with its loads."""
+    if through_channel:
+        body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
+        body += decks.strobe_path("0", "0", loads)
+        return decks.preamble(corner, title) + body + delay_source
+    body = decks.bit_source("ck", "ck", strobe_bits, corner["vdd"])
+    body += decks.neighbour("t", "dqs_t") + "\n" + decks.neighbour("c", "dqs_c") + "\n"
+    body += decks.strobe_path("ck", "vdd", loads)
+    return decks.preamble(corner, title, channel=False) + body + delay_source
+
+
+def line_deck(corner, strobe_bits, delay_source, title):
+    """CK straight into the delay line, with clk_gen and the quad as its load.
+
+    The receiver ahead of the line and the deserialisers' clock pins add
+    the same delay at every code, and the anchor run holds both.
+    """
+    path = decks.strobe_path("0", "0", "quad")
+    body = decks.bit_source("ck", "strobe", strobe_bits, corner["vdd"]) + path[path.index("\nxdly"):]
+    return decks.preamble(corner, title, channel=False) + body + delay_source
+
+
+def code_source(codes, changes, stop, vdd):
+    """Seven PWL code bits, each change centred on its instant."""
+    source = ""
+    for bit in reversed(range(7)):
+        levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        points = [(0.0, levels[0])]
+        for k, change in enumerate(changes, start=1):
+            points += [(change - CODE_EDGE / 2, levels[k - 1]), (change + CODE_EDGE / 2, levels[k])]
+        points.append((stop, levels[-1]))
+        source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)
+    return source
+
+
+# ------------------------------------------------------------------------------
+# Schedule and its check
+# ------------------------------------------------------------------------------
+
+def reach(old, new):
+    """Index into REACH for a change of code, the last entry for the last code."""
+    if new is None:
+        return len(REACH) - 1
+    changed = (int(old) ^ int(new)).bit_length()
+    if changed == 0:
+        raise ValueError(f"code {old} follows itself")
+    return next(index for index, (limit, _, _) in enumerate(REACH) if changed <= limit)
+
+
+def measured_edges(holds):
+    """Index of the measured strobe period of each code, from the periods each holds."""
+    holds = np.asarray(holds, dtype=int)
+    if len(holds) == 0 or np.any(holds < 1):
+        raise ValueError("every code must hold at least one strobe period")
+    return PREAMBLE - 1 + np.concatenate([[0], np.cumsum(holds[:-1])])
+
+
+def hold_periods(codes, occupancy):
+    """Strobe periods each code must hold before the next one is set.
+
+    occupancy: seconds from a measured rising edge at the line input to its
+    falling partner at each REACH node, at code 127, which loads every node
+    most. A code is held until the partner has passed the last load that
+    the next change switches, and the next code is set SETUP ahead of its
+    own edge.
+    """
+    occupancy = np.asarray(occupancy, dtype=float)
+    if occupancy.shape != (len(REACH),) or not np.all(np.isfinite(occupancy)) \
+            or np.any(occupancy <= 0):
+        raise ValueError(f"line occupancy must be {len(REACH)} positive times")
+    holds = []
+    for k, code in enumerate(codes):
+        following = codes[k + 1] if k + 1 < len(codes) else None
+        busy = occupancy[reach(code, following)]
+        holds.append(math.ceil((SETUP + busy + CLEAR) / PERIOD - 1e-9))
+    return np.array(holds)
+
+
+def check_schedule(changes, entries, exits):
+    """Raise unless every code change falls while the line holds no measured edge.
+
+    entries: the measured rising edge of each code from the second on, at
+    the line input; exits: the previous code's falling partner at the last
+    node that the change switches.
+    """
+    changes, entries, exits = (np.asarray(values, dtype=float) for values in (changes, entries, exits))
+    if not len(changes) == len(entries) == len(exits):
+        raise ValueError("changes, entries and exits differ in length")
+    early = np.flatnonzero(changes + CODE_EDGE / 2 > entries)
+    late = np.flatnonzero(changes - CODE_EDGE / 2 < exits)
+    if len(early):
+        raise spice.SimulationError(f"change {early[0] + 1} comes after its edge entered the line")
+    if len(late):
+        raise spice.SimulationError(f"change {late[0] + 1} comes before the edges ahead of it left")
+
+
+# ------------------------------------------------------------------------------
+# One run of the strobe path
+# ------------------------------------------------------------------------------
+
+def picoseconds(step):
+    """A time step as SPICE writes it, in whole picoseconds."""
+    if step <= 0 or abs(step * 1e12 - round(step * 1e12)) > 1e-6:
+        raise ValueError(f"time step {step} s is not a whole number of picoseconds")
+    return f"{round(step * 1e12)}p"
+
+
+def edges_after_start(time, values, threshold, direction):
+    found = waveform.crossings(time, values, threshold, direction)
+    return found[found > START]
+
+
+def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="all",
+             tail=ANCHOR_TAIL, primer=None):
+    """Edges of the strobe path for each code, with the strobe running throughout.
+
+    feed is "dqs" (DQS through the channel), "ck" (CK into dqs_rx) or "line"
+    (CK straight into the delay line). The first code is held for the
+    preamble, where the n-th clock edge belongs to the n-th strobe edge.
+    Each later code is set SETUP before its measured edge enters the line.
+    Each measured edge is then the clock edge nearest the previous code's
+    delay, which a step far below one UI keeps unambiguous.
+
+    A primer code is held from the operating point until just before the
+    first strobe edge enters the line.
+    """
+    vdd = corner["vdd"]
+    measured = measured_edges(holds)
+    periods = int(measured[-1]) + int(holds[-1]) + tail
+    bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
+    launches = START + 2 * UI + PERIOD * np.arange(periods)
+    stop = START + len(bits) * UI
+    changes = launches[measured[1:]] + entry - SETUP
+    if primer is None:
+        source = code_source(codes, changes, stop, vdd)
+    else:
+        source = code_source([primer, *codes], [launches[0] + entry - SETUP, *changes], stop, vdd)
+    title = "strobe path at fixed codes"
+    if feed == "line":
+        deck = line_deck(corner, bits, source, title)
+    else:
+        deck = path_deck(corner, bits, source, title, feed == "dqs", loads)
+    # the anchors save what they always have, which keeps their time points
+    vectors = ["v(strobe)", "v(clk_e)", "v(clk_o)"]
+    if feed == "line":
+        vectors += [node for _, node, _ in REACH]
+    vectors = {"dqs": ["v(dqs_t)", "v(dqs_c)"], "ck": ["v(ck)"], "line": []}[feed] + vectors
+    data = folder / f"{name}.txt"
+    control = ["save " + " ".join(vectors), f"tran {picoseconds(step)} {stop:.4e}",
+               f"wrdata {data} " + " ".join(vectors)]
+    spice.run(deck + "\n" + spice.control(control, []) + "\n.end\n", folder, name)
+    wave = waveform.read_wrdata(data, vectors)
+    return path_rows(wave, vdd, codes, measured, launches, changes, name)
+
+
+def path_rows(wave, vdd, codes, measured, launches, changes, name):
+    """Rows of code, clock delays from launch and from the pad, line entry, and
+    the occupancy up to each REACH node.
+
+    A run of one code needs no line nodes, and its occupancy is left NaN.
+    """
+    time = wave["time"]
+    inside = all(node in wave for _, node, _ in REACH)
+    if not inside and len(codes) > 1:
+        raise spice.SimulationError(f"{name}: no line nodes to check the code changes against")
+    if "v(dqs_t)" in wave:
+        pad = wave["v(dqs_t)"] - wave["v(dqs_c)"]
+    elif "v(ck)" in wave:
+        pad = wave["v(ck)"] - vdd / 2
+    else:
+        pad = wave["v(strobe)"] - vdd / 2
+
+    found = {}
+    for key, values, threshold in (("pad", pad, 0.0), ("line", wave["v(strobe)"], vdd / 2)):
+        for direction in ("rising", "falling"):
+            found[key, direction] = edges_after_start(time, values, threshold, direction)
+            if len(found[key, direction]) < measured[-1] + 1:
+                raise spice.SimulationError(f"{name}: {len(found[key, direction])} {key} "
+                                            f"{direction} edges, {measured[-1] + 1} needed")
+    clocks = {"rising": edges_after_start(time, wave["v(clk_e)"], vdd / 2, "rising"),
+              "falling": edges_after_start(time, wave["v(clk_o)"], vdd / 2, "rising")}
+    try:
+        tracked = {direction: sampling.track_edges(found["line", direction], clocks[direction],
+                                                   measured, 0.4 * UI)
+                   for direction in ("rising", "falling")}
+        passed = np.full((len(codes), len(REACH)), np.nan)
+        if inside:
+            passed = np.column_stack([
+                sampling.track_edges(found["line", "falling"],
+                                     edges_after_start(time, wave[node], vdd / 2, direction),
+                                     measured, 0.4 * UI)
+                for _, node, direction in REACH])
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    entries = found["line", "rising"][measured]
+    exits = [passed[k, reach(codes[k], codes[k + 1])] for k in range(len(codes) - 1)]
+    check_schedule(changes, entries[1:], exits)
+
+    rows = []
+    for k, code in enumerate(codes):
+        index = measured[k]
+        rise, fall = tracked["rising"][k], tracked["falling"][k]
+        rows.append((code, rise - launches[index], fall - launches[index] - UI,
+                     rise - found["pad", "rising"][index], fall - found["pad", "falling"][index],
+                     entries[k] - launches[index], *(passed[k] - entries[k])))
+    return np.array(rows)
+
+
+# ------------------------------------------------------------------------------
+# Strobe table
+# ------------------------------------------------------------------------------
+
+def split_codes(holds, count):
+    """Consecutive runs of codes with about equal strobe periods in each."""
+    total = np.cumsum(holds)
+    bounds = [int(np.argmin(np.abs(total - total[-1] * part / count))) + 1 for part in range(1, count)]
+    return [group for group in np.split(np.arange(len(holds)), bounds) if len(group)]
+
+
+def assemble(anchor, sweep):
+    """Table columns from the code-0 anchor and the swept change with code.
+
+    anchor: one row of the DQS-fed path with every load at code 0; sweep:
+    the swept rows of every code, in code order and starting at code 0.
+    """
+    anchor, sweep = np.asarray(anchor, dtype=float), np.asarray(sweep, dtype=float)
+    if sweep.ndim != 2 or sweep.shape[0] != CODES or sweep.shape[1] < 3:
+        raise ValueError(f"sweep must have {CODES} rows of at least three columns")
+    if not np.array_equal(sweep[:, 0], np.arange(CODES)):
+        raise ValueError("sweep rows are not codes 0 to 127 in order")
+    if anchor.ndim != 1 or len(anchor) < 5 or anchor[0] != 0:
+        raise ValueError("the anchor must be a code-0 row of five columns or more")
+    if not np.all(np.isfinite(sweep[:, :3])) or not np.all(np.isfinite(anchor[:5])):
+        raise ValueError("table inputs hold a value that is not finite")
+    table = np.zeros((CODES, 5))
+    table[:, 0] = sweep[:, 0]
+    for column in (1, 2):
+        table[:, column] = anchor[column] + sweep[:, column] - sweep[0, column]
+        table[:, column + 2] = table[:, column] - (anchor[column] - anchor[column + 2])
+    return table
+
+
+def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
+    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
+
+    DQS through the channel into the whole strobe path with all its loads
+    gives the delays at code 0. The change with the code is swept over every
+    code with CK straight into the line, and a pilot at code 127 sets how
+    long each code is held. A CK run through dqs_rx with every load
+    at code 0 checks that the two feeds meet.
+    """
+    pilot = path_run(corner, folder, [CODES - 1], [ANCHOR_HOLD], 0.0, "strobe_pilot", PILOT_STEP,
+                     "line", tail=SWEEP_TAIL)[0]
+    entry, occupancy = pilot[5], pilot[6:]
+    groups = split_codes(hold_periods(np.arange(CODES), occupancy), split)
+    with ThreadPoolExecutor(len(groups) + 2) as pool:
+        via_dqs = pool.submit(path_run, corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs",
+                              ANCHOR_STEP, "dqs")
+        via_ck = pool.submit(path_run, corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_ck",
+                             ANCHOR_STEP, "ck")
+        # Each run starts at code 127, so that every lower-bit load has been
+        # connected once before it is measured. A load never connected keeps
+        # the operating point's voltage on its gate, and the first connection
+        # then took up to 2 ps off the next rising edge.
+        runs = [pool.submit(path_run, corner, folder, list(map(int, group)),
+                            hold_periods(group, occupancy), entry, f"strobe_{k}", step,
+                            "line", tail=SWEEP_TAIL, primer=CODES - 1)
+                for k, group in enumerate(groups)]
+        sweep = np.concatenate([run.result() for run in runs])
+        via_dqs, via_ck = via_dqs.result()[0], via_ck.result()[0]
+    # both feeds, line input to slicer clock
+    mismatch = abs((via_ck[1] - via_ck[5]) - (via_dqs[1] - via_dqs[5]))
+    return assemble(via_dqs, sweep), mismatch
+
+
+# ------------------------------------------------------------------------------
+# Pulse responses at the slicer input
+# ------------------------------------------------------------------------------
+
+PULSE_BITS = 104
+PULSE_AT = {"victim": 8, "aggressor1": 40, "aggressor2": 72}
+PULSE_SPAN = 30 * UI
+PULSE_GRID = 5e-12
+PULSE_STEP = 5e-12
+
+
+def pad_load():
+    """The DQ pad with its own load: ESD, ODT on, the reference's calibration
+    shunt off, the route and the quad's inputs.
+
+    The quad's clocks are held where the parked strobe path leaves them
+    (clk_e low, clk_o high), so each half's input pair keeps the state it has
+    in a lane with CK parked.
+    """
+    return """
+xpad   pad vdd 0                                            dq_pad
+xodt   pad 0 vdd_odt 0                                      odt
+xvref  vref_e vref_o 0 0 0 0 0 pad vdd 0                    vref_gen
+cw_din pad 0 20f
+xquad  pad vref_e vref_o 0 vdd
++      inj_p3 inj_p2 inj_p1 inj_p0 inj_n3 inj_n2 inj_n1 inj_n0
++      q_e q_o s3 s2 s1 s0 vdd 0                            slicer_quad
+"""
+
+
+def pulse_waves(time, pad, low_at=None):
+    """Single-bit responses on the pulse grid, each from its launch, above the low level."""
+    time, pad = np.asarray(time, dtype=float), np.asarray(pad, dtype=float)
+    if len(time) < 2 or len(time) != len(pad) or np.any(np.diff(time) <= 0):
+        raise ValueError("pad waveform has no usable time axis")
+    grid = np.arange(0, PULSE_SPAN, PULSE_GRID)
+    last = START + max(PULSE_AT.values()) * UI + grid[-1]
+    if time[-1] < last:
+        raise ValueError(f"pad waveform ends at {time[-1]:.4e} s, {last:.4e} s needed")
+    low_at = START + (PULSE_AT["victim"] - 1) * UI if low_at is None else low_at
+    low = float(waveform.interpolate(time, pad, low_at))
+    responses = {name: waveform.interpolate(time, pad, START + position * UI + grid) - low
+                 for name, position in PULSE_AT.items()}
+    return grid, responses, low
+
+
+def pulses(corner, folder, step=PULSE_STEP):
+    """Single-bit responses at the pad over a low background, on the pad deck."""
+    trains = {}
+    for name, position in PULSE_AT.items():
+        bits = np.zeros(PULSE_BITS, dtype=int)
+        bits[position] = 1
+        trains[name] = bits
+    body = decks.far_end(corner, trains["victim"], trains["aggressor1"], trains["aggressor2"])
+    stop = START + PULSE_BITS * UI
+    vectors = ["v(pad)"]
+    data = folder / "pulse.txt"
+    control = ["save " + " ".join(vectors), f"tran {picoseconds(step)} {stop:.4e}",
+               f"wrdata {data} " + " ".join(vectors)]
+    deck = (decks.preamble(corner, "pulse responses at the pad") + body + pad_load() + "\n"
+            + spice.control(control, []) + "\n.end\n")
+    spice.run(deck, folder, "pulse")
+    wave = waveform.read_wrdata(data, vectors)
+    return pulse_waves(wave["time"], wave["v(pad)"])

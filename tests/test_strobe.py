@@ -1,0 +1,252 @@
+# ------------------------------------------------------------------------------
+# test_strobe.py           Strobe table and pad pulse arithmetic tests
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from readeq import strobe
+from readeq.decks import START, UI
+from readeq.spice import SimulationError
+
+PS = 1e-12
+NS = 1e-9
+VDD = 1.8
+EDGE = 20 * PS
+ENTRY = 90 * PS
+
+
+def axis(stop):
+    return np.arange(0.0, stop, PS)
+
+
+def square(time, rises, falls, start_high=False):
+    """Rail-to-rail signal crossing mid-rail at each rise and fall."""
+    points = [(0.0, VDD if start_high else 0.0)]
+    for at, level in sorted([(t, VDD) for t in rises] + [(t, 0.0) for t in falls]):
+        points += [(at - EDGE / 2, VDD - level), (at + EDGE / 2, level)]
+    points.append((time[-1] + 1.0, points[-1][1]))
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+def path_wave(codes, holds, even=lambda code: 2.0 * NS + 10 * PS * code,
+              odd=lambda code: 2.2 * NS + 13 * PS * code, reach=(300 * PS, 550 * PS, 1.9 * NS)):
+    """A line fed straight from CK whose clock delays follow the code in force."""
+    measured = strobe.measured_edges(holds)
+    periods = int(measured[-1]) + int(holds[-1]) + strobe.ANCHOR_TAIL
+    launches = START + 2 * UI + strobe.PERIOD * np.arange(periods)
+    changes = launches[measured[1:]] + ENTRY - strobe.SETUP
+    time = axis(START + (2 + 2 * periods) * UI)
+    rises, falls = launches + ENTRY, launches + UI + ENTRY
+    held = [codes[int(np.searchsorted(changes, rise))] for rise in rises]
+    wave = {"time": time,
+            "v(strobe)": square(time, rises, falls),
+            "v(clk_e)": square(time, [r + even(c) for r, c in zip(rises, held)],
+                               [r + even(c) + UI for r, c in zip(rises, held)]),
+            "v(clk_o)": square(time, [f + odd(c) for f, c in zip(falls, held)],
+                               [f + odd(c) + UI for f, c in zip(falls, held)], start_high=True)}
+    for (_, node, direction), delay in zip(strobe.REACH, reach):
+        if direction == "rising":
+            wave[node] = square(time, falls + delay, rises + delay, start_high=True)
+        else:
+            wave[node] = square(time, rises + delay, falls + delay)
+    return wave, measured, launches, changes
+
+
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
+
+def test_reach_follows_the_highest_changed_bit():
+    assert strobe.reach(0, 1) == 0
+    assert strobe.reach(6, 7) == 0
+    assert strobe.reach(7, 8) == 1
+    assert strobe.reach(15, 16) == 2
+    assert strobe.reach(40, 32) == 1
+    assert strobe.reach(127, None) == 2
+    with pytest.raises(ValueError):
+        strobe.reach(5, 5)
+
+
+def test_measured_edges_step_by_each_hold():
+    assert list(strobe.measured_edges([1, 3, 2])) == [strobe.PREAMBLE - 1, strobe.PREAMBLE,
+                                                      strobe.PREAMBLE + 3]
+    with pytest.raises(ValueError):
+        strobe.measured_edges([2, 0])
+    with pytest.raises(ValueError):
+        strobe.measured_edges([])
+
+
+def test_hold_periods_wait_for_the_node_each_change_reaches():
+    codes = [6, 7, 8, 15, 16]
+    occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
+    # 6 to 7 reaches n5, 7 to 8 n11, 8 to 15 n5, 15 to 16 and the last code the output
+    assert list(strobe.hold_periods(codes, occupancy)) == [1, 2, 1, 3, 3]
+    occupancy[0] = 1.1 * NS
+    assert strobe.hold_periods(codes, occupancy)[0] == 2
+
+
+def test_hold_periods_refuse_bad_occupancy():
+    with pytest.raises(ValueError):
+        strobe.hold_periods([0, 1], np.full(3, -1.0))
+    with pytest.raises(ValueError):
+        strobe.hold_periods([0, 1], np.full(3, np.nan))
+    with pytest.raises(ValueError):
+        strobe.hold_periods([0, 1], np.full(2, 1e-9))
+
+
+def test_check_schedule_catches_a_late_and_an_early_change():
+    strobe.check_schedule([2 * NS], [2.2 * NS], [1.9 * NS])
+    with pytest.raises(SimulationError, match="before the edges"):
+        strobe.check_schedule([2 * NS], [2.2 * NS], [1.99 * NS])
+    with pytest.raises(SimulationError, match="after its edge"):
+        strobe.check_schedule([2 * NS], [2.01 * NS], [1.9 * NS])
+    with pytest.raises(ValueError):
+        strobe.check_schedule([2 * NS], [], [1.9 * NS])
+
+
+def test_picoseconds_writes_whole_steps():
+    assert strobe.picoseconds(5e-12) == "5p"
+    assert strobe.picoseconds(10e-12) == "10p"
+    with pytest.raises(ValueError):
+        strobe.picoseconds(2.5e-12)
+    with pytest.raises(ValueError):
+        strobe.picoseconds(0.0)
+
+
+# ------------------------------------------------------------------------------
+# Edges of one run
+# ------------------------------------------------------------------------------
+
+def test_path_rows_known_delays():
+    codes = [0, 1, 8, 16]
+    holds = [1, 2, 3, 3]
+    wave, measured, launches, changes = path_wave(codes, holds)
+    rows = strobe.path_rows(wave, VDD, codes, measured, launches, changes, "known")
+    assert list(rows[:, 0]) == codes
+    for row in rows:
+        code = row[0]
+        assert row[1] == pytest.approx(ENTRY + 2.0 * NS + 10 * PS * code, abs=0.1 * PS)
+        assert row[2] == pytest.approx(ENTRY + 2.2 * NS + 13 * PS * code, abs=0.1 * PS)
+        # CK feed: the pad crossing is the source, here the line input
+        assert row[3] == pytest.approx(2.0 * NS + 10 * PS * code, abs=0.1 * PS)
+        assert row[4] == pytest.approx(2.2 * NS + 13 * PS * code, abs=0.1 * PS)
+        assert row[5] == pytest.approx(ENTRY, abs=0.1 * PS)
+        assert row[6:] == pytest.approx([UI + 300 * PS, UI + 550 * PS, UI + 1.9 * NS], abs=0.1 * PS)
+
+
+def test_path_rows_refuse_a_change_inside_the_line():
+    codes = [0, 1]
+    wave, measured, launches, changes = path_wave(codes, [1, 1], reach=(900 * PS, 1.0 * NS, 1.9 * NS))
+    with pytest.raises(SimulationError, match="before the edges"):
+        strobe.path_rows(wave, VDD, codes, measured, launches, changes, "late")
+
+
+def test_path_rows_of_one_code_need_no_line_nodes():
+    wave, measured, launches, changes = path_wave([0], [4])
+    for _, node, _ in strobe.REACH:
+        del wave[node]
+    row = strobe.path_rows(wave, VDD, [0], measured, launches, changes, "anchor")[0]
+    assert row[1] == pytest.approx(ENTRY + 2.0 * NS, abs=0.1 * PS)
+    assert np.all(np.isnan(row[6:]))
+
+
+def test_path_rows_refuse_a_sweep_without_line_nodes():
+    codes = [0, 1]
+    wave, measured, launches, changes = path_wave(codes, [1, 3])
+    del wave[strobe.REACH[1][1]]
+    with pytest.raises(SimulationError, match="no line nodes"):
+        strobe.path_rows(wave, VDD, codes, measured, launches, changes, "sweep")
+
+
+def test_path_rows_refuse_a_missing_clock_and_a_short_run():
+    codes = [0, 1]
+    wave, measured, launches, changes = path_wave(codes, [1, 3])
+    without = dict(wave)
+    del without["v(clk_o)"]
+    with pytest.raises(KeyError):
+        strobe.path_rows(without, VDD, codes, measured, launches, changes, "missing")
+    cut = {key: values[wave["time"] < launches[measured[-1]]] for key, values in wave.items()}
+    with pytest.raises(SimulationError):
+        strobe.path_rows(cut, VDD, codes, measured, launches, changes, "short")
+
+
+# ------------------------------------------------------------------------------
+# Table assembly
+# ------------------------------------------------------------------------------
+
+def sweep_rows():
+    codes = np.arange(strobe.CODES)
+    return np.column_stack([codes, 2 * NS + 11 * PS * codes, 2.1 * NS + 12 * PS * codes])
+
+
+def test_assemble_adds_the_swept_change_to_the_anchor():
+    anchor = [0, 5.5 * NS, 5.6 * NS, 3.7 * NS, 3.75 * NS]
+    table = strobe.assemble(anchor, sweep_rows())
+    assert table.shape == (128, 5)
+    assert table[0, 1:] == pytest.approx(anchor[1:], abs=1e-15)
+    assert table[127, 1] == pytest.approx(5.5 * NS + 127 * 11 * PS)
+    assert table[127, 2] == pytest.approx(5.6 * NS + 127 * 12 * PS)
+    assert table[127, 3] == pytest.approx(3.7 * NS + 127 * 11 * PS)
+    assert table[127, 4] == pytest.approx(3.75 * NS + 127 * 12 * PS)
+
+
+def test_assemble_refuses_garbled_rows():
+    anchor = [0, 5.5 * NS, 5.6 * NS, 3.7 * NS, 3.75 * NS]
+    rows = sweep_rows()
+    with pytest.raises(ValueError):
+        strobe.assemble(anchor, rows[:-1])
+    with pytest.raises(ValueError):
+        strobe.assemble(anchor, rows[::-1])
+    broken = rows.copy()
+    broken[40, 2] = np.nan
+    with pytest.raises(ValueError):
+        strobe.assemble(anchor, broken)
+    with pytest.raises(ValueError):
+        strobe.assemble([3] + anchor[1:], rows)
+
+
+def test_split_codes_balances_periods():
+    holds = np.array([1] * 96 + [4] * 32)
+    groups = strobe.split_codes(holds, 4)
+    assert np.array_equal(np.concatenate(groups), np.arange(128))
+    sums = [holds[group].sum() for group in groups]
+    assert max(sums) - min(sums) <= 4
+
+
+# ------------------------------------------------------------------------------
+# Pulse responses
+# ------------------------------------------------------------------------------
+
+def pad_wave(low=0.75, height=0.5):
+    time = np.arange(0.0, START + strobe.PULSE_BITS * UI, 5 * PS)
+    pad = np.full(len(time), low)
+    for scale, position in zip((1.0, 0.1, 0.05), strobe.PULSE_AT.values()):
+        launch = START + position * UI
+        pad += scale * height * np.interp(time, [launch, launch + 2 * UI, launch + 4 * UI],
+                                          [0.0, 1.0, 0.0], left=0.0, right=0.0)
+    return time, pad
+
+
+def test_pulse_waves_known_pulses():
+    time, pad = pad_wave()
+    grid, responses, low = strobe.pulse_waves(time, pad)
+    assert low == pytest.approx(0.75)
+    assert grid[1] - grid[0] == pytest.approx(5 * PS)
+    assert grid[-1] == pytest.approx(30 * UI - 5 * PS)
+    peak = int(np.argmax(responses["victim"]))
+    assert grid[peak] == pytest.approx(2 * UI, abs=5 * PS)
+    assert responses["victim"][peak] == pytest.approx(0.5, abs=1e-6)
+    assert responses["aggressor1"].max() == pytest.approx(0.05, abs=1e-6)
+    assert responses["aggressor2"].max() == pytest.approx(0.025, abs=1e-6)
+
+
+def test_pulse_waves_refuse_short_or_garbled_input():
+    time, pad = pad_wave()
+    with pytest.raises(ValueError):
+        strobe.pulse_waves(time[: len(time) // 2], pad[: len(time) // 2])
+    with pytest.raises(ValueError):
+        strobe.pulse_waves(time[::-1], pad)
+    with pytest.raises(ValueError):
+        strobe.pulse_waves(time, pad[:-3])
