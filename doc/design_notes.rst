@@ -289,3 +289,55 @@ period away from it. The 5 ps lane transient at the slow corner, run on
 gives 0 errors in 148 bits at one depth for both halves, and at typical 0
 in 144. A word clock that close to a data clock edge is the race of the
 design review's finding L6 seen from the outside.
+
+23. Strobe table, pad pulses and delay-line sweep made cheaper
+==============================================================
+
+The strobe table took about 48 CPU-minutes at each corner, because every
+code was held for four strobe periods on a deck with dqs_rx and the quad,
+at 5 ps. A code only has to stay in force until the measured edge pair has
+passed the last load that the next change switches. Bits 0 to 2 load nodes
+n1 to n5 of dqs_delay and bit 3 nodes n7 to n11, so a change of the low
+bits can follow one strobe period after the previous edge, and only a
+change of the upper bits, which pass through the decoder, waits for the
+pair to leave the line. Each code is set 150 ps ahead of its edge at the
+line input, and a change comes at least 75 ps after the previous falling
+edge has passed the last node that it switches. A pilot run at code 127
+gives those times, and every sweep run checks its code changes against
+the edges it saw and fails if one fell inside. The sweep is fed by CK
+straight into the line, with clk_gen and the quad as its load, because
+dqs_rx and the deser clock pins add the same delay at every code. The
+anchor through the channel and the CK check are run as before.
+
+The first run of this schedule put codes 4, 36, 68 and 100 up to 2.1 ps
+early on the rising edge, while every other code stayed within 0.35 ps of
+the previous table. Each is the first code of its run to connect a bit-2
+load. A load that has never been connected keeps the operating point's
+voltage on its gate, and 150 ps after the change it had not yet charged
+when the edge passed. Each run now starts at code 127 and moves to its
+first code before the first strobe edge enters the line.
+
+A 10 ps step for the sweep was tried on codes 0 to 15 and not taken,
+because the delay change from code 0 fell behind the 5 ps table by up to
+1.5 ps at code 15 and grew with the code. The anchor deck, run unchanged
+on this machine, gives delays at code 0 that are 0.43 ps (clk_e) and
+0.39 ps (clk_o) away from those of the CI run, so the table is stated to
+1 ps.
+
+The pulse responses now come from a pad deck: the far end and channel
+into dq_pad, odt, vref_gen with its calibration shunt open, the 20 fF
+route and the quad, whose clocks are held at the levels of a parked
+strobe (clk_e low, clk_o high). The strobe path, the DACs and the deser
+are not in it.
+
+The dqs_delay bench now stops each transient about 450 ps after the slow
+corner's second rise of clk_o, 4.82 ns at code 0 and 15.2 ps later for
+each code, and never later than 7 ns. Up to its stop a transient has the
+time points of the 7 ns run, so the figures are unchanged.
+
+The runs below were made on 20 December 2026 on a shared 8-core machine,
+with at most three ngspice processes at once for these runs. The previous
+table and pulses are those of the CI run of commit e8fd0fa, which was not
+repeated. The table column gives the largest difference from that run over
+the 128 codes, for clk_e and clk_o.
+

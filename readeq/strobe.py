@@ -123,6 +123,18 @@ def hold_periods(codes, occupancy):
     return np.array(holds)
 
 
+def leads(codes, holds, occupancy):
+    """Seconds by which each code change leads its measured edge at the line input.
+
+    Each change comes CLEAR after the edges ahead of it have passed the last
+    node it switches, as early as they allow, which hold_periods keeps at
+    SETUP or more.
+    """
+    occupancy = np.asarray(occupancy, dtype=float)
+    return np.array([holds[k] * PERIOD - occupancy[reach(codes[k], codes[k + 1])] - CLEAR
+                     for k in range(len(codes) - 1)])
+
+
 def check_schedule(changes, entries, exits):
     """Raise unless every code change falls while the line holds no measured edge.
 
@@ -158,13 +170,14 @@ def edges_after_start(time, values, threshold, direction):
 
 
 def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="all",
-             tail=ANCHOR_TAIL, primer=None):
+             tail=ANCHOR_TAIL, primer=None, lead=None):
     """Edges of the strobe path for each code, with the strobe running throughout.
 
     feed is "dqs" (DQS through the channel), "ck" (CK into dqs_rx) or "line"
     (CK straight into the delay line). The first code is held for the
     preamble, where the n-th clock edge belongs to the n-th strobe edge.
-    Each later code is set SETUP before its measured edge enters the line.
+    Each later code is set lead (SETUP unless given) before its measured
+    edge enters the line.
     Each measured edge is then the clock edge nearest the previous code's
     delay, which a step far below one UI keeps unambiguous.
 
@@ -177,7 +190,8 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
     bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
     launches = START + 2 * UI + PERIOD * np.arange(periods)
     stop = START + len(bits) * UI
-    changes = launches[measured[1:]] + entry - SETUP
+    lead = np.full(len(codes) - 1, SETUP) if lead is None else np.asarray(lead, dtype=float)
+    changes = launches[measured[1:]] + entry - lead
     if primer is None:
         source = code_source(codes, changes, stop, vdd)
     else:
@@ -309,10 +323,12 @@ def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
         # connected once before it is measured. A load never connected keeps
         # the operating point's voltage on its gate, and the first connection
         # then took up to 2 ps off the next rising edge.
-        runs = [pool.submit(path_run, corner, folder, list(map(int, group)),
-                            hold_periods(group, occupancy), entry, f"strobe_{k}", step,
-                            "line", tail=SWEEP_TAIL, primer=CODES - 1)
-                for k, group in enumerate(groups)]
+        runs = []
+        for k, group in enumerate(groups):
+            holds = hold_periods(group, occupancy)
+            runs.append(pool.submit(path_run, corner, folder, list(map(int, group)), holds, entry,
+                                    f"strobe_{k}", step, "line", tail=SWEEP_TAIL,
+                                    primer=CODES - 1, lead=leads(group, holds, occupancy)))
         sweep = np.concatenate([run.result() for run in runs])
         via_dqs, via_ck = via_dqs.result()[0], via_ck.result()[0]
     # both feeds, line input to slicer clock

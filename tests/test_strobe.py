@@ -96,6 +96,18 @@ def test_hold_periods_refuse_bad_occupancy():
         strobe.hold_periods([0, 1], np.full(2, 1e-9))
 
 
+def test_leads_start_each_change_as_early_as_allowed():
+    codes = [6, 7, 8, 16]
+    occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
+    holds = strobe.hold_periods(codes, occupancy)
+    assert list(holds) == [1, 2, 3, 3]
+    lead = strobe.leads(codes, holds, occupancy)
+    assert lead == pytest.approx([1.25 * NS - 0.9 * NS - strobe.CLEAR,
+                                  2.5 * NS - 1.5 * NS - strobe.CLEAR,
+                                  3.75 * NS - 2.6 * NS - strobe.CLEAR])
+    assert np.all(lead >= strobe.SETUP)
+
+
 def test_check_schedule_catches_a_late_and_an_early_change():
     strobe.check_schedule([2 * NS], [2.2 * NS], [1.9 * NS])
     with pytest.raises(SimulationError, match="before the edges"):
