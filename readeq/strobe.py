@@ -33,6 +33,7 @@ CODES = 128
 # dqs_delay, and the way a falling strobe edge crosses it. Bits 0 to 2 load
 # n1 to n5 and bit 3 n7 to n11; the upper bits go through the decoder, whose
 # gates can glitch, so a change there waits for the whole line.
+UPPER = 4
 REACH = (
     (3, "v(xdly.n5)",   "rising"),
     (4, "v(xdly.n11)",  "rising"),
@@ -67,13 +68,17 @@ def line_deck(corner, strobe_bits, delay_source, title):
     return decks.preamble(corner, title, channel=False) + body + delay_source
 
 
-def code_source(codes, changes, stop, vdd):
-    """Seven PWL code bits, each change centred on its instant."""
+def code_source(codes, changes, stop, vdd, upper_changes=None):
+    """Seven PWL code bits, each change centred on its instant.
+
+    The upper bits (UPPER and above) move at upper_changes where given.
+    """
     source = ""
     for bit in reversed(range(7)):
         levels = [vdd if (code >> bit) & 1 else 0.0 for code in codes]
+        instants = upper_changes if bit >= UPPER and upper_changes is not None else changes
         points = [(0.0, levels[0])]
-        for k, change in enumerate(changes, start=1):
+        for k, change in enumerate(instants, start=1):
             points += [(change - CODE_EDGE / 2, levels[k - 1]), (change + CODE_EDGE / 2, levels[k])]
         points.append((stop, levels[-1]))
         source += decks.pwl_source(f"dly{bit}", f"dly{bit}", points)
@@ -124,11 +129,11 @@ def hold_periods(codes, occupancy):
 
 
 def leads(codes, holds, occupancy):
-    """Seconds by which each code change leads its measured edge at the line input.
+    """Seconds by which each change of the upper bits leads its measured edge at
+    the line input.
 
-    Each change comes CLEAR after the edges ahead of it have passed the last
-    node it switches, as early as they allow, which hold_periods keeps at
-    SETUP or more.
+    Each comes CLEAR after the edges ahead of it have left the line, as early
+    as they allow, which hold_periods keeps at SETUP or more.
     """
     occupancy = np.asarray(occupancy, dtype=float)
     return np.array([holds[k] * PERIOD - occupancy[reach(codes[k], codes[k + 1])] - CLEAR
@@ -176,8 +181,8 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
     feed is "dqs" (DQS through the channel), "ck" (CK into dqs_rx) or "line"
     (CK straight into the delay line). The first code is held for the
     preamble, where the n-th clock edge belongs to the n-th strobe edge.
-    Each later code is set lead (SETUP unless given) before its measured
-    edge enters the line.
+    Each later code is set SETUP before its measured edge enters the line,
+    and its upper bits lead the edge by lead where given.
     Each measured edge is then the clock edge nearest the previous code's
     delay, which a step far below one UI keeps unambiguous.
 
@@ -190,12 +195,13 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
     bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
     launches = START + 2 * UI + PERIOD * np.arange(periods)
     stop = START + len(bits) * UI
-    lead = np.full(len(codes) - 1, SETUP) if lead is None else np.asarray(lead, dtype=float)
-    changes = launches[measured[1:]] + entry - lead
+    changes = launches[measured[1:]] + entry - SETUP
+    upper = changes if lead is None else launches[measured[1:]] + entry - np.asarray(lead, dtype=float)
     if primer is None:
-        source = code_source(codes, changes, stop, vdd)
+        source = code_source(codes, changes, stop, vdd, upper)
     else:
-        source = code_source([primer, *codes], [launches[0] + entry - SETUP, *changes], stop, vdd)
+        first = launches[0] + entry - SETUP
+        source = code_source([primer, *codes], [first, *changes], stop, vdd, [first, *upper])
     title = "strobe path at fixed codes"
     if feed == "line":
         deck = line_deck(corner, bits, source, title)
@@ -211,12 +217,15 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
                f"wrdata {data} " + " ".join(vectors)]
     spice.run(deck + "\n" + spice.control(control, []) + "\n.end\n", folder, name)
     wave = waveform.read_wrdata(data, vectors)
-    return path_rows(wave, vdd, codes, measured, launches, changes, name)
+    return path_rows(wave, vdd, codes, measured, launches, changes, name, upper)
 
 
-def path_rows(wave, vdd, codes, measured, launches, changes, name):
+def path_rows(wave, vdd, codes, measured, launches, changes, name, upper=None):
     """Rows of code, clock delays from launch and from the pad, line entry, and
     the occupancy up to each REACH node.
+
+    changes: instants of each change of the lower bits; upper: those of the
+    upper bits, the same unless given.
 
     A run of one code needs no line nodes, and its occupancy is left NaN.
     """
@@ -254,8 +263,12 @@ def path_rows(wave, vdd, codes, measured, launches, changes, name):
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
     entries = found["line", "rising"][measured]
-    exits = [passed[k, reach(codes[k], codes[k + 1])] for k in range(len(codes) - 1)]
-    check_schedule(changes, entries[1:], exits)
+    upper = changes if upper is None else upper
+    low = [k for k in range(len(codes) - 1) if codes[k] % (1 << UPPER) != codes[k + 1] % (1 << UPPER)]
+    high = [k for k in range(len(codes) - 1) if codes[k] >> UPPER != codes[k + 1] >> UPPER]
+    check_schedule(np.asarray(changes)[low], entries[1:][low],
+                   [passed[k, reach(codes[k] % (1 << UPPER), codes[k + 1] % (1 << UPPER))] for k in low])
+    check_schedule(np.asarray(upper)[high], entries[1:][high], passed[high, -1])
 
     rows = []
     for k, code in enumerate(codes):

@@ -155,6 +155,15 @@ def test_path_rows_refuse_a_change_inside_the_line():
         strobe.path_rows(wave, VDD, codes, measured, launches, changes, "late")
 
 
+def test_path_rows_check_upper_bits_against_the_line_output():
+    codes = [15, 16]
+    wave, measured, launches, changes = path_wave(codes, [3, 3])
+    strobe.path_rows(wave, VDD, codes, measured, launches, changes, "boundary", changes - 600 * PS)
+    with pytest.raises(SimulationError, match="before the edges"):
+        strobe.path_rows(wave, VDD, codes, measured, launches, changes, "boundary",
+                         changes - 1.5 * NS)
+
+
 def test_path_rows_of_one_code_need_no_line_nodes():
     wave, measured, launches, changes = path_wave([0], [4])
     for _, node, _ in strobe.REACH:
