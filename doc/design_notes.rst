@@ -300,22 +300,34 @@ passed the last load that the next change switches. Bits 0 to 2 load nodes
 n1 to n5 of dqs_delay and bit 3 nodes n7 to n11, so a change of the low
 bits can follow one strobe period after the previous edge, and only a
 change of the upper bits, which pass through the decoder, waits for the
-pair to leave the line. Each code is set 150 ps ahead of its edge at the
-line input, and a change comes at least 75 ps after the previous falling
-edge has passed the last node that it switches. A pilot run at code 127
-gives those times, and every sweep run checks its code changes against
-the edges it saw and fails if one fell inside. The sweep is fed by CK
-straight into the line, with clk_gen and the quad as its load, because
-dqs_rx and the deser clock pins add the same delay at every code. The
-anchor through the channel and the CK check are run as before.
+pair to leave the line. The four low bits change 150 ps ahead of the
+measured edge at the line input, always at that phase of the strobe. The
+three upper bits change as early as the edges ahead allow, 75 ps after
+the previous falling edge has left the line. A pilot run at code 127 gives
+those times, and every sweep run checks its changes against the edges it
+saw and fails if one fell inside. The sweep is fed by CK straight into the
+line, with clk_gen and the quad as its load, because dqs_rx and the deser
+clock pins add the same delay at every code. The anchor through the
+channel and the CK check are run as before.
 
-The first run of this schedule put codes 4, 36, 68 and 100 up to 2.1 ps
-early on the rising edge, while every other code stayed within 0.35 ps of
-the previous table. Each is the first code of its run to connect a bit-2
-load. A load that has never been connected keeps the operating point's
-voltage on its gate, and 150 ps after the change it had not yet charged
-when the edge passed. Each run now starts at code 127 and moves to its
-first code before the first strobe edge enters the line.
+Three effects were met on the way, all on the rising edge:
+
+- With every bit changed 150 ps ahead, codes 4, 36, 68 and 100 came out
+  up to 2.1 ps early at typical. Each is the first code of its run to
+  connect a bit-2 load. A load that has never been connected keeps the
+  operating point's voltage on its gate, and it had not yet charged when
+  the edge passed. Each run now starts at code 127 and moves to its first
+  code before the first strobe edge enters the line.
+- With that fixed, the slow corner gave code 112 10.8 ps early against
+  the previous table, which itself has code 112 about 5 ps below the line
+  through its neighbours (with a 300 ps lead). Moving the upper bits as
+  early as allowed, in case the decoder was still settling as in note 6,
+  left it at 10.3 ps, so the cause is not known.
+- Moving all seven bits as early as allowed put codes 76, 84 and 92 up to
+  17 ps early at slow. A low-bit load that is switched off while an edge
+  passes its node keeps the wrong level on its gate, and the next
+  connection of that load shows it. The low bits therefore always move at
+  the same phase of the strobe.
 
 A 10 ps step for the sweep was tried on codes 0 to 15 and not taken,
 because the delay change from code 0 fell behind the 5 ps table by up to
@@ -338,6 +350,29 @@ time points of the 7 ns run, so the figures are unchanged.
 The runs below were made on 20 December 2026 on a shared 8-core machine,
 with at most three ngspice processes at once for these runs. The previous
 table and pulses are those of the CI run of commit e8fd0fa, which was not
-repeated. The table column gives the largest difference from that run over
-the 128 codes, for clk_e and clk_o.
+repeated. The last column gives the largest difference from that run:
+over the 128 codes for clk_e and clk_o, over the 5 ps grid for the
+pulses, and for the printed figures of dqs_delay.
 
+==================  ======  =================  ================  ==================
+Item                Corner  Before, CPU/wall   After, CPU/wall   Difference
+                            (min)              (min)
+==================  ======  =================  ================  ==================
+Strobe table        tt      about 48, CI       18.2 / 7.5        0.95, 0.72 ps
+Strobe table        ss      CI only            14.7 / 6.0        10.6, 1.04 ps
+Strobe table        ff      CI only            FF_TABLE
+Pulse responses     tt      CI only            1.0 / 1.2         0.001 mV
+Pulse responses     ss      CI only            1.2 / 1.2         0.12 mV
+Pulse responses     ff      CI only            1.3 / 1.3         0.49 mV
+dqs_delay           tt      25.5 / 28.6        22.4 / 24.8       identical
+dqs_delay           ss      not run            21.2 / 23.6       stop 252 ps after
+==================  ======  =================  ================  ==================
+
+At typical every code of the table is within 1 ps of the previous one. At
+slow clk_o is within 1.04 ps at every code, but clk_e is 1.0 to 2.1 ps
+off at codes 4, 12, 20 and so on and at codes 8, 24, 40 and so on (early
+and late), and 3.6, 6.9 and 10.6 ps early at codes 48, 80 and 112. The
+first group points at the 150 ps lead of the low bits, which is short for
+the slow corner's bit drivers, while a 300 ps lead would need two strobe
+periods for each code there. The sweep therefore does not yet meet the
+1 ps agreement at the slow corner.
