@@ -360,19 +360,23 @@ Item                Corner  Before, CPU/wall   After, CPU/wall   Difference
 ==================  ======  =================  ================  ==================
 Strobe table        tt      about 48, CI       18.2 / 7.5        0.95, 0.72 ps
 Strobe table        ss      CI only            14.7 / 6.0        10.6, 1.04 ps
-Strobe table        ff      CI only            FF_TABLE
+Strobe table        ff      CI only            18.7 / 6.9        1.48, 1.08 ps
 Pulse responses     tt      CI only            1.0 / 1.2         0.001 mV
 Pulse responses     ss      CI only            1.2 / 1.2         0.12 mV
 Pulse responses     ff      CI only            1.3 / 1.3         0.49 mV
 dqs_delay           tt      25.5 / 28.6        22.4 / 24.8       identical
-dqs_delay           ss      not run            21.2 / 23.6       stop 252 ps after
+dqs_delay           ss      not run            21.2 / 23.6       not compared
 ==================  ======  =================  ================  ==================
 
-At typical every code of the table is within 1 ps of the previous one. At
-slow clk_o is within 1.04 ps at every code, but clk_e is 1.0 to 2.1 ps
-off at codes 4, 12, 20 and so on and at codes 8, 24, 40 and so on (early
-and late), and 3.6, 6.9 and 10.6 ps early at codes 48, 80 and 112. The
-first group points at the 150 ps lead of the low bits, which is short for
-the slow corner's bit drivers, while a 300 ps lead would need two strobe
-periods for each code there. The sweep therefore does not yet meet the
-1 ps agreement at the slow corner.
+At typical every code of the table is within 1 ps of the previous one.
+At fast the change from code 0 agrees within 0.36 ps (clk_e) and 0.61 ps
+(clk_o), and the rest is the anchor at code 0, which is 1.12 and 0.86 ps
+from the CI run's. At slow clk_o is within 1.04 ps at every code, but
+clk_e is 1.0 to 2.1 ps off at codes 4, 12, 20 and so on (early) and at
+codes 8, 24, 40 and so on (late), and 3.6, 6.9 and 10.6 ps early at codes
+48, 80 and 112. The first two groups point at the 150 ps lead of the low
+bits, which is short for the slow corner's bit drivers, while a 300 ps
+lead would need two strobe periods for each code there. The sweep
+therefore does not yet meet the 1 ps agreement at the slow corner. The
+slow dqs_delay run ended its last transient 252 ps after the latest
+measured edge.

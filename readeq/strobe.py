@@ -17,7 +17,7 @@ PERIOD = 2 * UI
 # ------------------------------------------------------------------------------
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
-SETUP = 150e-12             # code change to the measured edge at the line input
+SETUP = 150e-12             # low-bit change ahead of the measured edge at the line input
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
 CODE_EDGE = 50e-12
 PILOT_STEP = 10e-12
