@@ -378,5 +378,5 @@ codes 8, 24, 40 and so on (late), and 3.6, 6.9 and 10.6 ps early at codes
 bits, which is short for the slow corner's bit drivers, while a 300 ps
 lead would need two strobe periods for each code there. The sweep
 therefore does not yet meet the 1 ps agreement at the slow corner. The
-slow dqs_delay run ended its last transient 252 ps after the latest
-measured edge.
+slow dqs_delay run ended every transient at least 252 ps after its
+measured edges.
