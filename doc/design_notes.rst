@@ -377,6 +377,9 @@ codes 8, 24, 40 and so on (late), and 3.6, 6.9 and 10.6 ps early at codes
 48, 80 and 112. The first two groups point at the 150 ps lead of the low
 bits, which is short for the slow corner's bit drivers, while a 300 ps
 lead would need two strobe periods for each code there. The sweep
-therefore does not yet meet the 1 ps agreement at the slow corner. The
-slow dqs_delay run ended every transient at least 252 ps after its
+therefore does not yet meet the 1 ps agreement at the slow corner. A
+single slow run of codes 0 to 31 with a 250 ps lead, which there needs two
+strobe periods for each code, came within 0.58 ps (clk_e) and 0.22 ps
+(clk_o) of the previous table's change from code 0. Codes 48, 80 and 112
+were not run with it. The slow dqs_delay run ended every transient at least 252 ps after its
 measured edges.
