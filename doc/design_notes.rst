@@ -411,3 +411,97 @@ responses do not move. Against the CI run's own waveform, both differ by up
 to 0.18 mV only in the settling between 0.78 and 2.8 ns, before the first
 edge and outside every response window, and the pulse responses agree
 within 0.15 uV.
+
+26. Strobe table, pad pulses and delay-line sweep made cheaper
+==============================================================
+
+The strobe table took about 48 CPU-minutes at each corner, because every
+code was held for four strobe periods on a deck with dqs_rx and the quad,
+at 5 ps. A code only has to stay in force until the measured edge pair has
+passed the last load that the next change switches. Bits 0 to 2 load nodes
+n1 to n5 of dqs_delay and bit 3 nodes n7 to n11, so a change of the low
+bits can follow one strobe period after the previous edge, and only a
+change of the upper bits, which pass through the decoder, waits for the
+pair to leave the line. The four low bits change 150 ps ahead of the
+measured edge at the line input, always at that phase of the strobe. The
+three upper bits change as early as the edges ahead allow, 75 ps after
+the previous falling edge has left the line. A pilot run at code 127 gives
+those times, and every sweep run checks its changes against the edges it
+saw and fails if one fell inside. The sweep is fed by CK straight into the
+line, with clk_gen and the quad as its load, because dqs_rx and the deser
+clock pins add the same delay at every code. The anchor through the
+channel and the CK check are run as before.
+
+Three effects were met on the way, all on the rising edge:
+
+- With every bit changed 150 ps ahead, codes 4, 36, 68 and 100 came out
+  up to 2.1 ps early at typical. Each is the first code of its run to
+  connect a bit-2 load. A load that has never been connected keeps the
+  operating point's voltage on its gate, and it had not yet charged when
+  the edge passed. Each run now starts at code 127 and moves to its first
+  code before the first strobe edge enters the line.
+- With that fixed, the slow corner gave code 112 10.8 ps early against
+  the previous table, which itself has code 112 about 5 ps below the line
+  through its neighbours (with a 300 ps lead). Moving the upper bits as
+  early as allowed, in case the decoder was still settling as in note 6,
+  left it at 10.3 ps, so the cause is not known.
+- Moving all seven bits as early as allowed put codes 76, 84 and 92 up to
+  17 ps early at slow. A low-bit load that is switched off while an edge
+  passes its node keeps the wrong level on its gate, and the next
+  connection of that load shows it. The low bits therefore always move at
+  the same phase of the strobe.
+
+A 10 ps step for the sweep was tried on codes 0 to 15 and not taken,
+because the delay change from code 0 fell behind the 5 ps table by up to
+1.5 ps at code 15 and grew with the code. The anchor deck, run unchanged
+on this machine, gives delays at code 0 that are 0.43 ps (clk_e) and
+0.39 ps (clk_o) away from those of the CI run, so the table is stated to
+1 ps.
+
+The pulse responses now come from a pad deck: the far end and channel
+into dq_pad, odt, vref_gen with its calibration shunt open, the 20 fF
+route and the quad, whose clocks are held at the levels of a parked
+strobe (clk_e low, clk_o high). The strobe path, the DACs and the deser
+are not in it.
+
+The dqs_delay bench now stops each transient about 450 ps after the slow
+corner's second rise of clk_o, 4.82 ns at code 0 and 15.2 ps later for
+each code, and never later than 7 ns. Up to its stop a transient has the
+time points of the 7 ns run, so the figures are unchanged.
+
+The runs below were made on 20 December 2026 on a shared 8-core machine,
+with at most three ngspice processes at once for these runs. The previous
+table and pulses are those of the CI run of commit e8fd0fa, which was not
+repeated. The last column gives the largest difference from that run:
+over the 128 codes for clk_e and clk_o, over the 5 ps grid for the
+pulses, and for the printed figures of dqs_delay.
+
+==================  ======  =================  ================  ==================
+Item                Corner  Before, CPU/wall   After, CPU/wall   Difference
+                            (min)              (min)
+==================  ======  =================  ================  ==================
+Strobe table        tt      about 48, CI       18.2 / 7.5        0.95, 0.72 ps
+Strobe table        ss      CI only            14.7 / 6.0        10.6, 1.04 ps
+Strobe table        ff      CI only            18.7 / 6.9        1.48, 1.08 ps
+Pulse responses     tt      CI only            1.0 / 1.2         0.001 mV
+Pulse responses     ss      CI only            1.2 / 1.2         0.12 mV
+Pulse responses     ff      CI only            1.3 / 1.3         0.49 mV
+dqs_delay           tt      25.5 / 28.6        22.4 / 24.8       identical
+dqs_delay           ss      not run            21.2 / 23.6       not compared
+==================  ======  =================  ================  ==================
+
+At typical every code of the table is within 1 ps of the previous one.
+At fast the change from code 0 agrees within 0.36 ps (clk_e) and 0.61 ps
+(clk_o), and the rest is the anchor at code 0, which is 1.12 and 0.86 ps
+from the CI run's. At slow clk_o is within 1.04 ps at every code, but
+clk_e is 1.0 to 2.1 ps off at codes 4, 12, 20 and so on (early) and at
+codes 8, 24, 40 and so on (late), and 3.6, 6.9 and 10.6 ps early at codes
+48, 80 and 112. The first two groups point at the 150 ps lead of the low
+bits, which is short for the slow corner's bit drivers, while a 300 ps
+lead would need two strobe periods for each code there. The sweep
+therefore does not yet meet the 1 ps agreement at the slow corner. A
+single slow run of codes 0 to 31 with a 250 ps lead, which there needs two
+strobe periods for each code, came within 0.58 ps (clk_e) and 0.22 ps
+(clk_o) of the previous table's change from code 0. Codes 48, 80 and 112
+were not run with it. The slow dqs_delay run ended every transient at least 252 ps after its
+measured edges.
