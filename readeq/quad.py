@@ -1,0 +1,996 @@
+# ------------------------------------------------------------------------------
+# quad.py                  Quad block deck: thresholds and aperture
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import time as clock_time
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from readeq import decks, spice, waveform
+from readeq.decks import UI
+
+PERIOD = 2 * UI
+TABLE_CODES = (16, 24, 32, 40, 48)
+CODES = 64
+SLICERS = 4
+
+# Select codes of vref_gen: 00 main tap, 01 high tap, 10 low tap
+SELECT = {"vref": (0, 0), "vref_hi": (0, 1), "vref_lo": (1, 0)}
+MISSION = ("vref", "vref")
+TRAINING = ("vref_hi", "vref_lo")
+
+# Ladder taps of vref_gen, in units of 41
+TAPS = {"vref": 29 / 41, "vref_hi": 36 / 41, "vref_lo": 22 / 41}
+
+
+class BracketError(spice.SimulationError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Block deck
+# ------------------------------------------------------------------------------
+# The lane's data path is taken from dq_lane itself, less the strobe path, so
+# the quad keeps its DACs, references, deserialisers and wire loads. clk_gen
+# is fed through two inverters sized as the delay line's output buffer.
+
+STROBE_PATH = ("xrx", "xdly", "cw_strobe")
+OUTPUTS = ("qe3", "qe2", "qe1", "qe0", "qo3", "qo2", "qo1", "qo0",
+           "obs3", "obs2", "obs1", "obs0", "rclk200", "rclk100", "rclk200_o")
+CLOCK_DELAY = 0.2e-9
+CLOCK_EDGE = 40e-12
+
+
+def lane_statements(text):
+    """Ports and statements of dq_lane, continuation lines joined, comments dropped."""
+    statements = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not statements:
+                raise ValueError("continuation line before any statement")
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.strip())
+    heads = [k for k, line in enumerate(statements) if line.lower().startswith(".subckt dq_lane")]
+    ends = [k for k, line in enumerate(statements) if line.lower().startswith(".ends")]
+    if len(heads) != 1 or not ends or ends[-1] < heads[0]:
+        raise ValueError("no single dq_lane subcircuit in the lane text")
+    ports = statements[heads[0]].split()[2:]
+    return ports, statements[heads[0] + 1:ends[-1]]
+
+
+def block_subcircuit(text, drop=STROBE_PATH, deser_ports=None):
+    """dq_lane without the strobe path, as subcircuit quad_block, and its ports.
+
+    With deser_ports, each deser instance becomes a deser_pins instance on
+    the same input nets.
+    """
+    ports, body = lane_statements(text)
+    if deser_ports is not None:
+        body = [pins_instance(line, deser_ports) if line.split()[-1] == "deser" else line
+                for line in body]
+    names = [line.split()[0].lower() for line in body]
+    missing = [name for name in drop if name not in names]
+    if missing:
+        raise ValueError(f"dq_lane has no element {', '.join(missing)}")
+    kept = [line for line, name in zip(body, names) if name not in drop]
+    used = {node for line in kept for node in line.split()[1:]}
+    block_ports = [port for port in ports if port in used]
+    if "strobe_d" not in used:
+        raise ValueError("dq_lane has no strobe_d node left to drive")
+    block_ports.append("strobe_d")
+    lines = [".subckt quad_block " + " ".join(block_ports), *kept, ".ends quad_block", ""]
+    return "\n".join(lines), block_ports
+
+
+# ------------------------------------------------------------------------------
+# Deserialiser pin load
+# ------------------------------------------------------------------------------
+# Behind its input gates the deserialiser holds more than half the devices of
+# the block deck and loads neither the slicers nor their clocks, so the deck
+# keeps only the kit transistors whose gates sit on a deser input, each of its
+# own size with its channel tied to its rail, and the wire on those pins.
+
+DESER_INPUTS = ("d", "s[1]", "s[0]", "clk", "clk_n")
+
+
+def cell_statements(text):
+    """Each subcircuit of a cell file as (ports, defaults, statements)."""
+    cells, current = {}, None
+    statements = []
+    for line in text.splitlines():
+        line = line.split("$")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            statements[-1] += " " + line[1:].strip()
+        else:
+            statements.append(line.strip())
+    for line in statements:
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            ports = [word for word in words[2:] if "=" not in word]
+            defaults = dict(word.split("=", 1) for word in words[2:] if "=" in word)
+            current = cells[words[1]] = (ports, defaults, [])
+        elif words[0].lower() == ".ends":
+            current = None
+        elif current is not None:
+            current[2].append(words)
+    return cells
+
+
+def evaluate(expression, values):
+    text = expression.strip("{}")
+    if not re.fullmatch(r"[\w.+*/() -]+", text):
+        raise ValueError(f"cannot evaluate {expression!r}")
+    return float(eval(text, {"__builtins__": {}}, {k: float(v) for k, v in values.items()}))
+
+
+def pin_loads(cells, name, nets, values, inputs, found):
+    """Transistors of cell name, mapped onto nets, whose gate is one of the inputs."""
+    ports, defaults, body = cells[name]
+    for words in body:
+        element = words[0].lower()
+        if element.startswith("c"):
+            node = nets.get(words[1], None)
+            if node in inputs and words[2] in ("vss", "0"):
+                found.append(("c", node, words[3]))
+            continue
+        if not element.startswith("x"):
+            raise ValueError(f"{name}: unexpected element {words[0]}")
+        terms = [word for word in words[1:] if "=" not in word]
+        model, terms = terms[-1], terms[:-1]
+        given = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        scope = {**defaults, **values}
+        if model in cells:
+            inner = dict(zip(cells[model][0], [nets.get(term) for term in terms]))
+            passed = {key: evaluate(value, scope) for key, value in given.items()}
+            pin_loads(cells, model, inner, passed, inputs, found)
+        elif model.startswith("sky130_fd_pr__"):
+            gate = nets.get(terms[1])
+            if gate in inputs:
+                found.append((model, gate, evaluate(given["w"], scope), evaluate(given["l"], scope)))
+        else:
+            raise ValueError(f"{name}: unknown model {model}")
+    return found
+
+
+def deser_pins(text):
+    """Subcircuit deser_pins: the deserialiser's input gates and pin wires."""
+    cells = cell_statements(text)
+    ports = cells["deser"][0]
+    nets = {port: port for port in ports}
+    loads = pin_loads(cells, "deser", nets, {}, DESER_INPUTS, [])
+    lines = [".subckt deser_pins " + " ".join([*DESER_INPUTS, "vdd", "vss"])]
+    # equal gates on one pin as one multiplied device
+    counts = {}
+    for load in loads:
+        counts[load] = counts.get(load, 0) + 1
+    for k, (load, count) in enumerate(counts.items()):
+        if load[0] == "c":
+            lines.append(f"cpin{k} {load[1]} vss {load[2]}" + (f" m={count}" if count > 1 else ""))
+            continue
+        model, gate, width, length = load
+        rail = "vdd" if "pfet" in model else "vss"
+        lines.append(f"xpin{k} {rail} {gate} {rail} {rail} {model} w={width:g} l={length:g} "
+                     f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
+                     f"ps={2 * (width + 0.29):.4g} nf=1" + (f" m={count} mult={count}" if count > 1 else ""))
+    lines += [".ends deser_pins", ""]
+    return "\n".join(lines), ports
+
+
+def pins_instance(line, deser_ports):
+    words = line.split()
+    nets = dict(zip(deser_ports, words[1:-1]))
+    if len(words) != len(deser_ports) + 2:
+        raise ValueError(f"deser instance {words[0]} has {len(words) - 2} nets")
+    return " ".join([words[0], *(nets[port] for port in (*DESER_INPUTS, "vdd", "vss")), "deser_pins"])
+
+
+def quad_deck(corner, level, deser="pins"):
+    vdd = corner["vdd"]
+    lane_text = (spice.ROOT / "spice" / "dq_lane.spice").read_text()
+    pins, deser_ports = "", None
+    if deser == "pins":
+        pins, deser_ports = deser_pins((spice.ROOT / "spice" / "deser.spice").read_text())
+    elif deser != "full":
+        raise ValueError(f"deser must be 'pins' or 'full', not {deser!r}")
+    subcircuit, ports = block_subcircuit(lane_text, deser_ports=deser_ports)
+    subcircuit = pins + subcircuit
+    codes_text, _ = decks.slicer_code_sources()
+    connections = {port: port for port in ports}
+    connections.update({"vss": "0", "odt_en_n": "vdd"})
+    unknown = [port for port in ports if port not in connections]
+    if unknown:
+        raise ValueError(f"quad_block port {', '.join(unknown)} left open")
+    instance = ["xlane"] + [connections[port] for port in ports] + ["quad_block"]
+    wrapped = [" ".join(instance[k:k + 10]) for k in range(0, len(instance), 10)]
+    selects = "".join(f"vsel_{half}{bit} sel_{half}{bit} 0 DC 0\n" for half in "eo" for bit in (1, 0))
+    high = PERIOD / 2 - CLOCK_EDGE
+    lines = [
+        "* quad block deck",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "",
+        subcircuit,
+        "* bench clock buffer, sized as the delay line's output stage",
+        ".subckt quad_driver a y vdd vss wn=1 wp=3.5",
+        "xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} "
+        "pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1",
+        "xp y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} "
+        "pd={2*(wp+0.29)} ps={2*(wp+0.29)} nf=1",
+        ".ends quad_driver",
+        "",
+        "vdd_ip   vdd     0 {vdd}",
+        "vdd_term vdd_odt 0 {vdd}",
+        "",
+        f"vclock clock 0 PULSE(0 {{vdd}} {CLOCK_DELAY:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} "
+        f"{high:.4e} {PERIOD:.4e})",
+        "xdrive1 clock  clock_b  vdd 0 quad_driver wn=1 wp=3.5",
+        "xdrive2 clock_b strobe_d vdd 0 quad_driver wn=2 wp=7",
+        "",
+        f"vdin pad_src 0 PWL(0 {level:.6f} 1e-6 {level:.6f})",
+        f"rdin pad_src pad {decks.SOURCE_OHM}",
+        "vcal_en cal_en 0 DC 0",
+        selects + codes_text,
+        "\n+ ".join(wrapped),
+        *(f"cload_{node} {node} 0 5f" for node in OUTPUTS if node in ports),
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Session on the block deck
+# ------------------------------------------------------------------------------
+
+SLICER_NODES = ("v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)")
+CLOCK_NODES = ("v(xlane.clk_e)", "v(xlane.clk_o)")
+REFERENCE_NODES = ("v(xlane.vref_e)", "v(xlane.vref_o)")
+VECTORS = ("v(pad)", *CLOCK_NODES, *REFERENCE_NODES, *SLICER_NODES)
+STEP = "5p"
+
+
+def cpu_seconds(pid):
+    """User and system time of a running process, from /proc."""
+    with open(f"/proc/{pid}/stat") as stat:
+        fields = stat.read().rpartition(")")[2].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
+def pwl_alter(pad):
+    corners = " ".join(f"{at:.6e} {level:.6f}" for at, level in pad)
+    return f"alter @vdin[pwl] = [ {corners} ]"
+
+
+class Bench:
+    """One pipe-mode session on the block deck; sources are altered between transients."""
+
+    def __init__(self, corner, folder, name, level):
+        self.vdd = corner["vdd"]
+        self.folder = folder
+        self.name = name
+        self.runs = 0
+        self.parts = 0
+        self.finished = 0
+        self.current = 0
+        self.began = clock_time.monotonic()
+        self.session = spice.Session(quad_deck(corner, level), folder, name)
+        self.session.command("save " + " ".join(VECTORS))
+        self.cpu = float("nan")
+        self.measured_edges = None
+        self.dc = {}
+        self.aim_error = {}
+        self.pad_lag = None
+
+    def edges(self, count):
+        """Edges to place slots on: the last run's, or the bench clock's nominal ones."""
+        if self.measured_edges is None:
+            return nominal_edges(count)
+        even, odd = self.measured_edges
+        steps = PERIOD * np.arange(count)
+        return even[0] + steps, odd[0] + steps
+
+    def references(self, select):
+        """Each half's reference to aim at: its DC level once known, else the ladder tap."""
+        if select in self.dc:
+            return self.dc[select]
+        return tuple(TAPS[reference] * self.vdd for reference in select)
+
+    def aim(self, select, even_levels, odd_levels):
+        """Source levels for the levels wanted about each half's reference."""
+        error = self.aim_error.get(select, (0.0, 0.0))
+        references = self.references(select)
+        return (references[0] + np.asarray(even_levels) - error[0],
+                references[1] + np.asarray(odd_levels) - error[1])
+
+    def learn(self, wave, select, edges, aimed, seen):
+        """Keep the clock edges, the DC references and the pad's miss of its aim."""
+        self.measured_edges = edges
+        self.dc[select] = tuple(float(wave[node][0]) for node in REFERENCE_NODES)
+        error = list(self.aim_error.get(select, (0.0, 0.0)))
+        for half in (0, 1):
+            if seen[half] is not None:
+                error[half] = float(np.mean(seen[half] - (aimed[half] - self.dc[select][half])))
+        self.aim_error[select] = tuple(error)
+        return self.dc[select]
+
+    def start(self, codes, select, pad, pause, stop):
+        """Start a transient at fixed codes and selects and run it to pause."""
+        self.runs += 1
+        self.parts = 0
+        self.finished += self.current
+        self.current = 0
+        alters = decks.slicer_code_alters(codes, self.vdd)
+        for half, reference in zip("eo", select):
+            for bit, level in zip((1, 0), SELECT[reference]):
+                alters.append(f"alter vsel_{half}{bit} dc={level * self.vdd}")
+        self.session.command("delete all", *alters, pwl_alter(pad), f"stop when time > {pause:.6e}")
+        return self.data(f"tran {STEP} {stop:.4e}")
+
+    def resume(self, pad, pause):
+        """Run the paused transient on to pause, the pad following its new corners."""
+        self.session.command("delete all", pwl_alter(pad), f"stop when time > {pause:.6e}")
+        return self.data("resume")
+
+    def data(self, command):
+        self.parts += 1
+        data = self.folder / f"{self.name}_{self.runs}_{self.parts}.txt"
+        self.session.command(command, f"wrdata {data} " + " ".join(VECTORS))
+        wave = waveform.read_wrdata(data, VECTORS)
+        if not os.environ.get("READEQ_KEEP"):
+            data.unlink()
+        self.current = len(wave["time"])
+        return wave
+
+    def close(self):
+        if self.session.process.poll() is None:
+            self.cpu = cpu_seconds(self.session.process.pid)
+        self.session.close()
+        wall = clock_time.monotonic() - self.began
+        print(f"quad {self.name}: {self.runs} transients, {self.finished + self.current} points, "
+              f"ngspice {self.cpu:.1f} CPU s, {wall:.1f} s wall", flush=True)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+
+
+# ------------------------------------------------------------------------------
+# Slots: one pad level for each sampling edge
+# ------------------------------------------------------------------------------
+# Slots follow the edges in time order, even half first. The level for a slot
+# is set MOVE after the edge before it, which leaves the pad about eight of its
+# 45 ps time constants to settle and keeps the move clear of a slicer that is
+# still resolving a small input.
+
+MOVE = 0.4 * UI
+RAMP = 25e-12
+SEEN_BEFORE = 20e-12
+NOMINAL_EDGE = 0.21e-9
+
+
+# The odd slicers start the run in their evaluation phase, so their first reset
+# coincides with the first even edge and kicks the pad unlike any later reset.
+# That edge measured the even slicers about 1 mV low, and it is not used.
+SKIPPED = (1, 0)
+
+
+def nominal_edges(cycles):
+    """Slot edges of clk_e and clk_o expected from the bench clock, for the first run."""
+    first = CLOCK_DELAY + CLOCK_EDGE / 2 + NOMINAL_EDGE
+    steps = PERIOD * np.arange(cycles)
+    return first + PERIOD * SKIPPED[0] + steps, first + PERIOD / 2 + PERIOD * SKIPPED[1] + steps
+
+
+def pad_corners(even_edges, odd_edges, even_levels, odd_levels):
+    """PWL corners that hold each slot's level through its own edge."""
+    if len(even_levels) != len(odd_levels):
+        raise ValueError("both halves need the same number of slots")
+    count = len(even_levels)
+    if len(even_edges) < count or len(odd_edges) < count:
+        raise ValueError(f"{count} slots for {len(even_edges)} and {len(odd_edges)} edges")
+    edges = np.concatenate([even_edges[:count], odd_edges[:count]])
+    order = np.argsort(edges, kind="stable")
+    levels = np.concatenate([even_levels, odd_levels])[order]
+    return slot_corners(edges[order], [(level, level, None) for level in levels])
+
+
+def slot_corners(edges, slots):
+    """PWL corners for slots in time order, each (before, after, step time or None).
+
+    Each slot's level is set MOVE after the edge before it, and a slot with
+    a step moves from before to after at its step time.
+    """
+    corners = [(0.0, float(slots[0][0]))]
+    for k, (edge, (before, after, step)) in enumerate(zip(edges, slots)):
+        if k > 0:
+            move = edges[k - 1] + MOVE
+            if move <= corners[-1][0] or move + RAMP >= edge:
+                raise ValueError("slot edges closer than the level move")
+            corners += [(move, corners[-1][1]), (move + RAMP, float(before))]
+        if step is not None:
+            if step <= corners[-1][0] or step + APERTURE_RAMP >= edge + MOVE:
+                raise ValueError("aperture step outside its slot")
+            corners += [(step, float(before)), (step + APERTURE_RAMP, float(after))]
+    return corners
+
+
+def slot_stop(edges, count, halves=(0, 1)):
+    """End of a run: the last decision is read in the middle of its reset phase."""
+    return max(float(edges[half][count - 1]) for half in halves) + PERIOD / 2 + UI / 2 + 50e-12
+
+
+def edge_decisions(time, clock, output, vdd, edges):
+    """A slicer's decision at each rising clock edge, read mid-reset as sampled_decisions does.
+
+    The SR latch holds the decision from shortly after the edge until the
+    next evaluation, so the middle of the reset phase is clear of both.
+    """
+    falls = waveform.crossings(time, clock, vdd / 2, "falling")
+    reads = []
+    for edge in edges:
+        later = falls[falls > edge]
+        if len(later) == 0 or later[0] + UI / 2 > time[-1]:
+            raise spice.SimulationError(f"no reset phase after the edge at {edge:.4e} s")
+        reads.append(later[0] + UI / 2)
+    return waveform.interpolate(time, output, np.array(reads)) > vdd / 2
+
+
+def slot_results(wave, vdd, count, halves=(0, 1), first=0):
+    """Edges of both halves, and levels seen about the reference and decisions of the
+    slicers in the given halves (None elsewhere).
+
+    Levels are read SEEN_BEFORE each edge, where the pad has settled and the
+    kickback of that edge has not begun.
+    """
+    time = wave["time"]
+    edges, seen, ones = [], [None, None], [None] * SLICERS
+    for half, (clock, reference) in enumerate(zip(CLOCK_NODES, REFERENCE_NODES)):
+        rises = waveform.crossings(time, wave[clock], vdd / 2, "rising")
+        start = SKIPPED[half] + first
+        edges.append(rises[rises > SEEN_BEFORE][start:start + count])
+        if half not in halves:
+            continue
+        if len(edges[half]) < count:
+            raise spice.SimulationError(f"{len(edges[half])} edges of {clock}, {count} slots")
+        at = edges[half] - SEEN_BEFORE
+        seen[half] = (waveform.interpolate(time, wave["v(pad)"], at)
+                      - waveform.interpolate(time, wave[reference], at))
+        for k in (2 * half, 2 * half + 1):
+            ones[k] = edge_decisions(time, wave[clock], wave[SLICER_NODES[k]], vdd, edges[half])
+    return edges, seen, ones
+
+
+# ------------------------------------------------------------------------------
+# Threshold search: brackets narrowed by many levels a run
+# ------------------------------------------------------------------------------
+
+RESOLUTION = 1e-3
+INVERSION = 0.5e-3
+LIMIT = 0.4
+WIDENINGS = 3
+MOST_SLOTS = 8
+AIM_STEP = 0.8e-3
+FIRST_STEP = 3e-3
+PASSES = 6
+LSB = 8e-3
+SPAN_FIRST = 16e-3
+SPAN_ONE = 12e-3
+SPAN_TWO = 8e-3
+
+
+class Search:
+    """The bracket of one slicer's threshold, from every level it has decided."""
+
+    def __init__(self, name, guess, span, resolution=RESOLUTION, unit=1e-3, unit_name="mV"):
+        self.name = name
+        self.guess = float(guess)
+        self.span = float(span)
+        self.resolution = resolution
+        # steps, limits and messages scale with the unit (1 mV, or 1 ps for times)
+        self.unit = unit
+        self.unit_name = unit_name
+        self.levels = []
+        self.ones = []
+        self.widenings = 0
+
+    def add(self, levels, ones):
+        self.levels += [float(level) for level in levels]
+        self.ones += [bool(one) for one in ones]
+
+    def bracket(self):
+        """Highest level decided 0 and lowest decided 1, or -inf and inf where none.
+
+        A 0 above a 1 by up to INVERSION is taken as the slicer's own
+        resolution and the bracket spans both; more raises.
+        """
+        levels = np.array(self.levels)
+        ones = np.array(self.ones, dtype=bool)
+        low = levels[~ones].max() if (~ones).any() else -np.inf
+        high = levels[ones].min() if ones.any() else np.inf
+        if low > high:
+            if low - high > INVERSION / 1e-3 * self.unit:
+                raise BracketError(f"{self.name}: decided 0 at {low / self.unit:.2f} {self.unit_name} "
+                                   f"and 1 at {high / self.unit:.2f} {self.unit_name}")
+            low, high = high, low
+        return low, high
+
+    def done(self):
+        low, high = self.bracket()
+        return high - low <= self.resolution
+
+    def needed(self):
+        """Levels a run needs to finish this bracket, or to find its other side.
+
+        Levels are spaced at AIM_STEP rather than RESOLUTION, because the pad
+        lands a few tenths of a millivolt off its aim.
+        """
+        scale = self.resolution / RESOLUTION
+        if not self.levels:
+            return int(np.clip(np.ceil(self.span / (FIRST_STEP * scale)) + 1, 3, MOST_SLOTS))
+        low, high = self.bracket()
+        if not np.isfinite(high - low):
+            return MOST_SLOTS // 2
+        return int(np.clip(np.ceil((high - low) / (AIM_STEP * scale)) - 1, 0, MOST_SLOTS))
+
+    def plan(self, count):
+        """count levels for the next run."""
+        if count < 1:
+            return np.empty(0)
+        if not self.levels:
+            levels = self.guess + self.span * (np.linspace(-0.5, 0.5, count) if count > 1 else np.zeros(1))
+        else:
+            low, high = self.bracket()
+            if np.isfinite(low) and np.isfinite(high):
+                levels = low + (high - low) * np.arange(1, count + 1) / (count + 1)
+            else:
+                self.widenings += 1
+                if self.widenings > WIDENINGS:
+                    raise BracketError(f"{self.name}: no bracket after {WIDENINGS} widenings "
+                                       f"(tried {min(self.levels) / self.unit:.1f} to "
+                                       f"{max(self.levels) / self.unit:.1f} {self.unit_name})")
+                reach = self.span * 2 ** self.widenings * np.arange(1, count + 1) / count
+                levels = high - reach if np.isfinite(high) else low + reach
+        if np.any(np.abs(levels) > LIMIT / 1e-3 * self.unit):
+            raise BracketError(f"{self.name}: search left +-{LIMIT / 1e-3:.0f} {self.unit_name}")
+        return levels
+
+    def threshold(self):
+        low, high = self.bracket()
+        if not high - low <= self.resolution:
+            raise BracketError(f"{self.name}: bracket {low / self.unit:.2f} to {high / self.unit:.2f} "
+                               f"{self.unit_name} is wider than {self.resolution / self.unit:g} "
+                               f"{self.unit_name}")
+        return 0.5 * (low + high)
+
+
+def shared(first, second):
+    """Whether two brackets of a half overlap or touch, so one set of levels serves both."""
+    if not first.levels or not second.levels:
+        return abs(first.guess - second.guess) <= 0.5 * min(first.span, second.span)
+    low_a, high_a = first.bracket()
+    low_b, high_b = second.bracket()
+    if not np.all(np.isfinite([low_a, high_a, low_b, high_b])):
+        return False
+    return max(low_a, low_b) <= min(high_a, high_b)
+
+
+def half_levels(searches):
+    """Levels for one half's slots; every slot is decided by both slicers of the half."""
+    active = [search for search in searches if not search.done()]
+    if not active:
+        return np.empty(0)
+    if len(active) == 2 and shared(*active):
+        low = min(search.bracket()[0] if search.levels else search.guess - search.span / 2
+                  for search in active)
+        high = max(search.bracket()[1] if search.levels else search.guess + search.span / 2
+                   for search in active)
+        # one search over both brackets
+        first = active[0]
+        union = Search(first.name, 0.5 * (low + high), high - low, first.resolution, first.unit,
+                       first.unit_name)
+        if all(search.levels for search in active):
+            union.add([low, high], [False, True])
+        count = max(search.needed() for search in active)
+        return np.sort(union.plan(count))
+    counts = [search.needed() for search in active]
+    if sum(counts) > MOST_SLOTS:
+        counts = [MOST_SLOTS // len(active)] * len(active)
+    return np.sort(np.concatenate([search.plan(count) for search, count in zip(active, counts)]))
+
+
+def fill(levels, searches, count):
+    """Pad a half's levels to count slots with its slicers' present estimates."""
+    spare = [0.5 * sum(search.bracket()) if search.levels and np.isfinite(sum(search.bracket()))
+             else search.guess for search in searches]
+    extra = [spare[k % len(spare)] for k in range(count - len(levels))]
+    return np.concatenate([levels, extra]) if extra else np.asarray(levels, dtype=float)
+
+
+def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad"):
+    """Thresholds of the slicers of the given halves, NaN for the others.
+
+    trial(even_levels, odd_levels) runs one slot a level in each half and
+    returns the levels seen by each half and the four slicers' decisions
+    (None for a half left out).
+    """
+    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k]) for k in range(SLICERS)]
+    pairs = [searches[:2], searches[2:]]
+    for _ in range(PASSES):
+        plans = [half_levels(pairs[half]) if half in halves else np.empty(0) for half in (0, 1)]
+        count = max(len(plan) for plan in plans)
+        if count == 0:
+            break
+        wanted = [fill(plans[half], pairs[half], count) if half in halves else None for half in (0, 1)]
+        seen, ones = trial(*wanted)
+        for k, search in enumerate(searches):
+            if k // 2 in halves:
+                if len(ones[k]) != count or len(seen[k // 2]) != count:
+                    raise spice.SimulationError(f"{label}: {count} slots, {len(ones[k])} decisions")
+                search.add(seen[k // 2], ones[k])
+    return [search.threshold() if k // 2 in halves else np.nan for k, search in enumerate(searches)]
+
+
+# ------------------------------------------------------------------------------
+# Transient with pauses
+# ------------------------------------------------------------------------------
+# Each DAC's mirror settles under the slicer clock with a time constant of
+# about 10 ns, away from the operating point the transient starts from, which
+# moved thresholds at code 16 by several mV over the first 10 ns. Decisions
+# therefore count only after WARM cycles, and the transient is paused after
+# each group of slots rather than restarted, so the DACs stay settled while
+# the next levels are chosen.
+
+WARM = 24
+COARSE_FROM = 8
+RUN_CYCLES = 120
+GAP = 1
+DRIFT = 1.5e-3
+
+
+class Transient:
+    """One clocked transient at fixed codes, paused after each group of slots."""
+
+    def __init__(self, bench, slicer_codes, select):
+        self.bench = bench
+        self.codes = list(slicer_codes)
+        self.select = select
+        self.slots = [[], []]
+        self.edges = bench.edges(RUN_CYCLES)
+        self.started = False
+
+    def add(self, specs, halves, gap=GAP, settle=False, at=0):
+        """Slots in each half from the next free cycle: specs[half] is a list of
+        (before, after, step target or None) about the half's reference.
+
+        Idle cycles hold the last level, or with settle take the new first
+        level from the second idle cycle on, for a move between references.
+        Returns the first cycle, the levels seen and the decisions.
+        """
+        bench = self.bench
+        count = len(specs[0])
+        if len(specs[1]) != count or count == 0:
+            raise ValueError("both halves need the same number of slots")
+        references = bench.references(self.select)
+        error = bench.aim_error.get(self.select, (0.0, 0.0))
+        lag = PAD_LAG if bench.pad_lag is None else bench.pad_lag
+        used = len(self.slots[0])
+        first = max(used + (gap if used else 0), at)
+        if first + count > RUN_CYCLES:
+            raise BracketError(f"{bench.name}: search needs more than {RUN_CYCLES} cycles")
+        for half in (0, 1):
+            base = references[half] - error[half]
+            new = [(base + before, base + after, None if target is None else target - lag)
+                   for before, after, target in specs[half]]
+            for cycle in range(used, first):
+                if self.slots[half] and not (settle and cycle > used):
+                    level = self.slots[half][-1][1]
+                else:
+                    level = new[0][0]
+                self.slots[half].append((level, level, None))
+            self.slots[half] += new
+        total = len(self.slots[0])
+        times = np.concatenate([self.edges[0][:total], self.edges[1][:total]])
+        order = np.argsort(times, kind="stable")
+        slots = self.slots[0] + self.slots[1]
+        timed = [(before, after, None if step is None else times[k] + step - APERTURE_RAMP / 2)
+                 for k, (before, after, step) in enumerate(slots)]
+        pad = slot_corners(times[order], [timed[k] for k in order])
+        pause = max(float(self.edges[half][total - 1]) for half in halves) + PERIOD / 2 + UI / 2 + 50e-12
+        if self.started:
+            wave = bench.resume(pad, pause)
+        else:
+            wave = bench.start(self.codes, self.select, pad, pause, self.edges[0][RUN_CYCLES - 1])
+            self.started = True
+        self.wave = wave
+        found, seen, ones = slot_results(wave, bench.vdd, count, halves, first)
+        aimed = [np.array([slot[0] for slot in self.slots[half][first:first + count]]) for half in (0, 1)]
+        if all(target is None for half in halves for _, _, target in specs[half]):
+            bench.learn(wave, self.select, found, aimed, seen)
+        return first, found, seen, ones
+
+
+def spread(searches, count):
+    """count levels across the guesses of a pair, ends included."""
+    low = min(search.guess - search.span / 2 for search in searches)
+    high = max(search.guess + search.span / 2 for search in searches)
+    return np.linspace(low, high, count)
+
+
+def fine_guess(search):
+    """Guess and span for the settled search from a bracket found while the DACs settled."""
+    low, high = search.bracket()
+    if np.isfinite(low) and np.isfinite(high):
+        return 0.5 * (low + high), high - low + 2 * DRIFT
+    if np.isfinite(low):
+        return low + search.span / 2, search.span + 2 * DRIFT
+    return high - search.span / 2, search.span + 2 * DRIFT
+
+
+def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
+    """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
+    the slicers of a half left out; and the transient, still paused.
+
+    While the DACs settle, a coarse search places the first levels. With
+    both halves on one reference they share each group of slots. On the
+    training references, which sit over 600 mV apart, the pad settles across
+    the move too slowly for the next edge, so the halves take turns and the
+    pad moves between them only twice.
+    """
+    label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
+    transient = Transient(bench, slicer_codes, select)
+    together = select[0] == select[1]
+    groups = [tuple(halves)] if together else [(half,) for half in halves]
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k]) for k in range(SLICERS)]
+    cycles = WARM - COARSE_FROM
+    each = cycles if together else (cycles - 2) // max(1, len(groups))
+    state = {"switch": False, "at": COARSE_FROM}
+
+    def group_specs(group, levels):
+        specs = [None, None]
+        for half in group:
+            specs[half] = [(level, level, None) for level in levels[half]]
+        for half in (0, 1):
+            if specs[half] is None:
+                other = group[0]
+                shift = bench.references(select)[other] - bench.references(select)[half]
+                specs[half] = [(before + shift, after + shift, None) for before, after, _ in specs[other]]
+        return specs
+
+    def run(group, levels):
+        first, _, seen, ones = transient.add(group_specs(group, levels), group, settle=state["switch"],
+                                             gap=2 if state["switch"] else GAP, at=state["at"])
+        state["switch"] = False
+        state["at"] = 0
+        return seen, ones
+
+    for index, group in enumerate(groups):
+        if index:
+            state["switch"] = True
+        levels = {half: spread(coarse[2 * half:2 * half + 2], each) for half in group}
+        seen, ones = run(group, levels)
+        for half in group:
+            for k in (2 * half, 2 * half + 1):
+                coarse[k].add(seen[half], ones[k])
+
+    found = [np.nan] * SLICERS
+    for index, group in enumerate(reversed(groups)):
+        if index:
+            state["switch"] = True
+        state["at"] = max(state["at"], WARM)
+
+        def trial(even, odd, group=group):
+            return run(group, {0: even, 1: odd})
+
+        fine = [fine_guess(search) for search in coarse]
+        result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine], group,
+                                   label)
+        for k in range(SLICERS):
+            if k // 2 in group:
+                found[k] = result[k]
+    return found, transient
+
+
+# ------------------------------------------------------------------------------
+# Aperture: a step across each slicer's threshold, moved in time
+# ------------------------------------------------------------------------------
+# The even half sees a rising step and the odd half a falling one, so the pad
+# only moves by the step between slots. The instant is taken where the pad
+# itself crossed the slicer's threshold, because the pad follows the source
+# through its own RC.
+
+APERTURE_STEP = 20e-3
+APERTURE_RESOLUTION = 4e-12
+APERTURE_GUESS = 20e-12
+APERTURE_SPAN = 120e-12
+APERTURE_RAMP = 20e-12
+PAD_LAG = 40e-12
+LAG_CLEAR = 50e-12
+PS = 1e-12
+
+
+def pair_threshold(thresholds, half):
+    return 0.5 * (thresholds[2 * half] + thresholds[2 * half + 1])
+
+
+def aperture_search(transient, thresholds):
+    """Seconds from each half's clock crossing to the instant its slicers sample,
+    found on a transient whose DACs have settled at these thresholds."""
+    bench = transient.bench
+    codes = transient.codes
+    searches = [Search(f"{bench.name} aperture slicer {k}", APERTURE_GUESS, APERTURE_SPAN,
+                       APERTURE_RESOLUTION, PS, "ps") for k in range(SLICERS)]
+    sign = (1.0, -1.0)
+    for _ in range(PASSES):
+        plans, owners = [], []
+        for half in (0, 1):
+            pair = searches[2 * half:2 * half + 2]
+            if codes[2 * half] == codes[2 * half + 1]:
+                times = half_levels(pair)
+                plans.append(list(times))
+                owners.append([None] * len(times))
+            else:
+                # one slicer a slot, the other far from its own threshold
+                slots = [(time, 2 * half + k) for k in (0, 1) if not pair[k].done()
+                         for time in pair[k].plan(pair[k].needed())]
+                plans.append([time for time, _ in slots])
+                owners.append([owner for _, owner in slots])
+        count = max(len(plan) for plan in plans)
+        if count == 0:
+            break
+        specs = []
+        for half in (0, 1):
+            plans[half] += [APERTURE_GUESS] * (count - len(plans[half]))
+            owners[half] += [None] * (count - len(owners[half]))
+            centres = [pair_threshold(thresholds, half) if who is None else thresholds[who]
+                       for who in owners[half]]
+            specs.append([(centre - sign[half] * APERTURE_STEP, centre + sign[half] * APERTURE_STEP, target)
+                          for centre, target in zip(centres, plans[half])])
+        lag = PAD_LAG if bench.pad_lag is None else bench.pad_lag
+        first, found, _, ones = transient.add(specs, (0, 1))
+        wave = transient.wave
+        time = wave["time"]
+
+        # the pad's lag behind the source, timed on slots clear of the edges' kickback
+        lags = []
+        for half in (0, 1):
+            difference = wave["v(pad)"] - wave[REFERENCE_NODES[half]]
+            direction = "rising" if half == 0 else "falling"
+            for slot in range(count):
+                if abs(plans[half][slot]) < LAG_CLEAR:
+                    continue
+                middle = transient.edges[half][first + slot] + plans[half][slot] - lag
+                crossings = waveform.crossings(time, difference, specs[half][slot][0] + sign[half]
+                                               * APERTURE_STEP, direction)
+                if len(crossings):
+                    lags.append(crossings[np.argmin(np.abs(crossings - middle))] - middle)
+        if lags:
+            bench.pad_lag = float(np.median(lags))
+        if bench.pad_lag is None:
+            raise spice.SimulationError(f"{bench.name}: no slot clear of the edges to time the pad")
+
+        for half in (0, 1):
+            for k in (2 * half, 2 * half + 1):
+                moments, missed = [], []
+                for slot in range(count):
+                    if owners[half][slot] not in (None, k):
+                        continue
+                    middle = transient.edges[half][first + slot] + plans[half][slot] - lag
+                    # where the pad itself crossed, as the source's edge places it without kickback
+                    moments.append(middle + bench.pad_lag - found[half][slot])
+                    # a step seen by the slicer came before its sample
+                    seen = ones[k][slot] if half == 0 else not ones[k][slot]
+                    missed.append(not seen)
+                searches[k].add(moments, missed)
+    instants = np.array([search.threshold() for search in searches])
+    for k, value in enumerate(instants):
+        print(f"quad {bench.name}: slicer {k} samples {value / PS:.1f} ps after its clock", flush=True)
+    return np.array([instants[:2].mean(), instants[2:].mean()])
+
+
+# ------------------------------------------------------------------------------
+# Tables and applied codes
+# ------------------------------------------------------------------------------
+
+def first_guess(table, slicer, code):
+    """Guess and span for a slicer's threshold: from the two nearest measured codes, the
+    one measured code and LSB a code, or LSB a code from code 32."""
+    measured = np.flatnonzero(np.isfinite(table[slicer]))
+    if len(measured) >= 2:
+        nearest = measured[np.argsort(np.abs(measured - code), kind="stable")[:2]]
+        slope = (table[slicer, nearest[1]] - table[slicer, nearest[0]]) / (nearest[1] - nearest[0])
+        return table[slicer, nearest[0]] + slope * (code - nearest[0]), SPAN_TWO
+    if len(measured) == 1:
+        return table[slicer, measured[0]] + LSB * (code - measured[0]), SPAN_ONE
+    return LSB * (code - 32), SPAN_FIRST + abs(code - 32) * 1e-3
+
+
+def code_order(codes):
+    """Codes from midscale outwards, so that each guess comes from measured neighbours."""
+    codes = sorted(set(int(code) for code in codes))
+    if any(not 0 <= code < CODES for code in codes):
+        raise ValueError(f"codes must lie in 0 to {CODES - 1}: {codes}")
+    return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
+
+
+def table_job(corner, folder, name, select, codes, halves):
+    """Thresholds at each code in turn, in one session."""
+    level = TAPS[select[halves[0]]] * corner["vdd"]
+    table = np.full((SLICERS, CODES), np.nan)
+    with Bench(corner, folder, name, level) as bench:
+        for code in codes:
+            guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
+            table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
+    return table, bench.dc[select], bench.cpu
+
+
+def rising(table, name):
+    for slicer in range(SLICERS):
+        row = table[slicer][np.isfinite(table[slicer])]
+        if np.any(np.diff(row) <= 0):
+            raise spice.SimulationError(f"{name} thresholds of slicer {slicer} do not rise with the code: "
+                                        + ", ".join(f"{value * 1e3:.1f}" for value in row) + " mV")
+
+
+def thresholds(corner, folder, codes=TABLE_CODES):
+    """Each slicer's threshold against its code at the mission and training references."""
+    began = clock_time.monotonic()
+    up, down = code_order(codes)
+    jobs = [("mission_up", MISSION, up, (0, 1)), ("mission_down", MISSION, down, (0, 1)),
+            ("training_even", TRAINING, up + down, (0,)), ("training_odd", TRAINING, up + down, (1,))]
+    jobs = [job for job in jobs if job[2]]
+    with ThreadPoolExecutor(len(jobs)) as pool:
+        runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves)
+                for name, select, order, halves in jobs}
+        done = {name: run.result() for name, run in runs.items()}
+    mission = np.full((SLICERS, CODES), np.nan)
+    training = np.full((SLICERS, CODES), np.nan)
+    for name, (table, _, _) in done.items():
+        target = mission if name.startswith("mission") else training
+        found = np.isfinite(table)
+        target[found] = table[found]
+    rising(mission, "mission")
+    rising(training, "training")
+    cpu = sum(result[2] for result in done.values())
+    print(f"quad thresholds: ngspice {cpu:.1f} CPU s, {clock_time.monotonic() - began:.1f} s wall",
+          flush=True)
+    first = next(name for name in done if name.startswith("mission"))
+    return {
+        "mission": mission,
+        "training": training,
+        "vref": done[first][1][0],
+        "vref_hi": done["training_even"][1][0],
+        "vref_lo": done["training_odd"][1][1],
+    }
+
+
+def applied(corner, folder, slicer_codes):
+    """Mission thresholds at exactly these codes, and the aperture found at them."""
+    slicer_codes = [int(code) for code in slicer_codes]
+    if len(slicer_codes) != SLICERS or any(not 0 <= code < CODES for code in slicer_codes):
+        raise ValueError(f"four codes in 0 to {CODES - 1} are needed, not {slicer_codes}")
+    began = clock_time.monotonic()
+    name = "applied_" + "_".join(map(str, slicer_codes))
+    with Bench(corner, folder, name, TAPS["vref"] * corner["vdd"]) as bench:
+        guesses, spans = zip(*(first_guess(np.full((SLICERS, CODES), np.nan), k, code)
+                               for k, code in enumerate(slicer_codes)))
+        found, transient = measure(bench, slicer_codes, MISSION, guesses, spans)
+        offsets = aperture_search(transient, found)
+    print(f"quad applied {slicer_codes}: ngspice {bench.cpu:.1f} CPU s, "
+          f"{clock_time.monotonic() - began:.1f} s wall", flush=True)
+    return {"thresholds": [float(value) for value in found], "aperture": offsets}
+
+
+def aperture(corner, folder, slicer_codes=(32, 32, 32, 32)):
+    """Seconds from each half's clock crossing (clk_e, clk_o rising) to its slicers' sample."""
+    return applied(corner, folder, slicer_codes)["aperture"]

@@ -1,0 +1,225 @@
+# ------------------------------------------------------------------------------
+# test_quad.py             Quad block deck searches and slots
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from readeq import quad, waveform
+from readeq.decks import UI
+from readeq.spice import ROOT, SimulationError
+
+MV = 1e-3
+PS = 1e-12
+VDD = 1.8
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# synthetic slicers
+# ------------------------------------------------------------------------------
+
+def slicer_trial(thresholds, miss=0.0, runs=None):
+    """A trial whose slicer k decides 1 above thresholds[k]; the pad lands miss off its aim."""
+    def trial(even, odd):
+        if runs is not None:
+            runs.append(max(len(levels) for levels in (even, odd) if levels is not None))
+        seen = [None if levels is None else np.asarray(levels) + miss for levels in (even, odd)]
+        ones = [None if seen[k // 2] is None else seen[k // 2] > thresholds[k] for k in range(4)]
+        return seen, ones
+    return trial
+
+
+@pytest.mark.parametrize("truth", [
+    (3.1, 3.1, 2.9, 2.9),
+    (64.2, 58.7, 71.3, 69.9),
+    (-127.4, -120.0, -131.9, -140.2),
+])
+def test_known_thresholds_found_within_a_millivolt(truth):
+    truth = np.array(truth) * MV
+    code = int(round(truth.mean() / quad.LSB)) + 32
+    guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, code) for k in range(4)))
+    found = quad.search_thresholds(slicer_trial(truth, miss=0.3 * MV), guesses, spans)
+    assert np.all(np.abs(np.array(found) - truth) <= 0.5 * MV)
+
+
+def test_upper_and_lower_slicers_not_swapped():
+    truth = np.array([120.0, -80.0, 130.0, -90.0]) * MV
+    found = quad.search_thresholds(slicer_trial(truth), truth + 5 * MV, [16 * MV] * 4)
+    assert np.all(np.abs(np.array(found) - truth) <= 0.5 * MV)
+    found = quad.search_thresholds(slicer_trial(truth[[1, 0, 3, 2]]), truth[[1, 0, 3, 2]] - 5 * MV,
+                                   [16 * MV] * 4)
+    assert np.all(np.abs(np.array(found) - truth[[1, 0, 3, 2]]) <= 0.5 * MV)
+
+
+def test_one_half_leaves_the_other_unmeasured():
+    truth = np.array([10.0, 12.0, -20.0, -22.0]) * MV
+    found = quad.search_thresholds(slicer_trial(truth), [0.0] * 4, [32 * MV] * 4, halves=(1,))
+    assert np.isnan(found[0]) and np.isnan(found[1])
+    assert np.all(np.abs(np.array(found[2:]) - truth[2:]) <= 0.5 * MV)
+
+
+def test_wrong_guess_widens_and_still_finds():
+    truth = np.array([60.0, 60.0, 61.0, 61.0]) * MV
+    found = quad.search_thresholds(slicer_trial(truth), [30 * MV] * 4, [12 * MV] * 4)
+    assert np.all(np.abs(np.array(found) - truth) <= 0.5 * MV)
+
+
+def test_search_that_cannot_bracket_raises():
+    stuck = np.array([1.0, 1.0, 1.0, 1.0])
+    with pytest.raises(quad.BracketError):
+        quad.search_thresholds(slicer_trial(stuck), [0.0] * 4, [16 * MV] * 4)
+
+
+def test_slicer_deciding_against_its_levels_raises():
+    def trial(even, odd):
+        seen = [np.asarray(even), np.asarray(odd)]
+        ones = [seen[k // 2] < 0.0 for k in range(4)]
+        return seen, ones
+    with pytest.raises(quad.BracketError):
+        quad.search_thresholds(trial, [0.0] * 4, [16 * MV] * 4)
+
+
+def test_short_decisions_raise():
+    def trial(even, odd):
+        return [np.asarray(even), np.asarray(odd)], [np.array([True])] * 4
+    with pytest.raises(SimulationError):
+        quad.search_thresholds(trial, [0.0] * 4, [16 * MV] * 4)
+
+
+def test_bracket_is_never_wider_than_the_resolution():
+    search = quad.Search("test", 0.0, 16 * MV)
+    search.add([0.0, 2.0 * MV], [False, True])
+    with pytest.raises(quad.BracketError):
+        search.threshold()
+    search.add([0.9 * MV], [True])
+    assert search.threshold() == pytest.approx(0.45 * MV)
+
+
+def test_time_search_in_picoseconds():
+    search = quad.Search("aperture", 20 * PS, 120 * PS, quad.APERTURE_RESOLUTION, PS, "ps")
+    for _ in range(quad.PASSES):
+        if search.done():
+            break
+        times = search.plan(search.needed())
+        search.add(times, times > 17.3 * PS)
+    assert search.threshold() == pytest.approx(17.3 * PS, abs=2 * PS)
+
+
+def test_codes_from_midscale_outwards():
+    assert quad.code_order((16, 24, 32, 40, 48)) == ([32, 40, 48], [24, 16])
+    with pytest.raises(ValueError):
+        quad.code_order((16, 64))
+
+
+def test_guess_from_two_measured_codes():
+    table = np.full((4, 64), np.nan)
+    table[0, 32], table[0, 40] = 3 * MV, 70 * MV
+    guess, span = quad.first_guess(table, 0, 48)
+    assert guess == pytest.approx(137 * MV)
+    assert span == quad.SPAN_TWO
+
+
+# ------------------------------------------------------------------------------
+# slots on a synthetic waveform
+# ------------------------------------------------------------------------------
+
+def synthetic_wave(levels_even, levels_odd, thresholds):
+    """Clocks, pad, references and SR outputs of an ideal quad."""
+    count = len(levels_even)
+    even, odd = quad.nominal_edges(count)
+    stop = quad.slot_stop((even, odd), count)
+    time = np.arange(0.0, stop, 1 * PS)
+    corners = quad.pad_corners(even, odd, np.asarray(levels_even) + 1.27, np.asarray(levels_odd) + 1.27)
+    pad = np.interp(time, *zip(*corners))
+    wave = {"time": time, "v(pad)": pad, "v(xlane.vref_e)": np.full_like(time, 1.27),
+            "v(xlane.vref_o)": np.full_like(time, 1.27)}
+    for half, edges in enumerate((even, odd)):
+        first = edges[0] - quad.PERIOD * quad.SKIPPED[half]
+        high = ((time - first) % quad.PERIOD < quad.PERIOD / 2) & (time >= first)
+        if half == 1:
+            # the odd clock starts high, as clk_gen leaves it at DC
+            high |= time < first - quad.PERIOD / 2
+        wave[quad.CLOCK_NODES[half]] = np.where(high, VDD, 0.0)
+        for k in (2 * half, 2 * half + 1):
+            output = np.zeros_like(time)
+            for edge in edges:
+                decided = np.interp(edge - quad.SEEN_BEFORE, time, pad) - 1.27 > thresholds[k]
+                output[time > edge + 100 * PS] = VDD if decided else 0.0
+            wave[quad.SLICER_NODES[k]] = output
+    return wave
+
+
+def test_slot_results_keep_each_slicer_on_its_own_half():
+    thresholds = np.array([10.0, -10.0, 20.0, -20.0]) * MV
+    even = np.array([15.0, 5.0, -5.0, -15.0]) * MV
+    odd = np.array([25.0, 15.0, -15.0, -25.0]) * MV
+    wave = synthetic_wave(even, odd, thresholds)
+    edges, seen, ones = quad.slot_results(wave, VDD, 4)
+    assert np.allclose(seen[0], even, atol=0.05 * MV)
+    assert np.allclose(seen[1], odd, atol=0.05 * MV)
+    assert list(ones[0]) == [True, False, False, False]
+    assert list(ones[1]) == [True, True, True, False]
+    assert list(ones[2]) == [True, False, False, False]
+    assert list(ones[3]) == [True, True, True, False]
+    # the first even edge is skipped, so each odd slot comes a UI before its even one
+    assert np.all(edges[0] - edges[1] == pytest.approx(UI, abs=2 * PS))
+
+
+def test_too_few_edges_raise():
+    wave = synthetic_wave([0.0] * 3, [0.0] * 3, np.zeros(4))
+    with pytest.raises(SimulationError):
+        quad.slot_results(wave, VDD, 5)
+
+
+def test_levels_move_clear_of_the_edges():
+    even, odd = quad.nominal_edges(3)
+    corners = quad.pad_corners(even, odd, [1.0, 1.1, 1.2], [1.05, 1.15, 1.25])
+    moves = np.array([at for at, _ in corners[1::2]])
+    edges = np.sort(np.concatenate([even, odd]))[:-1]
+    assert np.allclose(moves - edges, quad.MOVE)
+    with pytest.raises(ValueError):
+        quad.pad_corners(even, odd, [1.0] * 3, [1.0] * 2)
+
+
+# ------------------------------------------------------------------------------
+# deck and data files
+# ------------------------------------------------------------------------------
+
+def test_block_deck_keeps_the_data_path_only():
+    deck = quad.quad_deck({"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}, 1.27)
+    block = deck[deck.index(".subckt quad_block"):deck.index(".ends quad_block")]
+    for name in ("xpad", "xodt", "xvref", "xbias", "xdac0", "xdac3", "xquad", "xclk", "cw_din"):
+        assert f"\n{name} " in block
+    for name in ("xrx", "xdly", "cw_strobe"):
+        assert f"\n{name} " not in block
+    assert block.count("deser_pins") == 2
+    assert "xdrive2 clock_b strobe_d" in deck
+
+
+def test_deser_pins_hold_every_input_gate():
+    text = (ROOT / "spice" / "deser.spice").read_text()
+    cells = quad.cell_statements(text)
+    loads = quad.pin_loads(cells, "deser", {port: port for port in cells["deser"][0]}, {},
+                           quad.DESER_INPUTS, [])
+    gates = {pin: sum(1 for load in loads if load[0] != "c" and load[1] == pin) for pin in quad.DESER_INPUTS}
+    # an inverter and half the clock gates of four flops on each clock, one flop input on each data pin
+    assert gates == {"d": 2, "s[1]": 2, "s[0]": 2, "clk": 18, "clk_n": 18}
+
+
+def test_missing_data_file_fails(tmp_path):
+    with pytest.raises(waveform.MissingFileError):
+        waveform.read_wrdata(tmp_path / "absent.txt", quad.VECTORS)
+
+
+@pytest.mark.parametrize("name", ["garbled.txt", "empty.txt", "short_row.txt", "time_backwards.txt"])
+def test_garbled_data_file_fails(name):
+    with pytest.raises(waveform.WaveformError):
+        waveform.read_wrdata(CASES / name, quad.VECTORS)
+
+
+def test_data_file_without_the_slicers_fails(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text("time v(pad) v(xlane.clk_e)\n0 1.27 0\n1e-12 1.27 0\n")
+    with pytest.raises(waveform.MissingVectorError):
+        waveform.read_wrdata(path, quad.VECTORS)
