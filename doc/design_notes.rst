@@ -289,3 +289,56 @@ period away from it. The 5 ps lane transient at the slow corner, run on
 gives 0 errors in 148 bits at one depth for both halves, and at typical 0
 in 144. A word clock that close to a data clock edge is the race of the
 design review's finding L6 seen from the outside.
+
+23. Block deck for the slicer thresholds and aperture
+=====================================================
+
+The threshold and aperture deck is the lane's data path taken from dq_lane
+without its strobe path, with clk_gen fed through two inverters sized as
+the delay line's output stage and the pad driven through 50 ohm. With both
+deserialisers whole it held about 1100 devices and cost 25 ms a point at
+5 ps and 39 s of subcircuit expansion at typical, as much as the whole
+lane. Behind their input gates the deserialisers load neither the slicers
+nor their clocks, so the deck keeps only the kit transistors whose gates
+sit on a deserialiser input, each at its own size with its channel tied to
+its rail, and the wire on those pins. The deck then costs about 7 ms a
+point and 6 s of expansion.
+
+24. DAC thresholds that drift after the operating point
+=======================================================
+
+Thresholds bracketed by a transient that starts from its operating point
+moved while the slicers were clocked. At code 16 and typical the even pair
+flipped at about -127.5 mV during the first 10 ns and stayed at 1 below
+-130.6 mV after 11 ns, while the odd pair moved by several mV the other
+way. The mirror gates of each dac6 move 20 to 26 mV from their DC values
+once the slicer clock runs, with a time constant of about 10 ns, because
+the injection nodes swing with the slicers' integrating nodes. The
+operating point has the even slicers in reset and the odd slicers
+evaluating, so the two halves start on opposite sides, and the settled
+mirror voltage lies within 0.4 mV of the mean of the two. Every threshold
+transient now clocks 24 cycles (30 ns) before a decision counts, and it is
+paused after each group of slots and resumed with new pad levels, so the
+DACs stay settled while the next levels are chosen. A lane transient that
+starts from its operating point sees the same settling over its first tens
+of nanoseconds.
+
+25. First even edge after the operating point
+=============================================
+
+The odd slicers start each transient evaluating, so their first reset
+falls on the first even edge and kicks the pad unlike any later reset. In
+the first searches that edge decided the even slicers about 1 mV lower
+than later edges (code 24 at typical decided 1 at -61.69 mV and 0 at
+-61.04 and -60.52 mV). The first even edge is no longer used.
+
+26. Pad settling between the training references
+================================================
+
+With the even half on vref_hi and the odd half on vref_lo the pad moves
+over 600 mV between every two slots. At 1.58 V the ESD diode's capacitance
+raises the pad's time constant to about 60 ps, and 340 ps after such a
+move the pad was still 2.6 mV short at the next edge. Code 32 then read
+0.6 mV lower on the even half than with the pad near vref_hi throughout.
+The halves now take turns within one transient, and the pad crosses
+between the references only twice, each time over two idle clock cycles.

@@ -273,7 +273,7 @@ def pwl_alter(pad):
 class Bench:
     """One pipe-mode session on the block deck; sources are altered between transients."""
 
-    def __init__(self, corner, folder, name, level):
+    def __init__(self, corner, folder, name, level, deser="pins"):
         self.vdd = corner["vdd"]
         self.folder = folder
         self.name = name
@@ -282,7 +282,7 @@ class Bench:
         self.finished = 0
         self.current = 0
         self.began = clock_time.monotonic()
-        self.session = spice.Session(quad_deck(corner, level), folder, name)
+        self.session = spice.Session(quad_deck(corner, level, deser), folder, name)
         self.session.command("save " + " ".join(VECTORS))
         self.cpu = float("nan")
         self.measured_edges = None
@@ -291,9 +291,24 @@ class Bench:
         self.pad_lag = None
 
     def edges(self, count):
-        """Edges to place slots on: the last run's, or the bench clock's nominal ones."""
+        """Edges to place slots on, as the last run or a short clock run found them.
+
+        The clock's delay through clk_gen differs by corner by more than a
+        slot can absorb, so the first slots are never placed on nominal edges.
+        """
         if self.measured_edges is None:
-            return nominal_edges(count)
+            self.finished += self.current
+            self.current = 0
+            self.runs += 1
+            wave = self.data(f"tran {STEP} {CLOCK_DELAY + 2.5 * PERIOD:.4e}")
+            found = []
+            for half, clock in enumerate(CLOCK_NODES):
+                rises = waveform.crossings(wave["time"], wave[clock], self.vdd / 2, "rising")
+                rises = rises[rises > SEEN_BEFORE][SKIPPED[half]:]
+                if len(rises) == 0:
+                    raise spice.SimulationError(f"{self.name}: no edge of {clock} in the clock run")
+                found.append(rises[:1])
+            self.measured_edges = tuple(found)
         even, odd = self.measured_edges
         steps = PERIOD * np.arange(count)
         return even[0] + steps, odd[0] + steps
@@ -304,16 +319,8 @@ class Bench:
             return self.dc[select]
         return tuple(TAPS[reference] * self.vdd for reference in select)
 
-    def aim(self, select, even_levels, odd_levels):
-        """Source levels for the levels wanted about each half's reference."""
-        error = self.aim_error.get(select, (0.0, 0.0))
-        references = self.references(select)
-        return (references[0] + np.asarray(even_levels) - error[0],
-                references[1] + np.asarray(odd_levels) - error[1])
-
-    def learn(self, wave, select, edges, aimed, seen):
-        """Keep the clock edges, the DC references and the pad's miss of its aim."""
-        self.measured_edges = edges
+    def learn(self, wave, select, aimed, seen):
+        """Keep the DC references and the pad's miss of its aim."""
         self.dc[select] = tuple(float(wave[node][0]) for node in REFERENCE_NODES)
         error = list(self.aim_error.get(select, (0.0, 0.0)))
         for half in (0, 1):
@@ -368,7 +375,7 @@ class Bench:
 # ------------------------------------------------------------------------------
 # Slots: one pad level for each sampling edge
 # ------------------------------------------------------------------------------
-# Slots follow the edges in time order, even half first. The level for a slot
+# Slots follow the edges of both halves in time order. The level for a slot
 # is set MOVE after the edge before it, which leaves the pad about eight of its
 # 45 ps time constants to settle and keeps the move clear of a slicer that is
 # still resolving a small input.
@@ -392,19 +399,6 @@ def nominal_edges(cycles):
     return first + PERIOD * SKIPPED[0] + steps, first + PERIOD / 2 + PERIOD * SKIPPED[1] + steps
 
 
-def pad_corners(even_edges, odd_edges, even_levels, odd_levels):
-    """PWL corners that hold each slot's level through its own edge."""
-    if len(even_levels) != len(odd_levels):
-        raise ValueError("both halves need the same number of slots")
-    count = len(even_levels)
-    if len(even_edges) < count or len(odd_edges) < count:
-        raise ValueError(f"{count} slots for {len(even_edges)} and {len(odd_edges)} edges")
-    edges = np.concatenate([even_edges[:count], odd_edges[:count]])
-    order = np.argsort(edges, kind="stable")
-    levels = np.concatenate([even_levels, odd_levels])[order]
-    return slot_corners(edges[order], [(level, level, None) for level in levels])
-
-
 def slot_corners(edges, slots):
     """PWL corners for slots in time order, each (before, after, step time or None).
 
@@ -423,11 +417,6 @@ def slot_corners(edges, slots):
                 raise ValueError("aperture step outside its slot")
             corners += [(step, float(before)), (step + APERTURE_RAMP, float(after))]
     return corners
-
-
-def slot_stop(edges, count, halves=(0, 1)):
-    """End of a run: the last decision is read in the middle of its reset phase."""
-    return max(float(edges[half][count - 1]) for half in halves) + PERIOD / 2 + UI / 2 + 50e-12
 
 
 def edge_decisions(time, clock, output, vdd, edges):
@@ -714,9 +703,11 @@ class Transient:
             self.started = True
         self.wave = wave
         found, seen, ones = slot_results(wave, bench.vdd, count, halves, first)
+        # the first slot edges of later transients, as this one's edges place them
+        bench.measured_edges = tuple(np.array([found[half][0] - PERIOD * first]) for half in (0, 1))
         aimed = [np.array([slot[0] for slot in self.slots[half][first:first + count]]) for half in (0, 1)]
         if all(target is None for half in halves for _, _, target in specs[half]):
-            bench.learn(wave, self.select, found, aimed, seen)
+            bench.learn(wave, self.select, aimed, seen)
         return first, found, seen, ones
 
 
@@ -947,7 +938,7 @@ def thresholds(corner, folder, codes=TABLE_CODES):
     began = clock_time.monotonic()
     up, down = code_order(codes)
     jobs = [("mission_up", MISSION, up, (0, 1)), ("mission_down", MISSION, down, (0, 1)),
-            ("training_even", TRAINING, up + down, (0,)), ("training_odd", TRAINING, up + down, (1,))]
+            ("training_up", TRAINING, up, (0, 1)), ("training_down", TRAINING, down, (0, 1))]
     jobs = [job for job in jobs if job[2]]
     with ThreadPoolExecutor(len(jobs)) as pool:
         runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves)
@@ -964,13 +955,14 @@ def thresholds(corner, folder, codes=TABLE_CODES):
     cpu = sum(result[2] for result in done.values())
     print(f"quad thresholds: ngspice {cpu:.1f} CPU s, {clock_time.monotonic() - began:.1f} s wall",
           flush=True)
-    first = next(name for name in done if name.startswith("mission"))
+    mission_dc = next(result[1] for name, result in done.items() if name.startswith("mission"))
+    training_dc = next(result[1] for name, result in done.items() if name.startswith("training"))
     return {
         "mission": mission,
         "training": training,
-        "vref": done[first][1][0],
-        "vref_hi": done["training_even"][1][0],
-        "vref_lo": done["training_odd"][1][1],
+        "vref": mission_dc[0],
+        "vref_hi": training_dc[0],
+        "vref_lo": training_dc[1],
     }
 
 

@@ -124,14 +124,20 @@ def test_guess_from_two_measured_codes():
 # slots on a synthetic waveform
 # ------------------------------------------------------------------------------
 
+def level_corners(even, odd, levels_even, levels_odd, reference):
+    edges = np.concatenate([even, odd])
+    order = np.argsort(edges)
+    levels = reference + np.concatenate([levels_even, levels_odd])[order]
+    return quad.slot_corners(edges[order], [(level, level, None) for level in levels])
+
+
 def synthetic_wave(levels_even, levels_odd, thresholds):
     """Clocks, pad, references and SR outputs of an ideal quad."""
     count = len(levels_even)
     even, odd = quad.nominal_edges(count)
-    stop = quad.slot_stop((even, odd), count)
+    stop = even[-1] + quad.PERIOD / 2 + UI / 2 + 50 * PS
     time = np.arange(0.0, stop, 1 * PS)
-    corners = quad.pad_corners(even, odd, np.asarray(levels_even) + 1.27, np.asarray(levels_odd) + 1.27)
-    pad = np.interp(time, *zip(*corners))
+    pad = np.interp(time, *zip(*level_corners(even, odd, levels_even, levels_odd, 1.27)))
     wave = {"time": time, "v(pad)": pad, "v(xlane.vref_e)": np.full_like(time, 1.27),
             "v(xlane.vref_o)": np.full_like(time, 1.27)}
     for half, edges in enumerate((even, odd)):
@@ -174,12 +180,12 @@ def test_too_few_edges_raise():
 
 def test_levels_move_clear_of_the_edges():
     even, odd = quad.nominal_edges(3)
-    corners = quad.pad_corners(even, odd, [1.0, 1.1, 1.2], [1.05, 1.15, 1.25])
+    corners = level_corners(even, odd, [0.0, 0.1, 0.2], [0.05, 0.15, 0.25], 1.0)
     moves = np.array([at for at, _ in corners[1::2]])
     edges = np.sort(np.concatenate([even, odd]))[:-1]
     assert np.allclose(moves - edges, quad.MOVE)
     with pytest.raises(ValueError):
-        quad.pad_corners(even, odd, [1.0] * 3, [1.0] * 2)
+        quad.slot_corners(np.array([0.0, quad.MOVE]), [(1.0, 1.0, None)] * 2)
 
 
 # ------------------------------------------------------------------------------
@@ -223,3 +229,26 @@ def test_data_file_without_the_slicers_fails(tmp_path):
     path.write_text("time v(pad) v(xlane.clk_e)\n0 1.27 0\n1e-12 1.27 0\n")
     with pytest.raises(waveform.MissingVectorError):
         waveform.read_wrdata(path, quad.VECTORS)
+
+
+def test_settled_search_starts_about_the_settling_bracket():
+    search = quad.Search("settling", 0.0, 16 * MV)
+    search.add([-2 * MV, 0.0, 2 * MV], [False, False, True])
+    guess, span = quad.fine_guess(search)
+    assert guess == pytest.approx(1 * MV)
+    assert span == pytest.approx(2 * MV + 2 * quad.DRIFT)
+    search = quad.Search("settling", 0.0, 16 * MV)
+    search.add([-2 * MV, 2 * MV], [True, True])
+    guess, span = quad.fine_guess(search)
+    assert guess + span / 2 >= -2 * MV and guess < -2 * MV
+
+
+def test_steps_lie_inside_their_slots():
+    even, odd = quad.nominal_edges(2)
+    edges = np.sort(np.concatenate([even, odd]))
+    slots = [(1.0, 1.04, edge + 20 * PS) for edge in edges]
+    corners = quad.slot_corners(edges, slots)
+    times = np.array([at for at, _ in corners])
+    assert np.all(np.diff(times) > 0)
+    with pytest.raises(ValueError):
+        quad.slot_corners(edges, [(1.0, 1.04, edge - 500 * PS) for edge in edges])
