@@ -481,8 +481,10 @@ SPAN_TWO = 8e-3
 class Search:
     """The bracket of one slicer's threshold, from every level it has decided."""
 
-    def __init__(self, name, guess, span, resolution=RESOLUTION, unit=1e-3, unit_name="mV"):
+    def __init__(self, name, guess, span, resolution=RESOLUTION, unit=1e-3, unit_name="mV",
+                 inversion=INVERSION):
         self.name = name
+        self.inversion = inversion
         self.guess = float(guess)
         self.span = float(span)
         self.resolution = resolution
@@ -508,7 +510,7 @@ class Search:
         low = levels[~ones].max() if (~ones).any() else -np.inf
         high = levels[ones].min() if ones.any() else np.inf
         if low > high:
-            if low - high > INVERSION / 1e-3 * self.unit:
+            if low - high > self.inversion / 1e-3 * self.unit:
                 raise BracketError(f"{self.name}: decided 0 at {low / self.unit:.2f} {self.unit_name} "
                                    f"and 1 at {high / self.unit:.2f} {self.unit_name}")
             low, high = high, low
@@ -742,7 +744,9 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
     transient = Transient(bench, slicer_codes, select)
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
-    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k]) for k in range(SLICERS)]
+    # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT)
+              for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM
     each = cycles if together else (cycles - 2) // max(1, len(groups))
     state = {"switch": False, "at": COARSE_FROM}
@@ -886,6 +890,7 @@ def aperture_search(transient, thresholds):
     instants = np.array([search.threshold() for search in searches])
     for k, value in enumerate(instants):
         print(f"quad {bench.name}: slicer {k} samples {value / PS:.1f} ps after its clock", flush=True)
+    print(f"quad {bench.name}: pad crosses {bench.pad_lag / PS:.1f} ps after the source's mid-edge", flush=True)
     return np.array([instants[:2].mean(), instants[2:].mean()])
 
 

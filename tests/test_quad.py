@@ -252,3 +252,13 @@ def test_steps_lie_inside_their_slots():
     assert np.all(np.diff(times) > 0)
     with pytest.raises(ValueError):
         quad.slot_corners(edges, [(1.0, 1.04, edge - 500 * PS) for edge in edges])
+
+
+def test_settling_bracket_tolerates_drift_but_a_settled_one_does_not():
+    settling = quad.Search("settling", 0.0, 16 * MV, inversion=2 * quad.DRIFT)
+    settling.add([1.0 * MV, 0.4 * MV], [False, True])
+    assert settling.bracket() == (pytest.approx(0.4 * MV), pytest.approx(1.0 * MV))
+    settled = quad.Search("settled", 0.0, 16 * MV)
+    settled.add([1.0 * MV, 0.4 * MV], [False, True])
+    with pytest.raises(quad.BracketError):
+        settled.bracket()
