@@ -465,7 +465,7 @@ def slot_results(wave, vdd, count, halves=(0, 1), first=0):
 # ------------------------------------------------------------------------------
 
 RESOLUTION = 1e-3
-INVERSION = 0.5e-3
+INVERSION = RESOLUTION
 LIMIT = 0.4
 WIDENINGS = 3
 MOST_SLOTS = 8
@@ -503,7 +503,8 @@ class Search:
         """Highest level decided 0 and lowest decided 1, or -inf and inf where none.
 
         A 0 above a 1 by up to INVERSION is taken as the slicer's own
-        resolution and the bracket spans both; more raises.
+        resolution and the bracket spans both; more raises. At the slow
+        corner a settled slicer decided 0 at 119.22 mV and 1 at 118.64 mV.
         """
         levels = np.array(self.levels)
         ones = np.array(self.ones, dtype=bool)

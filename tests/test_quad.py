@@ -256,9 +256,9 @@ def test_steps_lie_inside_their_slots():
 
 def test_settling_bracket_tolerates_drift_but_a_settled_one_does_not():
     settling = quad.Search("settling", 0.0, 16 * MV, inversion=2 * quad.DRIFT)
-    settling.add([1.0 * MV, 0.4 * MV], [False, True])
-    assert settling.bracket() == (pytest.approx(0.4 * MV), pytest.approx(1.0 * MV))
+    settling.add([2.0 * MV, 0.4 * MV], [False, True])
+    assert settling.bracket() == (pytest.approx(0.4 * MV), pytest.approx(2.0 * MV))
     settled = quad.Search("settled", 0.0, 16 * MV)
-    settled.add([1.0 * MV, 0.4 * MV], [False, True])
+    settled.add([2.0 * MV, 0.4 * MV], [False, True])
     with pytest.raises(quad.BracketError):
         settled.bracket()
