@@ -342,3 +342,14 @@ move the pad was still 2.6 mV short at the next edge. Code 32 then read
 0.6 mV lower on the even half than with the pad near vref_hi throughout.
 The halves now take turns within one transient, and the pad crosses
 between the references only twice, each time over two idle clock cycles.
+
+27. Decisions that cross by a fraction of a millivolt at the slow corner
+=======================================================================
+
+At the slow corner two searches stopped because a settled slicer decided
+0 at a level up to 0.62 mV above one it decided 1 (slicer 2 at code 46,
+119.22 against 118.64 mV, and at code 16 on vref_lo, -127.18 against
+-127.80 mV), against a tolerance of 0.5 mV. The pad's settling residual
+and the DACs' last settling are both of that size. A crossing of up to
+1 mV, the bracket width the tables are given to, is now taken as the
+slicer's own resolution, and the bracket spans both levels.
