@@ -344,7 +344,7 @@ The halves now take turns within one transient, and the pad crosses
 between the references only twice, each time over two idle clock cycles.
 
 27. Decisions that cross by a fraction of a millivolt at the slow corner
-=======================================================================
+========================================================================
 
 At the slow corner two searches stopped because a settled slicer decided
 0 at a level up to 0.62 mV above one it decided 1 (slicer 2 at code 46,
