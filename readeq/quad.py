@@ -13,7 +13,7 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-TABLE_CODES = (16, 24, 32, 40, 48)
+TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
 CODES = 64
 SLICERS = 4
 
@@ -256,6 +256,9 @@ CLOCK_NODES = ("v(xlane.clk_e)", "v(xlane.clk_o)")
 REFERENCE_NODES = ("v(xlane.vref_e)", "v(xlane.vref_o)")
 VECTORS = ("v(pad)", *CLOCK_NODES, *REFERENCE_NODES, *SLICER_NODES)
 STEP = "5p"
+# The session's own .tran card runs to this bound, and every transient stops
+# on a breakpoint well before it, so the card sets only the time step.
+LONGEST = 2e-6
 
 
 def cpu_seconds(pid):
@@ -282,7 +285,8 @@ class Bench:
         self.finished = 0
         self.current = 0
         self.began = clock_time.monotonic()
-        self.session = spice.Session(quad_deck(corner, level, deser), folder, name)
+        self.session = spice.Session(quad_deck(corner, level, deser), folder, name,
+                                     f"{STEP} {LONGEST:.4e}")
         self.session.command("save " + " ".join(VECTORS))
         self.cpu = float("nan")
         self.measured_edges = None
@@ -300,7 +304,8 @@ class Bench:
             self.finished += self.current
             self.current = 0
             self.runs += 1
-            wave = self.data(f"tran {STEP} {CLOCK_DELAY + 2.5 * PERIOD:.4e}")
+            self.session.command("delete all", f"stop when time > {CLOCK_DELAY + 2.5 * PERIOD:.6e}")
+            wave = self.data("run")
             found = []
             for half, clock in enumerate(CLOCK_NODES):
                 rises = waveform.crossings(wave["time"], wave[clock], self.vdd / 2, "rising")
@@ -339,8 +344,9 @@ class Bench:
         for half, reference in zip("eo", select):
             for bit, level in zip((1, 0), SELECT[reference]):
                 alters.append(f"alter vsel_{half}{bit} dc={level * self.vdd}")
-        self.session.command("delete all", *alters, pwl_alter(pad), f"stop when time > {pause:.6e}")
-        return self.data(f"tran {STEP} {stop:.4e}")
+        self.session.command("delete all", *alters, pwl_alter(pad),
+                             f"stop when time > {min(pause, stop):.6e}")
+        return self.data("run")
 
     def resume(self, pad, pause):
         """Run the paused transient on to pause, the pad following its new corners."""
