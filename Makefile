@@ -5,8 +5,9 @@
 PYTHON  := .venv/bin/python
 CONFIG  := signoff/readeq.toml
 TYPICAL := tt_25C_1v80
+SLOW    := ss_125C_1v71
 
-.PHONY: all venv test pytest signoff lane channel odt logic trace synth clean
+.PHONY: all venv test pytest signoff lane model channel odt logic trace synth clean
 
 all: test
 
@@ -43,7 +44,12 @@ signoff: venv
 
 lane: venv
 	signoff sim $(CONFIG) lane --corner $(TYPICAL)
-	$(PYTHON) -m readeq.plots eye build/signoff/readeq.sim.lane/spec/lane/$(TYPICAL) doc/img/eye_tt.png
+	cp build/signoff/readeq.sim.lane/spec/lane/$(TYPICAL)/eye.png doc/img/eye_tt.png
+
+model: venv
+	signoff sim $(CONFIG) model --corner $(SLOW)
+	cp build/signoff/readeq.sim.model/spec/model/$(SLOW)/bathtub.png doc/img/bathtub_ss.png
+	cp build/signoff/readeq.sim.model/spec/model/$(SLOW)/training_trace.png doc/img/training_trace.png
 
 channel: venv
 	signoff sim $(CONFIG) channel

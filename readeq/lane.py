@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import fcntl
-import os
 import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor

@@ -1,31 +1,11 @@
 # ------------------------------------------------------------------------------
-# sampling.py              Decisions, words and eyes from lane waveforms
+# sampling.py              Words, indices and edges from lane waveforms
 # ------------------------------------------------------------------------------
 
 import numpy as np
 
-from readeq import eye, spice, waveform
+from readeq import waveform
 from readeq.decks import START, UI
-
-
-def sampled_decisions(wave, node, clock, vdd):
-    """Slicer outputs read in the middle of each reset phase after an evaluation."""
-    time = wave["time"]
-    falls = waveform.crossings(time, wave[clock], vdd / 2, "falling")
-    falls = falls[falls + UI / 2 < time[-1]]
-    return waveform.interpolate(time, wave[node], falls + UI / 2) > vdd / 2
-
-
-def ramp_crossing(rises, ones, time, din, vref, what):
-    """din less vref midway between the last 0 and the first 1 of a rising ramp."""
-    if ones.all() or not ones.any():
-        raise spice.SimulationError(f"{what} never flips on its ramp")
-    first_one = int(np.argmax(ones))
-    if not ones[first_one:].all():
-        raise spice.SimulationError(f"{what} flips more than once on its ramp")
-    at = rises[first_one - 1:first_one + 1]
-    level = waveform.interpolate(time, din, at) - waveform.interpolate(time, vref, at)
-    return float(level.mean())
 
 
 def word_bits(wave, clock, half, vdd):
@@ -88,31 +68,6 @@ def aperture_samples(wave, vdd, offsets):
     vref = np.where(halves == 0, waveform.interpolate(time, wave["v(xlane.vref_e)"], times),
                     waveform.interpolate(time, wave["v(xlane.vref_o)"], times))
     return times, halves, din, vref
-
-
-def lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift=0.0):
-    """Eye at the apertures (moved by shift) about each bit's selected threshold."""
-    times, halves, din, vref = aperture_samples(wave, vdd, offsets + shift)
-    index = np.rint((times - shift - START - phase) / UI).astype(int)
-    keep = (times - shift > start) & (index >= 1) & (index < len(victim))
-    index, halves, din, vref = index[keep], halves[keep], din[keep], vref[keep]
-    previous = victim[index - 1]
-    # slicers 0 and 2 hold the upper thresholds
-    upper = np.where(halves == 0, deltas[0], deltas[2])
-    lower = np.where(halves == 0, deltas[1], deltas[3])
-    thresholds = vref + np.where(previous == 1, upper, lower)
-    return eye.speculative_eye(din, victim[index], thresholds), len(index)
-
-
-def centre_offset(wave, vdd, offsets, phase, victim, deltas, start):
-    """Shift of the apertures to the middle of the open eye, in seconds."""
-    shifts = np.arange(-0.45 * UI, 0.45 * UI, 5e-12)
-    heights = np.array([lane_eye(wave, vdd, offsets, phase, victim, deltas, start, shift)[0].height
-                        for shift in shifts])
-    open_shifts = shifts[heights > 0]
-    if len(open_shifts) == 0:
-        return float("nan"), shifts, heights
-    return 0.5 * (open_shifts[0] + open_shifts[-1]), shifts, heights
 
 
 def track_edges(inputs, outputs, measured, limit):

@@ -6,10 +6,7 @@ import numpy as np
 import pytest
 
 from readeq.decks import START, UI
-from readeq.sampling import (aperture_samples, centre_offset, lane_eye, ramp_crossing, sample_indices,
-                             sampled_decisions,
-                             track_edges, word_bits)
-from readeq.spice import SimulationError
+from readeq.sampling import aperture_samples, sample_indices, track_edges, word_bits
 
 PS = 1e-12
 NS = 1e-9
@@ -36,53 +33,6 @@ def held(time, changes, values, first):
     for change, value in zip(changes, values):
         level[time >= change] = value * VDD
     return level
-
-
-# ------------------------------------------------------------------------------
-# Slicer decisions and ramp thresholds
-# ------------------------------------------------------------------------------
-
-def test_decision_read_in_reset_phase_after_evaluation():
-    rises = START + 2 * UI * np.arange(5)
-    falls = rises + UI
-    bits = [1, 0, 0, 1, 1]
-    time = axis(falls[-1] + UI / 4)
-    # during evaluation the node shows the opposite of the decision latched after it
-    changes = np.ravel(np.column_stack([rises, falls]))
-    values = np.ravel([[1 - bit, bit] for bit in bits])
-    wave = {"time": time, "v(clk)": clock(time, rises, UI), "v(s0)": held(time, changes, values, 0)}
-    decisions = sampled_decisions(wave, "v(s0)", "v(clk)", VDD)
-    assert list(decisions) == [True, False, False, True]
-
-
-RAMP_RISES = START + 1.25 * NS * np.arange(7)
-
-
-def ramp_wave():
-    time = axis(10 * NS)
-    return time, 1.0 + 0.020 * time / NS, 1.25 - 0.004 * time / NS
-
-
-@pytest.mark.parametrize("ones, level", [
-    ([0, 0, 0, 1, 1, 1, 1], -0.151),
-    ([0, 1, 1, 1, 1, 1, 1], -0.211),
-])
-def test_ramp_crossing_between_last_zero_and_first_one(ones, level):
-    time, din, vref = ramp_wave()
-    found = ramp_crossing(RAMP_RISES, np.array(ones, dtype=bool), time, din, vref, "slicer 2")
-    assert found == pytest.approx(level, abs=1e-6)
-
-
-@pytest.mark.parametrize("ones", [
-    [0, 0, 0, 0, 0, 0, 0],
-    [1, 1, 1, 1, 1, 1, 1],
-    [0, 0, 1, 0, 1, 1, 1],
-    [1, 1, 1, 0, 0, 0, 0],
-])
-def test_ramp_without_one_clean_flip_raises(ones):
-    time, din, vref = ramp_wave()
-    with pytest.raises(SimulationError, match="slicer 2"):
-        ramp_crossing(RAMP_RISES, np.array(ones, dtype=bool), time, din, vref, "slicer 2")
 
 
 # ------------------------------------------------------------------------------
@@ -130,75 +80,6 @@ def test_apertures_in_time_order_with_halves():
     assert list(halves) == [1, 0, 1, 0, 1, 0, 1]
     assert din == pytest.approx(1.0 + 0.1 * expected / NS, abs=1e-9)
     assert vref == pytest.approx(np.where(halves == 0, VREF_EVEN, VREF_ODD), abs=1e-12)
-
-
-PHASE = 200 * PS
-VICTIM = np.array([1, 0, 1, 1, 0, 0, 1, 0, 1, 1, 1, 0, 0, 1, 0, 0, 1, 1, 0, 1])
-DELTAS = [0.10, -0.08, 0.09, -0.07]
-LANE_START = START + 3 * UI
-MIDDLE = 1.275
-
-
-def lane_wave(flat=True, late=0.0):
-    """Each bit flat from 100 ps before to 200 ps after its aperture (plus late), MIDDLE between."""
-    apertures = START + PHASE + UI * np.arange(len(VICTIM))
-    even = np.arange(len(VICTIM)) % 2 == 0
-    time = axis(START + (len(VICTIM) + 1) * UI)
-    times, volts = [0.0], [MIDDLE]
-    for n, aperture in enumerate(apertures):
-        vref = VREF_EVEN if even[n] else VREF_ODD
-        upper, lower = (DELTAS[0], DELTAS[1]) if even[n] else (DELTAS[2], DELTAS[3])
-        level = vref + (upper if VICTIM[n - 1] else lower) + (0.15 if VICTIM[n] else -0.15)
-        # one odd-half one after a zero is 90 mV short
-        if n == 13:
-            level -= 0.09
-        if not flat:
-            level = MIDDLE
-        flat_start, flat_stop = aperture + late - 100 * PS, aperture + late + 200 * PS
-        times += [flat_start - PS, flat_start, flat_stop, flat_stop + PS]
-        volts += [MIDDLE, level, level, MIDDLE]
-    return {"time": time,
-            "v(xlane.clk_e)": clock(time, apertures[even] - OFFSETS[0], UI),
-            "v(xlane.clk_o)": clock(time, apertures[~even] - OFFSETS[1], UI),
-            "v(xlane.vref_e)": np.full(len(time), VREF_EVEN),
-            "v(xlane.vref_o)": np.full(len(time), VREF_ODD),
-            "v(pad)": np.interp(time, times + [time[-1]], volts + [MIDDLE])}
-
-
-@pytest.mark.parametrize("shift", [0.0, -80 * PS, 150 * PS])
-def test_lane_eye_about_selected_thresholds(shift):
-    eye, count = lane_eye(lane_wave(), VDD, OFFSETS, PHASE, VICTIM, DELTAS, LANE_START, shift)
-    assert count == len(VICTIM) - 3
-    assert eye.one_margin == pytest.approx(0.06, abs=1e-9)
-    assert eye.zero_margin == pytest.approx(0.15, abs=1e-9)
-    assert eye.height == pytest.approx(0.12, abs=1e-9)
-
-
-def test_lane_eye_shifted_past_half_a_ui_keeps_bit_index():
-    eye, count = lane_eye(lane_wave(late=400 * PS), VDD, OFFSETS, PHASE, VICTIM, DELTAS, LANE_START, 400 * PS)
-    assert count == len(VICTIM) - 3
-    assert eye.height == pytest.approx(0.12, abs=1e-9)
-
-
-@pytest.mark.parametrize("shift", [-150 * PS, 250 * PS])
-def test_lane_eye_shifted_off_the_bit_is_closed(shift):
-    eye, _ = lane_eye(lane_wave(), VDD, OFFSETS, PHASE, VICTIM, DELTAS, LANE_START, shift)
-    assert eye.height < 0
-
-
-def test_centre_offset_is_middle_of_open_shifts():
-    shift, shifts, heights = centre_offset(lane_wave(), VDD, OFFSETS, PHASE, VICTIM, DELTAS, LANE_START)
-    open_shifts = shifts[heights > 0]
-    assert open_shifts[0] == pytest.approx(-96.25 * PS, abs=1e-15)
-    assert open_shifts[-1] == pytest.approx(198.75 * PS, abs=1e-15)
-    assert shift == pytest.approx(51.25 * PS, abs=1e-15)
-
-
-def test_centre_offset_of_closed_eye_is_nan():
-    shift, shifts, heights = centre_offset(lane_wave(flat=False), VDD, OFFSETS, PHASE, VICTIM, DELTAS,
-                                           LANE_START)
-    assert np.isnan(shift)
-    assert len(heights) == len(shifts) and np.all(heights <= 0)
 
 
 # ------------------------------------------------------------------------------
