@@ -569,3 +569,33 @@ At the slow corner two searches stopped because a settled slicer decided
 and the DACs' last settling are both of that size. A crossing of up to
 1 mV, the bracket width the tables are given to, is now taken as the
 slicer's own resolution, and the bracket spans both levels.
+
+32. Slicer bench at the crossed corners
+=======================================
+
+The slicer bench was run once outside CI at the four crossed corners on
+20 December 2026 (`signoff sim bench/cross_corners.toml slicer`, schematic),
+beside its figures at the sign-off corners from the clean-clone CI run of
+e8fd0fa. The results are listed below.
+
+=====================  ===========  ========  ===============  ===========
+Corner                 Resolve      DAC step  Step above and   Mux data
+                       (ps)         (mV)      below 32 (mV)    (ps)
+=====================  ===========  ========  ===============  ===========
+tt_25C_1v80            266.5        7.81      9.85, 6.36       128.1
+ss_125C_1v71           357.5        8.34      10.36, 7.58      137.6
+ss_n40C_1v71           failed       none      none             none
+ff_125C_1v71           262.5        5.62      6.94, 4.83       112.9
+tt_25C_1v80_rchigh     266.5        6.41      8.00, 5.29       128.1
+tt_25C_1v80_rclow      266.9        10.13     12.69, 8.15      128.1
+=====================  ===========  ========  ===============  ===========
+
+At slow and cold the bench stopped in its block 7. Slicer 3, set 20 mV
+above its input after a full-swing high bit, decided 1, and its output
+crossed mid-rail 2.73 ns after the clock edge instead of within the UI.
+Its other seven blocks resolved in 209 to 340 ps. The DAC step follows the
+poly resistors of dac_bias and the transistors of the quad, so it moves
+from 5.6 to 10.1 mV at the crossed corners, outside the 7 to 9 mV that the
+specification sets at typical. Neither is mended yet. The failure at slow
+and cold is a circuit fault of the quad, and a DAC step that tracks the
+slicer's gain needs a bias of another kind.
