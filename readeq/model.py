@@ -134,6 +134,22 @@ def threshold(blocks, table, slicer, code):
     return float(np.interp(code, measured, row[measured]))
 
 
+def bounded_code(blocks, table, slicer, code):
+    """The measured code nearest a code, and the side on which the true threshold lies.
+
+    Thresholds rise with the code, so a code below the measured span has its
+    threshold at or below the lowest measured one ("below"), and a code above
+    it at or above the highest ("above"). Within the span the side is None.
+    """
+    row = np.asarray(blocks["thresholds"][table][slicer], dtype=float)
+    measured = np.flatnonzero(np.isfinite(row))
+    if code < measured[0]:
+        return int(measured[0]), "below"
+    if code > measured[-1]:
+        return int(measured[-1]), "above"
+    return int(code), None
+
+
 def nearest_code(blocks, table, slicer, level):
     """The measured-span code whose threshold lies nearest a level about the reference."""
     row = np.asarray(blocks["thresholds"][table][slicer], dtype=float)
@@ -789,10 +805,14 @@ class Dq:
         return self.cache[key]
 
     def thresholds(self, codes, sel_e, sel_o):
-        """Absolute threshold of each slicer (V), with its offset and DAC step scale."""
+        """Absolute threshold of each slicer (V), with its offset and DAC step scale.
+
+        Returns the thresholds and, for each slicer, None or the side of a
+        bound (see bounded_code) where its code lies outside the measured span.
+        """
         key = ("thresholds", tuple(codes), sel_e, sel_o)
         if key not in self.cache:
-            values = []
+            values, sides = [], []
             for slicer in range(4):
                 select = sel_e if slicer < 2 else sel_o
                 if select == VREF:
@@ -802,13 +822,15 @@ class Dq:
                     reference = self.blocks["vref_hi"] if slicer < 2 else self.blocks["vref_lo"]
                 else:
                     raise ModelError(f"slicer {slicer} has no thresholds measured on select {select}")
-                value = self.threshold(table, slicer, codes[slicer])
+                code, side = bounded_code(self.blocks, table, slicer, codes[slicer])
+                value = self.threshold(table, slicer, code)
                 if self.scales[slicer] != 1:
                     # the step scales about the DAC's zero, which must then be measured
                     zero = self.threshold(table, slicer, DAC_ZERO)
                     value = zero + self.scales[slicer] * (value - zero)
                 values.append(float(reference) + value + self.offsets[slicer])
-            self.cache[key] = np.array(values)
+                sides.append(side)
+            self.cache[key] = (np.array(values), sides)
         return self.cache[key]
 
     def levels(self, sent, kernels, windows, count):
@@ -992,12 +1014,22 @@ class Dq:
     def decisions(self, values, codes, controls, previous):
         """Both slicers of each half and the mux output, which the model then takes as its last."""
         samples = values.size
-        limits = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
+        limits, sides = self.thresholds(codes, int(controls["sel_e"]), int(controls["sel_o"]))
         upper = np.empty(samples, dtype=bool)
         lower = np.empty(samples, dtype=bool)
         for half, (top, bottom) in enumerate(HALVES):
             np.greater(values[half::2], limits[top], out=upper[half::2])
             np.greater(values[half::2], limits[bottom], out=lower[half::2])
+
+        # a bounded threshold decides only samples on the far side of its bound
+        for half, pair in enumerate(HALVES):
+            for slicer, seen in zip(pair, (upper, lower)):
+                side = sides[slicer]
+                if side is None or seen[half::2].size == 0:
+                    continue
+                if (side == "below" and not seen[half::2].all()) or (side == "above" and seen[half::2].any()):
+                    raise ModelError(f"slicer {slicer} at code {codes[slicer]}, outside its measured span, "
+                                     f"met a sample its bound cannot decide")
         decided = speculative_decisions(upper, lower, previous)
         self.previous = int(decided[-1])
         return upper, lower, decided

@@ -13,7 +13,7 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-TABLE_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+TABLE_CODES = (8, 16, 24, 32, 40, 48, 56)
 CODES = 64
 SLICERS = 4
 

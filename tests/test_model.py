@@ -425,7 +425,8 @@ def test_dq_noise_spreads_the_observation_bits(cursors):
 
 def test_dq_step_scale_and_training_tables(cursors):
     dq = model.Dq(cursors, 0, step_scale=(2, 1, 1, 0.5))
-    limits = dq.thresholds([40, 40, 40, 40], 1, 2)
+    limits, sides = dq.thresholds([40, 40, 40, 40], 1, 2)
+    assert sides == [None] * 4
     zero = [0.004, -0.002, 0.0, 0.006]
     assert limits[0] == pytest.approx(1.05 + zero[0] + 2 * 0.0075 * 8, abs=1e-12)
     assert limits[1] == pytest.approx(1.05 + zero[1] + 0.0075 * 8, abs=1e-12)
@@ -582,3 +583,24 @@ def test_mission_thresholds_scale_about_the_dac_zero(cursors):
         zero = VREF + mission(slicer, 32)
         assert scaled[slicer] - zero == pytest.approx(scale * (plain[slicer] - zero), abs=1e-9)
     assert scaled[0] > plain[0] and scaled[2] < plain[2]
+
+
+def test_bounded_code_outside_the_measured_span(cursors):
+    measured = np.flatnonzero(np.isfinite(cursors["thresholds"]["mission"][0]))
+    assert model.bounded_code(cursors, "mission", 0, 0) == (measured[0], "below")
+    assert model.bounded_code(cursors, "mission", 0, 63) == (measured[-1], "above")
+    assert model.bounded_code(cursors, "mission", 0, 40) == (40, None)
+
+
+def test_rail_codes_decide_by_their_bound_in_calibration(cursors):
+    # the pad at vref lies far above the lowest measured threshold and far below the highest
+    controls = dict(CONTROLS, codes=[0, 63, 0, 63], cal_en=1, ck_sel=1, odt_en_n=1, pattern="idle")
+    _, obs = model.Dq(cursors, 3).words(controls, 50)
+    assert obs[:, 0].all() and not obs[:, 1].any() and obs[:, 2].all() and not obs[:, 3].any()
+
+
+def test_bounded_code_that_a_sample_could_cross_raises(cursors):
+    # data about vref reach past the highest measured threshold of an upper slicer at code 63
+    controls = dict(CONTROLS, codes=[63, 20, 44, 20], pattern="prbs7")
+    with pytest.raises(model.ModelError, match="bound cannot decide"):
+        model.Dq(cursors, 3).words(controls, 50)
