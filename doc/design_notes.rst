@@ -599,3 +599,18 @@ from 5.6 to 10.1 mV at the crossed corners, outside the 7 to 9 mV that the
 specification sets at typical. Neither is mended yet. The failure at slow
 and cold is a circuit fault of the quad, and a DAC step that tracks the
 slicer's gain needs a bias of another kind.
+
+33. Threshold tables without the end codes
+==========================================
+
+The offset search of the training logic tries codes 0 and 63 before it
+halves its bracket, so the link model first needed thresholds at both end
+codes. On the quad's block deck at typical the search for code 63 ran past
+400 mV from vref without a flip, because the DAC steepens towards its ends
+and the threshold there lies beyond the input that the pad can reach. The
+tables now hold codes 8 to 56 in steps of 8. Because the thresholds rise
+with the code, a code below the lowest measured one has its threshold at or
+below that one, and a code above the highest at or above it. The model
+decides such a slicer by that bound, and raises when a sample falls on the
+side that the bound cannot decide. In the offset search the pad sits at
+vref, far inside the measured span, so codes 0 and 63 are decided exactly.
