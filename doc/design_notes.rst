@@ -599,3 +599,32 @@ from 5.6 to 10.1 mV at the crossed corners, outside the 7 to 9 mV that the
 specification sets at typical. Neither is mended yet. The failure at slow
 and cold is a circuit fault of the quad, and a DAC step that tracks the
 slicer's gain needs a bias of another kind.
+
+33. Planted fault in the threshold DAC
+======================================
+
+The slicer bench is checked against a planted slip in dac6, in which the
+reference diode is drawn with four units in place of two. Each unit source
+then mirrors a quarter of ibias instead of a half. The patch is
+tests/faults/dac_ref_units.patch, and the fault check expects the dac_lsb
+row to fail.
+
+Both runs below were made with `signoff sim signoff/readeq.toml slicer
+--corner tt_25C_1v80` (schematic) on 20 December 2026, the faulty one on a
+copy of the tree with the patch applied. Each took about 450 s of CPU.
+
+=========================  ==========  ==========  ===========  ==========
+Tree                       DAC step    DNL         Offset at    Resolve
+                           (mV)        (LSB)       32 (mV)      (ps)
+=========================  ==========  ==========  ===========  ==========
+clean                      7.81        0.051       1.90         266.5
+reference diode of four    3.06        0.060       1.32         266.8
+=========================  ==========  ==========  ===========  ==========
+
+The step falls below the 7 mV minimum, and the slow-corner resolve row is
+untouched. Swapped switch lines of bits 2 and 3 and a halved unit count in
+bits 3 to 5 were not used. The bench takes its step from codes 28 and 36
+alone, so these slips either leave the step unchanged or move one of the
+threshold searches at vref_hi, where the step is near 9.9 mV, to the edge
+of its bracket or beyond it. The bench then stops without figures, which
+the fault check does not count as a catch. Neither slip was simulated.
