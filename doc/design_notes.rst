@@ -622,9 +622,11 @@ reference diode of four    3.06        0.060       1.32         266.8
 =========================  ==========  ==========  ===========  ==========
 
 The step falls below the 7 mV minimum, and the slow-corner resolve row is
-untouched. Swapped switch lines of bits 2 and 3 and a halved unit count in
-bits 3 to 5 were not used. The bench takes its step from codes 28 and 36
-alone, so these slips either leave the step unchanged or move one of the
-threshold searches at vref_hi, where the step is near 9.9 mV, to the edge
-of its bracket or beyond it. The bench then stops without figures, which
-the fault check does not count as a catch. Neither slip was simulated.
+untouched. Slips confined to one bit were not used, because the bench
+takes its step from codes 28 and 36 alone. Both codes have bit 2 set and
+bits 0 and 1 clear, so a wrong unit count in bits 0 to 2 leaves the step
+unchanged. Swapped switch lines of bits 2 and 3, or a halved unit count in
+bits 3 to 5, move a threshold search at vref_hi, where the step is near
+9.9 mV, to the edge of its bracket or beyond it. The bench then stops
+without figures, which the fault check does not count as a catch. None of
+these slips was simulated.
