@@ -622,7 +622,7 @@ reference diode of four    3.06        0.060       1.32         266.8
 =========================  ==========  ==========  ===========  ==========
 
 The step falls below the 7 mV minimum, and the slow-corner resolve row is
-untouched. Slips confined to one bit were not used, because the bench
+untouched. Slips in one or two bit lines were not used, because the bench
 takes its step from codes 28 and 36 alone. Both codes have bit 2 set and
 bits 0 and 1 clear, so a wrong unit count in bits 0 to 2 leaves the step
 unchanged. Swapped switch lines of bits 2 and 3, or a halved unit count in
