@@ -614,3 +614,34 @@ below that one, and a code above the highest at or above it. The model
 decides such a slicer by that bound, and raises when a sample falls on the
 side that the bound cannot decide. In the offset search the pad sits at
 vref, far inside the measured span, so codes 0 and 63 are decided exactly.
+
+34. Planted fault in the threshold DAC
+======================================
+
+The slicer bench is checked against a planted slip in dac6, in which the
+reference diode is drawn with four units in place of two. Each unit source
+then mirrors a quarter of ibias instead of a half. The patch is
+tests/faults/dac_ref_units.patch, and the fault check expects the dac_lsb
+row to fail.
+
+Both runs below were made with `signoff sim signoff/readeq.toml slicer
+--corner tt_25C_1v80` (schematic) on 20 December 2026, the faulty one on a
+copy of the tree with the patch applied. Each took about 450 s of CPU.
+
+=========================  ==========  ==========  ===========  ==========
+Tree                       DAC step    DNL         Offset at    Resolve
+                           (mV)        (LSB)       32 (mV)      (ps)
+=========================  ==========  ==========  ===========  ==========
+clean                      7.81        0.051       1.90         266.5
+reference diode of four    3.06        0.060       1.32         266.8
+=========================  ==========  ==========  ===========  ==========
+
+The step falls below the 7 mV minimum, and the slow-corner resolve row is
+untouched. Slips in one or two bit lines were not used, because the bench
+takes its step from codes 28 and 36 alone. Both codes have bit 2 set and
+bits 0 and 1 clear, so a wrong unit count in bits 0 to 2 leaves the step
+unchanged. Swapped switch lines of bits 2 and 3, or a halved unit count in
+bits 3 to 5, move a threshold search at vref_hi, where the step is near
+9.9 mV, to the edge of its bracket or beyond it. The bench then stops
+without figures, which the fault check does not count as a catch. None of
+these slips was simulated.
