@@ -177,8 +177,12 @@ below keeps their findings. A finding that is still open has its key in
      - The DAC's unit sources leave saturation at the slow corner, and the
        threshold at code 15 is 17.6 mV off the line.
      - medium
-     - Open (``review_dac_headroom``).
-     - Not built yet.
+     - The link model and the lane read thresholds measured on the quad's
+       block deck at codes 8 to 56 in steps of 8, at the mission and the
+       training references, never a line through two codes. The DAC's
+       headroom is open (``review_dac_headroom``).
+     - ``readeq/quad.py`` at every corner in the lane and model benches,
+       ``tests/test_quad.py``.
    * - L3
      - The slicer bench dropped the slowest DFE loop paths, and the mux
        takes 154 ps against 60 ps.
@@ -224,14 +228,17 @@ below keeps their findings. A finding that is still open has its key in
      - The eye was taken about thresholds extrapolated from two codes, at an
        aperture found at midscale.
      - medium
-     - Open (``review_eye_thresholds``). The link model reads measured
-       threshold tables and refuses a code outside them.
-     - Not built yet in the lane.
+     - The lane's eye is taken about the thresholds measured at exactly the
+       codes applied, at the aperture found at those codes, and the applied
+       h1 and centre are printed.
+     - Lane bench (``applied_h1_mv``, ``applied_centre_mv``),
+       ``tests/test_transient.py``.
    * - L11
      - Printed checks with no row could never fail.
      - medium
-     - Open (``review_lane_rows``).
-     - Not built yet.
+     - Rows of the project's own hold the eye centre within two codes of the
+       trained strobe code and the clamped codes at zero.
+     - Rows ``eye_centre`` and ``clamped_codes``.
    * - L12
      - Rows that the specification wants extracted pass on the schematic.
      - low
@@ -243,9 +250,10 @@ below keeps their findings. A finding that is still open has its key in
        passed the log check.
      - medium
      - "no such command" voids a run, and the slot count is tested against
-       cores, memory and its cap. The arithmetic is open
-       (``review_lane_arithmetic``).
-     - ``tests/test_spice.py``.
+       cores, memory and its cap. The lane's energy, h1, centre, eye-centre
+       and sampling-phase arithmetic is in named functions with known-answer
+       tests.
+     - ``tests/test_spice.py``, ``tests/test_transient.py``.
    * - L14
      - CI costs about 295 CPU-minutes, past the limit on a 2-core machine.
      - medium, high on a small machine
@@ -254,5 +262,9 @@ below keeps their findings. A finding that is still open has its key in
    * - L15
      - A deck aborts when a source edge falls between time-grid points.
      - medium
-     - Open (``review_offgrid_edges``).
-     - Not built yet.
+     - A source corner that falls on ngspice's time grid was reached by a
+       zeptosecond step. Every transient run by ``readeq`` now carries a
+       breakpoint floor of 1 fs in its own ``.tran`` card (design note 25).
+       The slicer deck still types its transients (``review_offgrid_edges``).
+     - ``tests/cases/offgrid_edges.py`` run at the three corners,
+       ``tests/test_breakpoints.py``.
