@@ -110,7 +110,7 @@ now runs six periods, and a sample outside the waveform still fails the
 bench rather than reading a clamped value.
 
 11. Words after a divider reset in the link model
-==================================================
+=================================================
 
 The first link model kept a DQ's random divider phase through a divider
 reset, so the first word after div_rst was released started up to three
@@ -120,7 +120,7 @@ the offset, and the first word after release starts on the next rising
 strobe edge, as the deserialiser's reset does.
 
 12. Divider reset glitching in the training logic
-==================================================
+=================================================
 
 The first sequencer formed div_rst in a combinational block that set it
 high by default and low in the running states. Icarus showed a zero-width
@@ -383,3 +383,125 @@ strobe periods for each code, came within 0.58 ps (clk_e) and 0.22 ps
 (clk_o) of the previous table's change from code 0. Codes 48, 80 and 112
 were not run with it. The slow dqs_delay run ended every transient at least 252 ps after its
 measured edges.
+
+24. Lane transient in two segments
+==================================
+
+The final lane transient of 176 bits at 5 ps is replaced by two segments of
+104 bits at 5 ps, each run in its own ngspice process at the same time. The
+second segment starts at bit 64 of the same PRBS7, PRBS9 and PRBS11
+sequences, each segment has its own lead-in of 16 UI after the channel
+delay, and both are compared at one common depth, so that together they
+compare every bit of the PRBS7 period. Each half's sampling phase is taken
+from the strobe table and aperture at the applied delay code and moved back
+by the model's main cursor (6 UI at both corners), which gives 2138 and
+2128 ps at typical against the model's 2137.5 ps.
+
+Both segments were run once at typical and once at slow on 20 December
+2026, from the netlists and blocks of the clean-clone CI run and at its
+codes (strobe code 29 and slicer codes 47, 22, 47, 21 at typical, 10 and 41,
+14, 41, 15 at slow). The thresholds of that run's two-code DAC line stood
+in for thresholds measured at the applied codes. The figures of the single
+runs were measured again from their saved waveforms with the same code as
+the split runs. The results are listed below.
+
+=======================  ===============  ===============  ===============  ===============
+Figure                   Single, typical  Split, typical   Single, slow     Split, slow
+=======================  ===============  ===============  ===============  ===============
+Errors in bits compared  0 in 144         0 in 144         0 in 148         0 in 152
+Distinct bits compared   144              136              148              140
+Common depth (clocks)    3                3 and 3          3                3 and 3
+Eye (mV)                 286.58           286.62           315.29           315.34
+Eye, ±0.2 UI (mV)        154.25, 190.65   154.29, 190.69   163.70, 191.94   163.70, 191.89
+Eye centre (codes)       1.60             1.60             0.91             0.91
+Energy (pJ/bit)          3.588            3.585            3.111            3.109
+Wall time (s)            1248             797              1287             814
+CPU time (s)             about 1200       753 and 753      about 1200       768 and 737
+=======================  ===============  ===============  ===============  ===============
+
+The split run takes 0.64 of the single run's wall time and about 1.25 times
+its CPU time, because each segment repeats the lead-in, the tail and the
+expansion of the kit's subcircuits. The single runs' wall times come from
+their file times and their CPU time from the sign-off logs of the first
+lane. Other benches' ngspice processes shared the 8 cores during both
+split runs.
+
+25. Logic bench words made ahead with other noise
+=================================================
+
+The logic bench was first sped up by asking the link model for many words
+of each DQ at once and taking back those made ahead when a control changed.
+Its 16 cases ran in 6.4 CPU-minutes, but the noise of each sample then came
+from other draws than when the testbench asked for two words at a time.
+The slow-corner cases trained in 73 to 87 us instead of 71 to 100 us, and
+start_96_ss missed its h1 check by 0.34 codes (DQ7 learnt 5 codes, the
+model gives 6.34 at the eye centre). The model now makes many pairs of
+words in one call with exactly the words, noise and state of pair-by-pair
+calls, controls are taken at the first word of each pair as before, a
+DQ that takes back words draws their noise again, and a strobe is parked
+on the same falling edge of the word clock as before. Every case then
+gives the same result file as before, word for word.
+
+26. Source corners on the time grid
+===================================
+
+The pulse-response deck stopped with 'Timestep too small' when the first
+aggressor's stream was delayed by 2.5 ps, at that aggressor's first corner
+(25.9775 ns at typical) and with a dac6 filter capacitor named as the node.
+Delays of 1.3 ps on the first aggressor and 2.7 ps on the second ran.
+
+With a 5 ps maximum step ngspice leaves each source corner by steps of 0.5,
+1, 2 and 4 ps and then takes exact 5 ps steps while the circuit is quiet, so
+its time points lie 2.5 ps off every corner it has passed. A later corner an
+odd multiple of 2.5 ps away lies on a time point in exact arithmetic. The
+time is a running sum, and after a few thousand steps its rounding leaves the
+time point about 1e-21 s short of the corner. This ngspice build (with
+XSPICE) keeps breakpoints down to 1e-10 of the maximum step, 5e-22 s here,
+and so steps 1e-21 s to reach the corner. At such a step the Newton
+iteration on the kit devices does not converge, the step is cut to its
+minimum of 5e-23 s and the run stops. The node named is whichever fails to converge first, the filter
+capacitor of dac2 or dac3 in the runs here, so it moves between runs. Corner
+times printed with six digits are exact multiples of 0.1 ps, so more digits
+would change nothing, and two sources' corners 3 fs apart ran with 0.2 fs
+steps. Runs without KLU were not tried.
+
+Every transient now runs with option minbreak=1e-15 (readeq/spice.py), which
+drops a corner lying within 1 fs after a time point and merges corners
+closer than 1 fs. The source is still evaluated exactly at every time point,
+so a corner is missed by 1 fs at most. ngspice applies minbreak only to the
+deck's own .tran card run with `run`, because a tran command typed in the
+control block copies every option except this one. The batch decks therefore
+write their transient as a card, and a session is opened with its transient
+and sends `run` after each alter. The case is tests/cases/offgrid_edges.py
+(victim and second aggressor on the grid, first aggressor 2.5 ps late,
+26.6 ns of lane). It costs about 5 CPU-minutes a corner, too much for CI,
+so its runs are recorded below. tests/test_breakpoints.py, which needs
+ngspice but no kit, checks the floor and a session's run on small decks.
+
+The runs below were made on 20 December 2026 with the corner files of the
+clean-clone CI run of e8fd0fa, at typical unless a corner is given. The cut
+down deck is the pulse deck shortened to 2.875 ns, with one bit on each line.
+
+================================  ================  ==========================
+Deck                              Floor             Result
+================================  ================  ==========================
+Pulse deck, aggressors +1.3/+2.7  none              ran, 13243 points
+Pulse deck, aggressor 1 +2.5 ps   none              stopped at 25.9775 ns
+Cut down, corner 1e-21 s late     none              stopped at 1.6225 ns
+Cut down, corner 1e-21 s late     1 fs, typed tran  stopped at 1.6225 ns
+Cut down, corner 1e-21 s late     1 fs              ran, 595 points
+Cut down, aggressors +3/+6 fs     none              ran, smallest step 0.19 fs
+offgrid_edges                     none              stopped at 25.3525 ns
+offgrid_edges                     1 fs              ran, 5345 points
+offgrid_edges, ss_125C_1v71       1 fs              ran, 5345 points
+offgrid_edges, ff_n40C_1v89       1 fs              ran, 5345 points
+Pulse deck, aggressor 1 +2.5 ps   1 fs              ran, 13232 points
+================================  ================  ==========================
+
+The pulse deck on the grid was run at typical by the old path (typed tran,
+no floor) and by the new one. Both wrote identical waveform files, 13244
+time points with every value equal to the tenth digit, so the pulse
+responses do not move. Against the CI run's own waveform, both differ by up
+to 0.18 mV only in the settling between 0.78 and 2.8 ns, before the first
+edge and outside every response window, and the pulse responses agree
+within 0.15 uV.
