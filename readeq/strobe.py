@@ -2,8 +2,13 @@
 # strobe.py                Strobe path and channel block decks
 # ------------------------------------------------------------------------------
 
+import fcntl
 import math
+import os
+import pickle
+import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -17,8 +22,9 @@ PERIOD = 2 * UI
 # ------------------------------------------------------------------------------
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
-SETUP = 150e-12             # low-bit change ahead of the measured edge at the line input
+SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
+SETTLE = 1                  # extra strobe periods ahead of a change of the upper bits
 CODE_EDGE = 50e-12
 PILOT_STEP = 10e-12
 ANCHOR_HOLD = 4
@@ -33,6 +39,18 @@ CODES = 128
 # dqs_delay, and the way a falling strobe edge crosses it. Bits 0 to 2 load
 # n1 to n5 and bit 3 n7 to n11; the upper bits go through the decoder, whose
 # gates can glitch, so a change there waits for the whole line.
+#
+# A code is held until its measured edge pair has passed every load that the
+# next change switches, which is the whole line before a change of the upper
+# bits. A change of the low bits only switches loads behind the pair, so its
+# delay is that of its own code, and this holds most codes for two strobe
+# periods at every corner instead of four or five. The low bits lead the
+# measured rising edge by more than half a period, so a falling edge passes
+# every switched load first and the slow corner's bit drivers have settled;
+# with 150 ps the rising edge came out up to 1.6 ps off at every fourth code.
+# The upper bits lead it by SETTLE more periods, because the stacked decoder
+# gates (codes 48, 80 and 112) had not settled 1.1 ns after their change at
+# the slow corner and the rising edge came out 7 to 18 ps early.
 UPPER = 4
 REACH = (
     (3, "v(xdly.n5)",   "rising"),
@@ -123,8 +141,11 @@ def hold_periods(codes, occupancy):
     holds = []
     for k, code in enumerate(codes):
         following = codes[k + 1] if k + 1 < len(codes) else None
-        busy = occupancy[reach(code, following)]
-        holds.append(math.ceil((SETUP + busy + CLEAR) / PERIOD - 1e-9))
+        index = reach(code, following)
+        hold = math.ceil((SETUP + occupancy[index] + CLEAR) / PERIOD - 1e-9)
+        if index == len(REACH) - 1 and following is not None:
+            hold += SETTLE
+        holds.append(hold)
     return np.array(holds)
 
 
@@ -217,7 +238,12 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
                f"wrdata {data} " + " ".join(vectors)]
     spice.run(deck + "\n" + spice.control(control, []) + "\n.end\n", folder, name)
     wave = waveform.read_wrdata(data, vectors)
-    return path_rows(wave, vdd, codes, measured, launches, changes, name, upper)
+    rows = path_rows(wave, vdd, codes, measured, launches, changes, name, upper)
+    try:
+        errors = wave_edge_errors(wave, vdd)
+    except ValueError as error:
+        raise spice.SimulationError(f"{name}: {error}") from None
+    return rows, errors
 
 
 def path_rows(wave, vdd, codes, measured, launches, changes, name, upper=None):
@@ -281,6 +307,55 @@ def path_rows(wave, vdd, codes, measured, launches, changes, name, upper=None):
 
 
 # ------------------------------------------------------------------------------
+# Edges added or dropped
+# ------------------------------------------------------------------------------
+
+def edge_errors(inputs, outputs, period, stop):
+    """Output edges added or dropped against the input edges that cause them.
+
+    The first output edge belongs to the first input edge. Each later input
+    edge owns the outputs from the end of the previous window to half a
+    period past the delay of the edge before it, so the windows follow a
+    delay that drifts and leave no gap. Input edges whose window ends after
+    stop are not counted.
+    """
+    inputs, outputs = np.sort(np.asarray(inputs, dtype=float)), np.sort(np.asarray(outputs, dtype=float))
+    if len(inputs) == 0 or len(outputs) == 0:
+        raise ValueError("no edges to count")
+    delay = outputs[0] - inputs[0]
+    floor = inputs[0] + delay - period / 2
+    errors, counted = 0, 0
+    for at in inputs:
+        centre = at + delay
+        if centre + period / 2 > stop:
+            break
+        inside = outputs[(outputs >= floor) & (outputs < centre + period / 2)]
+        errors += abs(len(inside) - 1)
+        if len(inside):
+            delay = inside[int(np.argmin(np.abs(inside - centre)))] - at
+        floor = centre + period / 2
+        counted += 1
+    if counted < 2:
+        raise ValueError("fewer than two edges end inside the run")
+    return errors
+
+
+def wave_edge_errors(wave, vdd):
+    """Clock edges added or dropped over a whole run, clk_e and clk_o.
+
+    clk_e rises on each rising edge at the line input and clk_o on each
+    falling one.
+    """
+    time = wave["time"]
+    errors = []
+    for direction, clock in (("rising", "v(clk_e)"), ("falling", "v(clk_o)")):
+        inputs = edges_after_start(time, wave["v(strobe)"], vdd / 2, direction)
+        outputs = edges_after_start(time, wave[clock], vdd / 2, "rising")
+        errors.append(edge_errors(inputs, outputs, PERIOD, time[-1]))
+    return np.array(errors)
+
+
+# ------------------------------------------------------------------------------
 # Strobe table
 # ------------------------------------------------------------------------------
 
@@ -314,17 +389,22 @@ def assemble(anchor, sweep):
     return table
 
 
-def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
-    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
+def sweep(corner, folder, split=SPLIT, step=SWEEP_STEP):
+    """The strobe table of one corner with the delay line's own figures.
 
     DQS through the channel into the whole strobe path with all its loads
     gives the delays at code 0. The change with the code is swept over every
     code with CK straight into the line, and a pilot at code 127 sets how
     long each code is held. A CK run through dqs_rx with every load
     at code 0 checks that the two feeds meet.
+
+    Returns a dict: "table" (CODES, 5) as table() gives it, "mismatch" of
+    the two feeds (s), "line" (CODES, 2) from the line input's rising edge
+    to clk_e and from its falling edge to clk_o (s), and "edges", the clock
+    edges added or dropped over the sweep for clk_e and clk_o.
     """
     pilot = path_run(corner, folder, [CODES - 1], [ANCHOR_HOLD], 0.0, "strobe_pilot", PILOT_STEP,
-                     "line", tail=SWEEP_TAIL)[0]
+                     "line", tail=SWEEP_TAIL)[0][0]
     entry, occupancy = pilot[5], pilot[6:]
     groups = split_codes(hold_periods(np.arange(CODES), occupancy), split)
     with ThreadPoolExecutor(len(groups) + 2) as pool:
@@ -336,17 +416,144 @@ def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
         # connected once before it is measured. A load never connected keeps
         # the operating point's voltage on its gate, and the first connection
         # then took up to 2 ps off the next rising edge.
+        # Each run after the first repeats the last code of the run before,
+        # so that every step between codes is taken with the strobe running
+        # and its edges are counted.
         runs = []
         for k, group in enumerate(groups):
-            holds = hold_periods(group, occupancy)
-            runs.append(pool.submit(path_run, corner, folder, list(map(int, group)), holds, entry,
+            codes = group if k == 0 else np.concatenate([[group[0] - 1], group])
+            holds = hold_periods(codes, occupancy)
+            runs.append(pool.submit(path_run, corner, folder, list(map(int, codes)), holds, entry,
                                     f"strobe_{k}", step, "line", tail=SWEEP_TAIL,
-                                    primer=CODES - 1, lead=leads(group, holds, occupancy)))
-        sweep = np.concatenate([run.result() for run in runs])
-        via_dqs, via_ck = via_dqs.result()[0], via_ck.result()[0]
+                                    primer=CODES - 1, lead=leads(codes, holds, occupancy)))
+        results = [run.result() for run in runs]
+        rows = np.concatenate([found if k == 0 else found[1:] for k, (found, _) in enumerate(results)])
+        edges = np.sum([errors for _, errors in results], axis=0)
+        via_dqs, via_ck = via_dqs.result()[0][0], via_ck.result()[0][0]
     # both feeds, line input to slicer clock
     mismatch = abs((via_ck[1] - via_ck[5]) - (via_dqs[1] - via_dqs[5]))
-    return assemble(via_dqs, sweep), mismatch
+    # with CK straight into the line, the pad columns start at the line input
+    return {"table": assemble(via_dqs, rows), "mismatch": float(mismatch),
+            "line": rows[:, 3:5].copy(), "edges": np.asarray(edges, dtype=int)}
+
+
+def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
+    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing."""
+    record = sweep(corner, folder, split, step)
+    return record["table"], record["mismatch"]
+
+
+# ------------------------------------------------------------------------------
+# One sweep for every bench of a run
+# ------------------------------------------------------------------------------
+
+RECORD = "strobe_sweep.pickle"
+LOCK = "strobe_sweep.lock"
+
+
+def shared_folder(corner):
+    """The blocks folder of this corner in this sign-off run."""
+    return Path(corner["dir"]).resolve().parent.parent / "blocks" / corner["name"]
+
+
+def check_record(record, name):
+    """Raise unless record holds a whole sweep."""
+    if not isinstance(record, dict):
+        raise spice.SimulationError(f"{name}: not a strobe sweep")
+    shapes = {"table": (CODES, 5), "line": (CODES, 2), "edges": (2,)}
+    for key, shape in shapes.items():
+        values = record.get(key)
+        if not isinstance(values, np.ndarray) or values.shape != shape \
+                or not np.all(np.isfinite(values)):
+            raise spice.SimulationError(f"{name}: {key} is missing or not {shape} finite values")
+    if not np.array_equal(record["table"][:, 0], np.arange(CODES)):
+        raise spice.SimulationError(f"{name}: table rows are not codes 0 to {CODES - 1}")
+    mismatch = record.get("mismatch")
+    if not isinstance(mismatch, float) or not math.isfinite(mismatch):
+        raise spice.SimulationError(f"{name}: no feed mismatch")
+    return record
+
+
+def load_record(path):
+    """The sweep kept in path, or SimulationError if it is missing or garbled."""
+    path = Path(path)
+    try:
+        with open(path, "rb") as source:
+            record = pickle.load(source)
+    except FileNotFoundError:
+        raise spice.SimulationError(f"{path}: no strobe sweep") from None
+    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError, IndexError,
+            TypeError, ValueError) as error:
+        raise spice.SimulationError(f"{path}: unreadable strobe sweep ({error})") from None
+    return check_record(record, path)
+
+
+def shared_sweep(corner, measure=sweep):
+    """The sweep of this corner, run by the first bench of the run to ask.
+
+    The other benches wait on the lock and read the kept record. A record
+    that is there but unreadable fails, and is never run again over.
+    """
+    folder = shared_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / RECORD
+    with open(folder / LOCK, "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.exists():
+            record = check_record(measure(corner, folder / "strobe"), "new strobe sweep")
+            partial = path.with_suffix(".partial")
+            with open(partial, "wb") as out:
+                pickle.dump(record, out)
+            os.replace(partial, path)
+        return load_record(path)
+
+
+def shared_table(corner):
+    """(table, mismatch) of this corner, from the run's one sweep."""
+    record = shared_sweep(corner)
+    return record["table"], record["mismatch"]
+
+
+# ------------------------------------------------------------------------------
+# Delay line figures
+# ------------------------------------------------------------------------------
+
+def delay_figures(line):
+    """Range, steps and duty-cycle distortion of the line, in ps.
+
+    line: (CODES, 2) delays from the line input's rising edge to clk_e and
+    from its falling edge to clk_o. The range is the smaller of the two
+    halves' code 127 less code 0, and the steps cover both halves.
+    """
+    line = np.asarray(line, dtype=float)
+    if line.shape != (CODES, 2) or not np.all(np.isfinite(line)):
+        raise ValueError(f"line delays must be ({CODES}, 2) finite values")
+    steps = np.diff(line, axis=0)
+    span = 1e12 * float(np.min(line[-1] - line[0]))
+    return {"range_ps": span,
+            "max_step_ps": 1e12 * float(steps.max()),
+            "min_step_ps": 1e12 * float(steps.min()),
+            "step_typ_ps": span / (CODES - 1),
+            "dcd_ps": 1e12 * float(np.max(np.abs(line[:, 1] - line[:, 0])))}
+
+
+def main():
+    corner = spice.corner()
+    record = shared_sweep(corner)
+    folder = Path(corner["dir"])
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savetxt(folder / "dqs_delay_table.txt",
+               np.column_stack([np.arange(CODES), 1e12 * record["line"]]), fmt="%.4f",
+               header="code, line input to clk_e rising and to clk_o rising (ps)")
+    np.savetxt(folder / "strobe_table.txt", record["table"],
+               header="code, clk_e and clk_o from launch, from the pad crossing (s)")
+    for name, value in delay_figures(record["line"]).items():
+        print(f"{name} = {value:.4f}")
+    print(f"edge_errors_e = {int(record['edges'][0])}")
+    print(f"edge_errors_o = {int(record['edges'][1])}")
+    print(f"edge_errors = {int(record['edges'].sum())}")
+    print(f"feed_mismatch_ps = {1e12 * record['mismatch']:.4f}")
+    return 0
 
 
 # ------------------------------------------------------------------------------
@@ -413,3 +620,7 @@ def pulses(corner, folder, step=PULSE_STEP):
     spice.run(deck, folder, "pulse")
     wave = waveform.read_wrdata(data, vectors)
     return pulse_waves(wave["time"], wave["v(pad)"])
+
+
+if __name__ == "__main__":
+    sys.exit(main())

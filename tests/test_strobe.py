@@ -2,6 +2,8 @@
 # test_strobe.py           Strobe table and pad pulse arithmetic tests
 # ------------------------------------------------------------------------------
 
+import pickle
+
 import numpy as np
 import pytest
 
@@ -82,9 +84,9 @@ def test_hold_periods_wait_for_the_node_each_change_reaches():
     codes = [6, 7, 8, 15, 16]
     occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
     # 6 to 7 reaches n5, 7 to 8 n11, 8 to 15 n5, 15 to 16 and the last code the output
-    assert list(strobe.hold_periods(codes, occupancy)) == [1, 2, 1, 3, 3]
-    occupancy[0] = 1.1 * NS
-    assert strobe.hold_periods(codes, occupancy)[0] == 2
+    assert list(strobe.hold_periods(codes, occupancy)) == [2, 2, 2, 3 + strobe.SETTLE, 3]
+    occupancy[0] = 1.7 * NS
+    assert strobe.hold_periods(codes, occupancy)[0] == 3
 
 
 def test_hold_periods_refuse_bad_occupancy():
@@ -100,12 +102,14 @@ def test_leads_start_each_change_as_early_as_allowed():
     codes = [6, 7, 8, 16]
     occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
     holds = strobe.hold_periods(codes, occupancy)
-    assert list(holds) == [1, 2, 3, 3]
+    assert list(holds) == [2, 2, 3 + strobe.SETTLE, 3]
     lead = strobe.leads(codes, holds, occupancy)
-    assert lead == pytest.approx([1.25 * NS - 0.9 * NS - strobe.CLEAR,
+    assert lead == pytest.approx([2.5 * NS - 0.9 * NS - strobe.CLEAR,
                                   2.5 * NS - 1.5 * NS - strobe.CLEAR,
-                                  3.75 * NS - 2.6 * NS - strobe.CLEAR])
+                                  5.0 * NS - 2.6 * NS - strobe.CLEAR])
     assert np.all(lead >= strobe.SETUP)
+    # the upper bits settle for SETTLE more periods than the low bits
+    assert lead[2] >= strobe.SETUP + strobe.SETTLE * strobe.PERIOD
 
 
 def test_check_schedule_catches_a_late_and_an_early_change():
@@ -133,7 +137,7 @@ def test_picoseconds_writes_whole_steps():
 
 def test_path_rows_known_delays():
     codes = [0, 1, 8, 16]
-    holds = [1, 2, 3, 3]
+    holds = [2, 2, 3, 3]
     wave, measured, launches, changes = path_wave(codes, holds)
     rows = strobe.path_rows(wave, VDD, codes, measured, launches, changes, "known")
     assert list(rows[:, 0]) == codes
@@ -158,7 +162,7 @@ def test_path_rows_refuse_a_change_inside_the_line():
 def test_path_rows_check_upper_bits_against_the_line_output():
     codes = [15, 16]
     wave, measured, launches, changes = path_wave(codes, [3, 3])
-    strobe.path_rows(wave, VDD, codes, measured, launches, changes, "boundary", changes - 600 * PS)
+    strobe.path_rows(wave, VDD, codes, measured, launches, changes, "boundary", changes - 400 * PS)
     with pytest.raises(SimulationError, match="before the edges"):
         strobe.path_rows(wave, VDD, codes, measured, launches, changes, "boundary",
                          changes - 1.5 * NS)
@@ -234,6 +238,144 @@ def test_split_codes_balances_periods():
     assert np.array_equal(np.concatenate(groups), np.arange(128))
     sums = [holds[group].sum() for group in groups]
     assert max(sums) - min(sums) <= 4
+
+
+# ------------------------------------------------------------------------------
+# Edges added or dropped
+# ------------------------------------------------------------------------------
+
+def clock_edges(count=40, delay=2.3 * NS, drift=20 * PS):
+    """Input edges one period apart and outputs whose delay drifts by a step each edge."""
+    inputs = START + strobe.PERIOD * np.arange(count)
+    return inputs, inputs + delay + drift * np.arange(count)
+
+
+def test_edge_errors_follow_a_drifting_delay():
+    inputs, outputs = clock_edges()
+    stop = outputs[-1] + strobe.PERIOD
+    assert strobe.edge_errors(inputs, outputs, strobe.PERIOD, stop) == 0
+    # a 0.16 UI jump is an edge moved, not one added or dropped
+    outputs[20:] -= 100 * PS
+    assert strobe.edge_errors(inputs, outputs, strobe.PERIOD, stop) == 0
+
+
+def test_edge_errors_count_an_added_and_a_dropped_edge():
+    inputs, outputs = clock_edges()
+    stop = outputs[-1] + strobe.PERIOD
+    added = np.sort(np.append(outputs, outputs[12] + 0.3 * strobe.PERIOD))
+    dropped = np.delete(outputs, 25)
+    both = np.sort(np.append(np.delete(outputs, 25), outputs[12] + 0.3 * strobe.PERIOD))
+    assert strobe.edge_errors(inputs, added, strobe.PERIOD, stop) == 1
+    assert strobe.edge_errors(inputs, dropped, strobe.PERIOD, stop) == 1
+    assert strobe.edge_errors(inputs, both, strobe.PERIOD, stop) == 2
+
+
+def test_edge_errors_leave_out_edges_still_in_the_line():
+    inputs, outputs = clock_edges()
+    # the last eight inputs have not come out when the run stops
+    stop = outputs[-9] + 0.6 * strobe.PERIOD
+    assert strobe.edge_errors(inputs, outputs[:-8], strobe.PERIOD, stop) == 0
+    with pytest.raises(ValueError):
+        strobe.edge_errors(inputs, [], strobe.PERIOD, stop)
+    with pytest.raises(ValueError):
+        strobe.edge_errors(inputs, outputs, strobe.PERIOD, inputs[0])
+
+
+def line_wave(extra_e=(), missing_e=(), extra_o=(), missing_o=(), count=24, delay=2.3 * NS):
+    """Line input and both clocks, with runt pulses added or pulses left out."""
+    rises = START + 2 * UI + strobe.PERIOD * np.arange(count)
+    falls = rises + UI
+    time = axis(rises[-1] + 2 * strobe.PERIOD)
+    clocks = {}
+    for name, edges, extra, missing in (("v(clk_e)", rises, extra_e, missing_e),
+                                        ("v(clk_o)", falls, extra_o, missing_o)):
+        ups = [at + delay for k, at in enumerate(edges) if k not in missing]
+        ups += [edges[k] + delay + 0.4 * UI for k in extra]
+        downs = [at + 0.2 * UI for at in ups]
+        clocks[name] = square(time, sorted(ups), sorted(downs))
+    return {"time": time, "v(strobe)": square(time, rises, falls), **clocks}
+
+
+def test_wave_edge_errors_for_each_half():
+    assert list(strobe.wave_edge_errors(line_wave(), VDD)) == [0, 0]
+    assert list(strobe.wave_edge_errors(line_wave(extra_e=[8], missing_o=[14]), VDD)) == [1, 1]
+    assert list(strobe.wave_edge_errors(line_wave(missing_e=[10], extra_o=[6]), VDD)) == [1, 1]
+    assert list(strobe.wave_edge_errors(line_wave(extra_e=[5, 9], missing_e=[15]), VDD)) == [3, 0]
+
+
+# ------------------------------------------------------------------------------
+# Delay line figures
+# ------------------------------------------------------------------------------
+
+def line_delays(swap=False):
+    """clk_e 10 ps a code with one 25 ps step, clk_o 12 ps a code with one 3 ps step."""
+    code = np.arange(strobe.CODES)
+    even = 2000 * PS + 10 * PS * code + 15 * PS * (code >= 50)
+    odd = 2050 * PS + 12 * PS * code - 9 * PS * (code >= 90)
+    return np.column_stack([odd, even] if swap else [even, odd])
+
+
+def test_delay_figures_known_line():
+    for swap in (False, True):
+        figures = strobe.delay_figures(line_delays(swap))
+        assert figures["range_ps"] == pytest.approx(1285.0)
+        assert figures["max_step_ps"] == pytest.approx(25.0)
+        assert figures["min_step_ps"] == pytest.approx(3.0)
+        assert figures["step_typ_ps"] == pytest.approx(1285.0 / 127)
+        assert figures["dcd_ps"] == pytest.approx(280.0)
+
+
+def test_delay_figures_refuse_a_short_or_garbled_line():
+    with pytest.raises(ValueError):
+        strobe.delay_figures(line_delays()[:100])
+    garbled = line_delays()
+    garbled[40, 1] = np.nan
+    with pytest.raises(ValueError):
+        strobe.delay_figures(garbled)
+
+
+# ------------------------------------------------------------------------------
+# Shared sweep
+# ------------------------------------------------------------------------------
+
+def known_record():
+    table = np.column_stack([np.arange(strobe.CODES), np.full((strobe.CODES, 4), 3 * NS)])
+    return {"table": table, "mismatch": 0.4 * PS, "line": line_delays(),
+            "edges": np.array([0, 0])}
+
+
+def test_shared_sweep_runs_once_a_run(tmp_path):
+    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80"}
+    calls = []
+
+    def measure(corner, folder):
+        calls.append(folder)
+        return known_record()
+
+    first = strobe.shared_sweep(corner, measure)
+    again = strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80"), measure)
+    assert len(calls) == 1
+    assert calls[0] == tmp_path / "spec" / "blocks" / "tt_25C_1v80" / "strobe"
+    assert np.array_equal(first["line"], again["line"])
+    assert again["mismatch"] == pytest.approx(0.4 * PS)
+
+
+def test_shared_sweep_refuses_a_missing_or_garbled_record(tmp_path):
+    with pytest.raises(SimulationError, match="no strobe sweep"):
+        strobe.load_record(tmp_path / "none.pickle")
+    corner = {"dir": tmp_path / "spec" / "lane" / "ss_125C_1v71", "name": "ss_125C_1v71"}
+    folder = strobe.shared_folder(corner)
+    folder.mkdir(parents=True)
+    (folder / strobe.RECORD).write_bytes(b"\x80\x04garbled")
+    with pytest.raises(SimulationError, match="unreadable"):
+        strobe.shared_sweep(corner, lambda corner, folder: known_record())
+    short = known_record()
+    short["line"] = short["line"][:64]
+    (folder / strobe.RECORD).write_bytes(pickle.dumps(short))
+    with pytest.raises(SimulationError, match="line"):
+        strobe.shared_sweep(corner, lambda corner, folder: known_record())
+    with pytest.raises(SimulationError):
+        strobe.shared_sweep(dict(corner, name="ff_n40C_1v89"), lambda corner, folder: {"table": 1})
 
 
 # ------------------------------------------------------------------------------
