@@ -549,10 +549,7 @@ def main():
                header="code, clk_e and clk_o from launch, from the pad crossing (s)")
     for name, value in delay_figures(record["line"]).items():
         print(f"{name} = {value:.4f}")
-    print(f"edge_errors_e = {int(record['edges'][0])}")
-    print(f"edge_errors_o = {int(record['edges'][1])}")
     print(f"edge_errors = {int(record['edges'].sum())}")
-    print(f"feed_mismatch_ps = {1e12 * record['mismatch']:.4f}")
     return 0
 
 

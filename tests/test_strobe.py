@@ -413,3 +413,18 @@ def test_pulse_waves_refuse_short_or_garbled_input():
         strobe.pulse_waves(time[::-1], pad)
     with pytest.raises(ValueError):
         strobe.pulse_waves(time, pad[:-3])
+
+
+def test_main_prints_the_figures_of_the_shared_sweep(tmp_path, monkeypatch, capsys):
+    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80"}
+    record = known_record()
+    record["edges"] = np.array([1, 2])
+    monkeypatch.setattr(strobe.spice, "corner", lambda: corner)
+    monkeypatch.setattr(strobe, "shared_sweep", lambda corner: record)
+    assert strobe.main() == 0
+    printed = strobe.spice.printed_figures(capsys.readouterr().out)
+    assert printed["range_ps"] == pytest.approx(1285.0)
+    assert printed["min_step_ps"] == pytest.approx(3.0)
+    assert printed["edge_errors"] == 3
+    table = np.loadtxt(corner["dir"] / "dqs_delay_table.txt")
+    assert table[127] == pytest.approx([127, 2000 + 1270 + 15, 2050 + 1524 - 9])
