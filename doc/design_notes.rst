@@ -505,3 +505,74 @@ responses do not move. Against the CI run's own waveform, both differ by up
 to 0.18 mV only in the settling between 0.78 and 2.8 ns, before the first
 edge and outside every response window, and the pulse responses agree
 within 0.15 uV.
+
+33. One strobe sweep for the lane and the delay line
+=====================================================
+
+The delay line's 128 codes were swept twice at each corner: by the
+dqs_delay deck, 128 fresh transients of about 22 CPU-minutes, and by the
+lane bench's strobe table with the strobe running. The table of note 23
+was also wrong at the slow corner. Against the per-code deck its clk_e
+steps at codes 48, 80 and 112 were 6.9, 12.3 and 18.3 ps short (and the
+next steps as much long), and those at every fourth code 1.0 to 1.6 ps
+off, while clk_o agreed within 0.5 ps everywhere. The measured rising edge
+entered the line 150 ps after the low bits changed and 1.1 ns after the
+upper bits, and its falling partner half a period later. The large errors
+came only at the codes that the stacked decoder gates switch (an
+and-or-invert at 48, an or-and-invert at 80, a three-input NAND at 112).
+
+Each code is now held until its measured edge pair has passed every load
+that the next change switches, and the low bits change half a period plus
+150 ps ahead of the measured rising edge, so that a falling edge passes
+the switched loads first and the bit drivers have time to settle. That holds most
+codes for two strobe periods at every corner. Before a change of the upper
+bits the pair must leave the whole line, and one more period is added, so
+that the upper bits lead the measured edge by 2.2 ns at typical and 2.4 ns
+at slow. A change of the low bits still comes while the pair is in the
+line past n11, because it only switches loads behind the pair. Holding
+every code until its pair had left the whole line would take four to five
+periods a code (the pair occupies the line for 3.9 ns at typical and 5.1 ns
+at slow at code 127), about 800 ns of transient at slow, and was not run.
+Two short slow runs of codes 44 to 50 and 108 to 114 with the new holds
+put the steps at 48 and 112 within 0.63 ps of the deck's.
+
+The first of the lane and dqs_delay benches to ask at a corner runs the
+sweep, and keeps it in the run's blocks folder under a lock for the other.
+The dqs_delay bench (``python -m readeq.strobe``) prints the deck's figures
+from the line input's rising edge to clk_e and from its falling edge to
+clk_o, and edge_errors, the clock edges added or dropped against the
+line-input edges over the whole sweep. Every step between neighbouring
+codes is taken with the strobe running, the seven thermometer boundaries
+included, so edge_errors is the test of the design review's finding L8
+for rising codes at one strobe phase. Falling codes and other phases are
+not run. The deck bench/dqs_delay.sp is removed.
+
+The runs below were made on 20 December 2026 with ``signoff sim
+signoff/readeq.toml dqs_delay --corner NAME`` and at most four ngspice
+processes, on a shared 8-core machine that other simulations kept loaded.
+The deck's figures are those of its runs of note 23. The steps are compared
+code by code for clk_e and clk_o, and the ranges for each half.
+
+==========================  ======================  ======================
+Figure                      Typical                 Slow
+==========================  ======================  ======================
+Largest step difference     0.94, 1.24 ps           0.50, 0.80 ps
+Range difference            3.47, 3.49 ps           2.64, 2.09 ps
+range_ps (deck, sweep)      1477.9, 1481.4          1931.4, 1933.5
+max_step_ps                 14.05, 13.56            22.03, 21.39
+min_step_ps                 8.15, 7.80              12.86, 13.16
+step_typ_ps                 11.64, 11.66            15.21, 15.22
+dcd_ps                      2.72, 5.30              13.31, 6.48
+edge_errors (sweep)         0                       0
+CPU, wall (min)             24.7, 7.8               24.5, 8.5
+==========================  ======================  ======================
+
+The sweep's absolute delays are 0.3 to 12.6 ps below the deck's, because
+the deck drives the line through two inverters and loads the clocks with
+replica pins, and the sweep drives it from CK through 50 ohm and loads it
+with the quad. That also moves dcd_ps, which has no row. A corner now costs
+about 25 CPU-minutes for the table with its anchors, against 15 to 19 for
+the table of note 23 and 21 to 22 for the deck, so each corner saves
+11 to 16 CPU-minutes. The aim of 20 CPU-minutes and 6 minutes of wall time
+is not met. The sweep runs hold 390 to 400 ns of transient at 5 ps, and
+with four processes the wall time is set by the CPU time.

@@ -45,12 +45,13 @@ CODES = 128
 # bits. A change of the low bits only switches loads behind the pair, so its
 # delay is that of its own code, and this holds most codes for two strobe
 # periods at every corner instead of four or five. The low bits lead the
-# measured rising edge by more than half a period, so a falling edge passes
-# every switched load first and the slow corner's bit drivers have settled;
-# with 150 ps the rising edge came out up to 1.6 ps off at every fourth code.
-# The upper bits lead it by SETTLE more periods, because the stacked decoder
-# gates (codes 48, 80 and 112) had not settled 1.1 ns after their change at
-# the slow corner and the rising edge came out 7 to 18 ps early.
+# measured rising edge by more than half a period, so that a falling edge
+# passes every switched load first and the slow corner's bit drivers have
+# time to settle. With 150 ps the rising edge came out up to 1.6 ps off at
+# every fourth code.
+# The upper bits lead it by SETTLE more periods. With a lead of 1.1 ns the
+# slow corner's rising edge came out 7 to 18 ps early at codes 48, 80 and
+# 112, which the stacked decoder gates switch.
 UPPER = 4
 REACH = (
     (3, "v(xdly.n5)",   "rising"),
