@@ -549,30 +549,33 @@ not run. The deck bench/dqs_delay.sp is removed.
 
 The runs below were made on 20 December 2026 with ``signoff sim
 signoff/readeq.toml dqs_delay --corner NAME`` and at most four ngspice
-processes, on a shared 8-core machine that other simulations kept loaded.
-The deck's figures are those of its runs of note 23. The steps are compared
-code by code for clk_e and clk_o, and the ranges for each half.
+processes, on a shared 8-core machine that other simulations kept loaded
+(a load of about 10 during the fast run). The deck's figures at typical and
+slow are those of its runs of note 23. At fast the deck of the previous
+commit was run once with ngspice on the corner files of the CI run of
+e8fd0fa, whose cells are unchanged, in 24.6 CPU-minutes. The steps are
+compared code by code for clk_e and clk_o, and the ranges for each half.
 
-==========================  ======================  ======================
-Figure                      Typical                 Slow
-==========================  ======================  ======================
-Largest step difference     0.94, 1.24 ps           0.50, 0.80 ps
-Range difference            3.47, 3.49 ps           2.64, 2.09 ps
-range_ps (deck, sweep)      1477.9, 1481.4          1931.4, 1933.5
-max_step_ps                 14.05, 13.56            22.03, 21.39
-min_step_ps                 8.15, 7.80              12.86, 13.16
-step_typ_ps                 11.64, 11.66            15.21, 15.22
-dcd_ps                      2.72, 5.30              13.31, 6.48
-edge_errors (sweep)         0                       0
-CPU, wall (min)             24.7, 7.8               24.5, 8.5
-==========================  ======================  ======================
+==========================  ==================  ==================  ==================
+Figure                      Typical             Slow                Fast
+==========================  ==================  ==================  ==================
+Largest step difference     0.94, 1.24 ps       0.50, 0.80 ps       1.16, 1.25 ps
+Range difference            3.47, 3.49 ps       2.64, 2.09 ps       4.06, 3.91 ps
+range_ps (deck, sweep)      1477.9, 1481.4      1931.4, 1933.5      1145.9, 1150.0
+max_step_ps                 14.05, 13.56        22.03, 21.39        11.47, 11.11
+min_step_ps                 8.15, 7.80          12.86, 13.16        2.83, 2.17
+step_typ_ps                 11.64, 11.66        15.21, 15.22        9.02, 9.05
+dcd_ps                      2.72, 5.30          13.31, 6.48         4.05, 9.66
+edge_errors (sweep)         0                   0                   0
+CPU, wall (min)             24.7, 7.8           24.5, 8.5           30.1, 11.9
+==========================  ==================  ==================  ==================
 
 The sweep's absolute delays are 0.3 to 12.6 ps below the deck's, because
 the deck drives the line through two inverters and loads the clocks with
 replica pins, and the sweep drives it from CK through 50 ohm and loads it
 with the quad. That also moves dcd_ps, which has no row. A corner now costs
-about 25 CPU-minutes for the table with its anchors, against 15 to 19 for
-the table of note 23 and 21 to 22 for the deck, so each corner saves
+25 to 30 CPU-minutes for the table with its anchors, against 15 to 19 for
+the table of note 23 and 21 to 25 for the deck, so each corner saves
 11 to 16 CPU-minutes. The aim of 20 CPU-minutes and 6 minutes of wall time
 is not met. The sweep runs hold 390 to 400 ns of transient at 5 ps, and
 with four processes the wall time is set by the CPU time.
