@@ -6,7 +6,6 @@ import fcntl
 import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import numpy as np
 
@@ -47,7 +46,7 @@ def odt_centre(corner, folder):
 def measure_blocks(corner, folder):
     """Every block result the model reads, from the block decks side by side."""
     with ThreadPoolExecutor(5) as pool:
-        table = pool.submit(strobe.table, corner, folder)
+        table = pool.submit(strobe.shared_table, corner)
         pulses = pool.submit(strobe.pulses, corner, folder)
         thresholds = pool.submit(quad.thresholds, corner, folder)
         aperture = pool.submit(quad.aperture, corner, folder)
@@ -78,20 +77,15 @@ def train_byte(blocks, folder):
 # One measurement for both benches of a run
 # ------------------------------------------------------------------------------
 
-def shared_folder(corner):
-    """Where the model and lane benches of one signoff run keep a corner's blocks.
-
-    signoff empties its build folder at the start of every run, so the two
-    benches share what was measured in this run and never an older one.
-    """
-    folder = Path(corner["dir"]).resolve().parent.parent / "blocks" / corner["name"]
-    folder.mkdir(parents=True, exist_ok=True)
-    return folder
-
-
 def blocks_and_training(corner):
-    """Blocks and training at this corner, measured once under a lock."""
-    folder = shared_folder(corner)
+    """Blocks and training at this corner, measured once under a lock.
+
+    The model and lane benches of one signoff run share the corner's blocks
+    folder, which signoff empties at the start of every run, so neither ever
+    reads an older run's blocks.
+    """
+    folder = strobe.shared_folder(corner)
+    folder.mkdir(parents=True, exist_ok=True)
     saved = folder / "blocks.pickle"
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
