@@ -13,7 +13,12 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-TABLE_CODES = (8, 16, 24, 32, 40, 48, 56)
+# The training table reaches further down and less far up than the mission
+# table, because the conditional levels sit near the ends of the DAC's range
+# about vref_hi and vref_lo.
+MISSION_CODES = (8, 16, 24, 32, 40, 48, 56)
+TRAINING_CODES = (4, 8, 16, 24, 32, 40, 48, 52)
+INNER_CODES = (16, 48)
 CODES = 64
 SLICERS = 4
 
@@ -927,13 +932,24 @@ def code_order(codes):
 
 
 def table_job(corner, folder, name, select, codes, halves):
-    """Thresholds at each code in turn, in one session."""
+    """Thresholds at each code in turn, in one session.
+
+    A code outside INNER_CODES whose threshold lies beyond the input the
+    search can reach is left unmeasured, and the codes past it are not tried.
+    The model then decides such codes only where the rising table bounds them.
+    """
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
     with Bench(corner, folder, name, level) as bench:
         for code in codes:
             guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
-            table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
+            try:
+                table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
+            except BracketError as error:
+                if INNER_CODES[0] <= code <= INNER_CODES[1]:
+                    raise
+                print(f"quad {name}: code {code} left unmeasured ({error})", flush=True)
+                break
     return table, bench.dc[select], bench.cpu
 
 
@@ -945,12 +961,13 @@ def rising(table, name):
                                         + ", ".join(f"{value * 1e3:.1f}" for value in row) + " mV")
 
 
-def thresholds(corner, folder, codes=TABLE_CODES):
+def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAINING_CODES):
     """Each slicer's threshold against its code at the mission and training references."""
     began = clock_time.monotonic()
-    up, down = code_order(codes)
-    jobs = [("mission_up", MISSION, up, (0, 1)), ("mission_down", MISSION, down, (0, 1)),
-            ("training_up", TRAINING, up, (0, 1)), ("training_down", TRAINING, down, (0, 1))]
+    mission_up, mission_down = code_order(mission_codes)
+    training_up, training_down = code_order(training_codes)
+    jobs = [("mission_up", MISSION, mission_up, (0, 1)), ("mission_down", MISSION, mission_down, (0, 1)),
+            ("training_up", TRAINING, training_up, (0, 1)), ("training_down", TRAINING, training_down, (0, 1))]
     jobs = [job for job in jobs if job[2]]
     with ThreadPoolExecutor(len(jobs)) as pool:
         runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves)
