@@ -262,3 +262,52 @@ def test_settling_bracket_tolerates_drift_but_a_settled_one_does_not():
     settled.add([2.0 * MV, 0.4 * MV], [False, True])
     with pytest.raises(quad.BracketError):
         settled.bracket()
+
+
+# ------------------------------------------------------------------------------
+# mirror gate start
+# ------------------------------------------------------------------------------
+
+def mirror_wave(dc, ripple, cycles=6, step=5 * PS):
+    """Mirror gates at dc plus ripple while the bench clock is low, minus ripple while it is high."""
+    time = np.arange(0.0, cycles * quad.PERIOD + step / 2, step)
+    low = (time % quad.PERIOD) < quad.CLOCK_DELAY + quad.CLOCK_EDGE
+    wave = {"time": time}
+    for node, level, offset in zip(quad.MIRROR_NODES, dc, ripple):
+        wave[node] = level + np.where(low, offset, -offset)
+    return wave
+
+
+def test_ripple_offsets_are_read_in_the_clock_low_phase():
+    dc = np.linspace(0.95, 1.35, len(quad.MIRROR_NODES))
+    ripple = np.array([20.3, 25.5, 20.3, 25.5, -22.5, -28.0, -22.5, -28.0]) * MV
+    offsets = quad.ripple_offsets(mirror_wave(dc, ripple), dc)
+    assert offsets == pytest.approx(ripple, abs=1e-9)
+    # the same wave read against the wrong DC levels keeps the sign of the error
+    assert quad.ripple_offsets(mirror_wave(dc, ripple), dc + 2 * MV) == pytest.approx(ripple - 2 * MV, abs=1e-9)
+
+
+def test_ripple_offsets_need_a_full_cycle():
+    dc = np.full(len(quad.MIRROR_NODES), 1.0)
+    wave = mirror_wave(dc, np.zeros(len(dc)), cycles=0.5)
+    with pytest.raises(SimulationError):
+        quad.ripple_offsets(wave, dc)
+
+
+def test_printed_mirror_values_in_node_order():
+    text = "".join(f"{node} = {1.0 + k / 100:.10e}\n" for k, node in reversed(list(enumerate(quad.MIRROR_NODES))))
+    values = quad.printed_nodes("Warning: IKR too small\n" + text, quad.MIRROR_NODES)
+    assert values == pytest.approx(1.0 + np.arange(len(quad.MIRROR_NODES)) / 100)
+
+
+@pytest.mark.parametrize("text", ["", "v(xlane.xdac0.mir_n) = 1.0\n", "v(xlane.xdac0.mir_n) = nothing\n"])
+def test_missing_or_garbled_mirror_values_fail(text):
+    with pytest.raises(SimulationError):
+        quad.printed_nodes(text, quad.MIRROR_NODES)
+
+
+def test_mirror_cards_hold_every_gate():
+    cards = quad.mirror_cards()
+    for node, parameter in zip(quad.MIRROR_NODES, quad.MIRROR_PARAMETERS):
+        assert f"{node}={{{parameter}}}" in cards
+    assert cards.count(".ic ") == 1
