@@ -744,6 +744,7 @@ WARM = 24
 COARSE_FROM = 8
 SHORT_WARM = 12
 SHORT_COARSE_FROM = 4
+SETTLED_UNITS = 8
 RUN_CYCLES = 120
 GAP = 1
 DRIFT = 1.5e-3
@@ -820,6 +821,16 @@ def spread(searches, count):
     return np.linspace(low, high, count)
 
 
+def quick_start(slicer_codes):
+    """Whether every mirror with current carries enough units to settle from learned offsets.
+
+    A mirror gate with a unit or two settles far slower than the others, and
+    its offset differs most from that of the code a table step away.
+    """
+    units = [count for code in slicer_codes for count in (code, CODES - code)]
+    return all(count == 0 or count >= SETTLED_UNITS for count in units)
+
+
 def fine_guess(search, drift=DRIFT):
     """Guess and span for the settled search from a bracket found while the DACs settled."""
     low, high = search.bracket()
@@ -842,7 +853,7 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
     """
     label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
     # from settled mirror gates the first search needs no allowance for drift
-    if bench.settle and bench.nearest_offsets(slicer_codes) is not None:
+    if bench.settle and bench.nearest_offsets(slicer_codes) is not None and quick_start(slicer_codes):
         warm, coarse_from, drift = SHORT_WARM, SHORT_COARSE_FROM, 0.0
     else:
         warm, coarse_from, drift = WARM, COARSE_FROM, DRIFT
@@ -850,8 +861,7 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
     # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
-    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k],
-                     inversion=max(2 * drift, INVERSION))
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT)
               for k in range(SLICERS)]
     cycles = warm - coarse_from
     each = cycles if together else (cycles - 2) // max(1, len(groups))

@@ -311,3 +311,11 @@ def test_mirror_cards_hold_every_gate():
     for node, parameter in zip(quad.MIRROR_NODES, quad.MIRROR_PARAMETERS):
         assert f"{node}={{{parameter}}}" in cards
     assert cards.count(".ic ") == 1
+
+
+def test_end_codes_with_a_unit_or_two_settle_in_full():
+    assert quad.quick_start([32, 32, 32, 32])
+    assert quad.quick_start([0, 8, 56, 56])
+    assert not quad.quick_start([63, 32, 32, 32])
+    assert not quad.quick_start([32, 32, 32, 63])
+    assert not quad.quick_start([1, 1, 1, 1])
