@@ -1036,11 +1036,11 @@ def code_order(codes):
     return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
 
 
-def table_job(corner, folder, name, select, codes, halves):
+def table_job(corner, folder, name, select, codes, halves, settle=False):
     """Thresholds at each code in turn, in one session."""
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
-    with Bench(corner, folder, name, level, settle=True) as bench:
+    with Bench(corner, folder, name, level, settle=settle) as bench:
         for code in codes:
             guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
             table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
@@ -1059,11 +1059,14 @@ def thresholds(corner, folder, codes=TABLE_CODES):
     """Each slicer's threshold against its code at the mission and training references."""
     began = clock_time.monotonic()
     up, down = code_order(codes)
-    jobs = [("mission", MISSION, up + down, (0, 1)), ("training", TRAINING, up + down, (0, 1))]
+    # the training table keeps a full warm-up at every code, because from
+    # learned offsets its search at code 56 on vref_hi left +-400 mV
+    jobs = [("mission", MISSION, up + down, True), ("training_up", TRAINING, up, False),
+            ("training_down", TRAINING, down, False)]
     jobs = [job for job in jobs if job[2]]
     with ThreadPoolExecutor(len(jobs)) as pool:
-        runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves)
-                for name, select, order, halves in jobs}
+        runs = {name: pool.submit(table_job, corner, folder, name, select, order, (0, 1), settle)
+                for name, select, order, settle in jobs}
         done = {name: run.result() for name, run in runs.items()}
     mission = np.full((SLICERS, CODES), np.nan)
     training = np.full((SLICERS, CODES), np.nan)
