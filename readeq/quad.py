@@ -739,6 +739,10 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad"):
 # therefore count only after WARM cycles, and the transient is paused after
 # each group of slots rather than restarted, so the DACs stay settled while
 # the next levels are chosen.
+#
+# A settling bench starts each code after its first from mirror gates set
+# near their ripple, so its coarse search begins at SHORT_COARSE_FROM and its
+# settled one at SHORT_WARM.
 
 WARM = 24
 COARSE_FROM = 8
@@ -1059,8 +1063,8 @@ def thresholds(corner, folder, codes=TABLE_CODES):
     """Each slicer's threshold against its code at the mission and training references."""
     began = clock_time.monotonic()
     up, down = code_order(codes)
-    # the training table keeps a full warm-up at every code, because from
-    # learned offsets its search at code 56 on vref_hi left +-400 mV
+    # The training table keeps the full warm-up at every code, because only
+    # the mission table has been compared with it from learned offsets.
     jobs = [("mission", MISSION, up + down, True), ("training_up", TRAINING, up, False),
             ("training_down", TRAINING, down, False)]
     jobs = [job for job in jobs if job[2]]
