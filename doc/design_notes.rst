@@ -599,3 +599,33 @@ from 5.6 to 10.1 mV at the crossed corners, outside the 7 to 9 mV that the
 specification sets at typical. Neither is mended yet. The failure at slow
 and cold is a circuit fault of the quad, and a DAC step that tracks the
 slicer's gain needs a bias of another kind.
+
+33. Mirror gates started near their ripple, not adopted
+=======================================================
+
+Two operating points at code 16 and typical, one with the bench clock held
+low and one with it held high, put every dac6 mirror gate at the same
+voltage to 0.01 mV (999.92 mV on mir_n, 1360.57 mV on mir_p), because the
+gates are set by their diodes alone. Their mean is the operating point
+itself, so it cannot shorten the settling of note 28. A 40 ns transient
+started from it showed the cause. Each clock edge kicks the gates through
+the Cgd of the output devices, and in the phase of t = 0 (bench clock low)
+the settled even gates sit 20.4 and 25.6 mV above their DC level and the
+odd gates 22.5 and 28.1 mV below it. A transient that starts at the DC
+level reaches that ripple with a time constant of about 10 ns.
+
+A trial bench held the gates by .ic at their DC level plus the offsets
+learned at the end of the nearest code's transient (alterparam and a reset,
+about 5 s each), measured the mission table in one session, and searched
+each later code from cycle 4 instead of 8 and 24. At typical the gates
+started 1.4 to 2.7 mV off their ripple. At slow they started up to 11.8 mV
+off, because the offsets changed from 28.9 to 44.7 mV between codes 32 and
+48. Against the present schedule at ss_125C_1v71 the mission thresholds
+moved by up to 10.9 mV (code 63, which kept the full warm-up) and by more
+than 0.5 mV at every code but 24 and 32, for 751 CPU s against 844 CPU s.
+The trial was dropped, and the schedule of note 28 is unchanged.
+
+Both schedules stopped where a search left +-400 mV: mission code 63 at
+typical, and on the training references code 63 (slicer 0, vref_hi) and
+code 0 (slicer 2, vref_lo) at slow, with code 63 left out of the trial's
+training run.

@@ -254,7 +254,6 @@ def quad_deck(corner, level, deser="pins"):
 SLICER_NODES = ("v(xlane.s0)", "v(xlane.s1)", "v(xlane.s2)", "v(xlane.s3)")
 CLOCK_NODES = ("v(xlane.clk_e)", "v(xlane.clk_o)")
 REFERENCE_NODES = ("v(xlane.vref_e)", "v(xlane.vref_o)")
-MIRROR_NODES = tuple(f"v(xlane.xdac{k}.mir_{side})" for k in range(SLICERS) for side in "np")
 VECTORS = ("v(pad)", *CLOCK_NODES, *REFERENCE_NODES, *SLICER_NODES)
 STEP = "5p"
 # The session's own .tran card runs to this bound, and every transient stops
@@ -269,52 +268,6 @@ def cpu_seconds(pid):
     return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
 
 
-# Mirror gate start
-# Each clock edge kicks the dac6 mirror gates through the output devices'
-# Cgd, so under the clock they ripple about their DC level, and at the phase
-# of t = 0 (bench clock low) the even gates sit about 20 to 26 mV above it
-# and the odd gates as far below. A transient that starts from the operating
-# point therefore settles for tens of ns (see the design notes). A settling
-# bench holds each gate by .ic at its DC level plus the ripple offset taken
-# from the end of the session's last transient, whose codes lie one table
-# step away.
-
-MIRROR_PHASE = 0.15e-9
-MIRROR_PARAMETERS = tuple(f"mirror_ic{k}" for k in range(len(MIRROR_NODES)))
-
-
-def mirror_cards(level=0.9):
-    """Parameters and .ic card that hold the mirror gates during the transient's operating point."""
-    names = [node[2:-1] for node in MIRROR_NODES]
-    return (".param " + " ".join(f"{parameter}={level}" for parameter in MIRROR_PARAMETERS) + "\n"
-            + ".ic " + " ".join(f"v({name})={{{parameter}}}" for name, parameter
-                                in zip(names, MIRROR_PARAMETERS)) + "\n")
-
-
-def printed_nodes(text, nodes):
-    """Values of the named vectors in the output of a print command."""
-    values = {}
-    for line in text.splitlines():
-        name, equals, value = line.partition(" = ")
-        if equals:
-            values[name.strip().lower()] = value.strip()
-    try:
-        return np.array([float(values[node.lower()]) for node in nodes])
-    except (KeyError, ValueError):
-        raise spice.SimulationError(f"no value printed for {', '.join(nodes)}") from None
-
-
-def ripple_offsets(wave, dc, period=None, phase=MIRROR_PHASE):
-    """Each mirror gate's offset from its DC level at the last clock-low phase of the wave."""
-    period = PERIOD if period is None else period
-    time = wave["time"]
-    cycle = np.floor((time[-1] - phase) / period)
-    if cycle < 1:
-        raise spice.SimulationError("the transient ended before its first full cycle")
-    at = cycle * period + phase
-    return np.array([float(np.interp(at, time, wave[node])) for node in MIRROR_NODES]) - np.asarray(dc)
-
-
 def pwl_alter(pad):
     corners = " ".join(f"{at:.6e} {level:.6f}" for at, level in pad)
     return f"alter @vdin[pwl] = [ {corners} ]"
@@ -323,13 +276,8 @@ def pwl_alter(pad):
 class Bench:
     """One pipe-mode session on the block deck; sources are altered between transients."""
 
-    def __init__(self, corner, folder, name, level, deser="pins", settle=False):
+    def __init__(self, corner, folder, name, level, deser="pins"):
         self.vdd = corner["vdd"]
-        self.settle = settle
-        self.mirror_dc = None
-        self.offsets = {}
-        self.start_codes = None
-        self.start_offsets = None
         self.folder = folder
         self.name = name
         self.runs = 0
@@ -337,12 +285,9 @@ class Bench:
         self.finished = 0
         self.current = 0
         self.began = clock_time.monotonic()
-        deck = quad_deck(corner, level, deser)
-        if settle:
-            deck = deck.replace("\n.end\n", "\n" + mirror_cards() + ".end\n")
-        self.vectors = (*VECTORS, *MIRROR_NODES) if settle else VECTORS
-        self.session = spice.Session(deck, folder, name, f"{STEP} {LONGEST:.4e}")
-        self.session.command("save " + " ".join(self.vectors))
+        self.session = spice.Session(quad_deck(corner, level, deser), folder, name,
+                                     f"{STEP} {LONGEST:.4e}")
+        self.session.command("save " + " ".join(VECTORS))
         self.cpu = float("nan")
         self.measured_edges = None
         self.dc = {}
@@ -399,45 +344,9 @@ class Bench:
         for half, reference in zip("eo", select):
             for bit, level in zip((1, 0), SELECT[reference]):
                 alters.append(f"alter vsel_{half}{bit} dc={level * self.vdd}")
-        if self.settle:
-            self.start_mirrors(codes, alters + [pwl_alter(pad)])
         self.session.command("delete all", *alters, pwl_alter(pad),
                              f"stop when time > {min(pause, stop):.6e}")
         return self.data("run")
-
-    def nearest_offsets(self, codes):
-        """Ripple offsets learned at the codes nearest these, or None."""
-        if not self.offsets:
-            return None
-        nearest = min(self.offsets, key=lambda known: sum(abs(a - b) for a, b in zip(known, codes)))
-        return self.offsets[nearest]
-
-    def start_mirrors(self, codes, alters):
-        """Mirror gates held at their DC level plus the nearest ripple offsets, for the next run.
-
-        The .ic values are parameters, so they are set by alterparam and a
-        reset, which re-expands the deck and drops every alter and save.
-        """
-        # a stop on time left from the last run is an error in an operating point
-        self.session.command("delete all", *alters)
-        self.mirror_dc = printed_nodes(self.session.command("op", "print " + " ".join(MIRROR_NODES)),
-                                       MIRROR_NODES)
-        self.start_codes = tuple(codes)
-        self.start_offsets = self.nearest_offsets(codes)
-        start = self.mirror_dc + (0.0 if self.start_offsets is None else self.start_offsets)
-        self.session.command(*(f"alterparam {parameter}={value:.6f}"
-                               for parameter, value in zip(MIRROR_PARAMETERS, start)),
-                             "reset", "save " + " ".join(self.vectors))
-
-    def learn_mirrors(self, wave):
-        if not self.settle or self.mirror_dc is None:
-            return
-        offsets = ripple_offsets(wave, self.mirror_dc)
-        self.offsets[self.start_codes] = offsets
-        started = np.zeros(len(offsets)) if self.start_offsets is None else self.start_offsets
-        print(f"quad {self.name} codes {'/'.join(map(str, self.start_codes))}: mirror ripple offsets "
-              + " ".join(f"{value / 1e-3:.1f}" for value in offsets) + " mV, start "
-              f"{np.max(np.abs(offsets - started)) / 1e-3:.2f} mV off", flush=True)
 
     def resume(self, pad, pause):
         """Run the paused transient on to pause, the pad following its new corners."""
@@ -447,8 +356,8 @@ class Bench:
     def data(self, command):
         self.parts += 1
         data = self.folder / f"{self.name}_{self.runs}_{self.parts}.txt"
-        self.session.command(command, f"wrdata {data} " + " ".join(self.vectors))
-        wave = waveform.read_wrdata(data, self.vectors)
+        self.session.command(command, f"wrdata {data} " + " ".join(VECTORS))
+        wave = waveform.read_wrdata(data, VECTORS)
         if not os.environ.get("READEQ_KEEP"):
             data.unlink()
         self.current = len(wave["time"])
@@ -739,16 +648,9 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad"):
 # therefore count only after WARM cycles, and the transient is paused after
 # each group of slots rather than restarted, so the DACs stay settled while
 # the next levels are chosen.
-#
-# A settling bench starts each code after its first from mirror gates set
-# near their ripple, so its coarse search begins at SHORT_COARSE_FROM and its
-# settled one at SHORT_WARM.
 
 WARM = 24
 COARSE_FROM = 8
-SHORT_WARM = 12
-SHORT_COARSE_FROM = 4
-SETTLED_UNITS = 8
 RUN_CYCLES = 120
 GAP = 1
 DRIFT = 1.5e-3
@@ -825,24 +727,14 @@ def spread(searches, count):
     return np.linspace(low, high, count)
 
 
-def quick_start(slicer_codes):
-    """Whether every mirror with current carries enough units to settle from learned offsets.
-
-    A mirror gate with a unit or two settles far slower than the others, and
-    its offset differs most from that of the code a table step away.
-    """
-    units = [count for code in slicer_codes for count in (code, CODES - code)]
-    return all(count == 0 or count >= SETTLED_UNITS for count in units)
-
-
-def fine_guess(search, drift=DRIFT):
+def fine_guess(search):
     """Guess and span for the settled search from a bracket found while the DACs settled."""
     low, high = search.bracket()
     if np.isfinite(low) and np.isfinite(high):
-        return 0.5 * (low + high), high - low + 2 * drift
+        return 0.5 * (low + high), high - low + 2 * DRIFT
     if np.isfinite(low):
-        return low + search.span / 2, search.span + 2 * drift
-    return high - search.span / 2, search.span + 2 * drift
+        return low + search.span / 2, search.span + 2 * DRIFT
+    return high - search.span / 2, search.span + 2 * DRIFT
 
 
 def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
@@ -856,20 +748,15 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
     pad moves between them only twice.
     """
     label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
-    # from settled mirror gates the first search needs no allowance for drift
-    if bench.settle and bench.nearest_offsets(slicer_codes) is not None and quick_start(slicer_codes):
-        warm, coarse_from, drift = SHORT_WARM, SHORT_COARSE_FROM, 0.0
-    else:
-        warm, coarse_from, drift = WARM, COARSE_FROM, DRIFT
     transient = Transient(bench, slicer_codes, select)
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
     # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
     coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT)
               for k in range(SLICERS)]
-    cycles = warm - coarse_from
+    cycles = WARM - COARSE_FROM
     each = cycles if together else (cycles - 2) // max(1, len(groups))
-    state = {"switch": False, "at": coarse_from}
+    state = {"switch": False, "at": COARSE_FROM}
 
     def group_specs(group, levels):
         specs = [None, None]
@@ -902,18 +789,17 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
     for index, group in enumerate(reversed(groups)):
         if index:
             state["switch"] = True
-        state["at"] = max(state["at"], warm)
+        state["at"] = max(state["at"], WARM)
 
         def trial(even, odd, group=group):
             return run(group, {0: even, 1: odd})
 
-        fine = [fine_guess(search, drift) for search in coarse]
+        fine = [fine_guess(search) for search in coarse]
         result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine], group,
                                    label)
         for k in range(SLICERS):
             if k // 2 in group:
                 found[k] = result[k]
-    bench.learn_mirrors(transient.wave)
     return found, transient
 
 
@@ -1040,11 +926,11 @@ def code_order(codes):
     return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
 
 
-def table_job(corner, folder, name, select, codes, halves, settle=False):
+def table_job(corner, folder, name, select, codes, halves):
     """Thresholds at each code in turn, in one session."""
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
-    with Bench(corner, folder, name, level, settle=settle) as bench:
+    with Bench(corner, folder, name, level) as bench:
         for code in codes:
             guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
             table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
@@ -1063,14 +949,12 @@ def thresholds(corner, folder, codes=TABLE_CODES):
     """Each slicer's threshold against its code at the mission and training references."""
     began = clock_time.monotonic()
     up, down = code_order(codes)
-    # The training table keeps the full warm-up at every code, because only
-    # the mission table has been compared with it from learned offsets.
-    jobs = [("mission", MISSION, up + down, True), ("training_up", TRAINING, up, False),
-            ("training_down", TRAINING, down, False)]
+    jobs = [("mission_up", MISSION, up, (0, 1)), ("mission_down", MISSION, down, (0, 1)),
+            ("training_up", TRAINING, up, (0, 1)), ("training_down", TRAINING, down, (0, 1))]
     jobs = [job for job in jobs if job[2]]
     with ThreadPoolExecutor(len(jobs)) as pool:
-        runs = {name: pool.submit(table_job, corner, folder, name, select, order, (0, 1), settle)
-                for name, select, order, settle in jobs}
+        runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves)
+                for name, select, order, halves in jobs}
         done = {name: run.result() for name, run in runs.items()}
     mission = np.full((SLICERS, CODES), np.nan)
     training = np.full((SLICERS, CODES), np.nan)
