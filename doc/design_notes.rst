@@ -625,7 +625,8 @@ moved by up to 10.9 mV (code 63, which kept the full warm-up) and by more
 than 0.5 mV at every code but 24 and 32, for 751 CPU s against 844 CPU s.
 The trial was dropped, and the schedule of note 28 is unchanged.
 
-Both schedules stopped where a search left +-400 mV: mission code 63 at
-typical, and on the training references code 63 (slicer 0, vref_hi) and
-code 0 (slicer 2, vref_lo) at slow, with code 63 left out of the trial's
-training run.
+The present schedule also stopped where a search left +-400 mV, as did
+the trial where it was run. These were mission code 63 (slicer 0) at
+typical, training code 56 (slicer 0, vref_hi) at typical in the lane
+bench, and training codes 63 (slicer 0, vref_hi) and 0 (slicer 2, vref_lo)
+at slow. thresholds() therefore does not finish at either corner.
