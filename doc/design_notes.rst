@@ -607,8 +607,14 @@ The offset search of the training logic tries codes 0 and 63 before it
 halves its bracket, so the link model first needed thresholds at both end
 codes. On the quad's block deck at typical the search for code 63 ran past
 400 mV from vref without a flip, because the DAC steepens towards its ends
-and the threshold there lies beyond the input that the pad can reach. The
-tables now hold codes 8 to 56 in steps of 8. Because the thresholds rise
+and the threshold there lies beyond the input that the pad can reach. At
+the training references the same happened at code 56 on vref_hi (code 52
+reads 293.9 mV at typical, 88 mV above code 48) and at code 0 on vref_lo.
+The mission table now holds codes 8 to 56 in steps of 8, and the training
+table codes 4 to 52, where the conditional levels that the adaptation
+follows lie near the ends of the DAC's range. A code outside 16 to 48 whose
+search leaves the reachable input is left unmeasured, with a line in the
+bench's log, and the codes beyond it are not tried. Because the thresholds rise
 with the code, a code below the lowest measured one has its threshold at or
 below that one, and a code above the highest at or above it. The model
 decides such a slicer by that bound, and raises when a sample falls on the
