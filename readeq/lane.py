@@ -4,6 +4,7 @@
 
 import fcntl
 import pickle
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -162,7 +163,7 @@ def model_figures(blocks, training, folder, corner):
         "dfe_eye_even_mv": 1e3 * eye.even,
         "dfe_eye_odd_mv": 1e3 * eye.odd,
     }
-    run = f"{corner['name']}, model bench"
+    run = run_name(corner, "model")
     plots.bathtub_plot(own, folder / "bathtub.png", f"Bathtub estimate of DQ 0, link model, {run}")
     plots.training_trace_plot(trace_of(training), folder / "training_trace.png",
                               f"Training of DQ 0 on the link model, {run}")
@@ -193,6 +194,16 @@ def agreement_pct(model_mv, lane_mv):
     if not lane_mv > 0:
         raise ValueError(f"transistor eye {lane_mv} mV gives no agreement figure")
     return 100.0 * abs(model_mv - lane_mv) / lane_mv
+
+
+def run_name(corner, bench):
+    """Corner, bench and commit, for the titles of the figures a run draws."""
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT,
+                                capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        commit = "no commit"
+    return f"{bench} bench at {corner['name']}, {commit}"
 
 
 def print_figures(figures):
@@ -226,7 +237,7 @@ def main(argv):
     figures["model_eye_mv"] = model_eye_mv(blocks, codes, delay_code)
     figures["model_error_pct"] = agreement_pct(figures["model_eye_mv"], figures["eye_mv"])
     transient.eye_plot(corner, waves, sent, blocks, applied, delay_code, folder / "eye.png",
-                       f"{corner['name']}, lane bench")
+                       run_name(corner, "lane"))
     print_figures(figures)
     return 0
 
