@@ -17,8 +17,9 @@ PERIOD = 2 * UI
 # table, because the conditional levels sit near the ends of the DAC's range
 # about vref_hi and vref_lo.
 MISSION_CODES = (8, 16, 24, 32, 40, 48, 56)
-TRAINING_CODES = (4, 8, 16, 24, 32, 40, 48, 52)
+TRAINING_CODES = (0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63)
 INNER_CODES = (16, 48)
+END_INVERSION = 5e-3
 CODES = 64
 SLICERS = 4
 
@@ -620,14 +621,15 @@ def fill(levels, searches, count):
     return np.concatenate([levels, extra]) if extra else np.asarray(levels, dtype=float)
 
 
-def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad"):
+def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", inversion=INVERSION):
     """Thresholds of the slicers of the given halves, NaN for the others.
 
     trial(even_levels, odd_levels) runs one slot a level in each half and
     returns the levels seen by each half and the four slicers' decisions
     (None for a half left out).
     """
-    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k]) for k in range(SLICERS)]
+    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k], inversion=inversion)
+                for k in range(SLICERS)]
     pairs = [searches[:2], searches[2:]]
     for _ in range(PASSES):
         plans = [half_levels(pairs[half]) if half in halves else np.empty(0) for half in (0, 1)]
@@ -742,7 +744,7 @@ def fine_guess(search):
     return high - search.span / 2, search.span + 2 * DRIFT
 
 
-def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
+def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION):
     """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
     the slicers of a half left out; and the transient, still paused.
 
@@ -801,7 +803,7 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1)):
 
         fine = [fine_guess(search) for search in coarse]
         result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine], group,
-                                   label)
+                                   label, inversion)
         for k in range(SLICERS):
             if k // 2 in group:
                 found[k] = result[k]
@@ -934,21 +936,36 @@ def code_order(codes):
 def table_job(corner, folder, name, select, codes, halves):
     """Thresholds at each code in turn, in one session.
 
-    A code outside INNER_CODES whose threshold lies beyond the input the
-    search can reach is left unmeasured, and the codes past it are not tried.
-    The model then decides such codes only where the rising table bounds them.
+    Outside INNER_CODES a half whose threshold lies beyond the input the
+    search can reach is left unmeasured there and at the codes past it, and
+    the code is measured again for the other half alone. Its decisions may
+    cross by END_INVERSION, because the slicers resolve slowly at the far
+    common modes. The model decides such codes only where the rising table
+    bounds them.
     """
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
+    active = list(halves)
     with Bench(corner, folder, name, level) as bench:
         for code in codes:
-            guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
-            try:
-                table[:, code], _ = measure(bench, [code] * SLICERS, select, guesses, spans, halves)
-            except BracketError as error:
-                if INNER_CODES[0] <= code <= INNER_CODES[1]:
-                    raise
-                print(f"quad {name}: code {code} left unmeasured ({error})", flush=True)
+            inner = INNER_CODES[0] <= code <= INNER_CODES[1]
+            while active:
+                guesses, spans = zip(*(first_guess(table, k, code) for k in range(SLICERS)))
+                try:
+                    found, _ = measure(bench, [code] * SLICERS, select, guesses, spans, tuple(active),
+                                       INVERSION if inner else END_INVERSION)
+                except BracketError as error:
+                    slicer = re.search(r"slicer (\d)", str(error))
+                    if inner or slicer is None or int(slicer.group(1)) // 2 not in active:
+                        raise
+                    half = int(slicer.group(1)) // 2
+                    active.remove(half)
+                    print(f"quad {name}: code {code} and beyond left unmeasured on half {half} "
+                          f"({error})", flush=True)
+                    continue
+                for k in range(SLICERS):
+                    if k // 2 in active:
+                        table[k, code] = found[k]
                 break
     return table, bench.dc[select], bench.cpu
 
