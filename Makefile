@@ -65,7 +65,7 @@ logic: venv
 
 trace: venv
 	SIGNOFF_DIR=build/logic $(PYTHON) -m readeq.logic normal_tt
-	$(PYTHON) -m readeq.plots trace build/logic/normal_tt/result.json 0 doc/img/training_trace.png
+	$(PYTHON) -m readeq.plots trace build/logic/normal_tt/result.json 0 build/logic/training_trace_normal_tt.png
 
 synth:
 	yosys -p "read_slang rtl/*.sv --top rq_top; synth -top rq_top; stat"

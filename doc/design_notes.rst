@@ -621,6 +621,17 @@ decides such a slicer by that bound, and raises when a sample falls on the
 side that the bound cannot decide. In the offset search the pad sits at
 vref, far inside the measured span, so codes 0 and 63 are decided exactly.
 
+The first lane bench at typical with the training table from code 4 to 52
+stopped inside the logic. During one adaptation slicer 2 (odd half, on
+vref_lo) walked to code 53, past the measured span, with samples inside
+its bound, and the model refused them. At code 4 on vref_lo slicer 2 had
+decided 0 at -282.53 mV and 1 at -286.19 mV, a crossing wider than the
+1 mV allowed, because the slicers resolve slowly at that common mode. The
+training table now runs from code 0 to 63, each half is left unmeasured
+from the first code whose threshold its search cannot reach, the code is
+then measured again for the other half alone, and decisions outside codes
+16 to 48 may cross by 5 mV.
+
 34. Planted fault in the threshold DAC
 ======================================
 

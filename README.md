@@ -10,12 +10,12 @@ other half's last decision. Each slicer's threshold and offset trim are one
 hand-written SPICE on the kit's devices.
 
 This release holds the whole lane as first-cut transistors, the training
-logic of a byte in SystemVerilog and a bit-by-bit link model, on which the
-logic trains eight DQs in its own testbench. The lane's PRBS7 run passes at
-the typical, slow and fast corners, but its codes still come from a search
-in the lane bench, not from the logic. The model bench, the layout of the
-slicer quad, the IBIS file, the AMI model and the logic's flow are not built
-yet (section 5).
+logic of a byte in SystemVerilog and a bit-by-bit link model. At each corner
+the lane bench measures the blocks on block decks, lets the logic train
+eight DQs on the link model built from them, and runs the transistor lane
+with exactly the codes that the logic found. The layout of the slicer quad,
+the IBIS file, the AMI model and the logic's flow are not built yet
+(section 5).
 
 ## 1. Block diagram
 
@@ -182,7 +182,9 @@ a bench measured at the slicer input, samples it at each half's aperture
 from the measured strobe-path table for the delay code in use, and decides
 it with the four speculative slicers, whose thresholds it reads from
 measured tables of threshold against code at the mission and training
-references, and the 2:1 mux. It refuses a code outside the measured span.
+references, and the 2:1 mux. Thresholds rise with the code, so a code
+beyond the measured span is decided by the bound that the nearest measured
+code gives, and the model refuses a sample that such a bound cannot decide.
 It gives the DFE and plain-slicer eyes and a bathtub estimate of the timing
 margin at 1e-12 with 10 ps rms jitter and 5 mV rms noise, and one DQ's
 words for the logic's testbench.
@@ -200,10 +202,11 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 |---|---|
 | `make test` | Makes the Python environment, runs pytest, runs `signoff run signoff/readeq.toml` whole and prints `signoff/pending` |
 | `make lane` | Runs the lane bench at typical and writes `doc/img/eye_tt.png` |
+| `make model` | Runs the model bench at slow and writes `doc/img/bathtub_ss.png` and `doc/img/training_trace.png` |
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
 | `make odt` | Runs the ODT bench at the three corners |
 | `make logic` | Runs the logic bench, every case of the training logic on the link model |
-| `make trace` | Runs the logic bench's typical case and writes `doc/img/training_trace.png` |
+| `make trace` | Runs the logic bench's typical case and draws its training trace into `build/logic` |
 | `make synth` | Synthesises the training logic in Yosys and prints its cells |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
