@@ -216,9 +216,11 @@ below keeps their findings. A finding that is still open has its key in
        edge by 0.16 UI.
      - low to medium
      - The logic moves the code one step at a time and its checker drops
-       the words after each step. The line itself is open
+       the words after each step. The strobe sweep steps the code up through
+       every boundary while the strobe runs and counts the clock edges
+       against the line's input edges. Downward steps are open
        (``review_delay_code_step``).
-     - Not built yet on transistors.
+     - Row ``dqs_edges`` of the dqs_delay bench at the three corners.
    * - L9
      - Wire loads and next-stage loads are missing in places.
      - low
