@@ -91,13 +91,14 @@ def blocks_and_training(corner):
     with open(folder / "lock", "w") as lock:
         fcntl.flock(lock, fcntl.LOCK_EX)
         try:
-            if saved.is_file():
-                with open(saved, "rb") as stream:
-                    return pickle.load(stream), folder
-            blocks = measure_blocks(corner, folder)
-            training = train_byte(blocks, folder)
-            with open(saved, "wb") as stream:
-                pickle.dump((blocks, training), stream)
+            if not saved.is_file():
+                blocks = measure_blocks(corner, folder)
+                training = train_byte(blocks, folder)
+                with open(saved, "wb") as stream:
+                    pickle.dump((blocks, training, spice.subcircuits(corner["netlist"])), stream)
+            with open(saved, "rb") as stream:
+                blocks, training, cells = pickle.load(stream)
+            spice.same_circuit(cells, corner["netlist"], "the blocks")
             return (blocks, training), folder
         finally:
             fcntl.flock(lock, fcntl.LOCK_UN)

@@ -259,3 +259,46 @@ def printed_figures(text):
             except ValueError:
                 pass
     return values
+
+
+# ------------------------------------------------------------------------------
+# Circuits behind a shared measurement
+# ------------------------------------------------------------------------------
+
+def subcircuits(netlist):
+    """Each .subckt of a netlist file, by name, as its whitespace-normalised text."""
+    found, name, body = {}, None, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if name is not None:
+                raise SimulationError(f"{netlist}: .subckt {words[1]} inside {name}")
+            name, body = words[1], []
+        if name is not None:
+            body.append(" ".join(words))
+        if keyword == ".ends":
+            if name is None:
+                raise SimulationError(f"{netlist}: .ends outside a subcircuit")
+            found[name] = "\n".join(body)
+            name = None
+    if name is not None:
+        raise SimulationError(f"{netlist}: .subckt {name} has no .ends")
+    if not found:
+        raise SimulationError(f"{netlist}: no subcircuit")
+    return found
+
+
+def same_circuit(kept, netlist, what):
+    """Raise unless every subcircuit that both netlists hold is the same in both.
+
+    A bench that reads a measurement another bench of the run made checks
+    its own netlist against the one the measurement was made on.
+    """
+    own = subcircuits(netlist)
+    shared = set(own) & set(kept)
+    differ = sorted(name for name in shared if own[name] != kept[name])
+    if not shared or differ:
+        raise SimulationError(f"{what} was measured on other cells ({', '.join(differ) or 'none shared'})")

@@ -502,11 +502,14 @@ def shared_sweep(corner, measure=sweep):
         fcntl.flock(lock, fcntl.LOCK_EX)
         if not path.exists():
             record = check_record(measure(corner, folder / "strobe"), "new strobe sweep")
+            record["cells"] = spice.subcircuits(corner["netlist"])
             partial = path.with_suffix(".partial")
             with open(partial, "wb") as out:
                 pickle.dump(record, out)
             os.replace(partial, path)
-        return load_record(path)
+        record = load_record(path)
+        spice.same_circuit(record.get("cells", {}), corner["netlist"], "the strobe sweep")
+        return record
 
 
 def shared_table(corner):

@@ -91,3 +91,18 @@ def test_session_refuses_a_typed_transient():
 def test_session_needs_a_closed_deck(tmp_path):
     with pytest.raises(SimulationError):
         Session("* open deck\nr1 a 0 1k\n", tmp_path, "open", "5p 1n")
+
+
+def test_subcircuits_by_name_and_a_broken_netlist(tmp_path):
+    from readeq import spice
+    good = tmp_path / "good.spice"
+    good.write_text("* cells\n.subckt a x y\nr1 x  y 1k\n.ends a\n.subckt b x\nc1 x 0 1f\n.ends b\n")
+    found = spice.subcircuits(good)
+    assert sorted(found) == ["a", "b"] and "r1 x y 1k" in found["a"]
+    spice.same_circuit(found, good, "test")
+    open_cell = tmp_path / "open.spice"
+    open_cell.write_text(".subckt a x y\nr1 x y 1k\n")
+    with pytest.raises(spice.SimulationError):
+        spice.subcircuits(open_cell)
+    with pytest.raises(spice.SimulationError, match="other cells"):
+        spice.same_circuit({"a": "other"}, good, "test")

@@ -344,8 +344,19 @@ def known_record():
             "edges": np.array([0, 0])}
 
 
+DELAY_CELLS = ".subckt dqs_delay in out vdd vss\nr1 in out 1k\n.ends dqs_delay\n"
+LANE_CELLS = DELAY_CELLS + ".subckt deser d q vdd vss\nr1 d q 2k\n.ends deser\n"
+
+
+def netlist(tmp_path, name, text):
+    path = tmp_path / name
+    path.write_text(text)
+    return path
+
+
 def test_shared_sweep_runs_once_a_run(tmp_path):
-    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80"}
+    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80",
+              "netlist": netlist(tmp_path, "delay.spice", DELAY_CELLS)}
     calls = []
 
     def measure(corner, folder):
@@ -353,11 +364,22 @@ def test_shared_sweep_runs_once_a_run(tmp_path):
         return known_record()
 
     first = strobe.shared_sweep(corner, measure)
-    again = strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80"), measure)
+    again = strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80",
+                                     netlist=netlist(tmp_path, "lane.spice", LANE_CELLS)), measure)
     assert len(calls) == 1
     assert calls[0] == tmp_path / "spec" / "blocks" / "tt_25C_1v80" / "strobe"
     assert np.array_equal(first["line"], again["line"])
     assert again["mismatch"] == pytest.approx(0.4 * PS)
+
+
+def test_shared_sweep_refuses_other_cells(tmp_path):
+    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80",
+              "netlist": netlist(tmp_path, "delay.spice", DELAY_CELLS)}
+    strobe.shared_sweep(corner, lambda corner, folder: known_record())
+    changed = netlist(tmp_path, "changed.spice", DELAY_CELLS.replace("1k", "2k"))
+    with pytest.raises(SimulationError, match="other cells"):
+        strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80",
+                                 netlist=changed), lambda corner, folder: known_record())
 
 
 def test_shared_sweep_refuses_a_missing_or_garbled_record(tmp_path):
