@@ -768,3 +768,16 @@ typical, training code 56 (slicer 0, vref_hi) at typical in the lane
 bench, and training codes 63 (slicer 0, vref_hi) and 0 (slicer 2, vref_lo)
 at slow. The tables were then narrowed to the codes that the search can
 reach (note 33).
+
+37. Model bench figures refused for its unread netlist
+======================================================
+
+In the clean-clone CI run of b2eea81 the lane bench measured the blocks and
+trained the byte at every corner first, and the model bench read that
+record. signoff refused the model bench's figures at every corner, because
+the bench had never read the netlist that signoff wrote for it, so nothing
+showed that the figures were of this circuit. A bench that reads the run's
+shared blocks or strobe sweep now reads its own netlist and checks that
+every subcircuit both netlists hold is the same as in the netlist the
+record was measured on, and fails otherwise. No whole CI run has been made
+with this change.

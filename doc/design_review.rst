@@ -259,7 +259,11 @@ below keeps their findings. A finding that is still open has its key in
    * - L14
      - CI costs about 295 CPU-minutes, past the limit on a 2-core machine.
      - medium, high on a small machine
-     - Open (``ci_time``).
+     - Block measurements moved to block decks, one strobe sweep serves two
+       benches, the lane transient runs in two segments side by side and the
+       logic bench makes model words in batches. Still open (``ci_time``):
+       the clean-clone run of b2eea81 took 4364 s and 408 CPU-minutes, most
+       of it in the quad's threshold tables.
      - CI prints its wall and CPU time.
    * - L15
      - A deck aborts when a source edge falls between time-grid points.

@@ -37,51 +37,65 @@ clk_o rises. Each mux output is retimed on the other half's clock before the
 
 ## 2. Results
 
-The table below gives the figures of the sign-off run named under it. Every
-figure comes from a schematic simulated with junction areas and estimated
-wire loads, since no block is drawn yet, and none is from an extracted
-layout. Each error count gives the bits compared. A PRBS7 run of this length
-proves no low error rate.
+The table below gives the figures of the sign-off run named under it, the
+transistor figures beside the link model's at every corner. Every
+transistor figure comes from a schematic simulated with junction areas and
+estimated wire loads, since no block is drawn yet, and none is from an
+extracted layout. Each error count gives the bits compared. A PRBS7 run of
+this length proves no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 144 | 0 in 148 | 0 in 144 | 0 errors, 127 bits or more | schematic |
-| Vertical eye about the selected threshold | 287 mV | 316 mV | 257 mV | 120 mV at slow, extracted | schematic |
-| Eye 0.2 UI early and late | 151 and 193 mV | 162 and 193 mV | 151 and 169 mV | | schematic |
-| Eye centre from the chosen strobe code | +1.6 codes | +0.9 codes | +1.5 codes | two codes | schematic |
-| Strobe code chosen | 29 | 10 | 107 | | schematic |
-| Energy per bit, ODT excluded | 3.59 pJ/bit | 3.11 pJ/bit | 4.61 pJ/bit | 8 pJ/bit at typical | schematic |
-| Data centre against vref, ODT against the driver at DC | +0.6 mV | −37.7 mV | +43.9 mV | | schematic |
-| h1 and centre term applied | 106 and +17 mV | 108 and −35 mV | 102 and +61 mV | | schematic |
-| Threshold DAC step in the lane, even and odd half | 8.47 and 8.34 mV | 8.10 and 8.35 mV | 8.34 and 8.34 mV | | schematic |
-| Slicer resolve time, 20 mV, worst case | 266 ps | 357 ps | | 450 ps at slow, extracted | schematic |
-| Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | | 7 to 9 mV at typical | schematic |
-| DAC step at vref_hi and vref_lo | 9.85 and 6.36 mV | 10.36 and 7.58 mV | | | schematic |
-| DQS delay range | | | 1146 ps | 625 ps at fast | schematic |
-| Largest and smallest DQS delay step | 14.0 and 8.2 ps | 22.0 and 12.9 ps | 11.4 and 2.8 ps | 25 ps, 0 ps | schematic |
-| Channel loss at 800 MHz | 10.83 dB | | | 10 to 11 dB | channel model |
+| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 144 | 0 in 144 | 0 in 144 | 0 errors, 127 bits or more | schematic |
+| Vertical eye about the selected threshold | 277 mV | 295 mV | 276 mV | 120 mV at slow, extracted | schematic |
+| Same eye, link model | 284 mV | 286 mV | 295 mV |  | model |
+| Model against transistor eye | 2.4 % | 3.0 % | 6.9 % | 20 % at typical | model, schematic |
+| Eye 0.2 UI early and late | 194 and 136 mV | 217 and 158 mV | 181 and 156 mV |  | schematic |
+| Eye centre from the trained strobe code | -1.0 codes | -0.9 codes | -0.1 codes | two codes | schematic |
+| Strobe code and slicer codes trained by the logic | 29; 45, 23, 45, 23 | 10; 40, 16, 40, 16 | 105; 48, 28, 48, 28 |  | RTL on the model |
+| h1 and centre applied, even and odd half | 97, 96 and +24 mV | 96, 96 and -25 mV | 92, 91 and +62 mV |  | schematic |
+| Energy per bit, ODT excluded | 3.58 pJ/bit | 3.11 pJ/bit | 4.58 pJ/bit | 8 pJ/bit at typical | schematic |
+| Training of eight DQs | 75.0 µs | 58.4 µs | 133.2 µs | 2 ms | RTL on the model |
+| Timing margin at 1e-12, worst DQ of the byte | 0.357 UI | 0.324 UI | 0.000 UI | 0.35 UI at slow | model |
+| Timing margin at 1e-12, DQ 0 | 0.367 UI | 0.357 UI | 0.377 UI |  | model |
+| Plain-slicer eye, delay-centred strobe | 80 mV | 25 mV | -8 mV | at most 120 mV at slow | model |
+| DFE eye at DQ 0's codes | 272 mV | 269 mV | 280 mV |  | model |
+| Training flags over the byte: window, level, clamped | 0, 0, 0 | 0, 0, 0 | 2, 2, 0 | clamped 0 | RTL on the model |
+| Slicer resolve time, 20 mV, worst case | 266 ps | 357 ps | not run | 450 ps at slow, extracted | schematic |
+| Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | not run | 7 to 9 mV at typical | schematic |
+| DQS delay range | 1481 ps | 1933 ps | 1150 ps | 625 ps at fast, 1015 ps at fast for a whole window | schematic |
+| Largest and smallest DQS delay step | 13.6 and 7.8 ps | 21.4 and 13.2 ps | 11.1 and 2.2 ps | 25 ps, 0 ps | schematic |
+| Strobe edges added or dropped over the sweep | 0 | 0 | 0 | 0 | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-94c605e on 2026-12-20, which ended in `SIGNOFF OPEN`. The circuits, the
-lane's decks and the other deck benches have not changed since. The lane
-bench now compares both halves at one common latency (section 4), and its
-final transient runs at 5 ps in place of 2 ps. Run at the three corners on
-20 December 2026 from the blocks of the CI run of commit e8fd0fa, which
-give the same codes, the 5 ps lane gave the same errors and bits and
-energy as the table, with the present comparison, and eyes within 4 mV of
-it (design note 22 and the table of design note 17), so the lane's eyes
-are stated to 5 mV from now on. No whole CI run of this release has
-finished (section 4). The slicer bench runs at the typical and slow
-corners, where its rows are set. `doc/img/eye_tt.png` shows the slicer
-input at typical from the lane bench of the run of 94c605e, drawn by
-`python -m readeq.plots eye` from its folder, and `doc/img/channel_loss.png`
-is made by `make channel`.
+b2eea81 on 2026-12-20, which ended in `SIGNOFF OPEN`. In that run signoff
+refused the model bench's printed figures (training time, timing margin,
+plain eye), because the bench read the blocks the lane bench had measured
+and never its own netlist, so the model figures above are as the bench
+printed them, not as signoff judged them. The bench now reads its netlist
+and checks its cells against those the blocks were measured on, which no
+whole CI run has tested yet. The slicer bench runs at the typical and slow
+corners, where its rows are set. At each corner the lane bench measured the
+blocks on block decks, the training logic trained eight DQs on the link
+model built from them, and the transistor lane ran with DQ 0's codes as the
+logic left them. The model bench read the same blocks and training.
+`doc/img/eye_tt.png` shows the two conditional eyes of the typical lane,
+`doc/img/bathtub_ss.png` the bathtub of DQ 0 at slow and
+`doc/img/training_trace.png` the codes of DQ 0 against time at slow, each
+drawn by its bench in that run, and `doc/img/channel_loss.png` is made by
+`make channel`.
 
-The training logic's figures below come from its logic bench in the
-clean-clone CI run of commit e8fd0fa on 2026-12-20, in which the logic and
-the link model were as in this release. Each case trains eight DQs on the
-link model, with 10 ps rms jitter and 5 mV rms noise, from model blocks
-written by a committed generator for the corner named.
+At the fast corner the plain-slicer eye is closed, and two DQs of the model
+byte (4 and 6) found no passing window in the coarse sweep with the DFE
+off, stayed at the default delay code and set their window and level
+flags. Their timing margin is therefore zero, while DQ 0 trained and its
+lane passed. The slicer bench fails at slow and cold, one of the crossed
+corners of the specification's ranges, which are not sign-off corners
+(section 5).
+
+The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
+model blocks written by a committed generator for the corner named, gave
+the figures below in the same run.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -90,28 +104,17 @@ written by a committed generator for the corner named.
 | Logic cases failed, of cases run | 0 of 16 | | | 0, at least 8 | RTL on the model |
 | Output bits unknown after reset | 0 | | | 0 | RTL, Icarus |
 
-`doc/img/training_trace.png` shows the codes of DQ 0 against time in the
-typical case of that run, drawn by `python -m readeq.plots trace` from the
-case's result. The link model is not yet run on blocks measured at a
-corner, so the timing margin, the plain-slicer eye and the model's
-agreement with the transistor eye have no figure yet.
-
-The slicer codes of the lane come from a search in the lane bench, not from
-the training logic, which is not written yet. The search follows the
-training order: a bracketing binary search of each slicer's offset with the
-pad shunted to vref and the slicers clocked from CK, then the strobe code
-that places both halves' apertures at the centre of the widest open window
-of a superposition model built from the measured pulse responses, then h1
-and the centre term from the model's four conditional levels, each turned
-into codes by that slicer's own measured DAC step. The DAC step is measured
-in the lane itself, where each half is clocked by clk_gen.
-
-The bench measures the strobe path from the DQS pad crossing to the slicer
-clocks for every delay code and both edges. DQS through the channel into the
-whole strobe path gives the delays at code 0, and the line's change with
-the code is swept with dqs_rx clocked from CK and only the quad on the
-clocks, because the deserialisers' clock load does not depend on the code.
-The aperture of each half is found with a 20 mV step at the pad.
+The thresholds are measured on a block deck of the quad with its DACs,
+vref_gen and the deserialisers' input gates, clocked by clk_gen from a
+bench clock, at codes 8 to 56 at the mission reference and 0 to 63 at the
+training references, each to 1 mV. A code whose threshold lies beyond the
+input the pad can reach is left unmeasured. The aperture is taken where the
+pad itself crosses each slicer's threshold. The strobe path is swept over
+all 128 delay codes with the strobe running through dqs_rx, the line,
+clk_gen and the quad, anchored at code 0 by DQS through the channel into
+the whole strobe path, and the dqs_delay bench reads the same sweep. The
+pulse responses come from a deck of the channel into the pad, the ODT and
+the quad's input.
 
 ## 3. Blocks
 
@@ -210,33 +213,29 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `make synth` | Synthesises the training logic in Yosys and prints its cells |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
-The benches are listed below, with their duration in the clean-clone CI
-run of commit 94c605e, or for the logic bench in that of e8fd0fa.
+The benches are listed below, with what they cost in the clean-clone CI
+run of b2eea81, where all of them shared the 8 cores.
 
-| Bench | Kind | What it measures | Duration |
+| Bench | Kind | What it measures | Cost in that run |
 |---|---|---|---|
-| lane | command, every corner | Block runs at the corner, the codes, then PRBS7 through the transistor lane | 45 to 50 min |
-| slicer | deck, typical and slow | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | 5 min |
-| dqs_delay | deck, every corner | All 128 delay codes: range, largest and smallest step, duty-cycle error | 15 to 18 min |
-| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner and prints `odt_centre_error_mv` | not in the run |
+| lane | command, every corner | Block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in two segments at the trained codes | threshold tables 43 to 52 CPU-min, strobe sweep about 25, lane transient about 25 a corner |
+| model | command, every corner | The link model's figures from the same blocks and training: bathtub margin, plain and DFE eyes, training time | shares the lane bench's blocks |
+| slicer | deck, typical and slow | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | about 7 CPU-min a corner |
+| dqs_delay | command, every corner | All 128 delay codes from the strobe sweep: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | shares the lane bench's sweep |
+| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner | not in the run |
 | channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | 20 s |
-| logic | command, no corner | 16 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, each case its own process, and a reset test that counts unknown outputs | 18 min |
+| logic | command, no corner | 16 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, each case its own process, and a reset test that counts unknown outputs | about 7 CPU-min |
 
-CI took 50 minutes (3017 s) on 8 cores in the run of 94c605e, over the 30
-minutes aimed for. All benches start together, and the lane bench of each
-corner sets the length. The CI run of e8fd0fa, with the logic bench
-added, took 5851 s and 429 CPU-minutes and ended in `SIGNOFF FAIL`. The
-planted logic fault ran for 377 s after the benches and was caught. The
-lane bench's block runs took 52 to 61
-minutes, and its 2 ps transients had run for more than 35 CPU-minutes each
-without finishing, against about 20 in the run of 94c605e, when signoff
-stopped the lane at every corner after its 90-minute limit. The dqs_delay
-deck had swept 63 to 85 of its 128 codes when it was stopped after 30
-minutes. The
-lane's transient now runs at 5 ps, and the limits are 110 minutes for the
-lane, 90 for the dqs_delay deck and 60 for the slicer deck and the logic
-bench. A CI run with these settings has not been made. CI prints its wall
-time and the CPU time of every process it waited for.
+CI took 4364 s on 8 cores and 408 CPU-minutes in the run of b2eea81, against
+the aim of 30 minutes and 200 CPU-minutes (pending `ci_time`). The benches'
+sign-off took 3873 s and the two planted faults ran after it. Earlier runs
+took 5851 s and 429 CPU-minutes (e8fd0fa, which stopped at its time
+limits) and 5967 s (2fbf7e7). The threshold tables of the quad are now the
+largest cost: every DAC code needs about 30 ns of clocked warm-up before a
+decision counts, because the DAC mirrors settle with a 10 ns time constant
+once the slicers are clocked (design notes 28 and 36). The strobe sweep and
+the lane's two segments cost about 25 CPU-minutes each a corner. CI prints
+its wall time and the CPU time of every process it waited for.
 
 The lane bench compares the received bits with those sent at one latency
 for both halves. Each received bit carries the index of the bit that was at
@@ -266,7 +265,7 @@ the block's own bench at the corner named.
 | Block | Budget | Measured |
 |---|---|---|
 | slicer_quad | Mux 60 ps, select or data to output, slow | 138 ps; clock to mux output is 359 ps against the 510 ps of slicer and mux together |
-| dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −3.3 ps at slow through the whole strobe path at code 0; the dqs_delay bench's own input gives up to 13.3 ps at slow over all codes |
+| dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −3.3 ps at slow through the whole strobe path at code 0; the strobe sweep gives up to 6.5 ps at slow and 9.7 ps at fast over all codes |
 | dqs_delay with clock buffers | 3.0 mW at typical | 3.56 mW at code 127, over budget above about code 79 |
 | vref_gen | 0.5 mW | 0.62 mW at fast (0.48 mW at typical) |
 | vref_gen | Calibration shunt settles in about 30 ns | Pad within 0.5 mV of vref in 26 to 77 ns, within 1 mV absolute in 67 to 148 ns; the logic must wait 200 ns after cal_en |
