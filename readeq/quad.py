@@ -33,7 +33,11 @@ TAPS = {"vref": 29 / 41, "vref_hi": 36 / 41, "vref_lo": 22 / 41}
 
 
 class BracketError(spice.SimulationError):
-    pass
+    """A search that could not bracket its threshold; slicer names the search's slicer."""
+
+    def __init__(self, message, slicer=None):
+        super().__init__(message)
+        self.slicer = slicer
 
 
 # ------------------------------------------------------------------------------
@@ -50,8 +54,8 @@ CLOCK_DELAY = 0.2e-9
 CLOCK_EDGE = 40e-12
 
 
-def lane_statements(text):
-    """Ports and statements of dq_lane, continuation lines joined, comments dropped."""
+def statements_of(text):
+    """SPICE statements of a text, continuation lines joined, comments dropped."""
     statements = []
     for line in text.splitlines():
         line = line.split("$")[0].rstrip()
@@ -63,6 +67,12 @@ def lane_statements(text):
             statements[-1] += " " + line[1:].strip()
         else:
             statements.append(line.strip())
+    return statements
+
+
+def lane_statements(text):
+    """Ports and statements of dq_lane, continuation lines joined, comments dropped."""
+    statements = statements_of(text)
     heads = [k for k, line in enumerate(statements) if line.lower().startswith(".subckt dq_lane")]
     ends = [k for k, line in enumerate(statements) if line.lower().startswith(".ends")]
     if len(heads) != 1 or not ends or ends[-1] < heads[0]:
@@ -109,16 +119,7 @@ DESER_INPUTS = ("d", "s[1]", "s[0]", "clk", "clk_n")
 def cell_statements(text):
     """Each subcircuit of a cell file as (ports, defaults, statements)."""
     cells, current = {}, None
-    statements = []
-    for line in text.splitlines():
-        line = line.split("$")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+"):
-            statements[-1] += " " + line[1:].strip()
-        else:
-            statements.append(line.strip())
-    for line in statements:
+    for line in statements_of(text):
         words = line.split()
         if words[0].lower() == ".subckt":
             ports = [word for word in words[2:] if "=" not in word]
@@ -494,8 +495,9 @@ class Search:
     """The bracket of one slicer's threshold, from every level it has decided."""
 
     def __init__(self, name, guess, span, resolution=RESOLUTION, unit=1e-3, unit_name="mV",
-                 inversion=INVERSION):
+                 inversion=INVERSION, slicer=None):
         self.name = name
+        self.slicer = slicer
         self.inversion = inversion
         self.guess = float(guess)
         self.span = float(span)
@@ -525,7 +527,7 @@ class Search:
         if low > high:
             if low - high > self.inversion / 1e-3 * self.unit:
                 raise BracketError(f"{self.name}: decided 0 at {low / self.unit:.2f} {self.unit_name} "
-                                   f"and 1 at {high / self.unit:.2f} {self.unit_name}")
+                                   f"and 1 at {high / self.unit:.2f} {self.unit_name}", self.slicer)
             low, high = high, low
         return low, high
 
@@ -562,11 +564,13 @@ class Search:
                 if self.widenings > WIDENINGS:
                     raise BracketError(f"{self.name}: no bracket after {WIDENINGS} widenings "
                                        f"(tried {min(self.levels) / self.unit:.1f} to "
-                                       f"{max(self.levels) / self.unit:.1f} {self.unit_name})")
+                                       f"{max(self.levels) / self.unit:.1f} {self.unit_name})",
+                                       self.slicer)
                 reach = self.span * 2 ** self.widenings * np.arange(1, count + 1) / count
                 levels = high - reach if np.isfinite(high) else low + reach
         if np.any(np.abs(levels) > LIMIT / 1e-3 * self.unit):
-            raise BracketError(f"{self.name}: search left +-{LIMIT / 1e-3:.0f} {self.unit_name}")
+            raise BracketError(f"{self.name}: search left +-{LIMIT / 1e-3:.0f} {self.unit_name}",
+                               self.slicer)
         return levels
 
     def threshold(self):
@@ -574,7 +578,7 @@ class Search:
         if not high - low <= self.resolution:
             raise BracketError(f"{self.name}: bracket {low / self.unit:.2f} to {high / self.unit:.2f} "
                                f"{self.unit_name} is wider than {self.resolution / self.unit:g} "
-                               f"{self.unit_name}")
+                               f"{self.unit_name}", self.slicer)
         return 0.5 * (low + high)
 
 
@@ -602,7 +606,7 @@ def half_levels(searches):
         # one search over both brackets
         first = active[0]
         union = Search(first.name, 0.5 * (low + high), high - low, first.resolution, first.unit,
-                       first.unit_name)
+                       first.unit_name, slicer=first.slicer)
         if all(search.levels for search in active):
             union.add([low, high], [False, True])
         count = max(search.needed() for search in active)
@@ -628,7 +632,7 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
     returns the levels seen by each half and the four slicers' decisions
     (None for a half left out).
     """
-    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k], inversion=inversion)
+    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k], inversion=inversion, slicer=k)
                 for k in range(SLICERS)]
     pairs = [searches[:2], searches[2:]]
     for _ in range(PASSES):
@@ -759,7 +763,8 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
     # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
-    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT)
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT,
+                     slicer=k)
               for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM
     each = cycles if together else (cycles - 2) // max(1, len(groups))
@@ -955,10 +960,9 @@ def table_job(corner, folder, name, select, codes, halves):
                     found, _ = measure(bench, [code] * SLICERS, select, guesses, spans, tuple(active),
                                        INVERSION if inner else END_INVERSION)
                 except BracketError as error:
-                    slicer = re.search(r"slicer (\d)", str(error))
-                    if inner or slicer is None or int(slicer.group(1)) // 2 not in active:
+                    if inner or error.slicer is None or error.slicer // 2 not in active:
                         raise
-                    half = int(slicer.group(1)) // 2
+                    half = error.slicer // 2
                     active.remove(half)
                     print(f"quad {name}: code {code} and beyond left unmeasured on half {half} "
                           f"({error})", flush=True)

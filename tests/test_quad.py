@@ -262,3 +262,11 @@ def test_settling_bracket_tolerates_drift_but_a_settled_one_does_not():
     settled.add([2.0 * MV, 0.4 * MV], [False, True])
     with pytest.raises(quad.BracketError):
         settled.bracket()
+
+
+def test_bracket_error_names_its_slicer():
+    search = quad.Search("probe slicer 3", 0.0, 0.01, slicer=3)
+    search.add([0.005, 0.010], [True, False])
+    with pytest.raises(quad.BracketError) as raised:
+        search.bracket()
+    assert raised.value.slicer == 3
