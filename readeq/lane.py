@@ -2,7 +2,6 @@
 # lane.py                  Lane and model benches: blocks, training, PRBS7
 # ------------------------------------------------------------------------------
 
-import fcntl
 import pickle
 import subprocess
 import sys
@@ -86,22 +85,19 @@ def blocks_and_training(corner):
     reads an older run's blocks.
     """
     folder = strobe.shared_folder(corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    saved = folder / "blocks.pickle"
-    with open(folder / "lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        try:
-            if not saved.is_file():
-                blocks = measure_blocks(corner, folder)
-                training = train_byte(blocks, folder)
-                with open(saved, "wb") as stream:
-                    pickle.dump((blocks, training, spice.subcircuits(corner["netlist"])), stream)
-            with open(saved, "rb") as stream:
-                blocks, training, cells = pickle.load(stream)
-            spice.same_circuit(cells, corner["netlist"], "the blocks")
-            return (blocks, training), folder
-        finally:
-            fcntl.flock(lock, fcntl.LOCK_UN)
+
+    def make():
+        blocks = measure_blocks(corner, folder)
+        training = train_byte(blocks, folder)
+        return blocks, training, spice.subcircuits(corner["netlist"])
+
+    def load(path):
+        with open(path, "rb") as stream:
+            return pickle.load(stream)
+
+    blocks, training, cells = spice.shared_record(folder, "blocks.pickle", make, load)
+    spice.same_circuit(cells, corner["netlist"], "the blocks")
+    return (blocks, training), folder
 
 
 # ------------------------------------------------------------------------------

@@ -4,6 +4,7 @@
 
 import fcntl
 import os
+import pickle
 import re
 import subprocess
 import time
@@ -302,3 +303,24 @@ def same_circuit(kept, netlist, what):
     differ = sorted(name for name in shared if own[name] != kept[name])
     if not shared or differ:
         raise SimulationError(f"{what} was measured on other cells ({', '.join(differ) or 'none shared'})")
+
+
+def shared_record(folder, name, make, load):
+    """A record made once for all benches of a run that ask for it, and the loaded copy.
+
+    The first bench to take the lock runs make() and keeps what it returns
+    in folder/name; every bench, that one too, gets load(path). A record
+    that is there but unreadable fails, and is never made over.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    with open(folder / f"{name}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if not path.exists():
+            record = make()
+            partial = path.with_suffix(".partial")
+            with open(partial, "wb") as out:
+                pickle.dump(record, out)
+            os.replace(partial, path)
+        return load(path)

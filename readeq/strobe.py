@@ -2,9 +2,7 @@
 # strobe.py                Strobe path and channel block decks
 # ------------------------------------------------------------------------------
 
-import fcntl
 import math
-import os
 import pickle
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -449,7 +447,6 @@ def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
 # ------------------------------------------------------------------------------
 
 RECORD = "strobe_sweep.pickle"
-LOCK = "strobe_sweep.lock"
 
 
 def shared_folder(corner):
@@ -496,20 +493,15 @@ def shared_sweep(corner, measure=sweep):
     that is there but unreadable fails, and is never run again over.
     """
     folder = shared_folder(corner)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / RECORD
-    with open(folder / LOCK, "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not path.exists():
-            record = check_record(measure(corner, folder / "strobe"), "new strobe sweep")
-            record["cells"] = spice.subcircuits(corner["netlist"])
-            partial = path.with_suffix(".partial")
-            with open(partial, "wb") as out:
-                pickle.dump(record, out)
-            os.replace(partial, path)
-        record = load_record(path)
-        spice.same_circuit(record.get("cells", {}), corner["netlist"], "the strobe sweep")
+
+    def make():
+        record = check_record(measure(corner, folder / "strobe"), "new strobe sweep")
+        record["cells"] = spice.subcircuits(corner["netlist"])
         return record
+
+    record = spice.shared_record(folder, RECORD, make, load_record)
+    spice.same_circuit(record.get("cells", {}), corner["netlist"], "the strobe sweep")
+    return record
 
 
 def shared_table(corner):

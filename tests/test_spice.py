@@ -106,3 +106,21 @@ def test_subcircuits_by_name_and_a_broken_netlist(tmp_path):
         spice.subcircuits(open_cell)
     with pytest.raises(spice.SimulationError, match="other cells"):
         spice.same_circuit({"a": "other"}, good, "test")
+
+
+def test_shared_record_is_made_once_and_read_by_every_caller(tmp_path):
+    import pickle
+    from readeq import spice
+    made = []
+
+    def make():
+        made.append(1)
+        return {"value": 3}
+
+    def load(path):
+        return pickle.loads(path.read_bytes())
+
+    first = spice.shared_record(tmp_path / "blocks", "record.pickle", make, load)
+    again = spice.shared_record(tmp_path / "blocks", "record.pickle", make, load)
+    assert made == [1] and first == again == {"value": 3}
+    assert not (tmp_path / "blocks" / "record.partial").exists()
