@@ -201,7 +201,6 @@ def pins_instance(line, deser_ports):
 
 
 def quad_deck(corner, level, deser="pins"):
-    vdd = corner["vdd"]
     lane_text = (spice.ROOT / "spice" / "dq_lane.spice").read_text()
     pins, deser_ports = "", None
     if deser == "pins":
