@@ -2,10 +2,10 @@
 # lane.py                  Lane and model benches: blocks, training, PRBS7
 # ------------------------------------------------------------------------------
 
-import pickle
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -44,22 +44,29 @@ def odt_centre(corner, folder):
 
 
 def measure_blocks(corner, folder):
-    """Every block result the model reads, from the block decks side by side."""
-    with ThreadPoolExecutor(4) as pool:
-        table = pool.submit(strobe.shared_table, corner)
-        pulses = pool.submit(strobe.pulses, corner, folder)
-        thresholds = pool.submit(quad.thresholds, corner, folder)
-        odt = pool.submit(odt_centre, corner, folder)
-        grid, responses, low = pulses.result()
-        table, mismatch = table.result()
-        levels = thresholds.result()
-        blocks = {
-            "grid": grid, "responses": responses, "low": low,
-            "vref": levels["vref"], "vref_hi": levels["vref_hi"], "vref_lo": levels["vref_lo"],
-            "thresholds": {"mission": levels["mission"], "training": levels["training"]},
-            "table": table, "table_mismatch": mismatch,
-            "aperture": levels["aperture"], "odt_centre": odt.result(),
-        }
+    """Every block result the model reads, from this bench's own block decks.
+
+    The thresholds run in one thread and the strobe table, pulses and ODT
+    one after another in the other, because signoff already runs every
+    bench side by side on every core.
+    """
+    def strobe_path():
+        table, mismatch = strobe.table(corner, folder / "strobe")
+        grid, responses, low = strobe.pulses(corner, folder)
+        return table, mismatch, grid, responses, low, odt_centre(corner, folder)
+
+    with ThreadPoolExecutor(2) as pool:
+        levels = pool.submit(quad.thresholds, corner, folder)
+        path = pool.submit(strobe_path)
+        table, mismatch, grid, responses, low, odt = path.result()
+        levels = levels.result()
+    blocks = {
+        "grid": grid, "responses": responses, "low": low,
+        "vref": levels["vref"], "vref_hi": levels["vref_hi"], "vref_lo": levels["vref_lo"],
+        "thresholds": {"mission": levels["mission"], "training": levels["training"]},
+        "table": table, "table_mismatch": mismatch,
+        "aperture": levels["aperture"], "odt_centre": odt,
+    }
     return model.check_blocks(blocks)
 
 
@@ -70,33 +77,6 @@ def train_byte(blocks, folder):
         raise RuntimeError(f"training did not finish (done {result['done']}, "
                            f"timed out {result['timed_out']})")
     return result
-
-
-# ------------------------------------------------------------------------------
-# One measurement for both benches of a run
-# ------------------------------------------------------------------------------
-
-def blocks_and_training(corner):
-    """Blocks and training at this corner, measured once under a lock.
-
-    The model and lane benches of one signoff run share the corner's blocks
-    folder, which signoff empties at the start of every run, so neither ever
-    reads an older run's blocks.
-    """
-    folder = strobe.shared_folder(corner)
-
-    def make():
-        blocks = measure_blocks(corner, folder)
-        training = train_byte(blocks, folder)
-        return blocks, training, spice.subcircuits(corner["netlist"])
-
-    def load(path):
-        with open(path, "rb") as stream:
-            return pickle.load(stream)
-
-    blocks, training, cells = spice.shared_record(folder, "blocks.pickle", make, load)
-    spice.same_circuit(cells, corner["netlist"], "the blocks")
-    return (blocks, training), folder
 
 
 # ------------------------------------------------------------------------------
@@ -216,9 +196,10 @@ def main(argv):
         print("usage: python -m readeq.lane model|lane", file=sys.stderr)
         return 2
     corner = spice.corner()
-    folder = corner["dir"]
+    folder = Path(corner["dir"])
 
-    (blocks, training), shared = blocks_and_training(corner)
+    blocks = measure_blocks(corner, folder / "blocks")
+    training = train_byte(blocks, folder)
     figures = training_figures(training)
     codes, delay_code = trained(training)
 
