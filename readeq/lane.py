@@ -205,6 +205,7 @@ def main(argv):
 
     if argv == ["model"]:
         figures.update(model_figures(blocks, training, folder, corner))
+        figures["bench_cpu_min"] = spice.cpu_minutes()
         print_figures(figures)
         return 0
 
@@ -215,6 +216,7 @@ def main(argv):
     figures["model_error_pct"] = agreement_pct(figures["model_eye_mv"], figures["eye_mv"])
     transient.eye_plot(corner, waves, sent, blocks, applied, delay_code, folder / "eye.png",
                        run_name(corner, "lane"))
+    figures["bench_cpu_min"] = spice.cpu_minutes()
     print_figures(figures)
     return 0
 

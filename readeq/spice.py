@@ -6,6 +6,7 @@ import fcntl
 import os
 import pickle
 import re
+import resource
 import subprocess
 import time
 from pathlib import Path
@@ -82,6 +83,13 @@ def take_slot():
 def give_slot(handle):
     fcntl.flock(handle, fcntl.LOCK_UN)
     handle.close()
+
+
+def cpu_minutes():
+    """CPU time of this process and of every child it has waited for, in minutes."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def corner():

@@ -2,8 +2,12 @@
 # test_spice.py            ngspice log checks and printed figures
 # ------------------------------------------------------------------------------
 
+import subprocess
+import sys
+
 import pytest
 
+from readeq import spice
 from readeq.spice import (MIN_BREAK, Session, SimulationError, control, fatal_line,
                           printed_figures, slot_count, slot_limit, transient_card)
 
@@ -124,3 +128,11 @@ def test_shared_record_is_made_once_and_read_by_every_caller(tmp_path):
     again = spice.shared_record(tmp_path / "blocks", "record.pickle", make, load)
     assert made == [1] and first == again == {"value": 3}
     assert not (tmp_path / "blocks" / "record.partial").exists()
+
+
+def test_cpu_minutes_counts_a_waited_child():
+    before = spice.cpu_minutes()
+    subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)
+    after = spice.cpu_minutes()
+    assert after > before
+    assert after - before < 1.0
