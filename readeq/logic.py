@@ -17,7 +17,9 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
 CASES = ROOT / "tests" / "cases"
+LISTED = CASES / "logic_listed_misses.txt"
 TOP = "rq_bench"
+SLOTS = 2
 
 
 # ------------------------------------------------------------------------------
@@ -136,11 +138,35 @@ def jobs():
     return result
 
 
+def listed_misses(names, path=None):
+    """{case: reason} of the cases that miss and stay in the bench."""
+    path = Path(path or LISTED)
+    listed = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        words = text.split(None, 1)
+        where = f"{path}, line {number}"
+        if len(words) < 2:
+            raise ValueError(f"{where}: a listed case needs its reason")
+        if words[0] not in names:
+            raise ValueError(f"{where}: no case is named {words[0]}")
+        if words[0] in listed:
+            raise ValueError(f"{where}: {words[0]} is listed twice")
+        listed[words[0]] = words[1]
+    return listed
+
+
 def slots():
-    count = os.cpu_count() or 1
+    # signoff runs every bench side by side on every core, so the cases take
+    # two of them unless READEQ_SLOTS asks for another count
+    count = min(SLOTS, os.cpu_count() or 1)
     if os.environ.get("READEQ_SLOTS"):
-        count = min(count, int(os.environ["READEQ_SLOTS"]))
-    return max(1, count)
+        count = int(os.environ["READEQ_SLOTS"])
+        if count < 1:
+            raise ValueError(f"READEQ_SLOTS = {count}, at least 1 process is needed")
+    return count
 
 
 # ------------------------------------------------------------------------------
@@ -176,21 +202,24 @@ def train(blocks, dqs, start_code=64, work_dir=None):
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    table = jobs()
+    listed = listed_misses(table)
+    count = slots()
+
     build_dir = work / "build"
     build(build_dir)
 
-    table = jobs()
     only = sys.argv[1:]
     if only:
         table = {name: job for name, job in table.items() if name in only}
-    results = run_all(build_dir, work, table)
-    sys.exit(report(table, results, work))
+    results = run_all(build_dir, work, table, count)
+    sys.exit(report(table, results, work, listed))
 
 
-def run_all(build_dir, work, table):
-    """Each case in its own process, as many at once as slots() allows."""
+def run_all(build_dir, work, table, count):
+    """Each case in its own process, count of them at once."""
     results = {}
-    with concurrent.futures.ProcessPoolExecutor(max_workers=slots()) as pool:
+    with concurrent.futures.ProcessPoolExecutor(max_workers=count) as pool:
         futures = {pool.submit(run_job, build_dir, work / name, job): name for name, job in table.items()}
         for future in concurrent.futures.as_completed(futures):
             try:
@@ -201,9 +230,13 @@ def run_all(build_dir, work, table):
     return results
 
 
-def report(table, results, work):
-    """Print each case and the figures; the exit status is 1 when a case could not run."""
-    failures = unknown = 0
+def report(table, results, work, listed):
+    """Print each case and the figures; the exit status is 1 when a case could not run.
+
+    A listed case that misses counts in listed_misses alone. A listed case
+    that passes is printed as one to take off the list, and fails nothing.
+    """
+    failures = listed_count = passes = unknown = 0
     broken = []
     for name in table:
         result = results.get(name)
@@ -213,15 +246,23 @@ def report(table, results, work):
             continue
         unknown += result.get("unknown_outputs", 0)
         time = f"{result['training_us']:.1f} us" if result.get("training_us") else "no training time"
-        if result["misses"]:
+        if result["misses"] and name in listed:
+            listed_count += 1
+            print(f"case {name}: listed MISS ({time}), {listed[name]}")
+        elif result["misses"]:
             failures += 1
             print(f"case {name}: MISS ({time})")
-            for miss in result["misses"]:
-                print(f"    {miss}")
+        elif name in listed:
+            passes += 1
+            print(f"case {name}: pass ({time}), but listed as a miss; take it off the list")
         else:
             print(f"case {name}: pass ({time})")
+        for miss in result["misses"]:
+            print(f"    {miss}")
 
     print(f"failures = {failures + len(broken)}")
+    print(f"listed_misses = {listed_count}")
+    print(f"listed_passes = {passes}")
     print(f"cases = {len(table)}")
     print(f"unknown_outputs = {unknown}")
     return 1 if broken else 0

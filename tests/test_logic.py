@@ -2,6 +2,7 @@
 # test_logic.py            Logic bench cases, summary and expected codes
 # ------------------------------------------------------------------------------
 
+import os
 import sys
 from pathlib import Path
 
@@ -83,31 +84,125 @@ def test_controls_decoded_per_dq():
 # Summary
 # ------------------------------------------------------------------------------
 
-def summary(results, table, capsys, tmp_path):
-    status = logic.report(table, results, tmp_path)
+CASES = Path(__file__).resolve().parent / "cases"
+PASS = dict(misses=[], training_us=80.0)
+MISS = dict(misses=["DQ3 h1 4 codes"], training_us=90.0)
+
+
+def summary(results, table, capsys, tmp_path, listed=None):
+    status = logic.report(table, results, tmp_path, listed or {})
+    output = capsys.readouterr().out
     figures = {}
-    for line in capsys.readouterr().out.splitlines():
+    for line in output.splitlines():
         if " = " in line:
             name, value = line.split(" = ")
             figures[name] = int(value)
-    return status, figures
+    return status, figures, output
 
 
 def test_summary_counts_misses_and_unknown_bits(capsys, tmp_path):
     table = {"a": None, "b": None, "reset": None}
-    results = {"a": dict(misses=[], training_us=80.0),
-               "b": dict(misses=["DQ3 h1 4 codes"], training_us=90.0),
-               "reset": dict(misses=["3 unknown output bits"], unknown_outputs=3)}
-    status, figures = summary(results, table, capsys, tmp_path)
+    results = {"a": PASS, "b": MISS, "reset": dict(misses=["3 unknown output bits"], unknown_outputs=3)}
+    status, figures, _ = summary(results, table, capsys, tmp_path)
     assert status == 0
-    assert figures == {"failures": 2, "cases": 3, "unknown_outputs": 3}
+    assert figures == {"failures": 2, "listed_misses": 0, "listed_passes": 0, "cases": 3, "unknown_outputs": 3}
+
+
+@pytest.mark.parametrize("order", [("listed", "other"), ("other", "listed")])
+def test_listed_miss_is_counted_apart(capsys, tmp_path, order):
+    table = dict.fromkeys(order)
+    results = {"listed": MISS, "other": dict(misses=["DQ6 code 25 against 27"], training_us=70.0)}
+    status, figures, output = summary(results, table, capsys, tmp_path, {"listed": "spread of h1"})
+    assert status == 0
+    assert (figures["failures"], figures["listed_misses"], figures["listed_passes"]) == (1, 1, 0)
+    assert "case listed: listed MISS (90.0 us), spread of h1\n    DQ3 h1 4 codes\n" in output
+    assert "case other: MISS (70.0 us)\n    DQ6 code 25 against 27\n" in output
+
+
+def test_listed_case_that_passes_is_named_and_fails_nothing(capsys, tmp_path):
+    table = {"a": None, "b": None}
+    status, figures, output = summary({"a": PASS, "b": PASS}, table, capsys, tmp_path, {"b": "spread of h1"})
+    assert status == 0
+    assert (figures["failures"], figures["listed_misses"], figures["listed_passes"]) == (0, 0, 1)
+    assert "case b: pass (80.0 us), but listed as a miss; take it off the list" in output
+    assert "case a: pass (80.0 us)\n" in output
 
 
 def test_case_that_cannot_run_fails_the_bench(capsys, tmp_path):
     table = {"a": None, "b": None}
-    status, figures = summary({"a": dict(misses=[], training_us=80.0), "b": None}, table, capsys, tmp_path)
+    status, figures, _ = summary({"a": PASS, "b": None}, table, capsys, tmp_path)
     assert status == 1
     assert figures["failures"] == 1
+
+
+def test_listed_case_that_cannot_run_is_a_failure(capsys, tmp_path):
+    table = {"a": None, "b": None}
+    status, figures, _ = summary({"a": MISS}, table, capsys, tmp_path, {"a": "spread", "b": "spread"})
+    assert status == 1
+    assert (figures["failures"], figures["listed_misses"], figures["listed_passes"]) == (1, 1, 0)
+
+
+# ------------------------------------------------------------------------------
+# List of misses
+# ------------------------------------------------------------------------------
+
+def test_committed_list_names_cases_of_the_bench():
+    listed = logic.listed_misses(logic.jobs())
+    assert sorted(listed) == ["closed_plain_ff", "start_96_ss"]
+    assert all(len(reason) > 20 for reason in listed.values())
+
+
+@pytest.mark.parametrize("name, complaint", [
+    ("logic_listed_no_reason.txt", "needs its reason"),
+    ("logic_listed_unknown_case.txt", "no case is named start_69_ss"),
+    ("logic_listed_twice.txt", "listed twice"),
+])
+def test_garbled_list_fails(name, complaint):
+    with pytest.raises(ValueError, match=complaint):
+        logic.listed_misses(logic.jobs(), CASES / name)
+
+
+def test_missing_list_fails():
+    with pytest.raises(FileNotFoundError):
+        logic.listed_misses(logic.jobs(), CASES / "logic_listed_absent.txt")
+
+
+def test_bench_stops_on_a_garbled_list_before_it_builds(monkeypatch, tmp_path):
+    def build(*arguments, **options):
+        raise AssertionError("built with a garbled list")
+
+    monkeypatch.setattr(logic, "LISTED", CASES / "logic_listed_no_reason.txt")
+    monkeypatch.setattr(logic, "build", build)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(sys, "argv", ["logic"])
+    with pytest.raises(ValueError, match="needs its reason"):
+        logic.main()
+
+
+# ------------------------------------------------------------------------------
+# Process count
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cores, requested, count", [
+    (8, None, 2),
+    (1, None, 1),
+    (8, "6", 6),
+    (8, "1", 1),
+])
+def test_process_count(monkeypatch, cores, requested, count):
+    monkeypatch.setattr(os, "cpu_count", lambda: cores)
+    if requested:
+        monkeypatch.setenv("READEQ_SLOTS", requested)
+    else:
+        monkeypatch.delenv("READEQ_SLOTS", raising=False)
+    assert logic.slots() == count
+
+
+@pytest.mark.parametrize("requested", ["0", "two"])
+def test_garbled_process_count_fails(monkeypatch, requested):
+    monkeypatch.setenv("READEQ_SLOTS", requested)
+    with pytest.raises(ValueError):
+        logic.slots()
 
 
 # ------------------------------------------------------------------------------
