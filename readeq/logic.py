@@ -165,7 +165,7 @@ def slots():
     if os.environ.get("READEQ_SLOTS"):
         count = int(os.environ["READEQ_SLOTS"])
         if count < 1:
-            raise ValueError(f"READEQ_SLOTS = {count}, at least 1 process is needed")
+            raise ValueError(f"READEQ_SLOTS must be 1 or more, not {count}")
     return count
 
 
