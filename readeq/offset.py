@@ -46,6 +46,8 @@ SEARCH_DECISIONS = 2
 OFFSET_SPANS = (0.064, 0.256)           # din bracket half-widths tried in turn (V)
 RESIDUAL_SPANS = (0.016, 0.064, 0.256)
 RESOLUTION = 1e-3
+# a bracket of 32 mV halved five times must end at 1 mV despite rounding
+ROUNDING = 1e-9
 
 # Reset values of the logic's calibration registers. A step counts the
 # observation bit twice in each of CAL_WORDS words.
@@ -75,7 +77,7 @@ def threshold_search(above, centre, spans, resolution=RESOLUTION):
             break
     else:
         raise SearchError(f"no threshold within {1e3 * spans[-1]:.0f} mV of {centre:.4f} V")
-    while high - low > resolution:
+    while high - low > resolution * (1 + ROUNDING):
         middle = (low + high) / 2
         if above(middle):
             high = middle
