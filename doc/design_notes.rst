@@ -1429,3 +1429,151 @@ The planted LMS sign fault raised the logic bench's failures from 2 to
 misses of note 43 already fail the row that the fault is aimed at. It
 stands in pending until the misses are mended or the fault is aimed at a
 row that passes without it.
+
+52. Slicer offset mismatch bench
+================================
+
+The slicer_offset bench measures one slicer of the quad with its own DAC
+for each mismatch sample. The earlier trial on the quad's whole block deck
+cost about 9.5 CPU-minutes a sample, so this bench holds only what sets the
+offset and its trim: slicer_quad_strongarm loaded by its slicer_quad_latch,
+one dac6 and dac_bias, in one ngspice session in pipe mode. The clock comes
+from a 100 ohm source with 50 ps edges through two kit inverters, as in the
+slicer bench. din is driven by a far-end source through 25 ohm and dq_pad,
+with 28 fF of route. The latch outputs carry 8 fF for the observation flop
+and 14 fF for the mux gate and its wire.
+
+The reference is a source at the main tap (29/41 of VDD) behind the output
+impedance of vref_gen at typical, 1409 ohm with 3.6 pF at the tap and
+440 ohm of select switch with 7.3 pF at vref_e. These were read from an AC
+run of vref_gen alone on 21 December 2026. The cell itself was left out,
+because a 20.45 ns transient of the bench took 4.8 s with it and 2.1 s
+without it.
+
+Each sample runs the steps below, every transient starting from the
+operating point.
+
+1. Offset. din is searched at code 32. Each trial runs two clock cycles
+   and reads the second decision at the latch output 60 ps before the next
+   clock edge. The bracket starts at vref +-64 mV, widens to +-256 mV if
+   the flip is outside, and is halved to 1 mV. The threshold is the middle
+   of the last bracket, within 0.5 mV.
+2. Trim. din is held at the operating point of vref_e through the far-end
+   source. Each of the eight steps of the calibration logic runs 16
+   decisions at its trial code and counts the ones. The steps follow
+   rq_offset_cal exactly: codes 0 and 63 first, then six halvings of 0 to
+   63, more than 8 ones of 16 taken as a code below the flip, the upper
+   code of the bracket kept, and a code pinned at 0 or 63 flagged. A
+   pytest case runs rq_offset_cal in Icarus at every flip from 0 to 64 and
+   at 21 codes that split their bits 8 and 8, and compares its codes and
+   flags with the bench's search.
+3. Residual. din is searched at the trimmed code as in step 1, from
+   vref +-16 mV. residual_mv is the distance of the threshold from vref.
+4. DNL. The drain currents of the DAC's two output mirrors are read at
+   the operating point at codes 28 to 36. The LSB is the mean step of
+   their difference, and dnl_max_lsb is the largest step error.
+
+A simulation error, a clock edge missing, a latch level between the
+quarter rails or a flip outside the widest bracket ends the bench with a
+non-zero exit.
+
+The trim departs from calibration in the lane in two ways. The lane shunts
+the pad to vref_gen's main tap with the far end and ODT off, while the
+bench drives din to the same DC level through 25 ohm. The logic waits
+8 settle words (64 decisions) after each code change and then counts one
+decision in four over the next 64, while the bench starts each step from
+the DAC's operating point at the trial code and counts 16 consecutive
+decisions. The A/B below measures both.
+
+The bench was run on 21 December 2026 with ``signoff sim
+signoff/readeq.toml slicer_offset --corner tt_25C_1v80 -j 1``, which ran
+the row's 20 samples one after another on one core of the shared 8-core
+machine. The table gives each sample.
+
+======  ===========  =====  ===========  ===========  ==========  ===========
+Sample  offset_mv    Code   residual_mv  Signed (mV)  DNL (LSB)   LSB (nA)
+======  ===========  =====  ===========  ===========  ==========  ===========
+1       32.5         28     2.5          2.5          0.118       4266
+2       2.5          32     2.5          2.5          0.079       4855
+3       6.5          32     6.5          6.5          0.093       4395
+4       7.5          32     7.5          7.5          0.056       4492
+5       -5.5         33     0.5          0.5          0.067       4225
+6       17.5         30     4.5          4.5          0.052       4294
+7       -5.5         33     1.5          1.5          0.123       4467
+8       5.5          32     5.5          5.5          0.063       4898
+9       5.5          32     5.5          5.5          0.132       4048
+10      8.5          32     8.5          8.5          0.037       4473
+11      42.5         27     4.5          4.5          0.324       4376
+12      31.5         29     7.5          7.5          0.172       4398
+13      2.5          32     2.5          2.5          0.108       4355
+14      -2.5         33     4.5          4.5          0.031       4461
+15      10.5         31     2.5          2.5          0.117       4205
+16      18.5         31     8.5          8.5          0.109       4860
+17      28.5         29     3.5          3.5          0.063       4749
+18      3.5          32     3.5          3.5          0.136       4967
+19      23.5         29     3.5          3.5          0.068       4151
+20      -0.5         32     0.5          -0.5         0.052       4410
+======  ===========  =====  ===========  ===========  ==========  ===========
+
+The worst residual is 8.5 mV (samples 10 and 16) against the
+specification's 12 mV, and no code was pinned. The offsets at code 32 span
+-5.5 to 42.5 mV. The DNL at codes 28 to 36 is at most 0.32 LSB. The LSB
+of differential current spans 4048 to 4967 nA, about +-10 % between
+samples, mostly from the mismatch of dac_bias, so a residual of up to one
+step is 7.3 to 9 mV. Each sample ran 24 transients, 160 decisions and
+23,200 time points. ngspice took 17.5 to 31.2 CPU s a sample and 476 CPU s
+in all, and the whole signoff sim command 466 s of user and 29 s of system
+time, 8.3 CPU-minutes for the 20 samples against the architecture's budget
+of 15. The spread of a sample's CPU time comes from the shared machine,
+because every sample ran the same number of points.
+
+The A/B against a slower method was run at typical on samples 10 and 11
+(the largest residual and the largest offset) on 21 December 2026, with a
+variant of the bench outside the project. It placed vref_gen itself
+behind the DAC and slicer in the deck, so the kit's mismatch draws of
+those two fall as in the bench, and the DAC's current at code 32 agreed
+with the bench deck's to 2 fA. Its trim shunted the pad to the main tap
+through vref_gen's calibration switch with the far end open, and took
+each step as the logic does, 128 decisions from the operating point with
+16 observation bits taken one in four from the last 64. Its din searches
+ran to 0.25 mV and read the last of 32 clocked decisions (40 ns), and the
+residual was also read from two decisions from the operating point. Each
+sample took about 440 CPU s.
+
+======================================  ==============  ==============
+Figure                                  Sample 10       Sample 11
+======================================  ==============  ==============
+offset_mv, bench                        8.5             42.5
+offset_mv, 32 clocked decisions         8.125           43.125
+Trimmed code, bench                     32              27
+Trimmed code, shunt and logic timing    31              27
+Signed residual (mV), bench             8.5             4.5
+Signed residual, from the op (mV)       -0.125          4.625
+Signed residual, clocked (mV)           -1.125          2.875
+======================================  ==============  ==============
+
+On sample 11 both trims ended at the same code, and the residual read from
+the operating point agreed within the bench's resolution. Clocked for
+40 ns, the same code sat 1.75 mV lower, about 4 % of the 43 mV that five
+codes inject, because the DAC's clocked current exceeds its DC current
+(the design review, finding P4). On sample 10 the threshold at code 31 lay
+within 0.2 mV of vref. The bench took 15 of 16 bits high there and kept
+code 32, while the shunted trim took none of 128 high and kept code 31,
+so the residual fell from 8.5 mV to 1.1 mV. A flip this close to vref can
+go either way by a code, and the residual then lies anywhere from about
+-1 mV to one step, as the logic's rule gives in any case.
+
+Clocking moved both thresholds below those read from the operating point,
+by 1.0 mV at one code from midscale and 1.75 mV at five, which brings the
+residual of a positive offset closer to vref. A negative offset puts the
+trimmed code above 32 and injects current of the other sign, where the
+shift is expected to add to the residual. It was not measured. The most
+negative offset among the 20 samples is -5.5 mV, one code, whose residual
+is 0.5 and 1.5 mV, so an added 1 to 2 mV keeps every sample under 12 mV.
+The A/B did not cover the other 18 samples.
+
+Two earlier runs of 21 December 2026 are kept for the record. A first deck
+held vref_gen itself with its calibration shunt and took 51 CPU s on one
+sample, over the budget of about 45. A first run of the 20 samples with
+the final deck and a bracket halved to 0.5 mV gave residuals of 0.25 to
+8.25 mV (worst on sample 10) and took 9.1 CPU-minutes.
