@@ -322,7 +322,12 @@ class Bench:
         return threshold_search(above, self.vref, spans)
 
     def trim(self):
-        """The logic's search, each trial counting its observation bits at din = vref."""
+        """The logic's search, each trial counting its observation bits at din = vref.
+
+        The operating point at the trial code stands in for the logic's
+        settle words, and 16 consecutive decisions for its one in four
+        (design note 52 gives the A/B).
+        """
         self.set_din(self.vref)
 
         def ones_at(code):
