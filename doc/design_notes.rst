@@ -1527,8 +1527,9 @@ time, 8.3 CPU-minutes for the 20 samples against the architecture's budget
 of 15. The spread of a sample's CPU time comes from the shared machine,
 because every sample ran the same number of points.
 
-The A/B against a slower method was run at typical on samples 10 and 11
-(the largest residual and the largest offset) on 21 December 2026, with a
+The A/B against a slower method was run at typical on samples 10, 11 and
+7 (the largest residual, the largest offset and the most negative offset)
+on 21 December 2026, with a
 variant of the bench outside the project. It placed vref_gen itself
 behind the DAC and slicer in the deck, so the kit's mismatch draws of
 those two fall as in the bench, and the DAC's current at code 32 agreed
@@ -1538,39 +1539,39 @@ each step as the logic does, 128 decisions from the operating point with
 16 observation bits taken one in four from the last 64. Its din searches
 ran to 0.25 mV and read the last of 32 clocked decisions (40 ns), and the
 residual was also read from two decisions from the operating point. Each
-sample took about 440 CPU s.
+sample took 430 to 530 CPU s.
 
-======================================  ==============  ==============
-Figure                                  Sample 10       Sample 11
-======================================  ==============  ==============
-offset_mv, bench                        8.5             42.5
-offset_mv, 32 clocked decisions         8.125           43.125
-Trimmed code, bench                     32              27
-Trimmed code, shunt and logic timing    31              27
-Signed residual (mV), bench             8.5             4.5
-Signed residual, from the op (mV)       -0.125          4.625
-Signed residual, clocked (mV)           -1.125          2.875
-======================================  ==============  ==============
+======================================  ==============  ==============  ==============
+Figure                                  Sample 10       Sample 11       Sample 7
+======================================  ==============  ==============  ==============
+offset_mv, bench                        8.5             42.5            -5.5
+offset_mv, 32 clocked decisions         8.125           43.125          -4.875
+Trimmed code, bench                     32              27              33
+Trimmed code, shunt and logic timing    31              27              33
+Signed residual (mV), bench             8.5             4.5             1.5
+Signed residual, from the op (mV)       -0.125          4.625           1.625
+Signed residual, clocked (mV)           -1.125          2.875           2.125
+======================================  ==============  ==============  ==============
 
-On sample 11 both trims ended at the same code, and the residual read from
-the operating point agreed within the bench's resolution. Clocked for
-40 ns, the same code sat 1.75 mV lower, about 4 % of the 43 mV that five
-codes inject, because the DAC's clocked current exceeds its DC current
-(the design review, finding P4). On sample 10 the threshold at code 31 lay
-within 0.2 mV of vref. The bench took 15 of 16 bits high there and kept
-code 32, while the shunted trim took none of 128 high and kept code 31,
-so the residual fell from 8.5 mV to 1.1 mV. A flip this close to vref can
-go either way by a code, and the residual then lies anywhere from about
--1 mV to one step, as the logic's rule gives in any case.
+On samples 11 and 7 both trims ended at the same code, and the residual
+read from the operating point agreed within the bench's resolution. On
+sample 10 the threshold at code 31 lay within 0.2 mV of vref. The bench
+took 15 of 16 bits high there and kept code 32, while the shunted trim
+took none of 128 high and kept code 31, so the residual fell from 8.5 mV to
+1.1 mV. A flip this close to vref can go either way by a code, and the
+residual then lies anywhere from about -1 mV to one step, as the logic's
+rule gives in any case.
 
-Clocking moved both thresholds below those read from the operating point,
-by 1.0 mV at one code from midscale and 1.75 mV at five, which brings the
-residual of a positive offset closer to vref. A negative offset puts the
-trimmed code above 32 and injects current of the other sign, where the
-shift is expected to add to the residual. It was not measured. The most
-negative offset among the 20 samples is -5.5 mV, one code, whose residual
-is 0.5 and 1.5 mV, so an added 1 to 2 mV keeps every sample under 12 mV.
-The A/B did not cover the other 18 samples.
+Clocked for 40 ns, the thresholds moved from those read at the operating
+point, because the DAC's clocked current exceeds its DC current (the design
+review, finding P4). The move was -1.75 mV at five codes below midscale
+(about 4 % of the 43 mV injected), -1.0 mV at one code below and +0.5 mV
+at one code above. It brings the residual of a positive offset towards
+vref and adds to that of a negative one. The most negative offset of the
+20 samples is -5.5 mV, one code, so every sample stays under 12 mV in the
+clocked state too. A negative offset of about -40 mV would add about
+2 mV, which the bench does not see. The A/B did not cover the other 17
+samples.
 
 Two earlier runs of 21 December 2026 are kept for the record. A first deck
 held vref_gen itself with its calibration shunt and took 51 CPU s on one
