@@ -1447,8 +1447,8 @@ The reference is a source at the main tap (29/41 of VDD) behind the output
 impedance of vref_gen at typical, 1409 ohm with 3.6 pF at the tap and
 440 ohm of select switch with 7.3 pF at vref_e. These were read from an AC
 run of vref_gen alone on 21 December 2026. The cell itself was left out,
-because a 20.45 ns transient of the bench took 4.8 s with it and 2.1 s
-without it.
+because a 20.45 ns transient of the bench took 3.3 to 4.9 s with it and
+1.2 to 2.8 s without it, in repeated runs on the shared machine.
 
 Each sample runs the steps below, every transient starting from the
 operating point.
