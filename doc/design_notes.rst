@@ -1525,7 +1525,9 @@ step is 7.3 to 9 mV. Each sample ran 24 transients, 160 decisions and
 in all, and the whole signoff sim command 466 s of user and 29 s of system
 time, 8.3 CPU-minutes for the 20 samples against the architecture's budget
 of 15. The spread of a sample's CPU time comes from the shared machine,
-because every sample ran the same number of points.
+because every sample ran the same number of points. A run of two samples
+(``--samples 2``) on the final tree, whose bench lists no vref_gen, gave
+samples 1 and 2 again in every printed figure.
 
 The A/B against a slower method was run at typical on samples 10, 11 and
 7 (the largest residual, the largest offset and the most negative offset)
