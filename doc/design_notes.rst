@@ -1636,3 +1636,165 @@ held vref_gen itself with its calibration shunt and took 51 CPU s on one
 sample, over the budget of about 45. A first run of the 20 samples with
 the final deck and a bracket halved to 0.5 mV gave residuals of 0.25 to
 8.25 mV (worst on sample 10) and took 9.1 CPU-minutes.
+
+54. Threshold tables from DC currents and clocked gains, not adopted
+====================================================================
+
+The architecture (section 7) asks for the threshold tables as a product. Each
+DAC's differential output current is read at every code by operating points,
+and each slicer's threshold per unit of that current, with its intercept, is
+taken from short clocked transients at two codes and checked at a third. The
+product was built as product_tables() in readeq/quad.py and compared at
+typical with the tables that thresholds() searches at every code. That code
+is not kept in the project, because no bench uses it. It misses its own
+check and the comparison by far more than 2 mV, so the lane and model
+benches still use the searched tables. The runs are described below.
+
+54.1 Runs
+---------
+
+Every run was made on 21 December 2026 on the quad's block deck of design
+note 27, outside signoff, with the corner header of `signoff sim
+signoff/readeq.toml odt --corner tt_25C_1v80` (and of the same command at
+ss_125C_1v71) and the ten cell files of spice/ as the netlist. The searched
+tables (A) came from thresholds() with its pool held to one thread by the
+calling script. The first product runs (B) called product_job() for the
+mission and the training references one after the other, with the check's
+limit raised so that both finished, and searched codes 16, 48 and 32 in
+that order. The final runs (C) were `python -m readeq.quad product`, which
+runs both references side by side at the corner given by the SIGNOFF_*
+variables, searches the check code first and exits non-zero on a failed
+check. `python -m readeq.quad search` runs A the same way. The product was
+not run at fast, and no lane or model bench was run.
+
+The CPU times of ngspice in each run are listed below.
+
+==========================  ==============  ==========  ==========  ==========
+Run                         Corner          Codes       Points      CPU (s)
+==========================  ==============  ==========  ==========  ==========
+A, mission and training     tt_25C_1v80     7 and 11    258180      1921.0
+B, mission                  tt_25C_1v80     16 48 32    36552       289.1
+B, training                 tt_25C_1v80     16 48 32    51457       447.1
+B, mission                  ss_125C_1v71    16 48 32    36597       304.5
+B, training                 ss_125C_1v71    16 48 32    49403       365.7
+C, mission and training     tt_25C_1v80     32 16 48    87482       775.0
+C, mission and training     ss_125C_1v71    32 16 48    82067       787.3
+==========================  ==============  ==========  ==========  ==========
+
+A took 2056.6 s of wall time, against 2568 CPU s for the same tables in the
+clean-clone CI run of 065b6b4, where 14 processes shared 8 cores. C took 450
+and 459 s of wall time at typical and slow, and 778.8 and 788.7 CPU s for
+the whole command. The operating points cost about 30 CPU s a reference,
+128 of them at about 0.24 s each, and every clocked code about 80 CPU s on
+the mission reference and 140 CPU s on the training references, where the
+halves take turns.
+
+54.2 DC currents
+----------------
+
+The operating points hold the bench clock low for the even DACs and high for
+the odd ones, so every DAC is read with its slicers in reset and its outputs
+near 1.56 V. At typical each DAC gives -137.73 uA at code 0, -0.04 uA at
+code 32 and +133.84 uA at code 63, 4.43 uA a code about midscale, and bends
+by +0.90 codes at code 0 and -0.76 codes at code 63 from the line through
+codes 24 and 40. At slow the step is 3.76 uA and the bend +5.0 and -4.6
+codes, because the units leave saturation there (the design review, finding
+L2). The four DACs agree to 0.3 pA and the three references to 0.5 pA, so
+the current does not depend on the reference.
+
+54.3 Attempt 1, a line through codes 16 and 48
+-----------------------------------------------
+
+C fitted each slicer's threshold as a line in its DAC current through the
+thresholds searched at codes 16 and 48 and checked the line at code 32. The
+lines and the check are listed below (even half first, then odd).
+
+======================  ===================  =================  ==============
+Corner, reference       Gain (V/A)           Intercept (mV)     Miss at 32
+                                                                (mV)
+======================  ===================  =================  ==============
+typical, vref           2085.2, 2068.7       +19.95, +18.14     -9.50, -9.03
+typical, training       2697.9, 1701.8       +30.68, +4.44      -16.33, -1.14
+slow, vref              2336.6, 2330.8       +16.15, +15.10     -7.24, -6.83
+slow, training          3043.0, 2193.9       +28.12, -4.56      -14.50, +7.09
+======================  ===================  =================  ==============
+
+On the training references the even half sits on vref_hi and the odd half
+on vref_lo. B gave the same misses to within 1.2 mV at both corners. Every
+product table still rose with the code. The thresholds that A, B and C
+searched at codes 16, 32 and 48 agreed to 0.8 mV, so the searches repeat.
+The product of C at typical is compared with A below, in mV, product less
+searched, at every code that both hold.
+
+==========  ======  =====  =====  =====  =====  =====  ======  ======  ======
+Slicer      8       16     24     32     40     48     52      56      63
+==========  ======  =====  =====  =====  =====  =====  ======  ======  ======
+0, vref     10.78   0.27   3.03   9.50   12.31  -0.09  none    -49.47  none
+2, vref     9.62    0.16   2.64   9.03   11.26  0.49   none    -49.38  none
+0, vref_hi  18.88   -0.27  4.26   16.33  22.27  -0.44  -43.47  none    none
+2, vref_lo  25.87   -0.05  -2.18  1.14   4.60   0.66   -6.55   -20.56  -70.70
+==========  ======  =====  =====  =====  =====  =====  ======  ======  ======
+
+Slicer 0 at code 4 on vref_hi missed by 43.30 mV. Slicers 1 and 3 gave the
+same figures as slicers 0 and 2.
+
+The aperture of C was 14.5 ps (even) and 17.3 ps (odd) against A's 14.57
+and 17.36 ps. B, which searched code 32 last, gave 17.41 and 14.55 ps, the
+halves swapped by 2.8 ps. Two runs at typical that searched code 32 on a
+fresh session, one after the 128 operating points of the mission reference
+and one without them, gave 14.48 and 17.32 ps and 14.57 and 17.36 ps. The
+operating points leave the deck as it was, and the swap came from the codes
+searched before, because the aperture search places its slots by the pad's
+misses of earlier codes and its bracket is 4 ps wide. The check code is
+therefore searched first. At slow C gave 22.3 and 25.2 ps and B 25.23 and
+22.37 ps, swapped in the same way. A was not run at slow.
+
+54.4 Attempts 2 and 3, curves through more codes (offline)
+-----------------------------------------------------------
+
+A curve with more terms was tried offline on A's own thresholds and B's DC
+currents at typical, with no new simulation. Each slicer's threshold was
+taken as the polynomial in its DAC current through the searched thresholds
+at the codes named, of degree one less than their count, and compared with
+A at its other codes. The worst misses of slicers 0 and 2 are listed below.
+
+=========  ====================  ==========
+Reference  Codes of the fit      Worst miss
+                                 (mV)
+=========  ====================  ==========
+vref       16 32 48              39.4
+vref       8 24 40 56            6.0
+vref       8 16 32 48 56         2.5
+vref_hi    16 32 48              76.4
+vref_hi    8 24 40 52            8.6
+vref_hi    4 16 32 48 52         5.7
+vref_hi    4 8 16 32 48 52       3.0
+vref_lo    16 32 48              69.5
+vref_lo    8 16 32 48 63         5.5
+vref_lo    8 16 32 48 56 63      0.7
+=========  ====================  ==========
+
+A table within 2 mV of the searched one needs about as many searched codes
+as A already uses, so no curve in the DAC current saves a meaningful share
+of the searches.
+
+54.5 Cause and cost
+-------------------
+
+The DAC's current does not bend the table. The slicer does, because its
+gain depends on the level of its input. Measured from code 32 at typical,
+the threshold per unit of DAC current is 2097 V/A at code 8, 1954 V/A at
+code 16, 2221 V/A at code 48 and 2646 V/A at code 56, and the gain on
+vref_hi is 1.6 times that on vref_lo although the current is the same. A
+line or a low-order curve in the current cannot follow that, whatever the
+clocked current's ratio to the DC current.
+
+The cost is set by the clocked searches. Every searched code needs the 24
+cycles of warm-up of design note 28 (6000 points at 5 ps, about 45 CPU s on
+this deck) before its search, so even three codes a reference cost 775 CPU s
+at typical and 787 CPU s at slow, against about 180 CPU s aimed for. A table
+that the model can use at 2 mV needs both the warm-up removed (a cascode
+that holds the clocked current at its DC value, the architecture, section 3)
+and a slicer whose threshold is close to linear in the DAC current, or the
+table stays a search at every code of A. Neither change was made, and
+thresholds() is unchanged.
