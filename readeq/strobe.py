@@ -5,12 +5,11 @@
 import math
 import pickle
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from readeq import decks, sampling, spice, waveform
+from readeq import decks, quad, sampling, spice, waveform
 from readeq.decks import START, UI
 
 PERIOD = 2 * UI
@@ -22,6 +21,7 @@ PERIOD = 2 * UI
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
 ANCHOR_PREAMBLE = 8         # the same for the anchors, past the pads' start-up
 SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
+QUICK_SETUP = 250e-12       # shortest such lead for a code held one period
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
 SETTLE = 1                  # extra strobe periods ahead of a change of the upper bits
 CODE_EDGE = 50e-12
@@ -29,7 +29,6 @@ PILOT_STEP = 10e-12
 ANCHOR_HOLD = 4
 ANCHOR_TAIL = 2
 SWEEP_TAIL = 1
-SPLIT = 4
 SWEEP_STEP = 5e-12
 ANCHOR_STEP = 5e-12
 CODES = 128
@@ -48,6 +47,10 @@ CODES = 128
 # passes every switched load first and the slow corner's bit drivers have
 # time to settle. With 150 ps the rising edge came out up to 1.6 ps off at
 # every fourth code.
+# Where the falling partner leaves n5 early enough, a change of bits 0 to 2
+# follows one period after the previous code's edge instead, and leads its
+# own edge by QUICK_SETUP or more with no edge in n1 to n5. The slow corner
+# has too little time for that and keeps two periods a code.
 # The upper bits lead it by SETTLE more periods. With a lead of 1.1 ns the
 # slow corner's rising edge came out 7 to 18 ps early at codes 48, 80 and
 # 112, which the stacked decoder gates switch.
@@ -63,27 +66,70 @@ REACH = (
 # Deck pieces
 # ------------------------------------------------------------------------------
 
-def path_deck(corner, strobe_bits, delay_source, title, through_channel, loads):
-    """The strobe path fed by DQS through the channel or by CK, with its loads."""
-    if through_channel:
-        body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
-        body += decks.strobe_path("0", "0", loads)
-        return decks.preamble(corner, title) + body + delay_source
-    body = decks.bit_source("ck", "ck", strobe_bits, corner["vdd"])
-    body += decks.neighbour("t", "dqs_t") + "\n" + decks.neighbour("c", "dqs_c") + "\n"
-    body += decks.strobe_path("ck", "vdd", loads)
-    return decks.preamble(corner, title, channel=False) + body + delay_source
+CLOCKS = ("clk_e", "clk_o")
+
+
+def clock_pins(text, with_quad=True):
+    """Subcircuit clock_pins: the kit transistors whose gates sit on clk_e or
+    clk_o in both deser and, with_quad, in the quad, with their pin wires.
+
+    Equal gates on one clock become one multiplied device, and each channel
+    is tied to its rail.
+    """
+    cells = quad.cell_statements(text)
+    missing = [name for name in ("slicer_quad", "deser") if name not in cells]
+    if missing:
+        raise ValueError(f"no subcircuit {', '.join(missing)} for the clock pins")
+    loads = []
+    try:
+        if with_quad:
+            quad.pin_loads(cells, "slicer_quad", {clock: clock for clock in CLOCKS}, {}, CLOCKS, loads)
+        # the odd deser takes the two clocks the other way round
+        for clock, inverse in (CLOCKS, CLOCKS[::-1]):
+            quad.pin_loads(cells, "deser", {"clk": clock, "clk_n": inverse}, {}, CLOCKS, loads)
+    except (KeyError, NameError, SyntaxError, TypeError) as error:
+        raise ValueError(f"clock pins not read: {error!r}") from None
+    if not loads:
+        raise ValueError("no gate sits on the clocks")
+    counts = {}
+    for load in loads:
+        counts[load] = counts.get(load, 0) + 1
+    lines = [".subckt clock_pins clk_e clk_o vdd vss"]
+    for k, (load, count) in enumerate(counts.items()):
+        many = f" m={count}" if count > 1 else ""
+        if load[0] == "c":
+            lines.append(f"cpin{k} {load[1]} vss {load[2]}{many}")
+            continue
+        model, gate, width, length = load
+        rail = "vdd" if "pfet" in model else "vss"
+        lines.append(f"xpin{k} {rail} {gate} {rail} {rail} {model} w={width:g} l={length:g} "
+                     f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
+                     f"ps={2 * (width + 0.29):.4g} nf=1" + (f"{many} mult={count}" if count > 1 else ""))
+    return "\n".join([*lines, ".ends clock_pins", ""])
+
+
+def path_deck(corner, strobe_bits, delay_source, title):
+    """DQS through the channel into the whole strobe path, loaded by the quad
+    and the deser clock pins."""
+    pins = clock_pins(Path(corner["netlist"]).read_text(), with_quad=False)
+    body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
+    body += decks.strobe_path("0", "0", "quad") + "xpins  clk_e clk_o vdd 0 clock_pins\n"
+    return decks.preamble(corner, title) + pins + body + delay_source
 
 
 def line_deck(corner, strobe_bits, delay_source, title):
-    """CK straight into the delay line, with clk_gen and the quad as its load.
+    """CK straight into the delay line, with clk_gen and the clock pins of the
+    quad and both deser as its load.
 
-    The receiver ahead of the line and the deserialisers' clock pins add
-    the same delay at every code, and the anchor run holds both.
+    The receiver ahead of the line and the rest of the quad add the same
+    delay at every code, and the anchor run holds both.
     """
+    pins = clock_pins(Path(corner["netlist"]).read_text())
     path = decks.strobe_path("0", "0", "quad")
-    body = decks.bit_source("ck", "strobe", strobe_bits, corner["vdd"]) + path[path.index("\nxdly"):]
-    return decks.preamble(corner, title, channel=False) + body + delay_source
+    line = path[path.index("\nxdly"):path.index("\nvmid")]
+    body = decks.bit_source("ck", "strobe", strobe_bits, corner["vdd"]) + line
+    body += "xpins  clk_e clk_o vdd 0 clock_pins\n"
+    return decks.preamble(corner, title, channel=False) + pins + body + delay_source
 
 
 def code_source(codes, changes, stop, vdd, upper_changes=None):
@@ -134,7 +180,7 @@ def hold_periods(codes, occupancy):
     falling partner at each REACH node, at code 127, which loads every node
     most. A code is held until the partner has passed the last load that
     the next change switches, and the next code is set SETUP ahead of its
-    own edge.
+    own edge, or QUICK_SETUP ahead of it after a hold of one period.
     """
     occupancy = np.asarray(occupancy, dtype=float)
     if occupancy.shape != (len(REACH),) or not np.all(np.isfinite(occupancy)) \
@@ -145,6 +191,8 @@ def hold_periods(codes, occupancy):
         following = codes[k + 1] if k + 1 < len(codes) else None
         index = reach(code, following)
         hold = math.ceil((SETUP + occupancy[index] + CLEAR) / PERIOD - 1e-9)
+        if index == 0 and PERIOD - occupancy[index] - CLEAR >= QUICK_SETUP:
+            hold = 1
         if index == len(REACH) - 1 and following is not None:
             hold += SETTLE
         holds.append(hold)
@@ -156,7 +204,9 @@ def leads(codes, holds, occupancy):
     the line input.
 
     Each comes CLEAR after the edges ahead of it have left the line, as early
-    as they allow, which hold_periods keeps at SETUP or more.
+    as they allow, which hold_periods keeps at SETUP or more, or at
+    QUICK_SETUP or more after a hold of one period. The low bits lead by
+    the smaller of this and SETUP.
     """
     occupancy = np.asarray(occupancy, dtype=float)
     return np.array([holds[k] * PERIOD - occupancy[reach(codes[k], codes[k + 1])] - CLEAR
@@ -197,16 +247,31 @@ def edges_after_start(time, values, threshold, direction):
     return found[found > START]
 
 
-def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="all",
+def change_instants(entries, lead=None):
+    """Instants of each change of the low and of the upper bits, from the
+    entries of the measured edges they lead.
+
+    The upper bits lead by lead, SETUP where none is given, and the low
+    bits by the smaller of lead and SETUP.
+    """
+    entries = np.asarray(entries, dtype=float)
+    lead = np.full(len(entries), SETUP) if lead is None else np.asarray(lead, dtype=float)
+    if lead.shape != entries.shape or not np.all(np.isfinite(lead)) or np.any(lead <= 0):
+        raise ValueError("every change needs one positive lead")
+    return entries - np.minimum(lead, SETUP), entries - lead
+
+
+def path_run(corner, folder, codes, holds, entry, name, step, feed,
              tail=ANCHOR_TAIL, primer=None, lead=None, preamble=PREAMBLE):
     """Edges of the strobe path for each code, with the strobe running throughout.
 
-    feed is "dqs" (DQS through the channel), "ck" (CK into dqs_rx) or "line"
-    (CK straight into the delay line). The first code is held for the
+    feed is "dqs" (DQS through the channel) or "line" (CK straight into the
+    delay line). The first code is held for the
     preamble, where the n-th clock edge belongs to the n-th edge at the
     line input.
-    Each later code is set SETUP before its measured edge enters the line,
-    and its upper bits lead the edge by lead where given.
+    Each later code is set SETUP before its measured edge enters the line.
+    Where lead is given, the upper bits lead the edge by lead and the low
+    bits by the smaller of lead and SETUP.
     Each measured edge is then the clock edge nearest the previous code's
     delay, which a step far below one UI keeps unambiguous.
 
@@ -219,26 +284,27 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed="ck", loads="
     bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
     launches = START + 2 * UI + PERIOD * np.arange(periods)
     stop = START + len(bits) * UI
-    changes = launches[measured[1:]] + entry - SETUP
-    upper = changes if lead is None else launches[measured[1:]] + entry - np.asarray(lead, dtype=float)
+    changes, upper = change_instants(launches[measured[1:]] + entry, lead)
     if primer is None:
         source = code_source(codes, changes, stop, vdd, upper)
     else:
         first = launches[0] + entry - SETUP
         source = code_source([primer, *codes], [first, *changes], stop, vdd, [first, *upper])
-    title = "strobe path at fixed codes"
     if feed == "line":
-        deck = line_deck(corner, bits, source, title)
+        deck = line_deck(corner, bits, source, "delay line stepped through its codes")
+    elif feed == "dqs":
+        deck = path_deck(corner, bits, source, "strobe path from the DQS pads")
     else:
-        deck = path_deck(corner, bits, source, title, feed == "dqs", loads)
+        raise ValueError(f"feed must be 'dqs' or 'line', not {feed!r}")
     # the anchors save what they always have, which keeps their time points
     vectors = ["v(strobe)", "v(clk_e)", "v(clk_o)"]
     if feed == "line":
         vectors += [node for _, node, _ in REACH]
-    vectors = {"dqs": ["v(dqs_t)", "v(dqs_c)"], "ck": ["v(ck)"], "line": []}[feed] + vectors
+    vectors = {"dqs": ["v(dqs_t)", "v(dqs_c)"], "line": []}[feed] + vectors
     data = folder / f"{name}.txt"
+    # the log gives the run's time points and CPU seconds
     control = ["save " + " ".join(vectors), f"tran {picoseconds(step)} {stop:.4e}",
-               f"wrdata {data} " + " ".join(vectors)]
+               f"wrdata {data} " + " ".join(vectors), "rusage everything"]
     spice.run(deck + "\n" + spice.control(control, []) + "\n.end\n", folder, name)
     wave = waveform.read_wrdata(data, vectors)
     rows = path_rows(wave, vdd, codes, measured, launches, changes, name, upper)
@@ -264,8 +330,6 @@ def path_rows(wave, vdd, codes, measured, launches, changes, name, upper=None):
         raise spice.SimulationError(f"{name}: no line nodes to check the code changes against")
     if "v(dqs_t)" in wave:
         pad = wave["v(dqs_t)"] - wave["v(dqs_c)"]
-    elif "v(ck)" in wave:
-        pad = wave["v(ck)"] - vdd / 2
     else:
         pad = wave["v(strobe)"] - vdd / 2
 
@@ -378,13 +442,6 @@ def wave_edge_errors(wave, vdd):
 # Strobe table
 # ------------------------------------------------------------------------------
 
-def split_codes(holds, count):
-    """Consecutive runs of codes with about equal strobe periods in each."""
-    total = np.cumsum(holds)
-    bounds = [int(np.argmin(np.abs(total - total[-1] * part / count))) + 1 for part in range(1, count)]
-    return [group for group in np.split(np.arange(len(holds)), bounds) if len(group)]
-
-
 def assemble(anchor, sweep):
     """Table columns from the code-0 anchor and the swept change with code.
 
@@ -408,60 +465,59 @@ def assemble(anchor, sweep):
     return table
 
 
-def sweep(corner, folder, split=SPLIT, step=SWEEP_STEP):
+def feed_mismatch(anchor, first):
+    """Line input to clk_e at code 0, the DQS-fed anchor against the line-fed sweep."""
+    anchor, first = np.asarray(anchor, dtype=float), np.asarray(first, dtype=float)
+    if anchor[0] != 0 or first[0] != 0:
+        raise ValueError("the feeds must be compared at code 0")
+    mismatch = abs((first[1] - first[5]) - (anchor[1] - anchor[5]))
+    if not math.isfinite(mismatch):
+        raise ValueError("a feed has no line entry or clock edge")
+    return float(mismatch)
+
+
+def sweep(corner, folder, step=SWEEP_STEP):
     """The strobe table of one corner with the delay line's own figures.
 
-    DQS through the channel into the whole strobe path with all its loads
-    gives the delays at code 0. The change with the code is swept over every
-    code with CK straight into the line, and a pilot at code 127 sets how
-    long each code is held. A CK run through dqs_rx with every load
-    at code 0 checks that the two feeds meet.
+    DQS through the channel into the whole strobe path gives the delays at
+    code 0. The change with the code comes from one transient that steps CK
+    straight into the line through every code, and a pilot at code 127 sets
+    how long each code is held. The runs go one after another.
 
     Returns a dict: "table" (CODES, 5) as table() gives it, "mismatch" of
-    the two feeds (s), "line" (CODES, 2) from the line input's rising edge
-    to clk_e and from its falling edge to clk_o (s), and "edges", the clock
-    edges added or dropped over the sweep for clk_e and clk_o.
+    the two feeds at code 0 (s), "line" (CODES, 2) from the line input's
+    rising edge to clk_e and from its falling edge to clk_o (s), and
+    "edges", the clock edges added or dropped over the sweep for clk_e and
+    clk_o.
     """
     pilot = path_run(corner, folder, [CODES - 1], [ANCHOR_HOLD], 0.0, "strobe_pilot", PILOT_STEP,
                      "line", tail=SWEEP_TAIL)[0][0]
     entry, occupancy = pilot[5], pilot[6:]
-    groups = split_codes(hold_periods(np.arange(CODES), occupancy), split)
-    with ThreadPoolExecutor(len(groups) + 2) as pool:
-        # The differential crossings at the pads settle over about five periods
-        # after the strobe leaves its parked state, so the anchors measure a
-        # pair of a running strobe, as the lane's data sees it.
-        via_dqs = pool.submit(path_run, corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs",
-                              ANCHOR_STEP, "dqs", preamble=ANCHOR_PREAMBLE)
-        via_ck = pool.submit(path_run, corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_ck",
-                             ANCHOR_STEP, "ck", preamble=ANCHOR_PREAMBLE)
-        # Each run starts at code 127, so that every lower-bit load has been
-        # connected once before it is measured. A load never connected keeps
-        # the operating point's voltage on its gate, and the first connection
-        # then took up to 2 ps off the next rising edge.
-        # Each run after the first repeats the last code of the run before,
-        # so that every step between codes is taken with the strobe running
-        # and its edges are counted.
-        runs = []
-        for k, group in enumerate(groups):
-            codes = group if k == 0 else np.concatenate([[group[0] - 1], group])
-            holds = hold_periods(codes, occupancy)
-            runs.append(pool.submit(path_run, corner, folder, list(map(int, codes)), holds, entry,
-                                    f"strobe_{k}", step, "line", tail=SWEEP_TAIL,
-                                    primer=CODES - 1, lead=leads(codes, holds, occupancy)))
-        results = [run.result() for run in runs]
-        rows = np.concatenate([found if k == 0 else found[1:] for k, (found, _) in enumerate(results)])
-        edges = np.sum([errors for _, errors in results], axis=0)
-        via_dqs, via_ck = via_dqs.result()[0][0], via_ck.result()[0][0]
-    # both feeds, line input to slicer clock
-    mismatch = abs((via_ck[1] - via_ck[5]) - (via_dqs[1] - via_dqs[5]))
+
+    # The differential crossings at the pads settle over about five periods
+    # after the strobe leaves its parked state, so the anchor measures a
+    # pair of a running strobe, as the lane's data sees it.
+    anchor = path_run(corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs", ANCHOR_STEP, "dqs",
+                      preamble=ANCHOR_PREAMBLE)[0][0]
+
+    # The sweep starts at code 127, so that every lower-bit load has been
+    # connected once before it is measured. A load never connected keeps
+    # the operating point's voltage on its gate, and the first connection
+    # then took up to 2 ps off the next rising edge.
+    codes = np.arange(CODES)
+    holds = hold_periods(codes, occupancy)
+    rows, edges = path_run(corner, folder, list(map(int, codes)), holds, entry, "strobe_sweep", step,
+                           "line", tail=SWEEP_TAIL, primer=CODES - 1,
+                           lead=leads(codes, holds, occupancy))
+
     # with CK straight into the line, the pad columns start at the line input
-    return {"table": assemble(via_dqs, rows), "mismatch": float(mismatch),
+    return {"table": assemble(anchor, rows), "mismatch": feed_mismatch(anchor, rows[0]),
             "line": rows[:, 3:5].copy(), "edges": np.asarray(edges, dtype=int)}
 
 
-def table(corner, folder, split=SPLIT, step=SWEEP_STEP):
+def table(corner, folder, step=SWEEP_STEP):
     """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing."""
-    record = sweep(corner, folder, split, step)
+    record = sweep(corner, folder, step)
     return record["table"], record["mismatch"]
 
 
@@ -558,9 +614,9 @@ def delay_figures(line):
 
 def main():
     corner = spice.corner()
-    record = shared_sweep(corner)
     folder = Path(corner["dir"])
     folder.mkdir(parents=True, exist_ok=True)
+    record = check_record(sweep(corner, folder / "strobe"), "strobe sweep")
     np.savetxt(folder / "dqs_delay_table.txt",
                np.column_stack([np.arange(CODES), 1e12 * record["line"]]), fmt="%.4f",
                header="code, line input to clk_e rising and to clk_o rising (ps)")

@@ -33,12 +33,13 @@ def square(time, rises, falls, start_high=False):
 
 
 def path_wave(codes, holds, even=lambda code: 2.0 * NS + 10 * PS * code,
-              odd=lambda code: 2.2 * NS + 13 * PS * code, reach=(300 * PS, 550 * PS, 1.9 * NS)):
+              odd=lambda code: 2.2 * NS + 13 * PS * code, reach=(300 * PS, 550 * PS, 1.9 * NS),
+              lead=None):
     """A line fed straight from CK whose clock delays follow the code in force."""
     measured = strobe.measured_edges(holds)
     periods = int(measured[-1]) + int(holds[-1]) + strobe.ANCHOR_TAIL
     launches = START + 2 * UI + strobe.PERIOD * np.arange(periods)
-    changes = launches[measured[1:]] + ENTRY - strobe.SETUP
+    changes = strobe.change_instants(launches[measured[1:]] + ENTRY, lead)[0]
     time = axis(START + (2 + 2 * periods) * UI)
     rises, falls = launches + ENTRY, launches + UI + ENTRY
     held = [codes[int(np.searchsorted(changes, rise))] for rise in rises]
@@ -82,11 +83,20 @@ def test_measured_edges_step_by_each_hold():
 
 def test_hold_periods_wait_for_the_node_each_change_reaches():
     codes = [6, 7, 8, 15, 16]
-    occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
+    occupancy = np.array([1.0 * NS, 1.5 * NS, 2.6 * NS])
     # 6 to 7 reaches n5, 7 to 8 n11, 8 to 15 n5, 15 to 16 and the last code the output
     assert list(strobe.hold_periods(codes, occupancy)) == [2, 2, 2, 3 + strobe.SETTLE, 3]
     occupancy[0] = 1.7 * NS
     assert strobe.hold_periods(codes, occupancy)[0] == 3
+
+
+def test_hold_periods_take_one_period_where_n5_clears_early():
+    codes = [6, 7, 8, 15, 16]
+    # 1.25 - 0.92 - 0.075 ns leaves 255 ps of lead, 1.25 - 0.93 - 0.075 ns 245 ps
+    occupancy = np.array([0.92 * NS, 0.95 * NS, 0.96 * NS])
+    assert list(strobe.hold_periods(codes, occupancy)) == [1, 2, 1, 2 + strobe.SETTLE, 2]
+    occupancy[0] = 0.93 * NS
+    assert list(strobe.hold_periods(codes, occupancy)) == [2, 2, 2, 2 + strobe.SETTLE, 2]
 
 
 def test_hold_periods_refuse_bad_occupancy():
@@ -102,14 +112,30 @@ def test_leads_start_each_change_as_early_as_allowed():
     codes = [6, 7, 8, 16]
     occupancy = np.array([0.9 * NS, 1.5 * NS, 2.6 * NS])
     holds = strobe.hold_periods(codes, occupancy)
-    assert list(holds) == [2, 2, 3 + strobe.SETTLE, 3]
+    assert list(holds) == [1, 2, 3 + strobe.SETTLE, 3]
     lead = strobe.leads(codes, holds, occupancy)
-    assert lead == pytest.approx([2.5 * NS - 0.9 * NS - strobe.CLEAR,
+    assert lead == pytest.approx([1.25 * NS - 0.9 * NS - strobe.CLEAR,
                                   2.5 * NS - 1.5 * NS - strobe.CLEAR,
                                   5.0 * NS - 2.6 * NS - strobe.CLEAR])
-    assert np.all(lead >= strobe.SETUP)
+    assert lead[0] >= strobe.QUICK_SETUP
+    assert np.all(lead[1:] >= strobe.SETUP)
     # the upper bits settle for SETTLE more periods than the low bits
     assert lead[2] >= strobe.SETUP + strobe.SETTLE * strobe.PERIOD
+
+
+def test_change_instants_cap_the_low_bits_at_setup():
+    entries = np.array([3.0, 6.0, 9.0]) * NS
+    lead = np.array([275 * PS, 1.5 * NS, 2.3 * NS])
+    low, upper = strobe.change_instants(entries, lead)
+    assert low == pytest.approx(entries - [275 * PS, strobe.SETUP, strobe.SETUP])
+    assert upper == pytest.approx(entries - lead)
+    low, upper = strobe.change_instants(entries)
+    assert low == pytest.approx(entries - strobe.SETUP)
+    assert upper == pytest.approx(low)
+    with pytest.raises(ValueError):
+        strobe.change_instants(entries, lead[:2])
+    with pytest.raises(ValueError):
+        strobe.change_instants(entries, [275 * PS, np.nan, 1 * NS])
 
 
 def test_check_schedule_catches_a_late_and_an_early_change():
@@ -150,6 +176,22 @@ def test_path_rows_known_delays():
         assert row[4] == pytest.approx(2.2 * NS + 13 * PS * code, abs=0.1 * PS)
         assert row[5] == pytest.approx(ENTRY, abs=0.1 * PS)
         assert row[6:] == pytest.approx([UI + 300 * PS, UI + 550 * PS, UI + 1.9 * NS], abs=0.1 * PS)
+
+
+def test_path_rows_known_delays_one_period_a_code():
+    codes = [0, 1, 2, 3, 4]
+    holds = [1, 1, 1, 1, 2]
+    # the falling partner leaves n5 925 ps after its rising edge, 50 ps before the change
+    wave, measured, launches, changes = path_wave(codes, holds, lead=[275 * PS] * 4)
+    rows = strobe.path_rows(wave, VDD, codes, measured, launches, changes, "quick")
+    assert list(np.diff(measured)) == [1, 1, 1, 1]
+    assert rows[:, 1] == pytest.approx([ENTRY + 2.0 * NS + 10 * PS * code for code in codes],
+                                       abs=0.1 * PS)
+    assert rows[:, 2] == pytest.approx([ENTRY + 2.2 * NS + 13 * PS * code for code in codes],
+                                       abs=0.1 * PS)
+    wave, measured, launches, changes = path_wave(codes, holds, lead=[375 * PS] * 4)
+    with pytest.raises(SimulationError, match="before the edges"):
+        strobe.path_rows(wave, VDD, codes, measured, launches, changes, "early")
 
 
 def test_path_rows_pair_each_edge_with_the_pulse_that_caused_it():
@@ -264,12 +306,88 @@ def test_assemble_refuses_garbled_rows():
         strobe.assemble([3] + anchor[1:], rows)
 
 
-def test_split_codes_balances_periods():
-    holds = np.array([1] * 96 + [4] * 32)
-    groups = strobe.split_codes(holds, 4)
-    assert np.array_equal(np.concatenate(groups), np.arange(128))
-    sums = [holds[group].sum() for group in groups]
-    assert max(sums) - min(sums) <= 4
+def test_feed_mismatch_compares_line_entry_to_clk_e():
+    anchor = [0, 5.5 * NS, 5.6 * NS, 3.7 * NS, 3.75 * NS, 3.4 * NS]
+    first = [0, 2.3004 * NS, 2.9 * NS, 2.2 * NS, 2.8 * NS, 0.1 * NS]
+    # 2.1 ns through the anchor's line and clk_gen, 2.2004 ns through the sweep's
+    assert strobe.feed_mismatch(anchor, first) == pytest.approx(0.1 * NS + 0.4 * PS, abs=1e-16)
+    assert strobe.feed_mismatch(first, anchor) == pytest.approx(0.1 * NS + 0.4 * PS, abs=1e-16)
+    with pytest.raises(ValueError):
+        strobe.feed_mismatch(anchor, [1] + first[1:])
+    with pytest.raises(ValueError):
+        strobe.feed_mismatch(anchor, first[:5] + [np.nan])
+
+
+# ------------------------------------------------------------------------------
+# Clock pin loads
+# ------------------------------------------------------------------------------
+
+PIN_CELLS = """
+.subckt arm clk in out vdd vss
+xtail out clk vss vss sky130_fd_pr__nfet_01v8 w={wt} l=0.15
+xpre out clk vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15
+xin out in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15
+.ends arm
+.subckt slicer_quad din clk_e clk_o vdd vss
+xa0 clk_e din oa vdd vss arm wt=3
+xa1 clk_o din ob vdd vss arm wt=5
+.ends slicer_quad
+.subckt deser d clk clk_n q vdd vss
+xn q clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp q clk_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+xd q d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+cw clk vss 3f
+.ends deser
+"""
+
+
+def pin_devices(text):
+    """(gate, model, width, count) of each device line, and the pin wires."""
+    devices, wires = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if line.startswith("xpin"):
+            given = dict(word.split("=") for word in words[6:])
+            devices.append((words[2], words[5].split("__")[1], float(given["w"]),
+                            int(given.get("m", 1))))
+            assert words[1] == words[3] == words[4] == ("vdd" if "pfet" in words[5] else "vss")
+        elif line.startswith("cpin"):
+            wires.append((words[1], words[3], line.count("m=2")))
+    return sorted(devices), sorted(wires)
+
+
+def test_clock_pins_known_gates():
+    devices, wires = pin_devices(strobe.clock_pins(PIN_CELLS))
+    # the even deser has clk on clk_e, the odd one on clk_o
+    assert devices == sorted([("clk_e", "nfet_01v8", 3.0, 1), ("clk_e", "pfet_01v8", 1.2, 1),
+                              ("clk_o", "nfet_01v8", 5.0, 1), ("clk_o", "pfet_01v8", 1.2, 1),
+                              ("clk_e", "nfet_01v8", 0.42, 1), ("clk_o", "pfet_01v8", 0.84, 1),
+                              ("clk_o", "nfet_01v8", 0.42, 1), ("clk_e", "pfet_01v8", 0.84, 1)])
+    assert wires == [("clk_e", "3f", 0), ("clk_o", "3f", 0)]
+    devices, wires = pin_devices(strobe.clock_pins(PIN_CELLS, with_quad=False))
+    assert ("clk_o", "nfet_01v8", 5.0, 1) not in devices and len(devices) == 4
+
+
+def test_clock_pins_merge_equal_gates():
+    doubled = PIN_CELLS.replace("xa1 clk_o din ob vdd vss arm wt=5",
+                                "xa1 clk_e din ob vdd vss arm wt=3")
+    devices, _ = pin_devices(strobe.clock_pins(doubled))
+    assert ("clk_e", "nfet_01v8", 3.0, 2) in devices
+    assert ("clk_e", "pfet_01v8", 1.2, 2) in devices
+
+
+def test_clock_pins_refuse_a_missing_or_garbled_cell():
+    with pytest.raises(ValueError, match="deser"):
+        strobe.clock_pins(PIN_CELLS.split(".subckt deser")[0])
+    with pytest.raises(ValueError):
+        strobe.clock_pins(PIN_CELLS.replace("cw clk vss 3f", "rw clk vss 3k"))
+    with pytest.raises(ValueError):
+        strobe.clock_pins(PIN_CELLS.replace("w={wt}", "w={width}"))
+
+
+def test_path_run_refuses_an_unknown_feed(tmp_path):
+    with pytest.raises(ValueError, match="feed"):
+        strobe.path_run({"vdd": VDD}, tmp_path, [0], [4], 0.0, "run", 5 * PS, "ck")
 
 
 # ------------------------------------------------------------------------------
@@ -469,16 +587,38 @@ def test_pulse_waves_refuse_short_or_garbled_input():
         strobe.pulse_waves(time, pad[:-3])
 
 
-def test_main_prints_the_figures_of_the_shared_sweep(tmp_path, monkeypatch, capsys):
+def test_main_prints_the_figures_of_its_own_sweep(tmp_path, monkeypatch, capsys):
     corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80"}
     record = known_record()
     record["edges"] = np.array([1, 2])
+    folders = []
+
+    def own(corner, folder):
+        folders.append(folder)
+        return record
+
+    def shared(*args, **kwargs):
+        raise AssertionError("the bench read a shared sweep")
+
     monkeypatch.setattr(strobe.spice, "corner", lambda: corner)
-    monkeypatch.setattr(strobe, "shared_sweep", lambda corner: record)
+    monkeypatch.setattr(strobe, "sweep", own)
+    monkeypatch.setattr(strobe, "shared_sweep", shared)
+    monkeypatch.setattr(strobe.spice, "shared_record", shared)
     assert strobe.main() == 0
+    assert folders == [corner["dir"] / "strobe"]
     printed = strobe.spice.printed_figures(capsys.readouterr().out)
     assert printed["range_ps"] == pytest.approx(1285.0)
     assert printed["min_step_ps"] == pytest.approx(3.0)
     assert printed["edge_errors"] == 3
     table = np.loadtxt(corner["dir"] / "dqs_delay_table.txt")
     assert table[127] == pytest.approx([127, 2000 + 1270 + 15, 2050 + 1524 - 9])
+
+
+def test_main_fails_on_a_garbled_sweep(tmp_path, monkeypatch):
+    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "ss_125C_1v71", "name": "ss_125C_1v71"}
+    record = known_record()
+    record["line"] = record["line"][:100]
+    monkeypatch.setattr(strobe.spice, "corner", lambda: corner)
+    monkeypatch.setattr(strobe, "sweep", lambda corner, folder: record)
+    with pytest.raises(SimulationError, match="line"):
+        strobe.main()
