@@ -25,6 +25,7 @@ QUICK_SETUP = 250e-12       # shortest such lead for a code held one period
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
 SETTLE = 1                  # extra strobe periods ahead of a change of the upper bits
 CODE_EDGE = 50e-12
+MISMATCH_LIMIT = 100e-12
 PILOT_STEP = 10e-12
 ANCHOR_HOLD = 4
 ANCHOR_TAIL = 2
@@ -69,9 +70,9 @@ REACH = (
 CLOCKS = ("clk_e", "clk_o")
 
 
-def clock_pins(text, with_quad=True):
+def clock_pins(text):
     """Subcircuit clock_pins: the kit transistors whose gates sit on clk_e or
-    clk_o in both deser and, with_quad, in the quad, with their pin wires.
+    clk_o in the quad and both deser, with the deser pin wires.
 
     Equal gates on one clock become one multiplied device, and each channel
     is tied to its rail.
@@ -82,8 +83,7 @@ def clock_pins(text, with_quad=True):
         raise ValueError(f"no subcircuit {', '.join(missing)} for the clock pins")
     loads = []
     try:
-        if with_quad:
-            quad.pin_loads(cells, "slicer_quad", {clock: clock for clock in CLOCKS}, {}, CLOCKS, loads)
+        quad.pin_loads(cells, "slicer_quad", {clock: clock for clock in CLOCKS}, {}, CLOCKS, loads)
         # the odd deser takes the two clocks the other way round
         for clock, inverse in (CLOCKS, CLOCKS[::-1]):
             quad.pin_loads(cells, "deser", {"clk": clock, "clk_n": inverse}, {}, CLOCKS, loads)
@@ -110,19 +110,22 @@ def clock_pins(text, with_quad=True):
 
 def path_deck(corner, strobe_bits, delay_source, title):
     """DQS through the channel into the whole strobe path, loaded by the quad
-    and the deser clock pins."""
-    pins = clock_pins(Path(corner["netlist"]).read_text(), with_quad=False)
+    and both deser.
+
+    With the deser clock pins in place of both deser, the clocks came out
+    3.6 to 3.9 ps late at typical, so the anchor keeps the whole deser.
+    """
     body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
-    body += decks.strobe_path("0", "0", "quad") + "xpins  clk_e clk_o vdd 0 clock_pins\n"
-    return decks.preamble(corner, title) + pins + body + delay_source
+    body += decks.strobe_path("0", "0", "all")
+    return decks.preamble(corner, title) + body + delay_source
 
 
 def line_deck(corner, strobe_bits, delay_source, title):
     """CK straight into the delay line, with clk_gen and the clock pins of the
     quad and both deser as its load.
 
-    The receiver ahead of the line and the rest of the quad add the same
-    delay at every code, and the anchor run holds both.
+    The receiver ahead of the line and the loads behind the clock pins add
+    the same delay at every code, and the anchor run holds them.
     """
     pins = clock_pins(Path(corner["netlist"]).read_text())
     path = decks.strobe_path("0", "0", "quad")
@@ -466,13 +469,21 @@ def assemble(anchor, sweep):
 
 
 def feed_mismatch(anchor, first):
-    """Line input to clk_e at code 0, the DQS-fed anchor against the line-fed sweep."""
+    """Line input to clk_e at code 0, the DQS-fed anchor against the line-fed sweep.
+
+    The two differ by the load that the clock pins leave out, which the
+    table takes from the anchor. A difference near a UI is an edge paired
+    with the wrong clock edge, and fails.
+    """
     anchor, first = np.asarray(anchor, dtype=float), np.asarray(first, dtype=float)
     if anchor[0] != 0 or first[0] != 0:
         raise ValueError("the feeds must be compared at code 0")
     mismatch = abs((first[1] - first[5]) - (anchor[1] - anchor[5]))
     if not math.isfinite(mismatch):
         raise ValueError("a feed has no line entry or clock edge")
+    if mismatch > MISMATCH_LIMIT:
+        raise spice.SimulationError(f"the sweep and the anchor are {mismatch * 1e12:.1f} ps apart "
+                                    "at code 0")
     return float(mismatch)
 
 

@@ -308,12 +308,18 @@ def test_assemble_refuses_garbled_rows():
 
 def test_feed_mismatch_compares_line_entry_to_clk_e():
     anchor = [0, 5.5 * NS, 5.6 * NS, 3.7 * NS, 3.75 * NS, 3.4 * NS]
-    first = [0, 2.3004 * NS, 2.9 * NS, 2.2 * NS, 2.8 * NS, 0.1 * NS]
-    # 2.1 ns through the anchor's line and clk_gen, 2.2004 ns through the sweep's
-    assert strobe.feed_mismatch(anchor, first) == pytest.approx(0.1 * NS + 0.4 * PS, abs=1e-16)
-    assert strobe.feed_mismatch(first, anchor) == pytest.approx(0.1 * NS + 0.4 * PS, abs=1e-16)
+    first = [0, 2.1704 * NS, 2.9 * NS, 2.2 * NS, 2.8 * NS, 0.1 * NS]
+    # 2.1 ns through the anchor's line and clk_gen, 2.0704 ns through the sweep's
+    assert strobe.feed_mismatch(anchor, first) == pytest.approx(29.6 * PS, abs=1e-16)
+    assert strobe.feed_mismatch(first, anchor) == pytest.approx(29.6 * PS, abs=1e-16)
     with pytest.raises(ValueError):
         strobe.feed_mismatch(anchor, [1] + first[1:])
+    # clk_e paired with the edge one UI later
+    late = first[:1] + [first[1] + UI] + first[2:]
+    with pytest.raises(SimulationError, match="apart"):
+        strobe.feed_mismatch(anchor, late)
+    with pytest.raises(SimulationError, match="apart"):
+        strobe.feed_mismatch(late, anchor)
     with pytest.raises(ValueError):
         strobe.feed_mismatch(anchor, first[:5] + [np.nan])
 
@@ -364,8 +370,6 @@ def test_clock_pins_known_gates():
                               ("clk_e", "nfet_01v8", 0.42, 1), ("clk_o", "pfet_01v8", 0.84, 1),
                               ("clk_o", "nfet_01v8", 0.42, 1), ("clk_e", "pfet_01v8", 0.84, 1)])
     assert wires == [("clk_e", "3f", 0), ("clk_o", "3f", 0)]
-    devices, wires = pin_devices(strobe.clock_pins(PIN_CELLS, with_quad=False))
-    assert ("clk_o", "nfet_01v8", 5.0, 1) not in devices and len(devices) == 4
 
 
 def test_clock_pins_merge_equal_gates():
