@@ -4,6 +4,7 @@
 
 import math
 import pickle
+import re
 import sys
 from pathlib import Path
 
@@ -108,16 +109,82 @@ def clock_pins(text):
     return "\n".join([*lines, ".ends clock_pins", ""])
 
 
+def driven_ports(cells, name):
+    """Ports of a cell that reach a transistor's drain or source inside it."""
+    ports, _, body = cells[name]
+    found = set()
+    for words in body:
+        if not words[0].lower().startswith("x"):
+            continue
+        terms = [word for word in words[1:] if "=" not in word]
+        model, terms = terms[-1], terms[:-1]
+        if model in cells:
+            inner = driven_ports(cells, model)
+            found |= {net for port, net in zip(cells[model][0], terms) if port in inner}
+        elif model.startswith("sky130_fd_pr__") and "fet" in model:
+            found |= {terms[0], terms[2]}
+    return [port for port in ports if port in found and port not in ("vdd", "vss")]
+
+
+def clocked_deser(text):
+    """Subcircuit deser_clocked: the deser cut to its cells on clk and clk_n
+    and the cells that feed their inputs, with the wires on those nets.
+
+    Its ports are the deser's. Every flop on the clock pins keeps the stacked
+    devices and node states behind its clock gates.
+    """
+    cells = quad.cell_statements(text)
+    if "deser" not in cells:
+        raise ValueError("no subcircuit deser to cut")
+    ports, _, body = cells["deser"]
+    instances, wires = {}, []
+    for words in body:
+        if words[0].lower().startswith("x"):
+            terms = [word for word in words[1:] if "=" not in word]
+            if terms[-1] not in cells:
+                raise ValueError(f"deser: {words[0]} is not a cell instance")
+            driven = set(driven_ports(cells, terms[-1]))
+            pins = dict(zip(cells[terms[-1]][0], terms[:-1]))
+            instances[words[0]] = (words, {net for port, net in pins.items() if port in driven},
+                                   {net for port, net in pins.items() if port not in driven})
+        elif words[0].lower().startswith("c"):
+            wires.append(words)
+        else:
+            raise ValueError(f"deser: unexpected element {words[0]}")
+    drivers = {net: name for name, (_, outputs, _) in instances.items() for net in outputs}
+
+    # cells on the clock pins, then whatever drives their inputs inside the deser
+    kept = [name for name, (_, _, inputs) in instances.items() if inputs & {"clk", "clk_n"}]
+    if not kept:
+        raise ValueError("deser: no cell on clk or clk_n")
+    for name in kept:
+        for net in sorted(instances[name][2] - {"vdd", "vss", *ports}):
+            if net not in drivers:
+                raise ValueError(f"deser: nothing drives {net}")
+            if drivers[net] not in kept:
+                kept.append(drivers[net])
+    nets = set().union(*(instances[name][1] | instances[name][2] for name in kept))
+    lines = [".subckt deser_clocked " + " ".join(ports)]
+    lines += [" ".join(instances[name][0]) for name in instances if name in kept]
+    lines += [" ".join(words) for words in wires if words[1] in nets]
+    return "\n".join([*lines, ".ends deser_clocked", ""])
+
+
 def path_deck(corner, strobe_bits, delay_source, title):
     """DQS through the channel into the whole strobe path, loaded by the quad
-    and both deser.
+    and both deser cut to their clocked cells.
 
     With the deser clock pins in place of both deser, the clocks came out
-    3.6 to 3.9 ps late at typical, so the anchor keeps the whole deser.
+    3.6 to 3.9 ps late at typical, because a clock gate in a stack loads
+    its pin less than a gate tied to the rails.
     """
-    body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits)
-    body += decks.strobe_path("0", "0", "all")
-    return decks.preamble(corner, title) + body + delay_source
+    cut = clocked_deser(Path(corner["netlist"]).read_text())
+    path, count = re.subn(r" deser$", " deser_clocked", decks.strobe_path("0", "0", "all"),
+                          flags=re.MULTILINE)
+    if count != 2:
+        raise ValueError(f"the strobe path holds {count} deser, not 2")
+    body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits) + path
+    return decks.preamble(corner, title) + cut + body + delay_source
 
 
 def line_deck(corner, strobe_bits, delay_source, title):

@@ -389,6 +389,60 @@ def test_clock_pins_refuse_a_missing_or_garbled_cell():
         strobe.clock_pins(PIN_CELLS.replace("w={wt}", "w={width}"))
 
 
+DESER_CELLS = """
+.subckt inv in out vdd vss
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends inv
+.subckt flop d q clock vdd vss
+xi m d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xc q clock m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xo q m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15
+.ends flop
+.subckt deser d clk clk_n q vdd vss
+xlate clk late vdd vss inv
+xret d retimed late vdd vss flop
+xshift retimed shifted clk_n vdd vss flop
+xdiv half_bar half clk vdd vss flop
+xhalfb half half_bar vdd vss inv
+xquart quarter_bar quarter half vdd vss flop
+xquartb quarter quarter_bar vdd vss inv
+xword shifted q quarter vdd vss flop
+cwclk clk vss 3f
+cwret retimed vss 1f
+cwq q vss 2f
+.ends deser
+"""
+
+
+def test_driven_ports_are_drains_and_sources():
+    cells = strobe.quad.cell_statements(DESER_CELLS)
+    assert strobe.driven_ports(cells, "inv") == ["out"]
+    assert strobe.driven_ports(cells, "flop") == ["q"]
+    assert strobe.driven_ports(cells, "deser") == ["q"]
+
+
+def test_clocked_deser_keeps_the_clocked_cells_and_their_feeds():
+    text = strobe.clocked_deser(DESER_CELLS)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt deser_clocked d clk clk_n q vdd vss"
+    # xshift feeds on xret, which xlate clocks; xdiv feeds on xhalfb
+    assert sorted(line.split()[0] for line in lines[1:-1]) == \
+        ["cwclk", "cwret", "xdiv", "xhalfb", "xlate", "xret", "xshift"]
+    assert "xret d retimed late vdd vss flop" in lines
+
+
+def test_clocked_deser_refuses_a_missing_or_undriven_cell():
+    with pytest.raises(ValueError, match="no subcircuit"):
+        strobe.clocked_deser(DESER_CELLS.split(".subckt deser")[0])
+    with pytest.raises(ValueError, match="nothing drives"):
+        strobe.clocked_deser(DESER_CELLS.replace("xhalfb half half_bar", "xhalfb half spare"))
+    with pytest.raises(ValueError, match="unexpected"):
+        strobe.clocked_deser(DESER_CELLS.replace("cwq q vss 2f", "rwq q vss 2k"))
+    with pytest.raises(ValueError, match="no cell on clk"):
+        strobe.clocked_deser(DESER_CELLS.replace(" clk_n ", " clock_n ").replace(" clk ", " clock "))
+
+
 def test_path_run_refuses_an_unknown_feed(tmp_path):
     with pytest.raises(ValueError, match="feed"):
         strobe.path_run({"vdd": VDD}, tmp_path, [0], [4], 0.0, "run", 5 * PS, "ck")
