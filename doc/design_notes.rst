@@ -1429,3 +1429,140 @@ The planted LMS sign fault raised the logic bench's failures from 2 to
 misses of note 43 already fail the row that the fault is aimed at. It
 stands in pending until the misses are mended or the fault is aimed at a
 row that passes without it.
+
+55. Strobe sweep in one transient
+=================================
+
+The strobe table and the delay line's figures come from three ngspice runs
+made one after another: a pilot, one anchor and one sweep. The sweep feeds
+CK through 50 ohm straight into dqs_delay and steps the code through all
+128 codes in one transient, from a primer at code 127 as before. Its load
+is clk_gen with the clock pins of the quad and both deser, that is the kit
+transistors whose gates sit on clk_e or clk_o, each with its channel tied
+to its rail, and the deser's pin wires. The pilot runs the same deck at
+code 127. The anchor drives DQS through the channel and dqs_rx into the
+whole strobe path at code 0 and times the eighth pair, with the quad and
+both deser cut to their clocked cells as the load. The cut keeps every
+deser cell on clk or clk_n and the cells that feed their inputs inside the
+deser (the late chains, the retiming flop, the shift register and the
+first divider with its inverter). The anchor fed by CK through dqs_rx is
+no longer run. The dqs_delay bench makes this sweep itself and reads no
+record of another bench.
+
+A change of bits 0 to 2 only switches loads at n1 to n5. Where the falling
+partner of a measured pair leaves n5 early enough for the change to come
+CLEAR after it and still lead the next measured rising edge by 250 ps or
+more, that code is held for one strobe period. The lead is then 258 ps at
+typical and 320 ps at fast, and 112 of the 128 codes are held one period
+at both corners. At slow it would be 174 ps, close to the 150 ps that note
+35 found too short for the bit drivers, so slow keeps two periods a code.
+Every other change keeps the schedule of note 35, and the schedule check,
+the count of edges added or dropped over every step and the anchor on the
+eighth pair are unchanged. The feed mismatch now compares the line input
+to clk_e at code 0 in the sweep and in the anchor. Their loads differ on
+purpose, so it no longer checks the feeds. It is kept in the record and
+fails above 100 ps, which is an edge paired with the wrong clock edge. It
+was 9.30 ps at typical.
+
+The cost of the sweep as it stood was counted at typical on 21 December
+2026 from the corner files of a `signoff sim` run of dqs_delay, with the
+previous strobe.py run from a script with a pool of one thread, so that one
+ngspice ran at a time. Time points are the rows of each run's wrdata file,
+and CPU seconds were read from /proc for each ngspice process. The new runs
+are those of `signoff sim signoff/readeq.toml dqs_delay --corner
+tt_25C_1v80` on the same day, whose logs give their time points and CPU
+seconds (`rusage`). Kit devices are counted in the flattened deck. Other
+simulations shared the 8-core machine throughout, and the same sweep deck
+took from 373 to 505 s in three runs, so CPU times are stated to about
+30 %. Two figures in a cell are the least and the most of those runs.
+
+=======================================  ===========  ===========  ========  ===========
+Run at typical                           Kit devices  Time points  CPU (s)   ms a point
+=======================================  ===========  ===========  ========  ===========
+Pilot, line with quad, 10 ps             566          1186         28
+Anchor from DQS, quad and both deser     1451         3864         235       60.8
+Anchor from CK, quad and both deser      1403         3864         198       51.2
+Four line runs with quad                 566          82774        993       12.0
+Pilot, line with clock pins, 10 ps       468          1186         16, 18
+Anchor from DQS, quad and cut deser      947          3864         143, 156  37.0, 40.4
+One sweep with clock pins                468          45864        373, 505  8.1, 11.0
+=======================================  ===========  ===========  ========  ===========
+
+The whole deser made the anchors cost four to five times a line point. It
+holds half their devices, and its dividers have no reset, so the operating
+point alone took 20 s. Each run also spends 4 to 29 s reading and expanding
+its deck before the first time point. The sweep's points now fall from
+82774 to 45864 at typical and fast, and its devices from 566 to 468.
+
+With only the deser clock pins in place of both deser, the anchor put
+clk_e and clk_o 3.62 and 3.91 ps late at typical, because a clock gate in
+a stack loads its pin less than a gate tied to the rails. That anchor
+(71 s) was not taken. The cut deser was run against the whole deser at
+typical and slow, and the table below gives the anchor's delays from the
+launch and from the pad crossing at code 0.
+
+=====================  =====================  =====================  ========  ========
+Anchor at code 0       clk_e, clk_o from      clk_e, clk_o from      CPU (s)   CPU (s)
+                       launch (ps)            pads (ps)              whole     cut
+=====================  =====================  =====================  ========  ========
+tt, whole deser        4306.46, 4305.73       2474.05, 2473.38       200
+tt, cut deser          4306.51, 4305.74       2474.10, 2473.39                 156
+ss, whole deser        5227.93, 5222.42       3322.15, 3316.59       235
+ss, cut deser          5227.91, 5222.41       3322.18, 3316.63                 130
+=====================  =====================  =====================  ========  ========
+
+The previous sweep at typical is the A of the A/B below, and the B is the
+last signoff sim run of the bench at typical, with the cut deser. Every
+entry of the strobe table is within 0.24 ps (clk_e, code 68) and 0.12 ps
+(clk_o, code 22) of the previous one in all four columns, and within
+0.05 ps at code 0. An earlier run with the whole deser in the anchor, whose
+deck is that of the previous sweep, gave the same code 0 and differences
+of 0.29 and 0.11 ps elsewhere. The line's own delays are 14.9 to 15.0 ps
+shorter with the clock pins than with the quad, and their change with the
+code agrees within 0.29 and 0.11 ps.
+
+==========================  ============  ============
+Figure at typical           Previous      New
+==========================  ============  ============
+range_ps                    1481.377      1481.374
+max_step_ps                 13.563        13.570
+min_step_ps                 7.799         7.805
+step_typ_ps                 11.664        11.664
+dcd_ps                      5.302         5.165
+edge_errors                 0             0
+CPU (min)                   24.2          11.1
+==========================  ============  ============
+
+dcd_ps moved by 0.14 ps with the lighter clock load, within the table's
+1 ps (note 26). The bench was then run once at slow and at fast with
+`signoff sim signoff/readeq.toml dqs_delay --corner NAME` on 21 December
+2026. The slow run had the whole deser in its anchor, and its CPU time with
+the cut deser is the run's less 235 s and plus 130 s. Every row of the
+bench is met, and the figures equal those of note 49 within 0.03 ps, apart
+from dcd_ps.
+
+==========================  =========  ============  ============  ============
+Figure                      Limit      tt_25C_1v80   ss_125C_1v71  ff_n40C_1v89
+==========================  =========  ============  ============  ============
+range_ps                    625, 1015  1481.4        1933.5        1150.0
+max_step_ps                 25         13.57         21.40         11.11
+min_step_ps                 0          7.80          13.16         2.20
+dcd_ps                                 5.16          6.73          9.55
+edge_errors                 0          0             0             0
+Strobe periods swept                   170           290           170
+Bench CPU (min)                        11.1          16.1          11.8
+==========================  =========  ============  ============  ============
+
+The bench costs about 39 CPU-minutes for the three corners against about
+75 before, and against a budget of 10 (the architecture, section 7). The
+sweep holds about three quarters of it, at 8 to 12 ms a point on 468
+devices. The remaining levers are the time step, which note 26 found to
+move the change from code 0 by 1.5 ps over 15 codes at 10 ps, and the two
+periods a code at slow. Neither was taken.
+
+The pulse responses (the channel into the pad, the ODT, vref_gen and the
+quad, 319 kit devices) took 68 CPU-seconds at typical for 66 ns at 5 ps,
+run from a script with the corner files above and vref_gen added on 21
+December 2026. They were not cut, because the deck is already small next
+to the sweep, and the quad's input pins would give its even half, parked
+in precharge, a full inversion layer that it does not have.

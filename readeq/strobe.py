@@ -20,7 +20,7 @@ PERIOD = 2 * UI
 # ------------------------------------------------------------------------------
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
-ANCHOR_PREAMBLE = 8         # the same for the anchors, past the pads' start-up
+ANCHOR_PREAMBLE = 8         # the same for the anchor, past the pads' start-up
 SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
 QUICK_SETUP = 250e-12       # shortest such lead for a code held one period
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
@@ -366,7 +366,7 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
         deck = path_deck(corner, bits, source, "strobe path from the DQS pads")
     else:
         raise ValueError(f"feed must be 'dqs' or 'line', not {feed!r}")
-    # the anchors save what they always have, which keeps their time points
+    # the anchor saves what it always has, which keeps its time points
     vectors = ["v(strobe)", "v(clk_e)", "v(clk_o)"]
     if feed == "line":
         vectors += [node for _, node, _ in REACH]
