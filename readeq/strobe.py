@@ -336,9 +336,8 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
     """Edges of the strobe path for each code, with the strobe running throughout.
 
     feed is "dqs" (DQS through the channel) or "line" (CK straight into the
-    delay line). The first code is held for the
-    preamble, where the n-th clock edge belongs to the n-th edge at the
-    line input.
+    delay line). The first code is held for the preamble, where the n-th
+    clock edge belongs to the n-th edge at the line input.
     Each later code is set SETUP before its measured edge enters the line.
     Where lead is given, the upper bits lead the edge by lead and the low
     bits by the smaller of lead and SETUP.
