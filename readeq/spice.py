@@ -4,7 +4,6 @@
 
 import fcntl
 import os
-import pickle
 import re
 import resource
 import subprocess
@@ -268,67 +267,3 @@ def printed_figures(text):
             except ValueError:
                 pass
     return values
-
-
-# ------------------------------------------------------------------------------
-# Circuits behind a shared measurement
-# ------------------------------------------------------------------------------
-
-def subcircuits(netlist):
-    """Each .subckt of a netlist file, by name, as its whitespace-normalised text."""
-    found, name, body = {}, None, []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            if name is not None:
-                raise SimulationError(f"{netlist}: .subckt {words[1]} inside {name}")
-            name, body = words[1], []
-        if name is not None:
-            body.append(" ".join(words))
-        if keyword == ".ends":
-            if name is None:
-                raise SimulationError(f"{netlist}: .ends outside a subcircuit")
-            found[name] = "\n".join(body)
-            name = None
-    if name is not None:
-        raise SimulationError(f"{netlist}: .subckt {name} has no .ends")
-    if not found:
-        raise SimulationError(f"{netlist}: no subcircuit")
-    return found
-
-
-def same_circuit(kept, netlist, what):
-    """Raise unless every subcircuit that both netlists hold is the same in both.
-
-    A bench that reads a measurement another bench of the run made checks
-    its own netlist against the one the measurement was made on.
-    """
-    own = subcircuits(netlist)
-    shared = set(own) & set(kept)
-    differ = sorted(name for name in shared if own[name] != kept[name])
-    if not shared or differ:
-        raise SimulationError(f"{what} was measured on other cells ({', '.join(differ) or 'none shared'})")
-
-
-def shared_record(folder, name, make, load):
-    """A record made once for all benches of a run that ask for it, and the loaded copy.
-
-    The first bench to take the lock runs make() and keeps what it returns
-    in folder/name; every bench, that one too, gets load(path). A record
-    that is there but unreadable fails, and is never made over.
-    """
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / name
-    with open(folder / f"{name}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not path.exists():
-            record = make()
-            partial = path.with_suffix(".partial")
-            with open(partial, "wb") as out:
-                pickle.dump(record, out)
-            os.replace(partial, path)
-        return load(path)

@@ -3,7 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import math
-import pickle
 import re
 import sys
 from pathlib import Path
@@ -594,21 +593,13 @@ def sweep(corner, folder, step=SWEEP_STEP):
 
 def table(corner, folder, step=SWEEP_STEP):
     """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing."""
-    record = sweep(corner, folder, step)
+    record = check_record(sweep(corner, folder, step), "strobe sweep")
     return record["table"], record["mismatch"]
 
 
 # ------------------------------------------------------------------------------
-# One sweep for every bench of a run
+# Sweep record check
 # ------------------------------------------------------------------------------
-
-RECORD = "strobe_sweep.pickle"
-
-
-def shared_folder(corner):
-    """The blocks folder of this corner in this sign-off run."""
-    return Path(corner["dir"]).resolve().parent.parent / "blocks" / corner["name"]
-
 
 def check_record(record, name):
     """Raise unless record holds a whole sweep."""
@@ -626,44 +617,6 @@ def check_record(record, name):
     if not isinstance(mismatch, float) or not math.isfinite(mismatch):
         raise spice.SimulationError(f"{name}: no feed mismatch")
     return record
-
-
-def load_record(path):
-    """The sweep kept in path, or SimulationError if it is missing or garbled."""
-    path = Path(path)
-    try:
-        with open(path, "rb") as source:
-            record = pickle.load(source)
-    except FileNotFoundError:
-        raise spice.SimulationError(f"{path}: no strobe sweep") from None
-    except (pickle.UnpicklingError, EOFError, AttributeError, ImportError, IndexError,
-            TypeError, ValueError) as error:
-        raise spice.SimulationError(f"{path}: unreadable strobe sweep ({error})") from None
-    return check_record(record, path)
-
-
-def shared_sweep(corner, measure=sweep):
-    """The sweep of this corner, run by the first bench of the run to ask.
-
-    The other benches wait on the lock and read the kept record. A record
-    that is there but unreadable fails, and is never run again over.
-    """
-    folder = shared_folder(corner)
-
-    def make():
-        record = check_record(measure(corner, folder / "strobe"), "new strobe sweep")
-        record["cells"] = spice.subcircuits(corner["netlist"])
-        return record
-
-    record = spice.shared_record(folder, RECORD, make, load_record)
-    spice.same_circuit(record.get("cells", {}), corner["netlist"], "the strobe sweep")
-    return record
-
-
-def shared_table(corner):
-    """(table, mismatch) of this corner, from the run's one sweep."""
-    record = shared_sweep(corner)
-    return record["table"], record["mismatch"]
 
 
 # ------------------------------------------------------------------------------

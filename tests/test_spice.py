@@ -97,39 +97,6 @@ def test_session_needs_a_closed_deck(tmp_path):
         Session("* open deck\nr1 a 0 1k\n", tmp_path, "open", "5p 1n")
 
 
-def test_subcircuits_by_name_and_a_broken_netlist(tmp_path):
-    from readeq import spice
-    good = tmp_path / "good.spice"
-    good.write_text("* cells\n.subckt a x y\nr1 x  y 1k\n.ends a\n.subckt b x\nc1 x 0 1f\n.ends b\n")
-    found = spice.subcircuits(good)
-    assert sorted(found) == ["a", "b"] and "r1 x y 1k" in found["a"]
-    spice.same_circuit(found, good, "test")
-    open_cell = tmp_path / "open.spice"
-    open_cell.write_text(".subckt a x y\nr1 x y 1k\n")
-    with pytest.raises(spice.SimulationError):
-        spice.subcircuits(open_cell)
-    with pytest.raises(spice.SimulationError, match="other cells"):
-        spice.same_circuit({"a": "other"}, good, "test")
-
-
-def test_shared_record_is_made_once_and_read_by_every_caller(tmp_path):
-    import pickle
-    from readeq import spice
-    made = []
-
-    def make():
-        made.append(1)
-        return {"value": 3}
-
-    def load(path):
-        return pickle.loads(path.read_bytes())
-
-    first = spice.shared_record(tmp_path / "blocks", "record.pickle", make, load)
-    again = spice.shared_record(tmp_path / "blocks", "record.pickle", make, load)
-    assert made == [1] and first == again == {"value": 3}
-    assert not (tmp_path / "blocks" / "record.partial").exists()
-
-
 def test_cpu_minutes_counts_a_waited_child():
     before = spice.cpu_minutes()
     subprocess.run([sys.executable, "-c", "sum(range(3_000_000))"], check=True)

@@ -562,52 +562,6 @@ def netlist(tmp_path, name, text):
     return path
 
 
-def test_shared_sweep_runs_once_a_run(tmp_path):
-    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80",
-              "netlist": netlist(tmp_path, "delay.spice", DELAY_CELLS)}
-    calls = []
-
-    def measure(corner, folder):
-        calls.append(folder)
-        return known_record()
-
-    first = strobe.shared_sweep(corner, measure)
-    again = strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80",
-                                     netlist=netlist(tmp_path, "lane.spice", LANE_CELLS)), measure)
-    assert len(calls) == 1
-    assert calls[0] == tmp_path / "spec" / "blocks" / "tt_25C_1v80" / "strobe"
-    assert np.array_equal(first["line"], again["line"])
-    assert again["mismatch"] == pytest.approx(0.4 * PS)
-
-
-def test_shared_sweep_refuses_other_cells(tmp_path):
-    corner = {"dir": tmp_path / "spec" / "dqs_delay" / "tt_25C_1v80", "name": "tt_25C_1v80",
-              "netlist": netlist(tmp_path, "delay.spice", DELAY_CELLS)}
-    strobe.shared_sweep(corner, lambda corner, folder: known_record())
-    changed = netlist(tmp_path, "changed.spice", DELAY_CELLS.replace("1k", "2k"))
-    with pytest.raises(SimulationError, match="other cells"):
-        strobe.shared_sweep(dict(corner, dir=tmp_path / "spec" / "lane" / "tt_25C_1v80",
-                                 netlist=changed), lambda corner, folder: known_record())
-
-
-def test_shared_sweep_refuses_a_missing_or_garbled_record(tmp_path):
-    with pytest.raises(SimulationError, match="no strobe sweep"):
-        strobe.load_record(tmp_path / "none.pickle")
-    corner = {"dir": tmp_path / "spec" / "lane" / "ss_125C_1v71", "name": "ss_125C_1v71"}
-    folder = strobe.shared_folder(corner)
-    folder.mkdir(parents=True)
-    (folder / strobe.RECORD).write_bytes(b"\x80\x04garbled")
-    with pytest.raises(SimulationError, match="unreadable"):
-        strobe.shared_sweep(corner, lambda corner, folder: known_record())
-    short = known_record()
-    short["line"] = short["line"][:64]
-    (folder / strobe.RECORD).write_bytes(pickle.dumps(short))
-    with pytest.raises(SimulationError, match="line"):
-        strobe.shared_sweep(corner, lambda corner, folder: known_record())
-    with pytest.raises(SimulationError):
-        strobe.shared_sweep(dict(corner, name="ff_n40C_1v89"), lambda corner, folder: {"table": 1})
-
-
 # ------------------------------------------------------------------------------
 # Pulse responses
 # ------------------------------------------------------------------------------
@@ -655,13 +609,8 @@ def test_main_prints_the_figures_of_its_own_sweep(tmp_path, monkeypatch, capsys)
         folders.append(folder)
         return record
 
-    def shared(*args, **kwargs):
-        raise AssertionError("the bench read a shared sweep")
-
     monkeypatch.setattr(strobe.spice, "corner", lambda: corner)
     monkeypatch.setattr(strobe, "sweep", own)
-    monkeypatch.setattr(strobe, "shared_sweep", shared)
-    monkeypatch.setattr(strobe.spice, "shared_record", shared)
     assert strobe.main() == 0
     assert folders == [corner["dir"] / "strobe"]
     printed = strobe.spice.printed_figures(capsys.readouterr().out)
