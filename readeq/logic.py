@@ -13,6 +13,8 @@ from pathlib import Path
 
 import numpy as np
 
+from readeq.spice import cpu_minutes
+
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
 TESTS = ROOT / "tests" / "logic"
@@ -213,7 +215,9 @@ def main():
     if only:
         table = {name: job for name, job in table.items() if name in only}
     results = run_all(build_dir, work, table, count)
-    sys.exit(report(table, results, work, listed))
+    status = report(table, results, work, listed)
+    print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    sys.exit(status)
 
 
 def run_all(build_dir, work, table, count):

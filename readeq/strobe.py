@@ -655,6 +655,7 @@ def main():
     for name, value in delay_figures(record["line"]).items():
         print(f"{name} = {value:.4f}")
     print(f"edge_errors = {int(record['edges'].sum())}")
+    print(f"bench_cpu_min = {spice.cpu_minutes():.2f}")
     return 0
 
 
