@@ -1936,3 +1936,129 @@ run from a script with the corner files above and vref_gen added on 21
 December 2026. They were not cut, because the deck is already small next
 to the sweep, and the quad's input pins would give its even half, parked
 in precharge, a full inversion layer that it does not have.
+
+57. Eye centre at slow from the fine sweep's fallback
+=====================================================
+
+The lane bench was run once at slow on 21 December 2026 with
+`READEQ_SLOTS=2 READEQ_KEEP=1 signoff sim signoff/readeq.toml lane --corner
+ss_125C_1v71` on the tree of adc682d. For the analysis alone, a temporary
+edit of readeq/lane.py also wrote the blocks, the training, the applied
+values and the waves to files of the run folder, and it was not kept. The
+bench took 95.7 CPU-minutes and 55 minutes of wall time on two slots. It
+repeated the figures of the clean-clone CI run of 2cff884 (note 50): strobe
+code 10, slicer codes 39, 15, 39, 15, no error in 152 bits, eye 294 mV,
+244.6 mV 0.2 UI early and 126.1 mV late, and eye_centre_codes -2.243.
+
+The run's waves and blocks were compared over the shifts of the transient's
+eye_centre_shift (-0.45 to +0.45 UI in 5 ps steps). The model column is the
+path of the printed model_eye_mv (model.sequence_eye over the lane's bits at
+the trained codes) with both apertures moved by the shift and the main
+cursor held. The median step of the strobe table is 15.05 ps. The table
+below gives the results.
+
+=================================  ===============  ============  ==========  ============
+Eye against the shift              Open span (ps)   Middle        Peak (mV,   At 0 (mV)
+                                                    (codes)       at ps)
+=================================  ===============  ============  ==========  ============
+Lane, transistors                  -261 to +194     -2.24         308.5, -31  295.3
+Model, model thresholds            -246 to +189     -1.91         292.4, -26  284.6
+Model, applied thresholds          -251 to +189     -2.08         295.5, -26  287.1
+=================================  ===============  ============  ==========  ============
+
+The lane samples 3.8 ps (clk_e) and 2.1 ps (clk_o) after the model's
+instants for the same bits, of which the applied aperture accounts for 2.3
+and 0.9 ps (24.65 and 26.02 ps against the blocks' 22.37 and 25.17 ps). The
+model and the transistors therefore agree on the middle within 0.33 codes,
+and the model's own eye also lies about two codes before the trained code.
+The model's bathtub of DQ 0 (0.250 UI before the sample, 0.144 UI after it)
+says the same. The bias lies in the training and not between the model and
+the transistors.
+
+The model's noiseless DFE eye against the delay code at the trained slicer
+codes is open from below code 0 to code 21, with its peak of 278 mV at code
+8. The same eye one and two UI later is open over codes 36 to 62 and 77 to
+102. The coarse sweep with the DFE off ended at code 10, the middle of codes
+4 to 16. That is the first of three plain-slicer windows about one UI apart,
+which the model's noiseless plain eye at the final centre term places at
+codes 4 to 16, 44 to 56 and 84 to 96. The fine sweep with the DFE on then walked from code 4 down to code
+0 without a failing code, found no complete window, and kept the coarse
+centre (note 15). The middle of the plain-slicer window lies two codes later
+than that of the DFE eye.
+
+A trial of rq_dqs_sweep took, of equally wide windows, the one whose middle lies
+nearest the middle of the line, both within a pass and between the coarse
+passes. A wider window still won wherever it lay. An Icarus test ran the sweep in Icarus against fixed pass maps (three equal windows from
+three start codes, equal windows on either side of the middle, unequal
+windows in both orders, a window open at the line end, no window, and a
+missing or garbled map). Four of its cases failed on the previous RTL. The
+comparison added 231 cells to one rq_dqs_sweep in Yosys's generic synthesis
+(read_slang, synth, 2488 to 2719), and rq_top flattened grew from 70,301 to
+72,009 generic cells. The OpenROAD flow was not run.
+
+The byte was trained again with readeq.logic.train on the run's blocks,
+with the bench's seeds and with two other seed sets (each seed raised by
+1000 and by 2000). The model figures of each training are listed below.
+The DQ 0 middle is the model column of the first table at the new codes.
+
+===========  ========  ==============================  ============  ===========
+Seeds        RTL       Delay codes of the byte         DQ 0 middle   Worst
+                                                       (codes)       margin (UI)
+===========  ========  ==============================  ============  ===========
+Bench's      Previous  10 89 10 46 14 49 10 46         -1.91         0.3719
+Bench's      New       50 88 10 46 52 49 51 46         -1.08         0.3497
++1000        Previous  49 48 10 45 53 89 10 46         -0.75         0.3455
++1000        New       49 48 50 45 53 89 50 46         -0.75         0.3455
++2000        Previous  10 88 12 45 14 49 10 46         -2.58         0.3498
++2000        New       49 89 51 45 53 49 91 47         -0.25         0.3697
+===========  ========  ==============================  ============  ===========
+
+With the new RTL, DQ 0 leaves code 10 in every draw. Its slicer codes are
+unchanged with the bench's seeds, its margin moves from 0.3943 to 0.3932
+UI, and the model's middle moves from -1.91 to -1.08 codes. With the 0.33
+codes between the lane and the model, the lane's figure would be about -1.4
+codes. The lane's two-segment transient was then run at delay code 50 with
+the slicer codes 39, 15, 39, 15, the run's blocks and its applied values,
+through readeq.transient.run and readeq.transient.figures (21 December 2026,
+25.9 CPU-minutes, 13 minutes of wall time). Its deck differs from the run's
+only in the delay code. This is not a bench run, because the blocks were
+not measured again and the byte was not trained in it. The table below
+compares it with the bench run.
+
+=============================  ================  ==================
+Lane figure (transistors)      Bench, code 10    Transient, code 50
+=============================  ================  ==================
+errors, of bits compared       0 of 152          0 of 160
+eye_mv                         294.0             298.2
+eye_early_mv, eye_late_mv      244.6, 126.1      226.5, 141.5
+eye_centre_codes               -2.243            -1.246
+model_eye_mv, model_error_pct  283.5, 3.57       289.7, 2.85
+=============================  ================  ==================
+
+The worst margin of the byte is a matter of the draw with either RTL. With
+the bench's seeds it falls from 0.3719 to 0.3497 UI (DQ 2) against the
+specification's 0.35 UI, so the model bench's margin row at slow would fail
+with this change. DQ 2 keeps delay code 10 and learns slicer codes 42, 16,
+41, 15 (centre term -3) in place of 40, 16, 39, 15, because the sweep's
+changed timing changes the noise that each DQ draws. With the previous
+slicer codes at the new delay codes every DQ's margin stays within 0.003 UI
+of its old value, and with the new slicer codes at the old delay codes the
+margins fall as far (0.3497 for DQ 2, 0.3515 for DQ 4). The other seed sets
+put the worst margin below 0.35 UI with the previous RTL as well. The
+spread of the adaptation's centre term at slow, where the ODT's error of
+-37.7 mV lies near the middle between two codes, was not worked on.
+
+With the new RTL the logic bench (`READEQ_SLOTS=2 signoff sim
+signoff/readeq.toml logic`, 21 December 2026, 734 CPU-seconds and 383 s of
+wall time) gave no failure in 17 cases. start_96_ss passed and left the list
+of misses, and closed_plain_ff stays on it. The model and lane benches
+were not run with the new RTL, and typical and fast were not run. DQ 2 at
+slow still trains to code 10, because its coarse windows are not equally
+wide, so a rule that also weighs the room for the DFE-on edges (or moves a
+fine window that runs off the line one UI along) is the candidate left for
+the next attempt.
+
+The trial RTL, its test and the change to the list of misses were not
+taken into the project, because with the bench's seeds they put the model
+bench's margin row at slow under 0.35 UI. The eye-centre row therefore
+stands as before, with this run as its first recorded attempt.
