@@ -286,3 +286,154 @@ below keeps their findings. A finding that is still open has its key in
        the floor (design note 40).
      - ``tests/cases/offgrid_edges.py`` run at the three corners,
        ``tests/test_breakpoints.py``.
+
+4. Review of the trained lane
+=============================
+
+The lane that trains itself, with the logic on the link model and the
+transistor lane at the logic's codes at three corners, was reviewed by a
+reader who had no part in it. The reader went through the logic, the lane
+bench, the model and the changed cells, and ran two Icarus testbenches of
+the sequencer and the sweep. A clean-clone CI run with an empty HOME was
+read with it. The table below keeps the findings. A finding that is still
+open has its key in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - After training the sequencer holds div_rst, so word_valid is high
+       for two cycles at the end of training and never again.
+     - high
+     - A read state after training with a burst input that releases
+       div_rst before the preamble. Not built yet.
+     - Pending key ``review_read_state``.
+   * - M2
+     - Each deser copy counts its own clock from power-up, so the odd
+       half's word starts 0 to 3 odd bits from the even half's and most
+       coarse passes fail in three power-ups of four.
+     - high
+     - One divider chain held by div_rst for both halves. Not built yet.
+     - Pending key ``review_divider_chain``.
+   * - M3
+     - A phase that times out leaves its engine running, and a stale sweep
+       forces a flag at every later training.
+     - medium
+     - An abort to every engine on FAIL and on start. Not built yet.
+     - Pending key ``review_engine_abort``.
+   * - M4
+     - rclk100 rises about 0.39 ns before rclk200 at slow while the
+       gearbox assumes it rises half a period after.
+     - medium
+     - rclk100 from the same retimed word clock. Not built yet.
+     - Pending key ``review_rclk100``.
+   * - M5
+     - The fine sweep sets no flag when it finds no complete window.
+     - medium
+     - A fine no-window flag per DQ in the status. Not built yet.
+     - Pending key ``review_fine_flag``.
+   * - M6
+     - The model and lane benches share one block record and one
+       training, and the dqs_delay bench reads the lane's strobe sweep.
+     - high
+     - Every bench makes its own block simulations at its corner. The
+       shared record and the shared strobe sweep are removed, the
+       dqs_delay bench runs its own sweep, and the lane and model benches
+       start at most two block decks at a time.
+     - No bench reads a file that another bench wrote
+       (``readeq/lane.py``, ``readeq/strobe.py``). Each command bench
+       prints its CPU time (``bench_cpu_min``).
+   * - M7
+     - CI costs 370 CPU-minutes, past the limit on a 2-core machine, most
+       of it in the quad's threshold tables found by clocked searches.
+     - high on a 2-core machine
+     - The strobe sweep runs as one transient on the clock pins of its
+       load (design note 55) and the lane transient as one segment at
+       7.5 ps (design note 56). The product threshold tables of DC
+       currents and clocked gains missed the searched tables by up to
+       71 mV and were not taken (design note 54). Still open.
+     - CI prints its wall and CPU time, and the README gives each
+       bench's cost. Pending key ``ci_time``.
+   * - M8
+     - The logic bench counts its two listed misses as failures, so the
+       planted LMS sign fault cannot be shown caught.
+     - medium
+     - The listed misses are named with their reasons in
+       ``tests/cases/logic_listed_misses.txt`` and printed apart as
+       ``listed_misses``. ``failures`` counts every other case that misses
+       or cannot run (design note 51).
+     - Fault ``lms_sign`` against row ``logic_failures``, and the pending
+       key ``logic_listed_misses``.
+   * - M9
+     - The training logic maps to 58,814 sky130hd cells, about four times
+       the size the stock flow can take inside CI's budget.
+     - medium
+     - At most 15,000 cells for the byte. Not built yet.
+     - Pending key ``review_logic_size``.
+
+5. Review of the changed plan
+=============================
+
+The changes that the review of the trained lane brought to the plan were
+read by one more reader who had no part in them, by hand calculation
+against the cells as built. One claim was checked by a run of signoff
+itself, that mismatch samples run at the typical corner alone. The table
+below keeps the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - One load edge for both halves arrives one inverter after the odd
+       half's newest retimed bit, 50 to 80 ps of negative setup at slow.
+     - high
+     - One counter and two load edges, each half's word registers loaded on
+       the word clock retimed on its own late clock. Not built yet.
+     - Pending key ``review_divider_chain``.
+   * - P2
+     - A BL16 read burst with a DDR5-style preamble and postamble has too
+       few strobe edges to sample its first bits and to carry its last word
+       into the FIFO.
+     - high for reads
+     - A preamble of at least L + 1 edges and a strobe-domain pipeline
+       flushed by the slice. Not built yet.
+     - Pending key ``review_burst_reads``.
+   * - P3
+     - The CPU budgets were set, not derived, and the lane and model cannot
+       meet them at a 5 ps step with the decks of that time.
+     - high on a 2-core machine
+     - Each block deck's cost was counted as devices times points before
+       it was changed (design notes 54 to 56). The mismatch bench holds one
+       slicer with its DAC and costs 8.3 CPU-minutes for 20 samples
+       (design note 52). The threshold tables still cost more than the
+       model bench's budget.
+     - Each bench's CPU time in the README from the CI run. Pending key
+       ``ci_time``.
+   * - P4
+     - The DAC's clocked current sits about 6 % above its DC current, so a
+       gain taken from the operating point reads low and a burst after a
+       parked strobe starts with thresholds off.
+     - medium, high for reads
+     - The threshold tables are still searched in the clocked state after
+       a warm-up of 24 cycles, so the gain is taken with the clocked
+       current. The DAC has no cascode yet, and the slicers are not
+       clocked while the strobe is parked.
+     - Not built yet. Pending key ``review_dac_clocked``.
+   * - P5
+     - Training starts its stream with the strobe already running, so the
+       slips it finds do not hold in reads that restart the dividers.
+     - high for reads
+     - Training starts its stream as a read burst starts. Not built yet.
+     - Pending key ``review_read_slips``.
