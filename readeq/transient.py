@@ -12,15 +12,19 @@ from readeq import compare, decks, energy, eye, model, plots, sampling, spice, w
 from readeq.decks import START, UI
 from readeq.prbs import prbs7, prbs9, prbs11
 
-LANE_STEP = "5p"
+# 7.5 ps kept every figure of the typical lane within its resolution, and
+# 10 ps moved the eye centre by more than half a code.
+LANE_STEP = "7.5p"
 LEAD_UI = 16
 PERIOD = 127
 
 # First bit in the sequences and bits sent, for each segment. A segment
-# compares about its length less 32 bits (lead-in, the first word pair and
-# the pipeline at the end), 72 of 104 at typical, so two segments 64 bits
-# apart cover the period with a word pair to spare.
-SEGMENTS = ((0, 104), (64, 104))
+# compares its length less about 28 bits (START, the channel delay, the
+# lead-in and the first word pair ahead, the pipeline behind), so one
+# segment of 168 bits compares about 140 and covers the period with a word
+# pair to spare. Each further segment repeats those bits and the expansion
+# of the kit's subcircuits.
+SEGMENTS = ((0, 168),)
 
 AGGRESSOR_SEEDS = (0x1A5, 0x3C7)
 

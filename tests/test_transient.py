@@ -11,6 +11,9 @@ from readeq.prbs import prbs7, prbs9, prbs11
 
 PNG = b"\x89PNG\r\n\x1a\n"
 
+# a layout of more than one segment, for the code that takes several
+TWO_SEGMENTS = ((0, 104), (64, 104))
+
 
 # ------------------------------------------------------------------------------
 # Segments
@@ -25,14 +28,45 @@ def test_segments_continue_the_sequences():
         assert np.array_equal(aggressor2, prbs11(first + bits, seed=0x3C7)[first:])
 
 
-# The typical reference compares local bits 18 to 89 of a 104-bit segment;
-# a word pair more lead-in or less tail must still cover the period.
-@pytest.mark.parametrize("window", [(18, 90), (26, 90), (18, 82)])
-def test_segments_cover_the_prbs7_period(window):
-    firsts = [first for first, _ in transient.SEGMENTS]
-    compared = [np.arange(*window) for _ in transient.SEGMENTS]
-    assert transient.period_coverage(firsts, compared) == 127
-    assert sum(len(local) for local in compared) >= 127
+def halves_compared(first_even, last_even, first_odd, last_odd):
+    return np.concatenate([np.arange(first_even, last_even + 1, 2),
+                           np.arange(first_odd, last_odd + 1, 2)])
+
+
+# The typical reference compares bits 12 to 154 of one half and 19 to 153 of
+# the other. A word more lead-in or one word less at the end, in both halves,
+# must still give 127 bits over the whole period.
+@pytest.mark.parametrize("ahead, behind", [(0, 0), (8, 0), (0, 8)])
+def test_the_segment_covers_the_prbs7_period(ahead, behind):
+    (first, bits), = transient.SEGMENTS
+    compared = halves_compared(12 + ahead, 154 - behind, 19 + ahead, 153 - behind)
+    assert compared.max() < bits
+    assert transient.period_coverage([first], [compared]) == 127
+    assert len(compared) >= 127
+
+
+def test_a_segment_of_104_bits_falls_short():
+    compared = halves_compared(12, 90, 19, 89)
+    assert len(compared) < 127
+    assert transient.period_coverage([0], [compared]) < 127
+
+
+CORNER = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "process": "tt"}
+
+
+def test_the_deck_runs_the_whole_segment_at_the_lane_step(tmp_path):
+    text, name, data, victim = transient.segment_deck(CORNER, tmp_path, 84, [44, 22, 44, 22], 0)
+    (first, bits), = transient.SEGMENTS
+    assert f".tran {transient.LANE_STEP} {START + bits * UI:.4e}" in text
+    assert f"bits {first} to {first + bits - 1}" in text.splitlines()[0]
+    assert len(victim) == bits == 168
+    assert data == tmp_path / "lane_1.txt"
+
+
+def test_a_segment_on_an_odd_bit_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(transient, "SEGMENTS", ((1, 168),))
+    with pytest.raises(transient.TransientError):
+        transient.segment_deck(CORNER, tmp_path, 84, [44, 22, 44, 22], 0)
 
 
 def test_period_coverage_counts_a_gap():
@@ -309,7 +343,7 @@ def test_clean_inputs_pass_the_checks():
 
 
 def drop_vector(waves, victims):
-    del waves[1]["v(qo2)"]
+    del waves[-1]["v(qo2)"]
 
 
 def add_nan(waves, victims):
@@ -317,8 +351,8 @@ def add_nan(waves, victims):
 
 
 def cut_short(waves, victims):
-    for name in waves[1]:
-        waves[1][name] = waves[1][name][:-400]
+    for name in waves[-1]:
+        waves[-1][name] = waves[-1][name][:-400]
 
 
 def shorten_vector(waves, victims):
@@ -330,7 +364,8 @@ def drop_segment(waves, victims):
 
 
 def wrong_victim(waves, victims):
-    victims[1] = transient.sequences(0, transient.SEGMENTS[1][1])[0]
+    first, bits = transient.SEGMENTS[-1]
+    victims[-1] = transient.sequences(first + 2, bits)[0]
 
 
 @pytest.mark.parametrize("spoil", [drop_vector, add_nan, cut_short, shorten_vector, drop_segment,
@@ -392,9 +427,9 @@ def test_conditional_eye_plot_needs_samples_and_thresholds(tmp_path):
 
 
 def lane_waves(h1_first, h1_second):
-    """Every segment of a synthetic lane sampled 2.2 ns after each launch."""
+    """Two segments of a synthetic lane sampled 2.2 ns after each launch."""
     waves, victims = [], []
-    for (first, bits), h1 in zip(transient.SEGMENTS, (h1_first, h1_second)):
+    for (first, bits), h1 in zip(TWO_SEGMENTS, (h1_first, h1_second)):
         victim = transient.sequences(first, bits)[0]
         wave = synthetic_wave(victim, h1_even=h1, timing=2.2e-9)
         for name in transient.VECTORS:
@@ -405,7 +440,8 @@ def lane_waves(h1_first, h1_second):
 
 
 @pytest.mark.parametrize("h1, limiting", [((0.05, 0.07), 1), ((0.07, 0.05), 0)])
-def test_eye_plot_shows_the_segment_that_limits_the_eye(tmp_path, h1, limiting):
+def test_eye_plot_shows_the_segment_that_limits_the_eye(tmp_path, monkeypatch, h1, limiting):
+    monkeypatch.setattr(transient, "SEGMENTS", TWO_SEGMENTS)
     blocks = blocks_with(2.2e-9 + 6 * UI, 2.2e-9 + 6 * UI, [0.0, 0.0])
     waves, victims = lane_waves(*h1)
     applied = {"thresholds": [0.05, -0.05, 0.03, -0.03], "aperture": [0.0, 0.0]}
