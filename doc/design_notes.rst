@@ -1429,3 +1429,77 @@ The planted LMS sign fault raised the logic bench's failures from 2 to
 misses of note 43 already fail the row that the fault is aimed at. It
 stands in pending until the misses are mended or the fault is aimed at a
 row that passes without it.
+
+56. Lane transient in one segment at 7.5 ps
+===========================================
+
+The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
+in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
+one of them once, and costs about 0.57 of the two segments' CPU time.
+
+The two-segment run spent its time as follows. Each segment ran 13,826
+points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
+sources. A deck of the same lane stopped after 5 ps took 110 CPU s, of
+which 87 s went to the expansion of the kit's subcircuits and 23 s to the
+operating point. With the start-up file that signoff writes
+(``ng_nomodcheck`` and ``ngbehavior=hsa`` among its lines) the same deck
+took 54 CPU s, 29 s of it in the expansion. Each 104-bit segment compared
+76 bits, its bits 12 to 90. The bits ahead of them cover START, the
+channel delay, the 16 UI lead-in and the first word pair, and the 13
+behind them were still in the strobe path and the deser when the segment
+ended. The second segment compared 12 bits again that the first
+had compared, so the 152 bits compared held 140 distinct ones. Every
+further point cost 46 to 54 ms.
+
+One segment pays the expansion, the operating point, the lead-in and the
+tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
+of the other, so a word more lead-in or one word less at the end in both
+halves still leaves 132 bits over the whole PRBS7 period. The lead-in was
+not shortened, because the DAC mirrors still settle from the operating
+point during it (pending ``lane_dac_settling``).
+
+Four runs were made at typical on 21 December 2026 at strobe code 84 and
+slicer codes 44, 22, 44, 22, each by ``transient.run()`` and
+``transient.figures()`` outside signoff, from the header that
+``signoff sim signoff/readeq.toml odt --corner tt_25C_1v80`` wrote and a
+netlist of the ten cells. ngspice ran without signoff's start-up file. The
+pulse responses came from ``strobe.pulses()`` and the thresholds and
+aperture from ``quad.applied()`` at the same codes, run once (250 CPU s)
+and read by all four. No strobe table was measured. Each half's table
+entry at code 84 was taken from the two-segment run's own clock edges,
+modulo 2 UI from the DQS launches (282.66 and 282.39 ps). It differs from
+the table's entry by whole UI, which the model's main cursor takes out of
+the sampling phase. The codes of the eye centre use a step of 11.66 ps,
+the typical delay range over 127 codes. The figures are listed below. The machine carried
+other simulations throughout, with a load of about 8 on 8 cores.
+
+===========================  ===============  ===============  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 5 ps        168, 6.25 ps     168, 7.5 ps
+===========================  ===============  ===============  ===============  ===============
+Errors in bits compared      0 in 152         0 in 140         0 in 140         0 in 140
+Distinct bits compared       140              140              140              140
+Bits unlike the first run    \                0 of 140         0 of 140         0 of 140
+Common depth (clocks)        3 and 3          3                3                3
+Eye (mV)                     284.72           284.69           284.14           283.40
+Eye, -0.2 and +0.2 UI (mV)   199.76, 142.37   199.71, 142.33   200.87, 140.99   202.51, 139.16
+Eye centre (codes)           -1.18            -1.18            -1.18            -1.18
+Energy (pJ/bit)              4.015            4.012            4.012            4.013
+Word setup (ps)              717.69           717.73           717.65           717.65
+Time points                  2 x 13,826       22,210           17,974           15,268
+CPU time (s)                 1642             1139             1016             932
+===========================  ===============  ===============  ===============  ===============
+
+The one segment at 5 ps gave the first run's figures to 0.05 mV, so the
+change of layout alone moves nothing. The step moved the eye earlier by a
+few ps, which shows in the early and late eyes (up by 2.8 mV and down by
+3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps in note 38). Every figure
+stays within the resolution that note 17 states (5 mV and half a code),
+and the eye centre, found on a 5 ps grid, did not move. The clock edges
+of the 6.25 ps run came 0.9 ps later than those of the 5 ps run. The
+7.5 ps step was taken. It does not divide the UI, so the source corners
+fall between the grid points, which the breakpoint floor of note 25
+handles, and the run met no step failure.
+
+The sampling phases of the lane bench come from the strobe table, which
+keeps its 5 ps step, so the step of the lane moves only the lane's own
+waveform. The fast corner was not run with the new setting.
