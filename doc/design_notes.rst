@@ -1500,6 +1500,11 @@ of the 6.25 ps run came 0.9 ps later than those of the 5 ps run. The
 fall between the grid points, which the breakpoint floor of note 25
 handles, and the run met no step failure.
 
-The sampling phases of the lane bench come from the strobe table, which
-keeps its 5 ps step, so the step of the lane moves only the lane's own
-waveform. The fast corner was not run with the new setting.
+The 7.5 ps run was repeated with signoff's start-up file and gave the
+same bits, figures and 15,268 points in 1054 CPU s, while two other
+whole-lane runs shared the machine. The CPU time of one run thus moves by
+more than 10 % with the load, and the new transient costs 0.57 to 0.64 of the
+old one, about 15 CPU-minutes a corner against 25. The sampling phases of
+the lane bench come from the strobe table, which keeps its 5 ps step, so
+the step of the lane moves only the lane's own waveform. The fast corner
+was not run with the new setting.
