@@ -1448,8 +1448,8 @@ took 54 CPU s, 29 s of it in the expansion. Each 104-bit segment compared
 channel delay, the 16 UI lead-in and the first word pair, and the 13
 behind them were still in the strobe path and the deser when the segment
 ended. The second segment compared 12 bits again that the first
-had compared, so the 152 bits compared held 140 distinct ones. Every
-further point cost 46 to 54 ms.
+had compared, so the 152 bits compared held 140 distinct ones. Beyond
+the 110 s of each deck, a point cost 46 to 54 ms in the runs below.
 
 One segment pays the expansion, the operating point, the lead-in and the
 tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
@@ -1470,8 +1470,9 @@ entry at code 84 was taken from the two-segment run's own clock edges,
 modulo 2 UI from the DQS launches (282.66 and 282.39 ps). It differs from
 the table's entry by whole UI, which the model's main cursor takes out of
 the sampling phase. The codes of the eye centre use a step of 11.66 ps,
-the typical delay range over 127 codes. The figures are listed below. The machine carried
-other simulations throughout, with a load of about 8 on 8 cores.
+the typical delay range over 127 codes. The machine carried other
+simulations throughout, with a load of about 8 on 8 cores. The figures
+are listed below.
 
 ===========================  ===============  ===============  ===============  ===============
 Figure                       2 x 104, 5 ps    168, 5 ps        168, 6.25 ps     168, 7.5 ps
@@ -1489,14 +1490,14 @@ Time points                  2 x 13,826       22,210           17,974           
 CPU time (s)                 1642             1139             1016             932
 ===========================  ===============  ===============  ===============  ===============
 
-The one segment at 5 ps gave the first run's figures to 0.05 mV, so the
-change of layout alone moves nothing. The step moved the eye earlier by a
-few ps, which shows in the early and late eyes (up by 2.8 mV and down by
-3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps in note 38). Every figure
-stays within the resolution that note 17 states (5 mV and half a code),
-and the eye centre, found on a 5 ps grid, did not move. The clock edges
-of the 6.25 ps run came 0.9 ps later than those of the 5 ps run. The
-7.5 ps step was taken. It does not divide the UI, so the source corners
+The one segment at 5 ps gave the first run's eyes to 0.05 mV, so the
+change of layout alone moves nothing. The lane's clock edges came 0.9 ps
+later at 6.25 ps and 2.1 ps later at 7.5 ps than at 5 ps, and the eye
+moved by a few ps against them, which shows in the early and late eyes
+(up by 2.8 mV and down by 3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps
+in note 38). Every figure stays within the resolution that note 17
+states (5 mV and half a code), and the eye centre, found on a 5 ps grid,
+did not move. The 7.5 ps step was taken. It does not divide the UI, so the source corners
 fall between the grid points, which the breakpoint floor of note 25
 handles, and the run met no step failure.
 
