@@ -1435,7 +1435,7 @@ row that passes without it.
 
 The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
 in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
-one of them once, and costs about 0.57 of the two segments' CPU time.
+one of them once, and costs 0.57 to 0.64 of the two segments' CPU time.
 
 The two-segment run spent its time as follows. Each segment ran 13,826
 points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
@@ -1509,3 +1509,34 @@ old one, about 15 CPU-minutes a corner against 25. The sampling phases of
 the lane bench come from the strobe table, which keeps its 5 ps step, so
 the step of the lane moves only the lane's own waveform. The fast corner
 was not run with the new setting.
+
+Both settings were then run at slow on 21 December 2026 at strobe code 10
+and slicer codes 39, 15, 39, 15, with signoff's start-up file, from the
+header of ``signoff sim signoff/readeq.toml odt --corner ss_125C_1v71``
+and with ``strobe.pulses()`` and ``quad.applied()`` run once at those
+codes (239 CPU s). The table entry came from the two-segment run's clock
+edges as at typical (377.40 and 370.98 ps), and the eye centre's codes use
+15.22 ps, the slow delay range over 127 codes. The results are listed
+below.
+
+===========================  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 7.5 ps
+===========================  ===============  ===============
+Errors in bits compared      0 in 152         0 in 140
+Distinct bits compared       140              140
+Bits unlike the first run    \                0 of 140
+Common depth (clocks)        3 and 3          3
+Eye (mV)                     296.04           294.41
+Eye, -0.2 and +0.2 UI (mV)   242.02, 123.97   244.21, 120.98
+Eye centre (codes)           -2.05            -2.38
+Energy (pJ/bit)              3.166            3.163
+Word setup (ps)              726.70           727.06
+Time points                  13,827, 13,826   15,261
+CPU time (s)                 1666             1009
+===========================  ===============  ===============
+
+At slow the eyes moved by up to 3 mV and the eye centre by one step of
+its 5 ps search grid (0.33 codes), within the resolution of note 17, and
+the bits were the same. The step moves the middle of the slow eye away
+from the trained code, where the project's row of two codes already
+fails (pending ``eye_centre``).
