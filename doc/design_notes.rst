@@ -1938,6 +1938,117 @@ December 2026. They were not cut, because the deck is already small next
 to the sweep, and the quad's input pins would give its even half, parked
 in precharge, a full inversion layer that it does not have.
 
+56. Lane transient in one segment at 7.5 ps
+===========================================
+
+The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
+in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
+one of them once, and costs 0.57 to 0.64 of the two segments' CPU time.
+
+The two-segment run spent its time as follows. Each segment ran 13,826
+points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
+sources. A deck of the same lane stopped after 5 ps took 110 CPU s, of
+which 87 s went to the expansion of the kit's subcircuits and 23 s to the
+operating point. With the start-up file that signoff writes
+(``ng_nomodcheck`` and ``ngbehavior=hsa`` among its lines) the same deck
+took 54 CPU s, 29 s of it in the expansion. Each 104-bit segment compared
+76 bits, its bits 12 to 90. The bits ahead of them cover START, the
+channel delay, the 16 UI lead-in and the first word pair, and the 13
+behind them were still in the strobe path and the deser when the segment
+ended. The second segment compared 12 bits again that the first
+had compared, so the 152 bits compared held 140 distinct ones. Beyond
+the 110 s of each deck, a point cost 46 to 54 ms in the runs below.
+
+One segment pays the expansion, the operating point, the lead-in and the
+tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
+of the other, so a word more lead-in or one word less at the end in both
+halves still leaves 132 bits over the whole PRBS7 period. The lead-in was
+not shortened, because the DAC mirrors still settle from the operating
+point during it (pending ``lane_dac_settling``).
+
+Four runs were made at typical on 21 December 2026 at strobe code 84 and
+slicer codes 44, 22, 44, 22, each by ``transient.run()`` and
+``transient.figures()`` outside signoff, from the header that
+``signoff sim signoff/readeq.toml odt --corner tt_25C_1v80`` wrote and a
+netlist of the ten cells. ngspice ran without signoff's start-up file. The
+pulse responses came from ``strobe.pulses()`` and the thresholds and
+aperture from ``quad.applied()`` at the same codes, run once (250 CPU s)
+and read by all four. No strobe table was measured. Each half's table
+entry at code 84 was taken from the two-segment run's own clock edges,
+modulo 2 UI from the DQS launches (282.66 and 282.39 ps). It differs from
+the table's entry by whole UI, which the model's main cursor takes out of
+the sampling phase. The codes of the eye centre use a step of 11.66 ps,
+the typical delay range over 127 codes. The machine carried other
+simulations throughout, with a load of about 8 on 8 cores. The figures
+are listed below.
+
+===========================  ===============  ===============  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 5 ps        168, 6.25 ps     168, 7.5 ps
+===========================  ===============  ===============  ===============  ===============
+Errors in bits compared      0 in 152         0 in 140         0 in 140         0 in 140
+Distinct bits compared       140              140              140              140
+Bits unlike the first run    \                0 of 140         0 of 140         0 of 140
+Common depth (clocks)        3 and 3          3                3                3
+Eye (mV)                     284.72           284.69           284.14           283.40
+Eye, -0.2 and +0.2 UI (mV)   199.76, 142.37   199.71, 142.33   200.87, 140.99   202.51, 139.16
+Eye centre (codes)           -1.18            -1.18            -1.18            -1.18
+Energy (pJ/bit)              4.015            4.012            4.012            4.013
+Word setup (ps)              717.69           717.73           717.65           717.65
+Time points                  2 x 13,826       22,210           17,974           15,268
+CPU time (s)                 1642             1139             1016             932
+===========================  ===============  ===============  ===============  ===============
+
+The one segment at 5 ps gave the first run's eyes to 0.05 mV, so the
+change of layout alone moves nothing. The lane's clock edges came 0.9 ps
+later at 6.25 ps and 2.1 ps later at 7.5 ps than at 5 ps, and the eye
+moved by a few ps against them, which shows in the early and late eyes
+(up by 2.8 mV and down by 3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps
+in note 38). Every figure stays within the resolution that note 17
+states (5 mV and half a code), and the eye centre, found on a 5 ps grid,
+did not move. The 7.5 ps step was taken. It does not divide the UI, so the source corners
+fall between the grid points, which the breakpoint floor of note 25
+handles, and the run met no step failure.
+
+The 7.5 ps run was repeated with signoff's start-up file and gave the
+same bits, figures and 15,268 points in 1054 CPU s, while two other
+whole-lane runs shared the machine. The CPU time of one run thus moves by
+more than 10 % with the load, and the new transient costs 0.57 to 0.64 of the
+old one, about 15 CPU-minutes a corner against 25. The sampling phases of
+the lane bench come from the strobe table, which keeps its 5 ps step, so
+the step of the lane moves only the lane's own waveform. The fast corner
+was not run with the new setting.
+
+Both settings were then run at slow on 21 December 2026 at strobe code 10
+and slicer codes 39, 15, 39, 15, with signoff's start-up file, from the
+header of ``signoff sim signoff/readeq.toml odt --corner ss_125C_1v71``
+and with ``strobe.pulses()`` and ``quad.applied()`` run once at those
+codes (239 CPU s). The table entry came from the two-segment run's clock
+edges as at typical (377.40 and 370.98 ps), and the eye centre's codes use
+15.22 ps, the slow delay range over 127 codes. The results are listed
+below.
+
+===========================  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 7.5 ps
+===========================  ===============  ===============
+Errors in bits compared      0 in 152         0 in 140
+Distinct bits compared       140              140
+Bits unlike the first run    \                0 of 140
+Common depth (clocks)        3 and 3          3
+Eye (mV)                     296.04           294.41
+Eye, -0.2 and +0.2 UI (mV)   242.02, 123.97   244.21, 120.98
+Eye centre (codes)           -2.05            -2.38
+Energy (pJ/bit)              3.166            3.163
+Word setup (ps)              726.70           727.06
+Time points                  13,827, 13,826   15,261
+CPU time (s)                 1666             1009
+===========================  ===============  ===============
+
+At slow the eyes moved by up to 3 mV and the eye centre by one step of
+its 5 ps search grid (0.33 codes), within the resolution of note 17, and
+the bits were the same. The step moves the middle of the slow eye away
+from the trained code, where the project's row of two codes already
+fails (pending ``eye_centre``).
+
 57. Eye centre at slow from the fine sweep's fallback
 =====================================================
 
@@ -2064,113 +2175,3 @@ taken into the project, because with the bench's seeds they put the model
 bench's margin row at slow under 0.35 UI. The eye-centre row therefore
 stands as before, with this run as its first recorded attempt.
 =======
-56. Lane transient in one segment at 7.5 ps
-===========================================
-
-The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
-in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
-one of them once, and costs 0.57 to 0.64 of the two segments' CPU time.
-
-The two-segment run spent its time as follows. Each segment ran 13,826
-points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
-sources. A deck of the same lane stopped after 5 ps took 110 CPU s, of
-which 87 s went to the expansion of the kit's subcircuits and 23 s to the
-operating point. With the start-up file that signoff writes
-(``ng_nomodcheck`` and ``ngbehavior=hsa`` among its lines) the same deck
-took 54 CPU s, 29 s of it in the expansion. Each 104-bit segment compared
-76 bits, its bits 12 to 90. The bits ahead of them cover START, the
-channel delay, the 16 UI lead-in and the first word pair, and the 13
-behind them were still in the strobe path and the deser when the segment
-ended. The second segment compared 12 bits again that the first
-had compared, so the 152 bits compared held 140 distinct ones. Beyond
-the 110 s of each deck, a point cost 46 to 54 ms in the runs below.
-
-One segment pays the expansion, the operating point, the lead-in and the
-tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
-of the other, so a word more lead-in or one word less at the end in both
-halves still leaves 132 bits over the whole PRBS7 period. The lead-in was
-not shortened, because the DAC mirrors still settle from the operating
-point during it (pending ``lane_dac_settling``).
-
-Four runs were made at typical on 21 December 2026 at strobe code 84 and
-slicer codes 44, 22, 44, 22, each by ``transient.run()`` and
-``transient.figures()`` outside signoff, from the header that
-``signoff sim signoff/readeq.toml odt --corner tt_25C_1v80`` wrote and a
-netlist of the ten cells. ngspice ran without signoff's start-up file. The
-pulse responses came from ``strobe.pulses()`` and the thresholds and
-aperture from ``quad.applied()`` at the same codes, run once (250 CPU s)
-and read by all four. No strobe table was measured. Each half's table
-entry at code 84 was taken from the two-segment run's own clock edges,
-modulo 2 UI from the DQS launches (282.66 and 282.39 ps). It differs from
-the table's entry by whole UI, which the model's main cursor takes out of
-the sampling phase. The codes of the eye centre use a step of 11.66 ps,
-the typical delay range over 127 codes. The machine carried other
-simulations throughout, with a load of about 8 on 8 cores. The figures
-are listed below.
-
-===========================  ===============  ===============  ===============  ===============
-Figure                       2 x 104, 5 ps    168, 5 ps        168, 6.25 ps     168, 7.5 ps
-===========================  ===============  ===============  ===============  ===============
-Errors in bits compared      0 in 152         0 in 140         0 in 140         0 in 140
-Distinct bits compared       140              140              140              140
-Bits unlike the first run    \                0 of 140         0 of 140         0 of 140
-Common depth (clocks)        3 and 3          3                3                3
-Eye (mV)                     284.72           284.69           284.14           283.40
-Eye, -0.2 and +0.2 UI (mV)   199.76, 142.37   199.71, 142.33   200.87, 140.99   202.51, 139.16
-Eye centre (codes)           -1.18            -1.18            -1.18            -1.18
-Energy (pJ/bit)              4.015            4.012            4.012            4.013
-Word setup (ps)              717.69           717.73           717.65           717.65
-Time points                  2 x 13,826       22,210           17,974           15,268
-CPU time (s)                 1642             1139             1016             932
-===========================  ===============  ===============  ===============  ===============
-
-The one segment at 5 ps gave the first run's eyes to 0.05 mV, so the
-change of layout alone moves nothing. The lane's clock edges came 0.9 ps
-later at 6.25 ps and 2.1 ps later at 7.5 ps than at 5 ps, and the eye
-moved by a few ps against them, which shows in the early and late eyes
-(up by 2.8 mV and down by 3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps
-in note 38). Every figure stays within the resolution that note 17
-states (5 mV and half a code), and the eye centre, found on a 5 ps grid,
-did not move. The 7.5 ps step was taken. It does not divide the UI, so the source corners
-fall between the grid points, which the breakpoint floor of note 25
-handles, and the run met no step failure.
-
-The 7.5 ps run was repeated with signoff's start-up file and gave the
-same bits, figures and 15,268 points in 1054 CPU s, while two other
-whole-lane runs shared the machine. The CPU time of one run thus moves by
-more than 10 % with the load, and the new transient costs 0.57 to 0.64 of the
-old one, about 15 CPU-minutes a corner against 25. The sampling phases of
-the lane bench come from the strobe table, which keeps its 5 ps step, so
-the step of the lane moves only the lane's own waveform. The fast corner
-was not run with the new setting.
-
-Both settings were then run at slow on 21 December 2026 at strobe code 10
-and slicer codes 39, 15, 39, 15, with signoff's start-up file, from the
-header of ``signoff sim signoff/readeq.toml odt --corner ss_125C_1v71``
-and with ``strobe.pulses()`` and ``quad.applied()`` run once at those
-codes (239 CPU s). The table entry came from the two-segment run's clock
-edges as at typical (377.40 and 370.98 ps), and the eye centre's codes use
-15.22 ps, the slow delay range over 127 codes. The results are listed
-below.
-
-===========================  ===============  ===============
-Figure                       2 x 104, 5 ps    168, 7.5 ps
-===========================  ===============  ===============
-Errors in bits compared      0 in 152         0 in 140
-Distinct bits compared       140              140
-Bits unlike the first run    \                0 of 140
-Common depth (clocks)        3 and 3          3
-Eye (mV)                     296.04           294.41
-Eye, -0.2 and +0.2 UI (mV)   242.02, 123.97   244.21, 120.98
-Eye centre (codes)           -2.05            -2.38
-Energy (pJ/bit)              3.166            3.163
-Word setup (ps)              726.70           727.06
-Time points                  13,827, 13,826   15,261
-CPU time (s)                 1666             1009
-===========================  ===============  ===============
-
-At slow the eyes moved by up to 3 mV and the eye centre by one step of
-its 5 ps search grid (0.33 codes), within the resolution of note 17, and
-the bits were the same. The step moves the middle of the slow eye away
-from the trained code, where the project's row of two codes already
-fails (pending ``eye_centre``).
