@@ -1435,7 +1435,8 @@ row that passes without it.
 
 The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
 in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
-one of them once, and costs 0.57 to 0.64 of the two segments' CPU time.
+one of them once (144 at fast), and costs 0.57 to 0.64 of the two
+segments' CPU time.
 
 The two-segment run spent its time as follows. Each segment ran 13,826
 points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
@@ -1507,8 +1508,7 @@ whole-lane runs shared the machine. The CPU time of one run thus moves by
 more than 10 % with the load, and the new transient costs 0.57 to 0.64 of the
 old one, about 15 CPU-minutes a corner against 25. The sampling phases of
 the lane bench come from the strobe table, which keeps its 5 ps step, so
-the step of the lane moves only the lane's own waveform. The fast corner
-was not run with the new setting.
+the step of the lane moves only the lane's own waveform.
 
 Both settings were then run at slow on 21 December 2026 at strobe code 10
 and slicer codes 39, 15, 39, 15, with signoff's start-up file, from the
@@ -1540,3 +1540,33 @@ its 5 ps search grid (0.33 codes), within the resolution of note 17, and
 the bits were the same. The step moves the middle of the slow eye away
 from the trained code, where the project's row of two codes already
 fails (pending ``eye_centre``).
+
+The fast corner was run the same way at strobe code 37 and slicer codes
+47, 27, 47, 27 (blocks 301 CPU s, table entry 237.35 and 236.96 ps, eye
+centre codes at 9.06 ps, the fast delay range over 127 codes). The
+results are listed below.
+
+===========================  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 7.5 ps
+===========================  ===============  ===============
+Errors in bits compared      0 in 160         0 in 144
+Distinct bits compared       144              144
+Bits unlike the first run    \                0 of 144
+Common depth (clocks)        3 and 3          3
+Eye (mV)                     280.16           278.07
+Eye, -0.2 and +0.2 UI (mV)   195.78, 143.17   199.83, 137.79
+Eye centre (codes)           -1.24            -1.52
+Energy (pJ/bit)              4.131            4.129
+Word setup (ps)              706.70           707.05
+Time points                  13,832, 13,828   15,276
+CPU time (s)                 1981             1142
+===========================  ===============  ===============
+
+At fast the bits were the same, but the late eye fell by 5.4 mV, just
+past the 5 mV of note 17, and the eye centre moved by half a step of its
+search grid (0.28 codes). A point costs more at fast than at the other
+corners at either step, so the new transient takes about 19 CPU-minutes
+there against 33. At every corner the 7.5 ps step moves the eye earlier
+against the clocks by a few ps. If the fast corner's late eye must hold
+to 5 mV, 6.25 ps is the step to take, at 1016 CPU s at typical against
+932 s, with every figure within 1.4 mV there.
