@@ -1453,8 +1453,8 @@ had compared, so the 152 bits compared held 140 distinct ones. Beyond
 the 110 s of each deck, a point cost 46 to 54 ms in the runs below.
 
 One segment pays the expansion, the operating point, the lead-in and the
-tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
-of the other, so a word more lead-in or one word less at the end in both
+tail once. At typical its 168 bits compare bits 12 to 154 of one half and
+19 to 153 of the other, so a word more lead-in or one word less at the end in both
 halves still leaves 132 bits over the whole PRBS7 period. The lead-in was
 not shortened, because the DAC mirrors still settle from the operating
 point during it (pending ``lane_dac_settling``).
