@@ -1938,12 +1938,13 @@ December 2026. They were not cut, because the deck is already small next
 to the sweep, and the quad's input pins would give its even half, parked
 in precharge, a full inversion layer that it does not have.
 
-56. Lane transient in one segment at 7.5 ps
-===========================================
+56. Lane transient in one segment at 6.25 ps
+============================================
 
-The lane transient now runs as one segment of 168 bits at a 7.5 ps step,
-in place of two segments of 104 bits at 5 ps. It compares 140 bits, every
-one of them once, and costs 0.57 to 0.64 of the two segments' CPU time.
+The lane transient now runs as one segment of 168 bits at a 6.25 ps
+step, in place of two segments of 104 bits at 5 ps. It compares 140 bits,
+every one of them once (144 at fast). At 7.5 ps it cost 0.57 to 0.64 of the
+two segments' CPU time, and at 6.25 ps 0.62 at typical.
 
 The two-segment run spent its time as follows. Each segment ran 13,826
 points, 13,200 of them on the 5 ps grid and 626 more at the corners of the
@@ -1960,8 +1961,8 @@ had compared, so the 152 bits compared held 140 distinct ones. Beyond
 the 110 s of each deck, a point cost 46 to 54 ms in the runs below.
 
 One segment pays the expansion, the operating point, the lead-in and the
-tail once. Its 168 bits compare bits 12 to 154 of one half and 19 to 153
-of the other, so a word more lead-in or one word less at the end in both
+tail once. At typical its 168 bits compare bits 12 to 154 of one half and
+19 to 153 of the other, so a word more lead-in or one word less at the end in both
 halves still leaves 132 bits over the whole PRBS7 period. The lead-in was
 not shortened, because the DAC mirrors still settle from the operating
 point during it (pending ``lane_dac_settling``).
@@ -2005,18 +2006,17 @@ moved by a few ps against them, which shows in the early and late eyes
 (up by 2.8 mV and down by 3.2 mV at 7.5 ps, against 8 and 9 mV at 10 ps
 in note 38). Every figure stays within the resolution that note 17
 states (5 mV and half a code), and the eye centre, found on a 5 ps grid,
-did not move. The 7.5 ps step was taken. It does not divide the UI, so the source corners
-fall between the grid points, which the breakpoint floor of note 25
-handles, and the run met no step failure.
+did not move. The 7.5 ps step was first taken. It does not divide the UI,
+so the source corners fall between the grid points, which the breakpoint
+floor of note 25 handles, and the run met no step failure.
 
 The 7.5 ps run was repeated with signoff's start-up file and gave the
 same bits, figures and 15,268 points in 1054 CPU s, while two other
 whole-lane runs shared the machine. The CPU time of one run thus moves by
-more than 10 % with the load, and the new transient costs 0.57 to 0.64 of the
-old one, about 15 CPU-minutes a corner against 25. The sampling phases of
+more than 10 % with the load, and the 7.5 ps transient costs 0.57 to 0.64
+of the old one, about 15 CPU-minutes a corner against 25. The sampling phases of
 the lane bench come from the strobe table, which keeps its 5 ps step, so
-the step of the lane moves only the lane's own waveform. The fast corner
-was not run with the new setting.
+the step of the lane moves only the lane's own waveform.
 
 Both settings were then run at slow on 21 December 2026 at strobe code 10
 and slicer codes 39, 15, 39, 15, with signoff's start-up file, from the
@@ -2048,6 +2048,37 @@ its 5 ps search grid (0.33 codes), within the resolution of note 17, and
 the bits were the same. The step moves the middle of the slow eye away
 from the trained code, where the project's row of two codes already
 fails (pending ``eye_centre``).
+
+The fast corner was run the same way at strobe code 37 and slicer codes
+47, 27, 47, 27 (blocks 301 CPU s, table entry 237.35 and 236.96 ps, eye
+centre codes at 9.06 ps, the fast delay range over 127 codes). The
+results are listed below.
+
+===========================  ===============  ===============
+Figure                       2 x 104, 5 ps    168, 7.5 ps
+===========================  ===============  ===============
+Errors in bits compared      0 in 160         0 in 144
+Distinct bits compared       144              144
+Bits unlike the first run    \                0 of 144
+Common depth (clocks)        3 and 3          3
+Eye (mV)                     280.16           278.07
+Eye, -0.2 and +0.2 UI (mV)   195.78, 143.17   199.83, 137.79
+Eye centre (codes)           -1.24            -1.52
+Energy (pJ/bit)              4.131            4.129
+Word setup (ps)              706.70           707.05
+Time points                  13,832, 13,828   15,276
+CPU time (s)                 1981             1142
+===========================  ===============  ===============
+
+At fast the bits were the same, but the late eye fell by 5.4 mV, just
+past the 5 mV of note 17, and the eye centre moved by half a step of its
+search grid (0.28 codes). A point costs more at fast than at the other
+corners at either step, so the new transient takes about 19 CPU-minutes
+there against 33. At every corner the 7.5 ps step moves the eye earlier
+against the clocks by a few ps. The lane therefore takes 6.25 ps, which
+held every figure within 1.4 mV of the 5 ps run at typical at 1016 CPU s
+against 932 s. The 6.25 ps step was run at typical alone before it was
+taken.
 
 57. Eye centre at slow from the fine sweep's fallback
 =====================================================

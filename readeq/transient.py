@@ -12,9 +12,9 @@ from readeq import compare, decks, energy, eye, model, plots, sampling, spice, w
 from readeq.decks import START, UI
 from readeq.prbs import prbs7, prbs9, prbs11
 
-# 7.5 ps kept every figure of the typical lane within its resolution, and
-# 10 ps moved the eye centre by more than half a code.
-LANE_STEP = "7.5p"
+# 7.5 ps moved the fast corner's late eye by 5.4 mV, past its resolution,
+# and 10 ps moved the eye centre by more than half a code.
+LANE_STEP = "6.25p"
 LEAD_UI = 16
 PERIOD = 127
 
