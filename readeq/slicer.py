@@ -1,0 +1,88 @@
+# ------------------------------------------------------------------------------
+# slicer.py                Slicer quad bench, thresholds then DFE loop
+# ------------------------------------------------------------------------------
+
+import sys
+
+from readeq import spice
+
+BENCH = spice.ROOT / "bench"
+SHARED = "slicer.spice"
+
+# resolve codes whose thresholds the loop deck sets 20 mV either side of
+LOOP_CODES = (44, 20, 39, 15)
+FIRST_SLOT = 13
+THRESHOLD_MARK = "* thresholds of codes 44, 20, 39 and 15 at 13 to 16, set by the bench\nlet thr     = vector(17)*0\n"
+
+# The threshold deck's figures that the bench reports, and the loop deck's
+THRESHOLD_FIGURES = ("lsb_mv", "lsb_hi_mv", "lsb_lo_mv", "dnl_max_lsb", "shift_44_mv",
+                     "shift_20_mv", "shift_39_mv", "shift_15_mv", "offset_32_mv")
+CASES = [f"{code}_{edge}" for code in LOOP_CODES for edge in ("up", "down")]
+LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
+                "loop_slack_ps", *(f"loop_slack_{case}_ps" for case in CASES),
+                "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
+                "power_uw", "quad_supply_uw", "dac_supply_uw")
+
+
+def deck(corner, name, body_lines=()):
+    """A bench deck with the corner's header and cells, the shared circuit and its own part."""
+    text = (BENCH / name).read_text()
+    title, _, body = text.partition("\n")
+    include = f".include {SHARED}\n"
+    if body.count(include) != 1:
+        raise spice.SimulationError(f"{name} does not include {SHARED} exactly once")
+    body = body.replace(include, f".include {BENCH / SHARED}\n")
+    if body_lines:
+        if body.count(THRESHOLD_MARK) != 1:
+            raise spice.SimulationError(f"{name} has no single threshold mark")
+        body = body.replace(THRESHOLD_MARK, THRESHOLD_MARK + "".join(line + "\n" for line in body_lines))
+    return "\n".join([title, f".include {corner['header']}", f".include {corner['netlist']}", body])
+
+
+def threshold_lines(figures):
+    """The loop deck's lines that set the thresholds of the resolve codes, in volts."""
+    lines = []
+    for slot, code in enumerate(LOOP_CODES, FIRST_SLOT):
+        name = f"threshold_{code}_mv"
+        if name not in figures:
+            raise spice.SimulationError(f"the threshold deck printed no {name}")
+        volts = figures[name] / 1000
+        if not 0.5 < volts < 2.0:
+            raise spice.SimulationError(f"{name} = {figures[name]} is outside the supply")
+        lines.append(f"let thr[{slot}] = {volts:.9g}")
+    return lines
+
+
+def report(threshold, loop):
+    """The bench's figures, each from the deck that measures it; a missing one fails."""
+    figures = {}
+    for names, source, other, what in ((THRESHOLD_FIGURES, threshold, loop, "threshold"),
+                                       (LOOP_FIGURES, loop, threshold, "loop")):
+        missing = [name for name in names if name not in source]
+        if missing:
+            raise spice.SimulationError(f"the {what} deck printed no " + ", ".join(missing))
+        twice = [name for name in names if name in other]
+        if twice:
+            raise spice.SimulationError("both decks printed " + ", ".join(twice))
+        figures.update({name: source[name] for name in names})
+    return figures
+
+
+def main():
+    try:
+        corner = spice.corner()
+        folder = corner["dir"]
+        threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
+        lines = threshold_lines(threshold)
+        loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
+        figures = report(threshold, loop)
+    except spice.SimulationError as error:
+        print(f"error: {error}")
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,116 @@
+# ------------------------------------------------------------------------------
+# test_slicer.py           Slicer bench decks, thresholds and figures
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from readeq import slicer
+from readeq.spice import SimulationError, printed_figures
+
+CORNER = {"header": "/tmp/header.spice", "netlist": "/tmp/cells.spice"}
+
+THRESHOLD_LOG = """threshold of job 0: 1176.57 mV
+lsb_mv = 8.33691
+lsb_hi_mv = 10.3584
+lsb_lo_mv = 7.58447
+dnl_max_lsb = 0.162469
+shift_44_mv = 98.971
+shift_20_mv = -91.049
+shift_39_mv = 59.228
+shift_15_mv = -124.23
+offset_32_mv = 1.25977
+threshold_44_mv = 1307.94
+threshold_20_mv = 1117.92
+threshold_39_mv = 1268.2
+threshold_15_mv = 1084.74
+"""
+
+
+def loop_figures(slack=250.0):
+    figures = {name: 100.0 for name in slicer.LOOP_FIGURES}
+    figures["loop_slack_ps"] = slack
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# thresholds handed to the loop deck
+# ------------------------------------------------------------------------------
+
+def test_threshold_lines_in_slot_order_and_volts():
+    lines = slicer.threshold_lines(printed_figures(THRESHOLD_LOG))
+    assert lines == ["let thr[13] = 1.30794", "let thr[14] = 1.11792",
+                     "let thr[15] = 1.2682", "let thr[16] = 1.08474"]
+
+
+def test_swapped_thresholds_move_with_their_codes():
+    figures = printed_figures(THRESHOLD_LOG)
+    figures["threshold_44_mv"], figures["threshold_20_mv"] = figures["threshold_20_mv"], figures["threshold_44_mv"]
+    lines = slicer.threshold_lines(figures)
+    assert lines[0] == "let thr[13] = 1.11792" and lines[1] == "let thr[14] = 1.30794"
+
+
+def test_missing_threshold_fails():
+    figures = printed_figures(THRESHOLD_LOG)
+    del figures["threshold_39_mv"]
+    with pytest.raises(SimulationError, match="threshold_39_mv"):
+        slicer.threshold_lines(figures)
+
+
+def test_threshold_in_volts_fails():
+    figures = printed_figures(THRESHOLD_LOG)
+    figures["threshold_15_mv"] = 1.08474
+    with pytest.raises(SimulationError, match="outside the supply"):
+        slicer.threshold_lines(figures)
+
+
+def test_garbled_threshold_log_fails():
+    with pytest.raises(SimulationError):
+        slicer.threshold_lines(printed_figures("threshold_44_mv: 1307.94\n"))
+
+
+# ------------------------------------------------------------------------------
+# decks
+# ------------------------------------------------------------------------------
+
+def test_loop_deck_gets_thresholds_after_its_mark():
+    text = slicer.deck(CORNER, "slicer_loop.sp", ["let thr[13] = 1.3"])
+    lines = text.splitlines()
+    assert lines[1:3] == [".include /tmp/header.spice", ".include /tmp/cells.spice"]
+    mark = lines.index(slicer.THRESHOLD_MARK.splitlines()[-1])
+    assert lines[mark + 1] == "let thr[13] = 1.3"
+    assert f".include {slicer.BENCH / slicer.SHARED}" in lines
+
+
+def test_threshold_deck_without_lines_has_no_deser():
+    text = slicer.deck(CORNER, "slicer_threshold.sp")
+    assert "Xdes" not in text and "Cqe" in text
+
+
+def test_deck_without_the_mark_fails():
+    with pytest.raises(SimulationError, match="no single threshold mark"):
+        slicer.deck(CORNER, "slicer_threshold.sp", ["let thr[13] = 1.3"])
+
+
+# ------------------------------------------------------------------------------
+# report
+# ------------------------------------------------------------------------------
+
+def test_report_keeps_each_figure_from_its_deck():
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5))
+    assert figures["lsb_mv"] == pytest.approx(8.33691)
+    assert figures["loop_slack_ps"] == -12.5
+    assert not any(name.startswith("threshold_") for name in figures)
+
+
+def test_report_without_loop_slack_fails():
+    loop = loop_figures()
+    del loop["loop_slack_ps"]
+    with pytest.raises(SimulationError, match="loop_slack_ps"):
+        slicer.report(printed_figures(THRESHOLD_LOG), loop)
+
+
+def test_report_with_a_figure_from_both_decks_fails():
+    loop = loop_figures()
+    loop["lsb_mv"] = 4.0
+    with pytest.raises(SimulationError, match="both decks"):
+        slicer.report(printed_figures(THRESHOLD_LOG), loop)
