@@ -13,11 +13,28 @@ finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
 * loads
 * ------------------------------------------------------------------------------
-* Both deser are clocked as in the lane, so the mux outputs and latch outputs
-* drive their real flops and the loop is timed to the real retime edge.
+* Both deser take the even and odd phases as in the lane, so the mux outputs
+* and latch outputs drive their real flops and the loop is timed to the real
+* retime edge. Their clocks come from copies of the quad's clock drivers on
+* the same sources. With the deser on the quad's own clocks the edges slowed,
+* the DAC moved the thresholds further than in the threshold deck, and the
+* lower slicers decided 20 mV inputs wrongly at typical.
+Rdese    src_e    dese_in  100
+Rdeso    src_o    deso_in  100
+Xdep1    dese_mid dese_in  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Xden1    dese_mid dese_in  0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Xdep2    dese_clk dese_mid vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+Xden2    dese_clk dese_mid 0       0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Xdop1    deso_mid deso_in  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
+Xdon1    deso_mid deso_in  0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
+Xdop2    deso_clk deso_mid vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
+Xdon2    deso_clk deso_mid 0       0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
+Cwdese   dese_clk 0  10f   $ wire
+Cwdeso   deso_clk 0  10f   $ wire
+
 Vdes     vdd_des  0  {vdd}
-Xdes_e   q_e s1 s0 clk_e clk_o qe3 qe2 qe1 qe0 obs1 obs0 rclk200 rclk100 vdd_des 0 deser
-Xdes_o   q_o s3 s2 clk_o clk_e qo3 qo2 qo1 qo0 obs3 obs2 rclk200_o rclk100_o vdd_des 0 deser
+Xdes_e   q_e s1 s0 dese_clk deso_clk qe3 qe2 qe1 qe0 obs1 obs0 rclk200 rclk100 vdd_des 0 deser
+Xdes_o   q_o s3 s2 deso_clk dese_clk qo3 qo2 qo1 qo0 obs3 obs2 rclk200_o rclk100_o vdd_des 0 deser
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -163,9 +180,9 @@ let pwl[0] = 0
 alter @vpattern[pwl] = pwl
 run
 
-* supply power over blocks 0 to 7, clock drivers and deser excluded. The DAC sink
-* current reaches ground through the slicer precharge devices, so part of the
-* DAC power is drawn from the quad's supply.
+* supply power over blocks 0 to 7, clock drivers and deser excluded. The DAC
+* sink current reaches ground through the slicer precharge devices, so part of
+* the DAC power is drawn from the quad's supply.
 meas tran energy_quad integ i(vquad) from=1.55n to=21.55n
 meas tran energy_dac  integ i(vdac)  from=1.55n to=21.55n
 if energy_quad ge 0 or energy_dac ge 0
@@ -239,12 +256,32 @@ while b < 8
     let failed = 1
     let tret = tcheck
   end
+
+  * the selected latch, from the other half's output at the clock edge
+  let selv = -1
   if s < 2
-    meas tran tin when v(xquad.sb$slicer)=$&half cross=last from=$&tstart to=$&tret
+    meas tran selv find v(q_o) at=$&tc
+    let chosen = 1
+    if selv > half
+      let chosen = 0
+    end
+  else
+    meas tran selv find v(q_e) at=$&tc
+    let chosen = 3
+    if selv > half
+      let chosen = 2
+    end
+  end
+  if selv < -0.5 or chosen ne s
+    echo "error: the mux did not select the slicer under test in block $&b"
+    let failed = 1
+  end
+  set chosen = "$&chosen"
+  meas tran tin when v(xquad.sb$chosen)=$&half cross=last from=$&tstart to=$&tret
+  if s < 2
     meas tran tq when v(q_e)=$&half cross=last from=$&tstart to=$&tret
     meas tran qv find v(q_e) at=$&tret
   else
-    meas tran tin when v(xquad.sb$slicer)=$&half cross=last from=$&tstart to=$&tret
     meas tran tq when v(q_o)=$&half cross=last from=$&tstart to=$&tret
     meas tran qv find v(q_o) at=$&tret
   end
