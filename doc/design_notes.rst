@@ -1429,3 +1429,147 @@ The planted LMS sign fault raised the logic bench's failures from 2 to
 misses of note 43 already fail the row that the fault is aimed at. It
 stands in pending until the misses are mended or the fault is aimed at a
 row that passes without it.
+
+53. DFE loop to the retime edge of the real deser
+================================================
+
+The slicer bench now times the DFE loop from each sampling edge through the
+StrongARM, the SR latch and the mux to the retime edge of the deser that
+loads the mux output. The loop closes when the mux output, which drives the
+other half's select and its own retime flop, has settled one flop setup
+ahead of that edge. The slack of a case is the retime edge (the deser's late
+clock crossing mid-rail) less 60 ps less the last mid-rail crossing of the
+mux output before the edge. The 60 ps is the setup of the architecture's
+loop budget at slow, taken as it stands, because the deser flop's own setup
+is not measured. The retime edge comes about 1 UI and three inverters after
+the sampling edge, so the slack is much larger than a budget closed in one
+UI would give. The bench prints loop_slack_ps, the smallest slack, and each
+case's slack. A case whose mux output has no edge before the retime edge,
+ends on the wrong value, runs through a slicer other than the one under
+test, or (with positive slack) is retimed wrongly stops the deck with an
+error. The project row loop_slack holds the slack at 50 ps or more at every
+corner. mux_ps is the larger of the data delay (the selected latch's qb to
+the mux output) and the select delay (one half's output to the other's, with
+the even pair split).
+
+Each of blocks 0 to 7 ends on one slicer 20 mV from its threshold after a
+full-swing bit of the opposite value on the same slicer, as before, and the
+other half's bit just before the test now selects the slicer under test in
+its mux. Every slicer is therefore timed at 20 mV through its mux in both
+polarities. Before, the up blocks of the upper slicers and the down blocks
+of the lower ones ran through the partner slicer far from its threshold.
+
+53.1 Two decks
+--------------
+
+Both deser cost far more than the quad. One 2.8 ns halving of the threshold
+search at slow took 2.2 CPU-s with the deser as capacitors and 15 CPU-s with
+both deser (five halvings of each on the same deck, sparse solver,
+21 December 2026), so the 170 halvings would take about 43 CPU-minutes with
+the deser in place. The searches therefore keep the capacitors, and the
+resolve and loop run carries the deser. A single deck cannot switch between
+them: a `.if` on a parameter makes ngspice evaluate every expression of the
+kit's model files, and 45 RDL and metal-capacitor parameters that they name
+are defined in no kit file, so the deck stops at load. The slicer bench is
+therefore a command bench (readeq.slicer) that runs bench/slicer_threshold.sp
+and then bench/slicer_loop.sp, one after the other, on the circuit of
+bench/slicer.spice. The threshold deck prints the DAC figures and the
+thresholds of codes 44, 20, 39 and 15, which the loop deck reads.
+
+The deser first took the quad's own clocks, as in the lane. Their clock pins
+slowed the edges at the quad, the DAC then moved each threshold further than
+in the threshold deck, and the lower slicers decided 20 mV inputs wrongly at
+typical (blocks 3 and 7 with the former pattern, block 7 with the new one,
+21 December 2026). The deser are now clocked by copies of the quad's two
+clock drivers on the same sources, so the quad's clocks carry the same load
+in both decks.
+
+53.2 Mux and latch trials
+-------------------------
+
+The trials below ran the loop deck alone at slow (ss_125C_1v71) at a 5 ps
+step with KLU on 21 December 2026, with the deser on the quad's own clocks
+and the thresholds typed from the day's run of the former deck. Times are
+from the clock crossing at the quad, and the mux delay is from the selected
+latch's qb to the mux output.
+
+==  =============================================  ============  =========  =========  ================
+No  Latch and mux                                  Clock to mux  Mux data   Mux        Result
+                                                   (ps)          (ps)       select
+                                                                            (ps)
+==  =============================================  ============  =========  =========  ================
+0   NOR latch, AOI22 (the cell as it stands)       352 to 476    80 to 128  not read   every block
+2   direct drivers and weak keepers, pass gates    314 to 395    84 to 102  344        every block
+    into an inverter
+3   NOR latch with direct pull-ups, pass gates     370 to 416    95         226        every block
+    into an inverter
+4   NOR latch with direct pull-ups, two            359 to 402    107        141        every block
+    tri-state inverters
+5   as 3, pass gates straight onto the latches     none          none       none       blocks 0, 7 wrong
+6   as 2 with stronger drivers, AOI22 with a       none          none       none       block 7 wrong
+    buffered select
+7   as 6 with the tri-state inverters              none          none       none       block 7 wrong
+8   as 4 with an AOI22 and a buffered select       none          none       none       blocks 0, 7 wrong
+9   as 4 with a buffered select                    none          none       none       blocks 0, 7 wrong
+10  as 2 with the tri-state inverters of 4         none          none       none       block 7 wrong
+==  =============================================  ============  =========  =========  ================
+
+The pass gates of trials 2 and 3 put the mux load on the latch in its hold
+phase, when only its keeper or NOR gate drives it, which made the select
+path slow, and trial 5 joined the two latches of a pair while the select
+moved. Trial 4 was then run in the whole bench at slow (sparse solver, 2 ps),
+and slicer 3 decided block 7 wrongly. Every failure above came with the deser
+on the quad's clocks, which section 53.1 shows to move the thresholds, so the
+failures of trials 5 to 10 do not show those cells wrong, and none of the
+trials was run again with the deser on their own clocks. No mux or latch
+change is adopted: the cell is unchanged, and its mux stays at 80 to 128 ps
+at slow against the 60 ps of the architecture's loop budget.
+
+53.3 Figures
+------------
+
+The table lists the bench's figures from `signoff sim signoff/readeq.toml
+slicer --corner NAME` (schematic) on 21 December 2026, one corner after
+another, with the decks as committed (KLU in both, a 5 ps step in the loop
+deck). The former column is the former deck's run at slow of the same day
+(the figures of note 40). The CPU time is the whole bench's, with the
+machine carrying other simulations.
+
+=====================  ===========  ===========  ===========  ===========
+Figure                 Slow,        Typical      Slow         Fast
+                       former
+=====================  ===========  ===========  ===========  ===========
+resolve_ps             357.48       253.59       not run      not run
+loop_slack_ps          not read     366.40       not run      not run
+clock_to_mux_ps        359.43       355.14       not run      not run
+clock_to_retime_ps     not read     773.84       not run      not run
+mux_ps                 not read     104.30       not run      not run
+mux_data_ps            137.57       104.30       not run      not run
+mux_select_ps          145.93       86.37        not run      not run
+lsb_mv                 8.33691      7.80908      not run      not run
+lsb_hi_mv              10.3584      9.85303      not run      not run
+lsb_lo_mv              7.58447      6.36035      not run      not run
+dnl_max_lsb            0.162469     0.05146      not run      not run
+offset_32_mv           1.25977      1.9043       not run      not run
+power_uw               1252.6       1398.94      not run      not run
+CPU (min)              6.8          9.9          not run      not run
+=====================  ===========  ===========  ===========  ===========
+
+The former clock_to_mux_ps was the largest clock-to-mux time among the
+blocks that its window admitted, which left out the slowest cases (finding
+L3 of the design review). At typical the threshold deck gave lsb_mv,
+lsb_hi_mv, lsb_lo_mv, dnl_max_lsb and offset_32_mv equal to the former
+deck's to the printed digits (note 40), so KLU in the threshold deck is
+taken as shown. The loop deck at 5 ps with KLU was compared only at slow,
+on the deck with the deser on the quad's clocks and the former unchanged
+quad: against 2 ps with the sparse solver, each block's resolve and
+clock-to-mux time moved by 0.3 ps or less. That comparison was not repeated
+at typical on the committed deck. resolve_ps is now measured with the deser
+on the latch outputs and the new select bit before each test, so it is
+lower than before at typical (253.6 against 266.5 ps).
+
+The bench costs more than the former deck and more than the 10 CPU-minutes
+for three corners that the architecture gives it. Its threshold searches are
+unchanged apart from KLU, and the loop deck adds both deser. Cutting it
+further (fewer loop blocks with two tests each, a longer step) was not
+tried.
