@@ -1431,7 +1431,7 @@ stands in pending until the misses are mended or the fault is aimed at a
 row that passes without it.
 
 53. DFE loop to the retime edge of the real deser
-================================================
+=================================================
 
 The slicer bench now times the DFE loop from each sampling edge through the
 StrongARM, the SR latch and the mux to the retime edge of the deser that
@@ -1539,20 +1539,20 @@ machine carrying other simulations.
 Figure                 Slow,        Typical      Slow         Fast
                        former
 =====================  ===========  ===========  ===========  ===========
-resolve_ps             357.48       253.59       not run      not run
-loop_slack_ps          not read     366.40       not run      not run
-clock_to_mux_ps        359.43       355.14       not run      not run
-clock_to_retime_ps     not read     773.84       not run      not run
-mux_ps                 not read     104.30       not run      not run
-mux_data_ps            137.57       104.30       not run      not run
-mux_select_ps          145.93       86.37        not run      not run
-lsb_mv                 8.33691      7.80908      not run      not run
-lsb_hi_mv              10.3584      9.85303      not run      not run
-lsb_lo_mv              7.58447      6.36035      not run      not run
-dnl_max_lsb            0.162469     0.05146      not run      not run
-offset_32_mv           1.25977      1.9043       not run      not run
-power_uw               1252.6       1398.94      not run      not run
-CPU (min)              6.8          9.9          not run      not run
+resolve_ps             357.48       253.59       339.61       not run
+loop_slack_ps          not read     366.40       281.59       not run
+clock_to_mux_ps        359.43       355.14       475.50       not run
+clock_to_retime_ps     not read     773.84       808.73       not run
+mux_ps                 not read     104.30       128.16       not run
+mux_data_ps            137.57       104.30       128.16       not run
+mux_select_ps          145.93       86.37        108.35       not run
+lsb_mv                 8.33691      7.80908      8.33691      not run
+lsb_hi_mv              10.3584      9.85303      10.3584      not run
+lsb_lo_mv              7.58447      6.36035      7.58447      not run
+dnl_max_lsb            0.162469     0.05146      0.162469     not run
+offset_32_mv           1.25977      1.9043       1.25977      not run
+power_uw               1252.6       1398.94      1249.27      not run
+CPU (min)              6.8          9.9          9.5          not run
 =====================  ===========  ===========  ===========  ===========
 
 The former clock_to_mux_ps was the largest clock-to-mux time among the
