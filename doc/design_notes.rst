@@ -1477,12 +1477,14 @@ bench/slicer.spice. The threshold deck prints the DAC figures and the
 thresholds of codes 44, 20, 39 and 15, which the loop deck reads.
 
 The deser first took the quad's own clocks, as in the lane. Their clock pins
-slowed the edges at the quad, the DAC then moved each threshold further than
-in the threshold deck, and the lower slicers decided 20 mV inputs wrongly at
-typical (blocks 3 and 7 with the former pattern, block 7 with the new one,
-21 December 2026). The deser are now clocked by copies of the quad's two
-clock drivers on the same sources, so the quad's clocks carry the same load
-in both decks.
+slowed the edges at the quad, so the loop run no longer sampled with the
+edges at which the threshold deck had found the thresholds, and the lower
+slicers decided 20 mV inputs wrongly at typical (blocks 3 and 7 with the
+former pattern, block 7 with the new one, 21 December 2026). That cause is
+inferred and was not measured apart. The deser are now clocked by copies of
+the quad's two clock drivers on the same sources, so the quad's clocks carry
+the same load in both decks, and every block then passed at the three
+corners.
 
 53.2 Mux and latch trials
 -------------------------
@@ -1539,20 +1541,20 @@ machine carrying other simulations.
 Figure                 Slow,        Typical      Slow         Fast
                        former
 =====================  ===========  ===========  ===========  ===========
-resolve_ps             357.48       253.59       339.61       not run
-loop_slack_ps          not read     366.40       281.59       not run
-clock_to_mux_ps        359.43       355.14       475.50       not run
-clock_to_retime_ps     not read     773.84       808.73       not run
-mux_ps                 not read     104.30       128.16       not run
-mux_data_ps            137.57       104.30       128.16       not run
-mux_select_ps          145.93       86.37        108.35       not run
-lsb_mv                 8.33691      7.80908      8.33691      not run
-lsb_hi_mv              10.3584      9.85303      10.3584      not run
-lsb_lo_mv              7.58447      6.36035      7.58447      not run
-dnl_max_lsb            0.162469     0.05146      0.162469     not run
-offset_32_mv           1.25977      1.9043       1.25977      not run
-power_uw               1252.6       1398.94      1249.27      not run
-CPU (min)              6.8          9.9          9.5          not run
+resolve_ps             357.48       253.59       339.61       195.00
+loop_slack_ps          not read     366.40       281.59       424.80
+clock_to_mux_ps        359.43       355.14       475.50       266.64
+clock_to_retime_ps     not read     773.84       808.73       748.92
+mux_ps                 not read     104.30       128.16       82.12
+mux_data_ps            137.57       104.30       128.16       82.12
+mux_select_ps          145.93       86.37        108.35       65.20
+lsb_mv                 8.33691      7.80908      8.33691      7.41602
+lsb_hi_mv              10.3584      9.85303      10.3584      8.69629
+lsb_lo_mv              7.58447      6.36035      7.58447      6.18066
+dnl_max_lsb            0.162469     0.05146      0.162469     0.0408217
+offset_32_mv           1.25977      1.9043       1.25977      3.60352
+power_uw               1252.6       1398.94      1249.27      1587.63
+CPU (min)              6.8          9.9          9.5          10.7
 =====================  ===========  ===========  ===========  ===========
 
 The former clock_to_mux_ps was the largest clock-to-mux time among the
