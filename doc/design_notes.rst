@@ -1561,8 +1561,8 @@ The former clock_to_mux_ps was the largest clock-to-mux time among the
 blocks that its window admitted, which left out the slowest cases (finding
 L3 of the design review). At typical the threshold deck gave lsb_mv,
 lsb_hi_mv, lsb_lo_mv, dnl_max_lsb and offset_32_mv equal to the former
-deck's to the printed digits (note 40), so KLU in the threshold deck is
-taken as shown. The loop deck at 5 ps with KLU was compared only at slow,
+deck's to the printed digits (note 40), as they did at slow and fast, so
+KLU in the threshold deck is taken as shown. The loop deck at 5 ps with KLU was compared only at slow,
 on the deck with the deser on the quad's clocks and the former unchanged
 quad: against 2 ps with the sparse solver, each block's resolve and
 clock-to-mux time moved by 0.3 ps or less. That comparison was not repeated
