@@ -175,22 +175,29 @@ def deser_pins(text):
     ports = cells["deser"][0]
     nets = {port: port for port in ports}
     loads = pin_loads(cells, "deser", nets, {}, DESER_INPUTS, [])
-    lines = [".subckt deser_pins " + " ".join([*DESER_INPUTS, "vdd", "vss"])]
-    # equal gates on one pin as one multiplied device
+    lines = [".subckt deser_pins " + " ".join([*DESER_INPUTS, "vdd", "vss"]), *pin_lines(loads),
+             ".ends deser_pins", ""]
+    return "\n".join(lines), ports
+
+
+def pin_lines(loads):
+    """SPICE lines of pin loads, equal gates on one pin as one multiplied device,
+    each channel tied to its rail."""
     counts = {}
     for load in loads:
         counts[load] = counts.get(load, 0) + 1
+    lines = []
     for k, (load, count) in enumerate(counts.items()):
+        many = f" m={count}" if count > 1 else ""
         if load[0] == "c":
-            lines.append(f"cpin{k} {load[1]} vss {load[2]}" + (f" m={count}" if count > 1 else ""))
+            lines.append(f"cpin{k} {load[1]} vss {load[2]}{many}")
             continue
         model, gate, width, length = load
         rail = "vdd" if "pfet" in model else "vss"
         lines.append(f"xpin{k} {rail} {gate} {rail} {rail} {model} w={width:g} l={length:g} "
                      f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
-                     f"ps={2 * (width + 0.29):.4g} nf=1" + (f" m={count} mult={count}" if count > 1 else ""))
-    lines += [".ends deser_pins", ""]
-    return "\n".join(lines), ports
+                     f"ps={2 * (width + 0.29):.4g} nf=1" + (f"{many} mult={count}" if count > 1 else ""))
+    return lines
 
 
 def pins_instance(line, deser_ports):

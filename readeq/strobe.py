@@ -91,21 +91,8 @@ def clock_pins(text):
         raise ValueError(f"clock pins not read: {error!r}") from None
     if not loads:
         raise ValueError("no gate sits on the clocks")
-    counts = {}
-    for load in loads:
-        counts[load] = counts.get(load, 0) + 1
-    lines = [".subckt clock_pins clk_e clk_o vdd vss"]
-    for k, (load, count) in enumerate(counts.items()):
-        many = f" m={count}" if count > 1 else ""
-        if load[0] == "c":
-            lines.append(f"cpin{k} {load[1]} vss {load[2]}{many}")
-            continue
-        model, gate, width, length = load
-        rail = "vdd" if "pfet" in model else "vss"
-        lines.append(f"xpin{k} {rail} {gate} {rail} {rail} {model} w={width:g} l={length:g} "
-                     f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
-                     f"ps={2 * (width + 0.29):.4g} nf=1" + (f"{many} mult={count}" if count > 1 else ""))
-    return "\n".join([*lines, ".ends clock_pins", ""])
+    return "\n".join([".subckt clock_pins clk_e clk_o vdd vss", *quad.pin_lines(loads),
+                      ".ends clock_pins", ""])
 
 
 def driven_ports(cells, name):
