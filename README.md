@@ -13,7 +13,8 @@ This release holds the whole lane as first-cut transistors, the training
 logic of a byte in SystemVerilog and a bit-by-bit link model. At each corner
 the lane bench measures the blocks on block decks, lets the logic train
 eight DQs on the link model built from them, and runs the transistor lane
-with exactly the codes that the logic found. The layout of the slicer quad,
+with exactly the codes that the logic found. A mismatch bench trims one
+slicer with the logic's search in 20 samples. The layout of the slicer quad,
 the IBIS file, the AMI model and the logic's flow are not built yet
 (section 5).
 
@@ -46,43 +47,51 @@ this length proves no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 152 | 0 in 152 | 0 in 160 | 0 errors, 127 bits or more | schematic |
-| Vertical eye about the selected threshold | 285 mV | 294 mV | 280 mV | 120 mV at slow, extracted | schematic |
+| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 140 | 0 in 140 | 0 in 144 | 0 errors, 127 bits or more | schematic |
+| Vertical eye about the selected threshold | 284 mV | 293 mV | 279 mV | 120 mV at slow, extracted | schematic |
 | Same eye, link model | 295 mV | 284 mV | 295 mV |  | model |
-| Model against transistor eye | 3.8 % | 3.6 % | 5.3 % | 20 % at typical | model, schematic |
-| Eye 0.2 UI early and late | 200 and 142 mV | 245 and 126 mV | 196 and 143 mV |  | schematic |
-| Eye centre from the trained strobe code | -1.2 codes | -2.2 codes | -1.2 codes | two codes | schematic |
+| Model against transistor eye | 4.0 % | 3.3 % | 5.6 % | 20 % at typical | model, schematic |
+| Eye 0.2 UI early and late | 201 and 141 mV | 246 and 125 mV | 198 and 141 mV |  | schematic |
+| Eye centre from the trained strobe code | -1.17 codes | -2.24 codes | -1.46 codes | two codes | schematic |
 | Strobe code and slicer codes trained by the logic | 84; 44, 22, 44, 22 | 10; 39, 15, 39, 15 | 37; 47, 27, 47, 27 |  | RTL on the model |
 | h1 and centre applied, even and odd half | 97, 97 and +23 mV | 98, 97 and -28 mV | 92, 91 and +62 mV |  | schematic |
 | Setup of the deser word registers | 718 ps | 727 ps | 707 ps | 60 ps | schematic |
-| Energy per bit, ODT excluded | 4.01 pJ/bit | 3.17 pJ/bit | 4.13 pJ/bit | 8 pJ/bit at typical | schematic |
+| Energy per bit, ODT excluded | 4.01 pJ/bit | 3.16 pJ/bit | 4.13 pJ/bit | 8 pJ/bit at typical | schematic |
 | Training of eight DQs | 178.8 µs | 161.5 µs | 204.0 µs | 2 ms | RTL on the model |
 | Timing margin at 1e-12, worst DQ of the byte | 0.332 UI | 0.372 UI | 0.376 UI | 0.35 UI at slow | model |
 | Timing margin at 1e-12, DQ 0 | 0.395 UI | 0.394 UI | 0.394 UI |  | model |
 | Plain-slicer eye, delay-centred strobe | 88 mV | 22 mV | -6 mV | at most 120 mV at slow | model |
-| DFE eye at DQ 0's codes | 281 mV | 264 mV | 278 mV |  | model |
+| DFE eye at DQ 0's codes | 282 mV | 264 mV | 278 mV |  | model |
 | Training flags over the byte: window, level, clamped | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | clamped 0 | RTL on the model |
-| Slicer resolve time, 20 mV, worst case | 266 ps | 357 ps | 205 ps | 450 ps at slow, extracted, and at every corner | schematic |
+| Slicer resolve time, 20 mV, worst case | 254 ps | 340 ps | 195 ps | 450 ps at slow, extracted, and at every corner | schematic |
+| DFE loop slack to the deser's retime edge | 366 ps | 282 ps | 425 ps | 50 ps at every corner | schematic |
+| Mux delay, data and select | 104 and 86 ps | 128 and 108 ps | 82 and 65 ps |  | schematic |
 | Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | 7.42 mV | 7 to 9 mV at typical and at every corner | schematic |
 | DQS delay range | 1481 ps | 1933 ps | 1150 ps | 625 ps at fast, 1015 ps at fast for a whole window | schematic |
 | Largest and smallest DQS delay step | 13.6 and 7.8 ps | 21.4 and 13.2 ps | 11.1 and 2.2 ps | 25 ps, 0 ps | schematic |
 | Strobe edges added or dropped over the sweep | 0 | 0 | 0 | 0 | schematic |
+| Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-2cff884 on 2026-12-20, which ended in `SIGNOFF FAIL` on two items. The eye
-centre at slow (-2.24 codes) missed the project's own row of two codes, and
-the planted logic fault could not be shown caught, because the logic
-bench's two listed misses fail its row without the fault. Both now stand in
-`signoff/pending` with their reasons. No CI run has been made since, and
-the commits after 2cff884 change only `signoff/pending`, the documents and
-the PNGs. At each corner the lane bench measured the blocks on block decks,
-the training logic trained eight DQs on the link model built from them, and
-the transistor lane ran with DQ 0's codes as the logic left them. The model
-bench read the same blocks and training. `doc/img/eye_tt.png` shows the two
-conditional eyes of the typical lane, `doc/img/bathtub_ss.png` the bathtub
-of DQ 0 at slow and `doc/img/training_trace.png` the codes of DQ 0 against
-time at slow, each drawn by its bench in that run, and
-`doc/img/channel_loss.png` is made by `make channel`.
+f05f0fd on 2026-12-21, which ended in `SIGNOFF OPEN` with both planted faults caught. The eye centre at
+slow (-2.24 codes) still misses the project's own row of two codes (design
+note 57), and that row stands in `signoff/pending` with the parts not built
+yet. The commits after f05f0fd change one function without changing
+its output (the writer of the pin-load lines of the deser and clock pins,
+checked equal on the cells), `signoff/pending`, the documents and the PNGs. At each
+corner the lane bench measured the blocks on its own block decks, the
+training logic trained eight DQs on the link model built from them, and the
+transistor lane ran with DQ 0's codes as the logic left them. The model
+bench made its own block decks and training in the same way, and gave the
+same codes at every corner. The slicer figures come from the slicer bench
+and the residual offset from the mismatch bench of 20 samples at typical,
+whose offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to
+33 with a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52).
+`doc/img/eye_tt.png` shows the two conditional eyes of the typical lane,
+`doc/img/bathtub_ss.png` the bathtub of DQ 0 at slow and
+`doc/img/training_trace.png` the codes of DQ 0 against time at slow, each
+drawn by its bench in that run, and `doc/img/channel_loss.png` is made by
+`make channel`.
 
 The strobe table now times each clock edge from the pad crossing and launch
 that caused it, on a strobe that has run for eight periods (design notes
@@ -225,32 +234,35 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
 The benches are listed below, with what they cost in the clean-clone CI
-run of 2cff884, where all of them shared the 8 cores, or in the earlier
-runs named.
+run of f05f0fd, where all of them shared the 8 cores. A command bench
+prints its own CPU time (`bench_cpu_min`, with every process it waited for),
+and the architecture's budget for all three corners is given beside it.
 
-| Bench | Kind | What it measures | Cost in that run |
-|---|---|---|---|
-| lane | command, every corner | Block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in two segments at the trained codes | threshold tables 39 to 46 CPU-min a corner; strobe sweep and lane transient about 25 each a corner in the run of b2eea81 |
-| model | command, every corner | The link model's figures from the same blocks and training: bathtub margin, plain and DFE eyes, training time | shares the lane bench's blocks |
-| slicer | deck, every corner | Resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, DAC step at the mission and training common modes | about 7 to 8 CPU-min a corner (design note 40) |
-| dqs_delay | command, every corner | All 128 delay codes from the strobe sweep: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | shares the lane bench's sweep |
-| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; the lane bench runs the same deck at its corner | not in the run |
-| channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | 20 s |
-| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, each case its own process, and a reset test that counts unknown outputs | about 7 CPU-min |
+| Bench | Kind | What it measures | CPU-min in that run | Budget |
+|---|---|---|---|---|
+| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 86.0, 80.2 and 86.2 at typical, slow and fast, 252 in all; of them a corner, the threshold tables took 41 to 49 (ngspice), the search at the applied codes 3 to 4, and the training, strobe sweep, pulses and transient together 34 to 36 | 75 |
+| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 54.2, 50.5 and 55.2, 160 in all | 15 |
+| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes) and then a resolve and loop deck with both deser: resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge | not printed in CI; 9.9, 9.5 and 10.7 at typical, slow and fast outside CI (design note 53) | 10 |
+| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 9.7 of ngspice for the 20 samples | 15 |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 10.4, 15.6 and 11.8, 38 in all | 10 |
+| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; signoff runs no row on it, and the lane and model benches run the same deck at their corner | not in the run | 5 with channel and logic |
+| channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | seconds | |
+| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 11.0 | |
 
-CI took 4706 s on 8 cores and 384 CPU-minutes in the run of 2cff884,
-against the aim of 30 minutes and 200 CPU-minutes (pending `ci_time`). Two
-ngspice processes of another simulation shared the machine for most of
-that run. The benches' sign-off took 4217 s and the two planted faults
-416 s after it. The run of b2eea81 took 4364 s and 408 CPU-minutes. The
-threshold tables of the quad are the largest cost: every DAC code needs
-about 30 ns of clocked warm-up before a decision counts, because the DAC
-mirrors settle with a 10 ns time constant once the slicers are clocked
-(design notes 28 and 36). A 10 ps time step would halve the tables, the
-strobe sweep and the lane transient, but it moved thresholds by up to
-13.5 mV and the strobe table by up to 8 ps, and was not taken (design note
-38). CI prints its wall time and the CPU time of every process it waited
-for.
+CI took 5434 s on 8 cores and 525 CPU-minutes in the run of f05f0fd,
+against the aim of 25 minutes and 150 CPU-minutes (pending `ci_time`). The
+ngspice processes of every bench share seven slots (one for each core and
+3 GB of memory), so the benches queued for them for most of the run. The
+threshold tables of the quad are the largest cost, because each of them is
+searched in the clocked state at 18 codes, each after a warm-up of 24
+cycles for the DAC mirrors (design notes 28 and 36), and both the lane and
+the model bench make them at every corner. A table taken as the product of
+the DAC's DC current and a clocked gain missed the searched one by up to
+71 mV, because the slicer's gain moves with its input level (design note
+54). The strobe sweep now runs in one transient on the clock pins of its
+load (design note 55), and the lane transient in one segment at 6.25 ps
+(design note 56). CI prints its wall time and the CPU time of every process
+it waited for.
 
 The lane bench compares the received bits with those sent at one latency
 for both halves. Each received bit carries the index of the bit that was at
@@ -279,7 +291,7 @@ the block's own bench at the corner named.
 
 | Block | Budget | Measured |
 |---|---|---|
-| slicer_quad | Mux 60 ps, select or data to output, slow | 138 ps; clock to mux output is 359 ps against the 510 ps of slicer and mux together |
+| slicer_quad | Mux 60 ps, select or data to output, slow | 128 ps from data and 108 ps from select; clock to mux output is 476 ps, and the DFE loop keeps 282 ps of slack to the deser's retime edge (design note 53) |
 | dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −5.5 ps at slow at code 0 and −8.6 ps at code 91 in the strobe table with the poly-loaded dqs_rx (design note 49); the line alone gives up to 6.5 ps at slow and 9.7 ps at fast over all codes |
 | dqs_delay with clock buffers | 3.0 mW at typical | 3.56 mW at code 127, over budget above about code 79 |
 | vref_gen | 0.5 mW | 0.62 mW at fast (0.48 mW at typical) |
