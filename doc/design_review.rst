@@ -190,8 +190,11 @@ below keeps their findings. A finding that is still open has its key in
      - The slicer bench dropped the slowest DFE loop paths, and the mux
        takes 154 ps against 60 ps.
      - medium
-     - Open (``review_loop_slack``).
-     - Not built yet.
+     - The slicer bench times every slicer, threshold and polarity through
+       its mux to the retime edge of the real deser, and a case with no
+       edge stops it (design note 53). The mux is not sped up yet
+       (``review_loop_slack``).
+     - Project row ``loop_slack``, 282 ps at slow in the CI run of f05f0fd.
    * - L4
      - A parked strobe leaves dqs_rx undefined and the dividers free.
      - high in use
