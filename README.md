@@ -234,9 +234,10 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
 The benches are listed below, with what they cost in the clean-clone CI
-run of f05f0fd, where all of them shared the 8 cores. A command bench
-prints its own CPU time (`bench_cpu_min`, with every process it waited for),
-and the architecture's budget for all three corners is given beside it.
+run of f05f0fd, where all of them shared the 8 cores. The lane, model,
+dqs_delay and logic benches print their own CPU time (`bench_cpu_min`, with
+every process they waited for), the mismatch bench its ngspice time, and
+the architecture's budget for all three corners is given beside each.
 
 | Bench | Kind | What it measures | CPU-min in that run | Budget |
 |---|---|---|---|---|
