@@ -262,13 +262,6 @@ OUTPUTS = ("@m.xdac.xoutn.msky130_fd_pr__nfet_01v8[id]",
 LONGEST = 1e-6
 
 
-def cpu_seconds(pid):
-    """User and system time of a running process, from /proc."""
-    with open(f"/proc/{pid}/stat") as stat:
-        fields = stat.read().rpartition(")")[2].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 class Bench:
     """A pipe-mode session on the deck; every transient starts from the operating point."""
 
@@ -345,7 +338,7 @@ class Bench:
 
     def close(self):
         if self.session.process.poll() is None:
-            self.cpu = cpu_seconds(self.session.process.pid)
+            self.cpu = spice.cpu_seconds(self.session.process.pid)
         self.session.close()
 
     def __enter__(self):

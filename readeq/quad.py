@@ -275,13 +275,6 @@ STEP = "5p"
 LONGEST = 2e-6
 
 
-def cpu_seconds(pid):
-    """User and system time of a running process, from /proc."""
-    with open(f"/proc/{pid}/stat") as stat:
-        fields = stat.read().rpartition(")")[2].split()
-    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
-
-
 def pwl_alter(pad):
     corners = " ".join(f"{at:.6e} {level:.6f}" for at, level in pad)
     return f"alter @vdin[pwl] = [ {corners} ]"
@@ -379,7 +372,7 @@ class Bench:
 
     def close(self):
         if self.session.process.poll() is None:
-            self.cpu = cpu_seconds(self.session.process.pid)
+            self.cpu = spice.cpu_seconds(self.session.process.pid)
         self.session.close()
         wall = clock_time.monotonic() - self.began
         print(f"quad {self.name}: {self.runs} transients, {self.finished + self.current} points, "

@@ -84,6 +84,13 @@ def give_slot(handle):
     handle.close()
 
 
+def cpu_seconds(pid):
+    """User and system time of a running process, from /proc."""
+    with open(f"/proc/{pid}/stat") as stat:
+        fields = stat.read().rpartition(")")[2].split()
+    return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+
 def cpu_minutes():
     """CPU time of this process and of every child it has waited for, in minutes."""
     own = resource.getrusage(resource.RUSAGE_SELF)
