@@ -355,11 +355,9 @@ class Bench:
                              f"stop when time > {min(pause, stop):.6e}")
         return self.data("run")
 
-    def resume(self, pad, pause, codes=None):
-        """Run the paused transient on to pause, the pad following its new corners and the
-        DACs stepped to codes, if given."""
-        alters = [] if codes is None else decks.slicer_code_alters(codes, self.vdd)
-        self.session.command("delete all", *alters, pwl_alter(pad), f"stop when time > {pause:.6e}")
+    def resume(self, pad, pause):
+        """Run the paused transient on to pause, the pad following its new corners."""
+        self.session.command("delete all", pwl_alter(pad), f"stop when time > {pause:.6e}")
         return self.data("resume")
 
     def data(self, command):
@@ -669,38 +667,17 @@ RUN_CYCLES = 120
 GAP = 1
 DRIFT = 1.5e-3
 
-# One transient serves every code of a table job, stepped at a pause. The
-# mirrors then settle from the last code's clocked state, not from the
-# operating point, and decisions count from SETTLE cycles after the step.
-SETTLE = 12
-JOB_CYCLES = 1500
-
 
 class Transient:
-    """One clocked transient, paused after each group of slots; the codes may step at a pause."""
+    """One clocked transient at fixed codes, paused after each group of slots."""
 
-    def __init__(self, bench, slicer_codes, select, cycles=RUN_CYCLES):
+    def __init__(self, bench, slicer_codes, select):
         self.bench = bench
         self.codes = list(slicer_codes)
         self.select = select
-        self.cycles = cycles
         self.slots = [[], []]
-        self.edges = bench.edges(cycles)
+        self.edges = bench.edges(RUN_CYCLES)
         self.started = False
-        self.stepped = None
-        self.changed = [0, 0]
-        self.last = (0, 1)
-
-    def step(self, slicer_codes):
-        """New codes from the next resume on; changed keeps the cycle each half's codes last moved."""
-        if not self.started:
-            raise ValueError("a transient steps its codes only once it has run")
-        slicer_codes = [int(code) for code in slicer_codes]
-        for half in (0, 1):
-            if slicer_codes[2 * half:2 * half + 2] != self.codes[2 * half:2 * half + 2]:
-                self.changed[half] = len(self.slots[0])
-        self.codes = slicer_codes
-        self.stepped = self.codes
 
     def add(self, specs, halves, gap=GAP, settle=False, at=0):
         """Slots in each half from the next free cycle: specs[half] is a list of
@@ -719,8 +696,8 @@ class Transient:
         lag = PAD_LAG if bench.pad_lag is None else bench.pad_lag
         used = len(self.slots[0])
         first = max(used + (gap if used else 0), at)
-        if first + count > self.cycles:
-            raise BracketError(f"{bench.name}: search needs more than {self.cycles} cycles")
+        if first + count > RUN_CYCLES:
+            raise BracketError(f"{bench.name}: search needs more than {RUN_CYCLES} cycles")
         for half in (0, 1):
             base = references[half] - error[half]
             new = [(base + before, base + after, None if target is None else target - lag)
@@ -741,13 +718,11 @@ class Transient:
         pad = slot_corners(times[order], [timed[k] for k in order])
         pause = max(float(self.edges[half][total - 1]) for half in halves) + PERIOD / 2 + UI / 2 + 50e-12
         if self.started:
-            wave = bench.resume(pad, pause, self.stepped)
-            self.stepped = None
+            wave = bench.resume(pad, pause)
         else:
-            wave = bench.start(self.codes, self.select, pad, pause, self.edges[0][self.cycles - 1])
+            wave = bench.start(self.codes, self.select, pad, pause, self.edges[0][RUN_CYCLES - 1])
             self.started = True
         self.wave = wave
-        self.last = tuple(halves)
         found, seen, ones = slot_results(wave, bench.vdd, count, halves, first)
         # the first slot edges of later transients, as this one's edges place them
         bench.measured_edges = tuple(np.array([found[half][0] - PERIOD * first]) for half in (0, 1))
@@ -774,53 +749,7 @@ def fine_guess(search):
     return high - search.span / 2, search.span + 2 * DRIFT
 
 
-def group_specs(bench, select, group, levels):
-    """Slots of one group of halves; an idle half sees the same pad levels."""
-    specs = [None, None]
-    for half in group:
-        specs[half] = [(level, level, None) for level in levels[half]]
-    for half in (0, 1):
-        if specs[half] is None:
-            other = group[0]
-            shift = bench.references(select)[other] - bench.references(select)[half]
-            specs[half] = [(before + shift, after + shift, None) for before, after, _ in specs[other]]
-    return specs
-
-
-def settled_search(transient, groups, guesses, spans, label, inversion, at, switch=False):
-    """Thresholds of each group of halves in turn, from cycle at on.
-
-    With switch the pad first moves to the first group's reference, and it
-    moves again between groups.
-    """
-    bench, select = transient.bench, transient.select
-    state = {"switch": switch, "at": at}
-
-    def run(group, levels):
-        first, _, seen, ones = transient.add(group_specs(bench, select, group, levels), group,
-                                             settle=state["switch"], gap=2 if state["switch"] else GAP,
-                                             at=state["at"])
-        state["switch"] = False
-        state["at"] = 0
-        return seen, ones
-
-    found = [np.nan] * SLICERS
-    for index, group in enumerate(groups):
-        if index:
-            state["switch"] = True
-
-        def trial(even, odd, group=group):
-            return run(group, {0: even, 1: odd})
-
-        result = search_thresholds(trial, guesses, spans, group, label, inversion)
-        for k in range(SLICERS):
-            if k // 2 in group:
-                found[k] = result[k]
-    return found
-
-
-def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION,
-            cycles=RUN_CYCLES):
+def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION):
     """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
     the slicers of a half left out; and the transient, still paused.
 
@@ -831,7 +760,7 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     pad moves between them only twice.
     """
     label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
-    transient = Transient(bench, slicer_codes, select, cycles)
+    transient = Transient(bench, slicer_codes, select)
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
     # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
@@ -840,43 +769,51 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
               for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM
     each = cycles if together else (cycles - 2) // max(1, len(groups))
-    at = COARSE_FROM
+    state = {"switch": False, "at": COARSE_FROM}
+
+    def group_specs(group, levels):
+        specs = [None, None]
+        for half in group:
+            specs[half] = [(level, level, None) for level in levels[half]]
+        for half in (0, 1):
+            if specs[half] is None:
+                other = group[0]
+                shift = bench.references(select)[other] - bench.references(select)[half]
+                specs[half] = [(before + shift, after + shift, None) for before, after, _ in specs[other]]
+        return specs
+
+    def run(group, levels):
+        first, _, seen, ones = transient.add(group_specs(group, levels), group, settle=state["switch"],
+                                             gap=2 if state["switch"] else GAP, at=state["at"])
+        state["switch"] = False
+        state["at"] = 0
+        return seen, ones
+
     for index, group in enumerate(groups):
+        if index:
+            state["switch"] = True
         levels = {half: spread(coarse[2 * half:2 * half + 2], each) for half in group}
-        _, _, seen, ones = transient.add(group_specs(bench, select, group, levels), group,
-                                         settle=index > 0, gap=2 if index else GAP, at=at)
-        at = 0
+        seen, ones = run(group, levels)
         for half in group:
             for k in (2 * half, 2 * half + 1):
                 coarse[k].add(seen[half], ones[k])
 
-    fine = [fine_guess(search) for search in coarse]
-    found = settled_search(transient, list(reversed(groups)), [guess for guess, _ in fine],
-                           [span for _, span in fine], label, inversion, WARM)
+    found = [np.nan] * SLICERS
+    for index, group in enumerate(reversed(groups)):
+        if index:
+            state["switch"] = True
+        state["at"] = max(state["at"], WARM)
+
+        def trial(even, odd, group=group):
+            return run(group, {0: even, 1: odd})
+
+        fine = [fine_guess(search) for search in coarse]
+        result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine], group,
+                                   label, inversion)
+        for k in range(SLICERS):
+            if k // 2 in group:
+                found[k] = result[k]
     return found, transient
-
-
-def measure_step(transient, slicer_codes, guesses, spans, halves=(0, 1), inversion=INVERSION,
-                 settle=None):
-    """Thresholds of the given halves after the paused transient's codes step to these,
-    searched from settle cycles after each half's last step without a coarse search;
-    the transient stays paused."""
-    settle = SETTLE if settle is None else settle
-    bench, select = transient.bench, transient.select
-    label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
-    if [int(code) for code in slicer_codes] != transient.codes:
-        transient.step(slicer_codes)
-    together = select[0] == select[1]
-    switch = not together and tuple(halves) != transient.last
-    at = max(settled_from(transient.changed[half], settle) for half in halves)
-    return settled_search(transient, [tuple(halves)], guesses, spans, label, inversion, at, switch)
-
-
-def settled_from(changed, settle):
-    """First cycle whose decisions count after a code step at cycle changed."""
-    if settle < 0 or changed < 0:
-        raise ValueError(f"settle {settle} and step cycle {changed} must not be negative")
-    return changed + settle
 
 
 # ------------------------------------------------------------------------------
@@ -1020,54 +957,28 @@ def code_order(codes):
     return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
 
 
-def step_order(halves, last, together):
-    """Groups of halves searched at one code after a step; apart, the half the pad is not on
-    goes first, so the halves alternate from code to code."""
-    if together:
-        return [tuple(halves)]
-    return sorted(((half,) for half in halves), key=lambda group: group == tuple(last))
-
-
-def step_codes(code, upcoming, group, later):
-    """Slicer codes while one group searches: its halves and those still to search at this
-    code sit at code, and every other half already at the next code, where it settles."""
-    return [code if half in group or half in later else upcoming for half in (0, 0, 1, 1)]
-
-
-def table_job(corner, folder, name, select, codes, halves, aperture_code=None, settle=None):
-    """Thresholds at each code in turn, in one transient stepped from code to code, and the
-    aperture at aperture_code.
+def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
+    """Thresholds at each code in turn, in one session, and the aperture at aperture_code.
 
     Outside INNER_CODES a half whose threshold lies beyond the input the
     search can reach is left unmeasured there and at the codes past it, and
-    the code is measured again for the other half alone where both halves
-    searched together. Its decisions may cross by END_INVERSION, because the
-    slicers resolve slowly at the far common modes. The model decides such
-    codes only where the rising table bounds them.
+    the code is measured again for the other half alone. Its decisions may
+    cross by END_INVERSION, because the slicers resolve slowly at the far
+    common modes. The model decides such codes only where the rising table
+    bounds them.
     """
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
     active = list(halves)
-    together = select[0] == select[1]
     offsets = None
-    transient = None
     with Bench(corner, folder, name, level) as bench:
-        for index, code in enumerate(codes):
+        for code in codes:
             inner = INNER_CODES[0] <= code <= INNER_CODES[1]
-            upcoming = codes[index + 1] if index + 1 < len(codes) else code
-            done = set()
-            while active and not done >= set(active):
+            while active:
                 guesses, spans = zip(*(trend_guess(table, k, code) for k in range(SLICERS)))
-                group = tuple(half for half in active if half not in done)
                 try:
-                    if transient is None:
-                        found, transient = measure(bench, [code] * SLICERS, select, guesses, spans,
-                                                   group, code_inversion(code), JOB_CYCLES)
-                    else:
-                        group = step_order(group, transient.last, together)[0]
-                        later = [half for half in active if half not in done and half not in group]
-                        found = measure_step(transient, step_codes(code, upcoming, group, later), guesses,
-                                             spans, group, code_inversion(code), settle)
+                    found, transient = measure(bench, [code] * SLICERS, select, guesses, spans,
+                                               tuple(active), code_inversion(code))
                 except BracketError as error:
                     if inner or error.slicer is None or error.slicer // 2 not in active:
                         raise
@@ -1077,12 +988,12 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None, s
                           f"({error})", flush=True)
                     continue
                 for k in range(SLICERS):
-                    if k // 2 in group:
+                    if k // 2 in active:
                         table[k, code] = found[k]
-                done.update(group)
                 # the paused transient goes on to the aperture, as applied() does
                 if code == aperture_code:
                     offsets = aperture_search(transient, found)
+                break
     if aperture_code is not None and offsets is None:
         raise spice.SimulationError(f"{name}: code {aperture_code} gave no aperture")
     return table, bench.dc[select], bench.cpu, offsets

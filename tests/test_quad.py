@@ -291,51 +291,6 @@ def test_bracket_error_names_its_slicer():
     assert raised.value.slicer == 3
 
 
-# ------------------------------------------------------------------------------
-# one transient stepped from code to code
-# ------------------------------------------------------------------------------
-
-class FixedEdges:
-    def edges(self, count):
-        steps = quad.PERIOD * np.arange(count)
-        return 1e-9 + steps, 1e-9 + quad.PERIOD / 2 + steps
-
-
-def test_a_step_restarts_the_settling_of_its_own_half_only():
-    transient = quad.Transient(FixedEdges(), [32] * 4, quad.TRAINING, cycles=40)
-    with pytest.raises(ValueError):
-        transient.step([40] * 4)
-    transient.started = True
-    transient.slots = [[(0.0, 0.0, None)] * 30] * 2
-    transient.step([32, 32, 40, 40])
-    assert transient.changed == [0, 30]
-    assert transient.stepped == [32, 32, 40, 40]
-    transient.slots = [[(0.0, 0.0, None)] * 37] * 2
-    transient.step([40, 40, 40, 40])
-    assert transient.changed == [37, 30]
-
-
-def test_decisions_count_settle_cycles_after_the_step():
-    assert quad.settled_from(30, 12) == 42
-    assert quad.settled_from(0, 0) == 0
-    with pytest.raises(ValueError):
-        quad.settled_from(30, -1)
-
-
-def test_halves_alternate_apart_and_search_together_on_one_reference():
-    assert quad.step_order((0, 1), (0,), together=False) == [(1,), (0,)]
-    assert quad.step_order((0, 1), (1,), together=False) == [(0,), (1,)]
-    assert quad.step_order((1,), (1,), together=False) == [(1,)]
-    assert quad.step_order((0, 1), (0, 1), together=True) == [(0, 1)]
-
-
-def test_the_half_waiting_its_turn_holds_the_code_and_the_other_moves_on():
-    assert quad.step_codes(40, 48, (1,), [0]) == [40, 40, 40, 40]
-    assert quad.step_codes(40, 48, (0,), []) == [40, 40, 48, 48]
-    assert quad.step_codes(40, 48, (1,), []) == [48, 48, 40, 40]
-    assert quad.step_codes(40, 48, (0, 1), []) == [40, 40, 40, 40]
-
-
 def test_trend_guess_follows_the_bend_beyond_three_codes():
     table = np.full((4, 64), np.nan)
     table[0, [32, 40, 48]] = np.array([10.0, 80.0, 165.0]) * MV
