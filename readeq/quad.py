@@ -749,9 +749,13 @@ def fine_guess(search):
     return high - search.span / 2, search.span + 2 * DRIFT
 
 
-def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION):
+def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION, lost=None):
     """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
     the slicers of a half left out; and the transient, still paused.
+
+    With lost given and the halves taking turns, a half whose search cannot
+    bracket is left NaN with its error appended to lost, and the other half
+    is still searched in the same transient.
 
     While the DACs settle, a coarse search places the first levels. With
     both halves on one reference they share each group of slots. On the
@@ -808,8 +812,14 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
             return run(group, {0: even, 1: odd})
 
         fine = [fine_guess(search) for search in coarse]
-        result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine], group,
-                                   label, inversion)
+        try:
+            result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine],
+                                       group, label, inversion)
+        except BracketError as error:
+            if lost is None or len(groups) < 2 or error.slicer is None or error.slicer // 2 not in group:
+                raise
+            lost.append(error)
+            continue
         for k in range(SLICERS):
             if k // 2 in group:
                 found[k] = result[k]
@@ -961,8 +971,10 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
     """Thresholds at each code in turn, in one session, and the aperture at aperture_code.
 
     Outside INNER_CODES a half whose threshold lies beyond the input the
-    search can reach is left unmeasured there and at the codes past it, and
-    the code is measured again for the other half alone. Its decisions may
+    search can reach is left unmeasured there and at the codes past it. Where
+    the halves take turns the other half is searched on in the same
+    transient, and where they share their slots the code is measured again
+    for the other half alone. Its decisions may
     cross by END_INVERSION, because the slicers resolve slowly at the far
     common modes. The model decides such codes only where the rising table
     bounds them.
@@ -976,9 +988,10 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
             inner = INNER_CODES[0] <= code <= INNER_CODES[1]
             while active:
                 guesses, spans = zip(*(trend_guess(table, k, code) for k in range(SLICERS)))
+                lost = []
                 try:
                     found, transient = measure(bench, [code] * SLICERS, select, guesses, spans,
-                                               tuple(active), code_inversion(code))
+                                               tuple(active), code_inversion(code), None if inner else lost)
                 except BracketError as error:
                     if inner or error.slicer is None or error.slicer // 2 not in active:
                         raise
@@ -987,6 +1000,10 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
                     print(f"quad {name}: code {code} and beyond left unmeasured on half {half} "
                           f"({error})", flush=True)
                     continue
+                for error in lost:
+                    active.remove(error.slicer // 2)
+                    print(f"quad {name}: code {code} and beyond left unmeasured on half {error.slicer // 2} "
+                          f"({error})", flush=True)
                 for k in range(SLICERS):
                     if k // 2 in active:
                         table[k, code] = found[k]

@@ -312,3 +312,55 @@ def test_trend_guess_on_a_straight_table_keeps_the_narrow_span():
     assert span == quad.SPAN_TWO
     table[3, [32, 40]] = np.array([0.0, 70.0]) * MV
     assert quad.trend_guess(table, 3, 48) == quad.first_guess(table, 3, 48)
+
+
+class SyntheticTransient:
+    """A paused transient whose slicer k decides 1 above truth[k], about each half's reference."""
+
+    truth = np.zeros(4)
+
+    def __init__(self, bench, slicer_codes, select):
+        self.bench, self.codes, self.select = bench, slicer_codes, select
+        self.cycles = 0
+
+    def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+        count = len(specs[0])
+        self.cycles = max(self.cycles + gap, at) + count
+        seen = [np.array([before for before, _, _ in specs[half]]) if half in halves else None for half in (0, 1)]
+        ones = [None if seen[k // 2] is None else seen[k // 2] > self.truth[k] for k in range(4)]
+        return 0, None, seen, ones
+
+
+def turns(monkeypatch, truth, select, lost):
+    SyntheticTransient.truth = np.asarray(truth) * MV
+    monkeypatch.setattr(quad, "Transient", SyntheticTransient)
+    bench = type("Bench", (), {"name": "synthetic", "references": lambda self, select: (0.0, 0.0)})()
+    guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, 56) for k in range(4)))
+    found, _ = quad.measure(bench, [56] * 4, select, guesses, spans, (0, 1), quad.END_INVERSION, lost)
+    return np.array(found) / MV
+
+
+@pytest.mark.parametrize("unreachable", [0, 1])
+def test_a_half_beyond_reach_leaves_the_other_measured_in_its_turn(monkeypatch, unreachable):
+    truth = np.array([210.0, 210.0, 190.0, 190.0])
+    truth[2 * unreachable:2 * unreachable + 2] = 900.0
+    lost = []
+    found = turns(monkeypatch, truth, quad.TRAINING, lost)
+    kept = 1 - unreachable
+    assert np.all(np.isnan(found[2 * unreachable:2 * unreachable + 2]))
+    assert np.all(np.abs(found[2 * kept:2 * kept + 2] - truth[2 * kept:2 * kept + 2]) <= 0.5)
+    assert [error.slicer // 2 for error in lost] == [unreachable]
+
+
+def test_both_halves_beyond_reach_are_both_lost(monkeypatch):
+    lost = []
+    found = turns(monkeypatch, [900.0] * 4, quad.TRAINING, lost)
+    assert np.all(np.isnan(found))
+    assert sorted(error.slicer // 2 for error in lost) == [0, 1]
+
+
+def test_halves_that_share_their_slots_still_raise(monkeypatch):
+    with pytest.raises(quad.BracketError):
+        turns(monkeypatch, [900.0, 900.0, 190.0, 190.0], quad.MISSION, [])
+    with pytest.raises(quad.BracketError):
+        turns(monkeypatch, [210.0, 210.0, 900.0, 900.0], quad.TRAINING, None)
