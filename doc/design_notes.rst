@@ -2352,3 +2352,141 @@ taken into the project, because with the bench's seeds they put the model
 bench's margin row at slow under 0.35 UI. The eye-centre row therefore
 stands as before, with this run as its first recorded attempt.
 =======
+
+59. Threshold tables with code steps in one transient, not adopted
+==================================================================
+
+The threshold tables of the quad start a transient from the operating point
+for every code and clock 24 cycles before the fine search (note 28). Three
+ways to cut that cost were tried at typical on 21 December 2026. Each
+slicer code was stepped at a pause of one transient for the whole table
+job, both halves were to be put on one training reference at a time, and
+the first guesses were taken from the bend of the codes already measured.
+The code steps and the shared training reference save nothing and were not
+taken. The guesses were taken after the A/B run of section 59.4.
+
+59.1 Runs
+---------
+
+Every run used the quad's block deck of note 27 outside signoff, with the
+first 22 lines of the deck that `signoff sim signoff/readeq.toml odt
+--corner tt_25C_1v80` wrote as the corner header, the ten cell files of
+spice/ as the netlist, and signoff's start-up file in the working folder.
+Each run held at most two ngspice processes (READEQ_SLOTS=2, and the pool
+of thresholds() held to two threads by the calling script), while other
+simulations shared the machine with a load of about 7 on 8 cores. The CPU
+times are those of ngspice, read from /proc before each session closed.
+
+59.2 Settling after a code step
+-------------------------------
+
+A trial version of table_job ran every code of a job in one transient. At
+a pause the code sources were altered and the search resumed a counted
+number of cycles later, without a coarse search. Before the number was
+chosen, two mission transients were run that settled at their first code
+as the present search does and then stepped the four codes by 8 (one from
+32 to 40, 48 and 56, the other from 24 to 16 and 8). After each step the
+threshold was searched three times in a row from 2 cycles after the step,
+each search guessing from the last. The results are listed below in mV,
+slicer 0 and slicer 2, beside the thresholds of run A (section 59.4).
+
+==============  ================  ==================  =================
+Step            Cycles after      Threshold (mV)      Run A (mV)
+                the step
+==============  ================  ==================  =================
+32 to 40        2 to 24           68.00, 66.49        81.51, 80.16
+32 to 40        24 to 51          81.58, 80.08
+32 to 40        51 to 58          81.25, 79.74
+24 to 16        2 to 24           -108.64, -109.48    -127.68, -128.23
+24 to 16        24 to 51          -126.25, -127.08
+24 to 16        51 to 58          -126.58, -126.75
+16 to 8         2 to 20           -183.86, -183.39    -210.20, -209.12
+==============  ================  ==================  =================
+
+The threshold lies 13 to 26 mV short of its settled value for about 20
+cycles after a step of 8 codes, and is still within only 0.3 to 1.5 mV of
+run A after 50 cycles. Two searches failed. After the step from 40 to 48
+the first search decided 0 at 144.13 mV and 1 at 132.12 mV, because the
+threshold moved by more than 12 mV while it ran. After the step from 16 to
+8 the second search found no bracket between -193.9 and -181.9 mV, with the
+threshold still falling towards run A's -210.2 mV. The step from 48 to 56
+and the steps back from the end codes were therefore not reached.
+
+A transient that starts from the operating point begins with every DAC
+at the DC state of its own code, and only the clocked ripple of the mirror
+gates settles, in about 10 ns (notes 28 and 36). A step in a running
+transient moves the DC state itself, and some node of the DAC or its bias
+recovers far more slowly. That node was not probed. A settling count with
+margin would exceed the 24 cycles of the warm-up that it was meant to
+replace, so each code keeps its own transient and operating point. The
+trial cost 256.4 CPU s (30,154 points) and 314.2 CPU s (38,029 points)
+for the two transients.
+
+59.3 Both halves on one training reference
+------------------------------------------
+
+On the training references the halves take turns, so a training code cost
+about 13,500 points in run A against about 9,300 for a mission code, whose
+halves share their slots. With both halves on vref_hi and then both on
+vref_lo, each reference needs its own transient at every code that its
+half can reach. In run A these were codes 4 to 52 on vref_hi and 8 to 63 on
+vref_lo, 17 codes, and the three codes whose search leaves the reachable
+input cost a transient each as well. At 9,300 points each, that is about
+187,000 points against the 176,099 of run A's two training jobs and the
+141,454 of run B (section 59.4). The change was not built or run, because
+it cannot save points.
+
+59.4 Guesses from the bend, and the other half kept
+---------------------------------------------------
+
+Two changes were made to the search that each code starts from its own
+operating point. The first guess for a code beyond three measured codes of
+its job is the quadratic through the nearest three, moved on by the
+quadratic's own bend away from the line through the nearest two, with a
+span of twice that bend and at least 8 mV. The table steepens towards both
+ends of the DAC, so the line alone fell 15 mV short at mission code 48 and
+36 mV short at code 56, where the coarse search then saw one side only and
+the fine search had to widen. Where the halves take turns, a half whose
+search cannot bracket at an end code no longer ends the transient. The
+other half is searched on in the same transient, or kept where it was
+searched first, instead of in a new transient from the operating point.
+
+Run A was the search before these changes and run B the search after them,
+both by thresholds() on the same tree at tt_25C_1v80 on 21 December 2026.
+The transients (runs), points and ngspice CPU time of each job are listed
+below.
+
+==============  =======  =========  ==========  =======  =========  ==========
+Job             A runs   A points   A CPU (s)   B runs   B points   B CPU (s)
+==============  =======  =========  ==========  =======  =========  ==========
+mission_up      5        53,398     536.1       5        46,315     515.7
+mission_down    4        28,683     288.3       4        28,683     297.0
+training_up     8        91,171     909.8       7        76,058     896.5
+training_down   7        84,928     815.5       6        65,396     765.7
+All             24       258,180    2549.6      22       216,452    2474.8
+==============  =======  =========  ==========  =======  =========  ==========
+
+B ran 16.2 % fewer points than A. Its ngspice time fell by only 2.9 %,
+because the machine's load rose during B, and the same mission_down job of
+28,683 points took 288.3 CPU s in A and 297.0 CPU s in B. Over the whole
+run B cost 11.4 ms a point against 9.9 ms in A. A took 1368.7 s of wall
+time and 42.85 CPU-minutes for the whole process, B 1313.5 s and 41.59
+CPU-minutes. A repeated the 258,180 points of the run A of note 54 exactly.
+
+Every threshold that both runs measured agreed within 1.45 mV, and every
+code inside 16 to 48 agreed exactly. The largest differences were at end
+codes, where decisions may cross by 5 mV (mission code 56 of slicers 2 and
+3, -1.45 mV, and training code 63 of the same slicers on vref_lo, +1.36
+mV). The aperture (14.57 and 17.36 ps) and the three references were the
+same to the last digit. Every code that A measured was measured by B. B
+also measured training code 4 of slicers 2 and 3 on vref_lo at -284.88 mV,
+where A's search had ended with a bracket of -288.10 to -284.44 mV, wider
+than 1 mV, and left the code unmeasured. The odd half's training row that
+the model reads therefore starts at code 4 instead of 8. Both changes were
+taken.
+
+The cut falls far short of half the cost. Each transient still spends its
+first 24 cycles settling from the operating point, and at least one
+transient is needed for every code of every slicer. The settling after a
+code step (section 59.2) removes the only lever that would have shared one
+warm-up among several codes.
