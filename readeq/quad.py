@@ -753,15 +753,15 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
     the slicers of a half left out; and the transient, still paused.
 
-    With lost given and the halves taking turns, a half whose search cannot
-    bracket is left NaN with its error appended to lost, and the other half
-    is still searched in the same transient.
-
     While the DACs settle, a coarse search places the first levels. With
     both halves on one reference they share each group of slots. On the
     training references, which sit over 600 mV apart, the pad settles across
     the move too slowly for the next edge, so the halves take turns and the
     pad moves between them only twice.
+
+    With lost given and the halves taking turns, a half whose search cannot
+    bracket is left NaN with its error appended to lost, and the other half
+    is still searched in the same transient.
     """
     label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
     transient = Transient(bench, slicer_codes, select)
@@ -971,13 +971,12 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
     """Thresholds at each code in turn, in one session, and the aperture at aperture_code.
 
     Outside INNER_CODES a half whose threshold lies beyond the input the
-    search can reach is left unmeasured there and at the codes past it. Where
-    the halves take turns the other half is searched on in the same
+    search can reach is left unmeasured there and at the codes past it.
+    Where the halves take turns the other half is searched on in the same
     transient, and where they share their slots the code is measured again
-    for the other half alone. Its decisions may
-    cross by END_INVERSION, because the slicers resolve slowly at the far
-    common modes. The model decides such codes only where the rising table
-    bounds them.
+    for the other half alone. Decisions there may cross by END_INVERSION,
+    because the slicers resolve slowly at the far common modes. The model
+    decides such codes only where the rising table bounds them.
     """
     level = TAPS[select[halves[0]]] * corner["vdd"]
     table = np.full((SLICERS, CODES), np.nan)
