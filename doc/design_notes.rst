@@ -2490,3 +2490,29 @@ first 24 cycles settling from the operating point, and at least one
 transient is needed for every code of every slicer. The settling after a
 code step (section 59.2) removes the only lever that would have shared one
 warm-up among several codes.
+
+59.5 Model bench with the new search
+------------------------------------
+
+The model bench was run once at typical with the search of run B, by
+`READEQ_SLOTS=2 signoff sim signoff/readeq.toml model --corner
+tt_25C_1v80` on 21 December 2026. Its threshold jobs ran the same 216,452
+points as run B in 2286.0 CPU s of ngspice, and the bench took 51.56
+CPU-minutes in all (54.2 at typical in the clean-clone CI run of f05f0fd).
+Its figures are listed below beside those of that CI run.
+
+===================================  ==================  ==================
+Figure                               This run            CI of f05f0fd
+===================================  ==================  ==================
+Strobe code, slicer codes            84; 44, 22, 44, 22  84; 44, 22, 44, 22
+Training of eight DQs (us)           178.8               178.8
+Timing margin, worst DQ (UI)         0.3321 (DQ 4)       0.332
+Timing margin, DQ 0 (UI)             0.3947              0.395
+Plain-slicer eye (mV)                87.74               88
+DFE eye at DQ 0's codes (mV)         281.5               282
+Flags: window, level, clamped        0, 0, 0             0, 0, 0
+===================================  ==================  ==================
+
+The trained codes are exactly those of the CI run, and every other figure
+agrees to the digits the results table gives. The slow and fast corners,
+the lane bench and the slicer bench were not run with the new search.
