@@ -2358,12 +2358,14 @@ stands as before, with this run as its first recorded attempt.
 
 The threshold tables of the quad start a transient from the operating point
 for every code and clock 24 cycles before the fine search (note 28). Three
-ways to cut that cost were tried at typical on 21 December 2026. Each
+ways to cut that cost were weighed at typical on 21 December 2026. Each
 slicer code was stepped at a pause of one transient for the whole table
 job, both halves were to be put on one training reference at a time, and
 the first guesses were taken from the bend of the codes already measured.
 The code steps and the shared training reference save nothing and were not
-taken. The guesses were taken after the A/B run of section 59.4.
+taken. The guesses, with a change that keeps one half's search when the
+other half's fails, were taken after the A/B run of section 59.4. Together
+they cut the points of the tables by 16 % at typical, far short of half.
 
 59.1 Runs
 ---------
