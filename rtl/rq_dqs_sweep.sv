@@ -49,10 +49,6 @@ module rq_dqs_sweep (
     logic [6:0]        kept_first, kept_last, chosen_first, chosen_last;
     logic signed [7:0] kept_centre, chosen_centre;
 
-    // one UI in codes, between the first two openings after a failing code
-    logic       opening_seen, pass_period_found, period_found, shifted, shifted_down;
-    logic [6:0] opening, pass_period, period;
-
     // A pass in which every code passes puts the whole line inside the eye, so
     // the line is too short even if another centre term closes a window on it.
     assign wider         = found && (!kept_found || best_last - best_first > kept_last - kept_first);
@@ -103,14 +99,6 @@ module rq_dqs_sweep (
             kept_first   <= '0;
             kept_last    <= '0;
             kept_centre  <= '0;
-            opening_seen <= 1'b0;
-            opening      <= '0;
-            pass_period_found <= 1'b0;
-            pass_period  <= '0;
-            period_found <= 1'b0;
-            period       <= '0;
-            shifted      <= 1'b0;
-            shifted_down <= 1'b0;
             done         <= 1'b0;
         end else begin
             case (state)
@@ -125,7 +113,6 @@ module rq_dqs_sweep (
                         second_range <= 1'b0;
                         direction_set <= 1'b0;
                         walked       <= '0;
-                        shifted      <= 1'b0;
                         done         <= 1'b0;
                         state        <= MOVE;
                         // a coarse pass runs from the nearer end of the line
@@ -135,9 +122,8 @@ module rq_dqs_sweep (
                             no_window    <= 1'b0;
                             plain_centre <= trial_centre;
                             if (first_coarse) begin
-                                kept_found   <= 1'b0;
-                                kept_inside  <= 1'b0;
-                                period_found <= 1'b0;
+                                kept_found  <= 1'b0;
+                                kept_inside <= 1'b0;
                             end
                         end else
                             target <= window_left;
@@ -187,20 +173,15 @@ module rq_dqs_sweep (
                     in_run     <= 1'b0;
                     seen_fail  <= 1'b0;
                     found      <= 1'b0;
-                    opening_seen      <= 1'b0;
-                    pass_period_found <= 1'b0;
                     if (!fine) begin
                         if (downward ? dly < 7'd4 : dly > 7'd123)
                             state <= SCAN;
                         else
                             target <= downward ? dly - 7'd4 : dly + 7'd4;
                     end else begin
-                        logic going_out, going_down, stop, off_line, room;
+                        logic going_out, going_down, stop;
                         going_out  = direction_set ? outward : last_pass;
                         going_down = going_out ^ second_range;
-                        off_line   = going_out && last_pass && (going_down ? dly == 7'd0 : dly == 7'd127);
-                        room       = second_range ? window_left >= period
-                                                  : 8'(window_right) + 8'(period) <= 8'd127;
                         stop = going_out != last_pass
                             || (going_down ? dly == 7'd0 : dly == 7'd127)
                             || (!going_out && (second_range ? dly <= window_left : dly >= window_right))
@@ -208,21 +189,9 @@ module rq_dqs_sweep (
                         direction_set <= 1'b1;
                         outward       <= going_out;
                         walked        <= walked + 1'b1;
-
-                        // An eye still open at the end of the line has no edge
-                        // there, so the search starts again one UI along.
                         if (!stop)
                             target <= going_down ? dly - 1'b1 : dly + 1'b1;
-                        else if (off_line && period_found && !shifted && room) begin
-                            shifted       <= 1'b1;
-                            shifted_down  <= second_range;
-                            second_range  <= 1'b0;
-                            direction_set <= 1'b0;
-                            walked        <= '0;
-                            window_left   <= second_range ? window_left - period : window_left + period;
-                            window_right  <= second_range ? window_right - period : window_right + period;
-                            target        <= second_range ? window_left - period : window_left + period;
-                        end else if (!second_range) begin
+                        else if (!second_range) begin
                             second_range  <= 1'b1;
                             direction_set <= 1'b0;
                             walked        <= '0;
@@ -239,14 +208,6 @@ module rq_dqs_sweep (
                             if (!in_run) begin
                                 in_run    <= 1'b1;
                                 run_first <= scan_index;
-                            end
-                            if (!in_run && seen_fail) begin
-                                opening_seen <= 1'b1;
-                                opening      <= scan_index;
-                                if (opening_seen && !pass_period_found) begin
-                                    pass_period_found <= 1'b1;
-                                    pass_period       <= scan_index - opening;
-                                end
                             end
                             run_last <= scan_index;
                         end else begin
@@ -266,7 +227,7 @@ module rq_dqs_sweep (
                         scan_index <= scan_index + 1'b1;
                 end
 
-                // a fine pass without a complete window keeps the previous window and centre
+                // a fine window that runs off the line keeps the previous window and centre
                 RESULT: begin
                     if (!fine && wider) begin
                         kept_found  <= 1'b1;
@@ -276,10 +237,6 @@ module rq_dqs_sweep (
                     end
                     if (!fine && !seen_fail)
                         kept_inside <= 1'b1;
-                    if (!fine && pass_period_found) begin
-                        period_found <= 1'b1;
-                        period       <= pass_period;
-                    end
 
                     // the next coarse pass starts from where this one ended
                     if (!fine && !final_coarse) begin
@@ -299,10 +256,6 @@ module rq_dqs_sweep (
                         end else if (fine) begin
                             settled <= 1'b1;
                             target  <= centre;
-                            if (shifted) begin
-                                window_left  <= shifted_down ? window_left + period : window_left - period;
-                                window_right <= shifted_down ? window_right + period : window_right - period;
-                            end
                         end else begin
                             no_window    <= 1'b1;
                             settled      <= 1'b1;
