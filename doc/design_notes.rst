@@ -2352,3 +2352,136 @@ taken into the project, because with the bench's seeds they put the model
 bench's margin row at slow under 0.35 UI. The eye-centre row therefore
 stands as before, with this run as its first recorded attempt.
 =======
+
+61. Eye centre at slow, a fine search one UI along
+==================================================
+
+61.1 Rule
+---------
+
+Note 57 traced the early strobe at slow to the fine sweep's fallback. DQ 0's
+coarse window (codes 4 to 16) lies first on the line, the DFE-on eye about it
+is open below code 0, and the fine search finds no failing code on that side
+and keeps the coarse centre. The second attempt changes rq_dqs_sweep in that
+case alone. Each coarse pass measures one UI in delay codes as the distance
+between its first two openings after a failing code (40 codes at slow, from
+windows starting at 4 and 44). When a fine edge search still passes at code 0
+(or at code 127), the window is moved by that distance away from that end of
+the line and the fine search starts again there, once per pass. If the moved
+search finds no complete window either, the previous window and centre are
+kept as before. A DQ whose coarse pass saw no second opening keeps the old
+behaviour.
+
+An Icarus test (tests/test_dqs_sweep.py with tests/logic/sweep_bench.sv) runs
+the sweep against fixed coarse and fine pass maps: DQ 0's maps at slow from
+three start codes, an eye open above code 127, a single window, a moved search
+without a complete window, a window inside the line, unequal coarse windows in
+both orders, no window, and a missing or garbled map. Four of its twelve
+cases fail on the previous RTL.
+
+61.2 Trainings on the model bench's blocks
+------------------------------------------
+
+The model bench's blocks at slow were measured once on 21 December 2026 by the
+bench's own measure_blocks, run from a script outside the project through a
+copy of the configuration (`READEQ_SLOTS=2 signoff sim <copy> model --corner
+ss_125C_1v71`). It took 52.84 CPU-minutes and 1593 s of wall time. The byte
+was then trained on those blocks with readeq.logic.train, with the bench's
+seeds and with each seed raised by 1000 and by 2000, on the previous and the
+new RTL. The previous RTL with the bench's seeds repeats the model bench's
+figures of README.md (codes 10 and 39, 15, 39, 15, worst margin 0.372 UI,
+161.5 us). The results are listed below. The DQ 0 middle is the middle of DQ
+0's 1e-12 bathtub from its trained code, at the median step of 15.05 ps.
+
+======  ========  ============================  ============  ==========  ============  ========  ========
+Seeds   RTL       Delay codes of the byte       DQ 0 codes    DQ 0        Worst margin  Mean      Training
+                                                              middle      (UI, DQ)      margin    (us)
+                                                              (codes)                   (UI)
+======  ========  ============================  ============  ==========  ============  ========  ========
+Bench   Previous  10 89 10 46 14 49 10 46       39 15 39 15   -2.20       0.3719, 7     0.3839    161.5
+Bench   New       48 89 51 44 52 48 50 47       41 15 41 15   -0.26       0.3605, 0     0.3770    179.4
++1000   Previous  49 48 10 45 53 89 10 46       41 17 40 16   -0.86       0.3455, 0     0.3756    161.1
++1000   New       49 47 51 45 53 89 51 46       40 16 39 15   -0.77       0.3489, 4     0.3712    162.8
++2000   Previous  10 88 12 45 14 49 10 46       41 15 41 15   -2.87       0.3498, 2     0.3760    162.5
++2000   New       49 88 52 46 52 49 51 46       39 15 39 15   -0.48       0.3755, 1     0.3895    167.0
+======  ========  ============================  ============  ==========  ============  ========  ========
+
+The rule does what it aims at. Every DQ that ended on the fallback moves one
+UI along, and DQ 0's bathtub middle comes within 0.8 codes of its strobe code
+in all three draws. With the bench's seeds, however, DQ 0 learns slicer
+codes 41, 15, 41, 15 at code 48 in place of 39, 15, 39, 15, and the worst
+margin falls from 0.3719 to 0.3605 UI. Over the three draws the worst margin
+rises with the new RTL in two and falls in one, so the change moves the
+margin only through the noise each DQ draws.
+
+The timing margin depends on the slicer codes and hardly on the delay code.
+DQ 0's margin was computed with model.margin at codes 10 and 48 over a grid
+of upper codes 37 to 43 and lower codes 12 to 18. A few points of it are
+listed below.
+
+===========================================  ===============  ===============
+DQ 0 slicer codes (upper, lower)             At code 10 (UI)  At code 48 (UI)
+===========================================  ===============  ===============
+39, 15 (previous RTL, bench's seeds)         0.3943           0.3930
+41, 15 (new RTL, bench's seeds)              0.3618           0.3605
+39, 13 (model's noiseless terms at code 48)  0.4078           0.4065
+37, 15 (best of the grid)                    0.4124           0.4111
+===========================================  ===============  ===============
+
+Each code that the upper slicers rise costs about 0.016 UI, so the one-code
+draw of h1 and the centre term decides the row. DQ 0's trained codes also lie
+one to two codes above the codes of the model's noiseless terms
+(model.dfe_terms, 37, 13 at code 10 and 39, 13 at code 48), on the side that
+narrows the margin. The cause of that bias was not isolated, and neither it
+nor the spread of the adaptation was worked on beyond one trial. Averaging the
+last 256 LMS words in place of 64 (AVERAGE_LOG2 8, with the new sweep) gave
+0.3660 UI (DQ 0, 192.5 us) with the bench's seeds and 0.3505 UI (DQ 4) with
+the seeds raised by 1000, so it was not taken and not run on the logic bench.
+
+61.3 Logic and model benches
+----------------------------
+
+The logic bench was run with the new RTL (`READEQ_SLOTS=2 signoff sim
+signoff/readeq.toml logic`, 21 December 2026, bench_cpu_min 13.76 and 437 s of
+wall time). It printed failures = 1 and listed_misses = 2 of 17 cases. The two
+listed misses missed as before (start_96_ss with DQ 4 at code 25 against the
+model's 27, closed_plain_ff with DQ 6's h1 of 5 codes). In skew_one_ui, DQ 3
+left code 24 for code 86, one UI along at typical, and DQ 2 then learnt h1 of
+5 codes against the model's 6.53, outside the case's one code. The same case
+on the previous RTL, run alone through readeq.logic.run_job, passed with DQ 2
+at h1 6. Every other case passed with the training time of README.md.
+
+The model bench was then run at slow with the new RTL (`READEQ_SLOTS=2
+signoff sim signoff/readeq.toml model --corner ss_125C_1v71`, 21 December
+2026, bench_cpu_min 57.41 and 31.3 minutes of wall time). It repeated the
+training above on its own blocks. Its figures are listed below beside those
+of README.md at slow.
+
+============================================  ==================  ==================
+Model bench at slow                           README.md           New RTL
+============================================  ==================  ==================
+Strobe code and slicer codes of DQ 0          10; 39, 15, 39, 15  48; 41, 15, 41, 15
+Training of eight DQs                         161.5 us            179.4 us
+Timing margin at 1e-12, worst DQ of the byte  0.372 UI            0.3605 UI (DQ 0)
+Timing margin at 1e-12, DQ 0                  0.394 UI            0.3605 UI
+Plain-slicer eye, delay-centred strobe        22 mV               21.5 mV
+DFE eye at DQ 0's codes                       264 mV              262.2 mV
+Training flags: window, level, clamped        0, 0, 0             0, 0, 0
+============================================  ==================  ==================
+
+The rule added 294 generic cells to one rq_dqs_sweep in Yosys (read_slang,
+synth, 2488 to 2782). The lane bench, the other corners and the OpenROAD flow
+were not run with it.
+
+61.4 Outcome
+------------
+
+The search one UI along centres the strobe on the DFE eye, but with the
+bench's seeds it fails both conditions of a change to the training: the
+logic case skew_one_ui misses, and the model bench's worst margin at slow
+falls from 0.372 to 0.3605 UI. Both come from the draw of h1 and the centre
+term after the changed timing, not from the new delay codes. The RTL and its
+test were therefore not taken, and rq_dqs_sweep is as before. The eye-centre
+row stands with two recorded attempts. A rule that moves the strobe will
+keep changing these draws until the adaptation's spread and its bias
+against the noiseless terms at slow are reduced, so that work comes first.
