@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# slicer.py                Slicer quad bench, thresholds then DFE loop
+# slicer.py                Slicer quad bench, thresholds, DFE loop, park
 # ------------------------------------------------------------------------------
 
 import sys
@@ -22,6 +22,12 @@ LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
                 "loop_slack_ps", *(f"loop_slack_{case}_ps" for case in CASES),
                 "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
                 "power_uw", "quad_supply_uw", "dac_supply_uw")
+
+# park deck, each threshold after the park less the last one before it
+PARK_CODES = (14, 52)
+PARK_DECISIONS = (1, 8, 64)
+PARK_SHIFTS = tuple(f"park_{code}_{decision}_mv" for code in PARK_CODES for decision in PARK_DECISIONS)
+PARK_FIGURES = (*(f"park_steady_{code}_mv" for code in PARK_CODES), *PARK_SHIFTS)
 
 
 def deck(corner, name, body_lines=()):
@@ -53,18 +59,29 @@ def threshold_lines(figures):
     return lines
 
 
-def report(threshold, loop):
+def park_shift(park):
+    """The largest distance of the six thresholds after the park from the steady state."""
+    missing = [name for name in PARK_SHIFTS if name not in park]
+    if missing:
+        raise spice.SimulationError("the park deck printed no " + ", ".join(missing))
+    return max(abs(park[name]) for name in PARK_SHIFTS)
+
+
+def report(threshold, loop, park):
     """The bench's figures, each from the deck that measures it; a missing one fails."""
     figures = {}
-    for names, source, other, what in ((THRESHOLD_FIGURES, threshold, loop, "threshold"),
-                                       (LOOP_FIGURES, loop, threshold, "loop")):
+    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"),
+             (PARK_FIGURES, park, "park"))
+    for names, source, what in decks:
         missing = [name for name in names if name not in source]
         if missing:
             raise spice.SimulationError(f"the {what} deck printed no " + ", ".join(missing))
-        twice = [name for name in names if name in other]
-        if twice:
-            raise spice.SimulationError("both decks printed " + ", ".join(twice))
+        for _, other, other_what in decks:
+            twice = [name for name in names if other is not source and name in other]
+            if twice:
+                raise spice.SimulationError(f"the {what} and {other_what} decks both printed " + ", ".join(twice))
         figures.update({name: source[name] for name in names})
+    figures["park_shift_mv"] = park_shift(park)
     return figures
 
 
@@ -72,10 +89,21 @@ def main():
     try:
         corner = spice.corner()
         folder = corner["dir"]
-        threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
-        lines = threshold_lines(threshold)
-        loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
-        figures = report(threshold, loop)
+        # the park deck needs nothing from the others, so it runs beside them
+        parked = spice.start(deck(corner, "slicer_park.sp"), folder, "slicer_park")
+        try:
+            threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
+            lines = threshold_lines(threshold)
+            loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
+        except spice.SimulationError:
+            parked[0].kill()
+            try:
+                spice.finish(parked)
+            except spice.SimulationError:
+                pass
+            raise
+        park = spice.printed_figures(spice.finish(parked))
+        figures = report(threshold, loop, park)
     except spice.SimulationError as error:
         print(f"error: {error}")
         return 1

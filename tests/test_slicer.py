@@ -26,6 +26,17 @@ threshold_15_mv = 1084.74
 """
 
 
+PARK_LOG = """park_steady_14_mv = -118.52
+park_steady_52_mv = 152.07
+park_14_1_mv = 0.75
+park_14_8_mv = -3.25
+park_14_64_mv = 0.375
+park_52_1_mv = 2.5
+park_52_8_mv = 1.125
+park_52_64_mv = -0.375
+"""
+
+
 def loop_figures(slack=250.0):
     figures = {name: 100.0 for name in slicer.LOOP_FIGURES}
     figures["loop_slack_ps"] = slack
@@ -96,7 +107,7 @@ def test_deck_without_the_mark_fails():
 # ------------------------------------------------------------------------------
 
 def test_report_keeps_each_figure_from_its_deck():
-    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5))
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5), printed_figures(PARK_LOG))
     assert figures["lsb_mv"] == pytest.approx(8.33691)
     assert figures["loop_slack_ps"] == -12.5
     assert not any(name.startswith("threshold_") for name in figures)
@@ -106,11 +117,64 @@ def test_report_without_loop_slack_fails():
     loop = loop_figures()
     del loop["loop_slack_ps"]
     with pytest.raises(SimulationError, match="loop_slack_ps"):
-        slicer.report(printed_figures(THRESHOLD_LOG), loop)
+        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(PARK_LOG))
 
 
 def test_report_with_a_figure_from_both_decks_fails():
     loop = loop_figures()
     loop["lsb_mv"] = 4.0
-    with pytest.raises(SimulationError, match="both decks"):
-        slicer.report(printed_figures(THRESHOLD_LOG), loop)
+    with pytest.raises(SimulationError, match="threshold and loop decks both"):
+        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(PARK_LOG))
+
+
+# ------------------------------------------------------------------------------
+# park shift
+# ------------------------------------------------------------------------------
+
+def test_park_shift_is_the_largest_distance_with_either_sign():
+    park = printed_figures(PARK_LOG)
+    assert slicer.park_shift(park) == pytest.approx(3.25)
+    park["park_14_8_mv"], park["park_52_1_mv"] = -park["park_52_1_mv"], -park["park_14_8_mv"]
+    assert slicer.park_shift(park) == pytest.approx(3.25)
+    park["park_52_64_mv"] = 6.5
+    assert slicer.park_shift(park) == pytest.approx(6.5)
+
+
+def test_park_shift_ignores_the_steady_thresholds():
+    park = printed_figures(PARK_LOG)
+    assert slicer.park_shift(park) < abs(park["park_steady_14_mv"])
+
+
+def test_report_adds_park_shift():
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(), printed_figures(PARK_LOG))
+    assert figures["park_shift_mv"] == pytest.approx(3.25)
+    assert figures["park_52_1_mv"] == pytest.approx(2.5)
+
+
+def test_missing_park_decision_fails():
+    park = printed_figures(PARK_LOG)
+    del park["park_52_64_mv"]
+    with pytest.raises(SimulationError, match="park_52_64_mv"):
+        slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(), park)
+    with pytest.raises(SimulationError, match="park_52_64_mv"):
+        slicer.park_shift(park)
+
+
+def test_garbled_park_log_fails():
+    with pytest.raises(SimulationError):
+        slicer.park_shift(printed_figures(PARK_LOG.replace("park_14_1_mv = ", "park_14_1_mv: ")))
+
+
+def test_park_figure_from_the_threshold_deck_too_fails():
+    threshold = printed_figures(THRESHOLD_LOG)
+    threshold["park_14_1_mv"] = 0.5
+    with pytest.raises(SimulationError, match="park and threshold decks both printed park_14_1_mv"):
+        slicer.report(threshold, loop_figures(), printed_figures(PARK_LOG))
+
+
+def test_park_deck_clocks_and_reads():
+    text = slicer.deck(CORNER, "slicer_park.sp")
+    assert "alter @vclke[pulse] = hold_e" in text and "alter @vclko[pulse] = hold_o" in text
+    assert "let hold_o[0] = vddv" in text and "let hold_e[1] = 0" in text
+    for name in slicer.PARK_FIGURES:
+        assert f'echo "{name} = ' in text
