@@ -89,20 +89,12 @@ def main():
     try:
         corner = spice.corner()
         folder = corner["dir"]
-        # the park deck needs nothing from the others, so it runs beside them
-        parked = spice.start(deck(corner, "slicer_park.sp"), folder, "slicer_park")
-        try:
-            threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
-            lines = threshold_lines(threshold)
-            loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
-        except spice.SimulationError:
-            parked[0].kill()
-            try:
-                spice.finish(parked)
-            except spice.SimulationError:
-                pass
-            raise
-        park = spice.printed_figures(spice.finish(parked))
+        threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
+        lines = threshold_lines(threshold)
+        loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
+        # Decks run one at a time. A run started beside another keeps its slot
+        # until it is read, so corners that each wait for a second slot stall.
+        park = spice.printed_figures(spice.run(deck(corner, "slicer_park.sp"), folder, "slicer_park"))
         figures = report(threshold, loop, park)
     except spice.SimulationError as error:
         print(f"error: {error}")
