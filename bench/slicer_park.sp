@@ -80,7 +80,6 @@ alter vb0_3 dc = 0
 * code 52) on the odd ones, so din alternates between the two levels under
 * search. UI u is centred on the clock edge tfirst + u*ui, plus about 50 ps.
 let units   = 370
-let level   = vector(370)*0
 let pwl     = vector(1480)*0
 let lo      = vector(2)*0
 let hi      = vector(2)*0
@@ -96,7 +95,6 @@ let hi[1]   = vcm + 0.160 + 0.102
 * ------------------------------------------------------------------------------
 * din stays at vcm while the strobe is parked, as the line it would sample is
 * not driven then.
-let pwl[0] = 0
 let u = 0
 while u < units
   let tb = tfirst + u*ui - ui/2 + 50e-12
