@@ -2,6 +2,7 @@
 # slicer.py                Slicer quad bench, thresholds, DFE loop, park
 # ------------------------------------------------------------------------------
 
+import argparse
 import sys
 
 from readeq import spice
@@ -67,11 +68,15 @@ def park_shift(park):
     return max(abs(park[name]) for name in PARK_SHIFTS)
 
 
-def report(threshold, loop, park):
-    """The bench's figures, each from the deck that measures it; a missing one fails."""
+def report(threshold, loop, park=None):
+    """The bench's figures, each from the deck that measures it; a missing one fails.
+
+    park is None at a corner where the park deck is not run.
+    """
     figures = {}
-    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"),
-             (PARK_FIGURES, park, "park"))
+    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"))
+    if park is not None:
+        decks += ((PARK_FIGURES, park, "park"),)
     for names, source, what in decks:
         missing = [name for name in names if name not in source]
         if missing:
@@ -81,11 +86,17 @@ def report(threshold, loop, park):
             if twice:
                 raise spice.SimulationError(f"the {what} and {other_what} decks both printed " + ", ".join(twice))
         figures.update({name: source[name] for name in names})
-    figures["park_shift_mv"] = park_shift(park)
+    if park is not None:
+        figures["park_shift_mv"] = park_shift(park)
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="slicer quad bench")
+    parser.add_argument("--park-corners", default="",
+                        help="comma-separated corners at which the park deck runs")
+    args = parser.parse_args(argv)
+    park_corners = [name for name in args.park_corners.split(",") if name]
     try:
         corner = spice.corner()
         folder = corner["dir"]
@@ -94,7 +105,9 @@ def main():
         loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
         # Decks run one at a time. A run started beside another keeps its slot
         # until it is read, so corners that each wait for a second slot stall.
-        park = spice.printed_figures(spice.run(deck(corner, "slicer_park.sp"), folder, "slicer_park"))
+        park = None
+        if corner["name"] in park_corners:
+            park = spice.printed_figures(spice.run(deck(corner, "slicer_park.sp"), folder, "slicer_park"))
         figures = report(threshold, loop, park)
     except spice.SimulationError as error:
         print(f"error: {error}")

@@ -151,6 +151,13 @@ def test_report_adds_park_shift():
     assert figures["park_52_1_mv"] == pytest.approx(2.5)
 
 
+def test_report_without_the_park_deck_has_no_park_figures():
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures())
+    assert "park_shift_mv" not in figures
+    assert not any(name.startswith("park_") for name in figures)
+    assert figures["loop_slack_ps"] == pytest.approx(loop_figures()["loop_slack_ps"])
+
+
 def test_missing_park_decision_fails():
     park = printed_figures(PARK_LOG)
     del park["park_52_64_mv"]
