@@ -2547,7 +2547,7 @@ state at typical. By the 64th decision both are within 1.9 mV of the steady
 state at every corner.
 
 58.8 In CI
----------
+----------
 
 The slicer bench runs the park deck only at the corners that its
 --park-corners option names, and signoff gives it the slow corner alone, as
