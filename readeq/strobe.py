@@ -19,7 +19,9 @@ PERIOD = 2 * UI
 # ------------------------------------------------------------------------------
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
-ANCHOR_PREAMBLE = 8         # the same for the anchor, past the pads' start-up
+ANCHOR_PREAMBLE = 6         # the same for the anchor, past the pads' start-up
+PARKED = 2                  # bits of parked strobe ahead of the first launch
+ANCHOR_PARKED = 1
 SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
 QUICK_SETUP = 250e-12       # shortest such lead for a code held one period
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
@@ -28,7 +30,7 @@ CODE_EDGE = 50e-12
 MISMATCH_LIMIT = 100e-12
 PILOT_STEP = 10e-12
 ANCHOR_HOLD = 4
-ANCHOR_TAIL = 2
+ANCHOR_TAIL = 1
 SWEEP_TAIL = 1
 SWEEP_STEP = 5e-12
 ANCHOR_STEP = 5e-12
@@ -317,8 +319,17 @@ def change_instants(entries, lead=None):
     return entries - np.minimum(lead, SETUP), entries - lead
 
 
+def strobe_train(periods, parked=PARKED):
+    """Bits of a strobe parked low for parked bits and then running for
+    periods, with the launch of each rising edge."""
+    if parked < 1 or periods < 1:
+        raise ValueError("the strobe needs a parked bit and one period or more")
+    bits = np.concatenate([np.zeros(parked, dtype=int), decks.strobe_pattern(2 * periods)])
+    return bits, START + parked * UI + PERIOD * np.arange(periods)
+
+
 def path_run(corner, folder, codes, holds, entry, name, step, feed,
-             tail=ANCHOR_TAIL, primer=None, lead=None, preamble=PREAMBLE):
+             tail=ANCHOR_TAIL, primer=None, lead=None, preamble=PREAMBLE, parked=PARKED):
     """Edges of the strobe path for each code, with the strobe running throughout.
 
     feed is "dqs" (DQS through the channel) or "line" (CK straight into the
@@ -336,8 +347,7 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
     vdd = corner["vdd"]
     measured = measured_edges(holds, preamble)
     periods = int(measured[-1]) + int(holds[-1]) + tail
-    bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
-    launches = START + 2 * UI + PERIOD * np.arange(periods)
+    bits, launches = strobe_train(periods, parked)
     stop = START + len(bits) * UI
     changes, upper = change_instants(launches[measured[1:]] + entry, lead)
     if primer is None:
@@ -561,7 +571,7 @@ def sweep(corner, folder, step=SWEEP_STEP):
     # after the strobe leaves its parked state, so the anchor measures a
     # pair of a running strobe, as the lane's data sees it.
     anchor = path_run(corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs", ANCHOR_STEP, "dqs",
-                      preamble=ANCHOR_PREAMBLE)[0][0]
+                      preamble=ANCHOR_PREAMBLE, parked=ANCHOR_PARKED)[0][0]
 
     # The sweep starts at code 127, so that every lower-bit load has been
     # connected once before it is measured. A load never connected keeps

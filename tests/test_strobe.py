@@ -16,6 +16,7 @@ NS = 1e-9
 VDD = 1.8
 EDGE = 20 * PS
 ENTRY = 90 * PS
+TAIL = 2
 
 
 def axis(stop):
@@ -37,7 +38,7 @@ def path_wave(codes, holds, even=lambda code: 2.0 * NS + 10 * PS * code,
               lead=None):
     """A line fed straight from CK whose clock delays follow the code in force."""
     measured = strobe.measured_edges(holds)
-    periods = int(measured[-1]) + int(holds[-1]) + strobe.ANCHOR_TAIL
+    periods = int(measured[-1]) + int(holds[-1]) + TAIL
     launches = START + 2 * UI + strobe.PERIOD * np.arange(periods)
     changes = strobe.change_instants(launches[measured[1:]] + ENTRY, lead)[0]
     time = axis(START + (2 + 2 * periods) * UI)
@@ -79,6 +80,22 @@ def test_measured_edges_step_by_each_hold():
         strobe.measured_edges([2, 0])
     with pytest.raises(ValueError):
         strobe.measured_edges([])
+
+
+def test_strobe_train_launches_follow_the_parked_bits():
+    bits, launches = strobe.strobe_train(3, parked=1)
+    assert list(bits) == [0, 1, 0, 1, 0, 1, 0]
+    assert launches == pytest.approx(START + UI + strobe.PERIOD * np.arange(3))
+    points = np.array(strobe.decks.pwl_points(bits, VDD))
+    rises = points[1:][np.diff(points[:, 1]) > 0, 0] - strobe.decks.SOURCE_EDGE / 2
+    assert rises == pytest.approx(launches)
+    bits, launches = strobe.strobe_train(2)
+    assert list(bits[:3]) == [0, 0, 1]
+    assert launches[0] == pytest.approx(START + 2 * UI)
+    with pytest.raises(ValueError):
+        strobe.strobe_train(3, parked=0)
+    with pytest.raises(ValueError):
+        strobe.strobe_train(0)
 
 
 def test_hold_periods_wait_for_the_node_each_change_reaches():
