@@ -30,7 +30,7 @@ CODE_EDGE = 50e-12
 MISMATCH_LIMIT = 100e-12
 PILOT_STEP = 10e-12
 ANCHOR_HOLD = 4
-ANCHOR_TAIL = 1
+ANCHOR_TAIL = 2
 SWEEP_TAIL = 1
 SWEEP_STEP = 5e-12
 ANCHOR_STEP = 5e-12
@@ -53,7 +53,8 @@ CODES = 128
 # Where the falling partner leaves n5 early enough, a change of bits 0 to 2
 # follows one period after the previous code's edge instead, and leads its
 # own edge by QUICK_SETUP or more with no edge in n1 to n5. The slow corner
-# has too little time for that and keeps two periods a code.
+# has too little time for that and keeps two periods a code. Its lead of
+# 174 ps put clk_e up to 17.5 ps early at codes 12, 20, 28 and 36.
 # The upper bits lead it by SETTLE more periods. With a lead of 1.1 ns the
 # slow corner's rising edge came out 7 to 18 ps early at codes 48, 80 and
 # 112, which the stacked decoder gates switch.
@@ -568,8 +569,10 @@ def sweep(corner, folder, step=SWEEP_STEP):
     entry, occupancy = pilot[5], pilot[6:]
 
     # The differential crossings at the pads settle over about five periods
-    # after the strobe leaves its parked state, so the anchor measures a
-    # pair of a running strobe, as the lane's data sees it.
+    # after the strobe leaves its parked state, so the anchor measures the
+    # sixth pair at the line input, in the dividers' phase of the eighth.
+    # dqs_rx passes nothing for the first pulse, so that pair is the seventh
+    # launched, and the run ends about 0.4 ns after its clk_o edge at slow.
     anchor = path_run(corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs", ANCHOR_STEP, "dqs",
                       preamble=ANCHOR_PREAMBLE, parked=ANCHOR_PARKED)[0][0]
 
