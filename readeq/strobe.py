@@ -19,7 +19,7 @@ PERIOD = 2 * UI
 # ------------------------------------------------------------------------------
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
-ANCHOR_PREAMBLE = 6         # the same for the anchor, past the pads' start-up
+ANCHOR_PREAMBLE = 8         # the same for the anchor, past the pads' start-up
 PARKED = 2                  # bits of parked strobe ahead of the first launch
 ANCHOR_PARKED = 1
 SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
@@ -569,10 +569,11 @@ def sweep(corner, folder, step=SWEEP_STEP):
     entry, occupancy = pilot[5], pilot[6:]
 
     # The differential crossings at the pads settle over about five periods
-    # after the strobe leaves its parked state, so the anchor measures the
-    # sixth pair at the line input, in the dividers' phase of the eighth.
-    # dqs_rx passes nothing for the first pulse, so that pair is the seventh
-    # launched, and the run ends about 0.4 ns after its clk_o edge at slow.
+    # after the strobe leaves its parked state, and the sixth pair at fast
+    # still lay 1.0 ps off the eighth, so the anchor measures the eighth
+    # pair at the line input. dqs_rx passes nothing for the first pulse, so
+    # that pair is the ninth launched, and the run ends about 0.4 ns after
+    # its clk_o edge at slow.
     anchor = path_run(corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs", ANCHOR_STEP, "dqs",
                       preamble=ANCHOR_PREAMBLE, parked=ANCHOR_PARKED)[0][0]
 
