@@ -2352,3 +2352,147 @@ taken into the project, because with the bench's seeds they put the model
 bench's margin row at slow under 0.35 UI. The eye-centre row therefore
 stands as before, with this run as its first recorded attempt.
 =======
+
+60. Strobe sweep and anchor levers
+==================================
+
+The levers on the cost of the strobe table (pilot, anchor and sweep) were
+run one at a time against the previous commit, on 21 December 2026, on the
+shared 8-core machine with one ngspice process at a time
+(``READEQ_SLOTS=1``) while other simulations kept it loaded. Time points
+and CPU seconds come from each run's own log (``rusage``). The same 5 ps
+sweep deck cost 547 s in run A and 417 s in a later run, so CPU seconds
+are stated to about 30 %, and the time points are the measure of each
+lever.
+
+Run A is ``signoff sim signoff/readeq.toml dqs_delay --corner
+tt_25C_1v80`` on the previous commit. The trials of single runs were made
+from a script that calls ``readeq.strobe.path_run`` with the corner files
+that signoff wrote for these runs. The table below gives their cost.
+
+==============================================  ===========  ===========  ========
+Run                                             Kit devices  Time points  CPU (s)
+==============================================  ===========  ===========  ========
+Pilot at code 127, 10 ps, tt (A)                468          1186         19
+Anchor, eighth pair, two parked bits, tt (A)    947          3864         146
+Sweep, 5 ps, tt (A)                             468          45864        547
+Sweep, 10 ps, tt                                468          24338        265
+Anchor, sixth pair, one parked bit, tt          947          2953         100
+Anchor, sixth pair, one parked bit, ss          947          3215         125
+Anchor, sixth pair, one parked bit, ff          947          3220         139
+Anchor, eighth pair, one parked bit, tt (B)     947          3739         116
+Sweep, codes 0 to 39, two periods a code, ss    468          25560        237
+Sweep, codes 0 to 39, one period a code, ss     468          16180        156
+Sweep, 5 ps, ss                                 468          77968        938
+==============================================  ===========  ===========  ========
+
+1. Time step of the sweep. At 10 ps the sweep took 53 % of the points.
+   Its change of delay from code 0 fell behind run A's by up to 3.18 ps
+   for clk_e (code 125) and 2.03 ps for clk_o (code 127), by 1.75 and
+   0.80 ps on average, and range_ps fell from 1481.37 to 1478.38 ps.
+   max_step_ps rose from 13.57 to 13.79 ps and min_step_ps from 7.80 to
+   7.94 ps. This fails the 2 ps of the A/B, and the step was not taken.
+   7.5 ps was not run. The error grows with the code as in note 26.
+2. A coarser step away from the edges. The pilot at typical puts the
+   falling partner at the line output 3945 ps after its rising edge
+   enters, while an edge enters every 625 ps, so the line holds edges
+   throughout the sweep and no stretch is quiet. This was not run.
+3. One strobe period a code at slow. With the shortest lead of a code held
+   one period lowered from 250 to 170 ps, codes 0 to 39 at slow took 56
+   strobe periods against 91. The lead was 174 ps. clk_o stayed within
+   0.14 ps of the two-period run, but clk_e came out up to 17.5 ps early
+   at codes 12, 20, 28 and 36, 4.5 ps at codes 10, 18, 26 and 34 and
+   3.8 ps at codes 9, 17, 25 and 33, and one step fell to -2.96 ps. The
+   bit drivers have not settled, as note 26 found at 150 ps. Not taken.
+4. Length of the anchor. Its strobe now starts after one parked bit
+   instead of two, which moves every edge 625 ps earlier and saves 125
+   points. The sixth pair at the line input after one parked bit matched
+   the sixth pair of run A's waves to 1 fs at typical. The anchor's tail
+   and its pair were also tried and not taken, as described below.
+5. Deck size. The sweep's 468 kit devices are dqs_delay's 442, clk_gen's
+   12 and 14 merged clock-pin devices, so none can leave without cutting
+   the line under test. The anchor's 947 hold the same line and clk_gen,
+   the quad (112), both cut deser (248), dqs_rx (43) and the drivers, pads
+   and ODT of the DQS pair (90). Note 55 found the deser clock pins in
+   place of the cut deser 3.6 to 3.9 ps late. No smaller deck was run.
+
+The pairs of run A's anchor at typical are listed below, numbered at the
+line input, from launch and from the pad crossing.
+
+======  ===========  ===========  ===========  ===========  ===========
+Pair    clk_e from   clk_o from   clk_e from   clk_o from   clk_o less
+        launch (ps)  launch (ps)  pads (ps)    pads (ps)    clk_e (ps)
+======  ===========  ===========  ===========  ===========  ===========
+3       4313.17      4300.77      2472.12      2473.13      -12.40
+4       4308.50      4304.35      2473.61      2473.30      -4.15
+5       4306.70      4305.80      2473.64      2473.78      -0.91
+6       4306.55      4305.59      2473.98      2473.32      -0.97
+7       4306.28      4306.28      2473.84      2473.94      0.00
+8       4306.51      4305.74      2474.10      2473.39      -0.76
+9       4306.28      4306.33      2473.89      2473.97      +0.05
+======  ===========  ===========  ===========  ===========  ===========
+
+The pairs alternate by up to 0.7 ps with the phase of the deser dividers,
+and the sixth pair, in the eighth's phase, lies within 0.16 ps of it at
+typical. The anchor was therefore run on the sixth pair with a tail of one
+period. A first run at slow failed with "lost the edge at input edge 5".
+dqs_rx passes no edge for the first pulse after the parked state, at
+typical as well, so the sixth pair at the line input is the seventh
+launched, and its clk_e edge at slow (14.35 ns) came after the end of the
+run (14.13 ns). At typical its clk_o edge had come 70 ps before the end.
+The tail went back to two periods, and the run then ends about 0.4 ns
+after the slow corner's clk_o edge. With it the sixth pair at slow lay
+5227.75 and 5222.17 ps from launch, within 0.41 ps of note 55's eighth pair
+in all four columns, but at fast the sixth pair was 3654.86 and 3651.29 ps against
+3653.82 and 3652.07 ps for the eighth in the same waves, 1.04 ps off for
+clk_e, with clk_o less clk_e at -3.57 against -1.76 ps. The pads settle
+more slowly at fast (clk_o less clk_e is -41.4 ps on the third pair), so
+the anchor stays on the eighth pair, and of the anchor's levers only the
+parked bit is kept.
+
+The bench was then run on the final commit with ``signoff sim
+signoff/readeq.toml dqs_delay --corner NAME -j 1 --out FOLDER``, at typical
+(run B), and at slow and fast with the sixth-pair anchor of that moment.
+The printed figures come from the sweep alone, whose deck did not change,
+and the anchor with the final settings was run at slow and fast from the
+script. Run B's strobe table equals run A's at every code in all four
+columns (0.000 ps), and so do its line delays. The figures are listed
+below against those of the README, which come from the clean-clone CI run
+of f05f0fd.
+
+==========================  ==========  ==============  ==============  ==============
+Figure                      Limit       tt_25C_1v80     ss_125C_1v71    ff_n40C_1v89
+                                        (A; B)          (B)             (B)
+==========================  ==========  ==============  ==============  ==============
+range_ps                    625, 1015   1481.37; same   1933.49         1150.00
+max_step_ps                 25          13.570; same    21.396          11.112
+min_step_ps                 0           7.805; same     13.155          2.201
+dcd_ps                                  5.165; same     6.734           9.550
+edge_errors                 0           0; 0            0               0
+README, range and steps                 1481.4, 13.6,   1933, 21.4,     1150, 11.1,
+                                        7.8             13.2            2.2
+bench_cpu_min                           11.88; 10.60    17.97           12.20
+README, CPU-min in CI                   10.4            15.6            11.8
+==========================  ==========  ==============  ==============  ==============
+
+With the final settings the anchor took 3739 points at slow (139 s) and
+3746 at fast (161 s). At slow it gave 5227.91 and 5222.41 ps from launch
+and 3322.18 and 3316.63 ps from the pads, the eighth pair of note 55 to
+0.01 ps, with its clk_o edge 0.40 ns before the end of the run. At fast it
+gave 3655.06 and 3652.94 ps from launch and 1871.98 and 1870.38 ps from
+the pads, 1.24, 0.88, 1.04 and 0.66 ps later than the eighth pair in the
+waves of the sixth-pair run at fast. The two fast decks differ only in
+their stop time (15.375 against 17.875 ns), yet their operating points
+differ by 5 uV at dqs_t, and the first edge at the line input already lies
+0.4 ps apart. The fast anchor therefore moves by about 1 ps with the
+length of its run, which is as large as the sixth pair's offset above,
+and the table is stated to 1 ps at fast as in note 26. The cause of the
+different operating points was not run down.
+
+The kept lever saves 125 of the anchor's 3864 points at typical (3 %).
+The sweep and anchor of run B cost 614 s against 693 s in run A, and the
+bench 10.60 against 11.88 CPU-minutes, a difference within the spread of
+CPU time on this machine. The aim of half is not met. The 5 ps sweep holds
+77 % of run A and 87 % of the slow run, and each lever on it that was run
+failed its A/B, so the bench stays at about 11 to 18 CPU-minutes a corner, against
+the architecture's budget of 10 for the three corners (section 7).
