@@ -2402,8 +2402,8 @@ Sweep, 5 ps, ss                                 468          77968        938
    strobe periods against 91. The lead was 174 ps. clk_o stayed within
    0.14 ps of the two-period run, but clk_e came out up to 17.5 ps early
    at codes 12, 20, 28 and 36, 4.5 ps at codes 10, 18, 26 and 34 and
-   3.8 ps at codes 9, 17, 25 and 33, and one step fell to -2.96 ps. The
-   bit drivers have not settled, as note 26 found at 150 ps. Not taken.
+   3.8 ps at codes 9, 17, 25 and 33, and one step fell to -2.96 ps. This
+   points at the bit drivers, as note 26 found at 150 ps. Not taken.
 4. Length of the anchor. Its strobe now starts after one parked bit
    instead of two, which moves every edge 625 ps earlier and saves 125
    points. The sixth pair at the line input after one parked bit matched
@@ -2494,5 +2494,6 @@ The sweep and anchor of run B cost 614 s against 693 s in run A, and the
 bench 10.60 against 11.88 CPU-minutes, a difference within the spread of
 CPU time on this machine. The aim of half is not met. The 5 ps sweep holds
 77 % of run A and 87 % of the slow run, and each lever on it that was run
-failed its A/B, so the bench stays at about 11 to 18 CPU-minutes a corner, against
-the architecture's budget of 10 for the three corners (section 7).
+failed its A/B, so the bench stays at about 11 to 18 CPU-minutes a
+corner, against the architecture's budget of 10 for the three corners
+(section 7).
