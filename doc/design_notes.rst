@@ -2377,6 +2377,7 @@ Pilot at code 127, 10 ps, tt (A)                468          1186         19
 Anchor, eighth pair, two parked bits, tt (A)    947          3864         146
 Sweep, 5 ps, tt (A)                             468          45864        547
 Sweep, 10 ps, tt                                468          24338        265
+Sweep, 7.5 ps, tt                               468          31781        310
 Anchor, sixth pair, one parked bit, tt          947          2953         100
 Anchor, sixth pair, one parked bit, ss          947          3215         125
 Anchor, sixth pair, one parked bit, ff          947          3220         139
@@ -2392,7 +2393,11 @@ Sweep, 5 ps, ss                                 468          77968        938
    0.80 ps on average, and range_ps fell from 1481.37 to 1478.38 ps.
    max_step_ps rose from 13.57 to 13.79 ps and min_step_ps from 7.80 to
    7.94 ps. This fails the 2 ps of the A/B, and the step was not taken.
-   7.5 ps was not run. The error grows with the code as in note 26.
+   At 7.5 ps the sweep took 31781 points (69 %) and 310 s. Its change
+   from code 0 kept within 1.13 ps of run A's for clk_e and 0.96 ps for
+   clk_o, but range_ps fell to 1480.26 ps and min_step_ps rose to 7.90 ps,
+   outside the 0.1 ps to which the README prints them, and dcd_ps rose to
+   5.23 ps. It was not taken. The error grows with the code as in note 26.
 2. A coarser step away from the edges. The pilot at typical puts the
    falling partner at the line output 3945 ps after its rising edge
    enters, while an edge enters every 625 ps, so the line holds edges
