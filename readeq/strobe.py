@@ -20,6 +20,8 @@ PERIOD = 2 * UI
 
 PREAMBLE = 3                # strobe periods ahead of the first measured edge
 ANCHOR_PREAMBLE = 8         # the same for the anchor, past the pads' start-up
+PARKED = 2                  # bits of parked strobe ahead of the first launch
+ANCHOR_PARKED = 1
 SETUP = UI + 150e-12        # low-bit change ahead of the measured edge at the line input
 QUICK_SETUP = 250e-12       # shortest such lead for a code held one period
 CLEAR = 75e-12              # falling partner past the last changed load to the next change
@@ -51,7 +53,8 @@ CODES = 128
 # Where the falling partner leaves n5 early enough, a change of bits 0 to 2
 # follows one period after the previous code's edge instead, and leads its
 # own edge by QUICK_SETUP or more with no edge in n1 to n5. The slow corner
-# has too little time for that and keeps two periods a code.
+# has too little time for that and keeps two periods a code. Its lead of
+# 174 ps put clk_e up to 17.5 ps early at codes 12, 20, 28 and 36.
 # The upper bits lead it by SETTLE more periods. With a lead of 1.1 ns the
 # slow corner's rising edge came out 7 to 18 ps early at codes 48, 80 and
 # 112, which the stacked decoder gates switch.
@@ -317,8 +320,17 @@ def change_instants(entries, lead=None):
     return entries - np.minimum(lead, SETUP), entries - lead
 
 
+def strobe_train(periods, parked=PARKED):
+    """Bits of a strobe parked low for parked bits and then running for
+    periods, with the launch of each rising edge."""
+    if parked < 1 or periods < 1:
+        raise ValueError("the strobe needs a parked bit and one period or more")
+    bits = np.concatenate([np.zeros(parked, dtype=int), decks.strobe_pattern(2 * periods)])
+    return bits, START + parked * UI + PERIOD * np.arange(periods)
+
+
 def path_run(corner, folder, codes, holds, entry, name, step, feed,
-             tail=ANCHOR_TAIL, primer=None, lead=None, preamble=PREAMBLE):
+             tail=ANCHOR_TAIL, primer=None, lead=None, preamble=PREAMBLE, parked=PARKED):
     """Edges of the strobe path for each code, with the strobe running throughout.
 
     feed is "dqs" (DQS through the channel) or "line" (CK straight into the
@@ -336,8 +348,7 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
     vdd = corner["vdd"]
     measured = measured_edges(holds, preamble)
     periods = int(measured[-1]) + int(holds[-1]) + tail
-    bits = np.concatenate([[0, 0], decks.strobe_pattern(2 * periods)])
-    launches = START + 2 * UI + PERIOD * np.arange(periods)
+    bits, launches = strobe_train(periods, parked)
     stop = START + len(bits) * UI
     changes, upper = change_instants(launches[measured[1:]] + entry, lead)
     if primer is None:
@@ -558,10 +569,13 @@ def sweep(corner, folder, step=SWEEP_STEP):
     entry, occupancy = pilot[5], pilot[6:]
 
     # The differential crossings at the pads settle over about five periods
-    # after the strobe leaves its parked state, so the anchor measures a
-    # pair of a running strobe, as the lane's data sees it.
+    # after the strobe leaves its parked state, and the sixth pair at fast
+    # still lay 1.0 ps off the eighth, so the anchor measures the eighth
+    # pair at the line input. dqs_rx passes nothing for the first pulse, so
+    # that pair is the ninth launched, and the run ends about 0.4 ns after
+    # its clk_o edge at slow.
     anchor = path_run(corner, folder, [0], [ANCHOR_HOLD], 0.0, "strobe_dqs", ANCHOR_STEP, "dqs",
-                      preamble=ANCHOR_PREAMBLE)[0][0]
+                      preamble=ANCHOR_PREAMBLE, parked=ANCHOR_PARKED)[0][0]
 
     # The sweep starts at code 127, so that every lower-bit load has been
     # connected once before it is measured. A load never connected keeps
