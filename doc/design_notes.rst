@@ -3004,5 +3004,3 @@ test were therefore not taken, and rq_dqs_sweep is as before. The eye-centre
 row stands with two recorded attempts. A rule that moves the strobe will
 keep changing these draws until the adaptation's spread and its bias
 against the noiseless terms at slow are reduced, so that work comes first.
-
-=======
