@@ -360,7 +360,11 @@ open has its key in ``signoff/pending``.
        load (design note 55) and the lane transient as one segment at
        7.5 ps (design note 56). The product threshold tables of DC
        currents and clocked gains missed the searched tables by up to
-       71 mV and were not taken (design note 54). Still open.
+       71 mV and were not taken (design note 54). A search that steps
+       the codes in one transient settled too slowly after each step, and
+       guesses from the table's bend cut its points by 16 % (design note
+       59). The strobe sweep at 7.5 and 10 ps missed its A/B (design
+       note 60). Still open.
      - CI prints its wall and CPU time, and the README gives each
        bench's cost. Pending key ``ci_time``.
    * - M8
@@ -431,9 +435,12 @@ below keeps the findings.
      - medium, high for reads
      - The threshold tables are still searched in the clocked state after
        a warm-up of 24 cycles, so the gain is taken with the clocked
-       current. The DAC has no cascode yet, and the slicers are not
-       clocked while the strobe is parked.
-     - Not built yet. Pending key ``review_dac_clocked``.
+       current. Three cascoded DACs cut the clocked move but raised the
+       step at slow to 9.5 to 10.2 mV and were not taken (design note 58).
+       The slicers are not clocked while the strobe is parked.
+     - The slicer bench's park deck at slow prints the thresholds at codes
+       14 and 52 at the 1st, 8th and 64th decision after 100 ns parked
+       (design note 58). Pending key ``review_dac_clocked``.
    * - P5
      - Training starts its stream with the strobe already running, so the
        slips it finds do not hold in reads that restart the dividers.
