@@ -67,18 +67,18 @@ this length proves no low error rate.
 | DFE loop slack to the deser's retime edge | 366 ps | 282 ps | 425 ps | 50 ps at every corner | schematic |
 | Mux delay, data and select | 104 and 86 ps | 128 and 108 ps | 82 and 65 ps |  | schematic |
 | Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | 7.42 mV | 7 to 9 mV at typical and at every corner | schematic |
+| Threshold move after a 100 ns parked strobe, worst of codes 14 and 52 at the 1st, 8th and 64th decision | | 7.5 mV | | no row yet | schematic |
 | DQS delay range | 1481 ps | 1933 ps | 1150 ps | 625 ps at fast, 1015 ps at fast for a whole window | schematic |
 | Largest and smallest DQS delay step | 13.6 and 7.8 ps | 21.4 and 13.2 ps | 11.1 and 2.2 ps | 25 ps, 0 ps | schematic |
 | Strobe edges added or dropped over the sweep | 0 | 0 | 0 | 0 | schematic |
 | Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-f05f0fd on 2026-12-21, which ended in `SIGNOFF OPEN` with both planted faults caught. The eye centre at
-slow (-2.24 codes) still misses the project's own row of two codes (design
-note 57), and that row stands in `signoff/pending` with the parts not built
-yet. The commits after f05f0fd change one function without changing
-its output (the writer of the pin-load lines of the deser and clock pins,
-checked equal on the cells), `signoff/pending`, the documents and the PNGs. At each
+3f0e88f on 2026-12-21, which ended in `SIGNOFF OPEN` with both planted faults caught. The eye centre at
+slow (-2.24 codes) still misses the project's own row of two codes after
+two recorded attempts (design notes 57 and 61), and that row stands in
+`signoff/pending` with the parts not built yet. The commits after 3f0e88f
+change the README and the PNGs. At each
 corner the lane bench measured the blocks on its own block decks, the
 training logic trained eight DQs on the link model built from them, and the
 transistor lane ran with DQ 0's codes as the logic left them. The model
@@ -87,6 +87,12 @@ same codes at every corner. The slicer figures come from the slicer bench
 and the residual offset from the mismatch bench of 20 samples at typical,
 whose offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to
 33 with a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52).
+At slow the slicer bench also parks the strobe for 100 ns as a read parks
+it. The odd slicer's threshold at code 52 then sits 7.5 mV above its steady
+state at the first decision and 1.9 mV at the 64th, because the DAC's
+clocked current is not its DC current. No row holds that figure until the
+DAC is changed, and three cascoded DACs that cut the move raised the step
+at slow past 9 mV (design note 58, pending `review_dac_clocked`).
 `doc/img/eye_tt.png` shows the two conditional eyes of the typical lane,
 `doc/img/bathtub_ss.png` the bathtub of DQ 0 at slow and
 `doc/img/training_trace.png` the codes of DQ 0 against time at slow, each
@@ -234,23 +240,23 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
 The benches are listed below, with what they cost in the clean-clone CI
-run of f05f0fd, where all of them shared the 8 cores. The lane, model,
+run of 3f0e88f, where all of them shared the 8 cores. The lane, model,
 dqs_delay and logic benches print their own CPU time (`bench_cpu_min`, with
 every process they waited for), the mismatch bench its ngspice time, and
 the architecture's budget for all three corners is given beside each.
 
 | Bench | Kind | What it measures | CPU-min in that run | Budget |
 |---|---|---|---|---|
-| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 86.0, 80.2 and 86.2 at typical, slow and fast, 252 in all; of them a corner, the threshold tables took 41 to 49 (ngspice), the search at the applied codes 3 to 4, and the training, strobe sweep, pulses and transient together 34 to 36 | 75 |
-| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 54.2, 50.5 and 55.2, 160 in all | 15 |
-| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes) and then a resolve and loop deck with both deser: resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge | not printed in CI; 9.9, 9.5 and 10.7 at typical, slow and fast outside CI (design note 53) | 10 |
-| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 9.7 of ngspice for the 20 samples | 15 |
-| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 10.4, 15.6 and 11.8, 38 in all | 10 |
+| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 68.5, 68.8 and 72.7 at typical, slow and fast, 210 in all; of them a corner, the threshold tables took 30 to 35 (ngspice) and the search at the applied codes 3.3 to 3.5 | 75 |
+| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 49.9, 45.4 and 46.0, 141 in all; the threshold tables took 29 to 36 of them (ngspice) | 15 |
+| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes), a resolve and loop deck with both deser (resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge), and at slow a park deck (thresholds at codes 14 and 52 at the 1st, 8th and 64th decision after 100 ns parked) | not printed in CI; 30.4, 29.4 and 31.1 at typical, slow and fast with the park deck at every corner outside CI, of which the park deck took about 21 (design note 58) | 10 |
+| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 8.5 of ngspice for the 20 samples | 15 |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 11.3, 16.1 and 11.9, 39 in all | 10 |
 | odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; signoff runs no row on it, and the lane and model benches run the same deck at their corner | not in the run | 5 with channel and logic |
 | channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | seconds | |
-| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 11.0 | |
+| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 10.9 | |
 
-CI took 5434 s on 8 cores and 525 CPU-minutes in the run of f05f0fd,
+CI took 4980 s on 8 cores and 481 CPU-minutes in the run of 3f0e88f,
 against the aim of 25 minutes and 150 CPU-minutes (pending `ci_time`). The
 ngspice processes of every bench share seven slots (one for each core and
 3 GB of memory), so the benches queued for them for most of the run. The
@@ -260,8 +266,11 @@ cycles for the DAC mirrors (design notes 28 and 36), and both the lane and
 the model bench make them at every corner. A table taken as the product of
 the DAC's DC current and a clocked gain missed the searched one by up to
 71 mV, because the slicer's gain moves with its input level (design note
-54). The strobe sweep now runs in one transient on the clock pins of its
-load (design note 55), and the lane transient in one segment at 6.25 ps
+54). Codes stepped within one running transient settled more slowly than
+the warm-up, and guesses from the table's bend cut the search's points by
+16 % (design note 59). The strobe sweep runs in one transient on the clock
+pins of its load (design note 55), and at a 7.5 or 10 ps step it missed
+its A/B (design note 60). The lane transient runs in one segment at 6.25 ps
 (design note 56). CI prints its wall time and the CPU time of every process
 it waited for.
 
