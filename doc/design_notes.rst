@@ -3004,3 +3004,184 @@ test were therefore not taken, and rq_dqs_sweep is as before. The eye-centre
 row stands with two recorded attempts. A rule that moves the strobe will
 keep changing these draws until the adaptation's spread and its bias
 against the noiseless terms at slow are reduced, so that work comes first.
+
+62. Threshold tables with two codes a transient, not adopted
+============================================================
+
+The two slicers of each half are one schematic, and note 54 found that
+slicers 1 and 3 give the thresholds of slicers 0 and 2. A trial table job,
+run for all four jobs from a copy of readeq/quad.py that is not kept in
+the project, therefore searches two codes of a job in one transient and
+its one warm-up. Slicers 0 and 2 take the first code of each pair in the
+job's order and slicers 1 and 3 the second, and each figure is written for
+both slicers of its half. A lone last code is searched as table_job does.
+Where a half cannot reach the second code of a pair, the first code is
+searched again for that half alone and the half is left unmeasured from the
+second code on. The guess for the second code is taken from the table with
+the first code's guess written in, with the sum of both spans. The trial
+was not adopted, and thresholds() is unchanged.
+
+62.1 Runs
+---------
+
+Every run was made on 21 December 2026 on the quad's block deck of note 27,
+outside signoff, in the manner of section 59.1. The corner header was the
+first 22 lines of the deck that `signoff sim signoff/readeq.toml odt
+--corner tt_25C_1v80` wrote, the netlist the ten cell files of spice/, and
+signoff's start-up file was copied into each working folder. The SIGNOFF_*
+variables named that corner and READEQ_SLOTS was 6. The runs are listed
+below.
+
+=====  ==========================================================  ==========
+Run    Command                                                     Started
+                                                                   (UTC)
+=====  ==========================================================  ==========
+A      thresholds() with its four jobs side by side, from the      12:40:02
+       trial copy's command line
+B      the trial's four jobs, two at a time, from the same         12:40:51
+       command line
+C1     a script outside the tree calling measure() at the pairs    13:02:45
+       (48, 40), (48, 56) and (56, 48), three sessions
+C2     the same script at the pair (56, 48) alone                  13:06:20
+=====  ==========================================================  ==========
+
+A and B ran side by side on the same tree, so at most six ngspice
+processes ran at once. The search code of both is that of d7ab2b5, to which
+the trial copy added the twin job and a command line. The machine's load was 0.1 before the
+runs. The CPU times are those of ngspice, read from /proc before each
+session closed.
+
+62.2 Cost
+---------
+
+Each job's transients (with the short clock run that places the first
+slots), points and ngspice CPU time are listed below.
+
+==============  =======  =========  ==========  =======  =========  ==========
+Job             A runs   A points   A CPU (s)   B runs   B points   B CPU (s)
+==============  =======  =========  ==========  =======  =========  ==========
+mission_up      5        46,315     488.7       3        35,965     385.5
+mission_down    4        28,683     319.9       3        21,540     246.1
+training_up     7        76,058     799.8       4        52,898     545.8
+training_down   6        65,396     692.8       5        65,612     674.1
+All             22       216,452    2301.2      15       176,015    1851.5
+==============  =======  =========  ==========  =======  =========  ==========
+
+B ran 18.7 % fewer points than A and 19.5 % less ngspice time. A repeated
+the 216,452 points of run B of section 59.4 exactly. A took 810.4 s of wall
+time and 38.68 CPU-minutes for the whole process, B 1075.4 s on its pool of
+two and 31.21 CPU-minutes. A pair costs more points than one code, because
+the two slicers of a half no longer share their slots and each search gets
+at most half of them. training_down saved nothing, because the pair (8, 4)
+lost code 4 on the odd half and code 8 was searched again for that half.
+
+62.3 Thresholds
+---------------
+
+Within A, slicer 1 less slicer 0 and slicer 3 less slicer 2 were exactly
+zero at every code of both tables. Both slicers of a half decide the same
+slots, and the deck has no mismatch, so the twins are identical. Mismatch
+between the slicers is measured by the offset bench (note 52).
+
+B less A is listed below in mV for each half. B writes one figure for both
+slicers of a half, and A's slicers of a half are identical, so the
+difference is the same for both slicers of the half. The pair that
+measured each code is given beside it. On the training references the even
+half sits on vref_hi and the odd half on vref_lo.
+
+========  =========  =============  =============  ============  ============
+Code      Mission    Mission,       Mission,       Training      Training,
+          pair       even half      odd half       pair          even / odd
+========  =========  =============  =============  ============  ============
+0         none       none           none           0 alone       none / none
+4         none       none           none           8, 4          -1.50 / lost
+8         8 alone    +0.60          -0.09          8, 4          +0.49 / +0.55
+16        24, 16     +0.31          +0.76          24, 16        -0.14 / +0.61
+24        24, 16     -0.70          -0.46          24, 16        -0.57 / -0.13
+32        32, 40     +0.63          +0.28          32, 40        +0.06 / +0.52
+40        32, 40     +0.29          -0.58          32, 40        -0.32 / -0.41
+48        48, 56     +3.30          +1.53          48, 52        +0.35 / +0.32
+52        none       none           none           48, 52        +0.38 / -0.25
+56        48, 56     -2.74          -0.69          56, 63        none / +1.80
+63        none       none           none           56, 63        none / +1.51
+========  =========  =============  =============  ============  ============
+
+The odd half's training code 8 comes from the search of code 8 alone that
+followed the loss of code 4. Every code that both runs measured agrees
+within 2 mV except mission codes 48 and 56 on the even half (+3.30 and
+-2.74 mV). A measured training code 4 of slicers 2 and 3 on vref_lo
+(-284.88 mV) and B did not, because the search of slicer 3 there ended
+with a bracket of -287.58 to -285.47 mV, wider than 1 mV. Every other code that A measured was measured by B, and
+both left code 0 and the even half's codes 56 and 63 of the training table
+unmeasured. The three references agreed within 0.01 mV.
+
+62.4 Aperture
+-------------
+
+The aperture is searched in the transient of code 32. In A all four
+slicers sit at code 32, in B slicers 1 and 3 sit at code 40. The instants
+are listed below in ps after each slicer's clock, as printed to 0.1 ps.
+
+==========  =========  =========  =========  =========  ==========  ==========
+Run         Slicer 0   Slicer 1   Slicer 2   Slicer 3   Even half   Odd half
+==========  =========  =========  =========  =========  ==========  ==========
+A           14.6       14.6       17.4       17.4       14.57       17.36
+B           14.6       17.5       17.4       17.4       16.07       17.44
+==========  =========  =========  =========  =========  ==========  ==========
+
+Slicer 1 at code 40 sampled 2.9 ps later than slicer 0 at code 32 in the
+same transient, so B's even half, the mean of its two slicers, lies 1.5 ps
+after A's. The aperture of B is therefore not that of code 32, and a
+trial that is taken would need the aperture searched with both slicers of a
+half at one code. The cause of the later instant at code 40 was not traced.
+
+62.5 Pull between the slicers of a half
+---------------------------------------
+
+In B the two codes of the pair (48, 56) moved towards each other on the
+even half. Runs C1 and C2 searched single mission transients at fixed pairs
+by measure(), with A's thresholds as guesses and an 8 mV span. The results
+are listed below as the difference from A in mV (slicers 0 to 3).
+
+=====  ===============  ==================================  ========  ========
+Run    Slicer codes     Difference from A (mV)              Points    CPU (s)
+=====  ===============  ==================================  ========  ========
+C1     48, 40, 48, 40   -0.84, +0.63, -0.86, +1.34          11,777    107.0
+C1     48, 56, 48, 56   failed, slicer 3                    18,613    178.1
+C1     56, 48, 56, 48   not read                            18,613    175.2
+C2     56, 48, 56, 48   failed, slicer 2                    18,613    173.8
+=====  ===============  ==================================  ========  ========
+
+With code 40 beside it, code 48 fell by 0.85 mV and code 40 rose by 0.6 to
+1.3 mV, so each slicer's threshold moved towards that of its twin. In B, 22
+of the 28 differences at paired codes have the sign of such a pull, and the
+largest are at the pair (48, 56), whose thresholds lie 121 mV apart against
+86 mV for the pair (40, 48). The searches at the pair (48, 56) ended
+on the odd half's code-56 slicer with a bracket of 281.31 to 283.25 mV,
+wider than 1 mV after the search's ten passes, and ended the same way with
+the two codes swapped between the slicers. The figures follow the codes,
+not the slicer. The script of C1 read its results in order and stopped at
+the failed run, so the result of the pair (56, 48) there was not printed
+and the pair was run again as C2. The mechanism of the pull and of the
+stalled bracket was not probed. A shared node of the half (the pad or
+vref_e kicked back by the twin's decision) and a pad that lands further off
+its aim when its level alternates by 120 mV are the likely candidates.
+
+62.6 Outcome
+------------
+
+The trial saves 18.7 % of the points and 19.5 % of the ngspice time at
+typical. It misses the 2 mV aim at mission codes 48 and 56 (+3.30 and
+-2.74 mV), loses training code 4 of the odd half, and moves the even
+half's aperture by 1.5 ps, so it was not taken. thresholds() and every
+bench are unchanged. The trial was not run at slow or fast. A version that
+pairs only codes closer than 8 codes apart, or that pairs a code with its
+mirror about midscale, was not tried.
+
+The synthetic tests of the trial showed a hazard of half_levels in the
+present search. When the brackets of a half's two slicers touch and each
+needs one more level, the one shared level lands on the common end of both
+brackets, and with a pad that lands exactly on its aim it repeats until
+the passes run out. The test slicers therefore landed 0.13 mV off their aim,
+as the deck's pad does. No search on the deck was seen to stall this way,
+and half_levels was not changed.
