@@ -363,7 +363,8 @@ open has its key in ``signoff/pending``.
        71 mV and were not taken (design note 54). A search that steps
        the codes in one transient settled too slowly after each step, and
        guesses from the table's bend cut its points by 16 % (design note
-       59). The strobe sweep at 7.5 and 10 ps missed its A/B (design
+       59). Two codes a transient for each half saved 19 % but missed
+       2 mV at two codes (design note 62). The strobe sweep at 7.5 and 10 ps missed its A/B (design
        note 60). Still open.
      - CI prints its wall and CPU time, and the README gives each
        bench's cost. Pending key ``ci_time``.
