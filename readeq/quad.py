@@ -982,6 +982,12 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
     table = np.full((SLICERS, CODES), np.nan)
     active = list(halves)
     offsets = None
+
+    def leave(error, code):
+        half = error.slicer // 2
+        active.remove(half)
+        print(f"quad {name}: code {code} and beyond left unmeasured on half {half} ({error})", flush=True)
+
     with Bench(corner, folder, name, level) as bench:
         for code in codes:
             inner = INNER_CODES[0] <= code <= INNER_CODES[1]
@@ -994,15 +1000,10 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
                 except BracketError as error:
                     if inner or error.slicer is None or error.slicer // 2 not in active:
                         raise
-                    half = error.slicer // 2
-                    active.remove(half)
-                    print(f"quad {name}: code {code} and beyond left unmeasured on half {half} "
-                          f"({error})", flush=True)
+                    leave(error, code)
                     continue
                 for error in lost:
-                    active.remove(error.slicer // 2)
-                    print(f"quad {name}: code {code} and beyond left unmeasured on half {error.slicer // 2} "
-                          f"({error})", flush=True)
+                    leave(error, code)
                 for k in range(SLICERS):
                     if k // 2 in active:
                         table[k, code] = found[k]

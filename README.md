@@ -79,7 +79,9 @@ slow (-2.24 codes) still misses the project's own row of two codes after
 two recorded attempts (design notes 57 and 61), and that row stands in
 `signoff/pending` with the parts not built yet. The commits after 3f0e88f
 change the README, the PNGs, `signoff/pending` and the design notes and
-review (design note 62 records a trial run outside CI). At each
+review (design note 62 records a trial run outside CI), and join the two
+places in the threshold search that leave a half unmeasured, with the same
+output. At each
 corner the lane bench measured the blocks on its own block decks, the
 training logic trained eight DQs on the link model built from them, and the
 transistor lane ran with DQ 0's codes as the logic left them. The model
