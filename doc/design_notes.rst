@@ -3185,3 +3185,61 @@ brackets, and with a pad that lands exactly on its aim it repeats until
 the passes run out. The test slicers therefore landed 0.13 mV off their aim,
 as the deck's pad does. No search on the deck was seen to stall this way,
 and half_levels was not changed.
+
+65. Training codes of each half
+===============================
+
+The training table was searched at codes 0, 4, 8, 16, 24, 32, 40, 48, 52,
+56 and 63 on both halves. The codes that the training logic's level
+searches ask of the model were counted by retraining the byte, outside the
+project, on the blocks that the model bench measured at each corner in the
+clean-clone CI run of 3f0e88f, with every call of the model's threshold
+lookup written to a file (a temporary edit that was not kept). The codes
+asked of each slicer are listed below.
+
+=========  ================  ================  ================  ================
+Corner     Slicer 0          Slicer 1          Slicer 2          Slicer 3
+           (vref_hi)         (vref_hi)         (vref_lo)         (vref_lo)
+=========  ================  ================  ================  ================
+Typical    29 to 47          16 to 33          30 to 55          16 to 34
+Slow       29 to 45          10 to 33          28 to 47          10 to 33
+Fast       30 to 49          18 to 33          29 to 60          26 to 38
+=========  ================  ================  ================  ================
+
+No code below 10 was asked at any corner, and the even half asked none
+above 49. Code 0 could not be searched on either half at typical, and code
+56 not on the even half, because their thresholds lie beyond 400 mV of the
+reference, so those searches ran to their widenings and were dropped. The
+training table now holds codes 8, 16, 24, 32, 40, 48 and 52 on the even
+half and also 56 and 63 on the odd half. table_job searches a half only at
+its own codes and passes over a code that no active half needs. A code
+outside a half's measured span still raises in the model wherever the
+decision is not bounded by the rising table, so a training that wandered
+further would stop the bench rather than take a guess.
+
+The byte was trained again at the three corners on the stored blocks with
+the dropped codes blanked, and gave the same codes, delay codes, taps,
+centre terms, training times (178.79, 161.48 and 204.03 us) and flags as
+on the whole tables. The A/B at typical ran the training jobs of the new
+table_job (B) beside a whole thresholds() run on the previous tree (A),
+both outside signoff on 21 December 2026 with the corner header and cells
+of that CI run and a pool of two and four threads while other simulations
+shared the machine. A repeated the CI run's tables within 0.03 mV. The
+results are listed below.
+
+==================================  ===========  ===========
+Training jobs at typical            A            B
+==================================  ===========  ===========
+training_down transients, points    6, 65,396    4, 46,211
+training_up transients, points      7, 76,058    7, 75,877
+ngspice CPU (s)                     1208.2       1110.1
+Largest difference, B less A (mV)   \            +0.80
+==================================  ===========  ===========
+
+Every threshold that both measured was identical except on the odd half at
+codes 56 (+0.20 mV) and 63 (+0.80 mV), where the half now runs its
+transient alone. With B's training table and the CI run's other blocks the
+byte trained to the same codes as with A's, so the lane's deck and bits
+are unchanged. The tables' points fall by 19,366 (7.5 %) at typical. The
+ngspice time fell by less than the points, because the machine carried a
+heavier load during B. Slow and fast were not run with the new table_job.

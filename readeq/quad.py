@@ -13,11 +13,12 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-# The training table reaches further down and less far up than the mission
-# table, because the conditional levels sit near the ends of the DAC's range
-# about vref_hi and vref_lo.
 MISSION_CODES = (8, 16, 24, 32, 40, 48, 56)
-TRAINING_CODES = (0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63)
+# Training codes of the even half (on vref_hi) and the odd half (on vref_lo).
+# Each set brackets the codes that the training logic's level searches visit,
+# 10 to 49 and 10 to 60 over the three corners; a code beyond them raises in
+# the model rather than taking a guess.
+TRAINING_CODES = ((8, 16, 24, 32, 40, 48, 52), (8, 16, 24, 32, 40, 48, 52, 56, 63))
 INNER_CODES = (16, 48)
 APERTURE_CODE = 32
 END_INVERSION = 5e-3
@@ -967,8 +968,11 @@ def code_order(codes):
     return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
 
 
-def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
+def table_job(corner, folder, name, select, codes, halves, aperture_code=None, half_codes=None):
     """Thresholds at each code in turn, in one session, and the aperture at aperture_code.
+
+    With half_codes (a set of codes for each half) a half is searched only at
+    its own codes, and a code that no active half needs is passed over.
 
     Outside INNER_CODES a half whose threshold lies beyond the input the
     search can reach is left unmeasured there and at the codes past it.
@@ -991,21 +995,24 @@ def table_job(corner, folder, name, select, codes, halves, aperture_code=None):
     with Bench(corner, folder, name, level) as bench:
         for code in codes:
             inner = INNER_CODES[0] <= code <= INNER_CODES[1]
-            while active:
+            while True:
+                wanted = [half for half in active if half_codes is None or code in half_codes[half]]
+                if not wanted:
+                    break
                 guesses, spans = zip(*(trend_guess(table, k, code) for k in range(SLICERS)))
                 lost = []
                 try:
                     found, transient = measure(bench, [code] * SLICERS, select, guesses, spans,
-                                               tuple(active), code_inversion(code), None if inner else lost)
+                                               tuple(wanted), code_inversion(code), None if inner else lost)
                 except BracketError as error:
-                    if inner or error.slicer is None or error.slicer // 2 not in active:
+                    if inner or error.slicer is None or error.slicer // 2 not in wanted:
                         raise
                     leave(error, code)
                     continue
                 for error in lost:
                     leave(error, code)
                 for k in range(SLICERS):
-                    if k // 2 in active:
+                    if k // 2 in active and k // 2 in wanted:
                         table[k, code] = found[k]
                 # the paused transient goes on to the aperture, as applied() does
                 if code == aperture_code:
@@ -1034,16 +1041,20 @@ def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAIN
     the aperture in the mission table's transient at APERTURE_CODE (see aperture_search)."""
     began = clock_time.monotonic()
     mission_up, mission_down = code_order(mission_codes)
-    training_up, training_down = code_order(training_codes)
+    if len(training_codes) != 2:
+        raise ValueError("the training codes need one set for each half")
+    half_codes = tuple(frozenset(up + down) for up, down in map(code_order, training_codes))
+    training_up, training_down = code_order(half_codes[0] | half_codes[1])
     if APERTURE_CODE not in mission_up:
         raise ValueError(f"the mission codes must hold code {APERTURE_CODE} for the aperture")
-    jobs = [("mission_up", MISSION, mission_up, (0, 1)), ("mission_down", MISSION, mission_down, (0, 1)),
-            ("training_up", TRAINING, training_up, (0, 1)), ("training_down", TRAINING, training_down, (0, 1))]
+    jobs = [("mission_up", MISSION, mission_up, None), ("mission_down", MISSION, mission_down, None),
+            ("training_up", TRAINING, training_up, half_codes),
+            ("training_down", TRAINING, training_down, half_codes)]
     jobs = [job for job in jobs if job[2]]
     with ThreadPoolExecutor(len(jobs)) as pool:
-        runs = {name: pool.submit(table_job, corner, folder, name, select, order, halves,
-                                  APERTURE_CODE if name == "mission_up" else None)
-                for name, select, order, halves in jobs}
+        runs = {name: pool.submit(table_job, corner, folder, name, select, order, (0, 1),
+                                  APERTURE_CODE if name == "mission_up" else None, per_half)
+                for name, select, order, per_half in jobs}
         done = {name: run.result() for name, run in runs.items()}
     mission = np.full((SLICERS, CODES), np.nan)
     training = np.full((SLICERS, CODES), np.nan)

@@ -364,3 +364,76 @@ def test_halves_that_share_their_slots_still_raise(monkeypatch):
         turns(monkeypatch, [900.0, 900.0, 190.0, 190.0], quad.MISSION, [])
     with pytest.raises(quad.BracketError):
         turns(monkeypatch, [210.0, 210.0, 900.0, 900.0], quad.TRAINING, None)
+
+
+# ------------------------------------------------------------------------------
+# training codes of each half
+# ------------------------------------------------------------------------------
+
+class RecordedBench:
+    """A block deck session that only counts; measure() is replaced in these tests."""
+
+    def __init__(self, corner, folder, name, level):
+        self.dc = {quad.TRAINING: (1.58, 0.97)}
+        self.cpu = 0.0
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def recorded_job(monkeypatch, codes, half_codes, reach=400.0):
+    """table_job over synthetic slicers at 8 mV a code from code 32, the halves searched at each code."""
+    searched = []
+
+    def measure(bench, slicer_codes, select, guesses, spans, halves, inversion, lost):
+        code = slicer_codes[0]
+        searched.append((code, tuple(halves)))
+        level = 8.0 * (code - 32)
+        if abs(level) > reach:
+            error = quad.BracketError("beyond reach", slicer=2 * halves[0])
+            if lost is None or len(halves) < 2:
+                raise error
+            lost.append(error)
+            halves = halves[1:]
+        found = [level * MV if k // 2 in halves else np.nan for k in range(4)]
+        return found, None
+
+    monkeypatch.setattr(quad, "Bench", RecordedBench)
+    monkeypatch.setattr(quad, "measure", measure)
+    corner = {"vdd": VDD}
+    table, _, _, _ = quad.table_job(corner, None, "training", quad.TRAINING, codes, (0, 1),
+                                    half_codes=half_codes)
+    return table, searched
+
+
+def test_each_half_is_searched_at_its_own_codes_only(monkeypatch):
+    half_codes = (frozenset((24, 32, 40)), frozenset((32, 40, 48, 56)))
+    table, searched = recorded_job(monkeypatch, [32, 40, 48, 56], half_codes)
+    assert searched == [(32, (0, 1)), (40, (0, 1)), (48, (1,)), (56, (1,))]
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 40]
+    assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 40, 48, 56]
+    assert table[2, 56] == pytest.approx(192 * MV)
+
+
+def test_codes_of_the_other_half_alone_in_both_orders(monkeypatch):
+    half_codes = (frozenset((8, 16, 24)), frozenset((24,)))
+    table, searched = recorded_job(monkeypatch, [24, 16, 8, 0], half_codes)
+    assert searched == [(24, (0, 1)), (16, (0,)), (8, (0,))]
+    assert np.flatnonzero(np.isfinite(table[1])).tolist() == [8, 16, 24]
+    assert np.flatnonzero(np.isfinite(table[2])).tolist() == [24]
+
+
+def test_a_half_out_of_reach_still_leaves_its_codes(monkeypatch):
+    codes = (32, 52, 56, 63)
+    table, searched = recorded_job(monkeypatch, list(codes), (frozenset(codes), frozenset(codes)), reach=170.0)
+    assert searched == [(32, (0, 1)), (52, (0, 1)), (56, (0, 1)), (63, (1,))]
+    assert np.isnan(table[0, 56]) and np.isfinite(table[2, 56])
+    assert np.isnan(table[2, 63])
+
+
+def test_training_codes_need_one_set_for_each_half():
+    with pytest.raises(ValueError):
+        quad.thresholds({"vdd": VDD}, None, training_codes=(8, 16, 24))
