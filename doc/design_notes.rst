@@ -3243,3 +3243,41 @@ byte trained to the same codes as with A's, so the lane's deck and bits
 are unchanged. The tables' points fall by 19,366 (7.5 %) at typical. The
 ngspice time fell by less than the points, because the machine carried a
 heavier load during B. Slow and fast were not run with the new table_job.
+
+65.1 Shorter warm-up, not adopted
+---------------------------------
+
+A run of the block deck at code 8 and typical from its operating point
+(60 ns, outside signoff, 21 December 2026, with the CI run's corner files)
+showed why the warm-up is long. Each DAC's mirror gates ripple by 38 mV
+(mir_n) and 64 mV (mir_p) over every clock period, kicked down as the
+integrating nodes collapse and back up at reset, and their average over a
+period stays within 0.6 mV of the operating point. The operating point
+starts every gate at that average, so the gates reach their ripple with
+the mirrors' time constant of about 10 ns, and the ibias line of each DAC
+drifts by 0.7 mV over the same 60 ns with a much longer one.
+
+Two shorter warm-ups were tried at code 8 with the mission references,
+each from a script that reused measure() with the module's WARM and
+COARSE_FROM changed. The thresholds are compared with the tables of the
+previous tree's thresholds() run (A, note 65) in the table below, with the
+present warm-up searched again from A's own thresholds as a control.
+
+==============================================  ========  ========  ========
+Run at code 8, typical                          Points    Even      Odd
+                                                          B - A     B - A
+                                                          (mV)      (mV)
+==============================================  ========  ========  ========
+24 cycles, from the operating point (control)   9,681     +0.11     -0.82
+8 cycles, from the operating point              8,968     +1.95     -0.51
+8 cycles, mirror gates set on their ripple      5,821     -4.02     +2.28
+==============================================  ========  ========  ========
+
+From the operating point the eight-cycle warm-up saved only 7 % of the
+points, because the coarse search lost the cycles that it had inside the
+warm-up and the settled search then needed more passes. Setting each
+mirror gate with .ic to its value at the same phase of the settled ripple
+(read from a 60 ns run at the same code) saved 40 % of the points, but
+moved the thresholds by up to 4 mV, because the other states of the DAC,
+such as its ibias line, still start from the operating point. Neither was
+taken, and the warm-up stays at 24 cycles.
