@@ -3281,3 +3281,21 @@ mirror gate with .ic to its value at the same phase of the settled ripple
 moved the thresholds by up to 4 mV, because the other states of the DAC,
 such as its ibias line, still start from the operating point. Neither was
 taken, and the warm-up stays at 24 cycles.
+
+67. Shared level of two touching brackets
+=========================================
+
+Design note 62 found that half_levels could stall. When the brackets of a
+half's two slicers touch, one slot's level being the high end of one and the
+low end of the other, and each needs one more level, the shared search
+places its single level in the middle of the union. With brackets of equal
+width that is the common end, which narrows neither bracket, and with a pad
+that lands exactly on its aim the same level repeats until the passes run
+out. half_levels now plans two levels across the union in that case, one
+inside each bracket. Three tests run the case in both orders and close both
+brackets on an exact pad. They fail on the previous search.
+
+The new branch acts only where a planned level equals a bracket end
+exactly. On the deck every level is the pad's measured level, so that
+needs two measured widths equal to the last bit. The tables were not
+searched again after the change.

@@ -611,7 +611,12 @@ def half_levels(searches):
         if all(search.levels for search in active):
             union.add([low, high], [False, True])
         count = max(search.needed() for search in active)
-        return np.sort(union.plan(count))
+        levels = union.plan(count)
+        # one level on the end that two touching brackets share narrows neither
+        ends = [end for search in active if search.levels for end in search.bracket()]
+        if count == 1 and any(level == end for level in levels for end in ends):
+            levels = union.plan(2)
+        return np.sort(levels)
     counts = [search.needed() for search in active]
     if sum(counts) > MOST_SLOTS:
         counts = [MOST_SLOTS // len(active)] * len(active)

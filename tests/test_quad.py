@@ -96,6 +96,35 @@ def test_bracket_is_never_wider_than_the_resolution():
     assert search.threshold() == pytest.approx(0.45 * MV)
 
 
+def touching_pair(width):
+    first = quad.Search("first", 0.5 * width, 2 * MV)
+    first.add([0.0, width], [False, True])
+    second = quad.Search("second", 1.5 * width, 2 * MV)
+    second.add([width, 2 * width], [False, True])
+    return first, second
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_touching_brackets_never_share_their_common_end(order):
+    pair = list(touching_pair(1.2 * MV))[::1 - 2 * order]
+    levels = quad.half_levels(pair)
+    assert len(levels) == 2
+    assert 0.0 < levels[0] < 1.2 * MV < levels[1] < 2.4 * MV
+
+
+def test_touching_brackets_close_on_an_exact_pad():
+    first, second = touching_pair(1.2 * MV)
+    truth = (0.5 * MV, 1.9 * MV)
+    for _ in range(quad.PASSES):
+        levels = quad.half_levels([first, second])
+        if len(levels) == 0:
+            break
+        for search, value in zip((first, second), truth):
+            search.add(levels, levels > value)
+    assert first.threshold() == pytest.approx(truth[0], abs=0.5 * MV)
+    assert second.threshold() == pytest.approx(truth[1], abs=0.5 * MV)
+
+
 def test_time_search_in_picoseconds():
     search = quad.Search("aperture", 20 * PS, 120 * PS, quad.APERTURE_RESOLUTION, PS, "ps")
     for _ in range(quad.PASSES):
