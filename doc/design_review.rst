@@ -347,8 +347,10 @@ open has its key in ``signoff/pending``.
      - high
      - Every bench makes its own block simulations at its corner. The
        shared record and the shared strobe sweep are removed, the
-       dqs_delay bench runs its own sweep, and the lane and model benches
-       start at most two block decks at a time.
+       dqs_delay bench runs its own sweep. The lane and model benches run
+       the four jobs of the threshold tables beside the strobe path, and
+       every ngspice run of every bench waits for one of the machine's
+       slots (one for each core and 3 GB).
      - No bench reads a file that another bench wrote
        (``readeq/lane.py``, ``readeq/strobe.py``). Each command bench
        prints its CPU time (``bench_cpu_min``).
@@ -358,7 +360,7 @@ open has its key in ``signoff/pending``.
      - high on a 2-core machine
      - The strobe sweep runs as one transient on the clock pins of its
        load (design note 55) and the lane transient as one segment at
-       7.5 ps (design note 56). The product threshold tables of DC
+       6.25 ps (design note 56). The product threshold tables of DC
        currents and clocked gains missed the searched tables by up to
        71 mV and were not taken (design note 54). A search that steps
        the codes in one transient settled too slowly after each step, and
