@@ -3185,3 +3185,139 @@ brackets, and with a pad that lands exactly on its aim it repeats until
 the passes run out. The test slicers therefore landed 0.13 mV off their aim,
 as the deck's pad does. No search on the deck was seen to stall this way,
 and half_levels was not changed.
+
+64. Planted fault for the model bench, none found
+=================================================
+
+A slip in dac6 or slicer_quad was sought that the model bench catches at
+the slow corner through the timing_margin row, which asks for at least
+0.35 UI and read 0.3719 UI in the clean-clone CI run of 3f0e88f. None was
+found that turns the row into a clear failure while the bench runs to its
+end, so no patch and no planted-fault entry were added. A slip that shrinks
+the DAC's range stops the training with a model error, which the fault
+check counts as a crash. A timing difference between the halves is caught
+well, but no single slip of either cell makes one.
+
+64.1 Method
+-----------
+
+Every run was made on 21 December 2026 outside signoff, from the worktree
+at 68ab531. The blocks were those that the model bench measured at
+ss_125C_1v71 in the CI run of 3f0e88f, read from the job file of its
+training. A script outside the tree, not kept in the project, replaced the
+threshold tables, the three references and the aperture, trained the byte
+with readeq.logic.train and took the figures with lane.training_figures,
+lane.byte_margin, model.margin and model.dfe_eye. Trained on the stored
+blocks unchanged it gave the CI figures exactly (0.3719 UI on DQ 7, 161.5
+us, codes 39, 15, 39, 15 and strobe code 10). A training took about 60 s of
+wall time.
+
+The slips were applied by text substitution to the cells.spice of that CI
+run, and the corner header was its header.spice. The tables came from
+quad.thresholds, and the aperture screens from quad.table_job at code 32 of
+the mission reference alone, both with READEQ_SLOTS=3.
+
+64.2 Changed tables, no simulation
+----------------------------------
+
+The stored tables were first changed by hand to learn what the model can
+catch. Each threshold was scaled about its own code-32 value, or the odd
+half's aperture was moved later. In the second group the training codes
+that CI left unmeasured (code 0 of the odd half, code 63 of the even half)
+were filled by extrapolation from their neighbours before the scaling, as a
+real slip would bring them within reach. The outcomes are listed below.
+
+=========================  ==================================================  ==========
+Change                     Outcome                                             margin_ui
+                                                                               (UI)
+=========================  ==================================================  ==========
+step x0.25                 ModelError in LMS, slicer 3 at code 3               none
+step x0.5                  ModelError in LMS, slicer 3 at code 3               none
+step x0.5, ends filled     ModelError in FINE, slicer 1 at code 0              none
+step x0.6, ends filled     ModelError in FINE, slicer 1 at code 4              none
+step x0.7, ends filled     ModelError in FINE, slicer 1 at code 7              none
+step x2                    trained, h1 6 codes, centre -2 codes                0.3576
+odd aperture +100 ps       trained, h1 12 codes, centre -3 codes               0.2236
+odd aperture +200 ps       trained, h1 13 codes, centre -6 codes               0
+=========================  ==================================================  ==========
+
+The lower slicers sit at code 15 at slow, 124 mV below vref, because the
+data centre lies 41 mV below it. A step 30 % smaller asks for a code below
+8, where the mission table ends. model.decisions then meets a sample that
+the bound of an unmeasured code cannot decide and raises, the training run
+stops, and lane.train_byte raises in turn. Between a scale of 0.7 and 1 the
+training moves the codes and mends the step, so a range slip either stops
+the bench or leaves the row passing. A doubled step trains to within 0.022
+UI of the row, too close to count as a catch. By the same scaling a
+tripled step would put the training threshold of code 16 near -460 mV,
+beyond the search's 400 mV limit at an inner code, where table_job raises.
+A difference of aperture between the halves cannot be
+trained out, because both halves take one delay code, and 100 ps of it
+costs 0.15 UI.
+
+64.3 Output wires of the odd half
+---------------------------------
+
+The only lines of slicer_quad that differ between the halves and sit on
+the sampling path are the wire capacitors of the comparator outputs. Those
+of the odd half (Cwop2, Cwon2, Cwop3 and Cwon3, 0.5 fF each) were raised
+together, and the aperture was searched at code 32. The results are listed
+below, with the ngspice CPU time of each session.
+
+===========  ===================  ===================  ========
+Odd wires    Threshold at 32,     Aperture,            CPU (s)
+(fF)         even / odd (mV)      even / odd (ps)
+===========  ===================  ===================  ========
+0.5          8.43 / 7.79          22.37 / 25.17        153.0
+5            9.04 / 7.04          22.38 / 28.04        148.0
+10           8.46 / 6.50          22.50 / 22.45        137.3
+14           9.08 / 11.88         22.60 / 22.56        123.8
+20           not printed          search failed        185.4
+===========  ===================  ===================  ========
+
+Up to 14 fF the odd aperture moved by no more than the 3 ps by which the
+search repeats (note 54.3), which fits a comparator whose sample is set
+before its outputs regenerate. At 20 fF the search of slicer 2 left +-400 ps and
+raised. The clocks, the input and the integrating nodes of both halves are
+the lane's own nets or pins of one cell (every DAC is a dac6, every arm a
+slicer_quad_strongarm), so any other slip that times one half apart from the
+other swaps a clock or a reference between the halves. The threshold
+searches would read such a slicer one slot off, or beyond 400 mV on the
+training references, and stop. Those slips were not simulated.
+
+64.4 Standard-Vt input pair
+---------------------------
+
+With the lvt suffix left off both devices of the input pair (Xinp and Xinn
+drawn as sky130_fd_pr__nfet_01v8), the slicer's gain changes most at the
+far common modes of the training references, where the levels are learnt,
+and little at vref. The tables were searched with quad.thresholds in 1722.5
+CPU s of ngspice and 737.5 s of wall time. The thresholds of slicers 0 and
+2 are listed below in mV against the clean tables of the CI run. On the
+training references slicer 0 sits on vref_hi and slicer 2 on vref_lo.
+
+======  ===================  ===================  ===================
+Code    Mission, slicer 0    Training, slicer 0   Training, slicer 2
+        clean / slip         clean / slip         clean / slip
+======  ===================  ===================  ===================
+0       none / none          -260.8 / -254.4      none / none
+4       none / none          -236.3 / -230.3      -266.9 / none
+8       -168.5 / -176.0      -207.7 / -203.2      -206.5 / none
+16      -117.7 / -123.5      -144.7 / -142.5      -129.4 / -231.1
+24      -59.3 / -63.3        -72.1 / -72.2        -64.0 / -87.5
+32      8.4 / 6.3            13.0 / 11.7          2.1 / 0.2
+40      79.5 / 76.7          104.0 / 100.6        64.0 / 72.8
+48      149.4 / 144.2        198.7 / 192.1        119.7 / 134.4
+52      none / none          244.8 / 233.6        143.2 / 160.0
+56      213.2 / 204.6        296.6 / 279.6        165.9 / 185.5
+63      none / none          none / 363.7         203.4 / 224.8
+======  ===================  ===================  ===================
+
+Slicers 1 and 3 gave the figures of slicers 0 and 2. The odd half lost
+codes 0 to 8 on vref_lo and the aperture moved to 25.28 and 28.08 ps. The
+byte trained with no flags to codes 40, 16, 41, 17 on DQ 0, h1 of 12 codes
+and a centre of -3 codes, and gave 0.3533 UI (DQ 2), 0.3609 UI on DQ 0 and
+a DFE eye of 237.6 mV. The odd half's lower level sits where the vref_lo
+table now steepens, so the centre moves by one code. The loss of 0.019 UI
+leaves the row passing, so the slip was not taken and the model bench was
+not run on it.
