@@ -3321,3 +3321,30 @@ a DFE eye of 237.6 mV. The odd half's lower level sits where the vref_lo
 table now steepens, so the centre moves by one code. The loss of 0.019 UI
 leaves the row passing, so the slip was not taken and the model bench was
 not run on it.
+
+64.5 Output mirrors without their multiplier
+--------------------------------------------
+
+The slip that the range screens stand for was simulated once. With m=4 left
+off both output mirror devices of dac6 (Xoutn and Xoutp), each mirror has a
+gain of two in place of eight. The tables were searched with
+quad.thresholds in 1988.3 CPU s of ngspice and 708.0 s of wall time, and
+every code of both tables was measured. The step about code 32 fell to
+about 1.1 mV on the mission table (-20.2 mV at code 8 and +27.7 mV at code
+56 on slicer 0), against 8.9 mV clean, and the aperture moved to 28.15 and
+31.01 ps. The tables still rose with the code. The training stopped in the
+offset calibration with a ModelError for slicer 3 at code 0, outside the
+measured span, as in section 64.2. The model bench on this slip would
+therefore end without figures.
+
+64.6 Outcome
+------------
+
+No slip of dac6 or slicer_quad was found that the model bench catches at
+slow while it runs to its end, so signoff/readeq.toml and tests/faults are
+unchanged. The model bench was not run under signoff for any slip. A range
+slip can become a catch of this bench only if the model gives a figure at a
+code outside the measured span, for example with the mission table measured
+at codes 0 and 63, and that was not done. A precharge device drawn ten times
+too wide was not simulated. It lowers the DAC's gain through the reset
+phase, so it falls under the range slips of section 64.2.
