@@ -3222,8 +3222,8 @@ the mission reference alone, both with READEQ_SLOTS=3.
 
 The stored tables were first changed by hand to learn what the model can
 catch. Each threshold was scaled about its own code-32 value, or the odd
-half's aperture was moved later. In the second group the training codes
-that CI left unmeasured (code 0 of the odd half, code 63 of the even half)
+half's aperture was moved later. In the rows marked "ends filled" the
+training codes that CI left unmeasured (code 0 of the odd half, code 63 of the even half)
 were filled by extrapolation from their neighbours before the scaling, as a
 real slip would bring them within reach. The outcomes are listed below.
 
@@ -3346,5 +3346,6 @@ unchanged. The model bench was not run under signoff for any slip. A range
 slip can become a catch of this bench only if the model gives a figure at a
 code outside the measured span, for example with the mission table measured
 at codes 0 and 63, and that was not done. A precharge device drawn ten times
-too wide was not simulated. It lowers the DAC's gain through the reset
-phase, so it falls under the range slips of section 64.2.
+too wide was not simulated. Because the precharge devices of the
+integrating nodes set the DAC's gain, such a slip is expected to shrink the
+range and to stop the training as the range slips of section 64.2 do.
