@@ -3465,3 +3465,38 @@ The new branch acts only where a planned level equals a bracket end
 exactly. On the deck every level is the pad's measured level, so that
 needs two measured widths equal to the last bit. The tables were not
 searched again after the change.
+
+69. Deserialiser load of the threshold deck
+===========================================
+
+The quad's block deck loads the slicers with the deserialisers' input
+gates alone, each gate's channel tied to its rail (design note 27). That
+load was compared with the whole deser and with the deser cut to its cells
+on clk and clk_n and the cells that feed them (the anchor's cut of design
+note 55). Each run searched the mission thresholds at codes 32, 48 and 16
+in that order, and the aperture at code 32, in one session, outside
+signoff on 21 December 2026 with the typical corner files of the
+clean-clone CI run of 3f0e88f. All three started their searches from the
+same guesses, so the pin-load run stands as the control of the other two.
+The thresholds are given less those of the previous tree's thresholds()
+run of note 65 (A), even half and odd half.
+
+===================  ==============  ==============  ==============  ==============  ========
+Deser in the deck    Code 16 (mV)    Code 32 (mV)    Code 48 (mV)    Aperture        CPU (s)
+                                                                     (ps)
+===================  ==============  ==============  ==============  ==============  ========
+Input gates          +0.17, +0.24    +0.83, +0.83    -0.67, +0.87    17.4, 14.5      218
+Clocked cells        +2.98, +2.38    +0.84, +0.82    -3.34, -3.60    15.8, 16.6      517
+Whole deser          +2.39, +3.04    +0.84, +0.82    -3.34, -3.60    15.8, 16.6      1013
+===================  ==============  ==============  ==============  ==============  ========
+
+The whole deser moves the thresholds at codes 16 and 48 by 2.2 to 4.5 mV
+against the pin load, about 2 % of the DAC's gain, and leaves code 32 where
+it was. The clocked cut gives the whole deser's figures within 0.66 mV at
+half its cost. The aperture moved by less than its 4 ps resolution. The
+pin load therefore misses the whole deser by more than the 2 mV of an A/B,
+and the likely cause is the clock load. Note 55 found that a clock gate in
+a flop's stack loads its pin less than a gate tied to its rail, which moved
+the clocks by about 4 ps. The clocked cut costs 2.4 times the pin load, or
+about 40 more CPU-minutes a bench and corner for the tables, so it was not
+taken, and the pending item quad_deck_deser_load holds these figures.
