@@ -13,12 +13,12 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-MISSION_CODES = (8, 16, 24, 32, 40, 48, 56)
-# Training codes of the even half (on vref_hi) and the odd half (on vref_lo).
-# Each set brackets the codes that the training logic's level searches visit,
-# 10 to 49 and 10 to 60 over the three corners; a code beyond them raises in
-# the model rather than taking a guess.
-TRAINING_CODES = ((8, 16, 24, 32, 40, 48, 52), (8, 16, 24, 32, 40, 48, 52, 56, 63))
+# Both tables reach the DAC's end codes, because the logic can set any code
+# and the model decides no code past the table's ends. An end code whose
+# threshold lies beyond the pad's reach is left unmeasured.
+MISSION_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# training codes of the even half (on vref_hi) and the odd half (on vref_lo)
+TRAINING_CODES = ((0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63), (0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63))
 INNER_CODES = (16, 48)
 APERTURE_CODE = 32
 END_INVERSION = 5e-3
