@@ -3299,3 +3299,35 @@ The new branch acts only where a planned level equals a bracket end
 exactly. On the deck every level is the pad's measured level, so that
 needs two measured widths equal to the last bit. The tables were not
 searched again after the change.
+
+68. Tables to the DAC's end codes and the planted mirror fault
+==============================================================
+
+Design note 64 found no slip of dac6 or slicer_quad that the model bench
+catches at slow without stopping. A slip that shrinks the DAC's range
+sends the training to codes past the ends of the tables, where the model
+decides no sample that the bound of an unmeasured code cannot decide, so
+the training raised. The logic can set any code, so the tables now reach
+the DAC's end codes at both references: the mission table holds codes 0,
+8, 16, 24, 32, 40, 48, 56 and 63, and the training table codes 0, 4, 8,
+16, 24, 32, 40, 48, 52, 56 and 63 on both halves. This takes back the
+training codes that note 65 dropped. An end code whose threshold lies
+beyond the pad's reach is still left unmeasured, as before. Wherever the
+model decided a sample on the bound of an unmeasured code, the measured
+threshold decides it the same way, because the table rises with the code,
+so a training that did not raise before gives the same codes.
+
+The planted fault dac_mirror_units draws both output mirror devices of
+dac6 (Xoutn and Xoutp) as one unit in place of four, a multiplier left off,
+so the mirrors pass a quarter of the steered current. Its tables were
+searched with quad.thresholds on 21 December 2026 outside signoff, with the
+slow corner's header and cells of the clean-clone CI run of 3f0e88f and
+the two mirror lines changed, in 2124.5 CPU s of ngspice and 666 s of wall
+time with four slots. Every code of both tables was measured. The mission
+thresholds of slicer 0 ran from -27.4 mV at code 0 to +33.2 mV at code 63,
+about 1 mV a code, against -168.5 mV and +213.2 mV at codes 8 and 56 on the
+clean tables. The byte was then trained with readeq.logic.train on the CI
+run's other blocks at slow. The training finished in 152.6 us with every
+level flag set, the slicer codes pinned at or near 63 and 0 on every DQ,
+and a worst bathtub margin of 0 UI against the 0.35 UI of row
+timing_margin.
