@@ -3331,3 +3331,13 @@ run's other blocks at slow. The training finished in 152.6 us with every
 level flag set, the slicer codes pinned at or near 63 and 0 on every DQ,
 and a worst bathtub margin of 0 UI against the 0.35 UI of row
 timing_margin.
+
+The fault was then run through the model bench at slow on a copy of the
+tree with the patch applied (`READEQ_SLOTS=4 signoff sim
+signoff/readeq.toml model --corner ss_125C_1v71`, 21 December 2026, with a
+lane bench of another tree on the same machine). The bench measured its own
+blocks and ran to its end. It printed margin_ui = 0 against the 0.35 UI of
+row timing_margin, which it reported missed, with training_us = 140.1,
+level_flags = 32, clamped_codes = 18, slicer codes 63, 0, 63, 0 and a DFE
+eye of 81.6 mV on DQ 0, and bench_cpu_min = 67.94. Its tables took 2945.7
+CPU s of ngspice with every code measured.
