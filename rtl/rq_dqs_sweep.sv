@@ -36,6 +36,7 @@ module rq_dqs_sweep (
     logic         fine, centring, second_range, failed, last_pass;
     logic         direction_set, outward, downward;
     logic [6:0]   target, centre, scan_index, walked;
+    logic [6:0]   range_left, range_right;
     logic [7:0]   word_count;
     logic [127:0] passed, measured;
 
@@ -43,6 +44,13 @@ module rq_dqs_sweep (
     logic       in_run, seen_fail, found;
     logic [6:0] run_first, run_last, best_first, best_last;
     logic [6:0] middle;
+
+    // one UI in codes from the coarse openings, and a fine window cut at a line end
+    logic       opened, ui_found, moved, cut_low, cut_high, low_run, high_run;
+    logic [6:0] first_opening, line_ui, cut_edge, low_last, high_first;
+    logic [7:0] half_width;
+    logic [7:0] edge_centre;
+    logic       move_low, move_high;
 
     // widest complete window over the coarse passes and its centre term
     logic              kept_found, kept_inside, wider, chosen_found;
@@ -57,7 +65,15 @@ module rq_dqs_sweep (
     assign chosen_last   = fine || wider ? best_last : kept_last;
     assign chosen_centre = wider ? plain_centre : kept_centre;
 
-    assign middle = 7'((8'(chosen_first) + 8'(chosen_last) + 8'd1) >> 1);
+    assign middle = moved ? 7'(edge_centre) : 7'((8'(chosen_first) + 8'(chosen_last) + 8'd1) >> 1);
+
+    // A DFE-on window that runs off one end of the line is searched again one
+    // UI along, where it is complete, and only its width is taken from there.
+    assign half_width  = (8'(best_last) - 8'(best_first) + 8'd1) >> 1;
+    assign edge_centre = cut_low ? (8'(cut_edge) > half_width ? 8'(cut_edge) - half_width : 8'd0)
+                                 : (8'(cut_edge) + half_width > 8'd127 ? 8'd127 : 8'(cut_edge) + half_width);
+    assign move_low  = low_run && !high_run && ui_found && 8'(window_right) + 8'(line_ui) <= 8'd127;
+    assign move_high = high_run && !low_run && ui_found && window_left >= line_ui;
 
     assign busy      = state != IDLE;
     assign ignore    = busy && (state != MEASURE || word_count < 8'(skip_words));
@@ -99,6 +115,20 @@ module rq_dqs_sweep (
             kept_first   <= '0;
             kept_last    <= '0;
             kept_centre  <= '0;
+            range_left   <= '0;
+            range_right  <= '0;
+            opened       <= 1'b0;
+            ui_found     <= 1'b0;
+            moved        <= 1'b0;
+            cut_low      <= 1'b0;
+            cut_high     <= 1'b0;
+            low_run      <= 1'b0;
+            high_run     <= 1'b0;
+            first_opening <= '0;
+            line_ui      <= '0;
+            cut_edge     <= '0;
+            low_last     <= '0;
+            high_first   <= '0;
             done         <= 1'b0;
         end else begin
             case (state)
@@ -114,6 +144,11 @@ module rq_dqs_sweep (
                         direction_set <= 1'b0;
                         walked       <= '0;
                         done         <= 1'b0;
+                        moved        <= 1'b0;
+                        cut_low      <= 1'b0;
+                        cut_high     <= 1'b0;
+                        range_left   <= window_left;
+                        range_right  <= window_right;
                         state        <= MOVE;
                         // a coarse pass runs from the nearer end of the line
                         if (start_coarse) begin
@@ -124,6 +159,7 @@ module rq_dqs_sweep (
                             if (first_coarse) begin
                                 kept_found  <= 1'b0;
                                 kept_inside <= 1'b0;
+                                ui_found    <= 1'b0;
                             end
                         end else
                             target <= window_left;
@@ -173,6 +209,9 @@ module rq_dqs_sweep (
                     in_run     <= 1'b0;
                     seen_fail  <= 1'b0;
                     found      <= 1'b0;
+                    opened     <= 1'b0;
+                    low_run    <= 1'b0;
+                    high_run   <= 1'b0;
                     if (!fine) begin
                         if (downward ? dly < 7'd4 : dly > 7'd123)
                             state <= SCAN;
@@ -184,7 +223,7 @@ module rq_dqs_sweep (
                         going_down = going_out ^ second_range;
                         stop = going_out != last_pass
                             || (going_down ? dly == 7'd0 : dly == 7'd127)
-                            || (!going_out && (second_range ? dly <= window_left : dly >= window_right))
+                            || (!going_out && (second_range ? dly <= range_left : dly >= range_right))
                             || walked >= {fine_span, 2'b00};
                         direction_set <= 1'b1;
                         outward       <= going_out;
@@ -195,7 +234,7 @@ module rq_dqs_sweep (
                             second_range  <= 1'b1;
                             direction_set <= 1'b0;
                             walked        <= '0;
-                            target        <= window_right;
+                            target        <= range_right;
                         end else
                             state <= SCAN;
                     end
@@ -210,7 +249,21 @@ module rq_dqs_sweep (
                                 run_first <= scan_index;
                             end
                             run_last <= scan_index;
+
+                            // coarse openings after a failing code, one UI apart
+                            if (!fine && !in_run && seen_fail) begin
+                                opened        <= 1'b1;
+                                first_opening <= scan_index;
+                                if (opened && !ui_found) begin
+                                    line_ui  <= scan_index - first_opening;
+                                    ui_found <= 1'b1;
+                                end
+                            end
                         end else begin
+                            if (in_run && !seen_fail && run_first == 7'd0) begin
+                                low_run  <= 1'b1;
+                                low_last <= run_last;
+                            end
                             if (in_run && seen_fail &&
                                 (!found || run_last - run_first > best_last - best_first)) begin
                                 found      <= 1'b1;
@@ -221,8 +274,11 @@ module rq_dqs_sweep (
                             seen_fail <= 1'b1;
                         end
                     end
-                    if (scan_index == 7'd127)
-                        state <= RESULT;
+                    if (scan_index == 7'd127) begin
+                        state      <= RESULT;
+                        high_run   <= measured[127] && passed[127] && seen_fail;
+                        high_first <= in_run ? run_first : 7'd127;
+                    end
                     else
                         scan_index <= scan_index + 1'b1;
                 end
@@ -242,12 +298,24 @@ module rq_dqs_sweep (
                     if (!fine && !final_coarse) begin
                         state <= IDLE;
                         done  <= 1'b1;
+                    end else if (fine && !moved && !found && (move_low || move_high)) begin
+                        moved         <= 1'b1;
+                        cut_low       <= move_low;
+                        cut_high      <= move_high;
+                        cut_edge      <= move_low ? low_last : high_first;
+                        range_left    <= move_low ? window_left + line_ui : window_left - line_ui;
+                        range_right   <= move_low ? window_right + line_ui : window_right - line_ui;
+                        target        <= move_low ? window_left + line_ui : window_left - line_ui;
+                        second_range  <= 1'b0;
+                        direction_set <= 1'b0;
+                        walked        <= '0;
+                        state         <= MOVE;
                     end else begin
                         centring <= 1'b1;
                         state    <= MOVE;
                         if (chosen_found) begin
-                            window_left  <= chosen_first;
-                            window_right <= chosen_last;
+                            window_left  <= moved && cut_high ? cut_edge : moved ? 7'd0 : chosen_first;
+                            window_right <= moved && cut_low ? cut_edge : moved ? 7'd127 : chosen_last;
                             target       <= middle;
                             settled      <= fine && 7'(middle - centre + 7'd1) <= 7'd2;
                             centre       <= middle;
