@@ -3185,3 +3185,181 @@ brackets, and with a pad that lands exactly on its aim it repeats until
 the passes run out. The test slicers therefore landed 0.13 mV off their aim,
 as the deck's pad does. No search on the deck was seen to stall this way,
 and half_levels was not changed.
+
+63. Eye centre at slow, the third attempt
+=========================================
+
+63.1 Cause of the spread
+------------------------
+
+Notes 57 and 61 moved DQ 0 one UI along, and each time the byte's worst
+model margin at slow fell below the 0.372 UI of the previous RTL through the
+draw of h1 and the centre term. This attempt first looked at that draw. The
+margin of DQ 0 at code 10 was computed with model.margin on the slow blocks
+of the clean-clone CI run of 3f0e88f, over a grid of h1 and centre terms
+about its offset codes (31 on every slicer). The results are listed below.
+
+=====  =======  =======  =======  =======  =======  =======
+h1     Centre   Centre   Centre   Centre   Centre   Centre
+       -7       -6       -5       -4       -3       -2
+=====  =======  =======  =======  =======  =======  =======
+10     0.3708   0.4040   0.4142   0.4052   0.3776   0.3497
+11     0.3826   0.4080   0.4124   0.4006   0.3730   0.3452
+12     0.3855   0.4108   0.4102   0.3943   0.3681   0.3405
+13     0.3882   0.4102   0.4078   0.3877   0.3618   0.3355
+14     0.3908   0.4078   0.4050   0.3812   0.3551   0.3287
+=====  =======  =======  =======  =======  =======  =======
+
+The margin is flat for centre terms of -6 and -5 and falls by about 0.03 UI
+a code above them. The training gives -4 or -3, so every DQ sits on the
+steep side and a one-code draw decides the row. The target was traced step
+by step at code 10. The noiseless class medians of model.conditional_levels,
+converted to training codes and passed through the logic's formula (step
+ratios 325 and 235 of 256, offsets 31), give a centre term of -4.94 codes
+and h1 of 11.55. Solving each class for the level that half of its samples
+exceed, with the 5 mV noise and the 10 ps jitter, moves the centre term only
+to -4.64. The trainings, however, end at -4 and -3, and averaging the last
+256 words in place of 64 (trial T2 below) put DQ 0 at -3, so the level
+itself, and not the short average, lies about one code above the median.
+
+The cause is the PRBS7 pattern. Each class holds only 32 samples, and their
+noiseless levels have wide gaps just above the median (922.1 to 942.5 mV in
+the class (1, 1) of the even half, 336.7 to 358.0 mV in the class (0, 1)
+of the odd half). Inside such a gap 15 of 32 samples lie above the
+threshold, so a level that steps one whole code (8 to 11 mV) drifts down
+only weakly and wanders across the gap. Its mean therefore lies about one
+code above the median in every class, and the four classes add up in the
+centre term. Smaller steps keep the level within a fraction of a code of
+the median crossing, because the weak drift then acts over more steps.
+
+63.2 Rules
+----------
+
+Two changes were made to the logic, each with its own trials.
+
+1. rq_dqs_sweep. When the fine search finds no complete window and the
+   passing run reaches code 0 (or code 127) with a failing code on its other
+   side, the search is repeated once around the coarse window moved one UI
+   away from that end. The UI is the distance between the first two
+   openings after a failing code in a coarse pass (40 codes at slow). If the
+   moved search finds a complete window, the centre is placed half that
+   window's width (rounded down) from the found edge of the cut run, limited
+   to the line, and the window is kept as the cut run. Otherwise the
+   previous window and centre are kept as before. The strobe therefore stays
+   in the UI that the coarse sweep chose, and only the width is taken from
+   the complete window.
+2. rq_lms. Each level code carries two fraction bits and steps a quarter
+   code on each observation. Its DAC is driven with the level rounded to a
+   whole code, and the mean of the last 64 words keeps eight fraction bits.
+
+The Icarus test of the sweep (tests/test_dqs_sweep.py with
+tests/logic/sweep_tb.sv) runs one coarse and one fine pass against fixed
+pass maps: DQ 0's maps at slow (a window cut at code 0, placed at code 7),
+two widths one UI along (27 and 21 codes, placed at 7 and 10), a window cut
+at code 127 (placed at 120), a complete window (kept at its middle), unequal
+coarse windows in both orders, a cut window without a second opening and
+one without a complete window one UI along (both keep the coarse centre),
+and a missing or garbled map. Three of its twelve cases fail on the previous
+RTL. In Yosys's generic synthesis (read_slang, synth) rq_dqs_sweep grew
+from 2488 to 2968 cells and rq_lms from 2607 to 2989, about 6,900 cells for
+the byte. The OpenROAD flow was not run.
+
+63.3 Trainings on the stored blocks
+-----------------------------------
+
+The byte was trained with readeq.logic.train on the blocks and the byte of
+the model bench in the clean-clone CI run of 3f0e88f, at every corner, with
+the bench's seeds and with each seed raised by 1000 and by 2000, on
+21 December 2026. Each training ran alone on one core and took 35 to 83 s
+of wall time, 63 trainings in all. The trials are listed below.
+
+=========  ===========================================================
+Trial      Logic
+=========  ===========================================================
+Previous   RTL of 3f0e88f
+T1         sweep rule alone
+T2         last 256 LMS words averaged in place of 64
+T3         quarter-code LMS steps
+T4         quarter-code steps, last 256 words averaged
+T5         quarter-code steps, rounded codes averaged in place of levels
+T6         sweep rule and quarter-code steps (taken)
+=========  ===========================================================
+
+The figures at slow are listed below. The DQ 0 middle is the middle of DQ
+0's 1e-12 bathtub from its trained code at the median step of 15.05 ps. No
+training set a flag, and every one finished.
+
+=========  ======  ================================  ==============  ========  ============  ========  ========
+Trial      Seeds   Delay codes of the byte           DQ 0 codes      DQ 0      Worst margin  Mean      Training
+                                                                     middle    (UI, DQ)      margin    (us)
+                                                                     (codes)                 (UI)
+=========  ======  ================================  ==============  ========  ============  ========  ========
+Previous   Bench   10  89  10  46  14  49  10  46    39, 15, 39, 15  -2.20     0.3719, 7     0.3872    161.5
+Previous   +1000   49  48  10  45  53  89  10  46    41, 17, 40, 16  -0.86     0.3455, 0     0.3788    161.1
+Previous   +2000   10  88  12  45  14  49  10  46    41, 15, 41, 15  -2.87     0.3498, 2     0.3760    162.5
+T1         Bench    7  88   9  46  12  48   9  46    39, 15, 39, 15  +0.73     0.3751, 2     0.3853    184.7
+T1         +1000   49  47  10  45  53  90   9  46    40, 16, 39, 15  -0.77     0.3734, 0     0.3820    182.1
+T1         +2000    7  88  10  46  12  49   9  46    41, 15, 41, 15  +0.06     0.3611, 0     0.3802    185.3
+T2         Bench   10  89  10  46  14  49  10  46    40, 16, 40, 16  -2.33     0.3496, 2     0.3734    160.9
+T2         +1000   49  47  10  45  52  89  10  47    40, 16, 39, 15  -0.77     0.3505, 4     0.3765    161.1
+T2         +2000   10  88  12  45  14  49  10  46    39, 15, 39, 15  -2.20     0.3498, 2     0.3778    162.5
+T3         Bench   10  89  10  45  14  49  10  47    39, 15, 39, 15  -2.20     0.3757, 2     0.3991    145.3
+T3         +1000   49  48  10  46  53  90  10  46    39, 15, 38, 14  -0.48     0.3749, 4     0.3986    161.1
+T3         +2000   10  88  12  45  14  49  10  46    38, 16, 38, 16  -1.66     0.3700, 5     0.3956    163.0
+T4         Bench   10  89  10  45  14  49  10  47    38, 16, 38, 16  -1.66     0.3757, 2     0.3999    145.3
+T4         +1000   50  48  10  46  52  90  10  46    39, 15, 38, 14  -1.37     0.3765, 4     0.3958    162.1
+T4         +2000   10  88  12  45  14  49  10  46    38, 16, 38, 16  -1.66     0.3800, 6     0.3996    163.6
+T5         Bench   10  89  10  45  14  49  10  46    39, 15, 39, 15  -2.20     0.3757, 2     0.3967    145.3
+T5         +1000   49  48  10  46  53  89  10  46    40, 16, 39, 15  -0.77     0.3734, 0     0.3931    161.1
+T5         +2000   10  88  12  45  14  49  10  46    38, 16, 38, 16  -1.66     0.3700, 5     0.3931    163.0
+T6         Bench    7  89  10  46  13  49  10  47    39, 15, 39, 15  +0.73     0.3850, 6     0.3991    184.7
+T6         +1000   49  47  10  45  53  90   8  46    39, 15, 38, 14  -0.48     0.3749, 4     0.3907    182.6
+T6         +2000    8  88   9  46  11  48   9  47    39, 15, 39, 15  -0.40     0.3697, 2     0.3936    212.6
+=========  ======  ================================  ==============  ========  ============  ========  ========
+
+The worst margins at typical and fast, in the order bench's seeds, +1000
+and +2000, are listed below with the longest training of the six.
+
+=========  ========================  ========================  ========
+Trial      Worst margin, typical     Worst margin, fast        Longest
+           (UI)                      (UI)                      (us)
+=========  ========================  ========================  ========
+Previous   0.3321, 0.3321, 0.3341    0.3762, 0.3312, 0.3190    220.2
+T1         0.3321, 0.3321, 0.3341    0.3762, 0.3506, 0.3190    271.2
+T2         0.3671, 0.3663, 0.3680    0.3505, 0.3702, 0.3520    220.2
+T3         0.3724, 0.3885, 0.3925    0.3816, 0.3781, 0.3824    220.8
+T4         0.3724, 0.3726, 0.3721    0.3816, 0.3853, 0.3824    220.8
+T5         0.3724, 0.3663, 0.3680    0.3816, 0.3750, 0.3824    220.8
+T6         0.3724, 0.3885, 0.3925    0.3816, 0.3589, 0.3824    271.6
+=========  ========================  ========================  ========
+
+At typical and fast DQ 0 trains inside its line, and its middle lies -1.18
+to +0.48 codes from its trained code with every trial. The sweep rule acted
+there only at fast with the seeds raised by 1000, where it changed the
+codes of other DQs near the top of the line and made the training 271 us
+long.
+
+The sweep rule alone (T1) places DQ 0 at code 7 in the two draws that used
+to end on the fallback, within 0.8 codes of its bathtub middle, and it kept
+the worst margin at slow at or above 0.3611 UI in these three draws. At
+typical and fast the worst margin stays at 0.319 to 0.334 UI in four of six
+draws. Averaging longer (T2) moves every level further into its gap and puts
+the worst margin at slow at 0.3496 to 0.3505 UI. The quarter-code steps (T3
+to T5) lift the byte's mean margin at slow by 0.01 to 0.024 UI and its worst
+margin at every corner to 0.366 UI or more. T4 gives the narrowest spread but leaves DQ 0 on the
+fallback, and averaging the rounded codes (T5) is no better than averaging
+the levels. T6 combines the sweep rule with T3. With it the worst margin at
+slow is 0.3850, 0.3749 and 0.3697 UI over the three seed sets, DQ 0's middle
+lies +0.73, -0.48 and -0.40 codes from its code, and the longest training
+is 271.6 us against 2 ms.
+
+63.4 Logic and model benches
+----------------------------
+
+The logic bench was run with T6 (`READEQ_SLOTS=3 signoff sim
+signoff/readeq.toml logic`, 21 December 2026, bench_cpu_min 13.03, 784 CPU
+seconds and 291 s of wall time from /usr/bin/time). It printed failures = 0,
+listed_misses = 0 and listed_passes = 2 of 17 cases. Both listed cases
+(closed_plain_ff and start_96_ss) passed and were taken off the list of
+misses, and skew_one_ui passed. The training times of the cases were 125.7
+us (no_window) to 254.2 us (skew_one_ui).

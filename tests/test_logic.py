@@ -146,10 +146,8 @@ def test_listed_case_that_cannot_run_is_a_failure(capsys, tmp_path):
 # List of misses
 # ------------------------------------------------------------------------------
 
-def test_committed_list_names_cases_of_the_bench():
-    listed = logic.listed_misses(logic.jobs())
-    assert sorted(listed) == ["closed_plain_ff", "start_96_ss"]
-    assert all(len(reason) > 20 for reason in listed.values())
+def test_committed_list_parses_and_is_empty():
+    assert logic.listed_misses(logic.jobs()) == {}
 
 
 @pytest.mark.parametrize("name, complaint", [
