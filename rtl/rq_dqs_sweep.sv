@@ -283,7 +283,8 @@ module rq_dqs_sweep (
                         scan_index <= scan_index + 1'b1;
                 end
 
-                // a fine window that runs off the line keeps the previous window and centre
+                // a fine window cut at a line end is placed from the window one UI along,
+                // and with no complete window the previous window and centre are kept
                 RESULT: begin
                     if (!fine && wider) begin
                         kept_found  <= 1'b1;
