@@ -3363,3 +3363,28 @@ listed_misses = 0 and listed_passes = 2 of 17 cases. Both listed cases
 (closed_plain_ff and start_96_ss) passed and were taken off the list of
 misses, and skew_one_ui passed. The training times of the cases were 125.7
 us (no_window) to 254.2 us (skew_one_ui).
+
+The model bench was then run at slow (`READEQ_SLOTS=3 signoff sim
+signoff/readeq.toml model --corner ss_125C_1v71`, 21 December 2026, tree
+of afa548c with the note and the list above, bench_cpu_min 52.62 and 26.0
+minutes of wall time). It measured its own blocks and repeated the
+training of T6 with the bench's seeds exactly. Its figures are listed below
+beside those of the clean-clone CI run of 3f0e88f.
+
+============================================  ==================  ==================
+Model bench at slow                           CI of 3f0e88f       T6
+============================================  ==================  ==================
+Strobe code and slicer codes of DQ 0          10; 39, 15, 39, 15  7; 39, 15, 39, 15
+Training of eight DQs                         161.5 us            184.7 us
+Timing margin at 1e-12, worst DQ of the byte  0.372 UI (DQ 7)     0.385 UI (DQ 6)
+Timing margin at 1e-12, DQ 0                  0.394 UI            0.3936 UI
+DQ 0 margin before and after the sample       0.250, 0.144 UI     0.1792, 0.2144 UI
+Plain-slicer eye, delay-centred strobe        22 mV               21.5 mV
+DFE eye at DQ 0's codes                       264 mV              274.2 mV
+Training flags: window, level, clamped        0, 0, 0             0, 0, 0
+============================================  ==================  ==================
+
+DQ 0's bathtub now opens 0.0176 UI more after the sample than before it,
+which places its middle 0.73 codes after the trained code. With the 0.33
+codes by which the transistor eye lay before the model's in note 57, the
+lane's figure would be about +0.4 codes.
