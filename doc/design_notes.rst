@@ -3366,7 +3366,7 @@ us (no_window) to 254.2 us (skew_one_ui).
 
 The model bench was then run at slow (`READEQ_SLOTS=3 signoff sim
 signoff/readeq.toml model --corner ss_125C_1v71`, 21 December 2026, tree
-of afa548c with the note and the list above, bench_cpu_min 52.62 and 26.0
+of 5338d0a, bench_cpu_min 52.62 and 26.0
 minutes of wall time). It measured its own blocks and repeated the
 training of T6 with the bench's seeds exactly. Its figures are listed below
 beside those of the clean-clone CI run of 3f0e88f.
