@@ -3210,8 +3210,8 @@ h1     Centre   Centre   Centre   Centre   Centre   Centre
 14     0.3908   0.4078   0.4050   0.3812   0.3551   0.3287
 =====  =======  =======  =======  =======  =======  =======
 
-The margin is flat for centre terms of -6 and -5 and falls by about 0.03 UI
-a code above them. The training gives -4 or -3, so every DQ sits on the
+The margin is flat for centre terms of -6 and -5 and falls by 0.016 to
+0.028 UI a code above them. The training gives -4 or -3, so every DQ sits on the
 steep side and a one-code draw decides the row. The target was traced step
 by step at code 10. The noiseless class medians of model.conditional_levels,
 converted to training codes and passed through the logic's formula (step
@@ -3229,8 +3229,8 @@ of the odd half). Inside such a gap 15 of 32 samples lie above the
 threshold, so a level that steps one whole code (8 to 11 mV) drifts down
 only weakly and wanders across the gap. Its mean therefore lies about one
 code above the median in every class, and the four classes add up in the
-centre term. Smaller steps keep the level within a fraction of a code of
-the median crossing, because the weak drift then acts over more steps.
+centre term. Smaller steps shorten that wander, because the weak drift
+then acts over several steps for each code.
 
 63.2 Rules
 ----------
