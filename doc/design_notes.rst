@@ -3388,3 +3388,8 @@ DQ 0's bathtub now opens 0.0176 UI more after the sample than before it,
 which places its middle 0.73 codes after the trained code. With the 0.33
 codes by which the transistor eye lay before the model's in note 57, the
 lane's figure would be about +0.4 codes.
+
+The sweep rule does not act at typical with the bench's seeds, and there T1,
+which carries the rewritten rq_lms at whole-code steps, gave the same codes,
+margins and training time as the previous RTL. The rewrite of the widths
+therefore changes nothing by itself.
