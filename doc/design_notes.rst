@@ -3353,6 +3353,11 @@ slow is 0.3850, 0.3749 and 0.3697 UI over the three seed sets, DQ 0's middle
 lies +0.73, -0.48 and -0.40 codes from its code, and the longest training
 is 271.6 us against 2 ms.
 
+The sweep rule does not act at typical with the bench's seeds, and there T1,
+which carries the rewritten rq_lms at whole-code steps, gave the same codes,
+margins and training time as the previous RTL. The rewrite of the widths
+therefore changes nothing by itself.
+
 63.4 Logic and model benches
 ----------------------------
 
@@ -3388,8 +3393,3 @@ DQ 0's bathtub now opens 0.0176 UI more after the sample than before it,
 which places its middle 0.73 codes after the trained code. With the 0.33
 codes by which the transistor eye lay before the model's in note 57, the
 lane's figure would be about +0.4 codes.
-
-The sweep rule does not act at typical with the bench's seeds, and there T1,
-which carries the rewritten rq_lms at whole-code steps, gave the same codes,
-margins and training time as the previous RTL. The rewrite of the widths
-therefore changes nothing by itself.
