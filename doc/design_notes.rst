@@ -3393,3 +3393,50 @@ DQ 0's bathtub now opens 0.0176 UI more after the sample than before it,
 which places its middle 0.73 codes after the trained code. With the 0.33
 codes by which the transistor eye lay before the model's in note 57, the
 lane's figure would be about +0.4 codes.
+
+63.5 Lane bench at slow
+-----------------------
+
+The lane bench was run once at slow with T6 (`READEQ_SLOTS=3 signoff sim
+signoff/readeq.toml lane --corner ss_125C_1v71`, 21 December 2026, tree of
+8e4438f, bench_cpu_min 74.17 and 51.9 minutes of wall time). It trained the
+byte as the model bench did (strobe code 7, slicer codes 39, 15, 39, 15,
+184.7 us) and met every row it judges except ami_agreement, which is not
+built. Its figures are listed below beside those of the clean-clone CI run
+of 3f0e88f.
+
+=============================  ==================  ==================
+Lane figure at slow            CI of 3f0e88f       T6
+=============================  ==================  ==================
+errors, of bits compared       0 of 140            0 of 140
+eye_mv                         293                 305
+eye_early_mv, eye_late_mv      246, 125            178.5, 199.9
+eye_centre_codes               -2.24               +0.58
+model_eye_mv, model_error_pct  284, 3.3            290.2, 4.87
+=============================  ==================  ==================
+
+The transistor eye's middle now lies 0.58 codes after the trained strobe
+code, against the project's row of two codes, and its early and late
+heights differ by 21 mV in place of 121 mV.
+
+63.6 Outcome
+------------
+
+T6 is taken into the logic. The quarter-code LMS steps remove most of the
+levels' wander above their class medians, so the byte's worst margin no
+longer hangs on one draw. Over the nine trainings of 63.3 it lies at 0.359
+to 0.393 UI against 0.319 to 0.376 UI with the previous RTL, and at slow at
+0.370 to 0.385 UI. The sweep rule places a window cut at a line end from its
+own edge and keeps the strobe in the UI that the coarse sweep chose, and at
+slow it brought DQ 0 within 0.8 codes of its bathtub middle in all three
+draws. With the bench's seeds the model bench's worst margin at slow rose
+from 0.372 to 0.385 UI and the lane's eye centre moved from -2.24 to +0.58
+codes. The logic bench passed its 17 cases with both former listed misses.
+
+Typical and fast were run on the stored blocks only, and the lane and model
+benches there were not run with T6. DQ 0's centre term at slow is still -4
+against the -5 to -6 at which the margin is flattest, and the remaining
+code comes from the logic's linear step ratios between the training and
+mission tables (-4.94 against -5.96 codes on the noiseless levels). That
+bias and the OpenROAD flow with the larger rq_dqs_sweep and rq_lms were not
+worked on.
