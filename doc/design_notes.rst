@@ -3435,8 +3435,8 @@ codes. The logic bench passed its 17 cases with both former listed misses.
 
 Typical and fast were run on the stored blocks only, and the lane and model
 benches there were not run with T6. DQ 0's centre term at slow is still -4
-against the -5 to -6 at which the margin is flattest, and the remaining
-code comes from the logic's linear step ratios between the training and
-mission tables (-4.94 against -5.96 codes on the noiseless levels). That
-bias and the OpenROAD flow with the larger rq_dqs_sweep and rq_lms were not
-worked on.
+against the -5 to -6 at which the margin is flattest. On the noiseless
+levels the logic's conversion from training to mission codes (one step
+ratio a half, and the mission offsets taken for the training zeros) gives
+-4.94 codes where the mission tables give -5.96. That bias and the OpenROAD
+flow with the larger rq_dqs_sweep and rq_lms were not worked on.
