@@ -91,6 +91,22 @@ def report(threshold, loop, park=None):
     return figures
 
 
+def printout(figures, cpu_minutes):
+    """The report's lines, with the bench's own CPU time as the last figure."""
+    if cpu_minutes is None or not cpu_minutes > 0:
+        raise spice.SimulationError(f"no CPU time measured for the bench ({cpu_minutes})")
+    lines = [f"{name} = {value:.6g}" for name, value in figures.items()]
+    return [*lines, f"bench_cpu_min = {cpu_minutes:.2f}"]
+
+
+def run_deck(text, folder, name):
+    """Run one deck and log its CPU time; returns its printed figures."""
+    before = spice.cpu_minutes()
+    log = spice.run(text, folder, name)
+    print(f"{name}: {60 * (spice.cpu_minutes() - before):.1f} CPU s", flush=True)
+    return spice.printed_figures(log)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="slicer quad bench")
     parser.add_argument("--park-corners", default="",
@@ -100,20 +116,19 @@ def main(argv=None):
     try:
         corner = spice.corner()
         folder = corner["dir"]
-        threshold = spice.printed_figures(spice.run(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold"))
+        threshold = run_deck(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold")
         lines = threshold_lines(threshold)
-        loop = spice.printed_figures(spice.run(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop"))
+        loop = run_deck(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop")
         # Decks run one at a time. A run started beside another keeps its slot
         # until it is read, so corners that each wait for a second slot stall.
         park = None
         if corner["name"] in park_corners:
-            park = spice.printed_figures(spice.run(deck(corner, "slicer_park.sp"), folder, "slicer_park"))
-        figures = report(threshold, loop, park)
+            park = run_deck(deck(corner, "slicer_park.sp"), folder, "slicer_park")
+        output = printout(report(threshold, loop, park), spice.cpu_minutes())
     except spice.SimulationError as error:
         print(f"error: {error}")
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print("\n".join(output))
     return 0
 
 

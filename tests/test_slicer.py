@@ -185,3 +185,52 @@ def test_park_deck_clocks_and_reads():
     assert "let hold_o[0] = vddv" in text and "let hold_e[1] = 0" in text
     for name in slicer.PARK_FIGURES:
         assert f'echo "{name} = ' in text
+
+
+# ------------------------------------------------------------------------------
+# printed report and CPU time
+# ------------------------------------------------------------------------------
+
+def test_printout_ends_with_the_cpu_time():
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5))
+    lines = slicer.printout(figures, 7.254)
+    assert lines[-1] == "bench_cpu_min = 7.25"
+    printed = printed_figures("\n".join(lines))
+    assert printed["bench_cpu_min"] == pytest.approx(7.25)
+    assert printed["loop_slack_ps"] == -12.5
+    assert printed["lsb_mv"] == pytest.approx(8.33691)
+
+
+@pytest.mark.parametrize("minutes", [0.0, -1.0, float("nan"), None])
+def test_printout_without_a_cpu_time_fails(minutes):
+    with pytest.raises(SimulationError, match="no CPU time"):
+        slicer.printout({"lsb_mv": 8.0}, minutes)
+
+
+def bench_logs(monkeypatch, tmp_path, loop_log):
+    """main() with canned deck logs in place of ngspice."""
+    for name, value in (("SIGNOFF_HEADER", "/tmp/header.spice"), ("SIGNOFF_NETLIST", "/tmp/cells.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt_25C_1v80"),
+                        ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    logs = {"slicer_threshold": THRESHOLD_LOG, "slicer_loop": loop_log, "slicer_park": PARK_LOG}
+    monkeypatch.setattr(slicer.spice, "run", lambda text, folder, name: logs[name])
+
+
+def test_bench_prints_its_cpu_time_last(monkeypatch, tmp_path, capsys):
+    loop_log = "".join(f"{name} = {value}\n" for name, value in loop_figures(-12.5).items())
+    bench_logs(monkeypatch, tmp_path, loop_log)
+    assert slicer.main([]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[-1].startswith("bench_cpu_min = ")
+    assert float(lines[-1].split(" = ")[1]) >= 0
+    assert printed_figures("\n".join(lines))["loop_slack_ps"] == -12.5
+
+
+def test_bench_with_a_missing_figure_prints_no_cpu_time(monkeypatch, tmp_path, capsys):
+    loop = loop_figures()
+    del loop["resolve_ps"]
+    bench_logs(monkeypatch, tmp_path, "".join(f"{name} = {value}\n" for name, value in loop.items()))
+    assert slicer.main([]) == 1
+    out = capsys.readouterr().out
+    assert "resolve_ps" in out and "bench_cpu_min" not in out
