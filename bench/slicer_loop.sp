@@ -7,8 +7,10 @@ finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
 * transient
 * ------------------------------------------------------------------------------
+* 7.5 ps holds every time within 1 ps of a 5 ps run, where 10 ps moved the
+* resolve and loop times by up to 3 ps.
 .options minbreak=1e-15 klu
-.tran 5p 26.8n
+.tran 7.5p 26.8n
 
 * ------------------------------------------------------------------------------
 * loads
@@ -33,8 +35,10 @@ Cwdese   dese_clk 0  10f   $ wire
 Cwdeso   deso_clk 0  10f   $ wire
 
 Vdes     vdd_des  0  {vdd}
-Xdes_e   q_e s1 s0 dese_clk deso_clk qe3 qe2 qe1 qe0 obs1 obs0 rclk200 rclk100 vdd_des 0 deser
-Xdes_o   q_o s3 s2 deso_clk dese_clk qo3 qo2 qo1 qo0 obs3 obs2 rclk200_o rclk100_o vdd_des 0 deser
+* deser_loop is the deser cell without the parts that load no net timed
+* here, written into the deck by the bench.
+Xdes_e   q_e s1 s0 dese_clk deso_clk qe3 qe2 qe1 qe0 obs1 obs0 rclk200 rclk100 vdd_des 0 deser_loop
+Xdes_o   q_o s3 s2 deso_clk dese_clk qo3 qo2 qo1 qo0 obs3 obs2 rclk200_o rclk100_o vdd_des 0 deser_loop
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -179,6 +183,8 @@ end
 let pwl[0] = 0
 alter @vpattern[pwl] = pwl
 run
+* transient points and CPU time
+rusage trantime tranpoints
 
 * supply power over blocks 0 to 7, clock drivers and deser excluded. The DAC
 * sink current reaches ground through the slicer precharge devices, so part of

@@ -4,6 +4,7 @@
 
 import argparse
 import sys
+from pathlib import Path
 
 from readeq import spice
 
@@ -24,6 +25,15 @@ LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
                 "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
                 "power_uw", "quad_supply_uw", "dac_supply_uw")
 
+# The loop deck's deser keep every device on the nets it times (the quad's
+# outputs, both clocks, the late clocks and the retime flops). The word and
+# observation registers, the divide-by-8 and the rclk drivers load none of
+# those nets and cost half the deck's CPU time, so they are cut from the cell.
+DESER = "deser"
+LOOP_DESER = "deser_loop"
+DESER_CUT = ("Xdiv8", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
+             "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwload", "Cwword")
+
 # park deck, each threshold after the park less the last one before it
 PARK_CODES = (14, 52)
 PARK_DECISIONS = (1, 8, 64)
@@ -31,7 +41,44 @@ PARK_SHIFTS = tuple(f"park_{code}_{decision}_mv" for code in PARK_CODES for deci
 PARK_FIGURES = (*(f"park_steady_{code}_mv" for code in PARK_CODES), *PARK_SHIFTS)
 
 
-def deck(corner, name, body_lines=()):
+def loop_deser(netlist):
+    """The deser subcircuit of a netlist without the DESER_CUT instances, as LOOP_DESER."""
+    lines = netlist.splitlines()
+    starts = [index for index, line in enumerate(lines)
+              if line.lower().split()[:2] == [".subckt", DESER]]
+    if len(starts) != 1:
+        raise spice.SimulationError(f"the netlist defines {DESER} {len(starts)} times")
+    start = starts[0]
+    ends = [index for index in range(start, len(lines))
+            if lines[index].lower().split()[:1] == [".ends"]]
+    if not ends:
+        raise spice.SimulationError(f"{DESER} has no .ends")
+    body = lines[start:ends[0] + 1]
+
+    cut = {name.lower() for name in DESER_CUT}
+    kept, found, dropping = [], set(), False
+    for line in body:
+        if line.startswith("+"):
+            if not dropping:
+                kept.append(line)
+            continue
+        first = line.split()[0].lower() if line.split() else ""
+        dropping = first in cut
+        if dropping:
+            found.add(first)
+        else:
+            kept.append(line)
+    missing = [name for name in DESER_CUT if name.lower() not in found]
+    if missing:
+        raise spice.SimulationError(f"{DESER} has no " + ", ".join(missing))
+
+    ports = kept[0].split()[2:]
+    kept[0] = " ".join([".subckt", LOOP_DESER, *ports])
+    kept[-1] = f".ends {LOOP_DESER}"
+    return "\n".join(kept) + "\n"
+
+
+def deck(corner, name, body_lines=(), cells=""):
     """A bench deck with the corner's header and cells, the shared circuit and its own part."""
     text = (BENCH / name).read_text()
     title, _, body = text.partition("\n")
@@ -43,7 +90,7 @@ def deck(corner, name, body_lines=()):
         if body.count(THRESHOLD_MARK) != 1:
             raise spice.SimulationError(f"{name} has no single threshold mark")
         body = body.replace(THRESHOLD_MARK, THRESHOLD_MARK + "".join(line + "\n" for line in body_lines))
-    return "\n".join([title, f".include {corner['header']}", f".include {corner['netlist']}", body])
+    return "\n".join([title, f".include {corner['header']}", f".include {corner['netlist']}", cells + body])
 
 
 def threshold_lines(figures):
@@ -118,7 +165,8 @@ def main(argv=None):
         folder = corner["dir"]
         threshold = run_deck(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold")
         lines = threshold_lines(threshold)
-        loop = run_deck(deck(corner, "slicer_loop.sp", lines), folder, "slicer_loop")
+        cut = loop_deser(Path(corner["netlist"]).read_text())
+        loop = run_deck(deck(corner, "slicer_loop.sp", lines, cut), folder, "slicer_loop")
         # Decks run one at a time. A run started beside another keeps its slot
         # until it is read, so corners that each wait for a second slot stall.
         park = None

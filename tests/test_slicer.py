@@ -103,6 +103,60 @@ def test_deck_without_the_mark_fails():
 
 
 # ------------------------------------------------------------------------------
+# deser of the loop deck
+# ------------------------------------------------------------------------------
+
+DESER_NETLIST = """.subckt other a b
+Xword0 a b inverter
+.ends other
+.subckt deser d s[1] s[0] clk clk_n q[3] q[2] q[1] q[0] obs[1] obs[0] rclk200 rclk100 vdd vss
+Xretime  d retimed late late_n vdd vss deser_flop
+""" + "".join(f"{name} n{index} vss deser_flop\n+ wno=0.64\n" for index, name in enumerate(slicer.DESER_CUT)) + """\
+Xshift1  retimed shift1 clk_n clk vdd vss deser_flop
++ wno=0.42
+Cwclk    clk vss 3f
+.ends deser
+"""
+
+
+def test_loop_deser_cuts_the_listed_parts_and_keeps_the_rest():
+    text = slicer.loop_deser(DESER_NETLIST)
+    lines = text.splitlines()
+    assert lines[0].split()[:3] == [".subckt", "deser_loop", "d"]
+    assert lines[-1] == ".ends deser_loop"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xretime", "Xshift1", "+", "Cwclk"]
+    assert "Xword0 a b" not in text and "wno=0.64" not in text
+
+
+def test_loop_deser_of_the_cell_keeps_its_retime_path():
+    text = slicer.loop_deser((slicer.spice.ROOT / "spice" / "deser.spice").read_text())
+    names = [line.split()[0] for line in text.splitlines() if line.strip()[:1] in ("X", "C")]
+    for name in ("Xretime", "Xretime1", "Xretime0", "Xlate3", "Xlaten3", "Xshift1", "Xdiv2", "Xwordck"):
+        assert name in names
+    assert not set(names) & set(slicer.DESER_CUT)
+    assert len(names) == 43 - 13
+
+
+def test_loop_deser_without_a_listed_part_fails():
+    with pytest.raises(SimulationError, match="has no Xobs0"):
+        slicer.loop_deser(DESER_NETLIST.replace("Xobs0 ", "Xobs9 "))
+
+
+@pytest.mark.parametrize("netlist", ["", DESER_NETLIST + DESER_NETLIST, DESER_NETLIST.replace(".ends deser", "")])
+def test_loop_deser_without_one_closed_deser_fails(netlist):
+    with pytest.raises(SimulationError):
+        slicer.loop_deser(netlist)
+
+
+def test_loop_deck_carries_the_cut_deser():
+    cut = slicer.loop_deser(DESER_NETLIST)
+    text = slicer.deck(CORNER, "slicer_loop.sp", ["let thr[13] = 1.3"], cut)
+    assert text.count(".subckt deser_loop") == 1
+    assert text.count("vdd_des 0 deser_loop") == 2
+    assert "vdd_des 0 deser\n" not in text
+
+
+# ------------------------------------------------------------------------------
 # report
 # ------------------------------------------------------------------------------
 
@@ -209,7 +263,9 @@ def test_printout_without_a_cpu_time_fails(minutes):
 
 def bench_logs(monkeypatch, tmp_path, loop_log):
     """main() with canned deck logs in place of ngspice."""
-    for name, value in (("SIGNOFF_HEADER", "/tmp/header.spice"), ("SIGNOFF_NETLIST", "/tmp/cells.spice"),
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((slicer.spice.ROOT / "spice" / "deser.spice").read_text())
+    for name, value in (("SIGNOFF_HEADER", "/tmp/header.spice"), ("SIGNOFF_NETLIST", str(netlist)),
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt_25C_1v80"),
                         ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, value)
