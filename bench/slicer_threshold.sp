@@ -8,13 +8,10 @@ finch-readeq slicer quad threshold deck
 * transient
 * ------------------------------------------------------------------------------
 * Every halving runs this card with `run`, because a typed tran drops the
-* breakpoint floor. Each slicer is read as its clock source starts to fall
-* after its second edge, at 2.125 ns for the even pair and 2.8 ns for the odd
-* pair, and the odd jobs run last after a reset. A 20 ps step moved the
-* thresholds by up to 8 mV.
+* breakpoint floor. A 20 ps step moved the thresholds by up to 8 mV, and
+* reading the even slicers at 2.125 ns moved them at the slow corner.
 .options minbreak=1e-15 klu
-.param tstop = 2.125n
-.tran 10p {tstop}
+.tran 10p 2.8n
 
 * ------------------------------------------------------------------------------
 * loads
@@ -93,15 +90,7 @@ let jslicer[15] = 2
 let jslicer[16] = 3
 
 let j = 0
-let odd = 0
 while j < 17
-  * the reload drops every alter and option, and each job sets its sources
-  if jslicer[j] > 1 and odd = 0
-    alterparam tstop = 2.8n
-    reset
-    option numdgt=7
-    let odd = 1
-  end
   let codes = vector(4)*0 + 32
   let id = jslicer[j]
   let codes[id] = jcode[j]
