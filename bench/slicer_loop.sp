@@ -7,10 +7,10 @@ finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
 * transient
 * ------------------------------------------------------------------------------
-* 7.5 ps holds every time within 1 ps of a 5 ps run, where 10 ps moved the
-* resolve and loop times by up to 3 ps.
+* Longer steps move the times at fast. 7.5 ps moved the loop slack there
+* by 3.3 ps, and 10 ps moved the times at typical by up to 3 ps.
 .options minbreak=1e-15 klu
-.tran 7.5p 26.8n
+.tran 5p 26.8n
 
 * ------------------------------------------------------------------------------
 * loads
