@@ -7,8 +7,8 @@ finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
 * transient
 * ------------------------------------------------------------------------------
-* Longer steps move the times at fast. 7.5 ps moved the loop slack there
-* by 3.3 ps, and 10 ps moved the times at typical by up to 3 ps.
+* A longer step moves the times. 7.5 ps moved the loop slack at fast by
+* 6.5 ps, and 10 ps moved the times at typical by up to 3 ps.
 .options minbreak=1e-15 klu
 .tran 5p 26.8n
 

@@ -3185,3 +3185,210 @@ brackets, and with a pad that lands exactly on its aim it repeats until
 the passes run out. The test slicers therefore landed 0.13 mV off their aim,
 as the deck's pad does. No search on the deck was seen to stall this way,
 and half_levels was not changed.
+
+66. Slicer bench CPU time
+=========================
+
+The slicer bench prints bench_cpu_min as its last figure, as the other
+benches do. It is the CPU time of the bench process and of every ngspice run
+it has waited for, in minutes, and a report without it fails. The bench also
+logs each deck's CPU time, and the threshold and loop decks log their
+transient points and ngspice time (rusage) after every threshold search and
+after the loop transient.
+
+One cut was taken. The loop deck's two deser are cut to the parts that load
+the nets it times, which took its CPU time at typical from 209.9 to 116.8 s
+and moved no figure by more than 0.01 ps or 0.01 uW. The bench at typical
+went from 9.34 to 7.45 CPU-minutes. The threshold deck and the park deck
+are unchanged apart from the log lines.
+
+66.1 Where the time goes
+------------------------
+
+The breakdown below comes from run A (listed in section 66.2), the bench at
+typical with the decks of 68ab531 and the rusage lines added. Its figures
+equal those of note 53.3 at typical to the printed digits. The ngspice time
+is the transient analysis time that rusage reports, and the deck time is
+the CPU time of the whole ngspice process. The park deck runs at slow alone
+and was not part of this run, so its line repeats section 58.6.
+
+===============================================  ==========  =======  ========  ===========
+Part                                             Transients  Points   ngspice   Deck
+                                                                      (CPU s)   (CPU s)
+===============================================  ==========  =======  ========  ===========
+Threshold, jobs 0 to 8 (codes 28 to 36 at vcm)   90          28,170   185.5
+Threshold, jobs 9 to 12 (vhi and vlo)            40          12,520   57.0
+Threshold, jobs 13 to 16 (codes 44, 20, 39, 15)  40          12,520   84.1
+Threshold deck                                   170         53,210   326.6     350.4
+Loop deck                                        1           5,833    202.1     209.9
+Park deck (slow only, section 58.6)              9           207,000  not read  about 1,260
+===============================================  ==========  =======  ========  ===========
+
+Every threshold halving runs 313 points of 10 ps from the operating point,
+about 6.1 ms a point on 281 kit transistors. The loop deck runs 34.6 ms a
+point on 1041 kit transistors, 752 of them in the two deser. Outside its
+transients the threshold deck spends about 24 s, and the loop deck about
+8 s, which covers its load and every measure. Searches with equal points
+took 11.9 to 22.5 s each, because the machine carried simulations of other
+worktrees (a load of 6 to 8 on 8 cores). CPU times in this note therefore
+scatter by about 15 % between runs of the same deck, and the point counts
+are the firmer measure.
+
+66.2 Trials
+-----------
+
+Each trial was compared with run A at typical. The figures must agree
+within these bounds: lsb_mv, lsb_hi_mv, lsb_lo_mv, the four shifts and
+offset_32_mv within 0.1 mV, dnl_max_lsb within 0.01 LSB, every resolve,
+loop slack, clock-to-mux, clock-to-retime and mux time within 2 ps, and the
+three power figures within 0.2 %. The runs are listed below. Every one was
+made on 21 December 2026 with READEQ_SLOTS=1. The scratch runs used the
+deck that readeq.slicer had written in the named run, with only the changes
+given, in a folder outside the project.
+
+===  ============  ==========================================================
+Run  Corner        Command and decks
+===  ============  ==========================================================
+A    tt_25C_1v80   `signoff sim signoff/readeq.toml slicer --corner
+                   tt_25C_1v80 --out build/ab/base_tt`, decks of 68ab531
+                   with the rusage lines
+B1   tt_25C_1v80   as A with --out build/ab/b1_tt, trials 1 and 2
+B2   tt_25C_1v80   as A with --out build/ab/b2_tt, trials 1, 3 and 4
+C    tt_25C_1v80   `ngspice -b slicer_loop.sp` on A's loop deck, trial 4
+D    tt_25C_1v80   as C with trials 4 and 5
+B3   tt_25C_1v80   as A with --out build/ab/b3_tt, trials 1, 4 and 5
+S1   ss_125C_1v71  `signoff sim signoff/readeq.toml slicer --corner
+                   ss_125C_1v71 --out build/ab/b3_ss`, trials 1, 4 and 5,
+                   stopped in its park deck
+S2   ss_125C_1v71  `.venv/bin/python -m readeq.slicer` with the SIGNOFF
+                   variables set to the corner files of S1 and no park
+                   corner, trials 4 and 5
+S3   ss_125C_1v71  `ngspice -b` on S2's threshold deck without the rusage
+                   lines
+F    ff_n40C_1v89  `signoff sim signoff/readeq.toml slicer --corner
+                   ff_n40C_1v89 --out build/ab/c_ff`, trials 4 and 5
+G    ff_n40C_1v89  `ngspice -b` on F's loop deck at 5 ps, trial 5
+G0   ff_n40C_1v89  as G with the whole deser
+H    ss_125C_1v71  `ngspice -b` on S2's loop deck at 5 ps, trial 5
+E    tt_25C_1v80   as A with --out build/ab/e_tt, trial 5 (as committed)
+===  ============  ==========================================================
+
+The trials and their results follow.
+
+==  ===================================  =========  =========  ================================  =====
+No  Change                               Deck       Runs       Result                            Taken
+==  ===================================  =========  =========  ================================  =====
+1   even slicers read at 2.125 ns, the   threshold  B1, S1,    equal at typical, lsb_mv          no
+    odd jobs last at 2.8 ns after a                 S2         +0.146 mV at slow
+    reset
+2   10 ps step                           loop       B1         resolve up to +3.06 ps, loop      no
+                                                               slack -2.92 ps, clock to mux
+                                                               +3.04 ps
+3   20 ps step                           threshold  B2         thresholds moved by up to         no
+                                                               8.2 mV, lsb_mv 7.102 mV
+4   7.5 ps step                          loop       C, F, G    within 0.99 ps at typical, loop   no
+                                                               slack -6.52 ps and resolve up
+                                                               to +3.70 ps at fast
+5   deser cut as below                   loop       C, D, A,   within 0.01 ps and 0.01 uW at     yes
+                                                    E, G, G0   typical and at fast
+==  ===================================  =========  =========  ================================  =====
+
+Trial 1 read the even slicers as their clock source starts to fall after
+the second edge, as the deck reads the odd ones at 2.8 ns, and ran the two
+odd jobs last after a reset with the stop time at 2.8 ns. It cut the
+threshold deck from 53,210 to 42,260 points. At typical every figure was
+equal to run A's to the printed digits. At slow (S1 against S2) jobs 0 to 3
+were equal, and jobs 4 to 13 moved by 0.06 to 1.44 mV, so lsb_mv rose by
+0.146 mV and shift_44_mv by 1.22 mV. The even slicers at slow therefore had
+not always settled 575 ps after their edge, and the read stays at 2.8 ns,
+after the clock has fallen and the SR latch holds. The odd jobs, read at
+2.8 ns in both runs, moved by -0.11 and +0.19 mV after the reset. Each
+halving starts from an operating point found from the last solution, and
+the SR latches can settle either way, so the thresholds at slow may depend
+on the order of the searches by about 0.2 mV. That was not probed further.
+
+Trial 2 and B2 were both read against A. B2's loop figures moved by up to
+14 ps, but its thresholds had moved under trial 3, and the loop deck tests
+20 mV either side of them, so trial 4 was run again alone as run C. Trial 3
+shows that the threshold deck needs its 10 ps step. At 20 ps each halving
+ran 134 points with no shorter step taken, and the thresholds moved by
++2.6 mV at code 28 and -8.2 mV at code 44. Whether 10 ps is close enough to
+a shorter step was not checked.
+
+Trial 4 passed at typical (C against A) and was first committed, then
+withdrawn when the fast run F, read against G at 5 ps on the same
+thresholds, moved loop_slack_ps from 427.98 to 421.46 ps and
+resolve_44_up_ps from 192.57 to 196.26 ps. The loop deck stays at 5 ps.
+
+Trial 5 cuts the divide-by-8 (Xdiv8, Xeighthb), the word clock buffers
+(Xloadb, Xrclk200, Xrclk100), the word and observation registers (Xword3 to
+Xword0, Xobs1, Xobs0) and their two wire capacitors from each deser. The
+deck keeps every device that loads a net it times: the retime flops on the
+quad's outputs, the late-clock inverters, the shift register and the first
+divider on clk and clk_n, and the word clock flop on the late clocks. The
+bench writes the cut subcircuit (deser_loop) from the deser of the corner's
+netlist and stops with an error when a named part is missing, so a later
+change of the cell carries into the deck. Each deser falls from 376 to 200
+kit transistors. The loop deck's CPU time fell from 153.0 to 77.4 s at
+7.5 ps and typical (C, D), from 209.9 to 116.8 s at 5 ps and typical (A, E),
+and from 218.6 to 124.7 s at 5 ps and fast (G0, G).
+
+66.3 Figures
+------------
+
+The table lists the bench's figures before the cut (A) and as committed.
+The committed slow and fast columns take the threshold figures from S2 and
+F and the loop figures from H and G, because the threshold deck is the
+committed one in those runs and the loop deck there ran at 7.5 ps. The
+bench as committed was run whole at typical only (E), and the park deck was
+not run.
+
+====================  ===========  ===========  ===========  ===========
+Figure                Typical, A   Typical, E   Slow, S2     Fast, F
+                                                and H        and G
+====================  ===========  ===========  ===========  ===========
+lsb_mv                7.80908      7.80908      8.35938      7.41602
+lsb_hi_mv             9.85303      9.85303      10.3921      8.69629
+lsb_lo_mv             6.36035      6.36035      7.5957       6.18066
+dnl_max_lsb           0.05146      0.05146      0.159346     0.0408217
+offset_32_mv          1.9043       1.9043       1.25977      3.60352
+shift_44_mv           101.713      101.713      99.2754      100.646
+resolve_ps            253.592      253.593      339.344      195.007
+loop_slack_ps         366.4        366.4        282.13       427.98
+clock_to_mux_ps       355.14       355.14       475.19       266.66
+clock_to_retime_ps    773.836      773.841      808.965      748.518
+mux_data_ps           104.3        104.3        127.99       82.11
+mux_select_ps         86.37        86.38        108.26       65.11
+power_uw              1398.94      1398.94      1249.76      1586.47
+Threshold deck (s)    350.4        329.9        252.7        293.0
+Loop deck (s)         209.9        116.8        128.4        124.7
+bench_cpu_min         9.34         7.45         not run      not run
+====================  ===========  ===========  ===========  ===========
+
+At typical and fast the threshold figures equal those of note 53.3 to the
+printed digits. At slow they do not (lsb_mv 8.35938 against 8.33691), with
+the threshold deck and the cells unchanged since that note, and S3 gave the
+same figures as S2, so the log lines are not the cause. At fast the whole
+deser at 5 ps (G0) gives loop_slack_ps 427.98 ps against 424.80 ps in note
+53.3, on thresholds equal to that note's. Neither difference was traced.
+
+66.4 What was not cut
+---------------------
+
+With the cut the bench costs about 7.5 CPU-minutes at typical, about 7 at
+fast (293.0 s and 124.7 s for its decks), and about 6.4 at slow (252.7 s
+and 128.4 s) before the park deck's 21, so about 41 CPU-minutes for the three corners against the
+10 of the architecture's budget.
+
+The threshold deck is now about 70 % of the bench at typical and fast. Its 170 halvings each need 10 ps (trial 3) and the read at 2.8 ns
+(trial 1). Searches bracketed from the thresholds already found (codes 29 to
+36 from the step of the codes before, the resolve codes from the DAC step)
+would save about 30 of the 170 transients at the same resolution. That was
+not tried, because its figures would move within their resolution rather
+than stay equal, and the order effect of section 66.2 makes such an A/B at
+slow harder to read.
+
+The park deck was not changed and not run. Neither its 10 ps step nor its
+40-cycle lead-in was tried, because no A/B run at slow of about 21
+CPU-minutes each fitted after the runs above. Trial 3 suggests that a longer
+step would move its thresholds too.
