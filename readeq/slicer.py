@@ -28,7 +28,7 @@ LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
 # The loop deck's deser keep every device on the nets it times (the quad's
 # outputs, both clocks, the late clocks and the retime flops). The word and
 # observation registers, the divide-by-8 and the rclk drivers load none of
-# those nets and cost half the deck's CPU time, so they are cut from the cell.
+# those nets and cost about half the deck's CPU time, so they are cut from the cell.
 DESER = "deser"
 LOOP_DESER = "deser_loop"
 DESER_CUT = ("Xdiv8", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
