@@ -3340,8 +3340,8 @@ The table lists the bench's figures before the cut (A) and as committed.
 The committed slow and fast columns take the threshold figures from S2 and
 F and the loop figures from H and G, because the threshold deck is the
 committed one in those runs and the loop deck there ran at 7.5 ps. The
-bench as committed was run whole at typical only (E), and the park deck was
-not run.
+bench as committed was run whole at typical only (E), and its park deck
+ran alone at slow (section 66.5).
 
 ====================  ===========  ===========  ===========  ===========
 Figure                Typical, A   Typical, E   Slow, S2     Fast, F
@@ -3377,18 +3377,49 @@ deser at 5 ps (G0) gives loop_slack_ps 427.98 ps against 424.80 ps in note
 
 With the cut the bench costs about 7.5 CPU-minutes at typical, about 7 at
 fast (293.0 s and 124.7 s for its decks), and about 6.4 at slow (252.7 s
-and 128.4 s) before the park deck's 21, so about 41 CPU-minutes for the three corners against the
-10 of the architecture's budget.
+and 128.4 s) before the park deck's 16 to 21, so 36 to 41 CPU-minutes for
+the three corners against the 10 of the architecture's budget.
 
-The threshold deck is now about 70 % of the bench at typical and fast. Its 170 halvings each need 10 ps (trial 3) and the read at 2.8 ns
-(trial 1). Searches bracketed from the thresholds already found (codes 29 to
+The threshold deck is now about 70 % of the bench at typical and fast. Its
+170 halvings each need 10 ps (trial 3) and the read at 2.8 ns (trial 1).
+Searches bracketed from the thresholds already found (codes 29 to
 36 from the step of the codes before, the resolve codes from the DAC step)
 would save about 30 of the 170 transients at the same resolution. That was
 not tried, because its figures would move within their resolution rather
 than stay equal, and the order effect of section 66.2 makes such an A/B at
 slow harder to read.
 
-The park deck was not changed and not run. Neither its 10 ps step nor its
-40-cycle lead-in was tried, because no A/B run at slow of about 21
-CPU-minutes each fitted after the runs above. Trial 3 suggests that a longer
-step would move its thresholds too.
+The park deck is unchanged. A 15 ps step missed its A/B at slow (section
+66.5), and its 40-cycle lead-in was not tried.
+
+66.5 Park deck step at slow
+---------------------------
+
+The park deck alone was run at slow with `ngspice -b slicer_park.sp` on
+21 December 2026, in a scratch folder, on the deck that readeq.slicer
+writes with the corner files of run S1 (the deck of S1 itself). Run P10 kept
+its 10 ps step and run P15 had only its .tran card at 15 ps. The bound is
+one step of the park search, 0.375 mV, for every park figure. The table
+gives both runs in mV, with the points of each of the eight park transients
+and the CPU time of the ngspice process.
+
+=====================  ===========  ===========
+Figure                 P10          P15
+=====================  ===========  ===========
+park_steady_14_mv      -133.354     -134.127
+park_steady_52_mv      166.861      165.596
+park_14_1_mv           -3.375       -6
+park_14_8_mv           0.375        1.125
+park_14_64_mv          -0.375       0.375
+park_52_1_mv           7.5          6.375
+park_52_8_mv           1.125        -0.75
+park_52_64_mv          -0.375       -1.5
+Points a transient     27,694       19,578
+CPU (s)                939.7        714.7
+=====================  ===========  ===========
+
+At 15 ps every one of the eight figures moved by more than one step (0.75
+to 2.6 mV), so the step stays at 10 ps. P10 cost 15.7
+CPU-minutes against the 21 of section 58.6. Its figures are not those of
+note 58.7 at slow (park_steady_52_mv 166.861 against 164.787 mV, park_14_1_mv
+-3.375 against -3 mV), as today's slow thresholds of section 66.3 are not.
