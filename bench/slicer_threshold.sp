@@ -8,7 +8,8 @@ finch-readeq slicer quad threshold deck
 * transient
 * ------------------------------------------------------------------------------
 * Every halving runs this card with `run`, because a typed tran drops the
-* breakpoint floor.
+* breakpoint floor. A 20 ps step moved the thresholds by up to 8 mV, and
+* reading the even slicers at 2.125 ns moved them at the slow corner.
 .options minbreak=1e-15 klu
 .tran 10p 2.8n
 
@@ -145,6 +146,8 @@ while j < 17
   let thr[j] = (lo + hi)/2
   let thr_mv = 1000*thr[j]
   echo "threshold of job $&j: $&thr_mv mV"
+  * transient points and CPU time so far
+  rusage trantime tranpoints
   if abs(thr[j] - ref - (jcode[j] - 32)*0.008) > width - 0.001
     echo "error: threshold of job $&j outside its bracket"
     let failed = 1
