@@ -367,7 +367,13 @@ open has its key in ``signoff/pending``.
        guesses from the table's bend cut its points by 16 % (design note
        59). Two codes a transient for each half saved 19 % but missed
        2 mV at two codes (design note 62). The strobe sweep at 7.5 and 10 ps missed its A/B (design
-       note 60). Still open.
+       note 60). A shorter warm-up of the threshold search, from the
+       operating point or with the mirror gates set on their clocked
+       ripple, saved 7 % or moved thresholds by 4 mV (design note 65).
+       The slicer bench's loop deck runs on a deser cut to the parts it
+       times (design note 66). The tables reach the DAC's end codes so
+       that a range fault trains to an end rather than stopping the model
+       (design note 68). Still open.
      - CI prints its wall and CPU time, and the README gives each
        bench's cost. Pending key ``ci_time``.
    * - M8
@@ -377,9 +383,10 @@ open has its key in ``signoff/pending``.
      - The listed misses are named with their reasons in
        ``tests/cases/logic_listed_misses.txt`` and printed apart as
        ``listed_misses``. ``failures`` counts every other case that misses
-       or cannot run (design note 51).
-     - Fault ``lms_sign`` against row ``logic_failures``, and the pending
-       key ``logic_listed_misses``.
+       or cannot run (design note 51). The cut-window rule and the
+       quarter-code levels of design note 63 made both listed cases pass,
+       so the list is empty.
+     - Fault ``lms_sign`` against row ``logic_failures``.
    * - M9
      - The training logic maps to 58,814 sky130hd cells, about four times
        the size the stock flow can take inside CI's budget.
