@@ -132,9 +132,13 @@ centre against the case's 0.05 UI (design note 43).
 
 The thresholds are measured on a block deck of the quad with its DACs,
 vref_gen and the deserialisers' input gates, clocked by clk_gen from a
-bench clock, at codes 8 to 56 at the mission reference and 0 to 63 at the
-training references, each to 1 mV. A code whose threshold lies beyond the
-input the pad can reach is left unmeasured. The aperture is taken where the
+bench clock, at nine codes from 0 to 63 at the mission reference and eleven
+from 0 to 63 at the training references, each to 1 mV, so that a training
+that runs to the DAC's ends meets measured thresholds (design note 68). A
+code whose threshold lies beyond the input the pad can reach is left
+unmeasured. Against the whole deser the input gates alone put the
+thresholds at codes 16 and 48 2.2 to 4.5 mV off at typical (design note
+69, pending `quad_deck_deser_load`). The aperture is taken where the
 pad itself crosses each slicer's threshold, in the mission table's transient
 at code 32 and again at the codes the lane applies. The delay line and clk_gen are
 stepped through all 128 delay codes in one CK-fed transient, loaded by the
@@ -185,8 +189,8 @@ below.
 | rq_sequencer | Training phases of all eight DQs, time-outs, strobe-activity flags, registered slice controls |
 | rq_dq_train | One DQ: FIFO, gearbox, checker, offset search, LMS, strobe sweep and the four code adders |
 | rq_offset_cal | Bracketing binary search on the majority of the observation bits, flag at code 0 or 63 |
-| rq_lms | Sign-sign LMS of the four conditional levels, h1 and centre from the means of the last codes, step ratio per half |
-| rq_dqs_sweep | Coarse centring at several centre terms and fine centring, one delay step at a time, words after a step dropped |
+| rq_lms | Sign-sign LMS of the four conditional levels in quarter-code steps, the DACs driven with the rounded levels, h1 and centre from the means of the last levels, step ratio per half |
+| rq_dqs_sweep | Coarse centring at several centre terms and fine centring, one delay step at a time, words after a step dropped; a fine window cut at a line end is placed from its found edge and the width of the complete window one UI along |
 | rq_prbs_check | Self-synchronising PRBS7 checker that free-runs as the LMS reference, error counter |
 | rq_gearbox | 2:1 of the two halves' 4-bit words into 16 bits |
 | rq_word_align | Bit and word slip from the marker word sent on every DQ |
