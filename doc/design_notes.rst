@@ -4035,3 +4035,22 @@ a flop's stack loads its pin less than a gate tied to its rail, which moved
 the clocks by about 4 ps. The clocked cut costs 2.4 times the pin load, or
 about 40 more CPU-minutes a bench and corner for the tables, so it was not
 taken, and the pending item quad_deck_deser_load holds these figures.
+
+70. Planted LMS fault after the quarter-code levels
+===================================================
+
+The clean-clone CI run of cd5de42 (21 December 2026, 5590 s and 525.6
+CPU-minutes on 8 cores) ended in SIGNOFF FAIL with every failing row of
+the specification on the pending list. Its one unlisted failure was the
+faults check: the patch of the planted fault lms_sign no longer applied,
+because design note 63 rewrote the level update of rq_lms for quarter-code
+steps. The other two faults were caught: dac_ref_units put lsb_mv at
+3.06 mV at typical against row dac_lsb, and dac_mirror_units put
+margin_ui at 0 UI at slow against row timing_margin.
+
+The patch was made again from the new rq_lms, with the same slip (the signs
+of the rising and falling counts swapped, so each level moves away from the
+level it should follow). On a copy of the tree with the patch applied, the
+logic bench (`READEQ_SLOTS=4 signoff sim signoff/readeq.toml logic`,
+21 December 2026, bench_cpu_min 12.21) printed failures = 13 of 17 cases
+and reported row logic_failures missed.

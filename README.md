@@ -48,20 +48,20 @@ this length proves no low error rate.
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 140 | 0 in 140 | 0 in 144 | 0 errors, 127 bits or more | schematic |
-| Vertical eye about the selected threshold | 284 mV | 293 mV | 279 mV | 120 mV at slow, extracted | schematic |
-| Same eye, link model | 295 mV | 284 mV | 295 mV |  | model |
-| Model against transistor eye | 4.0 % | 3.3 % | 5.6 % | 20 % at typical | model, schematic |
-| Eye 0.2 UI early and late | 201 and 141 mV | 246 and 125 mV | 198 and 141 mV |  | schematic |
-| Eye centre from the trained strobe code | -1.17 codes | -2.24 codes | -1.46 codes | two codes | schematic |
-| Strobe code and slicer codes trained by the logic | 84; 44, 22, 44, 22 | 10; 39, 15, 39, 15 | 37; 47, 27, 47, 27 |  | RTL on the model |
+| Vertical eye about the selected threshold | 291 mV | 305 mV | 285 mV | 120 mV at slow, extracted | schematic |
+| Same eye, link model | 300 mV | 290 mV | 296 mV |  | model |
+| Model against transistor eye | 3.3 % | 4.9 % | 4.0 % | 20 % at typical | model, schematic |
+| Eye 0.2 UI early and late | 183 and 160 mV | 179 and 200 mV | 184 and 157 mV |  | schematic |
+| Eye centre from the trained strobe code | -0.11 codes | +0.58 codes | -0.40 codes | two codes | schematic |
+| Strobe code and slicer codes trained by the logic | 83; 44, 22, 44, 22 | 7; 39, 15, 39, 15 | 36; 47, 27, 47, 27 |  | RTL on the model |
 | h1 and centre applied, even and odd half | 97, 97 and +23 mV | 98, 97 and -28 mV | 92, 91 and +62 mV |  | schematic |
-| Setup of the deser word registers | 718 ps | 727 ps | 707 ps | 60 ps | schematic |
-| Energy per bit, ODT excluded | 4.01 pJ/bit | 3.16 pJ/bit | 4.13 pJ/bit | 8 pJ/bit at typical | schematic |
-| Training of eight DQs | 178.8 µs | 161.5 µs | 204.0 µs | 2 ms | RTL on the model |
-| Timing margin at 1e-12, worst DQ of the byte | 0.332 UI | 0.372 UI | 0.376 UI | 0.35 UI at slow | model |
-| Timing margin at 1e-12, DQ 0 | 0.395 UI | 0.394 UI | 0.394 UI |  | model |
+| Setup of the deser word registers | 718 ps | 726 ps | 706 ps | 60 ps | schematic |
+| Energy per bit, ODT excluded | 4.00 pJ/bit | 3.14 pJ/bit | 4.12 pJ/bit | 8 pJ/bit at typical | schematic |
+| Training of eight DQs | 149.7 µs | 184.7 µs | 171.7 µs | 2 ms | RTL on the model |
+| Timing margin at 1e-12, worst DQ of the byte | 0.372 UI | 0.385 UI | 0.382 UI | 0.35 UI at slow | model |
+| Timing margin at 1e-12, DQ 0 | 0.395 UI | 0.394 UI | 0.392 UI |  | model |
 | Plain-slicer eye, delay-centred strobe | 88 mV | 22 mV | -6 mV | at most 120 mV at slow | model |
-| DFE eye at DQ 0's codes | 282 mV | 264 mV | 278 mV |  | model |
+| DFE eye at DQ 0's codes | 286 mV | 274 mV | 282 mV |  | model |
 | Training flags over the byte: window, level, clamped | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | clamped 0 | RTL on the model |
 | Slicer resolve time, 20 mV, worst case | 254 ps | 340 ps | 195 ps | 450 ps at slow, extracted, and at every corner | schematic |
 | DFE loop slack to the deser's retime edge | 366 ps | 282 ps | 425 ps | 50 ps at every corner | schematic |
@@ -74,14 +74,15 @@ this length proves no low error rate.
 | Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-3f0e88f on 2026-12-21, which ended in `SIGNOFF OPEN` with both planted faults caught. The eye centre at
-slow (-2.24 codes) still misses the project's own row of two codes after
-two recorded attempts (design notes 57 and 61), and that row stands in
-`signoff/pending` with the parts not built yet. The commits after 3f0e88f
-change the README, the PNGs, `signoff/pending` and the design notes and
-review (design note 62 records a trial run outside CI), and join the two
-places in the threshold search that leave a half unmeasured, with the same
-output. At each
+cd5de42 on 2026-12-21, which ended in `SIGNOFF OPEN` with the three
+planted faults caught. The eye centre at slow now lies +0.58 codes from the
+trained code, within the project's row of two codes, after the third
+recorded attempt (design note 63): a fine window cut at a line end is
+placed from its found edge and the width of the complete window one UI
+along, and the conditional levels step a quarter code, which also lifted
+the worst margin of the byte at every corner. The commits after cd5de42
+change only the README, the PNGs, `signoff/pending` and the design review.
+At each
 corner the lane bench measured the blocks on its own block decks, the
 training logic trained eight DQs on the link model built from them, and the
 transistor lane ran with DQ 0's codes as the logic left them. The model
@@ -118,17 +119,16 @@ the figures below in the same run.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| Training of eight DQs, offset, h1, centre and strobe | 197.4 µs | 160.0 µs | 188.3 µs | 2 ms | model |
-| Training from delay codes 0, 32, 64 and 96 | | 154.6, 157.6, 185.2 and 170.8 µs | | | model |
-| Logic cases failed, of cases run | 0 of 17, 2 listed misses | | | 0, at least 8 | RTL on the model |
+| Training of eight DQs, offset, h1, centre and strobe | 196.4 µs | 172.9 µs | 206.6 µs | 2 ms | model |
+| Training from delay codes 0, 32, 64 and 96 | | 183.2, 157.6, 157.6 and 170.5 µs | | | model |
+| Logic cases failed, of cases run | 0 of 17, no listed miss | | | 0, at least 8 | RTL on the model |
 | Output bits unknown after reset | 0 | | | 0 | RTL, Icarus |
 
-The two misses are named with their reasons in
+Cases that miss and stay in the bench are named with their reasons in
 `tests/cases/logic_listed_misses.txt`, printed apart as `listed_misses` and
-kept out of `failures` (design note 51). In `closed_plain_ff`, whose
-plain eye at vref is closed, DQ 6 learns an h1 of 5 codes against the
-model's 6.41, and in `start_96_ss` DQ 4 ends 0.051 UI from the model's
-centre against the case's 0.05 UI (design note 43).
+kept out of `failures` (design note 51). The list is empty in this run:
+`closed_plain_ff` and `start_96_ss`, listed before, pass with the
+quarter-code levels and the cut-window rule (design note 63).
 
 The thresholds are measured on a block deck of the quad with its DACs,
 vref_gen and the deserialisers' input gates, clocked by clk_gen from a
@@ -164,7 +164,7 @@ benches. The ports are listed below.
 | dac6 | 6-bit current DAC into one slicer, offset binary, code 32 is zero | code[5:0], inj_p, inj_n, ibias, vdd, vss |
 | dac_bias | Reference currents of the four DACs | ibias[3:0], vdd, vss |
 | dqs_rx | DQS receiver with poly preamplifier loads, and the controller CK selected for calibration | dqs_t, dqs_c, ck, ck_sel, strobe, vdd, vss |
-| dqs_delay | Switched-load delay line, 7-bit code, thermometer upper bits | in, out, code[6:0], vdd, vss |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 9.09, 12.77 and 9.90, 31.8 in all | 10 |
 | clk_gen | Even and odd clocks | in, clk_e, clk_o, vdd, vss |
 | deser | 1:4 deserialiser of one half, observation flops, dividers, word clock retimed one phase after them | d, s[1:0], clk, clk_n, q[3:0], obs[1:0], rclk200, rclk100, vdd, vss |
 
@@ -247,39 +247,45 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
 The benches are listed below, with what they cost in the clean-clone CI
-run of 3f0e88f, where all of them shared the 8 cores. The lane, model,
-dqs_delay and logic benches print their own CPU time (`bench_cpu_min`, with
-every process they waited for), the mismatch bench its ngspice time, and
-the architecture's budget for all three corners is given beside each.
+run of cd5de42, where all of them shared the 8 cores. The lane, model,
+slicer, dqs_delay and logic benches print their own CPU time
+(`bench_cpu_min`, with every process they waited for), the mismatch bench
+its ngspice time, and the architecture's budget for all three corners is
+given beside each.
 
 | Bench | Kind | What it measures | CPU-min in that run | Budget |
 |---|---|---|---|---|
-| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 68.5, 68.8 and 72.7 at typical, slow and fast, 210 in all; of them a corner, the threshold tables took 30 to 35 (ngspice) and the search at the applied codes 3.3 to 3.5 | 75 |
-| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 49.9, 45.4 and 46.0, 141 in all; the threshold tables took 29 to 36 of them (ngspice) | 15 |
-| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes), a resolve and loop deck with both deser (resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge), and at slow a park deck (thresholds at codes 14 and 52 at the 1st, 8th and 64th decision after 100 ns parked) | not printed in CI; 30.4, 29.4 and 31.1 at typical, slow and fast with the park deck at every corner outside CI, of which the park deck took about 21 (design note 58) | 10 |
-| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 8.5 of ngspice for the 20 samples | 15 |
-| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 11.3, 16.1 and 11.9, 39 in all | 10 |
+| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 67.95, 68.08 and 70.86 at typical, slow and fast, 207 in all; of them a corner, the threshold tables took 31.4 to 35.1 (ngspice) and the search at the applied codes 3.0 to 4.3 | 75 |
+| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 48.98, 54.19 and 54.63, 158 in all; the threshold tables took 35.1 to 41.8 of them (ngspice) | 15 |
+| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes), a resolve and loop deck with both deser cut to the parts that load the nets it times (resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge), and at slow a park deck (thresholds at codes 14 and 52 at the 1st, 8th and 64th decision after 100 ns parked) | 6.56, 22.34 and 7.49, 36.4 in all; the park deck took about 16 of the 22.34 at slow (design notes 58 and 66) | 10 |
+| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 7.9 of ngspice for the 20 samples | 15 |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 9.09, 12.77 and 9.90, 31.8 in all | 10 |
 | odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; signoff runs no row on it, and the lane and model benches run the same deck at their corner | not in the run | 5 with channel and logic |
 | channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | seconds | |
-| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 10.9 | |
+| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 10.31 | |
 
-CI took 4980 s on 8 cores and 481 CPU-minutes in the run of 3f0e88f,
+CI took 5590 s on 8 cores and 525.6 CPU-minutes in the run of cd5de42,
 against the aim of 25 minutes and 150 CPU-minutes (pending `ci_time`). The
 ngspice processes of every bench share seven slots (one for each core and
 3 GB of memory), so the benches queued for them for most of the run. The
 threshold tables of the quad are the largest cost, because each of them is
-searched in the clocked state at 18 codes, each after a warm-up of 24
-cycles for the DAC mirrors (design notes 28 and 36), and both the lane and
-the model bench make them at every corner. A table taken as the product of
-the DAC's DC current and a clocked gain missed the searched one by up to
-71 mV, because the slicer's gain moves with its input level (design note
-54). Codes stepped within one running transient settled more slowly than
-the warm-up, and guesses from the table's bend cut the search's points by
-16 % (design note 59). The strobe sweep runs in one transient on the clock
-pins of its load (design note 55), and at a 7.5 or 10 ps step it missed
-its A/B (design note 60). The lane transient runs in one segment at 6.25 ps
-(design note 56). CI prints its wall time and the CPU time of every process
-it waited for.
+searched in the clocked state at 20 codes, each after a warm-up of 24
+cycles for the DAC mirrors (design notes 28 and 65), and both the lane and
+the model bench make them at every corner. The tables reach the DAC's end
+codes, so that a fault that shrinks the DAC's range trains to an end rather
+than stopping the model (design note 68), and the planted fault
+`dac_mirror_units` runs the model bench once more at slow. A table taken
+as the product of the DAC's DC current and a clocked gain missed the
+searched one by up to 71 mV, because the slicer's gain moves with its input
+level (design note 54). Codes stepped within one running transient settled
+more slowly than the warm-up, guesses from the table's bend cut the
+search's points by 16 % (design note 59), and a shorter warm-up saved 7 %
+or moved the thresholds by 4 mV (design note 65). The strobe sweep runs in
+one transient on the clock pins of its load (design note 55), and at a 7.5
+or 10 ps step it missed its A/B (design note 60). The lane transient runs
+in one segment at 6.25 ps (design note 56), and the slicer bench's loop
+deck on a deser cut to the parts it times (design note 66). CI prints its
+wall time and the CPU time of every process it waited for.
 
 The lane bench compares the received bits with those sent at one latency
 for both halves. Each received bit carries the index of the bit that was at
