@@ -74,14 +74,19 @@ this length proves no low error rate.
 | Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-cd5de42 on 2026-12-21, which ended in `SIGNOFF OPEN` with the three
-planted faults caught. The eye centre at slow now lies +0.58 codes from the
+cd5de42 on 2026-12-21, which ended in `SIGNOFF FAIL`. Every failing row
+of the specification stood in `signoff/pending`, and the one failure
+outside it was the planted fault `lms_sign`, whose patch no longer applied
+to the rewritten rq_lms. The other two faults were caught. The patch was
+made again, and on a copy of the tree with it applied the logic bench
+failed 13 of its 17 cases (design note 70). The eye centre at slow now lies +0.58 codes from the
 trained code, within the project's row of two codes, after the third
 recorded attempt (design note 63): a fine window cut at a line end is
 placed from its found edge and the width of the complete window one UI
 along, and the conditional levels step a quarter code, which also lifted
 the worst margin of the byte at every corner. The commits after cd5de42
-change only the README, the PNGs, `signoff/pending` and the design review.
+change the README, the PNGs, `signoff/pending`, the design notes and
+review, and the patch of `lms_sign`.
 At each
 corner the lane bench measured the blocks on its own block decks, the
 training logic trained eight DQs on the link model built from them, and the
