@@ -4054,3 +4054,11 @@ level it should follow). On a copy of the tree with the patch applied, the
 logic bench (`READEQ_SLOTS=4 signoff sim signoff/readeq.toml logic`,
 21 December 2026, bench_cpu_min 12.21) printed failures = 13 of 17 cases
 and reported row logic_failures missed.
+
+`signoff run signoff/readeq.toml --only faults` was then started in a clean
+clone of 5c46839. Its fault runs applied the new patch, and the logic bench
+under it printed failures = 13 of 17 cases, as did dac_ref_units its
+lsb_mv of 3.06 mV. The same check also runs the whole specification clean
+as its baseline, about 90 minutes on this machine, so the run was stopped
+before its verdict, and the faults check of the present tree has not been
+judged whole.
