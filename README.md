@@ -74,34 +74,33 @@ this length proves no low error rate.
 | Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-cd5de42 on 2026-12-21, which ended in `SIGNOFF FAIL`. Every failing row
-of the specification stood in `signoff/pending`, and the one failure
-outside it was the planted fault `lms_sign`, whose patch no longer applied
-to the rewritten rq_lms. The other two faults were caught. The patch was
-made again, and on a copy of the tree with it applied the logic bench
-failed 13 of its 17 cases (design note 70). The eye centre at slow now lies +0.58 codes from the
-trained code, within the project's row of two codes, after the third
-recorded attempt (design note 63): a fine window cut at a line end is
-placed from its found edge and the width of the complete window one UI
-along, and the conditional levels step a quarter code, which also lifted
-the worst margin of the byte at every corner. The commits after cd5de42
-change the README, the PNGs, `signoff/pending`, the design notes and
-review, and the patch of `lms_sign`.
-At each
-corner the lane bench measured the blocks on its own block decks, the
-training logic trained eight DQs on the link model built from them, and the
-transistor lane ran with DQ 0's codes as the logic left them. The model
-bench made its own block decks and training in the same way, and gave the
-same codes at every corner. The slicer figures come from the slicer bench
-and the residual offset from the mismatch bench of 20 samples at typical,
-whose offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to
-33 with a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52).
-At slow the slicer bench also parks the strobe for 100 ns as a read parks
-it. The odd slicer's threshold at code 52 then sits 7.5 mV above its steady
-state at the first decision and 1.9 mV at the 64th, because the DAC's
-clocked current is not its DC current. No row holds that figure until the
-DAC is changed, and three cascoded DACs that cut the move raised the step
-at slow past 9 mV (design note 58, pending `review_dac_clocked`).
+cd5de42 on 2026-12-21, which ended in `SIGNOFF FAIL`. Of the 36 rows of the
+specification 27 passed and the other nine stood in `signoff/pending`, and
+the one failure outside it was the planted fault `lms_sign`, whose patch no
+longer applied to the rewritten rq_lms. The other two faults were caught.
+The patch was made again, and on a copy of the tree with it applied the
+logic bench failed 13 of its 17 cases (design note 70). The eye centre at
+slow now lies +0.58 codes from the trained code, within the project's row
+of two codes, after the third recorded attempt (design note 63): a fine
+window cut at a line end is placed from its found edge and the width of the
+complete window one UI along, and the conditional levels step a quarter
+code, which also lifted the worst margin of the byte at every corner. The
+commits after cd5de42 change the README, the PNGs, `signoff/pending`, the
+design notes and review, and the patch of `lms_sign`. At each corner the
+lane bench measured the blocks on its own block decks, the training logic
+trained eight DQs on the link model built from them, and the transistor
+lane ran with DQ 0's codes as the logic left them. The model bench made its
+own block decks and training in the same way, and gave the same codes at
+every corner. The slicer figures come from the slicer bench and the
+residual offset from the mismatch bench of 20 samples at typical, whose
+offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to 33 with
+a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52). At slow the
+slicer bench also parks the strobe for 100 ns as a read parks it. The odd
+slicer's threshold at code 52 then sits 7.5 mV above its steady state at
+the first decision and 1.9 mV at the 64th, because the DAC's clocked
+current is not its DC current. No row holds that figure until the DAC is
+changed, and three cascoded DACs that cut the move raised the step at slow
+past 9 mV (design note 58, pending `review_dac_clocked`).
 `doc/img/eye_tt.png` shows the two conditional eyes of the typical lane,
 `doc/img/bathtub_ss.png` the bathtub of DQ 0 at slow and
 `doc/img/training_trace.png` the codes of DQ 0 against time at slow, each
