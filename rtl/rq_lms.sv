@@ -66,13 +66,9 @@ module rq_lms (
     logic [5:0] applied [4];
 
     for (genvar k = 0; k < 4; k++) begin : rounding
-        if (FRACTION_BITS == 0) begin : whole
-            assign applied[k] = level[k];
-        end else begin : fraction
-            logic [LEVEL_W:0] rounded;
-            assign rounded    = (LEVEL_W+1)'(level[k]) + (LEVEL_W+1)'(1 << (FRACTION_BITS - 1));
-            assign applied[k] = rounded[LEVEL_W:FRACTION_BITS] > 7'd63 ? 6'd63 : 6'(rounded[LEVEL_W:FRACTION_BITS]);
-        end
+        logic [LEVEL_W:0] rounded;
+        assign rounded    = (LEVEL_W+1)'(level[k]) + (LEVEL_W+1)'(1 << (FRACTION_BITS - 1));
+        assign applied[k] = rounded[LEVEL_W:FRACTION_BITS] > 7'd63 ? 6'd63 : 6'(rounded[LEVEL_W:FRACTION_BITS]);
     end
 
     assign level_code = {applied[3], applied[2], applied[1], applied[0]};
