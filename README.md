@@ -86,18 +86,20 @@ window cut at a line end is placed from its found edge and the width of the
 complete window one UI along, and the conditional levels step a quarter
 code, which also lifted the worst margin of the byte at every corner. The
 commits after cd5de42 change the README, the PNGs, `signoff/pending`, the
-design notes and review, and the patch of `lms_sign`. At each corner the
-lane bench measured the blocks on its own block decks, the training logic
-trained eight DQs on the link model built from them, and the transistor
-lane ran with DQ 0's codes as the logic left them. The model bench made its
-own block decks and training in the same way, and gave the same codes at
-every corner. The slicer figures come from the slicer bench and the
-residual offset from the mismatch bench of 20 samples at typical, whose
-offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to 33 with
-a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52). At slow the
-slicer bench also parks the strobe for 100 ns as a read parks it. The odd
-slicer's threshold at code 52 then sits 7.5 mV above its steady state at
-the first decision and 1.9 mV at the 64th, because the DAC's clocked
+design notes and review, the patch of `lms_sign`, and drop a generate
+branch of rq_lms that the fixed two fraction bits never selected (the byte
+trained on stored blocks at typical gave the same codes and time). At each
+corner the lane bench measured the blocks on its own block decks, the
+training logic trained eight DQs on the link model built from them, and the
+transistor lane ran with DQ 0's codes as the logic left them. The model
+bench made its own block decks and training in the same way, and gave the
+same codes at every corner. The slicer figures come from the slicer bench
+and the residual offset from the mismatch bench of 20 samples at typical,
+whose offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to 33
+with a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52). At slow
+the slicer bench also parks the strobe for 100 ns as a read parks it. The
+odd slicer's threshold at code 52 then sits 7.5 mV above its steady state
+at the first decision and 1.9 mV at the 64th, because the DAC's clocked
 current is not its DC current. No row holds that figure until the DAC is
 changed, and three cascoded DACs that cut the move raised the step at slow
 past 9 mV (design note 58, pending `review_dac_clocked`).
