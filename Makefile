@@ -42,9 +42,14 @@ signoff: venv
 # benches while designing
 # ------------------------------------------------------------------------------
 
+# signoff sim exits 1 while a row of the lane has no value yet (the AMI row),
+# so the target fails only on a miss that signoff/pending does not hold.
 lane: venv
-	signoff sim $(CONFIG) lane --corner $(TYPICAL)
+	mkdir -p build
+	-signoff sim $(CONFIG) lane --corner $(TYPICAL) 2>&1 | tee build/lane_tt.log
 	cp build/signoff/readeq.sim.lane/spec/lane/$(TYPICAL)/eye.png doc/img/eye_tt.png
+	$(PYTHON) -m readeq.pending build/lane_tt.log signoff/pending
+	@echo "eye plot of the typical lane: doc/img/eye_tt.png"
 
 model: venv
 	signoff sim $(CONFIG) model --corner $(SLOW)

@@ -243,7 +243,7 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 | Command | What it does |
 |---|---|
 | `make test` | Makes the Python environment, runs pytest, runs `signoff run signoff/readeq.toml` whole and prints `signoff/pending` |
-| `make lane` | Runs the lane bench at typical and writes `doc/img/eye_tt.png` |
+| `make lane` | Runs the lane bench at typical, writes `doc/img/eye_tt.png`, and fails only on a missed row that `signoff/pending` does not hold |
 | `make model` | Runs the model bench at slow and writes `doc/img/bathtub_ss.png` and `doc/img/training_trace.png` |
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
 | `make odt` | Runs the ODT bench at the three corners |
