@@ -483,7 +483,7 @@ catch. None of these slips was simulated.
 
 The delay line's 128 codes were swept twice at each corner, by the dqs_delay
 deck (128 transients, about 22 CPU-minutes) and by the strobe table of the
-lane bench. Against the deck, the table of note 23 put the clk_e steps at
+lane bench. Against the deck, the table of note 26 put the clk_e steps at
 codes 48, 80 and 112 6.9, 12.3 and 18.3 ps short at slow, where the stacked
 decoder gates switch, and those at every fourth code 1.0 to 1.6 ps off. Each
 code is now held until its measured pair has passed every load that the next
