@@ -7,7 +7,7 @@ CONFIG  := signoff/readeq.toml
 TYPICAL := tt_25C_1v80
 SLOW    := ss_125C_1v71
 
-.PHONY: all venv test pytest signoff lane model channel odt logic trace synth clean
+.PHONY: all venv test pytest signoff counts lane model channel odt logic trace synth clean
 
 all: test
 
@@ -26,9 +26,12 @@ venv: .venv/done
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
+# The counts are printed after a failed sign-off too, which keeps its status.
 test: venv
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(CONFIG); status=$$?; \
+	    $(PYTHON) -m readeq.counts build/signoff/readeq || status=1; \
+	    exit $$status
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
@@ -37,6 +40,9 @@ pytest: venv
 
 signoff: venv
 	signoff run $(CONFIG)
+
+counts: venv
+	$(PYTHON) -m readeq.counts build/signoff/readeq
 
 # ------------------------------------------------------------------------------
 # benches while designing

@@ -11,16 +11,16 @@ figure from a fresh AC simulation.
 
 import argparse
 import os
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
-from readeq import model, waveform
+from readeq import model, spice, waveform
 
 BENCH = Path(__file__).resolve().parents[1] / "bench"
+MODEL = "channel.spice"
 AC_DECK = "channel_ac.sp"
 AC_DATA = "channel_ac.txt"
 PULSE_DECK = "channel_pulse.sp"
@@ -81,15 +81,16 @@ def run_deck(deck, directory):
     directory.mkdir(parents=True, exist_ok=True)
     output = directory / OUTPUTS[deck]
     output.unlink(missing_ok=True)
-    log = directory / (Path(deck).stem + ".log")
-    with open(log, "w") as stream:
-        result = subprocess.run(["ngspice", "-b", str(BENCH / deck)], cwd=directory,
-                                stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "aborted" in text or "too small" in text.replace("IKR too small", ""):
-        raise ChannelDataError(f"ngspice failed on {deck}, see {log}")
+    include = f".include {MODEL}\n"
+    text = (BENCH / deck).read_text()
+    if text.count(include) != 1:
+        raise ChannelDataError(f"{deck} does not include {MODEL} exactly once")
+    try:
+        spice.run(text.replace(include, f".include {BENCH / MODEL}\n"), directory, Path(deck).stem)
+    except spice.SimulationError as error:
+        raise ChannelDataError(f"ngspice failed on {deck}: {error}") from None
     if not output.is_file():
-        raise ChannelDataError(f"ngspice wrote no {output.name}, see {log}")
+        raise ChannelDataError(f"ngspice wrote no {output.name}, see {directory / Path(deck).stem}.log")
     return output
 
 
@@ -306,6 +307,8 @@ def main(argv=None):
         if arguments.dir:
             for name, value in bench(arguments.dir).items():
                 print(f"{name} = {value:.4g}")
+            print(f"kit_transistors = {spice.kit_transistors()}")
+            print(*spice.count_lines(), sep="\n")
     except (ChannelDataError, ValueError, OSError) as error:
         print(f"channel: {error}", file=sys.stderr)
         return 1

@@ -207,6 +207,7 @@ def main(argv):
         figures.update(model_figures(blocks, training, folder, corner))
         figures["bench_cpu_min"] = spice.cpu_minutes()
         print_figures(figures)
+        print(*spice.count_lines(), sep="\n")
         return 0
 
     applied = quad.applied(corner, folder, codes)
@@ -218,6 +219,7 @@ def main(argv):
                        run_name(corner, "lane"))
     figures["bench_cpu_min"] = spice.cpu_minutes()
     print_figures(figures)
+    print(*spice.count_lines(), sep="\n")
     return 0
 
 

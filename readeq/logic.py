@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readeq.spice import cpu_minutes
+from readeq.spice import count_lines, cpu_minutes
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -217,6 +217,7 @@ def main():
     results = run_all(build_dir, work, table, count)
     status = report(table, results, work, listed)
     print(f"bench_cpu_min = {cpu_minutes():.2f}")
+    print(*count_lines(), sep="\n")
     sys.exit(status)
 
 

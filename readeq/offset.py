@@ -383,6 +383,7 @@ def main():
                 "points": bench.points, "ngspice_cpu_s": bench.cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(*spice.count_lines(), sep="\n")
     print(f"slicer_offset: {time.monotonic() - began:.1f} s wall", flush=True)
     return 0
 

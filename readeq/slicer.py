@@ -177,6 +177,7 @@ def main(argv=None):
         print(f"error: {error}")
         return 1
     print("\n".join(output))
+    print(*spice.count_lines(), sep="\n")
     return 0
 
 

@@ -657,6 +657,7 @@ def main():
         print(f"{name} = {value:.4f}")
     print(f"edge_errors = {int(record['edges'].sum())}")
     print(f"bench_cpu_min = {spice.cpu_minutes():.2f}")
+    print(*spice.count_lines(), sep="\n")
     return 0
 
 

@@ -273,13 +273,14 @@ def bench_logs(monkeypatch, tmp_path, loop_log):
     monkeypatch.setattr(slicer.spice, "run", lambda text, folder, name: logs[name])
 
 
-def test_bench_prints_its_cpu_time_last(monkeypatch, tmp_path, capsys):
+def test_bench_prints_its_cpu_time_before_its_counts(monkeypatch, tmp_path, capsys):
     loop_log = "".join(f"{name} = {value}\n" for name, value in loop_figures(-12.5).items())
     bench_logs(monkeypatch, tmp_path, loop_log)
     assert slicer.main([]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert lines[-1].startswith("bench_cpu_min = ")
-    assert float(lines[-1].split(" = ")[1]) >= 0
+    assert lines[-3].startswith("bench_cpu_min = ")
+    assert float(lines[-3].split(" = ")[1]) >= 0
+    assert [line.split(" = ")[0] for line in lines[-2:]] == ["time_points", "device_points"]
     assert printed_figures("\n".join(lines))["loop_slack_ps"] == -12.5
 
 

@@ -64,6 +64,15 @@ def test_slot_count_follows_the_request(monkeypatch):
     assert slot_count() == 1
 
 
+def test_slot_folder_can_be_shared(monkeypatch, tmp_path):
+    monkeypatch.setenv("READEQ_SLOT_FOLDER", str(tmp_path / "slots"))
+    assert spice.slot_folder() == tmp_path / "slots"
+    spice.give_slot(spice.take_slot())
+    assert (tmp_path / "slots" / "slot0").is_file()
+    monkeypatch.delenv("READEQ_SLOT_FOLDER")
+    assert spice.slot_folder() == spice.ROOT / "build" / "ngspice-slots"
+
+
 def test_transient_becomes_the_deck_card():
     text = control(["save v(pad)", "tran 5p 6.6000e-08", "wrdata out.txt v(pad)"], [])
     lines = text.splitlines()
