@@ -63,14 +63,19 @@ def printed_counts(text, where):
     return found["time_points"], found["device_points"]
 
 
+def in_order(path):
+    """Sort key that puts sample_2 before sample_10."""
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", path.name)]
+
+
 def run_counts(spec):
     """(bench, run, time points, kit-device time points) of every run under a spec folder."""
     spec = Path(spec)
     if not spec.is_dir():
         raise CountError(f"{spec}: no bench runs")
     runs = []
-    for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
-        for run in sorted(path for path in bench.iterdir() if path.is_dir()):
+    for bench in sorted((path for path in spec.iterdir() if path.is_dir()), key=in_order):
+        for run in sorted((path for path in bench.iterdir() if path.is_dir()), key=in_order):
             logs = [run / name for name in LOGS if (run / name).is_file()]
             if len(logs) != 1:
                 raise CountError(f"{run}: {len(logs)} bench logs")

@@ -50,6 +50,14 @@ def test_totals_of_benches_and_faults(report):
     assert any(line.startswith("fault dac_ref_units: slicer tt_25C_1v80") for line in lines)
 
 
+def test_samples_keep_their_order(report):
+    for sample in (10, 2, 1):
+        write_run(report / "spec" / "slicer_offset" / f"tt_25C_1v80_sample_{sample}", "command.log",
+                  bench_log(sample, 71 * sample))
+    runs = [row[2] for row in collect(report) if row[1] == "slicer_offset"]
+    assert runs == ["tt_25C_1v80_sample_1", "tt_25C_1v80_sample_2", "tt_25C_1v80_sample_10"]
+
+
 def test_bench_without_a_run_is_named(report):
     lines = table(collect(report), ["slicer", "odt", "channel", "lane"])
     assert "Benches with no run in this report: lane" in lines
