@@ -26,14 +26,16 @@ venv: .venv/done
 # tests and sign-off
 # ------------------------------------------------------------------------------
 
-# The counts are printed after a failed sign-off too, which keeps its status.
+# The counts and the pending list are printed after a failed sign-off too,
+# which keeps its status. The planted faults run in copies of the project,
+# so every copy takes its ngspice slots from this tree's folder.
 test: venv
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG); status=$$?; \
+	export READEQ_SLOT_FOLDER=$(CURDIR)/build/ngspice-slots; \
+	    signoff run $(CONFIG); status=$$?; \
 	    $(PYTHON) -m readeq.counts build/signoff/readeq || status=1; \
+	    echo "signoff/pending:"; cat signoff/pending; \
 	    exit $$status
-	@echo "signoff/pending:"
-	@cat signoff/pending
 
 pytest: venv
 	$(PYTHON) -m pytest -q tests
