@@ -255,8 +255,8 @@ cvref    vref_e     0  {VREF_FARAD}
 # ------------------------------------------------------------------------------
 
 VECTORS = ("v(clk)", "v(s)")
-OUTPUTS = ("@m.xdac.xoutn.msky130_fd_pr__nfet_01v8[id]",
-           "@m.xdac.xoutp.msky130_fd_pr__nfet_01v8[id]")
+OUTPUTS = ("@m.xdac.xfeedn.msky130_fd_pr__nfet_01v8[id]",
+           "@m.xdac.xfeedp.msky130_fd_pr__nfet_01v8[id]")
 # The session's own .tran card runs to this bound, and every transient stops
 # on a breakpoint well before it, so the card sets only the time step.
 LONGEST = 1e-6
