@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# slicer.py                Slicer quad bench, thresholds, DFE loop, park
+# slicer.py                Slicer quad bench, thresholds, DFE loop, DAC
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -34,11 +34,21 @@ LOOP_DESER = "deser_loop"
 DESER_CUT = ("Xdiv8", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
              "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwload", "Cwword")
 
-# park deck, each threshold after the park less the last one before it
-PARK_CODES = (14, 52)
+# DAC deck, its charges turned into threshold with the threshold deck's step
+PARK_HALVES = {14: ("even",), 32: ("odd",), 52: ("even", "odd")}
 PARK_DECISIONS = (1, 8, 64)
-PARK_SHIFTS = tuple(f"park_{code}_{decision}_mv" for code in PARK_CODES for decision in PARK_DECISIONS)
-PARK_FIGURES = (*(f"park_steady_{code}_mv" for code in PARK_CODES), *PARK_SHIFTS)
+STEP_DECISIONS = tuple(range(1, 9))
+SETTLED_FROM = 4
+DAC_CHARGE = "dac_charge_per_code_fc"
+DAC_PASSED = ("step_gate_mv",
+              *(f"{name}_{code}_{unit}" for code in (0, 32, 63)
+                for name, unit in (("reset", "mv"), ("kick", "mv"), ("resolve", "ps"), ("dac_threshold", "mv"))),
+              *(f"bend_{code}_codes" for code in (0, 8, 56, 63)),
+              "sat_margin_mv", "dac_common_ua", "dac_step_ua", "dac_points")
+PARK_CHARGES = tuple(f"park_{half}_{code}_{decision}_fc" for code, halves in PARK_HALVES.items()
+                     for half in halves for decision in PARK_DECISIONS)
+STEP_CHARGES = tuple(f"step_{way}_{decision}_fc" for way in ("up", "down") for decision in STEP_DECISIONS)
+DAC_PRINTED = (DAC_CHARGE, *DAC_PASSED, *PARK_CHARGES, *STEP_CHARGES)
 
 
 def loop_deser(netlist):
@@ -107,23 +117,44 @@ def threshold_lines(figures):
     return lines
 
 
-def park_shift(park):
-    """The largest distance of the six thresholds after the park from the steady state."""
-    missing = [name for name in PARK_SHIFTS if name not in park]
+def worst(values):
+    """The value of largest magnitude, with its sign."""
+    values = list(values)
+    if not values:
+        raise spice.SimulationError("no values to take the worst of")
+    return max(values, key=abs)
+
+
+def dac_figures(dac, lsb_mv):
+    """The DAC deck's figures, its charges in mV of threshold at lsb_mv a code."""
+    missing = [name for name in DAC_PRINTED if name not in dac]
     if missing:
-        raise spice.SimulationError("the park deck printed no " + ", ".join(missing))
-    return max(abs(park[name]) for name in PARK_SHIFTS)
+        raise spice.SimulationError("the DAC deck printed no " + ", ".join(missing))
+    per_code = dac[DAC_CHARGE]
+    if not per_code > 0 or not lsb_mv > 0:
+        raise spice.SimulationError(f"no step to convert charge ({per_code} fC, {lsb_mv} mV a code)")
+
+    def mv(name):
+        return dac[name] / per_code * lsb_mv
+
+    figures = {name: dac[name] for name in DAC_PASSED}
+    for code, halves in PARK_HALVES.items():
+        for decision in PARK_DECISIONS:
+            figures[f"park_{code}_{decision}_mv"] = worst(mv(f"park_{half}_{code}_{decision}_fc") for half in halves)
+    figures["park_shift_mv"] = abs(worst(figures[f"park_{code}_{decision}_mv"]
+                                         for code in PARK_HALVES for decision in PARK_DECISIONS))
+    for way in ("up", "down"):
+        for decision in STEP_DECISIONS:
+            figures[f"step_{way}_{decision}_mv"] = mv(f"step_{way}_{decision}_fc")
+    figures["step_settled_mv"] = abs(worst(figures[f"step_{way}_{decision}_mv"] for way in ("up", "down")
+                                           for decision in STEP_DECISIONS if decision >= SETTLED_FROM))
+    return figures
 
 
-def report(threshold, loop, park=None):
-    """The bench's figures, each from the deck that measures it; a missing one fails.
-
-    park is None at a corner where the park deck is not run.
-    """
+def report(threshold, loop, dac):
+    """The bench's figures, each from the deck that measures it; a missing one fails."""
     figures = {}
-    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"))
-    if park is not None:
-        decks += ((PARK_FIGURES, park, "park"),)
+    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"), (DAC_PRINTED, dac, "DAC"))
     for names, source, what in decks:
         missing = [name for name in names if name not in source]
         if missing:
@@ -132,9 +163,9 @@ def report(threshold, loop, park=None):
             twice = [name for name in names if other is not source and name in other]
             if twice:
                 raise spice.SimulationError(f"the {what} and {other_what} decks both printed " + ", ".join(twice))
-        figures.update({name: source[name] for name in names})
-    if park is not None:
-        figures["park_shift_mv"] = park_shift(park)
+    figures.update({name: threshold[name] for name in THRESHOLD_FIGURES})
+    figures.update({name: loop[name] for name in LOOP_FIGURES})
+    figures.update(dac_figures(dac, threshold["lsb_mv"]))
     return figures
 
 
@@ -155,11 +186,7 @@ def run_deck(text, folder, name):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="slicer quad bench")
-    parser.add_argument("--park-corners", default="",
-                        help="comma-separated corners at which the park deck runs")
-    args = parser.parse_args(argv)
-    park_corners = [name for name in args.park_corners.split(",") if name]
+    argparse.ArgumentParser(description="slicer quad bench").parse_args(argv)
     try:
         corner = spice.corner()
         folder = corner["dir"]
@@ -169,10 +196,8 @@ def main(argv=None):
         loop = run_deck(deck(corner, "slicer_loop.sp", lines, cut), folder, "slicer_loop")
         # Decks run one at a time. A run started beside another keeps its slot
         # until it is read, so corners that each wait for a second slot stall.
-        park = None
-        if corner["name"] in park_corners:
-            park = run_deck(deck(corner, "slicer_park.sp"), folder, "slicer_park")
-        output = printout(report(threshold, loop, park), spice.cpu_minutes())
+        dac = run_deck(deck(corner, "slicer_dac.sp"), folder, "slicer_dac")
+        output = printout(report(threshold, loop, dac), spice.cpu_minutes())
     except spice.SimulationError as error:
         print(f"error: {error}")
         return 1

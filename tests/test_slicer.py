@@ -26,15 +26,14 @@ threshold_15_mv = 1084.74
 """
 
 
-PARK_LOG = """park_steady_14_mv = -118.52
-park_steady_52_mv = 152.07
-park_14_1_mv = 0.75
-park_14_8_mv = -3.25
-park_14_64_mv = 0.375
-park_52_1_mv = 2.5
-park_52_8_mv = 1.125
-park_52_64_mv = -0.375
-"""
+def dac_log(**changes):
+    """A DAC deck log: 0.64 fC a code, small park and step charges, the rest 1.5."""
+    figures = {slicer.DAC_CHARGE: 0.64}
+    figures.update({name: 1.5 for name in slicer.DAC_PASSED})
+    figures.update({name: 0.0064 for name in slicer.PARK_CHARGES})
+    figures.update({name: -0.0032 for name in slicer.STEP_CHARGES})
+    figures.update(changes)
+    return "".join(f"{name} = {value}\n" for name, value in figures.items())
 
 
 def loop_figures(slack=250.0):
@@ -161,83 +160,104 @@ def test_loop_deck_carries_the_cut_deser():
 # ------------------------------------------------------------------------------
 
 def test_report_keeps_each_figure_from_its_deck():
-    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5), printed_figures(PARK_LOG))
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5), printed_figures(dac_log()))
     assert figures["lsb_mv"] == pytest.approx(8.33691)
     assert figures["loop_slack_ps"] == -12.5
-    assert not any(name.startswith("threshold_") for name in figures)
+    assert figures["sat_margin_mv"] == 1.5
+    assert not any(name.startswith("threshold_") or name.endswith("_fc") for name in figures)
 
 
 def test_report_without_loop_slack_fails():
     loop = loop_figures()
     del loop["loop_slack_ps"]
     with pytest.raises(SimulationError, match="loop_slack_ps"):
-        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(PARK_LOG))
+        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(dac_log()))
 
 
 def test_report_with_a_figure_from_both_decks_fails():
     loop = loop_figures()
     loop["lsb_mv"] = 4.0
     with pytest.raises(SimulationError, match="threshold and loop decks both"):
-        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(PARK_LOG))
+        slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(dac_log()))
 
 
 # ------------------------------------------------------------------------------
-# park shift
+# DAC deck
 # ------------------------------------------------------------------------------
 
-def test_park_shift_is_the_largest_distance_with_either_sign():
-    park = printed_figures(PARK_LOG)
-    assert slicer.park_shift(park) == pytest.approx(3.25)
-    park["park_14_8_mv"], park["park_52_1_mv"] = -park["park_52_1_mv"], -park["park_14_8_mv"]
-    assert slicer.park_shift(park) == pytest.approx(3.25)
-    park["park_52_64_mv"] = 6.5
-    assert slicer.park_shift(park) == pytest.approx(6.5)
+def test_dac_charge_becomes_threshold_at_the_step():
+    # 0.064 fC at 0.64 fC a code is a tenth of a step, 0.75 mV at 7.5 mV
+    figures = slicer.dac_figures(printed_figures(dac_log(park_even_14_8_fc=0.064, step_up_1_fc=-0.64)), 7.5)
+    assert figures["park_14_8_mv"] == pytest.approx(0.75)
+    assert figures["step_up_1_mv"] == pytest.approx(-7.5)
+    assert figures["step_down_3_mv"] == pytest.approx(-0.0375)
+    assert figures["park_32_64_mv"] == pytest.approx(0.075)
+    assert figures["bend_56_codes"] == 1.5
 
 
-def test_park_shift_ignores_the_steady_thresholds():
-    park = printed_figures(PARK_LOG)
-    assert slicer.park_shift(park) < abs(park["park_steady_14_mv"])
+def test_park_of_code_52_takes_the_worse_half_with_its_sign():
+    dac = printed_figures(dac_log(park_even_52_1_fc=-0.064, park_odd_52_1_fc=0.032))
+    assert slicer.dac_figures(dac, 8.0)["park_52_1_mv"] == pytest.approx(-0.8)
+    dac["park_even_52_1_fc"], dac["park_odd_52_1_fc"] = 0.032, -0.064
+    assert slicer.dac_figures(dac, 8.0)["park_52_1_mv"] == pytest.approx(-0.8)
+    dac["park_odd_52_1_fc"] = 0.016
+    assert slicer.dac_figures(dac, 8.0)["park_52_1_mv"] == pytest.approx(0.4)
 
 
-def test_report_adds_park_shift():
-    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(), printed_figures(PARK_LOG))
-    assert figures["park_shift_mv"] == pytest.approx(3.25)
-    assert figures["park_52_1_mv"] == pytest.approx(2.5)
+def test_park_shift_is_the_largest_move_of_either_sign():
+    dac = printed_figures(dac_log(park_even_14_1_fc=0.128, park_odd_32_8_fc=-0.192))
+    assert slicer.dac_figures(dac, 8.0)["park_shift_mv"] == pytest.approx(2.4)
+    dac["park_even_14_1_fc"], dac["park_odd_32_8_fc"] = -0.192, 0.128
+    assert slicer.dac_figures(dac, 8.0)["park_shift_mv"] == pytest.approx(2.4)
 
 
-def test_report_without_the_park_deck_has_no_park_figures():
-    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures())
-    assert "park_shift_mv" not in figures
-    assert not any(name.startswith("park_") for name in figures)
-    assert figures["loop_slack_ps"] == pytest.approx(loop_figures()["loop_slack_ps"])
+def test_step_settled_ignores_the_first_three_decisions():
+    dac = printed_figures(dac_log(step_up_1_fc=-0.64, step_down_3_fc=0.32, step_down_4_fc=0.08))
+    assert slicer.dac_figures(dac, 8.0)["step_settled_mv"] == pytest.approx(1.0)
+    dac["step_down_4_fc"], dac["step_up_8_fc"] = -0.0032, -0.16
+    assert slicer.dac_figures(dac, 8.0)["step_settled_mv"] == pytest.approx(2.0)
 
 
-def test_missing_park_decision_fails():
-    park = printed_figures(PARK_LOG)
-    del park["park_52_64_mv"]
-    with pytest.raises(SimulationError, match="park_52_64_mv"):
-        slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(), park)
-    with pytest.raises(SimulationError, match="park_52_64_mv"):
-        slicer.park_shift(park)
-
-
-def test_garbled_park_log_fails():
+def test_worst_of_takes_either_order():
+    assert slicer.worst([0.5, -2.0, 1.0]) == -2.0
+    assert slicer.worst([1.0, -2.0, 0.5]) == -2.0
     with pytest.raises(SimulationError):
-        slicer.park_shift(printed_figures(PARK_LOG.replace("park_14_1_mv = ", "park_14_1_mv: ")))
+        slicer.worst([])
 
 
-def test_park_figure_from_the_threshold_deck_too_fails():
+def test_dac_deck_missing_a_charge_fails():
+    dac = printed_figures(dac_log())
+    del dac["park_odd_52_64_fc"]
+    with pytest.raises(SimulationError, match="park_odd_52_64_fc"):
+        slicer.dac_figures(dac, 8.0)
+    with pytest.raises(SimulationError, match="park_odd_52_64_fc"):
+        slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(), dac)
+
+
+@pytest.mark.parametrize("charge, step", [(0.0, 8.0), (-0.64, 8.0), (0.64, 0.0), (0.64, float("nan"))])
+def test_dac_figures_without_a_step_fail(charge, step):
+    with pytest.raises(SimulationError, match="no step"):
+        slicer.dac_figures(printed_figures(dac_log(dac_charge_per_code_fc=charge)), step)
+
+
+def test_garbled_dac_log_fails():
+    with pytest.raises(SimulationError):
+        slicer.dac_figures(printed_figures(dac_log().replace("step_up_5_fc = ", "step_up_5_fc: ")), 8.0)
+
+
+def test_dac_figure_from_the_threshold_deck_too_fails():
     threshold = printed_figures(THRESHOLD_LOG)
-    threshold["park_14_1_mv"] = 0.5
-    with pytest.raises(SimulationError, match="park and threshold decks both printed park_14_1_mv"):
-        slicer.report(threshold, loop_figures(), printed_figures(PARK_LOG))
+    threshold["sat_margin_mv"] = 150.0
+    with pytest.raises(SimulationError, match="DAC and threshold decks both printed sat_margin_mv"):
+        slicer.report(threshold, loop_figures(), printed_figures(dac_log()))
 
 
-def test_park_deck_clocks_and_reads():
-    text = slicer.deck(CORNER, "slicer_park.sp")
+def test_dac_deck_parks_the_clocks_and_prints_every_figure():
+    text = slicer.deck(CORNER, "slicer_dac.sp")
     assert "alter @vclke[pulse] = hold_e" in text and "alter @vclko[pulse] = hold_o" in text
     assert "let hold_o[0] = vddv" in text and "let hold_e[1] = 0" in text
-    for name in slicer.PARK_FIGURES:
+    assert "let pwl[5] = vddv - vcm" in text
+    for name in slicer.DAC_PRINTED:
         assert f'echo "{name} = ' in text
 
 
@@ -246,7 +266,7 @@ def test_park_deck_clocks_and_reads():
 # ------------------------------------------------------------------------------
 
 def test_printout_ends_with_the_cpu_time():
-    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5))
+    figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5), printed_figures(dac_log()))
     lines = slicer.printout(figures, 7.254)
     assert lines[-1] == "bench_cpu_min = 7.25"
     printed = printed_figures("\n".join(lines))
@@ -269,7 +289,7 @@ def bench_logs(monkeypatch, tmp_path, loop_log):
                         ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt_25C_1v80"),
                         ("SIGNOFF_VDD", "1.8")):
         monkeypatch.setenv(name, value)
-    logs = {"slicer_threshold": THRESHOLD_LOG, "slicer_loop": loop_log, "slicer_park": PARK_LOG}
+    logs = {"slicer_threshold": THRESHOLD_LOG, "slicer_loop": loop_log, "slicer_dac": dac_log()}
     monkeypatch.setattr(slicer.spice, "run", lambda text, folder, name: logs[name])
 
 
