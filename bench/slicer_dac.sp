@@ -265,10 +265,10 @@ let newcode[2] = 0
 let newcode[3] = 32
 let lo      = vector(3)
 let hi      = vector(3)
-let lo[0]   = vcm - 0.45
+let lo[0]   = vcm - 0.55
 let hi[0]   = vcm - 0.10
 let lo[1]   = vcm + 0.10
-let hi[1]   = vcm + 0.45
+let hi[1]   = vcm + 0.55
 let lo[2]   = vcm - 0.05
 let hi[2]   = vcm + 0.05
 let found   = vector(3)*0
@@ -542,17 +542,17 @@ while j < 3
       let resolve[j] = rt - t0
     end
   end
-  if found[j] - lo[j] > 0.002 or hi[j] - found[j] > 0.002
+  if found[j] - lo[j] > 0.001 or hi[j] - found[j] > 0.001
     echo "error: threshold search $&j did not converge"
     let failed = 1
   end
   let j = j + 1
 end
-if found[0] < vcm - 0.449 or found[0] > vcm - 0.101
+if found[0] < vcm - 0.549 or found[0] > vcm - 0.101
   echo "error: threshold at code 0 at the edge of its bracket"
   let failed = 1
 end
-if found[1] < vcm + 0.101 or found[1] > vcm + 0.449
+if found[1] < vcm + 0.101 or found[1] > vcm + 0.549
   echo "error: threshold at code 63 at the edge of its bracket"
   let failed = 1
 end
