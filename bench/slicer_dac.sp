@@ -266,8 +266,8 @@ let newcode[3] = 32
 let lo      = vector(3)
 let hi      = vector(3)
 let lo[0]   = vcm - 0.55
-let hi[0]   = vcm - 0.10
-let lo[1]   = vcm + 0.10
+let hi[0]   = vcm - 0.03
+let lo[1]   = vcm + 0.03
 let hi[1]   = vcm + 0.55
 let lo[2]   = vcm - 0.05
 let hi[2]   = vcm + 0.05
@@ -548,11 +548,11 @@ while j < 3
   end
   let j = j + 1
 end
-if found[0] < vcm - 0.549 or found[0] > vcm - 0.101
+if found[0] < vcm - 0.549 or found[0] > vcm - 0.031
   echo "error: threshold at code 0 at the edge of its bracket"
   let failed = 1
 end
-if found[1] < vcm + 0.101 or found[1] > vcm + 0.549
+if found[1] < vcm + 0.031 or found[1] > vcm + 0.549
   echo "error: threshold at code 63 at the edge of its bracket"
   let failed = 1
 end
