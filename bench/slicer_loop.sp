@@ -10,35 +10,7 @@ finch-readeq slicer quad loop deck
 * A longer step moves the times. 7.5 ps moved the loop slack at fast by
 * 6.5 ps, and 10 ps moved the times at typical by up to 3 ps.
 .options minbreak=1e-15 klu
-.tran 5p 26.8n
-
-* ------------------------------------------------------------------------------
-* loads
-* ------------------------------------------------------------------------------
-* Both deser take the even and odd phases as in the lane, so the mux outputs
-* and latch outputs drive their real flops and the loop is timed to the real
-* retime edge. Their clocks come from copies of the quad's clock drivers on
-* the same sources. With the deser on the quad's own clocks the edges slowed,
-* the DAC moved the thresholds further than in the threshold deck, and the
-* lower slicers decided 20 mV inputs wrongly at typical.
-Rdese    src_e    dese_in  100
-Rdeso    src_o    deso_in  100
-Xdep1    dese_mid dese_in  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Xden1    dese_mid dese_in  0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-Xdep2    dese_clk dese_mid vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Xden2    dese_clk dese_mid 0       0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Xdop1    deso_mid deso_in  vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)}
-Xdon1    deso_mid deso_in  0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={1*0.29} as={1*0.29} pd={2*(1+0.29)} ps={2*(1+0.29)}
-Xdop2    deso_clk deso_mid vdd_drv vdd_drv sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)}
-Xdon2    deso_clk deso_mid 0       0       sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={4*0.29} as={4*0.29} pd={2*(4+0.29)} ps={2*(4+0.29)}
-Cwdese   dese_clk 0  10f   $ wire
-Cwdeso   deso_clk 0  10f   $ wire
-
-Vdes     vdd_des  0  {vdd}
-* deser_loop is the deser cell without the parts that load no net timed
-* here, written into the deck by the bench.
-Xdes_e   q_e s1 s0 dese_clk deso_clk qe3 qe2 qe1 qe0 obs1 obs0 rclk200 rclk100 vdd_des 0 deser_loop
-Xdes_o   q_o s3 s2 deso_clk dese_clk qo3 qo2 qo1 qo0 obs3 obs2 rclk200_o rclk100_o vdd_des 0 deser_loop
+.tran 5p 26.66n
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -54,7 +26,7 @@ let vcm     = 0.707*vddv
 let dhigh   = 0.890*vddv
 let dlow    = 0.530*vddv
 let ui      = 625e-12
-let tfirst  = 300e-12
+let tfirst  = 160e-12
 let failed  = 0
 let cc      = 0
 let bit     = 0
@@ -67,6 +39,46 @@ let muxsel  = 0
 let resolve = vector(8)*0
 let energy_quad = 0
 let energy_dac  = 0
+let power_uw    = 0
+let quad_supply_uw = 0
+let dac_supply_uw  = 0
+let margin  = vector(8)*0
+let settle  = vector(8)*0
+let retime  = vector(8)*0
+let retimed = vector(8)*0
+let low10   = 0.1*vddv
+let high90  = 0.9*vddv
+let t10     = 0
+let t90     = 0
+
+* setup search state, slots 0 even rising, 1 even falling, 2 odd rising,
+* 3 odd falling
+let transition = vector(4)*0
+let ramp     = vector(4)*0
+let runs     = 12
+let resolved = 0
+let tsetup   = tfirst + 5*ui + 400e-12
+let lo       = vector(4)*0
+let hi       = vector(4)*0 + 320e-12
+let passmin  = vector(4)*0 + 1
+let failmax  = vector(4)*0 - 1
+let passes   = vector(4)*0
+let fails    = vector(4)*0
+let edge     = vector(4)*0
+let window   = vector(4)*0
+let start    = vector(4)*0
+let drive_o  = vector(10)*0
+let drive_e  = vector(10)*0
+let tstart   = 0
+let tend     = 0
+let te       = 0
+let tdm      = 0
+let qv       = 0
+let offset   = 0
+let tread    = 0
+let slot     = 0
+let want     = 0
+let run_id   = 0
 
 * thresholds of codes 44, 20, 39 and 15 at 13 to 16, set by the bench
 let thr     = vector(17)*0
@@ -181,16 +193,20 @@ while u < 42
   let u = u + 1
 end
 let pwl[0] = 0
+
+* ------------------------------------------------------------------------------
+* loop run
+* ------------------------------------------------------------------------------
 alter @vpattern[pwl] = pwl
 run
-* transient points and CPU time
-rusage trantime tranpoints
 
 * supply power over blocks 0 to 7, clock drivers and deser excluded. The DAC
 * sink current reaches ground through the slicer precharge devices, so part of
 * the DAC power is drawn from the quad's supply.
-meas tran energy_quad integ i(vquad) from=1.55n to=21.55n
-meas tran energy_dac  integ i(vdac)  from=1.55n to=21.55n
+let tstart = tfirst + 2*ui
+let tend = tstart + 20e-9
+meas tran energy_quad integ i(vquad) from=$&tstart to=$&tend
+meas tran energy_dac  integ i(vdac)  from=$&tstart to=$&tend
 if energy_quad ge 0 or energy_dac ge 0
   echo "error: no supply energy measured"
   let failed = 1
@@ -199,14 +215,7 @@ let power_uw = -1e6*vddv*(energy_quad + energy_dac)/20e-9
 let quad_supply_uw = -1e6*vddv*energy_quad/20e-9
 let dac_supply_uw  = -1e6*vddv*energy_dac/20e-9
 
-* DFE loop budget
-* The retime flop's setup is taken from the architecture's loop budget at the
-* slow corner (60 ps) and is not measured here.
-let setup    = 60e-12
-let slack    = vector(8)*0
-let settle   = vector(8)*0
-let retime   = vector(8)*0
-
+* DFE loop, the mux output's last crossing against the retime edge
 let b = 0
 while b < 8
   let s = floor(b/2)
@@ -301,12 +310,12 @@ while b < 8
   end
   let settle[b] = tq - tc
   let retime[b] = tret - tc
-  let slack[b] = tret - setup - tq
+  let margin[b] = tret - tq
   if tq - tin > muxdata
     let muxdata = tq - tin
   end
 
-  * a case with slack must be retimed correctly
+  * the retimed bit, judged once the setup is known
   let rv = -1
   let tread = tret + ui
   if s < 2
@@ -314,9 +323,25 @@ while b < 8
   else
     meas tran rv find v(xdes_o.retimed) at=$&tread
   end
-  if slack[b] > 0 and (rv > half) ne (up > 0)
-    echo "error: retime flop missed the decision of block $&b"
+  let retimed[b] = rv
+
+  * the mux output's 10 to 90 % transition, the data edge of the setup runs
+  let t10 = -1
+  let t90 = -1
+  if s < 2
+    meas tran t10 when v(q_e)=$&low10 cross=last from=$&tstart to=$&tret
+    meas tran t90 when v(q_e)=$&high90 cross=last from=$&tstart to=$&tret
+  else
+    meas tran t10 when v(q_o)=$&low10 cross=last from=$&tstart to=$&tret
+    meas tran t90 when v(q_o)=$&high90 cross=last from=$&tstart to=$&tret
+  end
+  if t10 < tstart or t90 < tstart
+    echo "error: no whole mux output edge in block $&b"
     let failed = 1
+  end
+  let slot = 2*floor(s/2) + 1 - up
+  if abs(t90 - t10) > transition[slot]
+    let transition[slot] = abs(t90 - t10)
   end
   let b = b + 1
 end
@@ -336,6 +361,133 @@ while b < 10
     end
   else
     echo "error: q_e did not follow q_o in block $&b"
+    let failed = 1
+  end
+  let b = b + 1
+end
+
+* ------------------------------------------------------------------------------
+* retime flop setup
+* ------------------------------------------------------------------------------
+* The word clock flop of each deser is a retime flop of the same cell on the
+* same kind of late clock. xdes_o's flop is clocked from clk_e's fall, as the
+* even half's retime flops are, and xdes_e's from clk_o's fall, as the odd
+* half's. Its data comes from a bench source with a linear edge of the
+* slowest 10 to 90 % time that the loop run's mux outputs of that half and
+* direction showed, because the setup grows by about 8 ps for each 50 ps of
+* data edge. Short runs from the operating point, with din held still, give
+* each flop a rising data edge on its first clock edge and a falling one on
+* its second, and each of the four is bisected on the offset from the data's
+* mid-rail crossing to the clock's. The flop is read 300 ps before its next
+* clock edge, about when the shift register takes a retimed bit, because
+* near the boundary it resolves slowly and its output load then sets what an
+* earlier read sees. Each run places its data edges on the
+* clock edges of the run before, and the runs stop once every bracket is
+* 1 ps or less. The loop pattern moves these clock edges by up to 14 ps from
+* period to period, too far for a search inside the loop run.
+
+* each slot's clock edge is the first flop clock edge after its window opens
+let window[0] = tfirst + ui + 50e-12
+let window[1] = tfirst + 3*ui + 50e-12
+let window[2] = tfirst + 50e-12
+let window[3] = tfirst + 2*ui + 50e-12
+let edge      = window + 200e-12
+
+destroy all
+let ramp = transition/0.8
+alter @vpattern[pwl] = [ 0 0 1n 0 ]
+alter vlevel dc = $&vcm
+let run_id = 0
+while run_id < runs and resolved < 4
+  let start = edge - (lo + hi)/2 - ramp/2
+  let drive_o[2] = start[0]
+  let drive_o[4] = start[0] + ramp[0]
+  let drive_o[5] = vddv
+  let drive_o[6] = start[1]
+  let drive_o[7] = vddv
+  let drive_o[8] = start[1] + ramp[1]
+  let drive_e[2] = start[2]
+  let drive_e[4] = start[2] + ramp[2]
+  let drive_e[5] = vddv
+  let drive_e[6] = start[3]
+  let drive_e[7] = vddv
+  let drive_e[8] = start[3] + ramp[3]
+  alter @vprobe_o[pwl] = drive_o
+  alter @vprobe_e[pwl] = drive_e
+  delete all
+  stop when time > $&tsetup
+  run
+
+  let slot = 0
+  while slot < 4
+    if slot < 2
+      set clock = xdes_o.late_n
+      set flop = xdes_o.word
+      set probe = probe_o
+    else
+      set clock = xdes_e.late_n
+      set flop = xdes_e.word
+      set probe = probe_e
+    end
+    let want = 1 - (slot - 2*floor(slot/2))
+    let te = -1
+    let tdm = -1
+    let qv = -1
+    let tstart = window[slot]
+    meas tran te when v($clock)=$&half rise=1 td=$&tstart
+    let tstart = start[slot] - 50e-12
+    meas tran tdm when v($probe)=$&half cross=1 td=$&tstart
+    let tread = te + 2*ui - 300e-12
+    meas tran qv find v($flop) at=$&tread
+    if te < window[slot] or tdm < tstart or qv < -0.5
+      echo "error: setup run $&run_id has no clock edge, data edge or flop output in slot $&slot"
+      let failed = 1
+    end
+    let offset = te - tdm
+    if (want > 0 and qv > 0.8*vddv) or (want eq 0 and qv < 0.2*vddv)
+      let passes[slot] = passes[slot] + 1
+      if offset < passmin[slot]
+        let passmin[slot] = offset
+      end
+      if offset < hi[slot]
+        let hi[slot] = offset
+      end
+    else
+      let fails[slot] = fails[slot] + 1
+      if offset > failmax[slot]
+        let failmax[slot] = offset
+      end
+      if offset > lo[slot]
+        let lo[slot] = offset
+      end
+    end
+    let edge[slot] = te
+    let slot = slot + 1
+  end
+  let tsetup = vecmax(edge) + 2*ui - 250e-12
+  destroy all
+  let resolved = 0
+  let slot = 0
+  while slot < 4
+    if passmin[slot] - failmax[slot] le 1e-12 and passmin[slot] - failmax[slot] > 0
+      let resolved = resolved + 1
+    end
+    let slot = slot + 1
+  end
+  let run_id = run_id + 1
+end
+
+* transient points of the loop and setup runs
+rusage trantime tranpoints
+
+* a case with slack must be retimed correctly
+let b = 0
+while b < 8
+  let s = floor(b/2)
+  let up = 1 - (b - 2*s)
+  let slot = 2*floor(s/2) + 1 - up
+  if margin[b] > passmin[slot] and (retimed[b] > half) ne (up > 0)
+    echo "error: retime flop missed the decision of block $&b"
     let failed = 1
   end
   let b = b + 1
@@ -366,24 +518,40 @@ let part = 1e12*resolve[6]
 echo "resolve_15_up_ps = $&part"
 let part = 1e12*resolve[7]
 echo "resolve_15_down_ps = $&part"
-let loop_slack_ps = 1e12*vecmin(slack)
-echo "loop_slack_ps = $&loop_slack_ps"
-let part = 1e12*slack[0]
-echo "loop_slack_44_up_ps = $&part"
-let part = 1e12*slack[1]
-echo "loop_slack_44_down_ps = $&part"
-let part = 1e12*slack[2]
-echo "loop_slack_20_up_ps = $&part"
-let part = 1e12*slack[3]
-echo "loop_slack_20_down_ps = $&part"
-let part = 1e12*slack[4]
-echo "loop_slack_39_up_ps = $&part"
-let part = 1e12*slack[5]
-echo "loop_slack_39_down_ps = $&part"
-let part = 1e12*slack[6]
-echo "loop_slack_15_up_ps = $&part"
-let part = 1e12*slack[7]
-echo "loop_slack_15_down_ps = $&part"
+let part = 1e12*margin[0]
+echo "margin_44_up_ps = $&part"
+let part = 1e12*margin[1]
+echo "margin_44_down_ps = $&part"
+let part = 1e12*margin[2]
+echo "margin_20_up_ps = $&part"
+let part = 1e12*margin[3]
+echo "margin_20_down_ps = $&part"
+let part = 1e12*margin[4]
+echo "margin_39_up_ps = $&part"
+let part = 1e12*margin[5]
+echo "margin_39_down_ps = $&part"
+let part = 1e12*margin[6]
+echo "margin_15_up_ps = $&part"
+let part = 1e12*margin[7]
+echo "margin_15_down_ps = $&part"
+
+* each slot's earliest data edge caught and latest missed, where the search saw one
+let slot = 0
+foreach name even_rise_pass_ps even_fall_pass_ps odd_rise_pass_ps odd_fall_pass_ps
+  if passes[slot] > 0
+    let part = 1e12*passmin[slot]
+    echo "setup_$name = $&part"
+  end
+  let slot = slot + 1
+end
+let slot = 0
+foreach name even_rise_fail_ps even_fall_fail_ps odd_rise_fail_ps odd_fall_fail_ps
+  if fails[slot] > 0
+    let part = 1e12*failmax[slot]
+    echo "setup_$name = $&part"
+  end
+  let slot = slot + 1
+end
 let part = 1e12*vecmax(settle)
 echo "clock_to_mux_ps = $&part"
 let part = 1e12*vecmin(retime)

@@ -8,23 +8,11 @@ finch-readeq slicer quad threshold deck
 * transient
 * ------------------------------------------------------------------------------
 * Every halving runs this card with `run`, because a typed tran drops the
-* breakpoint floor. A 20 ps step moved the thresholds by up to 8 mV, and
-* reading the even slicers at 2.125 ns moved them at the slow corner.
+* breakpoint floor. A 20 ps step moved the thresholds by up to 8 mV and a
+* 12.5 ps step by up to 4.4 mV. The odd slicers are read at the end, the
+* even ones once their clock has fallen after their second decision.
 .options minbreak=1e-15 klu
-.tran 10p 2.8n
-
-* ------------------------------------------------------------------------------
-* loads
-* ------------------------------------------------------------------------------
-* The retiming and observation flops are their input gates and routes here.
-* The whole deser would cost several times the quad in every halving, and the
-* latch outputs do not reach the comparator's threshold.
-Cqe      q_e   0  15f
-Cqo      q_o   0  15f
-Cs0      s0    0  8f
-Cs1      s1    0  8f
-Cs2      s2    0  8f
-Cs3      s3    0  8f
+.tran 10p 2.66n
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -61,6 +49,16 @@ let jslicer = vector(17)*0
 let jref    = vector(17)*0 + vcm
 let id      = 0
 let step    = 0
+let tfirst  = 160e-12
+let ui      = 625e-12
+let tread   = tfirst + 3*ui + 400e-12
+let guess   = 0
+let spread  = 0
+let bottom  = 0
+let top     = 0
+let skipped = 0
+let attempt = 0
+let ce      = 0
 
 * ------------------------------------------------------------------------------
 * threshold jobs
@@ -124,26 +122,89 @@ while j < 17
   alter vrefo dc = $&ref
 
   * bracket about the nominal threshold, wider at large codes, 10 halvings
-  let width = 0.03 + 0.004*abs(jcode[j] - 32)
-  let lo = ref + (jcode[j] - 32)*0.008 - width
-  let hi = ref + (jcode[j] - 32)*0.008 + width
-  let k = 0
+  let width  = 0.03 + 0.004*abs(jcode[j] - 32)
+  let bottom = ref + (jcode[j] - 32)*0.008 - width
+  let top    = ref + (jcode[j] - 32)*0.008 + width
   let slicer = jslicer[j]
   set slicer = "$&slicer"
-  while k < 10
-    let mid = (lo + hi)/2
-    alter vlevel dc = $&mid
-    run
-    let dd = v(s$slicer)[length(v(s$slicer)) - 1]
-    destroy all
-    if dd > half
-      let hi = mid
-    else
-      let lo = mid
+
+  * guesses from the jobs before, with their spread over the corners
+  let spread = 0
+  if j > 0 and j < 9
+    let step = 0.008
+    let spread = 0.003
+    if j > 2
+      let step = (thr[j - 1] - thr[0])/(j - 1)
+      let spread = 0.002
     end
-    let k = k + 1
+    let guess = thr[j - 1] + step
   end
-  let thr[j] = (lo + hi)/2
+  if j eq 9
+    let guess  = vhi + 1.22*(thr[0] - vcm)
+    let spread = 0.006
+  end
+  if j eq 10
+    let guess  = thr[9] + 1.22*(thr[8] - thr[0])
+    let spread = 0.005
+  end
+  if j eq 11
+    let guess  = vlo + 0.84*(thr[0] - vcm)
+    let spread = 0.007
+  end
+  if j eq 12
+    let guess  = thr[11] + 0.84*(thr[8] - thr[0])
+    let spread = 0.007
+  end
+
+  * A halving whose midpoint lies outside the guess and its spread is taken
+  * without a run, so the search ends where a whole search would as long as
+  * the threshold lies inside the spread. One that ends within a final step
+  * of the spread's edge is searched again without the guess.
+  let attempt = 0
+  while attempt < 2
+    let lo = bottom
+    let hi = top
+    let k = 0
+    let skipped = 0
+    while k < 10
+      let mid = (lo + hi)/2
+      if spread > 0 and attempt eq 0 and guess - spread ge mid
+        let lo = mid
+        let skipped = skipped + 1
+      else
+        if spread > 0 and attempt eq 0 and guess + spread le mid
+          let hi = mid
+          let skipped = skipped + 1
+        else
+          alter vlevel dc = $&mid
+          delete all
+          if jslicer[j] < 2
+            stop when time > $&tread
+          end
+          run
+          let dd = v(s$slicer)[length(v(s$slicer)) - 1]
+          let ce = v(clk_e)[length(v(clk_e)) - 1]
+          destroy all
+          if jslicer[j] < 2 and ce > half
+            echo "error: even slicer of job $&j read before its clock fell"
+            let failed = 1
+          end
+          if dd > half
+            let hi = mid
+          else
+            let lo = mid
+          end
+        end
+      end
+      let k = k + 1
+    end
+    let thr[j] = (lo + hi)/2
+    let attempt = 2
+    if skipped > 0 and (thr[j] - guess + spread le hi - lo or guess + spread - thr[j] le hi - lo)
+      echo "job $&j ended at the edge of its guess, searched again"
+      let attempt = 1
+    end
+  end
   let thr_mv = 1000*thr[j]
   echo "threshold of job $&j: $&thr_mv mV"
   * transient points and CPU time so far

@@ -20,19 +20,27 @@ THRESHOLD_MARK = "* thresholds of codes 44, 20, 39 and 15 at 13 to 16, set by th
 THRESHOLD_FIGURES = ("lsb_mv", "lsb_hi_mv", "lsb_lo_mv", "dnl_max_lsb", "shift_44_mv",
                      "shift_20_mv", "shift_39_mv", "shift_15_mv", "offset_32_mv")
 CASES = [f"{code}_{edge}" for code in LOOP_CODES for edge in ("up", "down")]
+SETUP_SLOTS = ("even_rise", "even_fall", "odd_rise", "odd_fall")
 LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
-                "loop_slack_ps", *(f"loop_slack_{case}_ps" for case in CASES),
+                *(f"margin_{case}_ps" for case in CASES),
+                *(f"setup_{slot}_{bound}_ps" for slot in SETUP_SLOTS for bound in ("pass", "fail")),
                 "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
                 "power_uw", "quad_supply_uw", "dac_supply_uw")
 
-# The loop deck's deser keep every device on the nets it times (the quad's
-# outputs, both clocks, the late clocks and the retime flops). The word and
-# observation registers, the divide-by-8 and the rclk drivers load none of
-# those nets and cost about half the deck's CPU time, so they are cut from the cell.
+# widest gap between the latest data edge missed and the earliest caught
+SETUP_RESOLUTION_PS = 1.0
+
+# Both decks load the quad with deser_bench, the deser cell less the parts
+# that load none of the nets they time (the word and observation registers,
+# the divide-by-4 and -8 and the rclk drivers). Its word clock flop takes its
+# data from the port PROBE, so that the loop deck can time the setup of a
+# flop of the retime flops' kind on its own late clock.
 DESER = "deser"
-LOOP_DESER = "deser_loop"
-DESER_CUT = ("Xdiv8", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
-             "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwload", "Cwword")
+BENCH_DESER = "deser_bench"
+DESER_CUT = ("Xdiv4", "Xdiv8", "Xquartb", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
+             "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwquart", "Cwload", "Cwword")
+PROBE_FLOP = "Xwordck"
+PROBE = "probe"
 
 # park deck, each threshold after the park less the last one before it
 PARK_CODES = (14, 52)
@@ -41,8 +49,9 @@ PARK_SHIFTS = tuple(f"park_{code}_{decision}_mv" for code in PARK_CODES for deci
 PARK_FIGURES = (*(f"park_steady_{code}_mv" for code in PARK_CODES), *PARK_SHIFTS)
 
 
-def loop_deser(netlist):
-    """The deser subcircuit of a netlist without the DESER_CUT instances, as LOOP_DESER."""
+def bench_deser(netlist, cut=DESER_CUT):
+    """The deser subcircuit of a netlist as BENCH_DESER: the instances in cut
+    dropped and the data of PROBE_FLOP on a new port PROBE before the supplies."""
     lines = netlist.splitlines()
     starts = [index for index, line in enumerate(lines)
               if line.lower().split()[:2] == [".subckt", DESER]]
@@ -55,26 +64,31 @@ def loop_deser(netlist):
         raise spice.SimulationError(f"{DESER} has no .ends")
     body = lines[start:ends[0] + 1]
 
-    cut = {name.lower() for name in DESER_CUT}
+    dropped = {name.lower() for name in cut}
     kept, found, dropping = [], set(), False
     for line in body:
         if line.startswith("+"):
             if not dropping:
                 kept.append(line)
             continue
-        first = line.split()[0].lower() if line.split() else ""
-        dropping = first in cut
+        words = line.split()
+        first = words[0].lower() if words else ""
+        found.add(first)
+        dropping = first in dropped
         if dropping:
-            found.add(first)
-        else:
-            kept.append(line)
-    missing = [name for name in DESER_CUT if name.lower() not in found]
+            continue
+        if first == PROBE_FLOP.lower():
+            line = " ".join([words[0], PROBE, *words[2:]])
+        kept.append(line)
+    missing = [name for name in (*cut, PROBE_FLOP) if name.lower() not in found]
     if missing:
         raise spice.SimulationError(f"{DESER} has no " + ", ".join(missing))
 
     ports = kept[0].split()[2:]
-    kept[0] = " ".join([".subckt", LOOP_DESER, *ports])
-    kept[-1] = f".ends {LOOP_DESER}"
+    if ports[-2:] != ["vdd", "vss"]:
+        raise spice.SimulationError(f"{DESER} does not end its ports with vdd vss")
+    kept[0] = " ".join([".subckt", BENCH_DESER, *ports[:-2], PROBE, *ports[-2:]])
+    kept[-1] = f".ends {BENCH_DESER}"
     return "\n".join(kept) + "\n"
 
 
@@ -115,6 +129,46 @@ def park_shift(park):
     return max(abs(park[name]) for name in PARK_SHIFTS)
 
 
+def case_slot(case):
+    """The retime flop and data edge of a loop case: slicers 0 and 1 are even, up is rising."""
+    code, edge = case.split("_")
+    half = "even" if LOOP_CODES.index(int(code)) < 2 else "odd"
+    return f"{half}_{'rise' if edge == 'up' else 'fall'}"
+
+
+def retime_setup(loop):
+    """Each slot's setup, midway between the latest data edge missed and the earliest caught."""
+    setups = {}
+    for slot in SETUP_SLOTS:
+        names = [f"setup_{slot}_{bound}_ps" for bound in ("pass", "fail")]
+        missing = [name for name in names if name not in loop]
+        if missing:
+            raise spice.SimulationError("the loop deck printed no " + ", ".join(missing))
+        caught, missed = (loop[name] for name in names)
+        if not missed < caught:
+            raise spice.SimulationError(f"retime flop {slot} missed data {missed} ps ahead of its "
+                                        f"clock and caught it {caught} ps ahead")
+        if caught - missed > SETUP_RESOLUTION_PS:
+            raise spice.SimulationError(f"retime flop {slot} setup left between {missed} and {caught} ps")
+        setups[slot] = (caught + missed) / 2
+    return setups
+
+
+def loop_slack(loop):
+    """Slack of every loop case against the measured setup of its flop and edge, the
+    smallest slack and the largest setup."""
+    setups = retime_setup(loop)
+    slack = {}
+    for case in CASES:
+        name = f"margin_{case}_ps"
+        if name not in loop:
+            raise spice.SimulationError(f"the loop deck printed no {name}")
+        slack[f"loop_slack_{case}_ps"] = loop[name] - setups[case_slot(case)]
+    return {"loop_slack_ps": min(slack.values()), **slack,
+            "retime_setup_ps": max(setups.values()),
+            **{f"retime_setup_{slot}_ps": value for slot, value in setups.items()}}
+
+
 def report(threshold, loop, park=None):
     """The bench's figures, each from the deck that measures it; a missing one fails.
 
@@ -133,6 +187,7 @@ def report(threshold, loop, park=None):
             if twice:
                 raise spice.SimulationError(f"the {what} and {other_what} decks both printed " + ", ".join(twice))
         figures.update({name: source[name] for name in names})
+    figures.update(loop_slack(loop))
     if park is not None:
         figures["park_shift_mv"] = park_shift(park)
     return figures
@@ -163,10 +218,10 @@ def main(argv=None):
     try:
         corner = spice.corner()
         folder = corner["dir"]
-        threshold = run_deck(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold")
+        deser = bench_deser(Path(corner["netlist"]).read_text())
+        threshold = run_deck(deck(corner, "slicer_threshold.sp", cells=deser), folder, "slicer_threshold")
         lines = threshold_lines(threshold)
-        cut = loop_deser(Path(corner["netlist"]).read_text())
-        loop = run_deck(deck(corner, "slicer_loop.sp", lines, cut), folder, "slicer_loop")
+        loop = run_deck(deck(corner, "slicer_loop.sp", lines, deser), folder, "slicer_loop")
         # Decks run one at a time. A run started beside another keeps its slot
         # until it is read, so corners that each wait for a second slot stall.
         park = None

@@ -37,9 +37,21 @@ park_52_64_mv = -0.375
 """
 
 
+# setup bounds (caught, missed) of the four retime slots, all unequal
+SETUP_BOUNDS = {"even_rise": (100.4, 99.6), "even_fall": (120.3, 119.7),
+                "odd_rise": (110.2, 109.8), "odd_fall": (130.5, 129.5)}
+SETUPS = {"even_rise": 100.0, "even_fall": 120.0, "odd_rise": 110.0, "odd_fall": 130.0}
+
+
 def loop_figures(slack=250.0):
+    """A loop deck's figures whose smallest slack, in case 15_down, is slack."""
     figures = {name: 100.0 for name in slicer.LOOP_FIGURES}
-    figures["loop_slack_ps"] = slack
+    for slot, (caught, missed) in SETUP_BOUNDS.items():
+        figures[f"setup_{slot}_pass_ps"] = caught
+        figures[f"setup_{slot}_fail_ps"] = missed
+    for index, case in enumerate(slicer.CASES):
+        figures[f"margin_{case}_ps"] = 600.0 + 10 * index
+    figures["margin_15_down_ps"] = slack + SETUPS["odd_fall"]
     return figures
 
 
@@ -92,9 +104,12 @@ def test_loop_deck_gets_thresholds_after_its_mark():
     assert f".include {slicer.BENCH / slicer.SHARED}" in lines
 
 
-def test_threshold_deck_without_lines_has_no_deser():
-    text = slicer.deck(CORNER, "slicer_threshold.sp")
-    assert "Xdes" not in text and "Cqe" in text
+def test_both_decks_load_the_quad_with_the_bench_deser():
+    shared = (slicer.BENCH / slicer.SHARED).read_text()
+    assert shared.count(f"vdd_des 0 {slicer.BENCH_DESER}\n") == 2
+    for name in ("slicer_threshold.sp", "slicer_loop.sp"):
+        text = (slicer.BENCH / name).read_text()
+        assert "Xdes" not in text and "\nCq" not in text
 
 
 def test_deck_without_the_mark_fails():
@@ -103,7 +118,7 @@ def test_deck_without_the_mark_fails():
 
 
 # ------------------------------------------------------------------------------
-# deser of the loop deck
+# deser of the decks
 # ------------------------------------------------------------------------------
 
 DESER_NETLIST = """.subckt other a b
@@ -114,46 +129,146 @@ Xretime  d retimed late late_n vdd vss deser_flop
 """ + "".join(f"{name} n{index} vss deser_flop\n+ wno=0.64\n" for index, name in enumerate(slicer.DESER_CUT)) + """\
 Xshift1  retimed shift1 clk_n clk vdd vss deser_flop
 + wno=0.42
+Xwordck quarter word late_n late vdd vss deser_flop
 Cwclk    clk vss 3f
 .ends deser
 """
 
 
-def test_loop_deser_cuts_the_listed_parts_and_keeps_the_rest():
-    text = slicer.loop_deser(DESER_NETLIST)
+def test_bench_deser_cuts_the_listed_parts_and_keeps_the_rest():
+    text = slicer.bench_deser(DESER_NETLIST)
     lines = text.splitlines()
-    assert lines[0].split()[:3] == [".subckt", "deser_loop", "d"]
-    assert lines[-1] == ".ends deser_loop"
-    assert [line.split()[0] for line in lines[1:-1]] == ["Xretime", "Xshift1", "+", "Cwclk"]
+    assert lines[0].split()[:3] == [".subckt", "deser_bench", "d"]
+    assert lines[0].split()[-3:] == ["probe", "vdd", "vss"]
+    assert lines[-1] == ".ends deser_bench"
+    assert [line.split()[0] for line in lines[1:-1]] == ["Xretime", "Xshift1", "+", "Xwordck", "Cwclk"]
     assert "Xword0 a b" not in text and "wno=0.64" not in text
 
 
-def test_loop_deser_of_the_cell_keeps_its_retime_path():
-    text = slicer.loop_deser((slicer.spice.ROOT / "spice" / "deser.spice").read_text())
+def test_bench_deser_puts_the_word_clock_flop_on_the_probe():
+    text = slicer.bench_deser(DESER_NETLIST)
+    assert "Xwordck probe word late_n late vdd vss deser_flop" in text
+    assert "quarter" not in text
+
+
+def test_bench_deser_of_the_cell_keeps_its_retime_path():
+    text = slicer.bench_deser((slicer.spice.ROOT / "spice" / "deser.spice").read_text())
     names = [line.split()[0] for line in text.splitlines() if line.strip()[:1] in ("X", "C")]
-    for name in ("Xretime", "Xretime1", "Xretime0", "Xlate3", "Xlaten3", "Xshift1", "Xdiv2", "Xwordck"):
+    for name in ("Xretime", "Xretime1", "Xretime0", "Xlate3", "Xlaten3", "Xshift1", "Xshift3",
+                 "Xdiv2", "Xwordck"):
         assert name in names
     assert not set(names) & set(slicer.DESER_CUT)
-    assert len(names) == 43 - 13
+    assert len(names) == 43 - 16
+    assert [line for line in text.splitlines() if line.startswith("Xwordck")][0].split()[1] == "probe"
 
 
-def test_loop_deser_without_a_listed_part_fails():
+def test_bench_deser_without_a_listed_part_fails():
     with pytest.raises(SimulationError, match="has no Xobs0"):
-        slicer.loop_deser(DESER_NETLIST.replace("Xobs0 ", "Xobs9 "))
+        slicer.bench_deser(DESER_NETLIST.replace("Xobs0 ", "Xobs9 "))
+
+
+def test_bench_deser_without_the_word_clock_flop_fails():
+    with pytest.raises(SimulationError, match="has no Xwordck"):
+        slicer.bench_deser(DESER_NETLIST.replace("Xwordck ", "Xwordclk "))
+
+
+def test_bench_deser_with_supplies_not_last_fails():
+    netlist = DESER_NETLIST.replace("rclk100 vdd vss\n", "rclk100 vss vdd\n")
+    with pytest.raises(SimulationError, match="vdd vss"):
+        slicer.bench_deser(netlist)
 
 
 @pytest.mark.parametrize("netlist", ["", DESER_NETLIST + DESER_NETLIST, DESER_NETLIST.replace(".ends deser", "")])
-def test_loop_deser_without_one_closed_deser_fails(netlist):
+def test_bench_deser_without_one_closed_deser_fails(netlist):
     with pytest.raises(SimulationError):
-        slicer.loop_deser(netlist)
+        slicer.bench_deser(netlist)
 
 
-def test_loop_deck_carries_the_cut_deser():
-    cut = slicer.loop_deser(DESER_NETLIST)
+def test_loop_deck_carries_the_bench_deser():
+    cut = slicer.bench_deser(DESER_NETLIST)
     text = slicer.deck(CORNER, "slicer_loop.sp", ["let thr[13] = 1.3"], cut)
-    assert text.count(".subckt deser_loop") == 1
-    assert text.count("vdd_des 0 deser_loop") == 2
-    assert "vdd_des 0 deser\n" not in text
+    assert text.count(".subckt deser_bench") == 1
+    assert "deser_loop" not in text
+
+
+# ------------------------------------------------------------------------------
+# retime setup and loop slack
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, slot", [("44_up", "even_rise"), ("44_down", "even_fall"),
+                                        ("20_up", "even_rise"), ("39_down", "odd_fall"),
+                                        ("15_up", "odd_rise"), ("15_down", "odd_fall")])
+def test_case_slot(case, slot):
+    assert slicer.case_slot(case) == slot
+
+
+def test_retime_setup_is_midway_between_missed_and_caught():
+    setups = slicer.retime_setup(loop_figures())
+    assert setups == pytest.approx(SETUPS)
+
+
+@pytest.mark.parametrize("caught, missed", [(100.0, 100.4), (100.0, 100.0)])
+def test_retime_setup_caught_before_missed_fails(caught, missed):
+    loop = loop_figures()
+    loop["setup_even_rise_pass_ps"], loop["setup_even_rise_fail_ps"] = caught, missed
+    with pytest.raises(SimulationError, match="even_rise missed"):
+        slicer.retime_setup(loop)
+
+
+def test_retime_setup_left_wide_fails():
+    loop = loop_figures()
+    loop["setup_odd_fall_pass_ps"] = 129.5 + 2 * slicer.SETUP_RESOLUTION_PS
+    with pytest.raises(SimulationError, match="odd_fall setup left"):
+        slicer.retime_setup(loop)
+
+
+@pytest.mark.parametrize("bound", ["pass", "fail"])
+def test_retime_setup_without_a_bound_fails(bound):
+    loop = loop_figures()
+    del loop[f"setup_odd_rise_{bound}_ps"]
+    with pytest.raises(SimulationError, match=f"setup_odd_rise_{bound}_ps"):
+        slicer.retime_setup(loop)
+
+
+def test_garbled_setup_line_fails():
+    log = "".join(f"{name} = {value}\n" for name, value in loop_figures().items())
+    log = log.replace("setup_even_fall_fail_ps = ", "setup_even_fall_fail_ps: ")
+    with pytest.raises(SimulationError, match="setup_even_fall_fail_ps"):
+        slicer.retime_setup(printed_figures(log))
+
+
+def test_loop_slack_takes_each_case_against_its_own_slot():
+    figures = slicer.loop_slack(loop_figures(slack=210.0))
+    for index, case in enumerate(slicer.CASES[:-1]):
+        expected = 600.0 + 10 * index - SETUPS[slicer.case_slot(case)]
+        assert figures[f"loop_slack_{case}_ps"] == pytest.approx(expected)
+    assert figures["loop_slack_15_down_ps"] == pytest.approx(210.0)
+    assert figures["loop_slack_ps"] == pytest.approx(210.0)
+    assert figures["retime_setup_ps"] == pytest.approx(130.0)
+    assert figures["retime_setup_even_fall_ps"] == pytest.approx(120.0)
+
+
+def test_loop_slack_and_setup_worst_in_either_order():
+    loop = loop_figures(slack=400.0)
+    loop["margin_44_up_ps"] = 150.0
+    first = slicer.loop_slack(loop)
+    assert first["loop_slack_ps"] == pytest.approx(50.0)
+    assert first["retime_setup_ps"] == pytest.approx(130.0)
+    loop["margin_44_up_ps"], loop["margin_15_down_ps"] = 600.0, 150.0
+    for slot in ("even_rise", "odd_fall"):
+        loop[f"setup_{slot}_pass_ps"], loop[f"setup_{slot}_fail_ps"] = SETUP_BOUNDS[
+            "odd_fall" if slot == "even_rise" else "even_rise"]
+    second = slicer.loop_slack(loop)
+    assert second["loop_slack_ps"] == pytest.approx(50.0)
+    assert second["retime_setup_ps"] == pytest.approx(130.0)
+    assert second["retime_setup_even_rise_ps"] == pytest.approx(130.0)
+
+
+def test_loop_slack_without_a_margin_fails():
+    loop = loop_figures()
+    del loop["margin_39_up_ps"]
+    with pytest.raises(SimulationError, match="margin_39_up_ps"):
+        slicer.loop_slack(loop)
 
 
 # ------------------------------------------------------------------------------
@@ -163,14 +278,15 @@ def test_loop_deck_carries_the_cut_deser():
 def test_report_keeps_each_figure_from_its_deck():
     figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures(-12.5), printed_figures(PARK_LOG))
     assert figures["lsb_mv"] == pytest.approx(8.33691)
-    assert figures["loop_slack_ps"] == -12.5
+    assert figures["loop_slack_ps"] == pytest.approx(-12.5)
+    assert figures["retime_setup_ps"] == pytest.approx(130.0)
     assert not any(name.startswith("threshold_") for name in figures)
 
 
-def test_report_without_loop_slack_fails():
+def test_report_without_a_setup_bound_fails():
     loop = loop_figures()
-    del loop["loop_slack_ps"]
-    with pytest.raises(SimulationError, match="loop_slack_ps"):
+    del loop["setup_even_fall_pass_ps"]
+    with pytest.raises(SimulationError, match="setup_even_fall_pass_ps"):
         slicer.report(printed_figures(THRESHOLD_LOG), loop, printed_figures(PARK_LOG))
 
 
@@ -209,7 +325,7 @@ def test_report_without_the_park_deck_has_no_park_figures():
     figures = slicer.report(printed_figures(THRESHOLD_LOG), loop_figures())
     assert "park_shift_mv" not in figures
     assert not any(name.startswith("park_") for name in figures)
-    assert figures["loop_slack_ps"] == pytest.approx(loop_figures()["loop_slack_ps"])
+    assert figures["loop_slack_ps"] == pytest.approx(250.0)
 
 
 def test_missing_park_decision_fails():
@@ -251,7 +367,7 @@ def test_printout_ends_with_the_cpu_time():
     assert lines[-1] == "bench_cpu_min = 7.25"
     printed = printed_figures("\n".join(lines))
     assert printed["bench_cpu_min"] == pytest.approx(7.25)
-    assert printed["loop_slack_ps"] == -12.5
+    assert printed["loop_slack_ps"] == pytest.approx(-12.5)
     assert printed["lsb_mv"] == pytest.approx(8.33691)
 
 
@@ -280,7 +396,7 @@ def test_bench_prints_its_cpu_time_last(monkeypatch, tmp_path, capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines[-1].startswith("bench_cpu_min = ")
     assert float(lines[-1].split(" = ")[1]) >= 0
-    assert printed_figures("\n".join(lines))["loop_slack_ps"] == -12.5
+    assert printed_figures("\n".join(lines))["loop_slack_ps"] == pytest.approx(-12.5)
 
 
 def test_bench_with_a_missing_figure_prints_no_cpu_time(monkeypatch, tmp_path, capsys):
