@@ -35,9 +35,10 @@ Xtreep2  strobe_d strobe_b  vdd_tree vdd_tree sky130_fd_pr__pfet_01v8 w=7   l=0.
 Xtreen2  strobe_d strobe_b  0        0        sky130_fd_pr__nfet_01v8 w=2   l=0.15 nf=1 ad={2*0.29}   as={2*0.29}   pd={2*(2+0.29)}   ps={2*(2+0.29)}    $ delay line xout2
 Xclk     strobe_d clk_e clk_o vdd_tree 0 clk_gen
 
-* Every latch starts low. An operating point with the even slicers in reset
-* and the odd ones evaluating leaves each latch in either state or at
-* mid-rail, and that moved thresholds by up to 1.2 mV between searches.
+* Every SR latch starts low, the odd StrongARMs holding theirs there. An
+* operating point with the even slicers in reset and the odd ones evaluating
+* leaves each latch in either state or at mid-rail, which moved a threshold
+* at typical by up to 1.2 mV from one search to the next.
 .ic v(s0)=0 v(s1)=0 v(s2)=0 v(s3)=0 v(xquad.outp2)={vdd} v(xquad.outn2)=0 v(xquad.outp3)={vdd} v(xquad.outn3)=0
 
 * lane wire loads

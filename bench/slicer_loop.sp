@@ -1,6 +1,6 @@
 finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
-* slicer_loop.sp   Resolve time and DFE loop of the quad
+* slicer_loop.sp   Resolve time, DFE loop and retime setup of the quad
 * ------------------------------------------------------------------------------
 .include slicer.spice
 
@@ -71,6 +71,7 @@ let drive_o  = vector(10)*0
 let drive_e  = vector(10)*0
 let tstart   = 0
 let tend     = 0
+let part     = 0
 let te       = 0
 let tdm      = 0
 let qv       = 0
@@ -395,6 +396,12 @@ let edge      = window + 200e-12
 
 destroy all
 let ramp = transition/0.8
+let slot = 0
+while slot < 4
+  let part = 1e12*transition[slot]
+  echo "mux output 10 to 90 % time of slot $&slot: $&part ps"
+  let slot = slot + 1
+end
 alter @vpattern[pwl] = [ 0 0 1n 0 ]
 alter vlevel dc = $&vcm
 let run_id = 0
@@ -476,6 +483,7 @@ while run_id < runs and resolved < 4
   end
   let run_id = run_id + 1
 end
+echo "setup runs: $&run_id"
 
 * transient points of the loop and setup runs
 rusage trantime tranpoints
