@@ -55,7 +55,7 @@ let t90     = 0
 * 3 odd falling
 let transition = vector(4)*0
 let ramp     = vector(4)*0
-let runs     = 12
+let runs     = 14
 let resolved = 0
 let tsetup   = tfirst + 5*ui + 400e-12
 let lo       = vector(4)*0
