@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 .param vcm      = {0.707*vdd}
 .param ui       = 625p
-.param tfirst   = 160p
+.param tfirst   = 300p
 
 * ------------------------------------------------------------------------------
 * supplies

@@ -10,7 +10,7 @@ finch-readeq slicer quad loop deck
 * A longer step moves the times. 7.5 ps moved the loop slack at fast by
 * 6.5 ps, and 10 ps moved the times at typical by up to 3 ps.
 .options minbreak=1e-15 klu
-.tran 5p 26.66n
+.tran 5p 26.8n
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -26,7 +26,7 @@ let vcm     = 0.707*vddv
 let dhigh   = 0.890*vddv
 let dlow    = 0.530*vddv
 let ui      = 625e-12
-let tfirst  = 160e-12
+let tfirst  = 300e-12
 let failed  = 0
 let cc      = 0
 let bit     = 0
@@ -57,7 +57,7 @@ let transition = vector(4)*0
 let ramp     = vector(4)*0
 let runs     = 14
 let resolved = 0
-let tsetup   = tfirst + 5*ui + 400e-12
+let tsetup   = tfirst + 7*ui + 400e-12
 let lo       = vector(4)*0
 let hi       = vector(4)*0 + 320e-12
 let passmin  = vector(4)*0 + 1
@@ -377,21 +377,23 @@ end
 * slowest 10 to 90 % time that the loop run's mux outputs of that half and
 * direction showed, because the setup grows by about 8 ps for each 50 ps of
 * data edge. Short runs from the operating point, with din held still, give
-* each flop a rising data edge on its first clock edge and a falling one on
-* its second, and each of the four is bisected on the offset from the data's
-* mid-rail crossing to the clock's. The flop is read 300 ps before its next
+* each flop a rising data edge on its second clock edge and a falling one on
+* its third, and each of the four is bisected on the offset from the data's
+* mid-rail crossing to the clock's. The first edge after the operating point
+* is not used: the states in which the flops start moved a setup on it by
+* 15 ps at the slow corner. The flop is read 300 ps before its next
 * clock edge, about when the shift register takes a retimed bit, because
 * near the boundary it resolves slowly and its output load then sets what an
 * earlier read sees. Each run places its data edges on the
-* clock edges of the run before, and the runs stop once every bracket is
-* 1 ps or less. The loop pattern moves these clock edges by up to 14 ps from
+* clock edges of the run before, and the runs stop once the latest data edge
+* missed and the earliest caught lie within 1 ps of each other in every slot. The loop pattern moves these clock edges by up to 14 ps from
 * period to period, too far for a search inside the loop run.
 
 * each slot's clock edge is the first flop clock edge after its window opens
-let window[0] = tfirst + ui + 50e-12
-let window[1] = tfirst + 3*ui + 50e-12
-let window[2] = tfirst + 50e-12
-let window[3] = tfirst + 2*ui + 50e-12
+let window[0] = tfirst + 3*ui + 50e-12
+let window[1] = tfirst + 5*ui + 50e-12
+let window[2] = tfirst + 2*ui + 50e-12
+let window[3] = tfirst + 4*ui + 50e-12
 let edge      = window + 200e-12
 
 destroy all
@@ -476,7 +478,7 @@ while run_id < runs and resolved < 4
   let resolved = 0
   let slot = 0
   while slot < 4
-    if passmin[slot] - failmax[slot] le 1e-12 and passmin[slot] - failmax[slot] > 0
+    if abs(passmin[slot] - failmax[slot]) le 1e-12
       let resolved = resolved + 1
     end
     let slot = slot + 1

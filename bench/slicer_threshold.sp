@@ -12,7 +12,7 @@ finch-readeq slicer quad threshold deck
 * 12.5 ps step by up to 4.4 mV. The odd slicers are read at the end, the
 * even ones once their clock has fallen after their second decision.
 .options minbreak=1e-15 klu
-.tran 10p 2.66n
+.tran 10p 2.8n
 
 * ------------------------------------------------------------------------------
 * measurements
@@ -49,7 +49,7 @@ let jslicer = vector(17)*0
 let jref    = vector(17)*0 + vcm
 let id      = 0
 let step    = 0
-let tfirst  = 160e-12
+let tfirst  = 300e-12
 let ui      = 625e-12
 let tread   = tfirst + 3*ui + 400e-12
 let guess   = 0

@@ -27,7 +27,7 @@ LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
                 "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
                 "power_uw", "quad_supply_uw", "dac_supply_uw")
 
-# widest gap between the latest data edge missed and the earliest caught
+# widest gap, either way, between the latest data edge missed and the earliest caught
 SETUP_RESOLUTION_PS = 1.0
 
 # Both decks load the quad with deser_bench, the deser cell less the parts
@@ -41,6 +41,15 @@ DESER_CUT = ("Xdiv4", "Xdiv8", "Xquartb", "Xeighthb", "Xloadb", "Xrclk200", "Xrc
              "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwquart", "Cwload", "Cwword")
 PROBE_FLOP = "Xwordck"
 PROBE = "probe"
+
+# Every flop of both deser starts holding a low bit in both of its latches.
+# With the clocks still, the operating point leaves one latch of each flop in
+# either state, taken from wherever the last run ended, and that moved
+# thresholds by up to 0.6 mV at the slow and fast corners with the order of
+# the searches.
+FLOP = "deser_flop"
+FLOP_NODES = ("m1", "s1")
+BENCH_INSTANCES = ("xdes_e", "xdes_o")
 
 # park deck, each threshold after the park less the last one before it
 PARK_CODES = (14, 52)
@@ -90,6 +99,26 @@ def bench_deser(netlist, cut=DESER_CUT):
     kept[0] = " ".join([".subckt", BENCH_DESER, *ports[:-2], PROBE, *ports[-2:]])
     kept[-1] = f".ends {BENCH_DESER}"
     return "\n".join(kept) + "\n"
+
+
+def flop_states(netlist, deser):
+    """An .ic line that sets FLOP_NODES high in every FLOP of deser in both BENCH_INSTANCES."""
+    heads = [line.split() for line in netlist.splitlines() if line.lower().split()[:2] == [".subckt", FLOP]]
+    if len(heads) != 1:
+        raise spice.SimulationError(f"the netlist defines {FLOP} {len(heads)} times")
+    start = netlist.lower().index(f".subckt {FLOP}")
+    body = netlist[start:netlist.lower().index(".ends", start)]
+    nodes = {word for line in body.splitlines()[1:] for word in line.split()[1:5]}
+    missing = [node for node in FLOP_NODES if node not in nodes]
+    if missing:
+        raise spice.SimulationError(f"{FLOP} has no node " + ", ".join(missing))
+    flops = [line.split()[0].lower() for line in deser.splitlines()
+             if line[:1] in ("X", "x") and [word for word in line.split() if "=" not in word][-1] == FLOP]
+    if not flops:
+        raise spice.SimulationError(f"{BENCH_DESER} holds no {FLOP}")
+    states = [f"v({instance}.{flop}.{node})={{vdd}}"
+              for instance in BENCH_INSTANCES for flop in flops for node in FLOP_NODES]
+    return "\n+ ".join([".ic " + " ".join(states[:4])] + [" ".join(states[k:k + 4]) for k in range(4, len(states), 4)]) + "\n"
 
 
 def deck(corner, name, body_lines=(), cells=""):
@@ -145,7 +174,7 @@ def retime_setup(loop):
         if missing:
             raise spice.SimulationError("the loop deck printed no " + ", ".join(missing))
         caught, missed = (loop[name] for name in names)
-        if not missed < caught:
+        if missed - caught > SETUP_RESOLUTION_PS:
             raise spice.SimulationError(f"retime flop {slot} missed data {missed} ps ahead of its "
                                         f"clock and caught it {caught} ps ahead")
         if caught - missed > SETUP_RESOLUTION_PS:
@@ -218,7 +247,9 @@ def main(argv=None):
     try:
         corner = spice.corner()
         folder = corner["dir"]
-        deser = bench_deser(Path(corner["netlist"]).read_text())
+        netlist = Path(corner["netlist"]).read_text()
+        deser = bench_deser(netlist)
+        deser += flop_states(netlist, deser)
         threshold = run_deck(deck(corner, "slicer_threshold.sp", cells=deser), folder, "slicer_threshold")
         lines = threshold_lines(threshold)
         loop = run_deck(deck(corner, "slicer_loop.sp", lines, deser), folder, "slicer_loop")

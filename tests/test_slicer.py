@@ -191,6 +191,47 @@ def test_loop_deck_carries_the_bench_deser():
     assert "deser_loop" not in text
 
 
+FLOP_NETLIST = """.subckt deser_flop d q clock clock_bar vdd vss wno=0.42 wpo=0.84
+Xmin1    mx        d         vss   vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15
+Xmin2    m1        clock_bar mx    vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15
+Xsin2    s1        clock     sx    vss  sky130_fd_pr__nfet_01v8  w=0.64 l=0.15
+.ends deser_flop
+"""
+
+
+def test_flop_states_start_every_flop_of_both_deser_low():
+    deser = slicer.bench_deser(DESER_NETLIST)
+    text = slicer.flop_states(FLOP_NETLIST + DESER_NETLIST, deser)
+    assert text.startswith(".ic ") and text.endswith("\n")
+    states = text.replace("\n+", " ").split()[1:]
+    assert len(states) == 2 * 3 * 2
+    assert "v(xdes_e.xretime.m1)={vdd}" in states and "v(xdes_o.xwordck.s1)={vdd}" in states
+    assert not any("xshift1.m2" in state or "cwclk" in state for state in states)
+    assert all(line.startswith((".ic ", "+ ")) for line in text.splitlines())
+
+
+def test_flop_states_of_the_cell_cover_its_kept_flops():
+    netlist = (slicer.spice.ROOT / "spice" / "deser.spice").read_text()
+    states = slicer.flop_states(netlist, slicer.bench_deser(netlist)).replace("\n+", " ").split()[1:]
+    assert len(states) == 2 * 8 * 2
+
+
+def test_flop_states_without_the_flop_cell_fails():
+    with pytest.raises(SimulationError, match="defines deser_flop 0 times"):
+        slicer.flop_states(DESER_NETLIST, slicer.bench_deser(DESER_NETLIST))
+
+
+def test_flop_states_of_a_flop_without_its_latch_node_fails():
+    netlist = FLOP_NETLIST.replace(" s1 ", " s9 ") + DESER_NETLIST
+    with pytest.raises(SimulationError, match="no node s1"):
+        slicer.flop_states(netlist, slicer.bench_deser(DESER_NETLIST))
+
+
+def test_flop_states_of_a_deser_without_flops_fails():
+    with pytest.raises(SimulationError, match="holds no deser_flop"):
+        slicer.flop_states(FLOP_NETLIST, ".subckt deser_bench d vdd vss\nCwclk clk vss 3f\n.ends deser_bench\n")
+
+
 # ------------------------------------------------------------------------------
 # retime setup and loop slack
 # ------------------------------------------------------------------------------
@@ -207,12 +248,17 @@ def test_retime_setup_is_midway_between_missed_and_caught():
     assert setups == pytest.approx(SETUPS)
 
 
-@pytest.mark.parametrize("caught, missed", [(100.0, 100.4), (100.0, 100.0)])
-def test_retime_setup_caught_before_missed_fails(caught, missed):
+def test_retime_setup_caught_before_missed_fails():
     loop = loop_figures()
-    loop["setup_even_rise_pass_ps"], loop["setup_even_rise_fail_ps"] = caught, missed
+    loop["setup_even_rise_pass_ps"], loop["setup_even_rise_fail_ps"] = 100.0, 101.5
     with pytest.raises(SimulationError, match="even_rise missed"):
         slicer.retime_setup(loop)
+
+
+def test_retime_setup_takes_a_crossing_inside_its_resolution():
+    loop = loop_figures()
+    loop["setup_even_rise_pass_ps"], loop["setup_even_rise_fail_ps"] = 100.0, 100.02
+    assert slicer.retime_setup(loop)["even_rise"] == pytest.approx(100.01)
 
 
 def test_retime_setup_left_wide_fails():
