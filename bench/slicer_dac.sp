@@ -12,17 +12,6 @@ finch-readeq slicer quad DAC deck
 .tran 10p 356n
 
 * ------------------------------------------------------------------------------
-* loads
-* ------------------------------------------------------------------------------
-* as in the threshold deck
-Cqe      q_e   0  15f
-Cqo      q_o   0  15f
-Cs0      s0    0  8f
-Cs1      s1    0  8f
-Cs2      s2    0  8f
-Cs3      s3    0  8f
-
-* ------------------------------------------------------------------------------
 * measurements
 * ------------------------------------------------------------------------------
 .control
@@ -208,22 +197,20 @@ alter @vpattern[pwl] = pwl
 * ------------------------------------------------------------------------------
 * clocks
 * ------------------------------------------------------------------------------
-* A parked read holds clk_e low and clk_o high, so the even slicers sit in
-* reset and the odd ones in evaluation. The clocks stop and restart in phase.
-let run_e  = vector(7)
-let run_e[0] = 0
-let run_e[1] = vddv
-let run_e[2] = tfirst
-let run_e[3] = 50e-12
-let run_e[4] = 50e-12
-let run_e[5] = ui - 50e-12
-let run_e[6] = 2*ui
-let run_o  = run_e
-let run_o[2] = tfirst + ui
-let hold_e = run_e
-let hold_e[1] = 0
-let hold_o = run_o
-let hold_o[0] = vddv
+* A parked read holds the strobe low, so clk_gen holds clk_e low and clk_o
+* high, the even slicers sit in reset and the odd ones in evaluation. The
+* strobe stops and restarts in phase.
+let run_s  = vector(7)
+let run_s[0] = 0
+let run_s[1] = vddv
+* the shared circuit starts its strobe tlead (150 ps) ahead of tfirst
+let run_s[2] = tfirst - 150e-12
+let run_s[3] = 50e-12
+let run_s[4] = 50e-12
+let run_s[5] = ui - 50e-12
+let run_s[6] = 2*ui
+let hold_s = run_s
+let hold_s[1] = 0
 
 * ------------------------------------------------------------------------------
 * park
@@ -233,17 +220,14 @@ save @m.xdac1.xfeedn.msky130_fd_pr__nfet_01v8[id] @m.xdac1.xfeedp.msky130_fd_pr_
 save @m.xdac2.xfeedn.msky130_fd_pr__nfet_01v8[id] @m.xdac2.xfeedp.msky130_fd_pr__nfet_01v8[id]
 save @m.xdac3.xfeedn.msky130_fd_pr__nfet_01v8[id] @m.xdac3.xfeedp.msky130_fd_pr__nfet_01v8[id]
 save v(clk_e) v(clk_o) v(din) v(din_src) v(s0) v(inj_p0) v(inj_n0) v(xdac0.vg)
-alter @vclke[pulse] = run_e
-alter @vclko[pulse] = run_o
+alter @vstrobe[pulse] = run_s
 stop when time > $&tpark
 run
-alter @vclke[pulse] = hold_e
-alter @vclko[pulse] = hold_o
+alter @vstrobe[pulse] = hold_s
 delete all
 stop when time > $&tback
 resume
-alter @vclke[pulse] = run_e
-alter @vclko[pulse] = run_o
+alter @vstrobe[pulse] = run_s
 delete all
 
 * ------------------------------------------------------------------------------

@@ -1,12 +1,12 @@
 # ------------------------------------------------------------------------------
-# slicer.py                Slicer quad bench, thresholds, DFE loop, DAC
+# slicer.py                Slicer quad and DAC benches
 # ------------------------------------------------------------------------------
 
 import argparse
 import sys
 from pathlib import Path
 
-from readeq import spice
+from readeq import quad, spice
 
 BENCH = spice.ROOT / "bench"
 SHARED = "slicer.spice"
@@ -20,19 +20,36 @@ THRESHOLD_MARK = "* thresholds of codes 44, 20, 39 and 15 at 13 to 16, set by th
 THRESHOLD_FIGURES = ("lsb_mv", "lsb_hi_mv", "lsb_lo_mv", "dnl_max_lsb", "shift_44_mv",
                      "shift_20_mv", "shift_39_mv", "shift_15_mv", "offset_32_mv")
 CASES = [f"{code}_{edge}" for code in LOOP_CODES for edge in ("up", "down")]
+SETUP_SLOTS = ("even_rise", "even_fall", "odd_rise", "odd_fall")
 LOOP_FIGURES = ("resolve_ps", *(f"resolve_{case}_ps" for case in CASES),
-                "loop_slack_ps", *(f"loop_slack_{case}_ps" for case in CASES),
+                *(f"margin_{case}_ps" for case in CASES),
+                *(f"setup_{slot}_{bound}_ps" for slot in SETUP_SLOTS for bound in ("pass", "fail")),
                 "clock_to_mux_ps", "clock_to_retime_ps", "mux_ps", "mux_data_ps", "mux_select_ps",
                 "power_uw", "quad_supply_uw", "dac_supply_uw")
 
-# The loop deck's deser keep every device on the nets it times (the quad's
-# outputs, both clocks, the late clocks and the retime flops). The word and
-# observation registers, the divide-by-8 and the rclk drivers load none of
-# those nets and cost about half the deck's CPU time, so they are cut from the cell.
+# widest gap, either way, between the latest data edge missed and the earliest caught
+SETUP_RESOLUTION_PS = 1.0
+
+# Both decks load the quad with deser_bench, the deser cell less the parts
+# that load none of the nets they time (the word and observation registers,
+# the divide-by-4 and -8 and the rclk drivers). Its word clock flop takes its
+# data from the port PROBE, so that the loop deck can time the setup of a
+# flop of the retime flops' kind on its own late clock.
 DESER = "deser"
-LOOP_DESER = "deser_loop"
-DESER_CUT = ("Xdiv8", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
-             "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwload", "Cwword")
+BENCH_DESER = "deser_bench"
+DESER_CUT = ("Xdiv4", "Xdiv8", "Xquartb", "Xeighthb", "Xloadb", "Xrclk200", "Xrclk100",
+             "Xword3", "Xword2", "Xword1", "Xword0", "Xobs1", "Xobs0", "Cwquart", "Cwload", "Cwword")
+PROBE_FLOP = "Xwordck"
+PROBE = "probe"
+
+# Every flop of both deser starts holding a low bit in both of its latches.
+# With the clocks still, the operating point leaves one latch of each flop in
+# either state, taken from wherever the last run ended, and that moved
+# thresholds by up to 0.6 mV at the slow and fast corners with the order of
+# the searches.
+FLOP = "deser_flop"
+FLOP_NODES = ("m1", "s1")
+BENCH_INSTANCES = ("xdes_e", "xdes_o")
 
 # DAC deck, its charges turned into threshold with the threshold deck's step
 PARK_HALVES = {14: ("even",), 32: ("odd",), 52: ("even", "odd")}
@@ -51,8 +68,9 @@ STEP_CHARGES = tuple(f"step_{way}_{decision}_fc" for way in ("up", "down") for d
 DAC_PRINTED = (DAC_CHARGE, *DAC_PASSED, *PARK_CHARGES, *STEP_CHARGES)
 
 
-def loop_deser(netlist):
-    """The deser subcircuit of a netlist without the DESER_CUT instances, as LOOP_DESER."""
+def bench_deser(netlist, cut=DESER_CUT):
+    """The deser subcircuit of a netlist as BENCH_DESER: the instances in cut
+    dropped and the data of PROBE_FLOP on a new port PROBE before the supplies."""
     lines = netlist.splitlines()
     starts = [index for index, line in enumerate(lines)
               if line.lower().split()[:2] == [".subckt", DESER]]
@@ -65,27 +83,52 @@ def loop_deser(netlist):
         raise spice.SimulationError(f"{DESER} has no .ends")
     body = lines[start:ends[0] + 1]
 
-    cut = {name.lower() for name in DESER_CUT}
+    dropped = {name.lower() for name in cut}
     kept, found, dropping = [], set(), False
     for line in body:
         if line.startswith("+"):
             if not dropping:
                 kept.append(line)
             continue
-        first = line.split()[0].lower() if line.split() else ""
-        dropping = first in cut
+        words = line.split()
+        first = words[0].lower() if words else ""
+        found.add(first)
+        dropping = first in dropped
         if dropping:
-            found.add(first)
-        else:
-            kept.append(line)
-    missing = [name for name in DESER_CUT if name.lower() not in found]
+            continue
+        if first == PROBE_FLOP.lower():
+            line = " ".join([words[0], PROBE, *words[2:]])
+        kept.append(line)
+    missing = [name for name in (*cut, PROBE_FLOP) if name.lower() not in found]
     if missing:
         raise spice.SimulationError(f"{DESER} has no " + ", ".join(missing))
 
     ports = kept[0].split()[2:]
-    kept[0] = " ".join([".subckt", LOOP_DESER, *ports])
-    kept[-1] = f".ends {LOOP_DESER}"
+    if ports[-2:] != ["vdd", "vss"]:
+        raise spice.SimulationError(f"{DESER} does not end its ports with vdd vss")
+    kept[0] = " ".join([".subckt", BENCH_DESER, *ports[:-2], PROBE, *ports[-2:]])
+    kept[-1] = f".ends {BENCH_DESER}"
     return "\n".join(kept) + "\n"
+
+
+def flop_states(netlist, deser):
+    """An .ic line that sets FLOP_NODES high in every FLOP of deser in both BENCH_INSTANCES."""
+    heads = [line.split() for line in netlist.splitlines() if line.lower().split()[:2] == [".subckt", FLOP]]
+    if len(heads) != 1:
+        raise spice.SimulationError(f"the netlist defines {FLOP} {len(heads)} times")
+    start = netlist.lower().index(f".subckt {FLOP}")
+    body = netlist[start:netlist.lower().index(".ends", start)]
+    nodes = {word for line in body.splitlines()[1:] for word in line.split()[1:5]}
+    missing = [node for node in FLOP_NODES if node not in nodes]
+    if missing:
+        raise spice.SimulationError(f"{FLOP} has no node " + ", ".join(missing))
+    flops = [line.split()[0].lower() for line in deser.splitlines()
+             if line[:1] in ("X", "x") and [word for word in line.split() if "=" not in word][-1] == FLOP]
+    if not flops:
+        raise spice.SimulationError(f"{BENCH_DESER} holds no {FLOP}")
+    states = [f"v({instance}.{flop}.{node})={{vdd}}"
+              for instance in BENCH_INSTANCES for flop in flops for node in FLOP_NODES]
+    return "\n+ ".join([".ic " + " ".join(states[:4])] + [" ".join(states[k:k + 4]) for k in range(4, len(states), 4)]) + "\n"
 
 
 def deck(corner, name, body_lines=(), cells=""):
@@ -125,19 +168,37 @@ def worst(values):
     return max(values, key=abs)
 
 
-def dac_figures(dac, lsb_mv):
-    """The DAC deck's figures, its charges in mV of threshold at lsb_mv a code."""
+def full_scale_step(dac):
+    """mV a code from the DAC deck's own thresholds at codes 0 and 63.
+
+    The charges are those of codes 14 to 52, and the table steepens towards
+    the DAC's ends, so the full-scale step overstates their moves a little.
+    """
+    names = ("dac_threshold_0_mv", "dac_threshold_63_mv")
+    missing = [name for name in names if name not in dac]
+    if missing:
+        raise spice.SimulationError("the DAC deck printed no " + ", ".join(missing))
+    step = (dac[names[1]] - dac[names[0]]) / 63
+    if not step > 0:
+        raise spice.SimulationError(f"the DAC deck's threshold falls from code 0 to 63 ({step:.3g} mV a code)")
+    return step
+
+
+def dac_figures(dac):
+    """The DAC deck's figures, its charges in mV of threshold at its own full-scale step."""
     missing = [name for name in DAC_PRINTED if name not in dac]
     if missing:
         raise spice.SimulationError("the DAC deck printed no " + ", ".join(missing))
     per_code = dac[DAC_CHARGE]
-    if not per_code > 0 or not lsb_mv > 0:
-        raise spice.SimulationError(f"no step to convert charge ({per_code} fC, {lsb_mv} mV a code)")
+    if not per_code > 0:
+        raise spice.SimulationError(f"no charge a code to convert ({per_code} fC)")
+    step = full_scale_step(dac)
 
     def mv(name):
-        return dac[name] / per_code * lsb_mv
+        return dac[name] / per_code * step
 
     figures = {name: dac[name] for name in DAC_PASSED}
+    figures["dac_step_mv"] = step
     for code, halves in PARK_HALVES.items():
         for decision in PARK_DECISIONS:
             figures[f"park_{code}_{decision}_mv"] = worst(mv(f"park_{half}_{code}_{decision}_fc") for half in halves)
@@ -151,10 +212,50 @@ def dac_figures(dac, lsb_mv):
     return figures
 
 
-def report(threshold, loop, dac):
-    """The bench's figures, each from the deck that measures it; a missing one fails."""
+def case_slot(case):
+    """The retime flop and data edge of a loop case: slicers 0 and 1 are even, up is rising."""
+    code, edge = case.split("_")
+    half = "even" if LOOP_CODES.index(int(code)) < 2 else "odd"
+    return f"{half}_{'rise' if edge == 'up' else 'fall'}"
+
+
+def retime_setup(loop):
+    """Each slot's setup, midway between the latest data edge missed and the earliest caught."""
+    setups = {}
+    for slot in SETUP_SLOTS:
+        names = [f"setup_{slot}_{bound}_ps" for bound in ("pass", "fail")]
+        missing = [name for name in names if name not in loop]
+        if missing:
+            raise spice.SimulationError("the loop deck printed no " + ", ".join(missing))
+        caught, missed = (loop[name] for name in names)
+        if missed - caught > SETUP_RESOLUTION_PS:
+            raise spice.SimulationError(f"retime flop {slot} missed data {missed} ps ahead of its "
+                                        f"clock and caught it {caught} ps ahead")
+        if caught - missed > SETUP_RESOLUTION_PS:
+            raise spice.SimulationError(f"retime flop {slot} setup left between {missed} and {caught} ps")
+        setups[slot] = (caught + missed) / 2
+    return setups
+
+
+def loop_slack(loop):
+    """Slack of every loop case against the measured setup of its flop and edge, the
+    smallest slack and the largest setup."""
+    setups = retime_setup(loop)
+    slack = {}
+    for case in CASES:
+        name = f"margin_{case}_ps"
+        if name not in loop:
+            raise spice.SimulationError(f"the loop deck printed no {name}")
+        slack[f"loop_slack_{case}_ps"] = loop[name] - setups[case_slot(case)]
+    return {"loop_slack_ps": min(slack.values()), **slack,
+            "retime_setup_ps": max(setups.values()),
+            **{f"retime_setup_{slot}_ps": value for slot, value in setups.items()}}
+
+
+def report(threshold, loop):
+    """The slicer bench's figures, each from the deck that measures it; a missing one fails."""
     figures = {}
-    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"), (DAC_PRINTED, dac, "DAC"))
+    decks = ((THRESHOLD_FIGURES, threshold, "threshold"), (LOOP_FIGURES, loop, "loop"))
     for names, source, what in decks:
         missing = [name for name in names if name not in source]
         if missing:
@@ -163,9 +264,8 @@ def report(threshold, loop, dac):
             twice = [name for name in names if other is not source and name in other]
             if twice:
                 raise spice.SimulationError(f"the {what} and {other_what} decks both printed " + ", ".join(twice))
-    figures.update({name: threshold[name] for name in THRESHOLD_FIGURES})
-    figures.update({name: loop[name] for name in LOOP_FIGURES})
-    figures.update(dac_figures(dac, threshold["lsb_mv"]))
+        figures.update({name: source[name] for name in names})
+    figures.update(loop_slack(loop))
     return figures
 
 
@@ -185,19 +285,44 @@ def run_deck(text, folder, name):
     return spice.printed_figures(log)
 
 
+def pin_deser(netlist):
+    """BENCH_DESER as the deser's input gates and pin wires alone, with its ports."""
+    pins, ports = quad.deser_pins(netlist)
+    if ports[-2:] != ["vdd", "vss"]:
+        raise spice.SimulationError(f"{DESER} does not end its ports with vdd vss")
+    wrapper = [" ".join([".subckt", BENCH_DESER, *ports[:-2], PROBE, *ports[-2:]]),
+               " ".join(["xpins", *quad.DESER_INPUTS, "vdd", "vss", "deser_pins"]),
+               f".ends {BENCH_DESER}", ""]
+    return pins + "\n".join(wrapper)
+
+
+def slicer_bench(corner, netlist):
+    folder = corner["dir"]
+    deser = bench_deser(netlist)
+    deser += flop_states(netlist, deser)
+    threshold = run_deck(deck(corner, "slicer_threshold.sp", cells=deser), folder, "slicer_threshold")
+    lines = threshold_lines(threshold)
+    loop = run_deck(deck(corner, "slicer_loop.sp", lines, deser), folder, "slicer_loop")
+    return report(threshold, loop)
+
+
+def dac_bench(corner, netlist):
+    # The DAC's charge loads no deser net, so the deser are their input gates.
+    dac = run_deck(deck(corner, "slicer_dac.sp", cells=pin_deser(netlist)), corner["dir"], "slicer_dac")
+    return dac_figures(dac)
+
+
+BENCHES = {"slicer": slicer_bench, "dac": dac_bench}
+
+
 def main(argv=None):
-    argparse.ArgumentParser(description="slicer quad bench").parse_args(argv)
+    parser = argparse.ArgumentParser(description="slicer quad and DAC benches")
+    parser.add_argument("bench", nargs="?", default="slicer", choices=sorted(BENCHES))
+    args = parser.parse_args(argv)
     try:
         corner = spice.corner()
-        folder = corner["dir"]
-        threshold = run_deck(deck(corner, "slicer_threshold.sp"), folder, "slicer_threshold")
-        lines = threshold_lines(threshold)
-        cut = loop_deser(Path(corner["netlist"]).read_text())
-        loop = run_deck(deck(corner, "slicer_loop.sp", lines, cut), folder, "slicer_loop")
-        # Decks run one at a time. A run started beside another keeps its slot
-        # until it is read, so corners that each wait for a second slot stall.
-        dac = run_deck(deck(corner, "slicer_dac.sp"), folder, "slicer_dac")
-        output = printout(report(threshold, loop, dac), spice.cpu_minutes())
+        netlist = Path(corner["netlist"]).read_text()
+        output = printout(BENCHES[args.bench](corner, netlist), spice.cpu_minutes())
     except spice.SimulationError as error:
         print(f"error: {error}")
         return 1
