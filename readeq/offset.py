@@ -6,8 +6,9 @@ import os
 import re
 import sys
 import time
+from pathlib import Path
 
-from readeq import spice, waveform
+from readeq import spice, strobe, waveform
 
 # ------------------------------------------------------------------------------
 # Bench settings
@@ -15,25 +16,25 @@ from readeq import spice, waveform
 
 UI = 625e-12
 PERIOD = 2 * UI
-FIRST_EDGE = 300e-12
-CLOCK_EDGE = 50e-12
-CLOCK_OHM = 100
+CK_OHM = 50
 SOURCE_OHM = 25
-TIME_STEP = "10p"
+OPEN_OHM = 1e12
+CODE_EDGE = 50e-12
 
-# Main tap of vref_gen and its output impedance at typical: 29 of 41 ladder
-# units, 1409 ohm at the tap with 3.6 pF, 440 ohm of select switch and
-# 7.3 pF at vref_e. The cell itself more than doubles the cost of a point.
+# A 20 ps step gave the calibration threshold within 0.05 mV of a 10 ps step;
+# 25 and 30 ps moved it by 0.3 mV, and a step left to the error control
+# (20 ps, at most 40 ps) by 0.75 mV.
+TIME_STEP = "20p"
+
+# Main tap of vref_gen, where the far end is parked while the reference is read
 REFERENCE_TAP = 29 / 41
-LADDER_OHM = 1409
-TAP_FARAD = "3.6p"
-SELECT_OHM = 440
-VREF_FARAD = "7.3p"
 
 # Each decision is read just before the next clock edge, as the deser
-# retimes it, and a transient stops just after the last one.
+# retimes it. A transient stops STOP_LATE after the nominal CK crossing of
+# that edge, which covers clk_gen's delay.
 READ_AHEAD = 60e-12
-STOP_LATE = 150e-12
+STOP_LATE = 300e-12
+EDGE_SLACK = 0.1
 
 # ------------------------------------------------------------------------------
 # Search settings
@@ -49,11 +50,23 @@ RESOLUTION = 1e-3
 # a bracket of 32 mV halved five times must end at 1 mV despite rounding
 ROUNDING = 1e-9
 
-# Reset values of the logic's calibration registers. A step counts the
-# observation bit twice in each of CAL_WORDS words.
+# ------------------------------------------------------------------------------
+# Timing of the calibration logic
+# ------------------------------------------------------------------------------
+# Reset values of the logic's registers (8 settle words, 8 counted words), in
+# CK cycles as rq_dq_train runs them. A step lasts 17 words of 8 cycles: the
+# settle words, the counted words and the decide cycle. The words reach the
+# logic about 56 ns after the deser loads them, so the first counted
+# observation bit was decided 24 cycles (30 ns) after the code step, not 64,
+# and the last one 52 cycles before the next step. Each word carries one
+# observation bit of the slicer from each of its two rclk200 words.
 CAL_WORDS = 8
 OBSERVATIONS = 2 * CAL_WORDS
 STEPS = 8
+WORD_CYCLES = 8
+STEP_CYCLES = 17 * WORD_CYCLES
+FIRST_OBSERVED = 24
+OBSERVE_EVERY = WORD_CYCLES // 2
 
 
 class SearchError(RuntimeError):
@@ -144,6 +157,79 @@ def code_bits(code):
 
 
 # ------------------------------------------------------------------------------
+# Calibration schedule
+# ------------------------------------------------------------------------------
+
+def ck_rise(edge):
+    """Nominal mid-rail rising crossing of CK for sampling edge edge (s)."""
+    return PERIOD / 4 + edge * PERIOD
+
+
+def observed_edges(step):
+    """Sampling edges whose decisions the logic counts in a step of its search."""
+    if not 0 <= step < STEPS:
+        raise ValueError(f"step {step} outside 0 to {STEPS - 1}")
+    first = step * STEP_CYCLES + FIRST_OBSERVED
+    return [first + OBSERVE_EVERY * k for k in range(OBSERVATIONS)]
+
+
+def code_step_time(step):
+    """Instant (s) of the code step that opens a step of the search.
+
+    The code moves on the CK falling crossing half a cycle before the step's
+    first sampling edge. Step 0 starts from the operating point at its code.
+    """
+    if not 0 < step < STEPS:
+        raise ValueError(f"step {step} has no code step within the transient")
+    return ck_rise(step * STEP_CYCLES) - PERIOD / 2
+
+
+def code_points(changes, bit, vdd, stop):
+    """PWL corners (time, level) of one code bit, 5 for the MSB and 0 for the LSB.
+
+    changes are (instant, code) in time order, the first at 0 s. Each
+    change of the bit is a straight edge of CODE_EDGE centred on its instant.
+    """
+    if not changes or changes[0][0] != 0:
+        raise ValueError("the first code must hold from 0 s")
+    if not 0 <= bit <= 5:
+        raise ValueError(f"bit {bit} outside 0 to 5")
+    levels = [vdd * code_bits(code)[5 - bit] for _, code in changes]
+    points = [(0.0, levels[0])]
+    last = 0.0
+    for (instant, _), before, after in zip(changes[1:], levels, levels[1:]):
+        if instant - last <= CODE_EDGE:
+            raise ValueError(f"code change at {instant:.4e} s is not after the last one")
+        if after != before:
+            points += [(instant - CODE_EDGE / 2, before), (instant + CODE_EDGE / 2, after)]
+        last = instant
+    if stop <= last + CODE_EDGE:
+        raise ValueError(f"stop {stop:.4e} s is not after the last code change")
+    points.append((stop, levels[-1]))
+    return points
+
+
+def edge_reads(rises, edges):
+    """Read times of the decisions at the given sampling edges.
+
+    rises are every rising crossing of the slicer clock in a transient;
+    edge k is rises[k], read READ_AHEAD before rises[k + 1]. The edges up to
+    the last one read must be evenly spaced by a clock period.
+    """
+    edges = list(edges)
+    if not edges:
+        raise SearchError("no decision to read")
+    needed = max(edges) + 2
+    if len(rises) < needed:
+        raise SearchError(f"{len(rises)} clock edges where {needed} were expected")
+    for k in range(1, needed):
+        gap = rises[k] - rises[k - 1]
+        if abs(gap - PERIOD) > EDGE_SLACK * PERIOD:
+            raise SearchError(f"clock edges {k - 1} and {k} lie {1e12 * gap:.0f} ps apart")
+    return [rises[k + 1] - READ_AHEAD for k in edges]
+
+
+# ------------------------------------------------------------------------------
 # Output of ngspice
 # ------------------------------------------------------------------------------
 
@@ -184,65 +270,168 @@ def decisions(levels, vdd):
     return bits
 
 
-def read_times(rises, count):
-    """Times to read count decisions, one before each following clock edge.
+INVENTORY_LINE = re.compile(r"^\s*([A-Za-z][\w.]*)\s*:\s*(\S+)\s*$")
 
-    rises are the clock's rising crossings of a run; only those of its
-    first count cycles are decisions.
+
+def inventory_transistors(text):
+    """MOSFETs in the printout of ngspice's `inventory` (kit transistors).
+
+    Every sky130 FET is a BSIM4 instance. A printout without its heading,
+    with a count that is no whole number, or with no MOSFET raises.
     """
-    taken = [rise for rise in rises if rise < FIRST_EDGE + count * PERIOD]
-    if len(taken) != count:
-        raise SearchError(f"{len(taken)} clock edges where {count} were expected")
-    return [rise + PERIOD - READ_AHEAD for rise in taken]
+    lines = text.splitlines()
+    heads = [k for k, line in enumerate(lines) if line.strip() == "Circuit Inventory"]
+    if len(heads) != 1:
+        raise SearchError(f"{len(heads)} inventory headings where one was expected")
+    count = 0
+    seen = False
+    for line in lines[heads[0] + 1:]:
+        match = INVENTORY_LINE.match(line)
+        if not match:
+            continue
+        if not match[2].isdigit():
+            raise SearchError(f"inventory line unread: {line.strip()}")
+        if match[1].upper().startswith("BSIM"):
+            count += int(match[2])
+            seen = True
+    if not seen:
+        raise SearchError("the inventory lists no MOSFET")
+    return count
+
+
+# ------------------------------------------------------------------------------
+# Clock load
+# ------------------------------------------------------------------------------
+
+def device_fields(words):
+    """(gate, model, w, l, m) of a FET statement as pin_loads' lines or a cell write it."""
+    terms = [word for word in words[1:] if "=" not in word]
+    given = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+    try:
+        return (terms[1], terms[4], float(given["w"]), float(given["l"]), int(given.get("m", 1)))
+    except (IndexError, KeyError, ValueError):
+        raise ValueError(f"FET statement unread: {' '.join(words)}") from None
+
+
+def clock_pins(netlist):
+    """Subcircuit offset_clock_pins (clk_e vdd vss): every gate on the even
+    slicer clock in the lane except the slicer on the bench.
+
+    The gates of the quad and both deser come from the dqs_delay bench's
+    clock pins, and those of one slicer_quad_strongarm are taken off them.
+    """
+    pins = [line.split() for line in strobe.clock_pins(netlist).splitlines()
+            if line and not line.startswith(".")]
+    kept = []
+    for words in pins:
+        if words[0].lower().startswith("c"):
+            if words[1] == "clk_e":
+                kept.append(words)
+        elif device_fields(words)[0] == "clk_e":
+            kept.append(words)
+
+    inside = False
+    own = []
+    for line in netlist.splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == "slicer_quad_strongarm"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0].lower().startswith("x"):
+            fields = device_fields([word for word in words if not word.startswith("$")])
+            if fields[0] == "clk":
+                own.append(fields)
+    if not own:
+        raise ValueError("no clock gate found in slicer_quad_strongarm")
+
+    for _, model, width, length, count in own:
+        for words in kept:
+            if words[0].lower().startswith("c"):
+                continue
+            _, pin_model, pin_width, pin_length, pin_count = device_fields(words)
+            if (pin_model, pin_width, pin_length) == (model, width, length) and pin_count >= count:
+                left = pin_count - count
+                words[:] = [f"m={left}" if word.lower().startswith("m=") else
+                            f"mult={left}" if word.lower().startswith("mult=") else word
+                            for word in words]
+                break
+        else:
+            raise ValueError(f"no clock pin {model} w={width} l={length} to take the slicer's gate from")
+
+    body = [" ".join(words) for words in kept
+            if words[0].lower().startswith("c") or device_fields(words)[4] > 0]
+    return "\n".join([".subckt offset_clock_pins clk_e vdd vss", *body,
+                      ".ends offset_clock_pins", ""])
 
 
 # ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(corner):
+CODE_NODES = [f"code{bit}" for bit in range(5, -1, -1)]
+
+
+def deck(corner, pins):
     vdd = corner["vdd"]
-    codes = "\n".join(f"vcode{bit}   code{bit}      0  {vdd if value else 0}"
+    codes = "\n".join(f"vcode{bit}   code{bit}      0  PWL(0 {vdd * value} {LONGEST:.4e} {vdd * value})"
                       for bit, value in zip(range(5, -1, -1), code_bits(MIDSCALE)))
     return f"""* finch-readeq slicer offset bench
 .include {corner['header']}
 .include {corner['netlist']}
 
+{pins}
 * supply
 vdd_ip   vdd        0  {vdd}
 
-* clock through two kit inverters
-vclock   clock_src  0  PULSE(0 {vdd} {FIRST_EDGE:.4e} {CLOCK_EDGE:.4e} {CLOCK_EDGE:.4e} {UI - CLOCK_EDGE:.4e} {PERIOD:.4e})
-rclock   clock_src  clock_in  {CLOCK_OHM}
-xclkp1   clock_mid  clock_in  vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={{2*0.29}} as={{2*0.29}} pd={{2*(2+0.29)}} ps={{2*(2+0.29)}}
-xclkn1   clock_mid  clock_in  0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={{1*0.29}} as={{1*0.29}} pd={{2*(1+0.29)}} ps={{2*(1+0.29)}}
-xclkp2   clk        clock_mid vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={{8*0.29}} as={{8*0.29}} pd={{2*(8+0.29)}} ps={{2*(8+0.29)}}
-xclkn2   clk        clock_mid 0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={{4*0.29}} as={{4*0.29}} pd={{2*(4+0.29)}} ps={{2*(4+0.29)}}
-cwclk    clk        0  10f
+* CK, its buffer and clk_gen
+* CK is a sine, low at 0 s, so that no source corner cuts the pinned time
+* step. Two kit inverters square it ahead of clk_gen, and the even clock
+* carries the lane's wire and the clock gates of the other even slicer and
+* both deser. ngspice draws the kit's mismatch in instance order, and these
+* four FETs lead the deck, so the bias, DAC and slicer below draw the same
+* values as in the earlier operating-point bench.
+vck      ck_src     0  SIN({vdd / 2} {vdd / 2} {1 / PERIOD:.6e} 0 0 -90)
+rck      ck_src     ck_in  {CK_OHM}
+xckp1    ck_mid     ck_in   vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad={{2*0.29}} as={{2*0.29}} pd={{2*(2+0.29)}} ps={{2*(2+0.29)}}
+xckn1    ck_mid     ck_in   0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad={{1*0.29}} as={{1*0.29}} pd={{2*(1+0.29)}} ps={{2*(1+0.29)}}
+xckp2    strobe_d   ck_mid  vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad={{8*0.29}} as={{8*0.29}} pd={{2*(8+0.29)}} ps={{2*(8+0.29)}}
+xckn2    strobe_d   ck_mid  0   0   sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad={{4*0.29}} as={{4*0.29}} pd={{2*(4+0.29)}} ps={{2*(4+0.29)}}
+cwdelay  strobe_d   0  8f
 
 * DAC, slicer and its latch
 xbias    ibias3 ibias2 ibias1 ibias0 vdd 0 dac_bias
-xdac     code5 code4 code3 code2 code1 code0 inj_p inj_n ibias0 vdd 0 dac6
-xarm     clk din vref_e outp outn inj_p inj_n vdd 0 slicer_quad_strongarm
+xdac     {' '.join(CODE_NODES)} dac_p dac_n ibias0 vdd 0 dac6
+xarm     clk_e din vref_e outp outn inj_p inj_n vdd 0 slicer_quad_strongarm
 xsr      outp outn s sb vdd 0 slicer_quad_latch
+vmeterp  inj_p      dac_p  0
+vmetern  inj_n      dac_n  0
 cwop     outp       0  0.5f
 cwon     outn       0  0.5f
 cwsb     sb         0  2f
 cmux     sb         0  12f
 cobs     s          0  8f
 
-* far end and pad
-vfar     far        0  {REFERENCE_TAP * vdd:.6f}
-rfar     far        pad  {SOURCE_OHM}
+* slicer clock
+xclk     strobe_d   clk_e  clk_o  vdd 0  clk_gen
+cwclke   clk_e      0  10f
+cwclko   clk_o      0  10f
+xpins    clk_e      vdd 0  offset_clock_pins
+
+* pad, ODT off, reference and calibration shunt
 xpad     pad din vdd 0 dq_pad
 cwdin    din        0  28f
+vodt     odt_en_n   0  {vdd}
+xodt     pad odt_en_n vdd 0 odt
+vcal     cal_en     0  0
+vsel     sel0       0  0
+xvref    vref_e vref_o sel0 sel0 sel0 sel0 cal_en pad vdd 0 vref_gen
 
-* main tap and select switch of vref_gen
-vladder  ladder     0  {REFERENCE_TAP * vdd:.6f}
-rladder  ladder     tap  {LADDER_OHM}
-ctap     tap        0  {TAP_FARAD}
-rselect  tap        vref_e  {SELECT_OHM}
-cvref    vref_e     0  {VREF_FARAD}
+* far end
+vfar     far        0  {REFERENCE_TAP * vdd:.6f}
+rfar     far        pad  {SOURCE_OHM}
 
 * code bits
 {codes}
@@ -254,58 +443,82 @@ cvref    vref_e     0  {VREF_FARAD}
 # Session
 # ------------------------------------------------------------------------------
 
-VECTORS = ("v(clk)", "v(s)")
-OUTPUTS = ("@m.xdac.xoutn.msky130_fd_pr__nfet_01v8[id]",
-           "@m.xdac.xoutp.msky130_fd_pr__nfet_01v8[id]")
+VECTORS = ("v(clk_e)", "v(s)")
+METERS = ("i(vmetern)", "i(vmeterp)")
 # The session's own .tran card runs to this bound, and every transient stops
 # on a breakpoint well before it, so the card sets only the time step.
-LONGEST = 1e-6
+LONGEST = 2e-6
 
 
 class Bench:
-    """A pipe-mode session on the deck; every transient starts from the operating point."""
+    """A pipe-mode session on the deck."""
 
     def __init__(self, corner, folder):
         self.vdd = corner["vdd"]
         self.folder = folder
-        self.session = spice.Session(deck(corner), folder, "offset", f"{TIME_STEP} {LONGEST:.4e}")
-        self.session.command("save " + " ".join(VECTORS))
+        pins = clock_pins(Path(corner["netlist"]).read_text())
+        self.session = spice.Session(deck(corner, pins), folder, "offset", f"{TIME_STEP} {LONGEST:.4e}")
+        self.session.command("save " + " ".join([*VECTORS, "v(vref_e)", *METERS]))
         self.runs = 0
         self.points = 0
         self.decisions = 0
+        self.cycles = 0
         self.cpu = float("nan")
+        self.transistors = inventory_transistors(self.session.command("inventory"))
         self.vref = self.reference()
 
+    # sources
     def set_code(self, code):
-        self.session.command(*(f"alter vcode{bit} dc={self.vdd * value}"
-                               for bit, value in zip(range(5, -1, -1), code_bits(code))))
+        self.set_codes([(0.0, code)])
+
+    def set_codes(self, changes):
+        self.session.command(*(
+            f"alter @vcode{bit}[pwl] = [ "
+            + " ".join(f"{at:.6e} {level:.4f}" for at, level in code_points(changes, bit, self.vdd, LONGEST))
+            + " ]" for bit in range(5, -1, -1)))
 
     def set_din(self, level):
-        self.session.command(f"alter vfar dc={level:.7f}")
+        self.session.command(f"alter vfar dc={level:.7f}", f"alter rfar {SOURCE_OHM}")
 
+    def open_far_end(self):
+        self.session.command(f"alter rfar {OPEN_OHM:.1e}")
+
+    def set_shunt(self, closed):
+        self.session.command(f"alter vcal dc={self.vdd if closed else 0}")
+
+    # analyses
     def reference(self):
-        """vref_e (V) at the operating point."""
+        """vref_e (V) at the operating point, the far end parked at the main tap."""
+        self.set_din(REFERENCE_TAP * self.vdd)
         text = self.session.command("delete all", "op", "print v(vref_e)")
         return read_values(text, ["v(vref_e)"])[0]
 
-    def decide(self, count):
-        """The latch's decisions on count clock edges from the operating point."""
-        self.runs += 1
+    def wave(self, command, stop):
+        """Run or resume the transient to stop, and read its vectors so far."""
         data = self.folder / f"offset_{self.runs}.txt"
-        stop = FIRST_EDGE + count * PERIOD + STOP_LATE
-        self.session.command("delete all", f"stop when time > {stop:.6e}", "run",
+        self.session.command("delete all", f"stop when time > {stop:.6e}", command,
                              f"wrdata {data} " + " ".join(VECTORS))
         wave = waveform.read_wrdata(data, VECTORS)
         if not os.environ.get("READEQ_KEEP"):
             data.unlink()
-        self.points += len(wave["time"])
-        rises = waveform.crossings(wave["time"], wave["v(clk)"], self.vdd / 2, "rising")
-        levels = waveform.interpolate(wave["time"], wave["v(s)"], read_times(rises, count))
-        self.decisions += count
+        return wave
+
+    def read(self, wave, edges):
+        rises = waveform.crossings(wave["time"], wave["v(clk_e)"], self.vdd / 2, "rising")
+        levels = waveform.interpolate(wave["time"], wave["v(s)"], edge_reads(rises, edges))
         return decisions(levels, self.vdd)
 
+    def decide(self, count):
+        """The latch's decisions on count clock edges from the operating point."""
+        self.runs += 1
+        wave = self.wave("run", ck_rise(count) + STOP_LATE)
+        self.points += len(wave["time"])
+        self.cycles += count
+        self.decisions += count
+        return self.read(wave, range(count))
+
     def threshold(self, code, spans):
-        """din level (V) at which the slicer flips at a code."""
+        """din level (V) at which the slicer flips at a code, din driven."""
         self.set_code(code)
 
         def above(level):
@@ -315,25 +528,47 @@ class Bench:
         return threshold_search(above, self.vref, spans)
 
     def trim(self):
-        """The logic's search, each trial counting its observation bits at din = vref.
+        """The logic's search in one transient, the pad held by the shunt.
 
-        The operating point at the trial code stands in for the logic's
-        settle words, and 16 consecutive decisions for its one in four
-        (design note 52 gives the A/B).
+        The transient starts from the operating point at code 0. At each
+        step's last counted decision it pauses, the ones are counted, and
+        the next code step is placed on the logic's schedule.
         """
-        self.set_din(self.vref)
+        self.runs += 1
+        self.set_shunt(True)
+        self.open_far_end()
+        changes = []
+        state = {}
 
         def ones_at(code):
-            self.set_code(code)
-            return sum(self.decide(OBSERVATIONS))
+            step = len(changes)
+            if step == 0:
+                changes.append((0.0, code))
+                self.set_codes(changes)
+                command = "run"
+            else:
+                changes.append((code_step_time(step), code))
+                self.set_codes(changes)
+                command = "resume"
+            edges = observed_edges(step)
+            wave = self.wave(command, ck_rise(edges[-1] + 1) + STOP_LATE)
+            state["points"] = len(wave["time"])
+            state["cycles"] = edges[-1] + 1
+            bits = self.read(wave, edges)
+            self.decisions += len(bits)
+            return sum(bits)
 
-        return trim_search(ones_at)
+        code, pinned, trials = trim_search(ones_at)
+        self.points += state["points"]
+        self.cycles += state["cycles"]
+        self.set_shunt(False)
+        return code, pinned, trials
 
     def dac_current(self, code):
         """I(inj_n) - I(inj_p) (A) at the operating point."""
         self.set_code(code)
-        text = self.session.command("delete all", "op", "print " + " ".join(OUTPUTS))
-        into_n, into_p = read_values(text, OUTPUTS)
+        text = self.session.command("delete all", "op", "print " + " ".join(METERS))
+        into_n, into_p = read_values(text, METERS)
         return into_n - into_p
 
     def close(self):
@@ -376,11 +611,12 @@ def main():
     try:
         with Bench(corner, corner["dir"]) as bench:
             figures = measure(bench)
-    except (SearchError, spice.SimulationError, waveform.WaveformError) as error:
+    except (SearchError, spice.SimulationError, waveform.WaveformError, ValueError) as error:
         print(f"slicer_offset failed: {error}", file=sys.stderr)
         return 1
-    figures |= {"transients": bench.runs, "decisions": bench.decisions,
-                "points": bench.points, "ngspice_cpu_s": bench.cpu}
+    figures |= {"transients": bench.runs, "decisions": bench.decisions, "cycles": bench.cycles,
+                "points": bench.points, "kit_transistors": bench.transistors,
+                "kit_points": bench.points * bench.transistors, "ngspice_cpu_s": bench.cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(f"slicer_offset: {time.monotonic() - began:.1f} s wall", flush=True)

@@ -5,9 +5,10 @@
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from readeq import offset
+from readeq import offset, strobe
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -185,14 +186,14 @@ def test_dnl_fails_on_a_falling_or_short_run():
 
 def test_read_values_takes_the_printed_currents():
     text = (CASES / "offset_print.txt").read_text()
-    into_n, into_p = offset.read_values(text, offset.OUTPUTS)
-    assert into_n == pytest.approx(6.5217588721e-05)
-    assert into_p == pytest.approx(8.6147597838e-05)
+    into_n, into_p = offset.read_values(text, offset.METERS)
+    assert into_n == pytest.approx(5.9813659598e-05)
+    assert into_p == pytest.approx(7.8813068657e-05)
 
 
 def test_read_values_fails_on_a_garbled_or_missing_value():
     with pytest.raises(offset.SearchError):
-        offset.read_values((CASES / "offset_print_garbled.txt").read_text(), offset.OUTPUTS)
+        offset.read_values((CASES / "offset_print_garbled.txt").read_text(), offset.METERS)
     with pytest.raises(offset.SearchError):
         offset.read_values("", ["v(vref_e)"])
 
@@ -208,12 +209,19 @@ def test_decisions_read_the_rails_and_refuse_a_middle_level():
         offset.decisions([1.79, 0.9], 1.8)
 
 
-def test_read_times_sit_before_each_following_edge():
-    rises = [offset.FIRST_EDGE + 60e-12 + k * offset.PERIOD for k in range(3)]
-    times = offset.read_times(rises, 2)
-    assert times == pytest.approx([rise + offset.PERIOD - offset.READ_AHEAD for rise in rises[:2]])
+def test_inventory_counts_the_mosfets():
+    assert offset.inventory_transistors((CASES / "offset_inventory.txt").read_text()) == 158
+    text = "Circuit Inventory\n\nBSIM4v5: 12\nBSIM4v7: 3\nResistor: 40\n"
+    assert offset.inventory_transistors(text) == 15
+
+
+def test_inventory_fails_on_a_garbled_missing_or_empty_printout():
     with pytest.raises(offset.SearchError):
-        offset.read_times(rises[:1], 2)
+        offset.inventory_transistors((CASES / "offset_inventory_garbled.txt").read_text())
+    with pytest.raises(offset.SearchError):
+        offset.inventory_transistors("BSIM4v5: 158\n")
+    with pytest.raises(offset.SearchError):
+        offset.inventory_transistors("Circuit Inventory\n\nResistor: 40\nCapacitor: 2\n")
 
 
 def test_code_bits():
@@ -222,3 +230,173 @@ def test_code_bits():
     for bad in (64, -1, 2.5):
         with pytest.raises(ValueError):
             offset.code_bits(bad)
+
+
+# ------------------------------------------------------------------------------
+# Calibration schedule
+# ------------------------------------------------------------------------------
+
+def test_observed_edges_follow_the_logic_words():
+    assert offset.observed_edges(0) == list(range(24, 85, 4))
+    third = offset.observed_edges(3)
+    assert third[0] == 3 * 136 + 24 and third[-1] == 3 * 136 + 84
+    assert len(third) == offset.OBSERVATIONS == 16
+    for step in (-1, 8):
+        with pytest.raises(ValueError):
+            offset.observed_edges(step)
+
+
+def test_code_steps_sit_half_a_cycle_before_the_step():
+    assert offset.ck_rise(0) == pytest.approx(312.5e-12)
+    assert offset.ck_rise(2) == pytest.approx(2812.5e-12)
+    assert offset.code_step_time(1) == pytest.approx(136 * 1.25e-9 - 312.5e-12)
+    assert offset.code_step_time(7) == pytest.approx(7 * 136 * 1.25e-9 - 312.5e-12)
+    # the step's first sampling edge comes after its code step, the last counted one before the next
+    for step in range(1, offset.STEPS):
+        assert offset.ck_rise(step * offset.STEP_CYCLES) > offset.code_step_time(step)
+        assert offset.ck_rise(offset.observed_edges(step - 1)[-1] + 1) < offset.code_step_time(step)
+    for step in (0, 8):
+        with pytest.raises(ValueError):
+            offset.code_step_time(step)
+
+
+def test_code_points_move_each_bit_on_its_own_changes():
+    half = offset.CODE_EDGE / 2
+    changes = [(0.0, 32), (100e-9, 33), (200e-9, 31)]
+    assert offset.code_points(changes, 0, 1.8, 1e-6) == pytest.approx(
+        [(0.0, 0.0), (100e-9 - half, 0.0), (100e-9 + half, 1.8), (1e-6, 1.8)])
+    assert offset.code_points(changes, 5, 1.8, 1e-6) == pytest.approx(
+        [(0.0, 1.8), (200e-9 - half, 1.8), (200e-9 + half, 0.0), (1e-6, 0.0)])
+    assert offset.code_points(changes, 1, 1.8, 1e-6) == pytest.approx(
+        [(0.0, 0.0), (200e-9 - half, 0.0), (200e-9 + half, 1.8), (1e-6, 1.8)])
+    assert offset.code_points([(0.0, 63)], 3, 1.8, 1e-6) == pytest.approx([(0.0, 1.8), (1e-6, 1.8)])
+
+
+def test_code_points_refuse_a_bad_history():
+    with pytest.raises(ValueError):
+        offset.code_points([(1e-9, 32)], 0, 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        offset.code_points([(0.0, 32), (200e-9, 33), (100e-9, 31)], 0, 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        offset.code_points([(0.0, 32), (200e-9, 33)], 0, 1.8, 150e-9)
+    with pytest.raises(ValueError):
+        offset.code_points([(0.0, 32)], 6, 1.8, 1e-6)
+    with pytest.raises(ValueError):
+        offset.code_points([(0.0, 64)], 0, 1.8, 1e-6)
+
+
+def test_edge_reads_sit_before_each_following_edge():
+    rises = [0.41e-9 + k * offset.PERIOD for k in range(8)]
+    reads = offset.edge_reads(rises, [1, 3, 5])
+    assert reads == pytest.approx([rises[k + 1] - offset.READ_AHEAD for k in (1, 3, 5)])
+    assert offset.edge_reads(rises, range(2)) == pytest.approx(
+        [rises[1] - offset.READ_AHEAD, rises[2] - offset.READ_AHEAD])
+
+
+def test_edge_reads_fail_on_a_missing_extra_or_absent_edge():
+    rises = [0.41e-9 + k * offset.PERIOD for k in range(8)]
+    with pytest.raises(offset.SearchError):
+        offset.edge_reads(rises[:6], [5])
+    with pytest.raises(offset.SearchError):
+        offset.edge_reads(rises[:3] + rises[4:], [4])
+    with pytest.raises(offset.SearchError):
+        offset.edge_reads(sorted(rises + [rises[2] + 0.3e-9]), [4])
+    with pytest.raises(offset.SearchError):
+        offset.edge_reads(rises, [])
+
+
+def test_logic_schedule_matches_the_calibration_rtl(tmp_path):
+    binary = tmp_path / "offset_timing"
+    subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "offset_timing_tb",
+                    str(ROOT / "tests" / "logic" / "offset_timing_tb.sv"),
+                    *map(str, sorted((ROOT / "rtl").glob("*.sv")))], check=True)
+    period_ns = 1e9 * offset.PERIOD
+    # the bench's first counted decision, in ns after its code step
+    first = 1e9 * (offset.ck_rise(offset.STEP_CYCLES + offset.FIRST_OBSERVED) - offset.code_step_time(1))
+    earliest, latest = [], []
+    for lag in range(0, 10000, 1250):
+        text = subprocess.run(["vvp", "-n", str(binary), f"+lag={lag}", "+flip=29"], check=True,
+                              capture_output=True, text=True).stdout
+        placed, changes, counted = {}, [], {}
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] == ["placed"]:
+                placed.setdefault(int(words[1]) % 256, []).append(float(words[3]))
+            elif words[:1] == ["code"]:
+                changes.append(float(words[3]))
+            elif words[:1] == ["counted"]:
+                counted.setdefault(int(words[2]), []).append((int(words[4]), int(words[5]), float(words[7])))
+        assert len(changes) == offset.STEPS and sorted(counted) == list(range(offset.STEPS)), text
+        for step in range(1, offset.STEPS - 1):
+            assert changes[step + 1] - changes[step] == pytest.approx(offset.STEP_CYCLES * period_ns)
+        for step in range(1, offset.STEPS):
+            loads = []
+            for earlier, later, taken in counted[step]:
+                for word in (earlier, later):
+                    loads.append(max(at for at in placed[word] if at < taken) - changes[step])
+            loads.sort()
+            assert len(loads) == offset.OBSERVATIONS
+            assert np.diff(loads) == pytest.approx(offset.OBSERVE_EVERY * period_ns)
+            # the deser loads an observation bit half a cycle to two cycles after its decision
+            earliest.append(loads[0] - 2 * period_ns)
+            latest.append(loads[0] - 0.5 * period_ns)
+    # the bench takes one of the strobe phases that the logic can meet
+    assert min(earliest) <= first <= max(latest)
+
+
+# ------------------------------------------------------------------------------
+# Clock load
+# ------------------------------------------------------------------------------
+
+def cells_text():
+    return "\n".join(path.read_text() for path in sorted((ROOT / "spice").glob("*.spice")))
+
+
+def gate_width(subcircuit, clock):
+    total = 0.0
+    for line in subcircuit.splitlines():
+        words = line.split()
+        if words and words[0].startswith("xpin"):
+            gate, _, width, _, count = offset.device_fields(words)
+            if gate == clock:
+                total += width * count
+    return total
+
+
+def test_clock_pins_leave_out_the_slicer_on_the_bench():
+    text = cells_text()
+    pins = offset.clock_pins(text)
+    lane = strobe.clock_pins(text)
+    assert pins.startswith(".subckt offset_clock_pins clk_e vdd vss")
+    assert "clk_o" not in pins
+    # one StrongARM: a 3 um tail and four 1.2 um precharge devices on the clock
+    assert gate_width(lane, "clk_e") - gate_width(pins, "clk_e") == pytest.approx(3 + 4 * 1.2)
+    tails = [line for line in pins.splitlines() if "nfet_01v8 w=3 " in line]
+    assert len(tails) == 1 and " m=1 mult=1" in tails[0]
+    assert "cpin" in pins
+
+
+def test_clock_pins_fail_without_the_slicer_clock_or_the_deser():
+    text = cells_text()
+    start = text.index(".subckt slicer_quad_strongarm")
+    end = text.index(".ends slicer_quad_strongarm")
+    unclocked = text[:start] + text[start:end].replace(" clk ", " clk_off ").replace(
+        " clk inp", " clk_off inp") + text[end:]
+    with pytest.raises(ValueError, match="no clock gate"):
+        offset.clock_pins(unclocked)
+    start = text.index(".subckt deser ")
+    end = text.index(".ends deser", start)
+    with pytest.raises(ValueError, match="deser"):
+        offset.clock_pins(text[:start] + text[end + len(".ends deser"):])
+
+
+def test_device_fields_read_a_fet_and_refuse_a_garbled_one():
+    words = "xpin1 vdd clk_e vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1 m=8 mult=8".split()
+    assert offset.device_fields(words) == ("clk_e", "sky130_fd_pr__pfet_01v8", 1.2, 0.15, 8)
+    words = "Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad={3*0.29}".split()
+    assert offset.device_fields(words) == ("clk", "sky130_fd_pr__nfet_01v8", 3.0, 0.15, 1)
+    for bad in ("xpin1 vdd clk_e vdd vdd sky130_fd_pr__pfet_01v8 l=0.15",
+                "xpin1 vdd clk_e sky130_fd_pr__pfet_01v8 w=1.2 l=0.15",
+                "xpin1 vdd clk_e vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15"):
+        with pytest.raises(ValueError):
+            offset.device_fields(bad.split())
