@@ -21,10 +21,9 @@ SOURCE_OHM = 25
 OPEN_OHM = 1e12
 CODE_EDGE = 50e-12
 
-# A 20 ps step gave the calibration threshold within 0.05 mV of a 10 ps step;
-# 25 and 30 ps moved it by 0.3 mV, and a step left to the error control
-# (20 ps, at most 40 ps) by 0.75 mV.
-TIME_STEP = "20p"
+# At 15 and 20 ps the decisions near a flip scattered over 0.5 to 1.5 mV and
+# the din searches moved by up to 2 mV; 10 ps stayed within 0.35 mV of 5 ps.
+TIME_STEP = "10p"
 
 # Main tap of vref_gen, where the far end is parked while the reference is read
 REFERENCE_TAP = 29 / 41
