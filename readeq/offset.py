@@ -54,11 +54,11 @@ ROUNDING = 1e-9
 # ------------------------------------------------------------------------------
 # Reset values of the logic's registers (8 settle words, 8 counted words), in
 # CK cycles as rq_dq_train runs them. A step lasts 17 words of 8 cycles: the
-# settle words, the counted words and the decide cycle. The words reach the
-# logic about 56 ns after the deser loads them, so the first counted
-# observation bit was decided 24 cycles (30 ns) after the code step, not 64,
-# and the last one 52 cycles before the next step. Each word carries one
-# observation bit of the slicer from each of its two rclk200 words.
+# settle words, the counted words and the decide cycle. A word reaches the
+# logic about 56 ns after the deser loads it, so the first counted bit is
+# loaded 30 to 34 ns after the code step, by the strobe phase, and not after
+# the 64 cycles of the settle words. Each counted word carries one
+# observation bit from each of its two rclk200 words, one decision in four.
 CAL_WORDS = 8
 OBSERVATIONS = 2 * CAL_WORDS
 STEPS = 8

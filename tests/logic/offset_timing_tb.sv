@@ -101,10 +101,6 @@ module offset_timing_tb ();
         return {c[7], c[5], c[3], c[1], c[6], c[4], c[2], c[0]};
     endfunction
 
-    function automatic int unplaced(input logic [7:0] serial);
-        return int'(serial);
-    endfunction
-
     initial begin
         if (!$value$plusargs("lag=%d", lag))
             $fatal(1, "lag not given");
@@ -129,10 +125,11 @@ module offset_timing_tb ();
     // -------------------------------------------------------------------------
     logic [5:0] last_code = 6'd32;
 
+    // words counted in MEASURE, the older of each pair first
     always @(posedge clk) begin
         if (dut.valid && dut.offset_cal.state == 2'd2)
             $display("counted step %0d words %0d %0d at %.3f", dut.offset_cal.step,
-                     unplaced(dut.word[23:16]), unplaced(dut.word[15:8]), $realtime);
+                     dut.word[23:16], dut.word[15:8], $realtime);
     end
 
     always @(code) begin
