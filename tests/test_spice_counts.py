@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from readeq import offset, spice, waveform
+from readeq import spice, waveform
 from readeq.spice import (COUNT_BEGIN, COUNT_END, SimulationError, counted, read_count,
                           split_counts)
 
@@ -208,11 +208,11 @@ KIT_TT = ["continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.s
           "continuous/models_capacitors.spice", "corners/tt.spice",
           "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
           "rescap/res_typical__cap_typical__lin.spice"]
-OFFSET_CELLS = ("dq_pad", "slicer_quad", "dac6", "dac_bias")
+DAC_CELLS = ("dac6", "dac_bias")
 LISTED_LINE = re.compile(r"^\s*\d+\s*:\s*")
 
 
-def offset_corner(folder):
+def dac_corner(folder):
     header = folder / "header.spice"
     switches = "".join(f".param {name}={value}\n" for name, value in
                        (("MC_MM_SWITCH", 0), ("MC_PR_SWITCH", 0), ("corner_factor", 1),
@@ -221,19 +221,37 @@ def offset_corner(folder):
                       + ".temp 25\n.param vdd=1.8\n")
     netlist = folder / "cells.spice"
     netlist.write_text("".join((spice.ROOT / "spice" / f"{cell}.spice").read_text()
-                               for cell in OFFSET_CELLS))
-    return {"header": header, "netlist": netlist, "vdd": 1.8}
+                               for cell in DAC_CELLS))
+    return {"header": header, "netlist": netlist}
+
+
+def dac_deck(corner):
+    """One DAC at code 32 with its bias, into two kit loads at the slicer's reset level."""
+    return "\n".join([
+        "* DAC listing deck",
+        f".include {corner['header']}",
+        f".include {corner['netlist']}",
+        "vdd vdd 0 1.8",
+        *(f"vb{bit} b{bit} 0 {1.8 if bit == 5 else 0}" for bit in range(6)),
+        "xbias ib3 ib2 ib1 ib0 vdd 0 dac_bias",
+        "xdac b5 b4 b3 b2 b1 b0 inj_p inj_n ib0 vdd 0 dac6",
+        "xloadp inj_p 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1",
+        "xloadn inj_n 0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 nf=1",
+        ".end", ""])
 
 
 def test_inventory_agrees_with_the_expanded_listing(tmp_path):
-    body = offset.deck(offset_corner(tmp_path)).rpartition(".end")[0]
+    corner = dac_corner(tmp_path)
+    body = dac_deck(corner).rpartition(".end")[0]
     listing = tmp_path / "expanded.txt"
     spice.run(body + spice.control(["op", f"listing expand > {listing}"], []) + "\n.end\n",
-              tmp_path, "offset_listing")
+              tmp_path, "dac_listing")
     expanded = [LISTED_LINE.sub("", line) for line in listing.read_text(errors="replace").splitlines()]
     listed = sum(1 for line in expanded if line.startswith("m."))
-    instances = sum(1 for line in body.splitlines() if re.search(r"\bsky130_fd_pr__[np]fet_", line))
+    text = body + Path(corner["netlist"]).read_text()
+    instances = sum(1 for line in text.splitlines()
+                    if not line.startswith("*") and re.search(r"\bsky130_fd_pr__[np]fet_", line.split("$")[0]))
     assert spice.totals() == (0, 0)
     assert spice.LEDGER["runs"][0][3] == listed
-    # the deck's own clock inverters are among them
-    assert listed > instances >= 4
+    # one M element for each kit FET line of the deck and of its two flat cells
+    assert listed == instances and listed > 2
