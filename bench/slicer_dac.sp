@@ -8,7 +8,10 @@ finch-readeq slicer quad DAC deck
 * transient
 * ------------------------------------------------------------------------------
 * 40 clocked cycles, 100 ns parked, 64 cycles, then the code steps
-.options minbreak=1e-15 klu
+* Each operating point goes straight to source stepping. Newton and both
+* gmin stepping methods failed first on every run of the new DAC, and took
+* three quarters of the threshold deck's CPU time for the same solution.
+.options minbreak=1e-15 klu noopiter gminsteps=-1
 .tran 10p 356n
 
 * ------------------------------------------------------------------------------

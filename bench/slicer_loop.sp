@@ -9,7 +9,10 @@ finch-readeq slicer quad loop deck
 * ------------------------------------------------------------------------------
 * A longer step moves the times. 7.5 ps moved the loop slack at fast by
 * 6.5 ps, and 10 ps moved the times at typical by up to 3 ps.
-.options minbreak=1e-15 klu
+* Each operating point goes straight to source stepping. Newton and both
+* gmin stepping methods failed first on every run of the new DAC, and took
+* three quarters of the threshold deck's CPU time for the same solution.
+.options minbreak=1e-15 klu noopiter gminsteps=-1
 .tran 5p 26.8n
 
 * ------------------------------------------------------------------------------

@@ -11,7 +11,10 @@ finch-readeq slicer quad threshold deck
 * breakpoint floor. A 20 ps step moved the thresholds by up to 8 mV and a
 * 12.5 ps step by up to 4.4 mV. The odd slicers are read at the end, the
 * even ones once their clock has fallen after their second decision.
-.options minbreak=1e-15 klu
+* Each operating point goes straight to source stepping. Newton and both
+* gmin stepping methods failed first on every run of the new DAC, and took
+* three quarters of the threshold deck's CPU time for the same solution.
+.options minbreak=1e-15 klu noopiter gminsteps=-1
 .tran 10p 2.8n
 
 * ------------------------------------------------------------------------------
