@@ -1297,3 +1297,118 @@ failures = 13 of 17 cases and dac_ref_units an lsb_mv of 3.06 mV. The check
 also runs the whole specification clean as its baseline, about 90 minutes on
 this machine, and the run was stopped before its verdict. The faults check
 of the present tree has not been judged whole.
+
+71. Threshold DAC moved by a parked strobe
+==========================================
+
+After 100 ns of parked strobe the odd slicer's threshold at code 52 sat
+27 mV (typical), 7.5 mV (slow) and 36.75 mV (fast) off its steady value at
+the first decision. The DAC steered its code ahead of two mirror diodes, so
+a code step moved a mirror gate, and every evaluation pulled the output
+drains into triode and kicked those gates through Cgd. dac6 now mirrors one
+diode that carries two units at every code, and the code steers 64 matched
+output units (w 2 l 4) between the two sides below a static cascode on each
+side, so no code step moves a gate. Each cascode's drain is fed from its
+integrating node while that node is up and from vdd by a matched dump once
+it has fallen, with a clamp holding the drain during the hand-over. Three
+earlier forms failed in scratch decks: a PMOS isolator whose drain node
+slowed the reset (about 20 mV at the first edge), a cascode switched by
+sensing alone, which conducted backwards at up to 280 uA for 50 to 100 ps,
+and a clamp without the dump, whose 0.3 V swing moved the first decision
+9.5 mV at slow. On the slicer bench of 5b6f5f4 the step is 7.49, 7.52 and
+8.04 mV at typical, slow and fast, every unit source keeps at least 118 mV
+of saturation margin, and the mismatch bench gave a worst residual of
+7.5 mV over 20 samples with a DNL of at most 0.22 LSB. The DAC draws
+1.18 mW at typical against its budget of 1.0 mW, most of it the dump
+current while the nodes are collapsed. A cell with feed, dump and clamp at
+w 2 drew 1.02 mW but moved 2.6 mV at slow, and was not taken.
+
+72. DAC charge as the park and code-step figure
+===============================================
+
+A park deck that bisects thresholds costs about 80 M kit-device time points
+a corner. The dac bench instead runs one transient a corner: 40 clocked
+cycles, 100 ns parked with the strobe low and din at VDD, 64 cycles, and
+code steps 0, 63, 0 and 32 on every slicer. Its figure is each DAC's
+differential charge over the last 150 ps before each clock edge, where a
+kernel run with an ideal DAC showed that charge moves the threshold most
+(a 0.5 fC pulse moved it 9.3 mV at the edge and 0.04 mV 250 ps before it).
+The charge is turned into threshold at the deck's own step from code 0 to
+63, which overstates the moves of codes 14 to 52 a little. It costs 39,435
+points on 401 kit transistors, 15.8 M a corner. On the odd half it agreed
+with a bisected threshold within 0.41 mV when the reference was stiff. The
+deck is a bench of its own, so that the planted DAC fault reruns it alone,
+and it loads the quad with the deser's input gates, since the DAC's charge
+loads no deser net. At typical (`signoff sim signoff/readeq.toml dac`,
+b300543) park_shift_mv was 0.69 mV and the step settled within 0.37 mV from
+the fourth decision.
+
+73. Threshold at code 32 moved by the bench's reference
+=======================================================
+
+The cascoded DAC trials of note 58 still moved code 32 by 0.65 to 1.06 mV
+between the clocked and the DC state. The cause is the slicer bench's
+reference network, not the DAC. vref_e and vref_o sit behind 500 ohm and
+2 pF, which hold the slicers' kickback over a few cycles. With an ideal
+current-source DAC, code 32 moved from 1.84 mV at the second decision to
+2.46 mV at the fortieth, and with 1 ohm in place of the 500 ohm it stayed at
+2.15 mV at every decision. The dac bench's charge figure does not depend on
+the reference. The threshold deck still sees this move, which stays inside
+its 1 mV resolution at the DAC's codes 28 to 36.
+
+74. Slicer bench on the lane's clocks
+=====================================
+
+The slicer bench clocked both deser from copies of its own 8/4 um clock
+drivers and took the retime flop's setup as 60 ps, so its resolve, mux and
+loop figures came from clocks that the lane does not have (design review,
+finding R3). clk_gen now drives the quad and both deser from one net in
+both decks, as in dq_lane, fed by a 100 ohm source through two inverters
+sized as the delay line's output stage. The deser are cut to the parts that
+load the timed nets, and against the whole cell at typical the seventeen
+thresholds were identical and every loop figure agreed within 0.012 ps.
+Every SR latch and deser flop starts low, because the operating point left
+them in either state and moved thresholds by up to 1.2 mV. The setup is
+bisected to 1 ps on each deser's word-clock flop, which is of the retime
+flops' kind on the same late clock, with the data edge of the slowest mux
+output. On the old DAC (5d5f4c9) the setup was 104 to 126 ps at typical,
+145 to 154 ps at slow and 73 to 105 ps at fast, above the 60 ps of the
+architecture's budget, and the loop slack 280, 168 and 360 ps. Every slicer
+decided 20 mV after a full-swing opposite bit at the three corners. The
+bench costs about 39 M kit-device time points a corner, twice its former
+count. A 12.5 ps step moved thresholds by up to 4.4 mV and was not taken.
+
+75. Operating points of the new DAC
+===================================
+
+With the new DAC the slicer bench's threshold deck took 341 CPU s at
+typical for 40,252 points, 3.4 times the loop deck's CPU time a point. Each
+of its 170 transients starts from an operating point, and on every one
+Newton and both gmin stepping methods failed before source stepping found
+it, about 4,300 of the 5,500 iterations of a run. The slicer and DAC decks
+now set `noopiter gminsteps=-1`, which goes straight to source stepping. The
+operating point was identical in every printed digit, the threshold deck
+took 110 CPU s, and at typical every figure of both benches stayed within
+0.43 ps (inside the setup's 1 ps resolution) and 0.007 mV
+(`signoff sim signoff/readeq.toml slicer dac`, 404f754). A time-point count
+does not show this cost, so each bench also prints its CPU time.
+
+76. Bench cost by count
+=======================
+
+CPU-minutes could not serve as a budget, because machines of this kind
+differ 8.5 times in speed. Every ngspice run now reports `rusage tranpoints`,
+which counts every time point solved, rejected ones included, and adds up
+over the runs and resumes of one circuit, and `inventory`, whose MOSFET
+count equals the `m.` lines of `listing expand` (281 on the slicer
+threshold deck and 910 on the strobe anchor deck). `listing expand` itself
+writes every binned model of each transistor, 54 and 176 MB on those decks,
+and is not used. Each bench prints time_points and device_points, and
+readeq.counts adds up every run of a sign-off, the faults' runs included. A
+run whose count cannot be read fails its bench. The sign-off of d3b7840's
+decks with this counting added (`READEQ_SLOTS=2 signoff run
+signoff/readeq.toml`, 3e4c72c) counted 1,280,019,579 kit-device time points
+in all: lane 38.4 %, model 29.2 %, faults 13.1 %, slicer 9.5 %, dqs_delay
+7.1 % and slicer_offset 2.6 %. The threshold tables were 241,147 points on
+389 kit transistors at typical and the lane transient 17,999 points on
+1,719.
