@@ -66,6 +66,7 @@ def measure_blocks(corner, folder):
         "thresholds": {"mission": levels["mission"], "training": levels["training"]},
         "table": table, "table_mismatch": mismatch,
         "aperture": levels["aperture"], "odt_centre": odt,
+        "holdout_mv": levels["holdout_mv"],
     }
     return model.check_blocks(blocks)
 
@@ -90,6 +91,11 @@ def popcount(value):
 def trained(training, dq=0):
     found = training["dqs"][dq]
     return [int(code) for code in found["codes"]], int(found["dly"])
+
+
+def table_figures(blocks):
+    """Largest miss of each threshold table's curve at its held-out code, in mV."""
+    return {f"table_holdout_{name}_mv": float(blocks["holdout_mv"][name]) for name in ("mission", "training")}
 
 
 def training_figures(training):
@@ -201,6 +207,7 @@ def main(argv):
     blocks = measure_blocks(corner, folder / "blocks")
     training = train_byte(blocks, folder)
     figures = training_figures(training)
+    figures.update(table_figures(blocks))
     codes, delay_code = trained(training)
 
     if argv == ["model"]:

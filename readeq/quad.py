@@ -6,6 +6,7 @@ import os
 import re
 import time as clock_time
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import numpy as np
 
@@ -13,14 +14,17 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-# Both tables reach the DAC's end codes, because the logic can set any code
-# and the model decides no code past the table's ends. An end code whose
-# threshold lies beyond the pad's reach is left unmeasured.
-MISSION_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+# Each table is searched at a few codes of each reference, spread to the
+# DAC's ends as far as the pad reaches, and filled between them (see
+# interpolated). The held-out code of each reference is searched to check the
+# curve, and the mission's also gives the aperture.
+MISSION_CODES = (0, 8, 16, 48, 56, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
-TRAINING_CODES = ((0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63), (0, 4, 8, 16, 24, 32, 40, 48, 52, 56, 63))
+TRAINING_CODES = ((0, 8, 16, 40, 48, 52), (8, 16, 24, 48, 56, 63))
+HOLDOUT = {"mission": 32, "training": (32, 32)}
 INNER_CODES = (16, 48)
-APERTURE_CODE = 32
+MIDSCALE = 32
+REACH_TRIES = 2
 END_INVERSION = 5e-3
 CODES = 64
 SLICERS = 4
@@ -40,6 +44,14 @@ class BracketError(spice.SimulationError):
     def __init__(self, message, slicer=None):
         super().__init__(message)
         self.slicer = slicer
+
+
+class BeyondReach(BracketError):
+    """A threshold beyond the levels the pad can reach, on side "above" or "below"."""
+
+    def __init__(self, message, slicer=None, side=None):
+        super().__init__(message, slicer)
+        self.side = side
 
 
 # ------------------------------------------------------------------------------
@@ -209,7 +221,15 @@ def pins_instance(line, deser_ports):
     return " ".join([words[0], *(nets[port] for port in (*DESER_INPUTS, "vdd", "vss")), "deser_pins"])
 
 
-def quad_deck(corner, level, deser="pins"):
+def swept_code_sources():
+    """Every DAC's code bits from the level of node code, which a DC sweep steps
+    through k + 0.5 for code k."""
+    lines = [f"b{node} {node} 0 V = {{vdd}} * (floor(v(code) / {2 ** bit}) - 2 * floor(v(code) / {2 ** (bit + 1)}))"
+             for slicer in range(SLICERS) for bit in reversed(range(6)) for node in [f"c{slicer}_{bit}"]]
+    return "\n".join([*lines, "vcode code 0 DC 32.5", ""])
+
+
+def quad_deck(corner, level, deser="pins", codes="fixed"):
     lane_text = (spice.ROOT / "spice" / "dq_lane.spice").read_text()
     pins, deser_ports = "", None
     if deser == "pins":
@@ -218,7 +238,12 @@ def quad_deck(corner, level, deser="pins"):
         raise ValueError(f"deser must be 'pins' or 'full', not {deser!r}")
     subcircuit, ports = block_subcircuit(lane_text, deser_ports=deser_ports)
     subcircuit = pins + subcircuit
-    codes_text, _ = decks.slicer_code_sources()
+    if codes == "fixed":
+        codes_text, _ = decks.slicer_code_sources()
+    elif codes == "swept":
+        codes_text = swept_code_sources()
+    else:
+        raise ValueError(f"codes must be 'fixed' or 'swept', not {codes!r}")
     connections = {port: port for port in ports}
     connections.update({"vss": "0", "odt_en_n": "vdd"})
     unknown = [port for port in ports if port not in connections]
@@ -480,6 +505,8 @@ def slot_results(wave, vdd, count, halves=(0, 1), first=0):
 
 RESOLUTION = 1e-3
 INVERSION = RESOLUTION
+# A search with no reach of its own (the aperture's) stops at LIMIT units of
+# 1 mV, and one with a reach widens WIDENINGS times and then goes to its ends.
 LIMIT = 0.4
 WIDENINGS = 3
 MOST_SLOTS = 8
@@ -496,12 +523,17 @@ class Search:
     """The bracket of one slicer's threshold, from every level it has decided."""
 
     def __init__(self, name, guess, span, resolution=RESOLUTION, unit=1e-3, unit_name="mV",
-                 inversion=INVERSION, slicer=None):
+                 inversion=INVERSION, slicer=None, reach=None):
         self.name = name
         self.slicer = slicer
         self.inversion = inversion
-        self.guess = float(guess)
+        self.reach = None if reach is None else (float(reach[0]), float(reach[1]))
+        if self.reach is not None and not self.reach[0] < self.reach[1]:
+            raise ValueError(f"{name}: reach {reach} is empty")
+        self.guess = float(guess) if self.reach is None else float(np.clip(guess, *self.reach))
         self.span = float(span)
+        # ends of the reach that a planned level has gone to
+        self.ends = set()
         self.resolution = resolution
         # steps, limits and messages scale with the unit (1 mV, or 1 ps for times)
         self.unit = unit
@@ -561,18 +593,42 @@ class Search:
             if np.isfinite(low) and np.isfinite(high):
                 levels = low + (high - low) * np.arange(1, count + 1) / (count + 1)
             else:
-                self.widenings += 1
-                if self.widenings > WIDENINGS:
-                    raise BracketError(f"{self.name}: no bracket after {WIDENINGS} widenings "
-                                       f"(tried {min(self.levels) / self.unit:.1f} to "
-                                       f"{max(self.levels) / self.unit:.1f} {self.unit_name})",
-                                       self.slicer)
-                reach = self.span * 2 ** self.widenings * np.arange(1, count + 1) / count
-                levels = high - reach if np.isfinite(high) else low + reach
-        if np.any(np.abs(levels) > LIMIT / 1e-3 * self.unit):
-            raise BracketError(f"{self.name}: search left +-{LIMIT / 1e-3:.0f} {self.unit_name}",
-                               self.slicer)
-        return levels
+                levels = self.widened(count, low, high)
+        if self.reach is None:
+            if np.any(np.abs(levels) > LIMIT / 1e-3 * self.unit):
+                raise BracketError(f"{self.name}: search left +-{LIMIT / 1e-3:.0f} {self.unit_name}",
+                                   self.slicer)
+            return levels
+        bottom, top = self.reach
+        if np.any(levels <= bottom):
+            self.ends.add("below")
+        if np.any(levels >= top):
+            self.ends.add("above")
+        return np.unique(np.clip(levels, bottom, top))
+
+    def widened(self, count, low, high):
+        """Levels past the one side found so far: twice as far each time, then out to the reach.
+
+        A side whose end of the reach was already planned and still decided
+        the same way holds the threshold beyond the reach.
+        """
+        side = "above" if np.isfinite(low) else "below"
+        known = low if side == "above" else high
+        if side in self.ends:
+            end = self.reach[1] if side == "above" else self.reach[0]
+            raise BeyondReach(f"{self.name}: threshold {side} the pad's reach of {end / self.unit:+.1f} "
+                              f"{self.unit_name}", self.slicer, side)
+        self.widenings += 1
+        if self.widenings > WIDENINGS and self.reach is None:
+            raise BracketError(f"{self.name}: no bracket after {WIDENINGS} widenings "
+                               f"(tried {min(self.levels) / self.unit:.1f} to "
+                               f"{max(self.levels) / self.unit:.1f} {self.unit_name})", self.slicer)
+        direction = 1.0 if side == "above" else -1.0
+        distance = self.span * 2 ** self.widenings
+        if self.widenings > WIDENINGS:
+            end = self.reach[1] if side == "above" else self.reach[0]
+            distance = abs(end - known)
+        return known + direction * distance * np.arange(1, count + 1) / count
 
     def threshold(self):
         low, high = self.bracket()
@@ -607,7 +663,7 @@ def half_levels(searches):
         # one search over both brackets
         first = active[0]
         union = Search(first.name, 0.5 * (low + high), high - low, first.resolution, first.unit,
-                       first.unit_name, slicer=first.slicer)
+                       first.unit_name, slicer=first.slicer, reach=first.reach)
         if all(search.levels for search in active):
             union.add([low, high], [False, True])
         count = max(search.needed() for search in active)
@@ -616,6 +672,8 @@ def half_levels(searches):
         ends = [end for search in active if search.levels for end in search.bracket()]
         if count == 1 and any(level == end for level in levels for end in ends):
             levels = union.plan(2)
+        for search in active:
+            search.ends |= union.ends
         return np.sort(levels)
     counts = [search.needed() for search in active]
     if sum(counts) > MOST_SLOTS:
@@ -631,19 +689,34 @@ def fill(levels, searches, count):
     return np.concatenate([levels, extra]) if extra else np.asarray(levels, dtype=float)
 
 
-def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", inversion=INVERSION):
+def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", inversion=INVERSION, reaches=None,
+                      lost=None):
     """Thresholds of the slicers of the given halves, NaN for the others.
 
     trial(even_levels, odd_levels) runs one slot a level in each half and
     returns the levels seen by each half and the four slicers' decisions
-    (None for a half left out). inversion is one value or one for each slicer.
+    (None for a half left out). inversion is one value or one for each slicer,
+    and reaches None or the reach of each slicer's search. With lost given,
+    a half whose threshold lies beyond its reach is left NaN with its
+    BeyondReach appended to lost, and the other half goes on.
     """
     inversions = np.broadcast_to(np.asarray(inversion, dtype=float), (SLICERS,))
-    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k], inversion=inversions[k], slicer=k)
+    reaches = [None] * SLICERS if reaches is None else reaches
+    searches = [Search(f"{label} slicer {k}", guesses[k], spans[k], inversion=inversions[k], slicer=k,
+                       reach=reaches[k])
                 for k in range(SLICERS)]
     pairs = [searches[:2], searches[2:]]
+    halves = list(halves)
     for _ in range(PASSES):
-        plans = [half_levels(pairs[half]) if half in halves else np.empty(0) for half in (0, 1)]
+        plans = [np.empty(0), np.empty(0)]
+        for half in list(halves):
+            try:
+                plans[half] = half_levels(pairs[half])
+            except BeyondReach as error:
+                if lost is None:
+                    raise
+                lost.append(error)
+                halves.remove(half)
         count = max(len(plan) for plan in plans)
         if count == 0:
             break
@@ -668,7 +741,10 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
 # the next levels are chosen.
 
 WARM = 24
-COARSE_FROM = 8
+# The settling cycles from COARSE_FROM on hold a coarse search that places
+# the first levels. A warm-up too short for COARSE_LEAST slots skips it.
+COARSE_FROM = WARM // 3
+COARSE_LEAST = 3
 RUN_CYCLES = 120
 GAP = 1
 DRIFT = 1.5e-3
@@ -739,9 +815,13 @@ class Transient:
 
 
 def spread(searches, count):
-    """count levels across the guesses of a pair, ends included."""
+    """count levels across the guesses of a pair, ends included, inside the pair's reach."""
     low = min(search.guess - search.span / 2 for search in searches)
     high = max(search.guess + search.span / 2 for search in searches)
+    reaches = [search.reach for search in searches if search.reach is not None]
+    if reaches:
+        bottom, top = max(reach[0] for reach in reaches), min(reach[1] for reach in reaches)
+        low, high = np.clip(low, bottom, top), np.clip(high, bottom, top)
     return np.linspace(low, high, count)
 
 
@@ -755,7 +835,8 @@ def fine_guess(search):
     return high - search.span / 2, search.span + 2 * DRIFT
 
 
-def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION, lost=None):
+def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversion=INVERSION, lost=None,
+            reach=None):
     """Thresholds at these codes on the block deck, each bracketed to RESOLUTION, NaN for
     the slicers of a half left out; and the transient, still paused.
 
@@ -765,17 +846,23 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     the move too slowly for the next edge, so the halves take turns and the
     pad moves between them only twice.
 
-    With lost given and the halves taking turns, a half whose search cannot
-    bracket is left NaN with its error appended to lost, and the other half
-    is still searched in the same transient.
+    reach holds the lowest and highest pad level (V) that the searches may
+    ask for. With lost given and the halves taking turns, a half whose
+    threshold lies beyond that reach is left NaN with its BeyondReach
+    appended to lost, and the other half is still searched in the same
+    transient.
     """
     label = f"{bench.name} codes {'/'.join(map(str, slicer_codes))}"
     transient = Transient(bench, slicer_codes, select)
     together = select[0] == select[1]
     groups = [tuple(halves)] if together else [(half,) for half in halves]
+    reaches = None
+    if reach is not None:
+        references = bench.references(select)
+        reaches = [(reach[0] - references[k // 2], reach[1] - references[k // 2]) for k in range(SLICERS)]
     # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
     coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT,
-                     slicer=k)
+                     slicer=k, reach=None if reaches is None else reaches[k])
               for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM
     each = cycles if together else (cycles - 2) // max(1, len(groups))
@@ -799,33 +886,33 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
         state["at"] = 0
         return seen, ones
 
-    for index, group in enumerate(groups):
-        if index:
-            state["switch"] = True
-        levels = {half: spread(coarse[2 * half:2 * half + 2], each) for half in group}
-        seen, ones = run(group, levels)
-        for half in group:
-            for k in (2 * half, 2 * half + 1):
-                coarse[k].add(seen[half], ones[k])
+    # the settled search takes the halves in the coarse search's reverse order, so the pad moves twice
+    order = groups
+    fine = list(zip(guesses, spans))
+    if each >= COARSE_LEAST:
+        for index, group in enumerate(groups):
+            if index:
+                state["switch"] = True
+            levels = {half: spread(coarse[2 * half:2 * half + 2], each) for half in group}
+            seen, ones = run(group, levels)
+            for half in group:
+                for k in (2 * half, 2 * half + 1):
+                    coarse[k].add(seen[half], ones[k])
+        order = groups[::-1]
+        fine = [fine_guess(search) for search in coarse]
 
     found = [np.nan] * SLICERS
-    for index, group in enumerate(reversed(groups)):
+    for index, group in enumerate(order):
         if index:
             state["switch"] = True
         state["at"] = max(state["at"], WARM)
 
         def trial(even, odd, group=group):
-            return run(group, {0: even, 1: odd})
+            levels = {0: even, 1: odd}
+            return run(tuple(half for half in group if levels[half] is not None), levels)
 
-        fine = [fine_guess(search) for search in coarse]
-        try:
-            result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine],
-                                       group, label, inversion)
-        except BracketError as error:
-            if lost is None or len(groups) < 2 or error.slicer is None or error.slicer // 2 not in group:
-                raise
-            lost.append(error)
-            continue
+        result = search_thresholds(trial, [guess for guess, _ in fine], [span for _, span in fine],
+                                   group, label, inversion, reaches, lost)
         for k in range(SLICERS):
             if k // 2 in group:
                 found[k] = result[k]
@@ -935,6 +1022,84 @@ def aperture_search(transient, thresholds):
 
 
 # ------------------------------------------------------------------------------
+# DAC currents and pad reach at DC
+# ------------------------------------------------------------------------------
+# Each DAC is read while its own half is in reset, so its outputs sit at the
+# integrating nodes' reset level as they do between decisions. One DC sweep of
+# the code runs with the bench clock held low, for the even half, and one
+# with it held high, for the odd half.
+
+OUTPUT_CURRENT = "@m.xlane.xdac{slicer}.xout{side}.msky130_fd_pr__nfet_01v8[id]"
+CODE_SWEEP = f"dc vcode 0.5 {CODES - 0.5} 1"
+
+
+def reset_half(clocks, vdd):
+    """The half whose clock stays low over a sweep; the other's must stay high."""
+    low = [bool(np.all(np.asarray(level) < vdd / 2)) for level in clocks]
+    high = [bool(np.all(np.asarray(level) > vdd / 2)) for level in clocks]
+    if sorted(zip(low, high)) != [(False, True), (True, False)]:
+        raise spice.SimulationError("the sweep does not hold exactly one half in reset")
+    return low.index(True)
+
+
+def check_currents(currents):
+    """Raise unless each DAC's current is finite and rises with the code."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (SLICERS, CODES) or not np.all(np.isfinite(currents)):
+        raise spice.SimulationError(f"DAC currents must be finite at every code of {SLICERS} DACs")
+    for slicer in range(SLICERS):
+        steps = np.diff(currents[slicer])
+        if np.any(steps <= 0):
+            code = int(np.flatnonzero(steps <= 0)[0])
+            raise spice.SimulationError(f"DAC {slicer} current does not rise from code {code} to {code + 1}")
+    return currents
+
+
+def dac_currents(corner, folder):
+    """Each slicer's DAC current I(inj_n) - I(inj_p) at every code, in A, shape (4, 64)."""
+    vdd = corner["vdd"]
+    began = clock_time.monotonic()
+    names = [[OUTPUT_CURRENT.format(slicer=k, side=side) for side in "np"] for k in range(SLICERS)]
+    vectors = ["v(code)", *CLOCK_NODES, *(name for pair in names for name in pair)]
+    currents = np.full((SLICERS, CODES), np.nan)
+    deck = quad_deck(corner, TAPS["vref"] * vdd, codes="swept")
+    with spice.Session(deck, folder, "dac_currents", f"{STEP} {LONGEST:.4e}") as session:
+        session.command("save " + " ".join(vectors))
+        for clock in (0.0, vdd):
+            data = Path(folder) / f"dac_currents_{'high' if clock else 'low'}.txt"
+            session.command(f"alter vclock dc={clock}", CODE_SWEEP, f"wrdata {data} " + " ".join(vectors))
+            sweep = waveform.read_wrdata(data, vectors)
+            if not os.environ.get("READEQ_KEEP"):
+                data.unlink()
+            if not np.allclose(sweep["v(code)"], np.arange(CODES) + 0.5, atol=1e-6):
+                raise spice.SimulationError(f"{data.name}: the sweep does not step through every code")
+            half = reset_half([sweep[node] for node in CLOCK_NODES], vdd)
+            for k in (2 * half, 2 * half + 1):
+                currents[k] = sweep[names[k][0]] - sweep[names[k][1]]
+        cpu = spice.cpu_seconds(session.process.pid)
+    check_currents(currents)
+    print(f"quad dac_currents: {1e6 * currents[0, 0]:.2f} to {1e6 * currents[0, -1]:.2f} uA on DAC 0, "
+          f"ngspice {cpu:.1f} CPU s, {clock_time.monotonic() - began:.1f} s wall", flush=True)
+    return currents
+
+
+def pad_levels(corner, folder):
+    """The pad's lowest and highest DC level in the lane: the far-end driver, low and high,
+    against the ODT."""
+    lines = (spice.ROOT / "bench" / "odt_dc.sp").read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
+    deck = (f"* pad levels of the far-end driver against the ODT\n.include {corner['header']}\n"
+            f".include {corner['netlist']}\n{body}\n")
+    found = spice.printed_figures(spice.run(deck, folder, "pad_levels"))
+    if "low_v" not in found or "high_v" not in found:
+        raise spice.SimulationError("the ODT deck printed no pad levels")
+    low, high = found["low_v"], found["high_v"]
+    if not 0 < low < high <= corner["vdd"] + 1e-6:
+        raise spice.SimulationError(f"pad levels {low:.4f} and {high:.4f} V do not fit the supply")
+    return low, high
+
+
+# ------------------------------------------------------------------------------
 # Tables and applied codes
 # ------------------------------------------------------------------------------
 
@@ -948,7 +1113,7 @@ def first_guess(table, slicer, code):
         return table[slicer, nearest[0]] + slope * (code - nearest[0]), SPAN_TWO
     if len(measured) == 1:
         return table[slicer, measured[0]] + LSB * (code - measured[0]), SPAN_ONE
-    return LSB * (code - 32), SPAN_FIRST + abs(code - 32) * 1e-3
+    return LSB * (code - MIDSCALE), SPAN_FIRST + abs(code - MIDSCALE) * 1e-3
 
 
 def trend_guess(table, slicer, code):
@@ -970,59 +1135,94 @@ def code_order(codes):
     codes = sorted(set(int(code) for code in codes))
     if any(not 0 <= code < CODES for code in codes):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}: {codes}")
-    return [code for code in codes if code >= 32], [code for code in reversed(codes) if code < 32]
+    return [code for code in codes if code >= MIDSCALE], [code for code in reversed(codes) if code < MIDSCALE]
 
 
-def table_job(corner, folder, name, select, codes, halves, aperture_code=None, half_codes=None):
-    """Thresholds at each code in turn, in one session, and the aperture at aperture_code.
+def next_codes(queues, together):
+    """Each half's code for the next transient, from the heads of their queues.
 
-    With half_codes (a set of codes for each half) a half is searched only at
-    its own codes, and a code that no active half needs is passed over.
-
-    Outside INNER_CODES a half whose threshold lies beyond the input the
-    search can reach is left unmeasured there and at the codes past it.
-    Where the halves take turns the other half is searched on in the same
-    transient, and where they share their slots the code is measured again
-    for the other half alone. Decisions there may cross by END_INVERSION,
-    because the slicers resolve slowly at the far common modes. The model
-    decides such codes only where the rising table bounds them.
+    Halves that share their slots search one code together, the one nearest
+    midscale, and a half whose head differs waits for a later transient.
     """
-    level = TAPS[select[halves[0]]] * corner["vdd"]
+    heads = {half: queue[0] for half, queue in enumerate(queues) if queue}
+    if not together or not heads:
+        return heads
+    first = min(heads.values(), key=lambda code: (abs(code - MIDSCALE), code))
+    return {half: code for half, code in heads.items() if code == first}
+
+
+def reach_code(table, slicer, code, edge):
+    """The code short of code, past the slicer's measured codes, that the measured trend
+    puts last inside the pad's reach edge (V about the reference); None if there is none."""
+    measured = np.flatnonzero(np.isfinite(table[slicer]))
+    outward = 1 if code >= MIDSCALE else -1
+    inside = measured[(code - measured) * outward > 0]
+    if inside.size == 0:
+        return None
+    found = None
+    for candidate in range(int(inside[np.argmax(inside * outward)]) + outward, code, outward):
+        guess, _ = trend_guess(table, slicer, candidate)
+        if (edge - guess) * outward <= 0:
+            break
+        found = candidate
+    return found
+
+
+def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
+    """Thresholds at each half's codes in turn, in one session, and the aperture at aperture_code.
+
+    codes holds each half's codes in the order searched. Where the halves
+    take turns each transient searches the next code of both, and where
+    they share their slots (one reference) both search one code. A half
+    whose threshold lies beyond the pad's reach is left unmeasured there and
+    at its codes past it, and is then searched at up to REACH_TRIES codes
+    between, where the measured trend puts the last code inside the reach.
+    """
+    together = select[0] == select[1]
+    queues = [list(codes[0]), list(codes[1])]
+    start = select[0] if queues[0] else select[1]
     table = np.full((SLICERS, CODES), np.nan)
-    active = list(halves)
+    beyond, tries = [None, None], [REACH_TRIES, REACH_TRIES]
     offsets = None
 
-    def leave(error, code):
-        half = error.slicer // 2
-        active.remove(half)
-        print(f"quad {name}: code {code} and beyond left unmeasured on half {half} ({error})", flush=True)
+    with Bench(corner, folder, name, TAPS[start] * corner["vdd"]) as bench:
+        while queues[0] or queues[1]:
+            step = next_codes(queues, together)
+            halves = tuple(sorted(step))
+            slicer_codes = [step.get(k // 2, step[halves[0]]) for k in range(SLICERS)]
+            guesses, spans = zip(*(trend_guess(table, k, slicer_codes[k]) for k in range(SLICERS)))
+            lost = []
+            found, transient = measure(bench, slicer_codes, select, guesses, spans, halves,
+                                       [code_inversion(code) for code in slicer_codes], lost, reach)
+            gone = set()
+            for error in lost:
+                half = error.slicer // 2
+                code = step[half]
+                outward = 1 if code >= MIDSCALE else -1
+                queues[half] = [other for other in queues[half] if (other - code) * outward < 0]
+                beyond[half] = code
+                gone.add(half)
+                print(f"quad {name}: code {code} and beyond left unmeasured on half {half} ({error})",
+                      flush=True)
+            for half in halves:
+                if half not in gone:
+                    queues[half].remove(step[half])
+                    table[2 * half:2 * half + 2, step[half]] = found[2 * half:2 * half + 2]
+            # the paused transient goes on to the aperture, as applied() does
+            if aperture_code is not None and not gone and set(step.values()) == {aperture_code} \
+                    and halves == (0, 1):
+                offsets = aperture_search(transient, found)
 
-    with Bench(corner, folder, name, level) as bench:
-        for code in codes:
-            inner = INNER_CODES[0] <= code <= INNER_CODES[1]
-            while True:
-                wanted = [half for half in active if half_codes is None or code in half_codes[half]]
-                if not wanted:
-                    break
-                guesses, spans = zip(*(trend_guess(table, k, code) for k in range(SLICERS)))
-                lost = []
-                try:
-                    found, transient = measure(bench, [code] * SLICERS, select, guesses, spans,
-                                               tuple(wanted), code_inversion(code), None if inner else lost)
-                except BracketError as error:
-                    if inner or error.slicer is None or error.slicer // 2 not in wanted:
-                        raise
-                    leave(error, code)
+            # the last code inside the reach
+            for half in (0, 1):
+                if beyond[half] is None or queues[half] or tries[half] == 0:
                     continue
-                for error in lost:
-                    leave(error, code)
-                for k in range(SLICERS):
-                    if k // 2 in active and k // 2 in wanted:
-                        table[k, code] = found[k]
-                # the paused transient goes on to the aperture, as applied() does
-                if code == aperture_code:
-                    offsets = aperture_search(transient, found)
-                break
+                reference = bench.references(select)[half]
+                edge = (reach[1] if beyond[half] >= MIDSCALE else reach[0]) - reference
+                code = reach_code(table, 2 * half, beyond[half], edge)
+                if code is not None:
+                    queues[half].append(code)
+                    tries[half] -= 1
     if aperture_code is not None and offsets is None:
         raise spice.SimulationError(f"{name}: code {aperture_code} gave no aperture")
     return table, bench.dc[select], bench.cpu, offsets
@@ -1041,46 +1241,174 @@ def rising(table, name):
                                         + ", ".join(f"{value * 1e3:.1f}" for value in row) + " mV")
 
 
-def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAINING_CODES):
+# ------------------------------------------------------------------------------
+# Curve through the searched codes
+# ------------------------------------------------------------------------------
+
+def pchip(x, y, at):
+    """Monotone piecewise cubic through the points (x, y), x rising (Fritsch and Carlson),
+    evaluated at points inside x's span."""
+    x, y, at = (np.asarray(values, dtype=float) for values in (x, y, at))
+    if x.ndim != 1 or x.shape != y.shape or x.size < 2 or np.any(np.diff(x) <= 0):
+        raise ValueError("pchip needs at least two points with x rising")
+    if np.any(at < x[0]) or np.any(at > x[-1]):
+        raise ValueError("pchip does not extrapolate")
+    width = np.diff(x)
+    slope = np.diff(y) / width
+    tangent = np.full(x.size, slope[0])
+    if x.size > 2:
+        # weighted harmonic mean of the secants, zero where they change sign
+        before, after = 2 * width[1:] + width[:-1], width[1:] + 2 * width[:-1]
+        same = slope[:-1] * slope[1:] > 0
+        left, right = np.where(same, slope[:-1], 1.0), np.where(same, slope[1:], 1.0)
+        tangent[1:-1] = np.where(same, (before + after) / (before / left + after / right), 0.0)
+        tangent[0] = end_tangent(width[0], width[1], slope[0], slope[1])
+        tangent[-1] = end_tangent(width[-1], width[-2], slope[-1], slope[-2])
+    k = np.clip(np.searchsorted(x, at, side="right") - 1, 0, x.size - 2)
+    t = (at - x[k]) / width[k]
+    return (y[k] * (1 + 2 * t) * (1 - t) ** 2 + width[k] * tangent[k] * t * (1 - t) ** 2
+            + y[k + 1] * t * t * (3 - 2 * t) + width[k] * tangent[k + 1] * t * t * (t - 1))
+
+
+def end_tangent(width, next_width, slope, next_slope):
+    """Tangent at an end point: three-point estimate, kept to the end secant's sign and size."""
+    tangent = ((2 * width + next_width) * slope - width * next_slope) / (width + next_width)
+    if np.sign(tangent) != np.sign(slope):
+        return 0.0
+    if np.sign(slope) != np.sign(next_slope) and abs(tangent) > 3 * abs(slope):
+        return 3 * slope
+    return tangent
+
+
+def interpolated(searched, currents, name):
+    """Each slicer's threshold at every code between its lowest and highest searched code,
+    a monotone cubic in its DAC's DC current through the searched codes."""
+    searched = np.asarray(searched, dtype=float)
+    currents = check_currents(currents)
+    if searched.shape != (SLICERS, CODES):
+        raise spice.SimulationError(f"{name} thresholds must be an array ({SLICERS}, {CODES})")
+    table = np.full((SLICERS, CODES), np.nan)
+    for slicer in range(SLICERS):
+        codes = np.flatnonzero(np.isfinite(searched[slicer]))
+        if codes.size < 2:
+            raise spice.SimulationError(f"{name} thresholds of slicer {slicer} hold fewer than two codes")
+        values = searched[slicer, codes]
+        if np.any(np.diff(values) <= 0):
+            raise spice.SimulationError(f"{name} thresholds of slicer {slicer} do not rise with the code: "
+                                        + ", ".join(f"{value * 1e3:.1f}" for value in values) + " mV")
+        span = np.arange(codes[0], codes[-1] + 1)
+        table[slicer, span] = pchip(currents[slicer, codes], values, currents[slicer, span])
+    return table
+
+
+def holdout_error(measured, table, codes):
+    """Measured less curve (V) at each slicer's held-out code, codes giving one for each slicer."""
+    errors = []
+    for slicer, code in enumerate(codes):
+        if not np.isfinite(measured[slicer, code]) or not np.isfinite(table[slicer, code]):
+            raise spice.SimulationError(f"slicer {slicer} has no measured and curve threshold at "
+                                        f"held-out code {code}")
+        errors.append(measured[slicer, code] - table[slicer, code])
+    return np.array(errors)
+
+
+def largest(errors):
+    """The error of largest magnitude, and its magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0 or not np.all(np.isfinite(errors)):
+        raise ValueError("no finite errors to compare")
+    worst = errors[np.argmax(np.abs(errors))]
+    return float(worst), float(abs(worst))
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def table_jobs(mission, training):
+    """Name, select and each half's codes from midscale outwards, for each table job."""
+    mission_up, mission_down = code_order(mission)
+    even_up, even_down = code_order(training[0])
+    odd_up, odd_down = code_order(training[1])
+    jobs = [("mission_up", MISSION, (mission_up, mission_up)),
+            ("mission_down", MISSION, (mission_down, mission_down)),
+            ("training_up", TRAINING, (even_up, odd_up)),
+            ("training_down", TRAINING, (even_down, odd_down))]
+    return [job for job in jobs if job[2][0] or job[2][1]]
+
+
+def print_table(name, table, searched):
+    for half in (0, 1):
+        slicer = 2 * half
+        codes = np.flatnonzero(np.isfinite(table[slicer]))
+        marks = ", ".join(f"{code} {1e3 * searched[slicer, code]:+.2f}"
+                          for code in np.flatnonzero(np.isfinite(searched[slicer])))
+        print(f"quad {name} half {half}: searched at {marks} mV", flush=True)
+        values = " ".join(f"{1e3 * value:+.1f}" for value in table[slicer, codes])
+        print(f"quad {name} half {half}: codes {codes[0]} to {codes[-1]}: {values} mV", flush=True)
+
+
+def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAINING_CODES,
+               holdout=HOLDOUT):
     """Each slicer's threshold against its code at the mission and training references, and
-    the aperture in the mission table's transient at APERTURE_CODE (see aperture_search)."""
+    the aperture in the mission table's transient at the mission's held-out code.
+
+    Each table is searched at its few codes (and at the codes its reach
+    adds) and filled between them by interpolated(). The held-out codes are
+    searched too and compared with the curve, which does not use them.
+    """
     began = clock_time.monotonic()
-    mission_up, mission_down = code_order(mission_codes)
     if len(training_codes) != 2:
         raise ValueError("the training codes need one set for each half")
-    half_codes = tuple(frozenset(up + down) for up, down in map(code_order, training_codes))
-    training_up, training_down = code_order(half_codes[0] | half_codes[1])
-    if APERTURE_CODE not in mission_up:
-        raise ValueError(f"the mission codes must hold code {APERTURE_CODE} for the aperture")
-    jobs = [("mission_up", MISSION, mission_up, None), ("mission_down", MISSION, mission_down, None),
-            ("training_up", TRAINING, training_up, half_codes),
-            ("training_down", TRAINING, training_down, half_codes)]
-    jobs = [job for job in jobs if job[2]]
+    checks = (holdout["mission"], *holdout["training"])
+    if any(code in codes for code, codes in zip(checks, (mission_codes, *training_codes))):
+        raise ValueError(f"a held-out code {checks} is also a searched code")
+    if any(not INNER_CODES[0] <= code <= INNER_CODES[1] for code in checks):
+        raise ValueError(f"held-out codes {checks} must lie within {INNER_CODES}")
+
+    currents = dac_currents(corner, folder)
+    reach = pad_levels(corner, folder)
+    print(f"quad thresholds: the pad reaches {reach[0]:.4f} to {reach[1]:.4f} V", flush=True)
+    jobs = table_jobs((*mission_codes, holdout["mission"]),
+                      [(*codes, check) for codes, check in zip(training_codes, holdout["training"])])
     with ThreadPoolExecutor(len(jobs)) as pool:
-        runs = {name: pool.submit(table_job, corner, folder, name, select, order, (0, 1),
-                                  APERTURE_CODE if name == "mission_up" else None, per_half)
-                for name, select, order, per_half in jobs}
+        runs = {name: pool.submit(table_job, corner, folder, name, select, codes, reach,
+                                  holdout["mission"] if name == "mission_up" else None)
+                for name, select, codes in jobs}
         done = {name: run.result() for name, run in runs.items()}
-    mission = np.full((SLICERS, CODES), np.nan)
-    training = np.full((SLICERS, CODES), np.nan)
+
+    measured = {"mission": np.full((SLICERS, CODES), np.nan), "training": np.full((SLICERS, CODES), np.nan)}
     for name, (table, _, _, _) in done.items():
-        target = mission if name.startswith("mission") else training
+        target = measured[name.split("_")[0]]
         found = np.isfinite(table)
         target[found] = table[found]
-    rising(mission, "mission")
-    rising(training, "training")
+    held = {"mission": [holdout["mission"]] * SLICERS,
+            "training": [code for code in holdout["training"] for _ in (0, 1)]}
+    tables, errors = {}, {}
+    for name in ("mission", "training"):
+        rising(measured[name], name)
+        searched = measured[name].copy()
+        for slicer, code in enumerate(held[name]):
+            searched[slicer, code] = np.nan
+        tables[name] = interpolated(searched, currents, name)
+        errors[name] = holdout_error(measured[name], tables[name], held[name])
+        print_table(name, tables[name], searched)
+        print(f"quad {name}: held-out codes {'/'.join(map(str, held[name]))} measured less curve "
+              + ", ".join(f"{1e3 * error:+.2f}" for error in errors[name]) + " mV", flush=True)
+
     cpu = sum(result[2] for result in done.values())
     print(f"quad thresholds: ngspice {cpu:.1f} CPU s, {clock_time.monotonic() - began:.1f} s wall",
           flush=True)
     mission_dc = next(result[1] for name, result in done.items() if name.startswith("mission"))
     training_dc = next(result[1] for name, result in done.items() if name.startswith("training"))
     return {
-        "mission": mission,
-        "training": training,
+        "mission": tables["mission"],
+        "training": tables["training"],
         "vref": mission_dc[0],
         "vref_hi": training_dc[0],
         "vref_lo": training_dc[1],
         "aperture": done["mission_up"][3],
+        "holdout_mv": {name: largest(1e3 * errors[name])[1] for name in errors},
     }
 
 
@@ -1091,11 +1419,12 @@ def applied(corner, folder, slicer_codes):
         raise ValueError(f"four codes in 0 to {CODES - 1} are needed, not {slicer_codes}")
     began = clock_time.monotonic()
     name = "applied_" + "_".join(map(str, slicer_codes))
+    reach = pad_levels(corner, folder)
     with Bench(corner, folder, name, TAPS["vref"] * corner["vdd"]) as bench:
         guesses, spans = zip(*(first_guess(np.full((SLICERS, CODES), np.nan), k, code)
                                for k, code in enumerate(slicer_codes)))
         found, transient = measure(bench, slicer_codes, MISSION, guesses, spans,
-                                   inversion=[code_inversion(code) for code in slicer_codes])
+                                   inversion=[code_inversion(code) for code in slicer_codes], reach=reach)
         offsets = aperture_search(transient, found)
     print(f"quad applied {slicer_codes}: ngspice {bench.cpu:.1f} CPU s, "
           f"{clock_time.monotonic() - began:.1f} s wall", flush=True)

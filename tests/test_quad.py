@@ -344,28 +344,47 @@ def test_trend_guess_on_a_straight_table_keeps_the_narrow_span():
 
 
 class SyntheticTransient:
-    """A paused transient whose slicer k decides 1 above truth[k], about each half's reference."""
+    """A paused transient whose slicer k decides 1 above truth(code of k)[k], about each half's reference."""
 
-    truth = np.zeros(4)
+    truth = staticmethod(lambda code: np.zeros(4))
 
     def __init__(self, bench, slicer_codes, select):
         self.bench, self.codes, self.select = bench, slicer_codes, select
         self.cycles = 0
+        self.levels = [self.truth(code)[k] for k, code in enumerate(slicer_codes)]
 
     def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
         count = len(specs[0])
         self.cycles = max(self.cycles + gap, at) + count
         seen = [np.array([before for before, _, _ in specs[half]]) if half in halves else None for half in (0, 1)]
-        ones = [None if seen[k // 2] is None else seen[k // 2] > self.truth[k] for k in range(4)]
+        ones = [None if seen[k // 2] is None else seen[k // 2] > self.levels[k] for k in range(4)]
         return 0, None, seen, ones
 
 
-def turns(monkeypatch, truth, select, lost):
-    SyntheticTransient.truth = np.asarray(truth) * MV
+class SyntheticBench:
+    """A block deck session at references 0 V, so levels about them are absolute."""
+
+    def __init__(self, corner=None, folder=None, name="synthetic", level=0.0):
+        self.name = name
+        self.dc = {quad.MISSION: (0.0, 0.0), quad.TRAINING: (0.0, 0.0)}
+        self.cpu = 0.0
+
+    def references(self, select):
+        return (0.0, 0.0)
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def turns(monkeypatch, truth, select, lost, reach=(-400 * MV, 400 * MV)):
+    monkeypatch.setattr(SyntheticTransient, "truth", staticmethod(lambda code: np.asarray(truth) * MV))
     monkeypatch.setattr(quad, "Transient", SyntheticTransient)
-    bench = type("Bench", (), {"name": "synthetic", "references": lambda self, select: (0.0, 0.0)})()
     guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, 56) for k in range(4)))
-    found, _ = quad.measure(bench, [56] * 4, select, guesses, spans, (0, 1), quad.END_INVERSION, lost)
+    found, _ = quad.measure(SyntheticBench(), [56] * 4, select, guesses, spans, (0, 1), quad.END_INVERSION,
+                            lost, reach)
     return np.array(found) / MV
 
 
@@ -379,6 +398,7 @@ def test_a_half_beyond_reach_leaves_the_other_measured_in_its_turn(monkeypatch, 
     assert np.all(np.isnan(found[2 * unreachable:2 * unreachable + 2]))
     assert np.all(np.abs(found[2 * kept:2 * kept + 2] - truth[2 * kept:2 * kept + 2]) <= 0.5)
     assert [error.slicer // 2 for error in lost] == [unreachable]
+    assert all(isinstance(error, quad.BeyondReach) and error.side == "above" for error in lost)
 
 
 def test_both_halves_beyond_reach_are_both_lost(monkeypatch):
@@ -388,81 +408,474 @@ def test_both_halves_beyond_reach_are_both_lost(monkeypatch):
     assert sorted(error.slicer // 2 for error in lost) == [0, 1]
 
 
-def test_halves_that_share_their_slots_still_raise(monkeypatch):
-    with pytest.raises(quad.BracketError):
-        turns(monkeypatch, [900.0, 900.0, 190.0, 190.0], quad.MISSION, [])
-    with pytest.raises(quad.BracketError):
+@pytest.mark.parametrize("unreachable", [0, 1])
+def test_halves_that_share_their_slots_lose_one_and_go_on(monkeypatch, unreachable):
+    truth = np.array([210.0, 210.0, 190.0, 190.0])
+    truth[2 * unreachable:2 * unreachable + 2] = 900.0
+    lost = []
+    found = turns(monkeypatch, truth, quad.MISSION, lost)
+    kept = 1 - unreachable
+    assert np.all(np.isnan(found[2 * unreachable:2 * unreachable + 2]))
+    assert np.all(np.abs(found[2 * kept:2 * kept + 2] - truth[2 * kept:2 * kept + 2]) <= 0.5)
+    assert [error.slicer // 2 for error in lost] == [unreachable]
+
+
+def test_beyond_reach_without_a_lost_list_raises(monkeypatch):
+    with pytest.raises(quad.BeyondReach):
+        turns(monkeypatch, [900.0, 900.0, 190.0, 190.0], quad.MISSION, None)
+    with pytest.raises(quad.BeyondReach):
         turns(monkeypatch, [210.0, 210.0, 900.0, 900.0], quad.TRAINING, None)
 
 
+@pytest.mark.parametrize("warm", [24, 6, 2])
+@pytest.mark.parametrize("select", [quad.MISSION, quad.TRAINING])
+def test_decisions_count_only_after_the_warm_up(monkeypatch, warm, select):
+    starts = []
+
+    class Timed(SyntheticTransient):
+        def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+            first = max(self.cycles + gap, at) if self.cycles else at
+            starts.append((first, len(specs[0])))
+            return super().add(specs, halves, gap, settle, at)
+
+    monkeypatch.setattr(quad, "WARM", warm)
+    monkeypatch.setattr(quad, "COARSE_FROM", warm // 3)
+    monkeypatch.setattr(SyntheticTransient, "truth",
+                        staticmethod(lambda code: np.array([63.2, 63.2, 58.9, 58.9]) * MV))
+    monkeypatch.setattr(quad, "Transient", Timed)
+    guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, 40) for k in range(4)))
+    found, _ = quad.measure(SyntheticBench(), [40] * 4, select, guesses, spans, (0, 1), quad.INVERSION, [],
+                            (-400 * MV, 400 * MV))
+    assert np.allclose(found, [63.2 * MV, 63.2 * MV, 58.9 * MV, 58.9 * MV], atol=0.5 * MV)
+    coarse = [start for start in starts if start[0] < warm]
+    assert all(start >= warm // 3 for start, _ in coarse)
+    if warm == 2:
+        assert coarse == []
+    assert starts[len(coarse)][0] >= warm
+
+
+def test_a_search_failure_other_than_reach_is_never_taken_as_lost(monkeypatch):
+    # slicers 2 and 3 decide 1 below and 0 above their level, which no bracket can hold
+    class Inverted(SyntheticTransient):
+        def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+            first, found, seen, ones = super().add(specs, halves, gap, settle, at)
+            return first, found, seen, [None if one is None else (~one if k >= 2 else one)
+                                        for k, one in enumerate(ones)]
+
+    monkeypatch.setattr(SyntheticTransient, "truth", staticmethod(lambda code: np.full(4, 190.0 * MV)))
+    monkeypatch.setattr(quad, "Transient", Inverted)
+    guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, 56) for k in range(4)))
+    lost = []
+    with pytest.raises(quad.BracketError) as raised:
+        quad.measure(SyntheticBench(), [56] * 4, quad.TRAINING, guesses, spans, (0, 1), quad.END_INVERSION,
+                     lost, (-400 * MV, 400 * MV))
+    assert not isinstance(raised.value, quad.BeyondReach)
+    assert lost == []
+
+
 # ------------------------------------------------------------------------------
-# training codes of each half
+# search to the pad's reach
 # ------------------------------------------------------------------------------
 
-class RecordedBench:
-    """A block deck session that only counts; measure() is replaced in these tests."""
-
-    def __init__(self, corner, folder, name, level):
-        self.dc = {quad.TRAINING: (1.58, 0.97)}
-        self.cpu = 0.0
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        return False
+def reach_search(truth, reach, guess=0.0, span=16 * MV, miss=0.0):
+    search = quad.Search("reach", guess, span, slicer=0, reach=reach)
+    planned = []
+    for _ in range(quad.PASSES):
+        if search.done():
+            break
+        levels = search.plan(search.needed())
+        planned += list(levels)
+        search.add(levels + miss, levels + miss > truth)
+    return search, np.array(planned)
 
 
-def recorded_job(monkeypatch, codes, half_codes, reach=400.0):
-    """table_job over synthetic slicers at 8 mV a code from code 32, the halves searched at each code."""
+@pytest.mark.parametrize("sign", [1, -1])
+def test_search_goes_to_the_reach_before_it_gives_up(sign):
+    # four widenings of 16 mV reach 256 mV, and the pad reaches 527 mV
+    reach = (-527 * MV, 527 * MV)
+    search, planned = reach_search(sign * 450 * MV, reach, miss=0.2 * MV)
+    assert search.threshold() == pytest.approx(sign * 450 * MV, abs=0.5 * MV)
+    assert np.all(planned >= reach[0]) and np.all(planned <= reach[1])
+
+
+@pytest.mark.parametrize("sign, side", [(1, "above"), (-1, "below")])
+def test_threshold_beyond_the_reach_raises_beyond_reach(sign, side):
+    reach = (-300 * MV, 250 * MV)
+    with pytest.raises(quad.BeyondReach) as raised:
+        reach_search(sign * 600 * MV, reach)
+    assert raised.value.side == side and raised.value.slicer == 0
+
+
+def test_threshold_just_inside_the_reach_is_found():
+    reach = (-527 * MV, 219.5 * MV)
+    search, planned = reach_search(218.8 * MV, reach, guess=200 * MV, span=8 * MV)
+    assert search.threshold() == pytest.approx(218.8 * MV, abs=0.5 * MV)
+    assert planned.max() <= reach[1]
+
+
+def test_guess_outside_the_reach_starts_at_its_end():
+    search = quad.Search("reach", 700 * MV, 16 * MV, reach=(-500 * MV, 500 * MV))
+    assert search.guess == pytest.approx(500 * MV)
+    assert np.all(search.plan(5) <= 500 * MV)
+
+
+def test_search_without_a_reach_keeps_its_limit():
+    search = quad.Search("aperture", 0.0, 16 * MV)
+    search.add([-8 * MV, 8 * MV], [False, False])
+    for _ in range(quad.WIDENINGS):
+        levels = search.plan(4)
+        search.add(levels, [False] * len(levels))
+    with pytest.raises(quad.BracketError) as raised:
+        search.plan(4)
+    assert not isinstance(raised.value, quad.BeyondReach)
+
+
+def test_empty_reach_is_refused():
+    with pytest.raises(ValueError):
+        quad.Search("reach", 0.0, 16 * MV, reach=(0.1, 0.1))
+
+
+# ------------------------------------------------------------------------------
+# table jobs on synthetic slicers
+# ------------------------------------------------------------------------------
+
+def steep(code):
+    """A table that steepens towards the DAC's ends, 330 mV above the reference at code 63."""
+    x = (code - 32) / 31
+    return 0.2366 * x + 0.0934 * x ** 3
+
+
+def synthetic_job(monkeypatch, truth, select, codes, reach, aperture_code=None):
+    """table_job on synthetic slicers, with each search's codes in order."""
     searched = []
 
-    def measure(bench, slicer_codes, select, guesses, spans, halves, inversion, lost):
-        code = slicer_codes[0]
-        searched.append((code, tuple(halves)))
-        level = 8.0 * (code - 32)
-        if abs(level) > reach:
-            error = quad.BracketError("beyond reach", slicer=2 * halves[0])
-            if lost is None or len(halves) < 2:
-                raise error
-            lost.append(error)
-            halves = halves[1:]
-        found = [level * MV if k // 2 in halves else np.nan for k in range(4)]
-        return found, None
+    class Recorded(SyntheticTransient):
+        def __init__(self, bench, slicer_codes, select):
+            super().__init__(bench, slicer_codes, select)
+            searched.append(tuple(slicer_codes))
 
-    monkeypatch.setattr(quad, "Bench", RecordedBench)
-    monkeypatch.setattr(quad, "measure", measure)
-    corner = {"vdd": VDD}
-    table, _, _, _ = quad.table_job(corner, None, "training", quad.TRAINING, codes, (0, 1),
-                                    half_codes=half_codes)
-    return table, searched
+    monkeypatch.setattr(SyntheticTransient, "truth",
+                        staticmethod(lambda code: np.array([truth(code), truth(code),
+                                                            truth(code) - 2 * MV, truth(code) - 2 * MV])))
+    monkeypatch.setattr(quad, "Transient", Recorded)
+    monkeypatch.setattr(quad, "Bench", SyntheticBench)
+    monkeypatch.setattr(quad, "aperture_search", lambda transient, found: np.array([1.0, 2.0]))
+    table, _, _, offsets = quad.table_job({"vdd": VDD}, None, "synthetic", select, codes, reach, aperture_code)
+    return table, searched, offsets
 
 
-def test_each_half_is_searched_at_its_own_codes_only(monkeypatch):
-    half_codes = (frozenset((24, 32, 40)), frozenset((32, 40, 48, 56)))
-    table, searched = recorded_job(monkeypatch, [32, 40, 48, 56], half_codes)
-    assert searched == [(32, (0, 1)), (40, (0, 1)), (48, (1,)), (56, (1,))]
-    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 40]
-    assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 40, 48, 56]
-    assert table[2, 56] == pytest.approx(192 * MV)
+def test_steep_table_is_measured_to_code_63(monkeypatch):
+    assert steep(63) == pytest.approx(330 * MV)
+    codes = ([32, 48, 56, 63], [32, 48, 56, 63])
+    table, searched, offsets = synthetic_job(monkeypatch, steep, quad.MISSION, codes, (-527 * MV, 527 * MV), 32)
+    assert [codes[0] for codes in searched] == [32, 48, 56, 63]
+    for code in (32, 48, 56, 63):
+        assert table[0, code] == pytest.approx(steep(code), abs=0.5 * MV)
+        assert table[2, code] == pytest.approx(steep(code) - 2 * MV, abs=0.5 * MV)
+    assert list(offsets) == [1.0, 2.0]
 
 
-def test_codes_of_the_other_half_alone_in_both_orders(monkeypatch):
-    half_codes = (frozenset((8, 16, 24)), frozenset((24,)))
-    table, searched = recorded_job(monkeypatch, [24, 16, 8, 0], half_codes)
-    assert searched == [(24, (0, 1)), (16, (0,)), (8, (0,))]
-    assert np.flatnonzero(np.isfinite(table[1])).tolist() == [8, 16, 24]
-    assert np.flatnonzero(np.isfinite(table[2])).tolist() == [24]
+def test_code_beyond_the_reach_moves_the_end_to_the_last_code_inside(monkeypatch):
+    # 8 mV a code from code 32 and a reach of 170 mV: code 53 is the last inside
+    def line(code):
+        return 8 * MV * (code - 32)
+
+    codes = ([32, 48, 56, 63], [32, 48, 56, 63])
+    table, searched, _ = synthetic_job(monkeypatch, line, quad.MISSION, codes, (-300 * MV, 170 * MV))
+    assert [codes[0] for codes in searched] == [32, 48, 56, 53]
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 53]
+    assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 48, 53]
 
 
-def test_a_half_out_of_reach_still_leaves_its_codes(monkeypatch):
-    codes = (32, 52, 56, 63)
-    table, searched = recorded_job(monkeypatch, list(codes), (frozenset(codes), frozenset(codes)), reach=170.0)
-    assert searched == [(32, (0, 1)), (52, (0, 1)), (56, (0, 1)), (63, (1,))]
-    assert np.isnan(table[0, 56]) and np.isfinite(table[2, 56])
-    assert np.isnan(table[2, 63])
+@pytest.mark.parametrize("order", [0, 1])
+def test_training_halves_search_their_own_codes_in_turn(monkeypatch, order):
+    even, odd = [32, 40], [32, 48, 56]
+    codes = (even, odd)[::1 - 2 * order]
+    table, searched, _ = synthetic_job(monkeypatch, steep, quad.TRAINING, codes, (-527 * MV, 527 * MV))
+    first, second = codes
+    expected = [(first[k] if k < len(first) else second[k], second[k]) if order == 0 else
+                (first[k], second[k] if k < len(second) else first[k]) for k in range(3)]
+    assert [(slicer_codes[0], slicer_codes[2]) for slicer_codes in searched] == expected
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == sorted(first)
+    assert np.flatnonzero(np.isfinite(table[2])).tolist() == sorted(second)
+
+
+def test_next_codes_of_halves_that_share_their_slots():
+    assert quad.next_codes([[40, 48], [40, 48]], True) == {0: 40, 1: 40}
+    assert quad.next_codes([[48], [40, 48]], True) == {1: 40}
+    assert quad.next_codes([[40, 48], [48]], True) == {0: 40}
+    assert quad.next_codes([[48], [40, 48]], False) == {0: 48, 1: 40}
+    assert quad.next_codes([[], [16]], False) == {1: 16}
+
+
+@pytest.mark.parametrize("outward", [1, -1])
+def test_reach_code_from_the_measured_trend(outward):
+    table = np.full((4, 64), np.nan)
+    codes = 32 + outward * np.array([0, 8, 16])
+    table[0, codes] = 8 * MV * (codes - 32)
+    # 8 mV a code: the edge at 170 mV lies between codes 21 and 22 from midscale
+    edge = outward * 170 * MV
+    assert quad.reach_code(table, 0, 32 + outward * 28, edge) == 32 + outward * 21
+    assert quad.reach_code(table, 0, 32 + outward * 21, edge) == 32 + outward * 20
+    assert quad.reach_code(table, 0, 32 + outward * 17, edge) is None
+    assert quad.reach_code(table, 0, 32 + outward * 28, outward * 130 * MV) is None
+    assert quad.reach_code(np.full((4, 64), np.nan), 0, 32 + outward * 28, edge) is None
+
+
+def test_jobs_pair_each_halfs_codes_from_midscale_outwards():
+    jobs = quad.table_jobs((0, 16, 32, 48, 63), ((8, 32, 40), (16, 32, 56, 63)))
+    assert jobs == [("mission_up", quad.MISSION, ([32, 48, 63], [32, 48, 63])),
+                    ("mission_down", quad.MISSION, ([16, 0], [16, 0])),
+                    ("training_up", quad.TRAINING, ([32, 40], [32, 56, 63])),
+                    ("training_down", quad.TRAINING, ([8], [16]))]
 
 
 def test_training_codes_need_one_set_for_each_half():
     with pytest.raises(ValueError):
         quad.thresholds({"vdd": VDD}, None, training_codes=(8, 16, 24))
+
+
+def test_held_out_codes_are_not_searched_codes():
+    with pytest.raises(ValueError):
+        quad.thresholds({"vdd": VDD}, None, mission_codes=(0, 16, 32, 48, 63))
+    with pytest.raises(ValueError):
+        quad.thresholds({"vdd": VDD}, None, holdout={"mission": 32, "training": (32, 8)})
+
+
+# ------------------------------------------------------------------------------
+# curve through the searched codes
+# ------------------------------------------------------------------------------
+
+def test_pchip_known_answer():
+    # tangents 0, 1.5 and 4 at x = 0, 1, 2
+    assert quad.pchip([0, 1, 2], [0, 1, 4], [0.5])[0] == pytest.approx(0.3125)
+    assert quad.pchip([0, 1, 2], [0, 1, 4], [1.5])[0] == pytest.approx(2.1875)
+
+
+def test_pchip_passes_its_points_and_keeps_a_line():
+    x = np.array([-3.0, -1.0, 0.5, 2.0, 7.0])
+    y = np.array([-9.0, -4.0, 0.2, 3.0, 40.0])
+    assert np.allclose(quad.pchip(x, y, x), y)
+    line = 2.5 * x - 1.0
+    at = np.linspace(-3.0, 7.0, 41)
+    assert np.allclose(quad.pchip(x, line, at), 2.5 * at - 1.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pchip_never_overshoots_a_steep_step(order):
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y = np.array([0.0, 0.01, 0.02, 5.0, 5.01])[::order]
+    values = quad.pchip(x, y, np.linspace(0.0, 4.0, 401))
+    assert np.all(np.diff(values) * order >= 0)
+    assert values.min() >= y.min() and values.max() <= y.max()
+
+
+def test_pchip_refuses_bad_points():
+    with pytest.raises(ValueError):
+        quad.pchip([0, 2, 1], [0, 1, 2], [0.5])
+    with pytest.raises(ValueError):
+        quad.pchip([0], [0], [0.0])
+    with pytest.raises(ValueError):
+        quad.pchip([0, 1, 2], [0, 1, 2], [2.5])
+
+
+def linear_currents(step=4.4e-6):
+    return np.tile(step * (np.arange(64) - 32.0), (4, 1))
+
+
+def test_interpolated_fills_between_the_searched_codes_only():
+    searched = np.full((4, 64), np.nan)
+    codes = [8, 16, 32, 48, 56]
+    searched[:, codes] = 0.002 * (np.array(codes) - 32) + 1e-5 * (np.array(codes) - 32) ** 3
+    table = quad.interpolated(searched, linear_currents(), "test")
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == list(range(8, 57))
+    assert np.allclose(table[:, codes], searched[:, codes])
+    assert np.all(np.diff(table[1, 8:57]) > 0)
+
+
+def test_interpolated_follows_the_dac_current_not_the_code():
+    # a DAC that bends at its ends and thresholds linear in its current
+    code = np.arange(64) - 32.0
+    currents = np.tile(4.4e-6 * code * (1 - 0.2 * (code / 32) ** 2), (4, 1))
+    truth = 2000.0 * currents
+    searched = np.full((4, 64), np.nan)
+    codes = [0, 8, 32, 56, 63]
+    searched[:, codes] = truth[:, codes]
+    table = quad.interpolated(searched, currents, "test")
+    assert np.allclose(table, truth, atol=1e-9)
+    # the same points taken against the code miss by millivolts
+    by_code = quad.pchip(codes, truth[0, codes], np.arange(64))
+    assert np.abs(by_code - truth[0]).max() > 1e-3
+
+
+def test_interpolated_refuses_a_falling_or_short_table():
+    searched = np.full((4, 64), np.nan)
+    searched[:, [16, 32, 48]] = [-0.1, 0.0, 0.1]
+    falling = searched.copy()
+    falling[2, 48] = -0.05
+    with pytest.raises(SimulationError, match="slicer 2 do not rise"):
+        quad.interpolated(falling, linear_currents(), "test")
+    short = searched.copy()
+    short[3, [16, 32]] = np.nan
+    with pytest.raises(SimulationError, match="fewer than two"):
+        quad.interpolated(short, linear_currents(), "test")
+    with pytest.raises(SimulationError):
+        quad.interpolated(searched[:, :32], linear_currents(), "test")
+
+
+def test_interpolated_refuses_garbled_currents():
+    searched = np.full((4, 64), np.nan)
+    searched[:, [16, 32, 48]] = [-0.1, 0.0, 0.1]
+    currents = linear_currents()
+    currents[1, 40] = currents[1, 39]
+    with pytest.raises(SimulationError, match="DAC 1 current does not rise from code 39"):
+        quad.interpolated(searched, currents, "test")
+    currents = linear_currents()
+    currents[0, 5] = np.nan
+    with pytest.raises(SimulationError):
+        quad.interpolated(searched, currents, "test")
+
+
+def test_holdout_error_is_measured_less_curve():
+    measured = np.full((4, 64), np.nan)
+    table = np.full((4, 64), np.nan)
+    measured[:, 32] = [0.0100, 0.0100, 0.0090, 0.0090]
+    table[:, 32] = [0.0112, 0.0112, 0.0085, 0.0085]
+    table[:, 36] = 0.04
+    errors = quad.holdout_error(measured, table, [32] * 4)
+    assert np.allclose(errors, [-1.2e-3, -1.2e-3, 0.5e-3, 0.5e-3])
+    with pytest.raises(SimulationError):
+        quad.holdout_error(measured, table, [32, 32, 36, 36])
+
+
+@pytest.mark.parametrize("errors, worst", [([-3.0, 2.0], -3.0), ([2.0, -3.0], -3.0), ([0.5, 1.5], 1.5),
+                                           ([1.5, 0.5], 1.5)])
+def test_largest_error_in_both_orders(errors, worst):
+    assert quad.largest(errors) == (worst, abs(worst))
+
+
+def test_largest_of_nothing_fails():
+    with pytest.raises(ValueError):
+        quad.largest([])
+    with pytest.raises(ValueError):
+        quad.largest([1.0, np.nan])
+
+
+# ------------------------------------------------------------------------------
+# DAC currents and pad levels
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("half", [0, 1])
+def test_reset_half_is_the_half_with_its_clock_low(half):
+    clocks = [np.full(64, VDD), np.full(64, VDD)]
+    clocks[half] = np.full(64, 0.01)
+    assert quad.reset_half(clocks, VDD) == half
+
+
+def test_reset_half_refuses_both_or_a_moving_clock():
+    with pytest.raises(SimulationError):
+        quad.reset_half([np.zeros(64), np.zeros(64)], VDD)
+    moving = np.full(64, VDD)
+    moving[10] = 0.0
+    with pytest.raises(SimulationError):
+        quad.reset_half([np.zeros(64), moving], VDD)
+
+
+def test_swept_code_sources_give_every_code():
+    import math
+    lines = [line for line in quad.swept_code_sources().splitlines() if line.startswith("bc")]
+    assert len(lines) == 4 * 6
+    for line in lines:
+        name, node, ground, _, _, expression = line.split(" ", 5)
+        bit = int(node.split("_")[1])
+        formula = expression.replace("{vdd}", str(VDD)).replace("v(code)", "level")
+        formula = formula.replace("floor", "math.floor")
+        for code in range(64):
+            value = eval(formula, {"math": math, "level": code + 0.5})
+            assert value == pytest.approx(VDD * ((code >> bit) & 1)), (line, code)
+
+
+def test_swept_deck_holds_no_fixed_code_source():
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    deck = quad.quad_deck(corner, 1.27, codes="swept")
+    assert "vc0_5 " not in deck and "bc0_5 c0_5 0 V" in deck and "vcode code 0" in deck
+    with pytest.raises(ValueError):
+        quad.quad_deck(corner, 1.27, codes="stepped")
+
+
+def test_pad_levels_read_from_the_odt_deck(monkeypatch, tmp_path):
+    printed = {"text": "low_v = 0.747454\nhigh_v = 1.8\ncentre_v = 1.27373\n"}
+    monkeypatch.setattr(quad.spice, "run", lambda deck, folder, name: printed["text"])
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    assert quad.pad_levels(corner, tmp_path) == (0.747454, 1.8)
+    printed["text"] = "low_v = 0.747454\n"
+    with pytest.raises(SimulationError):
+        quad.pad_levels(corner, tmp_path)
+    printed["text"] = "low_v = 1.9\nhigh_v = 1.8\n"
+    with pytest.raises(SimulationError):
+        quad.pad_levels(corner, tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# tables from their jobs
+# ------------------------------------------------------------------------------
+
+def stub_tables(monkeypatch, truth, reach=(0.7, 1.8)):
+    """thresholds() with its DC runs and jobs replaced by synthetic ones at references 1.27, 1.58
+    and 0.97 V; truth(code) gives each slicer's threshold."""
+    jobs = []
+
+    def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
+        jobs.append((name, codes, aperture_code))
+        table = np.full((4, 64), np.nan)
+        for half in (0, 1):
+            for code in codes[half]:
+                table[2 * half:2 * half + 2, code] = truth(code)[2 * half:2 * half + 2]
+        references = (1.27, 1.27) if select == quad.MISSION else (1.58, 0.97)
+        return table, references, 1.0, (np.array([14e-12, 17e-12]) if aperture_code else None)
+
+    monkeypatch.setattr(quad, "dac_currents", lambda corner, folder: linear_currents())
+    monkeypatch.setattr(quad, "pad_levels", lambda corner, folder: reach)
+    monkeypatch.setattr(quad, "table_job", table_job)
+    return jobs
+
+
+def test_tables_hold_the_curve_and_check_it_at_the_held_out_codes(monkeypatch, capsys):
+    def truth(code):
+        x = 4.4e-6 * (code - 32)
+        return 2100.0 * x + 2e10 * x ** 3 + np.array([1.0, 1.0, -1.0, -1.0]) * 1e-3
+
+    jobs = stub_tables(monkeypatch, truth)
+    levels = quad.thresholds({"vdd": VDD}, None, mission_codes=(0, 8, 16, 48, 56, 63),
+                             training_codes=((8, 16, 48, 52), (8, 16, 48, 63)),
+                             holdout={"mission": 32, "training": (36, 28)})
+    jobs = {name: (codes, aperture_code) for name, codes, aperture_code in jobs}
+    assert sorted(jobs) == ["mission_down", "mission_up", "training_down", "training_up"]
+    assert jobs["mission_up"] == (([32, 48, 56, 63], [32, 48, 56, 63]), 32)
+    assert jobs["mission_down"] == (([16, 8, 0], [16, 8, 0]), None)
+    assert jobs["training_up"] == (([36, 48, 52], [48, 63]), None)
+    assert jobs["training_down"] == (([16, 8], [28, 16, 8]), None)
+    mission, training = levels["mission"], levels["training"]
+    assert np.flatnonzero(np.isfinite(mission[0])).tolist() == list(range(64))
+    assert np.flatnonzero(np.isfinite(training[1])).tolist() == list(range(8, 53))
+    assert np.flatnonzero(np.isfinite(training[2])).tolist() == list(range(8, 64))
+    # the curve does not use the held-out codes, so it misses them a little
+    assert mission[0, 32] != truth(32)[0]
+    expected = max(abs(mission[k, 32] - truth(32)[k]) for k in range(4)) * 1e3
+    assert levels["holdout_mv"]["mission"] == pytest.approx(expected)
+    assert 0 < levels["holdout_mv"]["training"] < 2.0
+    assert list(levels["aperture"]) == [14e-12, 17e-12]
+    assert (levels["vref"], levels["vref_hi"], levels["vref_lo"]) == (1.27, 1.58, 0.97)
+    printed = capsys.readouterr().out
+    assert "quad mission half 0: codes 0 to 63:" in printed
+    assert "quad training half 1: codes 8 to 63:" in printed
+
+
+def test_tables_fail_on_a_falling_measured_table(monkeypatch):
+    def truth(code):
+        value = 0.008 * (code - 32)
+        return np.full(4, value if code != 48 else 0.01)
+
+    stub_tables(monkeypatch, truth)
+    with pytest.raises(SimulationError, match="do not rise"):
+        quad.thresholds({"vdd": VDD}, None)
