@@ -14,13 +14,13 @@ from readeq import decks, spice, waveform
 from readeq.decks import UI
 
 PERIOD = 2 * UI
-# Each table is searched at a few codes of each reference, spread to the
-# DAC's ends as far as the pad reaches, and filled between them (see
-# interpolated). The held-out code of each reference is searched to check the
-# curve, and the mission's also gives the aperture.
-MISSION_CODES = (0, 8, 16, 48, 56, 63)
+# Each table is searched at six codes of each reference, spread to the DAC's
+# ends as far as the pad reaches and closer together there, where the table
+# bends (see interpolated). Code 32 of each reference is held out and
+# searched to check the curve, and the mission's also gives the aperture.
+MISSION_CODES = (0, 8, 14, 50, 56, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
-TRAINING_CODES = ((0, 8, 16, 40, 48, 52), (8, 16, 24, 48, 56, 63))
+TRAINING_CODES = ((0, 8, 14, 40, 44, 48), (4, 10, 16, 48, 56, 63))
 HOLDOUT = {"mission": 32, "training": (32, 32)}
 INNER_CODES = (16, 48)
 MIDSCALE = 32
@@ -553,10 +553,7 @@ class Search:
         resolution and the bracket spans both; more raises. At the slow
         corner a settled slicer decided 0 at 119.22 mV and 1 at 118.64 mV.
         """
-        levels = np.array(self.levels)
-        ones = np.array(self.ones, dtype=bool)
-        low = levels[~ones].max() if (~ones).any() else -np.inf
-        high = levels[ones].min() if ones.any() else np.inf
+        low, high = self.sides()
         if low > high:
             if low - high > self.inversion / 1e-3 * self.unit:
                 raise BracketError(f"{self.name}: decided 0 at {low / self.unit:.2f} {self.unit_name} "
@@ -564,9 +561,22 @@ class Search:
             low, high = high, low
         return low, high
 
+    def sides(self):
+        levels = np.array(self.levels)
+        ones = np.array(self.ones, dtype=bool)
+        low = levels[~ones].max() if (~ones).any() else -np.inf
+        high = levels[ones].min() if ones.any() else np.inf
+        return low, high
+
+    def crossed(self):
+        """Whether a 0 lies above a 1. No later level can narrow such a bracket, so the
+        crossing stands as the slicer's own resolution."""
+        low, high = self.sides()
+        return bool(low > high)
+
     def done(self):
         low, high = self.bracket()
-        return high - low <= self.resolution
+        return high - low <= self.resolution or self.crossed()
 
     def needed(self):
         """Levels a run needs to finish this bracket, or to find its other side.
@@ -632,7 +642,7 @@ class Search:
 
     def threshold(self):
         low, high = self.bracket()
-        if not high - low <= self.resolution:
+        if not (high - low <= self.resolution or self.crossed()):
             raise BracketError(f"{self.name}: bracket {low / self.unit:.2f} to {high / self.unit:.2f} "
                                f"{self.unit_name} is wider than {self.resolution / self.unit:g} "
                                f"{self.unit_name}", self.slicer)
@@ -860,8 +870,9 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     if reach is not None:
         references = bench.references(select)
         reaches = [(reach[0] - references[k // 2], reach[1] - references[k // 2]) for k in range(SLICERS)]
-    # the thresholds still drift here, so the coarse brackets may cross by up to DRIFT
-    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=2 * DRIFT,
+    # The thresholds still drift here, so a coarse bracket that crosses only widens the settled
+    # search's first span. At mission code 3 and typical one crossed by 3.2 mV.
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=np.inf,
                      slicer=k, reach=None if reaches is None else reaches[k])
               for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM

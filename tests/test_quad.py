@@ -879,3 +879,49 @@ def test_tables_fail_on_a_falling_measured_table(monkeypatch):
     stub_tables(monkeypatch, truth)
     with pytest.raises(SimulationError, match="do not rise"):
         quad.thresholds({"vdd": VDD}, None)
+
+
+def test_a_crossed_settling_bracket_only_widens_the_settled_span(monkeypatch):
+    # while the DACs settle the slicer decides 0 at -271.67 mV and 1 at -274.88 mV
+    class Drifting(SyntheticTransient):
+        def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+            settled = at >= quad.WARM or self.cycles >= quad.WARM
+            first, found, seen, ones = super().add(specs, halves, gap, settle, at)
+            if not settled:
+                ones = [None if one is None else np.where(np.abs(level + 273.3 * MV) < 2.0 * MV, ~one, one)
+                        for one, level in zip(ones, [seen[0], seen[0], seen[1], seen[1]])]
+            return first, found, seen, ones
+
+    monkeypatch.setattr(SyntheticTransient, "truth", staticmethod(lambda code: np.full(4, -273.3 * MV)))
+    monkeypatch.setattr(quad, "Transient", Drifting)
+    guesses, spans = [-270 * MV] * 4, [16 * MV] * 4
+    found, _ = quad.measure(SyntheticBench(), [3] * 4, quad.MISSION, guesses, spans, (0, 1), quad.END_INVERSION,
+                            [], (-527 * MV, 527 * MV))
+    assert np.allclose(found, -273.3 * MV, atol=0.5 * MV)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_crossing_within_the_end_codes_inversion_ends_the_search(order):
+    # at an end code the slicer decides 0 at -163.81 mV and 1 at -165.97 mV
+    search = quad.Search("end code", -160 * MV, 16 * MV, inversion=quad.END_INVERSION)
+    search.add([-163.81 * MV, -165.97 * MV][::order], [False, True][::order])
+    assert search.done()
+    assert search.threshold() == pytest.approx(-164.89 * MV)
+    inner = quad.Search("inner code", -160 * MV, 16 * MV)
+    with pytest.raises(quad.BracketError):
+        inner.add([-163.81 * MV, -165.97 * MV][::order], [False, True][::order])
+        inner.done()
+
+
+def test_a_slicer_that_resolves_slowly_at_an_end_code_is_still_measured():
+    # decisions within 1.1 mV of the threshold come out either way
+    truth = -164.9 * MV
+    rng = np.random.default_rng(7)
+    search = quad.Search("end code", -150 * MV, 16 * MV, inversion=quad.END_INVERSION)
+    for _ in range(quad.PASSES):
+        if search.done():
+            break
+        levels = search.plan(max(search.needed(), 1))
+        ones = np.where(np.abs(levels - truth) < 1.1 * MV, rng.random(len(levels)) < 0.5, levels > truth)
+        search.add(levels, ones)
+    assert search.threshold() == pytest.approx(truth, abs=1.2 * MV)
