@@ -517,6 +517,7 @@ LSB = 8e-3
 SPAN_FIRST = 16e-3
 SPAN_ONE = 12e-3
 SPAN_TWO = 8e-3
+SPAN_GROWTH = 1e-3
 
 
 class Search:
@@ -707,8 +708,8 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
     returns the levels seen by each half and the four slicers' decisions
     (None for a half left out). inversion is one value or one for each slicer,
     and reaches None or the reach of each slicer's search. With lost given,
-    a half whose threshold lies beyond its reach is left NaN with its
-    BeyondReach appended to lost, and the other half goes on.
+    a half whose search fails (a BracketError, such as BeyondReach) is left
+    NaN with its error appended to lost, and the other half goes on.
     """
     inversions = np.broadcast_to(np.asarray(inversion, dtype=float), (SLICERS,))
     reaches = [None] * SLICERS if reaches is None else reaches
@@ -722,7 +723,7 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
         for half in list(halves):
             try:
                 plans[half] = half_levels(pairs[half])
-            except BeyondReach as error:
+            except BracketError as error:
                 if lost is None:
                     raise
                 lost.append(error)
@@ -737,7 +738,15 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
                 if len(ones[k]) != count or len(seen[k // 2]) != count:
                     raise spice.SimulationError(f"{label}: {count} slots, {len(ones[k])} decisions")
                 search.add(seen[k // 2], ones[k])
-    return [search.threshold() if k // 2 in halves else np.nan for k, search in enumerate(searches)]
+    found = [np.nan] * SLICERS
+    for half in halves:
+        try:
+            found[2 * half:2 * half + 2] = [search.threshold() for search in pairs[half]]
+        except BracketError as error:
+            if lost is None:
+                raise
+            lost.append(error)
+    return found
 
 
 # ------------------------------------------------------------------------------
@@ -755,6 +764,9 @@ WARM = 24
 # the first levels. A warm-up too short for COARSE_LEAST slots skips it.
 COARSE_FROM = WARM // 3
 COARSE_LEAST = 3
+# Its levels cost no cycles of their own, so they spread over three times the
+# guess's span, which saves a widening of the settled search.
+COARSE_WIDTH = 3
 RUN_CYCLES = 120
 GAP = 1
 DRIFT = 1.5e-3
@@ -857,8 +869,8 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
     pad moves between them only twice.
 
     reach holds the lowest and highest pad level (V) that the searches may
-    ask for. With lost given and the halves taking turns, a half whose
-    threshold lies beyond that reach is left NaN with its BeyondReach
+    ask for. With lost given, a half whose search fails, its threshold
+    beyond that reach among other causes, is left NaN with its BracketError
     appended to lost, and the other half is still searched in the same
     transient.
     """
@@ -872,7 +884,7 @@ def measure(bench, slicer_codes, select, guesses, spans, halves=(0, 1), inversio
         reaches = [(reach[0] - references[k // 2], reach[1] - references[k // 2]) for k in range(SLICERS)]
     # The thresholds still drift here, so a coarse bracket that crosses only widens the settled
     # search's first span. At mission code 3 and typical one crossed by 3.2 mV.
-    coarse = [Search(f"{label} slicer {k} settling", guesses[k], spans[k], inversion=np.inf,
+    coarse = [Search(f"{label} slicer {k} settling", guesses[k], COARSE_WIDTH * spans[k], inversion=np.inf,
                      slicer=k, reach=None if reaches is None else reaches[k])
               for k in range(SLICERS)]
     cycles = WARM - COARSE_FROM
@@ -1114,29 +1126,37 @@ def pad_levels(corner, folder):
 # Tables and applied codes
 # ------------------------------------------------------------------------------
 
-def first_guess(table, slicer, code):
+def first_guess(table, slicer, code, axis=None):
     """Guess and span for a slicer's threshold: from the two nearest measured codes, the
-    one measured code and LSB a code, or LSB a code from code 32."""
+    one measured code and LSB a code, or LSB a code from code 32.
+
+    axis holds what the table is taken as a line in (the DAC's current at
+    every code), or None for the code itself.
+    """
+    x = np.arange(CODES, dtype=float) if axis is None else np.asarray(axis, dtype=float)
+    per_code = (x[-1] - x[0]) / (CODES - 1)
     measured = np.flatnonzero(np.isfinite(table[slicer]))
     if len(measured) >= 2:
         nearest = measured[np.argsort(np.abs(measured - code), kind="stable")[:2]]
-        slope = (table[slicer, nearest[1]] - table[slicer, nearest[0]]) / (nearest[1] - nearest[0])
-        return table[slicer, nearest[0]] + slope * (code - nearest[0]), SPAN_TWO
+        slope = (table[slicer, nearest[1]] - table[slicer, nearest[0]]) / (x[nearest[1]] - x[nearest[0]])
+        return table[slicer, nearest[0]] + slope * (x[code] - x[nearest[0]]), SPAN_TWO
     if len(measured) == 1:
-        return table[slicer, measured[0]] + LSB * (code - measured[0]), SPAN_ONE
-    return LSB * (code - MIDSCALE), SPAN_FIRST + abs(code - MIDSCALE) * 1e-3
+        return (table[slicer, measured[0]] + LSB * (x[code] - x[measured[0]]) / per_code,
+                SPAN_ONE + abs(code - measured[0]) * SPAN_GROWTH)
+    return LSB * (x[code] - x[MIDSCALE]) / per_code, SPAN_FIRST + abs(code - MIDSCALE) * SPAN_GROWTH
 
 
-def trend_guess(table, slicer, code):
+def trend_guess(table, slicer, code, axis=None):
     """Guess and span beyond three measured codes: the quadratic through the nearest three,
     moved on by its own bend, because the table steepens towards the DAC's ends."""
     measured = np.flatnonzero(np.isfinite(table[slicer]))
     if len(measured) < 3:
-        return first_guess(table, slicer, code)
+        return first_guess(table, slicer, code, axis)
+    x = np.arange(CODES, dtype=float) if axis is None else np.asarray(axis, dtype=float)
     nearest = np.sort(measured[np.argsort(np.abs(measured - code), kind="stable")[:3]])
     values = table[slicer, nearest]
-    curve = np.polyval(np.polyfit(nearest, values, 2), code)
-    line, _ = first_guess(table, slicer, code)
+    curve = np.polyval(np.polyfit(x[nearest], values, 2), x[code])
+    line, _ = first_guess(table, slicer, code, axis)
     bend = curve - line
     return curve + bend, max(SPAN_TWO, 2 * abs(bend))
 
@@ -1147,6 +1167,12 @@ def code_order(codes):
     if any(not 0 <= code < CODES for code in codes):
         raise ValueError(f"codes must lie in 0 to {CODES - 1}: {codes}")
     return [code for code in codes if code >= MIDSCALE], [code for code in reversed(codes) if code < MIDSCALE]
+
+
+def outward_order(codes):
+    """Codes from midscale outwards on both sides, the upper first of two as far out."""
+    up, down = code_order(codes)
+    return sorted(up + down, key=lambda code: (abs(code - MIDSCALE), code < MIDSCALE))
 
 
 def next_codes(queues, together):
@@ -1162,7 +1188,7 @@ def next_codes(queues, together):
     return {half: code for half, code in heads.items() if code == first}
 
 
-def reach_code(table, slicer, code, edge):
+def reach_code(table, slicer, code, edge, axis=None):
     """The code short of code, past the slicer's measured codes, that the measured trend
     puts last inside the pad's reach edge (V about the reference); None if there is none."""
     measured = np.flatnonzero(np.isfinite(table[slicer]))
@@ -1172,14 +1198,14 @@ def reach_code(table, slicer, code, edge):
         return None
     found = None
     for candidate in range(int(inside[np.argmax(inside * outward)]) + outward, code, outward):
-        guess, _ = trend_guess(table, slicer, candidate)
+        guess, _ = trend_guess(table, slicer, candidate, axis)
         if (edge - guess) * outward <= 0:
             break
         found = candidate
     return found
 
 
-def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
+def table_job(corner, folder, name, select, codes, reach, aperture_code=None, currents=None):
     """Thresholds at each half's codes in turn, in one session, and the aperture at aperture_code.
 
     codes holds each half's codes in the order searched. Where the halves
@@ -1188,12 +1214,18 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
     whose threshold lies beyond the pad's reach is left unmeasured there and
     at its codes past it, and is then searched at up to REACH_TRIES codes
     between, where the measured trend puts the last code inside the reach.
+    Outside INNER_CODES a search that fails otherwise, as one whose
+    decisions cross by more than END_INVERSION at a far common mode, leaves
+    its code the same way and is searched again a code further in. Guesses
+    follow each DAC's current where currents are given.
     """
     together = select[0] == select[1]
+    axes = [None] * SLICERS if currents is None else list(currents)
     queues = [list(codes[0]), list(codes[1])]
     start = select[0] if queues[0] else select[1]
     table = np.full((SLICERS, CODES), np.nan)
-    beyond, tries = [None, None], [REACH_TRIES, REACH_TRIES]
+    # by half and side of midscale: the code where the table stopped, and whether the reach stopped it
+    stops, tries = {}, {}
     offsets = None
 
     with Bench(corner, folder, name, TAPS[start] * corner["vdd"]) as bench:
@@ -1201,7 +1233,7 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
             step = next_codes(queues, together)
             halves = tuple(sorted(step))
             slicer_codes = [step.get(k // 2, step[halves[0]]) for k in range(SLICERS)]
-            guesses, spans = zip(*(trend_guess(table, k, slicer_codes[k]) for k in range(SLICERS)))
+            guesses, spans = zip(*(trend_guess(table, k, slicer_codes[k], axes[k]) for k in range(SLICERS)))
             lost = []
             found, transient = measure(bench, slicer_codes, select, guesses, spans, halves,
                                        [code_inversion(code) for code in slicer_codes], lost, reach)
@@ -1209,9 +1241,11 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
             for error in lost:
                 half = error.slicer // 2
                 code = step[half]
+                if not isinstance(error, BeyondReach) and INNER_CODES[0] <= code <= INNER_CODES[1]:
+                    raise error
                 outward = 1 if code >= MIDSCALE else -1
                 queues[half] = [other for other in queues[half] if (other - code) * outward < 0]
-                beyond[half] = code
+                stops[half, outward] = (code, isinstance(error, BeyondReach))
                 gone.add(half)
                 print(f"quad {name}: code {code} and beyond left unmeasured on half {half} ({error})",
                       flush=True)
@@ -1224,19 +1258,31 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
                     and halves == (0, 1):
                 offsets = aperture_search(transient, found)
 
-            # the last code inside the reach
-            for half in (0, 1):
-                if beyond[half] is None or queues[half] or tries[half] == 0:
-                    continue
-                reference = bench.references(select)[half]
-                edge = (reach[1] if beyond[half] >= MIDSCALE else reach[0]) - reference
-                code = reach_code(table, 2 * half, beyond[half], edge)
-                if code is not None:
+            for (half, outward), (stop, beyond) in stops.items():
+                code = next_stop_code(table, half, outward, stop, beyond, queues[half],
+                                      bench.references(select)[half], reach, axes[2 * half])
+                if code is not None and tries.get((half, outward), REACH_TRIES) > 0:
                     queues[half].append(code)
-                    tries[half] -= 1
+                    tries[half, outward] = tries.get((half, outward), REACH_TRIES) - 1
     if aperture_code is not None and offsets is None:
         raise spice.SimulationError(f"{name}: code {aperture_code} gave no aperture")
     return table, bench.dc[select], bench.cpu, offsets
+
+
+def next_stop_code(table, half, outward, stop, beyond, queue, reference, reach, axis=None):
+    """The code to search next short of a stopped one: the last inside the reach (see
+    reach_code) or the next in from a failed search. None while a code further out
+    than the measured ones still waits in queue, or where none lies between."""
+    measured = np.flatnonzero(np.isfinite(table[2 * half]))
+    side = measured[measured >= MIDSCALE] if outward > 0 else measured[measured < MIDSCALE]
+    last = side[np.argmax(side * outward)] if side.size else MIDSCALE
+    if any((code - last) * outward > 0 for code in queue):
+        return None
+    if beyond:
+        edge = (reach[1] if outward > 0 else reach[0]) - reference
+        return reach_code(table, 2 * half, stop, edge, axis)
+    code = stop - outward
+    return code if (code - last) * outward > 0 else None
 
 
 def code_inversion(code):
@@ -1337,15 +1383,14 @@ def largest(errors):
 # ------------------------------------------------------------------------------
 
 def table_jobs(mission, training):
-    """Name, select and each half's codes from midscale outwards, for each table job."""
-    mission_up, mission_down = code_order(mission)
-    even_up, even_down = code_order(training[0])
-    odd_up, odd_down = code_order(training[1])
-    jobs = [("mission_up", MISSION, (mission_up, mission_up)),
-            ("mission_down", MISSION, (mission_down, mission_down)),
-            ("training_up", TRAINING, (even_up, odd_up)),
-            ("training_down", TRAINING, (even_down, odd_down))]
-    return [job for job in jobs if job[2][0] or job[2][1]]
+    """Name, select and each half's codes from midscale outwards, for each table job.
+
+    One session a reference lets each guess follow the measured trend on
+    both sides of midscale, and lets the training halves pair any two codes.
+    """
+    order = outward_order(mission)
+    return [("mission", MISSION, (order, order)),
+            ("training", TRAINING, (outward_order(training[0]), outward_order(training[1])))]
 
 
 def print_table(name, table, searched):
@@ -1384,13 +1429,13 @@ def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAIN
                       [(*codes, check) for codes, check in zip(training_codes, holdout["training"])])
     with ThreadPoolExecutor(len(jobs)) as pool:
         runs = {name: pool.submit(table_job, corner, folder, name, select, codes, reach,
-                                  holdout["mission"] if name == "mission_up" else None)
+                                  holdout["mission"] if name == "mission" else None, currents)
                 for name, select, codes in jobs}
         done = {name: run.result() for name, run in runs.items()}
 
     measured = {"mission": np.full((SLICERS, CODES), np.nan), "training": np.full((SLICERS, CODES), np.nan)}
     for name, (table, _, _, _) in done.items():
-        target = measured[name.split("_")[0]]
+        target = measured[name]
         found = np.isfinite(table)
         target[found] = table[found]
     held = {"mission": [holdout["mission"]] * SLICERS,
@@ -1410,15 +1455,14 @@ def thresholds(corner, folder, mission_codes=MISSION_CODES, training_codes=TRAIN
     cpu = sum(result[2] for result in done.values())
     print(f"quad thresholds: ngspice {cpu:.1f} CPU s, {clock_time.monotonic() - began:.1f} s wall",
           flush=True)
-    mission_dc = next(result[1] for name, result in done.items() if name.startswith("mission"))
-    training_dc = next(result[1] for name, result in done.items() if name.startswith("training"))
+    mission_dc, training_dc = done["mission"][1], done["training"][1]
     return {
         "mission": tables["mission"],
         "training": tables["training"],
         "vref": mission_dc[0],
         "vref_hi": training_dc[0],
         "vref_lo": training_dc[1],
-        "aperture": done["mission_up"][3],
+        "aperture": done["mission"][3],
         "holdout_mv": {name: largest(1e3 * errors[name])[1] for name in errors},
     }
 

@@ -43,3 +43,13 @@ def test_trace_of_dq0():
     trace = lane.trace_of(training())
     assert trace["time_us"] == [0.0, 5.0]
     assert trace["codes"][1] == [46, 22, 47, 21] and trace["delay"] == [64, 30]
+
+
+def test_table_figures_name_each_reference():
+    found = lane.table_figures({"holdout_mv": {"mission": 0.42, "training": 1.37}})
+    assert found == {"table_holdout_mission_mv": 0.42, "table_holdout_training_mv": 1.37}
+
+
+def test_table_figures_without_the_held_out_check_fail():
+    with pytest.raises(KeyError):
+        lane.table_figures({"holdout_mv": {"mission": 0.42}})

@@ -333,6 +333,29 @@ def test_trend_guess_follows_the_bend_beyond_three_codes():
     assert span == pytest.approx(26 * MV)
 
 
+def test_guesses_follow_the_dac_current():
+    # a DAC whose current bends by a third at its ends, and a table linear in that current
+    code = np.arange(64) - 32.0
+    current = 4.4e-6 * code * (1 - (code / 48) ** 2)
+    table = np.full((4, 64), np.nan)
+    table[0, [32, 40]] = 2000.0 * current[[32, 40]]
+    guess, span = quad.first_guess(table, 0, 60, current)
+    assert guess == pytest.approx(2000.0 * current[60])
+    assert span == quad.SPAN_TWO
+    table[1, 48] = 2000.0 * current[48]
+    per_code = 2000.0 * (current[-1] - current[0]) / 63
+    guess, span = quad.first_guess(table, 1, 30, current)
+    assert guess == pytest.approx(2000.0 * current[48] + 2000.0 * (current[30] - current[48]) / per_code * quad.LSB)
+    assert span == pytest.approx(quad.SPAN_ONE + 18 * quad.SPAN_GROWTH)
+    # quadratic in the current: the curve is exact and the bend is added once more
+    table[2, [32, 40, 48]] = 2000.0 * current[[32, 40, 48]] + 3e6 * current[[32, 40, 48]] ** 2
+    truth = 2000.0 * current[56] + 3e6 * current[56] ** 2
+    line, _ = quad.first_guess(table, 2, 56, current)
+    guess, span = quad.trend_guess(table, 2, 56, current)
+    assert guess == pytest.approx(truth + (truth - line))
+    assert span == pytest.approx(max(quad.SPAN_TWO, 2 * abs(truth - line)))
+
+
 def test_trend_guess_on_a_straight_table_keeps_the_narrow_span():
     table = np.full((4, 64), np.nan)
     table[2, [24, 32, 40]] = np.array([-64.0, 0.0, 64.0]) * MV
@@ -454,23 +477,27 @@ def test_decisions_count_only_after_the_warm_up(monkeypatch, warm, select):
     assert starts[len(coarse)][0] >= warm
 
 
-def test_a_search_failure_other_than_reach_is_never_taken_as_lost(monkeypatch):
-    # slicers 2 and 3 decide 1 below and 0 above their level, which no bracket can hold
-    class Inverted(SyntheticTransient):
-        def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
-            first, found, seen, ones = super().add(specs, halves, gap, settle, at)
-            return first, found, seen, [None if one is None else (~one if k >= 2 else one)
-                                        for k, one in enumerate(ones)]
+class Inverted(SyntheticTransient):
+    """Slicers 2 and 3 decide 1 below and 0 above their level, which no bracket can hold."""
 
+    def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+        first, found, seen, ones = super().add(specs, halves, gap, settle, at)
+        return first, found, seen, [None if one is None else (~one if k >= 2 else one)
+                                    for k, one in enumerate(ones)]
+
+
+def test_a_search_failure_other_than_reach_is_lost_as_such(monkeypatch):
     monkeypatch.setattr(SyntheticTransient, "truth", staticmethod(lambda code: np.full(4, 190.0 * MV)))
     monkeypatch.setattr(quad, "Transient", Inverted)
     guesses, spans = zip(*(quad.first_guess(np.full((4, 64), np.nan), k, 56) for k in range(4)))
     lost = []
-    with pytest.raises(quad.BracketError) as raised:
+    found, _ = quad.measure(SyntheticBench(), [56] * 4, quad.TRAINING, guesses, spans, (0, 1),
+                            quad.END_INVERSION, lost, (-400 * MV, 400 * MV))
+    assert np.allclose(found[:2], 190.0 * MV, atol=0.5 * MV) and np.all(np.isnan(found[2:]))
+    assert len(lost) == 1 and lost[0].slicer // 2 == 1 and not isinstance(lost[0], quad.BeyondReach)
+    with pytest.raises(quad.BracketError):
         quad.measure(SyntheticBench(), [56] * 4, quad.TRAINING, guesses, spans, (0, 1), quad.END_INVERSION,
-                     lost, (-400 * MV, 400 * MV))
-    assert not isinstance(raised.value, quad.BeyondReach)
-    assert lost == []
+                     None, (-400 * MV, 400 * MV))
 
 
 # ------------------------------------------------------------------------------
@@ -587,6 +614,38 @@ def test_code_beyond_the_reach_moves_the_end_to_the_last_code_inside(monkeypatch
     assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 48, 53]
 
 
+def test_a_failed_end_code_is_searched_again_a_code_further_in(monkeypatch):
+    # the odd half's decisions at code 62 cross by up to 12 mV, as a slow slicer's may at a far common mode
+    class Crossing(SyntheticTransient):
+        def add(self, specs, halves, gap=quad.GAP, settle=False, at=0):
+            first, found, seen, ones = super().add(specs, halves, gap, settle, at)
+            if self.codes[2] == 62 and 1 in halves:
+                near = np.abs(seen[1] - self.levels[2]) < 6 * MV
+                ones = [*ones[:2], ones[2] ^ near, ones[3] ^ near]
+            return first, found, seen, ones
+
+    def line(code):
+        return 8 * MV * (code - 32)
+
+    codes = ([32, 48, 56, 62], [32, 48, 56, 62])
+    monkeypatch.setattr(quad, "Transient", Crossing)
+    monkeypatch.setattr(SyntheticTransient, "truth",
+                        staticmethod(lambda code: np.array([line(code)] * 2 + [line(code) - 2 * MV] * 2)))
+    monkeypatch.setattr(quad, "Bench", SyntheticBench)
+    table, _, _, _ = quad.table_job({"vdd": VDD}, None, "synthetic", quad.TRAINING, codes, (-527 * MV, 527 * MV))
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 56, 62]
+    assert np.flatnonzero(np.isfinite(table[2])).tolist() == [32, 48, 56, 61]
+    assert table[3, 61] == pytest.approx(line(61) - 2 * MV, abs=0.5 * MV)
+
+
+def test_a_failed_inner_code_stops_the_table(monkeypatch):
+    monkeypatch.setattr(quad, "Transient", Inverted)
+    monkeypatch.setattr(SyntheticTransient, "truth", staticmethod(lambda code: np.full(4, 8 * MV * (code - 32))))
+    monkeypatch.setattr(quad, "Bench", SyntheticBench)
+    with pytest.raises(quad.BracketError):
+        quad.table_job({"vdd": VDD}, None, "synthetic", quad.TRAINING, ([32, 40], [32, 40]), (-0.5, 0.5))
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_training_halves_search_their_own_codes_in_turn(monkeypatch, order):
     even, odd = [32, 40], [32, 48, 56]
@@ -622,12 +681,29 @@ def test_reach_code_from_the_measured_trend(outward):
     assert quad.reach_code(np.full((4, 64), np.nan), 0, 32 + outward * 28, edge) is None
 
 
-def test_jobs_pair_each_halfs_codes_from_midscale_outwards():
+def test_jobs_take_each_halfs_codes_from_midscale_outwards():
+    assert quad.outward_order((0, 16, 32, 48, 63)) == [32, 48, 16, 63, 0]
+    assert quad.outward_order((8, 40, 56, 63)) == [40, 56, 8, 63]
     jobs = quad.table_jobs((0, 16, 32, 48, 63), ((8, 32, 40), (16, 32, 56, 63)))
-    assert jobs == [("mission_up", quad.MISSION, ([32, 48, 63], [32, 48, 63])),
-                    ("mission_down", quad.MISSION, ([16, 0], [16, 0])),
-                    ("training_up", quad.TRAINING, ([32, 40], [32, 56, 63])),
-                    ("training_down", quad.TRAINING, ([8], [16]))]
+    assert jobs == [("mission", quad.MISSION, ([32, 48, 16, 63, 0], [32, 48, 16, 63, 0])),
+                    ("training", quad.TRAINING, ([32, 40, 8], [32, 16, 56, 63]))]
+
+
+@pytest.mark.parametrize("outward", [1, -1])
+def test_next_code_after_a_stop_waits_for_the_codes_further_out(outward):
+    table = np.full((4, 64), np.nan)
+    codes = 32 + outward * np.array([0, 8, 16])
+    table[2:, codes] = 8 * MV * (codes - 32)
+    args = (table, 1, outward)
+    # a failed search moves one code in, once the codes still queued further out are done
+    assert quad.next_stop_code(*args, 32 + outward * 24, False, [32 + outward * 20], 0.0, (-0.3, 0.3)) is None
+    assert quad.next_stop_code(*args, 32 + outward * 24, False, [32 - outward * 8], 0.0, (-0.3, 0.3)) \
+        == 32 + outward * 23
+    assert quad.next_stop_code(*args, 32 + outward * 17, False, [], 0.0, (-0.3, 0.3)) is None
+    # a stop at the reach goes to the last code the trend puts inside it
+    assert quad.next_stop_code(*args, 32 + outward * 28, True, [], 0.0, (-0.17, 0.17)) == 32 + outward * 21
+    assert quad.next_stop_code(*args, 32 + outward * 28, True, [], 0.01, (-0.17, 0.17)) \
+        == 32 + outward * (19 if outward > 0 else 22)
 
 
 def test_training_codes_need_one_set_for_each_half():
@@ -825,7 +901,8 @@ def stub_tables(monkeypatch, truth, reach=(0.7, 1.8)):
     and 0.97 V; truth(code) gives each slicer's threshold."""
     jobs = []
 
-    def table_job(corner, folder, name, select, codes, reach, aperture_code=None):
+    def table_job(corner, folder, name, select, codes, reach, aperture_code=None, currents=None):
+        assert np.array_equal(currents, linear_currents())
         jobs.append((name, codes, aperture_code))
         table = np.full((4, 64), np.nan)
         for half in (0, 1):
@@ -850,11 +927,9 @@ def test_tables_hold_the_curve_and_check_it_at_the_held_out_codes(monkeypatch, c
                              training_codes=((8, 16, 48, 52), (8, 16, 48, 63)),
                              holdout={"mission": 32, "training": (36, 28)})
     jobs = {name: (codes, aperture_code) for name, codes, aperture_code in jobs}
-    assert sorted(jobs) == ["mission_down", "mission_up", "training_down", "training_up"]
-    assert jobs["mission_up"] == (([32, 48, 56, 63], [32, 48, 56, 63]), 32)
-    assert jobs["mission_down"] == (([16, 8, 0], [16, 8, 0]), None)
-    assert jobs["training_up"] == (([36, 48, 52], [48, 63]), None)
-    assert jobs["training_down"] == (([16, 8], [28, 16, 8]), None)
+    assert sorted(jobs) == ["mission", "training"]
+    assert jobs["mission"] == (([32, 48, 16, 56, 8, 63, 0], [32, 48, 16, 56, 8, 63, 0]), 32)
+    assert jobs["training"] == (([36, 48, 16, 52, 8], [28, 48, 16, 8, 63]), None)
     mission, training = levels["mission"], levels["training"]
     assert np.flatnonzero(np.isfinite(mission[0])).tolist() == list(range(64))
     assert np.flatnonzero(np.isfinite(training[1])).tolist() == list(range(8, 53))
