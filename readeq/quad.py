@@ -15,12 +15,14 @@ from readeq.decks import UI
 
 PERIOD = 2 * UI
 # Each table is searched at six codes of each reference, spread to the DAC's
-# ends as far as the pad reaches and closer together there, where the table
-# bends (see interpolated). Code 32 of each reference is held out and
-# searched to check the curve, and the mission's also gives the aperture.
-MISSION_CODES = (0, 8, 14, 50, 56, 63)
+# ends as far as the pad reaches (see interpolated). They were placed on
+# tables searched at every code at typical and slow, where the curve kept
+# within 2.1 mV of them over codes 12 to 50. Code 32 of each reference is
+# held out and searched to check the curve, and the mission's also gives the
+# aperture.
+MISSION_CODES = (0, 10, 22, 42, 54, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
-TRAINING_CODES = ((0, 8, 14, 40, 44, 48), (4, 10, 16, 48, 56, 63))
+TRAINING_CODES = ((0, 9, 43, 45, 47, 48), (4, 12, 19, 44, 52, 63))
 HOLDOUT = {"mission": 32, "training": (32, 32)}
 INNER_CODES = (16, 48)
 MIDSCALE = 32
