@@ -15,14 +15,13 @@ from readeq.decks import UI
 
 PERIOD = 2 * UI
 # Each table is searched at six codes of each reference, spread to the DAC's
-# ends as far as the pad reaches (see interpolated). They were placed on
-# tables searched at every code at typical and slow, where the curve kept
-# within 2.1 mV of them over codes 12 to 50. Code 32 of each reference is
-# held out and searched to check the curve, and the mission's also gives the
-# aperture.
-MISSION_CODES = (0, 10, 22, 42, 54, 63)
+# ends as far as the pad reaches (see interpolated), and closer together
+# where the table bends most. They were placed on tables searched at every
+# code at typical and slow. Code 32 of each reference is held out and
+# searched to check the curve, and the mission's also gives the aperture.
+MISSION_CODES = (0, 12, 40, 48, 56, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
-TRAINING_CODES = ((0, 9, 43, 45, 47, 48), (4, 12, 19, 44, 52, 63))
+TRAINING_CODES = ((0, 10, 22, 38, 44, 48), (4, 12, 19, 44, 52, 63))
 HOLDOUT = {"mission": 32, "training": (32, 32)}
 INNER_CODES = (16, 48)
 MIDSCALE = 32
@@ -1215,7 +1214,8 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
     they share their slots (one reference) both search one code. A half
     whose threshold lies beyond the pad's reach is left unmeasured there and
     at its codes past it, and is then searched at up to REACH_TRIES codes
-    between, where the measured trend puts the last code inside the reach.
+    between, where the measured trend puts the last code inside the reach
+    (and after a miss no further than halfway to the code that missed).
     Outside INNER_CODES a search that fails otherwise, as one whose
     decisions cross by more than END_INVERSION at a far common mode, leaves
     its code the same way and is searched again a code further in. Guesses
@@ -1226,8 +1226,9 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
     queues = [list(codes[0]), list(codes[1])]
     start = select[0] if queues[0] else select[1]
     table = np.full((SLICERS, CODES), np.nan)
-    # by half and side of midscale: the code where the table stopped, and whether the reach stopped it
-    stops, tries = {}, {}
+    # by half and side of midscale: the code where the table stopped, whether the reach stopped it,
+    # and whether the next code halves the distance to it
+    stops, tries, retried = {}, {}, set()
     offsets = None
 
     with Bench(corner, folder, name, TAPS[start] * corner["vdd"]) as bench:
@@ -1247,7 +1248,9 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
                     raise error
                 outward = 1 if code >= MIDSCALE else -1
                 queues[half] = [other for other in queues[half] if (other - code) * outward < 0]
-                stops[half, outward] = (code, isinstance(error, BeyondReach))
+                # a code the trend put inside the reach that was not halves the next step
+                halve = (half, code) in retried
+                stops[half, outward] = (code, isinstance(error, BeyondReach), halve)
                 gone.add(half)
                 print(f"quad {name}: code {code} and beyond left unmeasured on half {half} ({error})",
                       flush=True)
@@ -1260,29 +1263,35 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
                     and halves == (0, 1):
                 offsets = aperture_search(transient, found)
 
-            for (half, outward), (stop, beyond) in stops.items():
+            for (half, outward), (stop, beyond, halve) in stops.items():
                 code = next_stop_code(table, half, outward, stop, beyond, queues[half],
-                                      bench.references(select)[half], reach, axes[2 * half])
+                                      bench.references(select)[half], reach, axes[2 * half], halve)
                 if code is not None and tries.get((half, outward), REACH_TRIES) > 0:
                     queues[half].append(code)
+                    retried.add((half, code))
                     tries[half, outward] = tries.get((half, outward), REACH_TRIES) - 1
     if aperture_code is not None and offsets is None:
         raise spice.SimulationError(f"{name}: code {aperture_code} gave no aperture")
     return table, bench.dc[select], bench.cpu, offsets
 
 
-def next_stop_code(table, half, outward, stop, beyond, queue, reference, reach, axis=None):
+def next_stop_code(table, half, outward, stop, beyond, queue, reference, reach, axis=None, halve=False):
     """The code to search next short of a stopped one: the last inside the reach (see
-    reach_code) or the next in from a failed search. None while a code further out
-    than the measured ones still waits in queue, or where none lies between."""
+    reach_code), or with halve the code halfway to it, or the next in from a failed
+    search. None while a code further out than the measured ones still waits in
+    queue, or where none lies between."""
     measured = np.flatnonzero(np.isfinite(table[2 * half]))
     side = measured[measured >= MIDSCALE] if outward > 0 else measured[measured < MIDSCALE]
-    last = side[np.argmax(side * outward)] if side.size else MIDSCALE
+    last = int(side[np.argmax(side * outward)]) if side.size else MIDSCALE
     if any((code - last) * outward > 0 for code in queue):
         return None
     if beyond:
         edge = (reach[1] if outward > 0 else reach[0]) - reference
-        return reach_code(table, 2 * half, stop, edge, axis)
+        code = reach_code(table, 2 * half, stop, edge, axis)
+        if code is not None and halve:
+            halfway = last + outward * (abs(stop - last) // 2)
+            code = halfway if (code - halfway) * outward > 0 else code
+        return code if code is not None and (code - last) * outward > 0 else None
     code = stop - outward
     return code if (code - last) * outward > 0 else None
 

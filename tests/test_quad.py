@@ -659,6 +659,27 @@ def test_training_halves_search_their_own_codes_in_turn(monkeypatch, order):
     assert np.flatnonzero(np.isfinite(table[2])).tolist() == sorted(second)
 
 
+def test_a_missed_reach_code_halves_the_next_step(monkeypatch):
+    # 8 mV a code to code 56 and 40 mV a code past it, which the trend cannot foresee
+    def kinked(code):
+        return 8 * MV * (code - 32) + 32 * MV * max(0, code - 56)
+
+    codes = ([32, 48, 56, 63], [32, 48, 56, 63])
+    table, searched, _ = synthetic_job(monkeypatch, kinked, quad.MISSION, codes, (-300 * MV, 250 * MV))
+    assert [codes[0] for codes in searched] == [32, 48, 56, 63, 62, 59]
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 56]
+
+
+@pytest.mark.parametrize("outward", [1, -1])
+def test_next_code_after_a_missed_reach_code_goes_halfway(outward):
+    table = np.full((4, 64), np.nan)
+    codes = 32 + outward * np.array([0, 8, 16, 24])
+    table[:2, codes] = 8 * MV * (codes - 32)
+    args = (table, 0, outward, 32 + outward * 31, True, [], 0.0, (-0.5, 0.5))
+    assert quad.next_stop_code(*args) == 32 + outward * 30
+    assert quad.next_stop_code(*args, halve=True) == 32 + outward * 27
+
+
 def test_next_codes_of_halves_that_share_their_slots():
     assert quad.next_codes([[40, 48], [40, 48]], True) == {0: 40, 1: 40}
     assert quad.next_codes([[48], [40, 48]], True) == {1: 40}
