@@ -19,13 +19,17 @@ PERIOD = 2 * UI
 # where the table bends most. They were placed on tables searched at every
 # code at typical and slow. Code 32 of each reference is held out and
 # searched to check the curve, and the mission's also gives the aperture.
-MISSION_CODES = (0, 12, 40, 48, 56, 63)
+MISSION_CODES = (0, 10, 40, 48, 56, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
 TRAINING_CODES = ((0, 10, 22, 38, 44, 48), (4, 12, 19, 44, 52, 63))
 HOLDOUT = {"mission": 32, "training": (32, 32)}
 INNER_CODES = (16, 48)
 MIDSCALE = 32
+# A table stopped by the pad's reach is searched at up to REACH_TRIES codes
+# short of the stop, none further than halfway to it while more than
+# REACH_GAP codes remain, so the curve's last span is short where it is steep.
 REACH_TRIES = 2
+REACH_GAP = 4
 END_INVERSION = 5e-3
 CODES = 64
 SLICERS = 4
@@ -1215,7 +1219,8 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
     whose threshold lies beyond the pad's reach is left unmeasured there and
     at its codes past it, and is then searched at up to REACH_TRIES codes
     between, where the measured trend puts the last code inside the reach
-    (and after a miss no further than halfway to the code that missed).
+    (no further than halfway to the stop while more than REACH_GAP codes
+    remain, or after a miss).
     Outside INNER_CODES a search that fails otherwise, as one whose
     decisions cross by more than END_INVERSION at a far common mode, leaves
     its code the same way and is searched again a code further in. Guesses
@@ -1277,9 +1282,10 @@ def table_job(corner, folder, name, select, codes, reach, aperture_code=None, cu
 
 def next_stop_code(table, half, outward, stop, beyond, queue, reference, reach, axis=None, halve=False):
     """The code to search next short of a stopped one: the last inside the reach (see
-    reach_code), or with halve the code halfway to it, or the next in from a failed
-    search. None while a code further out than the measured ones still waits in
-    queue, or where none lies between."""
+    reach_code), no further than halfway to the stop with halve or while more than
+    REACH_GAP codes remain, or the next in from a failed search. None while a code
+    further out than the measured ones still waits in queue, or where none lies
+    between."""
     measured = np.flatnonzero(np.isfinite(table[2 * half]))
     side = measured[measured >= MIDSCALE] if outward > 0 else measured[measured < MIDSCALE]
     last = int(side[np.argmax(side * outward)]) if side.size else MIDSCALE
@@ -1288,7 +1294,7 @@ def next_stop_code(table, half, outward, stop, beyond, queue, reference, reach, 
     if beyond:
         edge = (reach[1] if outward > 0 else reach[0]) - reference
         code = reach_code(table, 2 * half, stop, edge, axis)
-        if code is not None and halve:
+        if code is not None and (halve or abs(stop - last) > REACH_GAP):
             halfway = last + outward * (abs(stop - last) // 2)
             code = halfway if (code - halfway) * outward > 0 else code
         return code if code is not None and (code - last) * outward > 0 else None

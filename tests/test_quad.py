@@ -609,9 +609,10 @@ def test_code_beyond_the_reach_moves_the_end_to_the_last_code_inside(monkeypatch
 
     codes = ([32, 48, 56, 63], [32, 48, 56, 63])
     table, searched, _ = synthetic_job(monkeypatch, line, quad.MISSION, codes, (-300 * MV, 170 * MV))
-    assert [codes[0] for codes in searched] == [32, 48, 56, 53]
-    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 53]
-    assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 48, 53]
+    # eight codes short of the stop the first goes halfway, four short the trend decides
+    assert [codes[0] for codes in searched] == [32, 48, 56, 52, 53]
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 52, 53]
+    assert np.flatnonzero(np.isfinite(table[3])).tolist() == [32, 48, 52, 53]
 
 
 def test_a_failed_end_code_is_searched_again_a_code_further_in(monkeypatch):
@@ -666,8 +667,8 @@ def test_a_missed_reach_code_halves_the_next_step(monkeypatch):
 
     codes = ([32, 48, 56, 63], [32, 48, 56, 63])
     table, searched, _ = synthetic_job(monkeypatch, kinked, quad.MISSION, codes, (-300 * MV, 250 * MV))
-    assert [codes[0] for codes in searched] == [32, 48, 56, 63, 62, 59]
-    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 56]
+    assert [codes[0] for codes in searched] == [32, 48, 56, 63, 59, 57]
+    assert np.flatnonzero(np.isfinite(table[0])).tolist() == [32, 48, 56, 57]
 
 
 @pytest.mark.parametrize("outward", [1, -1])
@@ -675,9 +676,12 @@ def test_next_code_after_a_missed_reach_code_goes_halfway(outward):
     table = np.full((4, 64), np.nan)
     codes = 32 + outward * np.array([0, 8, 16, 24])
     table[:2, codes] = 8 * MV * (codes - 32)
-    args = (table, 0, outward, 32 + outward * 31, True, [], 0.0, (-0.5, 0.5))
-    assert quad.next_stop_code(*args) == 32 + outward * 30
-    assert quad.next_stop_code(*args, halve=True) == 32 + outward * 27
+    far = (table, 0, outward, 32 + outward * 31, True, [], 0.0, (-0.5, 0.5))
+    assert quad.next_stop_code(*far) == 32 + outward * 27
+    assert quad.next_stop_code(*far, halve=True) == 32 + outward * 27
+    near = (table, 0, outward, 32 + outward * 27, True, [], 0.0, (-0.5, 0.5))
+    assert quad.next_stop_code(*near) == 32 + outward * 26
+    assert quad.next_stop_code(*near, halve=True) == 32 + outward * 25
 
 
 def test_next_codes_of_halves_that_share_their_slots():
