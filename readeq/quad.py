@@ -19,7 +19,7 @@ PERIOD = 2 * UI
 # where the table bends most. They were placed on tables searched at every
 # code at typical and slow. Code 32 of each reference is held out and
 # searched to check the curve, and the mission's also gives the aperture.
-MISSION_CODES = (0, 10, 40, 48, 56, 63)
+MISSION_CODES = (0, 12, 40, 48, 56, 63)
 # training codes of the even half (on vref_hi) and the odd half (on vref_lo)
 TRAINING_CODES = ((0, 10, 22, 38, 44, 48), (4, 12, 19, 44, 52, 63))
 HOLDOUT = {"mission": 32, "training": (32, 32)}
