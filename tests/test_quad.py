@@ -1025,3 +1025,66 @@ def test_a_slicer_that_resolves_slowly_at_an_end_code_is_still_measured():
         ones = np.where(np.abs(levels - truth) < 1.1 * MV, rng.random(len(levels)) < 0.5, levels > truth)
         search.add(levels, ones)
     assert search.threshold() == pytest.approx(truth, abs=1.2 * MV)
+
+
+class SweptSession:
+    """A pipe-mode session whose code sweeps write known DAC currents for the half in reset."""
+
+    steps = 4.4e-6 * (np.arange(64) - 32.0)
+    codes = np.arange(64) + 0.5
+
+    def __init__(self, deck, folder, name, transient):
+        assert "vcode code 0" in deck
+        self.process = type("Process", (), {"pid": 0})()
+        self.clock = 0.0
+
+    def command(self, *lines):
+        for line in lines:
+            if line.startswith("alter vclock"):
+                self.clock = float(line.split("=")[1])
+            if line.startswith("wrdata"):
+                _, path, *names = line.split()
+                reset = 0 if self.clock < VDD / 2 else 1
+                columns = [self.codes]
+                columns += [np.full(64, self.clock), np.full(64, VDD - self.clock)]
+                for name in names[3:]:
+                    slicer, side = int(name.split("xdac")[1][0]), name.split(".xout")[1][0]
+                    live = slicer // 2 == reset
+                    flow = 70e-6 + (0.5 if side == "n" else -0.5) * self.steps * (1 + 0.01 * slicer)
+                    columns.append(flow if live else np.full(64, 1e-10))
+                rows = ["v-sweep " + " ".join(names)]
+                rows += [" ".join(f"{value:.10e}" for value in [code, *row]) for code, row in
+                         zip(self.codes, np.array(columns).T)]
+                with open(path, "w") as stream:
+                    stream.write("\n".join(rows) + "\n")
+        return ""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        return False
+
+
+def test_dac_currents_read_each_half_in_its_reset(monkeypatch, tmp_path):
+    monkeypatch.setattr(quad.spice, "Session", SweptSession)
+    monkeypatch.setattr(quad.spice, "cpu_seconds", lambda pid: 0.0)
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    currents = quad.dac_currents(corner, tmp_path)
+    for slicer in range(4):
+        assert np.allclose(currents[slicer], SweptSession.steps * (1 + 0.01 * slicer))
+
+
+def test_dac_currents_refuse_a_short_or_falling_sweep(monkeypatch, tmp_path):
+    monkeypatch.setattr(quad.spice, "Session", SweptSession)
+    monkeypatch.setattr(quad.spice, "cpu_seconds", lambda pid: 0.0)
+    corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
+    monkeypatch.setattr(SweptSession, "codes", np.arange(64) + 1.5)
+    with pytest.raises(SimulationError, match="every code"):
+        quad.dac_currents(corner, tmp_path)
+    monkeypatch.setattr(SweptSession, "codes", np.arange(64) + 0.5)
+    falling = SweptSession.steps.copy()
+    falling[40] = falling[38]
+    monkeypatch.setattr(SweptSession, "steps", falling)
+    with pytest.raises(SimulationError, match="does not rise"):
+        quad.dac_currents(corner, tmp_path)
