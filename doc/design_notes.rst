@@ -1412,3 +1412,27 @@ in all: lane 38.4 %, model 29.2 %, faults 13.1 %, slicer 9.5 %, dqs_delay
 7.1 % and slicer_offset 2.6 %. The threshold tables were 241,147 points on
 389 kit transistors at typical and the lane transient 17,999 points on
 1,719.
+
+77. Threshold tables from six codes and the pad's reach
+=======================================================
+
+Every lane and model run left code 63 of the mission table unmeasured,
+because the search stopped at a fixed ±400 mV, while the pad reaches about
+527 mV above vref at typical (design review, finding R2). The search's
+limit is now the pad's DC range from the far-end driver against the ODT at
+the corner, and a code whose threshold lies past it is left unmeasured and
+the table searched again up to two codes short of it. Each reference is
+searched at six codes and filled as a monotone cubic in each DAC's DC
+current, which two DC code sweeps of the block deck give at every code in
+under 10 CPU s. Code 32 of each reference is searched as a check, and the
+curve missed it by at most 1.74 mV (mission) and 1.32 mV (training) at the
+three corners on the former DAC (7ef61d3). Against tables searched at all
+64 codes, the curves missed by 1.5 to 4.1 mV over codes 12 to 50, where the
+former straight lines between codes 8 apart missed by 1.9 to 7.4 mV. In the
+A/B at typical the trained codes and the lane's bits held, with the DFE eye
+3.5 mV and the margin 0.007 UI lower. At slow the strobe code moved from 7
+to 8, the code that every-code tables also train to, the lane decided its
+140 bits without error, and the worst DQ's margin fell 0.0129 UI, past the
+0.01 UI of the rule against the former tables but 0.0057 UI from every-code
+tables. Table points fell 12 % at typical, 27 % at slow and 23 % at fast,
+and each code still spent about 6,000 points in its 24-cycle warm-up.
