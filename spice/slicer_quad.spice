@@ -5,14 +5,28 @@
 * ------------------------------------------------------------------------------
 * StrongARM comparator
 * ------------------------------------------------------------------------------
-* outp falls first when inp is above inn. xp and xn are the integrating nodes,
-* brought out so that the threshold DAC can sink current from them.
+* outp falls first when inp is above inn. inn is the reference input. xp and
+* xn are the integrating nodes, brought out so that the threshold DAC can sink
+* current from them.
 .subckt slicer_quad_strongarm clk inp inn outp outn xp xn vdd vss
 
 * tail and input pair
+* Xpretail holds the tail at vdd in reset, so a reset of any length ends in
+* the same state. A floating tail charged through the input pair towards din
+* less a threshold, to about 0.9 V in a clocked reset and 1.35 V in a parked
+* one, and moved the first threshold after a park by about 13 mV.
 Xtail    tail      clk      vss     vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29}    as={3*0.29}    pd={2*(3+0.29)}    ps={2*(3+0.29)}    $ integration current
+Xpretail tail      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1               ad={1*0.29}    as={1*0.29}    pd={2*(1+0.29)}    ps={2*(1+0.29)}    $ tail at vdd within a slow reset
 Xinp     xp        inp      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ lvt for 1.2 V common mode
 Xinn     xn        inn      tail    vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ matches input device
+
+* reference charge
+* Xinn draws its channel charge from inn at each evaluation and gives it back
+* in reset. Behind the reference's source resistance the clocked ripple left
+* vref about 2.5 mV high at the end of reset, which a parked reference does not
+* have. Xkick has source and drain on clk, so it conducts in reset only and
+* moves the opposite charge on inn at the same edges.
+Xkick    clk       inn      clk     vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.15 nf=1               ad={4*0.29}    as={4*0.29}    pd={2*(4+0.29)}    ps={2*(4+0.29)}    $ matches Xinn
 
 * regenerative latch
 Xlatnp   outp      outn     xp      vss  sky130_fd_pr__nfet_01v8     w=1.5  l=0.15 nf=1               ad={1.5*0.29}  as={1.5*0.29}  pd={2*(1.5+0.29)}  ps={2*(1.5+0.29)}  $ regeneration gm
@@ -23,11 +37,13 @@ Xlatpn   outn      outp     vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.5  l=0.
 * precharge
 * The DAC current flows through Xprexp and Xprexn during reset and sets the
 * starting imbalance of xp and xn. Their size sets the DAC gain, so it must
-* change together with the unit current.
+* change together with the unit current. With the tail precharged the DAC
+* also integrates while the tail falls, which raised the step by 9 to 16 % at
+* 1.2 um, so they are wider than Xpreop and Xpreon.
 Xpreop   outp      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ reset within half a cycle
 Xpreon   outn      clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ reset within half a cycle
-Xprexp   xp        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ sets DAC gain
-Xprexn   xn        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.2  l=0.15 nf=1               ad={1.2*0.29}  as={1.2*0.29}  pd={2*(1.2+0.29)}  ps={2*(1.2+0.29)}  $ sets DAC gain
+Xprexp   xp        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.55 l=0.15 nf=1               ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)} $ sets DAC gain
+Xprexn   xn        clk      vdd     vdd  sky130_fd_pr__pfet_01v8     w=1.55 l=0.15 nf=1               ad={1.55*0.29} as={1.55*0.29} pd={2*(1.55+0.29)} ps={2*(1.55+0.29)} $ sets DAC gain
 
 .ends slicer_quad_strongarm
 
