@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from readeq import offset, strobe
+from readeq import offset, quad, strobe
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -369,8 +369,12 @@ def test_clock_pins_leave_out_the_slicer_on_the_bench():
     lane = strobe.clock_pins(text)
     assert pins.startswith(".subckt offset_clock_pins clk_e vdd vss")
     assert "clk_o" not in pins
-    # one StrongARM: a 3 um tail and four 1.2 um precharge devices on the clock
-    assert gate_width(lane, "clk_e") - gate_width(pins, "clk_e") == pytest.approx(3 + 4 * 1.2)
+    # one StrongARM's clock gates, as its cell draws them
+    ports, _, body = quad.cell_statements(text)["slicer_quad_strongarm"]
+    gates = [words for words in body if words[2] == "clk" and "fet" in " ".join(words)]
+    widths = sum(float(next(word for word in words if word.startswith("w=")).split("=")[1]) for words in gates)
+    assert widths > 3
+    assert gate_width(lane, "clk_e") - gate_width(pins, "clk_e") == pytest.approx(widths)
     tails = [line for line in pins.splitlines() if "nfet_01v8 w=3 " in line]
     assert len(tails) == 1 and " m=1 mult=1" in tails[0]
     assert "cpin" in pins
