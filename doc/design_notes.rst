@@ -1436,3 +1436,31 @@ to 8, the code that every-code tables also train to, the lane decided its
 0.01 UI of the rule against the former tables but 0.0057 UI from every-code
 tables. Table points fell 12 % at typical, 27 % at slow and 23 % at fast,
 and each code still spent about 6,000 points in its 24-cycle warm-up.
+
+78. First threshold after a parked strobe
+=========================================
+
+With the new DAC the bisected first decision after 100 ns parked (din at
+VDD, clk_e low, clk_o high) still moved the even half by +12.5 to +13.25 mV
+at code 52 and by -13.1 mV (typical), -11.25 mV (slow) and -4.75 mV (fast)
+at code 14, while the odd half moved at most 1 mV and the DAC's own charge
+at most 1.63 mV. The StrongARM's tail floated in reset and charged through
+the input pair towards din less a threshold, to 0.87 V after a clocked
+reset and 1.35 V after a parked one at typical. A pfet (Xpretail, w 1) now
+holds the tail at VDD in every reset. That left -3.75 mV at typical, because
+the reference-side input device draws its channel charge from inn at each
+evaluation and returns it in reset, and behind the bench's 500 ohm and 2 pF
+the clocked ripple left vref 2.5 mV high at the end of reset. An lvt device
+the size of Xinn with source and drain on clk (Xkick) moves the opposite
+charge at the same edges, and Xprexp and Xprexn were widened from 1.2 to
+1.55 um because the precharged tail raised the step by 9 to 16 %. A
+bisected park search in a scratch deck (8 halvings, 0.25 mV) then gave
+moves within 0.5 mV at typical and 0.25 mV at fast, and at slow +1.75,
+-2.5, -0.75 and +0.75 mV for even 14, even 52, odd 52 and odd 14. The
+second decision at slow is within 0.25 mV. The slow miss is the DAC's
+current at the end of a normal reset, still about 1.5 % high and falling,
+which a parked reset does not have. Wider precharge devices that cured it
+(2.2 um) put the step at about 6.35 mV, below 7 mV, and were not taken.
+On the slicer bench (289d61a) the step is 7.83, 7.75 and 8.51 mV, the
+resolve time 294, 390 and 229 ps and the loop slack 318, 209 and 389 ps.
+Each clock phase carries about 24 fF more.
