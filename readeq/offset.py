@@ -6,6 +6,7 @@ import os
 import re
 import sys
 import time
+from collections import namedtuple
 from pathlib import Path
 
 from readeq import spice, strobe, waveform
@@ -41,13 +42,25 @@ EDGE_SLACK = 0.1
 
 MIDSCALE = 32
 TOP_CODE = 63
+NOMINAL_LSB = 8e-3
 DNL_CODES = range(28, 37)
-SEARCH_DECISIONS = 2
-OFFSET_SPANS = (0.064, 0.256)           # din bracket half-widths tried in turn (V)
-RESIDUAL_SPANS = (0.016, 0.064, 0.256)
 RESOLUTION = 1e-3
 # a bracket of 32 mV halved five times must end at 1 mV despite rounding
 ROUNDING = 1e-9
+
+# A trial level is read at the second decision from the operating point,
+# because the first one differed from it at one to three levels of every
+# sample.
+SEARCH_DECISIONS = 2
+
+# din bracket half-widths tried in turn (V)
+# The residual's first bracket runs from 4 mV below vref to 12 mV above it,
+# and the midscale one lies 8 mV either side of the flip that the trimmed
+# code and its residual predict. Every bracket ends on whole mV from vref,
+# so a flip inside it is found at the same level as by a wider bracket.
+RESIDUAL_SPANS = (0.008, 0.064, 0.256)
+RESIDUAL_CENTRE = NOMINAL_LSB / 2
+OFFSET_SPANS = (0.008, 0.064, 0.256)
 
 # ------------------------------------------------------------------------------
 # Timing of the calibration logic
@@ -66,6 +79,24 @@ WORD_CYCLES = 8
 STEP_CYCLES = 17 * WORD_CYCLES
 FIRST_OBSERVED = 24
 OBSERVE_EVERY = WORD_CYCLES // 2
+
+Schedule = namedtuple("Schedule", "steps step_cycles first_observed observe_every observations")
+
+LOGIC_SCHEDULE = Schedule(STEPS, STEP_CYCLES, FIRST_OBSERVED, OBSERVE_EVERY, OBSERVATIONS)
+
+# Bench schedule
+# The bench keeps the logic's trials, majority rule and code kept, but a step
+# lasts 32 cycles in place of 136, and only its 31st decision is counted in
+# place of 16 decisions one in four from the 25th. On the logic's schedule
+# every decision of a step was the same in all 20 mismatch samples at
+# typical, and this schedule gave the same trimmed codes and residuals as the
+# logic's in the A/B of those 20 samples. Shorter steps do not, because within
+# about half a millivolt of its flip a slicer decides by the codes and
+# decisions of the last tens of nanoseconds. With 8-cycle steps sample 14
+# trimmed one code higher, and with 16-cycle steps its last step alternated.
+# A step whose decisions still change at its last settle decision sends the
+# trim back to the logic's schedule.
+TRIM_SCHEDULE = Schedule(STEPS, 32, 30, 1, 1)
 
 
 class SearchError(RuntimeError):
@@ -98,11 +129,12 @@ def threshold_search(above, centre, spans, resolution=RESOLUTION):
     return (low + high) / 2
 
 
-def trim_search(ones_at, measure_words=CAL_WORDS):
+def trim_search(ones_at, observations=OBSERVATIONS):
     """The offset code as the logic's calibration finds it.
 
-    ones_at(code) counts the ones among the 2 x measure_words observation
-    bits at that code. Returns (code, pinned, [(trial, ones), ...]).
+    ones_at(code) counts the ones among the observation bits at that code,
+    and a majority needs more than half of them. Returns (code, pinned,
+    [(trial, ones), ...]).
     """
     low, high = 0, TOP_CODE
     above_low = pinned = False
@@ -115,16 +147,17 @@ def trim_search(ones_at, measure_words=CAL_WORDS):
         else:
             trial = (low + high) >> 1
         ones = ones_at(trial)
-        if not 0 <= ones <= 2 * measure_words:
-            raise SearchError(f"{ones} ones counted of {2 * measure_words} bits")
+        if not 0 <= ones <= observations:
+            raise SearchError(f"{ones} ones counted of {observations} bits")
         trials.append((trial, ones))
 
         # a majority of ones means the code is below the flip
+        majority = 2 * ones > observations
         if step == 0:
-            above_low = ones <= measure_words
+            above_low = not majority
         elif step == 1:
-            pinned = above_low or ones > measure_words
-        elif ones > measure_words:
+            pinned = above_low or majority
+        elif majority:
             low = trial
         else:
             high = trial
@@ -148,6 +181,19 @@ def dnl(currents):
     return max(abs((after - before) / lsb - 1) for before, after in zip(values, values[1:]))
 
 
+def midscale_centre(vref, residual, code):
+    """din level (V) where the flip at code 32 is expected, on whole mV from vref.
+
+    residual is the flip at the trimmed code less vref, and each code
+    moves the flip by NOMINAL_LSB.
+    """
+    if int(code) != code or not 0 <= code <= TOP_CODE:
+        raise ValueError(f"code {code} outside 0 to {TOP_CODE}")
+    if not abs(residual) < 1:
+        raise ValueError(f"residual {residual} V is no flip")
+    return vref + RESOLUTION * round((residual + (MIDSCALE - code) * NOMINAL_LSB) / RESOLUTION)
+
+
 def code_bits(code):
     """The six bits of a code, most significant first."""
     if int(code) != code or not 0 <= code <= TOP_CODE:
@@ -164,48 +210,77 @@ def ck_rise(edge):
     return PERIOD / 4 + edge * PERIOD
 
 
-def observed_edges(step):
-    """Sampling edges whose decisions the logic counts in a step of its search."""
-    if not 0 <= step < STEPS:
-        raise ValueError(f"step {step} outside 0 to {STEPS - 1}")
-    first = step * STEP_CYCLES + FIRST_OBSERVED
-    return [first + OBSERVE_EVERY * k for k in range(OBSERVATIONS)]
+def observed_edges(step, schedule=LOGIC_SCHEDULE):
+    """Sampling edges whose decisions are counted in a step of a schedule."""
+    steps, cycles, first, every, count = schedule
+    if min(steps, cycles, every, count) < 1 or first < 0:
+        raise ValueError(f"schedule {tuple(schedule)} has an empty or negative field")
+    # the next step's code moves half a cycle before its first edge, after
+    # the transient has paused behind the last counted decision
+    if first + every * (count - 1) > cycles - 2:
+        raise ValueError(f"schedule {tuple(schedule)} counts an edge in its last cycle")
+    if not 0 <= step < steps:
+        raise ValueError(f"step {step} outside 0 to {steps - 1}")
+    return [step * cycles + first + every * k for k in range(count)]
 
 
-def code_step_time(step):
+def step_edges(step, schedule=LOGIC_SCHEDULE):
+    """Every sampling edge of a step, from its first to its last counted one."""
+    return list(range(step * schedule.step_cycles, observed_edges(step, schedule)[-1] + 1))
+
+
+def code_step_time(step, schedule=LOGIC_SCHEDULE):
     """Instant (s) of the code step that opens a step of the search.
 
     The code moves on the CK falling crossing half a cycle before the step's
     first sampling edge. Step 0 starts from the operating point at its code.
     """
-    if not 0 < step < STEPS:
+    if not 0 < step < schedule.steps:
         raise ValueError(f"step {step} has no code step within the transient")
-    return ck_rise(step * STEP_CYCLES) - PERIOD / 2
+    return ck_rise(step * schedule.step_cycles) - PERIOD / 2
+
+
+def settled_after(bits):
+    """Index of the first decision from which every decision equals the last."""
+    bits = list(bits)
+    if not bits:
+        raise SearchError("no decision to settle")
+    if any(bit not in (0, 1) for bit in bits):
+        raise SearchError(f"decisions {bits} are not bits")
+    first = len(bits) - 1
+    while first > 0 and bits[first - 1] == bits[-1]:
+        first -= 1
+    return first
+
+
+def step_points(changes, stop):
+    """PWL corners (time, level) of a source that steps through levels.
+
+    changes are (instant, level) in time order, the first at 0 s. Each
+    change of level is a straight edge of CODE_EDGE centred on its instant.
+    """
+    if not changes or changes[0][0] != 0:
+        raise ValueError("the first level must hold from 0 s")
+    points = [(0.0, changes[0][1])]
+    for (last, before), (instant, after) in zip(changes, changes[1:]):
+        if instant - last <= CODE_EDGE:
+            raise ValueError(f"change at {instant:.4e} s is not after the last one")
+        if after != before:
+            points += [(instant - CODE_EDGE / 2, before), (instant + CODE_EDGE / 2, after)]
+    if stop <= changes[-1][0] + CODE_EDGE:
+        raise ValueError(f"stop {stop:.4e} s is not after the last change")
+    points.append((stop, changes[-1][1]))
+    return points
 
 
 def code_points(changes, bit, vdd, stop):
     """PWL corners (time, level) of one code bit, 5 for the MSB and 0 for the LSB.
 
-    changes are (instant, code) in time order, the first at 0 s. Each
-    change of the bit is a straight edge of CODE_EDGE centred on its instant.
+    changes are (instant, code) in time order, the first at 0 s.
     """
-    if not changes or changes[0][0] != 0:
-        raise ValueError("the first code must hold from 0 s")
     if not 0 <= bit <= 5:
         raise ValueError(f"bit {bit} outside 0 to 5")
-    levels = [vdd * code_bits(code)[5 - bit] for _, code in changes]
-    points = [(0.0, levels[0])]
-    last = 0.0
-    for (instant, _), before, after in zip(changes[1:], levels, levels[1:]):
-        if instant - last <= CODE_EDGE:
-            raise ValueError(f"code change at {instant:.4e} s is not after the last one")
-        if after != before:
-            points += [(instant - CODE_EDGE / 2, before), (instant + CODE_EDGE / 2, after)]
-        last = instant
-    if stop <= last + CODE_EDGE:
-        raise ValueError(f"stop {stop:.4e} s is not after the last code change")
-    points.append((stop, levels[-1]))
-    return points
+    return step_points([(instant, vdd * code_bits(code)[5 - bit]) for instant, code in changes], stop)
 
 
 def edge_reads(rises, edges):
@@ -427,7 +502,7 @@ vsel     sel0       0  0
 xvref    vref_e vref_o sel0 sel0 sel0 sel0 cal_en pad vdd 0 vref_gen
 
 * far end
-vfar     far        0  {REFERENCE_TAP * vdd:.6f}
+vfar     far        0  PWL(0 {REFERENCE_TAP * vdd:.6f} {LONGEST:.4e} {REFERENCE_TAP * vdd:.6f})
 rfar     far        pad  {SOURCE_OHM}
 
 * code bits
@@ -462,6 +537,8 @@ class Bench:
         self.points = 0
         self.decisions = 0
         self.cycles = 0
+        self.operating_points = 0
+        self.op_cpu = 0.0
         self.cpu = float("nan")
         self.transistors = inventory_transistors(self.session.command("inventory"))
         self.vref = self.reference()
@@ -476,8 +553,12 @@ class Bench:
             + " ".join(f"{at:.6e} {level:.4f}" for at, level in code_points(changes, bit, self.vdd, LONGEST))
             + " ]" for bit in range(5, -1, -1)))
 
-    def set_din(self, level):
-        self.session.command(f"alter vfar dc={level:.7f}", f"alter rfar {SOURCE_OHM}")
+    def set_far(self, changes):
+        """Drive the far end through SOURCE_OHM with (instant, level) changes."""
+        self.session.command(
+            "alter @vfar[pwl] = [ "
+            + " ".join(f"{at:.6e} {level:.7f}" for at, level in step_points(changes, LONGEST)) + " ]",
+            f"alter rfar {SOURCE_OHM}")
 
     def open_far_end(self):
         self.session.command(f"alter rfar {OPEN_OHM:.1e}")
@@ -486,11 +567,17 @@ class Bench:
         self.session.command(f"alter vcal dc={self.vdd if closed else 0}")
 
     # analyses
+    def operating_point(self, *prints):
+        began = spice.cpu_seconds(self.session.process.pid)
+        text = self.session.command("delete all", "op", "print " + " ".join(prints))
+        self.op_cpu += spice.cpu_seconds(self.session.process.pid) - began
+        self.operating_points += 1
+        return read_values(text, prints)
+
     def reference(self):
         """vref_e (V) at the operating point, the far end parked at the main tap."""
-        self.set_din(REFERENCE_TAP * self.vdd)
-        text = self.session.command("delete all", "op", "print v(vref_e)")
-        return read_values(text, ["v(vref_e)"])[0]
+        self.set_far([(0.0, REFERENCE_TAP * self.vdd)])
+        return self.operating_point("v(vref_e)")[0]
 
     def wave(self, command, stop):
         """Run or resume the transient to stop, and read its vectors so far."""
@@ -516,58 +603,61 @@ class Bench:
         self.decisions += count
         return self.read(wave, range(count))
 
-    def threshold(self, code, spans):
-        """din level (V) at which the slicer flips at a code, din driven."""
+    def threshold(self, code, spans, centre):
+        """din level (V) at which the slicer flips at a code, din driven.
+
+        Each trial level is a transient of its own from the operating point,
+        read at its last decision.
+        """
+        self.set_shunt(False)
         self.set_code(code)
 
         def above(level):
-            self.set_din(level)
+            self.set_far([(0.0, level)])
             return self.decide(SEARCH_DECISIONS)[-1] == 1
 
-        return threshold_search(above, self.vref, spans)
+        return threshold_search(above, centre, spans)
 
-    def trim(self):
+    def trim(self, schedule=None):
         """The logic's search in one transient, the pad held by the shunt.
 
         The transient starts from the operating point at code 0. At each
         step's last counted decision it pauses, the ones are counted, and
-        the next code step is placed on the logic's schedule.
+        the next code step is placed on the schedule. Returns (code, pinned,
+        trials, settles), settles holding for each step the decisions after
+        its code step until they stopped changing.
         """
+        schedule = schedule or TRIM_SCHEDULE
         self.runs += 1
         self.set_shunt(True)
         self.open_far_end()
         changes = []
+        settles = []
         state = {}
 
         def ones_at(code):
             step = len(changes)
-            if step == 0:
-                changes.append((0.0, code))
-                self.set_codes(changes)
-                command = "run"
-            else:
-                changes.append((code_step_time(step), code))
-                self.set_codes(changes)
-                command = "resume"
-            edges = observed_edges(step)
-            wave = self.wave(command, ck_rise(edges[-1] + 1) + STOP_LATE)
+            changes.append((code_step_time(step, schedule) if step else 0.0, code))
+            self.set_codes(changes)
+            edges = step_edges(step, schedule)
+            wave = self.wave("resume" if step else "run", ck_rise(edges[-1] + 1) + STOP_LATE)
             state["points"] = len(wave["time"])
             state["cycles"] = edges[-1] + 1
             bits = self.read(wave, edges)
-            self.decisions += len(bits)
-            return sum(bits)
+            settles.append(settled_after(bits))
+            self.decisions += schedule.observations
+            return sum(bits[schedule.first_observed::schedule.observe_every])
 
-        code, pinned, trials = trim_search(ones_at)
+        code, pinned, trials = trim_search(ones_at, schedule.observations)
         self.points += state["points"]
         self.cycles += state["cycles"]
         self.set_shunt(False)
-        return code, pinned, trials
+        return code, pinned, trials, settles
 
     def dac_current(self, code):
         """I(inj_n) - I(inj_p) (A) at the operating point."""
         self.set_code(code)
-        text = self.session.command("delete all", "op", "print " + " ".join(OUTPUTS))
-        into_n, into_p = read_values(text, OUTPUTS)
+        into_n, into_p = self.operating_point(*OUTPUTS)
         return into_n - into_p
 
     def close(self):
@@ -587,12 +677,19 @@ class Bench:
 # ------------------------------------------------------------------------------
 
 def measure(bench):
-    offset = bench.threshold(MIDSCALE, OFFSET_SPANS) - bench.vref
-    code, pinned, trials = bench.trim()
-    residual = bench.threshold(code, RESIDUAL_SPANS) - bench.vref
+    schedule = TRIM_SCHEDULE
+    code, pinned, trials, settles = bench.trim(schedule)
+    if max(settles) >= schedule.first_observed and schedule != LOGIC_SCHEDULE:
+        print(f"trim settled after {max(settles)} decisions, rerun on the logic's schedule")
+        schedule = LOGIC_SCHEDULE
+        code, pinned, trials, settles = bench.trim(schedule)
+    residual = bench.threshold(code, RESIDUAL_SPANS, bench.vref + RESIDUAL_CENTRE) - bench.vref
+    centre = midscale_centre(bench.vref, residual, code)
+    offset = bench.threshold(MIDSCALE, OFFSET_SPANS, centre) - bench.vref
     currents = [bench.dac_current(one) for one in DNL_CODES]
-    for step, (trial, ones) in enumerate(trials):
-        print(f"trim step {step}: code {trial}, {ones} of {OBSERVATIONS} observation bits high")
+    for step, ((trial, ones), settle) in enumerate(zip(trials, settles)):
+        print(f"trim step {step}: code {trial}, {ones} of {schedule.observations} observation bits high, "
+              f"settled after {settle} decisions")
     return {
         "offset_mv": 1e3 * offset,
         "trim_code": code,
@@ -601,6 +698,8 @@ def measure(bench):
         "residual_signed_mv": 1e3 * residual,
         "dnl_max_lsb": dnl(currents),
         "dac_lsb_na": 1e9 * (currents[-1] - currents[0]) / (len(currents) - 1),
+        "trim_step_cycles": schedule.step_cycles,
+        "trim_settle_decisions": max(settles),
     }
 
 
@@ -615,7 +714,8 @@ def main():
         return 1
     figures |= {"transients": bench.runs, "decisions": bench.decisions, "cycles": bench.cycles,
                 "points": bench.points, "kit_transistors": bench.transistors,
-                "kit_points": bench.points * bench.transistors, "ngspice_cpu_s": bench.cpu}
+                "kit_points": bench.points * bench.transistors, "operating_points": bench.operating_points,
+                "op_cpu_s": bench.op_cpu, "ngspice_cpu_s": bench.cpu}
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     print(*spice.count_lines(), sep="\n")

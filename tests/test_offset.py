@@ -58,9 +58,32 @@ def test_threshold_search_counts_its_halvings():
         levels.append(level)
         return level > VREF + 5e-3
 
-    offset.threshold_search(above, VREF, offset.RESIDUAL_SPANS)
-    # two ends of the first span, then 32 mV halved to 1 mV
-    assert len(levels) == 2 + 5
+    offset.threshold_search(above, VREF + offset.RESIDUAL_CENTRE, offset.RESIDUAL_SPANS)
+    # two ends of the first span, then 16 mV halved to 1 mV
+    assert len(levels) == 2 + 4
+
+
+@pytest.mark.parametrize("shift", [-3.9e-3, -0.5e-3, +0.02e-3, +2.999e-3, +7.6e-3, +11.8e-3])
+def test_narrow_brackets_find_the_flip_of_a_wide_one(shift):
+    wide = offset.threshold_search(comparator(VREF + shift), VREF, (0.064,))
+    narrow = offset.threshold_search(comparator(VREF + shift), VREF + offset.RESIDUAL_CENTRE,
+                                     offset.RESIDUAL_SPANS)
+    assert narrow == pytest.approx(wide, abs=1e-9)
+    centre = offset.midscale_centre(VREF, 5e-3, 33)
+    midscale = offset.threshold_search(comparator(centre + shift - 4e-3), centre, offset.OFFSET_SPANS)
+    assert midscale == pytest.approx(
+        offset.threshold_search(comparator(centre + shift - 4e-3), VREF, (0.064,)), abs=1e-9)
+
+
+def test_midscale_centre_from_the_trimmed_code():
+    # 8 mV a code, rounded to whole mV from vref
+    assert offset.midscale_centre(VREF, 4.5e-3, 27) == pytest.approx(VREF + 44e-3)
+    assert offset.midscale_centre(VREF, 6.7e-3, 34) == pytest.approx(VREF - 9e-3)
+    assert offset.midscale_centre(VREF, -0.5e-3, 32) == pytest.approx(VREF - 0e-3, abs=1e-12)
+    assert offset.midscale_centre(VREF, 1.2e-3, 63) == pytest.approx(VREF - 247e-3)
+    for code, residual in ((64, 1e-3), (-1, 1e-3), (30.5, 1e-3), (30, float("nan")), (30, 2.0)):
+        with pytest.raises(ValueError):
+            offset.midscale_centre(VREF, residual, code)
 
 
 # ------------------------------------------------------------------------------
@@ -92,11 +115,27 @@ def test_trim_majority_needs_more_than_half():
     assert offset.trim_search(split(9))[0] == 34
 
 
+@pytest.mark.parametrize("observations", [1, 2, 3])
+def test_trim_majority_of_a_short_count(observations):
+    # a tie is no majority, so the code is taken as above the flip
+    def split(ones):
+        return lambda code: observations if code < 33 else (ones if code == 33 else 0)
+
+    for ones in range(observations + 1):
+        expected = 34 if 2 * ones > observations else 33
+        assert offset.trim_search(split(ones), observations)[0] == expected
+    below = slicer_ones(-13e-3)
+    assert offset.trim_search(lambda code: below(code) * observations // offset.OBSERVATIONS,
+                              observations)[:2] == (34, False)
+
+
 def test_trim_rejects_a_count_beyond_the_bits():
     with pytest.raises(offset.SearchError):
         offset.trim_search(lambda code: 17)
     with pytest.raises(offset.SearchError):
         offset.trim_search(lambda code: -1)
+    with pytest.raises(offset.SearchError):
+        offset.trim_search(lambda code: 3, 2)
 
 
 @pytest.fixture(scope="module")
@@ -246,6 +285,43 @@ def test_observed_edges_follow_the_logic_words():
             offset.observed_edges(step)
 
 
+def test_observed_edges_of_a_short_schedule():
+    schedule = offset.Schedule(8, 7, 4, 1, 2)
+    assert offset.observed_edges(0, schedule) == [4, 5]
+    assert offset.observed_edges(3, schedule) == [25, 26]
+    assert offset.step_edges(3, schedule) == [21, 22, 23, 24, 25, 26]
+    assert offset.step_edges(1) == list(range(136, 221))
+    assert offset.code_step_time(2, schedule) == pytest.approx(offset.ck_rise(14) - offset.PERIOD / 2)
+    with pytest.raises(ValueError):
+        offset.observed_edges(8, schedule)
+
+
+@pytest.mark.parametrize("schedule", [(8, 6, 4, 1, 2), (8, 7, 4, 0, 2), (8, 7, 4, 1, 0),
+                                      (0, 7, 4, 1, 2), (8, 7, -1, 1, 2), (8, 136, 24, 4, 29)])
+def test_observed_edges_refuse_a_schedule_without_room(schedule):
+    # the last counted edge must leave one cycle before the next step moves
+    with pytest.raises(ValueError):
+        offset.observed_edges(0, offset.Schedule(*schedule))
+
+
+def test_settled_after_finds_the_last_change():
+    assert offset.settled_after([0, 0, 1, 1, 1]) == 2
+    assert offset.settled_after([1, 1, 1]) == 0
+    assert offset.settled_after([0]) == 0
+    assert offset.settled_after([1, 0, 1, 0]) == 3
+    assert offset.settled_after([1, 0, 0, 0, 0, 1]) == 5
+    assert offset.settled_after([0, 1, 1, 0, 0]) == 3
+
+
+def test_settled_after_refuses_an_empty_or_garbled_run():
+    with pytest.raises(offset.SearchError):
+        offset.settled_after([])
+    with pytest.raises(offset.SearchError):
+        offset.settled_after([0, 1, 2])
+    with pytest.raises(offset.SearchError):
+        offset.settled_after([1, 0.5])
+
+
 def test_code_steps_sit_half_a_cycle_before_the_step():
     assert offset.ck_rise(0) == pytest.approx(312.5e-12)
     assert offset.ck_rise(2) == pytest.approx(2812.5e-12)
@@ -270,6 +346,21 @@ def test_code_points_move_each_bit_on_its_own_changes():
     assert offset.code_points(changes, 1, 1.8, 1e-6) == pytest.approx(
         [(0.0, 0.0), (200e-9 - half, 0.0), (200e-9 + half, 1.8), (1e-6, 1.8)])
     assert offset.code_points([(0.0, 63)], 3, 1.8, 1e-6) == pytest.approx([(0.0, 1.8), (1e-6, 1.8)])
+
+
+def test_step_points_hold_each_level_from_its_instant():
+    half = offset.CODE_EDGE / 2
+    changes = [(0.0, 1.2731), (10e-9, 1.3371), (20e-9, 1.3371), (30e-9, 1.2091)]
+    assert offset.step_points(changes, 1e-6) == pytest.approx(
+        [(0.0, 1.2731), (10e-9 - half, 1.2731), (10e-9 + half, 1.3371),
+         (30e-9 - half, 1.3371), (30e-9 + half, 1.2091), (1e-6, 1.2091)])
+    assert offset.step_points([(0.0, 0.9)], 1e-6) == pytest.approx([(0.0, 0.9), (1e-6, 0.9)])
+    for bad in ([], [(1e-9, 0.9)], [(0.0, 0.9), (20e-9, 1.0), (10e-9, 1.1)],
+                [(0.0, 0.9), (20e-12, 1.0)]):
+        with pytest.raises(ValueError):
+            offset.step_points(bad, 1e-6)
+    with pytest.raises(ValueError):
+        offset.step_points([(0.0, 0.9), (100e-9, 1.0)], 100e-9)
 
 
 def test_code_points_refuse_a_bad_history():
