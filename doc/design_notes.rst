@@ -1464,3 +1464,30 @@ which a parked reset does not have. Wider precharge devices that cured it
 On the slicer bench (289d61a) the step is 7.83, 7.75 and 8.51 mV, the
 resolve time 294, 390 and 229 ps and the loop slack 318, 209 and 389 ps.
 Each clock phase carries about 24 fF more.
+
+79. Offset trim on the calibration path
+=======================================
+
+The mismatch bench drove din from a 25 ohm far end at vref's level and
+started every trim trial from the operating point, while the logic trims
+through vref_gen's shunt with a clocked DAC (design review, finding R5). It
+now trims on the calibration path. The far end and the ODT are off, the
+shunt holds the pad, and the slicer is clocked by clk_gen from a sine CK
+through two kit inverters, its clock loaded by the other even slicer's and
+both deser's clock gates. rq_offset_cal's search runs in one transient, and
+an Icarus run of rq_dq_train over eight strobe phases gave the logic's
+schedule, a code step every 136 cycles and a majority of 16 decisions from
+30.6 ns after it, which a pytest case checks. At 15 and 20 ps the decisions
+near a flip scattered over 0.5 to 1.5 mV, so the step is 10 ps. That
+schedule cost 24 M kit-device time points a sample. Every decision of all
+160 steps of the 20 samples was final at the first decision after its code
+step, but shorter steps of 4, 8 and 16 cycles moved one or two samples one
+code, because within about 0.5 mV of its flip the slicer's decision depends
+on the codes and decisions of the preceding tens of nanoseconds. Presets of
+the DAC's cascode bias, mirror gate and clamp level moved no decision, so
+the node that holds this memory was not found. The bench now steps every
+32 cycles and counts the 31st decision, and reruns a sample on the logic's
+schedule if a step is still changing at its last settle decision. On all 20
+samples (`signoff sim signoff/readeq.toml slicer_offset --samples 20`,
+3b9c55f against 404f754) the offsets, codes and residuals were identical,
+the worst residual 7.5 mV, at 6.37 M kit-device time points a sample.
