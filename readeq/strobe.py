@@ -505,6 +505,62 @@ def wave_edge_errors(wave, vdd):
 
 
 # ------------------------------------------------------------------------------
+# Additive strobe table
+# ------------------------------------------------------------------------------
+
+# Codes that the lane and model benches sweep. Every code below 8 is
+# measured, because bits 0 to 2 load the same nodes n1 and n2 and slow each
+# other: code 7 came out 4.3 to 7.0 ps later than the sum of its bits. Bit 3
+# and each thermometer step add to them within 0.6 ps at every corner.
+BASIS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 32, 48, 64, 80, 96, 112)
+
+
+def additive(codes, values):
+    """Values at every code from those at the basis codes.
+
+    Each code is its bits 0 to 2 as measured, plus the change that bit 3
+    and its thermometer step each make from code 0. codes may hold more
+    than the basis; the rest are not read.
+    """
+    values = np.asarray(values, dtype=float)
+    try:
+        codes = np.asarray(codes, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError("codes are not numbers") from None
+    if codes.ndim != 1 or values.ndim != 2 or len(values) != len(codes):
+        raise ValueError("codes and values need one row each")
+    if np.any(codes != np.round(codes)) or np.any((codes < 0) | (codes >= CODES)):
+        raise ValueError(f"codes must be whole numbers from 0 to {CODES - 1}")
+    if len(set(codes.astype(int))) != len(codes):
+        raise ValueError("a code is given twice")
+    row = {int(code): k for k, code in enumerate(codes)}
+    missing = [code for code in BASIS if code not in row]
+    if missing:
+        raise ValueError(f"basis codes {missing} are missing")
+    if not np.all(np.isfinite(values[[row[code] for code in BASIS]])):
+        raise ValueError("a basis value is not finite")
+
+    every = np.arange(CODES)
+    zero = values[row[0]]
+    low = values[[row[code & 7] for code in every]]
+    bit3 = np.outer(every >> 3 & 1, values[row[8]] - zero)
+    upper = values[[row[code & ~15] for code in every]] - zero
+    return low + bit3 + upper
+
+
+def additive_error(line):
+    """Largest miss of the additive line against the measured one, both edges, in ps.
+
+    line: (CODES, 2) delays from the line input's rising edge to clk_e and
+    from its falling edge to clk_o.
+    """
+    line = np.asarray(line, dtype=float)
+    if line.shape != (CODES, 2) or not np.all(np.isfinite(line)):
+        raise ValueError(f"line delays must be ({CODES}, 2) finite values")
+    return 1e12 * float(np.max(np.abs(additive(np.arange(CODES), line) - line)))
+
+
+# ------------------------------------------------------------------------------
 # Strobe table
 # ------------------------------------------------------------------------------
 
@@ -550,13 +606,14 @@ def feed_mismatch(anchor, first):
     return float(mismatch)
 
 
-def sweep(corner, folder, step=SWEEP_STEP):
+def sweep(corner, folder, step=SWEEP_STEP, codes=None):
     """The strobe table of one corner with the delay line's own figures.
 
     DQS through the channel into the whole strobe path gives the delays at
     code 0. The change with the code comes from one transient that steps CK
-    straight into the line through every code, and a pilot at code 127 sets
-    how long each code is held. The runs go one after another.
+    straight into the line through every code, or through the codes given,
+    which must hold BASIS and from which the rest are summed. A pilot at
+    code 127 sets how long each code is held. The runs go one after another.
 
     Returns a dict: "table" (CODES, 5) as table() gives it, "mismatch" of
     the two feeds at code 0 (s), "line" (CODES, 2) from the line input's
@@ -581,20 +638,28 @@ def sweep(corner, folder, step=SWEEP_STEP):
     # connected once before it is measured. A load never connected keeps
     # the operating point's voltage on its gate, and the first connection
     # then took up to 2 ps off the next rising edge.
-    codes = np.arange(CODES)
+    codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
     holds = hold_periods(codes, occupancy)
     rows, edges = path_run(corner, folder, list(map(int, codes)), holds, entry, "strobe_sweep", step,
                            "line", tail=SWEEP_TAIL, primer=CODES - 1,
                            lead=leads(codes, holds, occupancy))
+    measured = rows
+    if len(codes) < CODES:
+        rows = np.column_stack([np.arange(CODES), additive(rows[:, 0], rows[:, 1:5])])
+    mismatch = feed_mismatch(anchor, measured[measured[:, 0] == 0][0])
 
     # with CK straight into the line, the pad columns start at the line input
-    return {"table": assemble(anchor, rows), "mismatch": feed_mismatch(anchor, rows[0]),
+    return {"table": assemble(anchor, rows), "mismatch": mismatch,
             "line": rows[:, 3:5].copy(), "edges": np.asarray(edges, dtype=int)}
 
 
 def table(corner, folder, step=SWEEP_STEP):
-    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing."""
-    record = check_record(sweep(corner, folder, step), "strobe sweep")
+    """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
+
+    Only the basis codes are swept, and the dqs_delay bench holds the sum
+    of the others to the full sweep.
+    """
+    record = check_record(sweep(corner, folder, step, BASIS), "strobe sweep")
     return record["table"], record["mismatch"]
 
 
@@ -625,7 +690,7 @@ def check_record(record, name):
 # ------------------------------------------------------------------------------
 
 def delay_figures(line):
-    """Range, steps and duty-cycle distortion of the line, in ps.
+    """Range, steps, duty-cycle distortion and additive miss of the line, in ps.
 
     line: (CODES, 2) delays from the line input's rising edge to clk_e and
     from its falling edge to clk_o. The range is the smaller of the two
@@ -640,7 +705,8 @@ def delay_figures(line):
             "max_step_ps": 1e12 * float(steps.max()),
             "min_step_ps": 1e12 * float(steps.min()),
             "step_typ_ps": span / (CODES - 1),
-            "dcd_ps": 1e12 * float(np.max(np.abs(line[:, 1] - line[:, 0])))}
+            "dcd_ps": 1e12 * float(np.max(np.abs(line[:, 1] - line[:, 0]))),
+            "additive_error_ps": additive_error(line)}
 
 
 def main():

@@ -548,6 +548,8 @@ def test_delay_figures_known_line():
         assert figures["min_step_ps"] == pytest.approx(3.0)
         assert figures["step_typ_ps"] == pytest.approx(1285.0 / 127)
         assert figures["dcd_ps"] == pytest.approx(280.0)
+        # codes 50 to 63 sum to 10 ps a code from code 48, which lacks the 15 ps step
+        assert figures["additive_error_ps"] == pytest.approx(15.0)
 
 
 def test_delay_figures_refuse_a_short_or_garbled_line():
@@ -557,6 +559,156 @@ def test_delay_figures_refuse_a_short_or_garbled_line():
     garbled[40, 1] = np.nan
     with pytest.raises(ValueError):
         strobe.delay_figures(garbled)
+
+
+# ------------------------------------------------------------------------------
+# Additive table
+# ------------------------------------------------------------------------------
+
+LOW_EVEN = np.array([0, 10, 21, 33, 42, 54, 66, 79]) * PS
+LOW_ODD = np.array([0, 12, 25, 40, 49, 63, 77, 93]) * PS
+THERMOMETER_EVEN = np.array([0, 160, 330, 480, 650, 810, 960, 1130]) * PS
+THERMOMETER_ODD = np.array([0, 170, 335, 500, 660, 830, 985, 1150]) * PS
+
+
+def summed_line():
+    """Delays whose bits 0 to 2 interact and whose bit 3 (86 and 97 ps) and
+    thermometer steps add, unequal between clk_e and clk_o."""
+    code = np.arange(strobe.CODES)
+    even = 2000 * PS + LOW_EVEN[code & 7] + 86 * PS * (code >> 3 & 1) + THERMOMETER_EVEN[code >> 4]
+    odd = 2050 * PS + LOW_ODD[code & 7] + 97 * PS * (code >> 3 & 1) + THERMOMETER_ODD[code >> 4]
+    return np.column_stack([even, odd])
+
+
+def test_additive_rebuilds_every_code_from_the_basis():
+    line = summed_line()
+    basis = list(strobe.BASIS)
+    found = strobe.additive(basis, line[basis])
+    assert found.shape == (strobe.CODES, 2)
+    assert found == pytest.approx(line, abs=1e-16)
+    assert found[15] == pytest.approx([2165 * PS, 2240 * PS], abs=1e-16)
+    assert found[127] == pytest.approx([3295 * PS, 3390 * PS], abs=1e-16)
+    assert found[7] == pytest.approx([2079 * PS, 2143 * PS], abs=1e-16)
+
+
+def test_additive_reads_each_row_by_its_code():
+    line = summed_line()
+    order = np.random.default_rng(7).permutation(strobe.CODES)
+    assert strobe.additive(order, line[order]) == pytest.approx(line, abs=1e-16)
+    basis = list(strobe.BASIS)[::-1]
+    assert strobe.additive(basis, line[basis]) == pytest.approx(line, abs=1e-16)
+    # codes outside the basis are not read
+    rows = line.copy()
+    rows[9] = np.nan
+    assert strobe.additive(np.arange(strobe.CODES), rows)[9] == pytest.approx(line[9], abs=1e-16)
+
+
+def test_additive_refuses_a_missing_or_garbled_basis():
+    line = summed_line()
+    basis = list(strobe.BASIS)
+    with pytest.raises(ValueError, match="missing"):
+        strobe.additive(basis[:-1], line[basis[:-1]])
+    with pytest.raises(ValueError, match="missing"):
+        strobe.additive([code for code in basis if code != 5], line[[code for code in basis if code != 5]])
+    with pytest.raises(ValueError, match="twice"):
+        strobe.additive(basis + [8], line[basis + [8]])
+    broken = line[basis].copy()
+    broken[3, 1] = np.nan
+    with pytest.raises(ValueError, match="finite"):
+        strobe.additive(basis, broken)
+    with pytest.raises(ValueError, match="whole"):
+        strobe.additive(basis[:-1] + [128], line[basis])
+    with pytest.raises(ValueError, match="whole"):
+        strobe.additive(basis[:-1] + [112.5], line[basis])
+    with pytest.raises(ValueError, match="one row"):
+        strobe.additive(basis, line[basis][:-1])
+    with pytest.raises(ValueError):
+        strobe.additive(["a"] * len(basis), line[basis])
+
+
+def test_additive_error_picks_the_worse_edge_of_either_sign():
+    assert strobe.additive_error(summed_line()) == pytest.approx(0.0, abs=1e-6)
+    for even, odd in ((0.5, -0.8), (-0.8, 0.5), (0.3, -0.2), (-0.2, 0.3)):
+        line = summed_line()
+        line[100, 0] += even * PS
+        line[61, 1] += odd * PS
+        assert strobe.additive_error(line) == pytest.approx(max(abs(even), abs(odd)), abs=1e-6)
+
+
+def test_additive_error_carries_a_basis_code_into_the_codes_it_builds():
+    line = summed_line()
+    line[8, 1] += 1.5 * PS
+    # codes 9 to 15 and every thermometer code with bit 3 set take it; code 8 is its own
+    assert strobe.additive_error(line) == pytest.approx(1.5, abs=1e-6)
+
+
+def test_additive_error_refuses_a_short_or_garbled_line():
+    with pytest.raises(ValueError):
+        strobe.additive_error(summed_line()[:112])
+    garbled = summed_line()
+    garbled[77, 0] = np.inf
+    with pytest.raises(ValueError):
+        strobe.additive_error(garbled)
+
+
+def fake_runs(line, entry=150 * PS, anchor_offset=3.5 * NS):
+    """A path_run stand-in: the pilot, the DQS-fed anchor at code 0 and a sweep
+    of the codes asked, the sweep delays from line; the codes of each run are kept."""
+    asked = {}
+    occupancy = [0.9 * NS, 1.4 * NS, 2.6 * NS]
+
+    def run(corner, folder, codes, holds, start, name, step, feed, **options):
+        asked[name] = list(codes)
+        assert len(holds) == len(codes)
+        rows = []
+        for code in codes:
+            even, odd = line[code]
+            if feed == "dqs":
+                rows.append([code, anchor_offset + even, anchor_offset + odd, even + 0.4 * NS,
+                             odd + 0.4 * NS, anchor_offset, *[np.nan] * 3])
+            else:
+                rows.append([code, entry + even, entry + odd, even, odd, entry, *occupancy])
+        return np.array(rows, dtype=float), np.array([0, 0])
+    return run, asked
+
+
+def test_table_sweeps_the_basis_alone_and_sums_the_rest(tmp_path, monkeypatch):
+    line = summed_line()
+    run, asked = fake_runs(line)
+    monkeypatch.setattr(strobe, "path_run", run)
+    table, mismatch = strobe.table({"vdd": VDD}, tmp_path)
+    assert asked["strobe_sweep"] == list(strobe.BASIS)
+    assert asked["strobe_dqs"] == [0] and asked["strobe_pilot"] == [strobe.CODES - 1]
+    assert table[:, 0] == pytest.approx(np.arange(strobe.CODES))
+    assert table[:, 1] == pytest.approx(3.5 * NS + line[:, 0], abs=1e-16)
+    assert table[:, 2] == pytest.approx(3.5 * NS + line[:, 1], abs=1e-16)
+    assert table[:, 3] == pytest.approx(0.4 * NS + line[:, 0], abs=1e-16)
+    assert table[:, 4] == pytest.approx(0.4 * NS + line[:, 1], abs=1e-16)
+    assert mismatch == pytest.approx(0.0, abs=1e-16)
+
+
+def test_sweep_keeps_every_code_for_the_delay_line(tmp_path, monkeypatch):
+    line = summed_line()
+    line[7, 0] += 2 * PS
+    run, asked = fake_runs(line)
+    monkeypatch.setattr(strobe, "path_run", run)
+    record = strobe.sweep({"vdd": VDD}, tmp_path)
+    assert asked["strobe_sweep"] == list(range(strobe.CODES))
+    assert record["line"] == pytest.approx(line, abs=1e-16)
+    # the subset sums code 7's extra 2 ps into every code that holds it
+    record = strobe.sweep({"vdd": VDD}, tmp_path, codes=strobe.BASIS)
+    assert record["line"][7] == pytest.approx(line[7], abs=1e-16)
+    assert record["line"][[15, 23, 127], 0] == pytest.approx(line[[15, 23, 127], 0] + 2 * PS, abs=1e-16)
+    assert record["line"][[15, 23, 127], 1] == pytest.approx(line[[15, 23, 127], 1], abs=1e-16)
+
+
+def test_sweep_refuses_a_subset_without_the_basis(tmp_path, monkeypatch):
+    run, _ = fake_runs(summed_line())
+    monkeypatch.setattr(strobe, "path_run", run)
+    with pytest.raises(ValueError, match="missing"):
+        strobe.sweep({"vdd": VDD}, tmp_path, codes=[0, 1, 2, 4, 8, 16, 32, 48, 64, 80, 96, 112])
+    with pytest.raises(ValueError, match="missing"):
+        strobe.sweep({"vdd": VDD}, tmp_path, codes=strobe.BASIS[1:])
 
 
 # ------------------------------------------------------------------------------
@@ -634,6 +786,7 @@ def test_main_prints_the_figures_of_its_own_sweep(tmp_path, monkeypatch, capsys)
     assert printed["range_ps"] == pytest.approx(1285.0)
     assert printed["min_step_ps"] == pytest.approx(3.0)
     assert printed["edge_errors"] == 3
+    assert printed["additive_error_ps"] == pytest.approx(15.0)
     table = np.loadtxt(corner["dir"] / "dqs_delay_table.txt")
     assert table[127] == pytest.approx([127, 2000 + 1270 + 15, 2050 + 1524 - 9])
 
