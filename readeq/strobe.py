@@ -511,20 +511,15 @@ def wave_edge_errors(wave, vdd):
 # Codes that the lane and model benches sweep. Every code below 8 is
 # measured, because bits 0 to 2 load the same nodes n1 and n2 and slow each
 # other: code 7 came out 4.3 to 7.0 ps later than the sum of its bits. Bit 3
-# and the thermometer steps add to them within 0.6 ps at every corner.
-# The first six thermometer steps are equal within 0.4 ps, so code 96 alone
-# stands for them. The last one, next to the output buffer, is 0.3 to 0.7 ps
-# longer and is measured at code 112.
-THERMOMETER = (96, 112)
-BASIS = tuple(range(9)) + THERMOMETER
+# and each thermometer step add to them within 0.6 ps at every corner.
+BASIS = (0, 1, 2, 3, 4, 5, 6, 7, 8, 16, 32, 48, 64, 80, 96, 112)
 
 
 def additive(codes, values):
     """Values at every code from those at the basis codes.
 
     Each code is its bits 0 to 2 as measured, plus the change that bit 3
-    and its thermometer steps each make from code 0. Thermometer steps
-    between two measured codes are taken as equal. codes may hold more
+    and its thermometer step each make from code 0. codes may hold more
     than the basis; the rest are not read.
     """
     values = np.asarray(values, dtype=float)
@@ -549,9 +544,7 @@ def additive(codes, values):
     zero = values[row[0]]
     low = values[[row[code & 7] for code in every]]
     bit3 = np.outer(every >> 3 & 1, values[row[8]] - zero)
-    steps = [0, *(code >> 4 for code in THERMOMETER)]
-    changes = np.array([zero - zero, *(values[row[code]] - zero for code in THERMOMETER)])
-    upper = np.column_stack([np.interp(every >> 4, steps, column) for column in changes.T])
+    upper = values[[row[code & ~15] for code in every]] - zero
     return low + bit3 + upper
 
 

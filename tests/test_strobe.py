@@ -548,8 +548,8 @@ def test_delay_figures_known_line():
         assert figures["min_step_ps"] == pytest.approx(3.0)
         assert figures["step_typ_ps"] == pytest.approx(1285.0 / 127)
         assert figures["dcd_ps"] == pytest.approx(280.0)
-        # code 96 spreads clk_e's 15 ps step over six thermometer steps, 7.5 ps short at code 48
-        assert figures["additive_error_ps"] == pytest.approx(7.5)
+        # codes 50 to 63 sum to 10 ps a code from code 48, which lacks the 15 ps step
+        assert figures["additive_error_ps"] == pytest.approx(15.0)
 
 
 def test_delay_figures_refuse_a_short_or_garbled_line():
@@ -567,14 +567,13 @@ def test_delay_figures_refuse_a_short_or_garbled_line():
 
 LOW_EVEN = np.array([0, 10, 21, 33, 42, 54, 66, 79]) * PS
 LOW_ODD = np.array([0, 12, 25, 40, 49, 63, 77, 93]) * PS
-THERMOMETER_EVEN = np.array([0, 160, 320, 480, 640, 800, 960, 1130]) * PS
-THERMOMETER_ODD = np.array([0, 165, 330, 495, 660, 825, 990, 1150]) * PS
+THERMOMETER_EVEN = np.array([0, 160, 330, 480, 650, 810, 960, 1130]) * PS
+THERMOMETER_ODD = np.array([0, 170, 335, 500, 660, 830, 985, 1150]) * PS
 
 
 def summed_line():
     """Delays whose bits 0 to 2 interact and whose bit 3 (86 and 97 ps) and
-    thermometer steps add, unequal between clk_e and clk_o. The thermometer
-    steps are equal up to code 96 and the last is longer."""
+    thermometer steps add, unequal between clk_e and clk_o."""
     code = np.arange(strobe.CODES)
     even = 2000 * PS + LOW_EVEN[code & 7] + 86 * PS * (code >> 3 & 1) + THERMOMETER_EVEN[code >> 4]
     odd = 2050 * PS + LOW_ODD[code & 7] + 97 * PS * (code >> 3 & 1) + THERMOMETER_ODD[code >> 4]
@@ -590,8 +589,6 @@ def test_additive_rebuilds_every_code_from_the_basis():
     assert found[15] == pytest.approx([2165 * PS, 2240 * PS], abs=1e-16)
     assert found[127] == pytest.approx([3295 * PS, 3390 * PS], abs=1e-16)
     assert found[7] == pytest.approx([2079 * PS, 2143 * PS], abs=1e-16)
-    assert found[58] == pytest.approx([2000 * PS + 21 * PS + 86 * PS + 480 * PS,
-                                       2050 * PS + 25 * PS + 97 * PS + 495 * PS], abs=1e-16)
 
 
 def test_additive_reads_each_row_by_its_code():
@@ -636,17 +633,6 @@ def test_additive_error_picks_the_worse_edge_of_either_sign():
         line[100, 0] += even * PS
         line[61, 1] += odd * PS
         assert strobe.additive_error(line) == pytest.approx(max(abs(even), abs(odd)), abs=1e-6)
-
-
-def test_additive_error_finds_an_unequal_thermometer_step():
-    line = summed_line()
-    # the step to code 64 1.2 ps long: code 96 spreads it, 0.6 ps short at codes 48 to 63
-    line[64:, 0] += 1.2 * PS
-    assert strobe.additive_error(line) == pytest.approx(0.6, abs=1e-6)
-    line = summed_line()
-    line[64:, 1] += 1.2 * PS
-    line[112:, 0] -= 0.4 * PS
-    assert strobe.additive_error(line) == pytest.approx(0.6, abs=1e-6)
 
 
 def test_additive_error_carries_a_basis_code_into_the_codes_it_builds():
@@ -800,7 +786,7 @@ def test_main_prints_the_figures_of_its_own_sweep(tmp_path, monkeypatch, capsys)
     assert printed["range_ps"] == pytest.approx(1285.0)
     assert printed["min_step_ps"] == pytest.approx(3.0)
     assert printed["edge_errors"] == 3
-    assert printed["additive_error_ps"] == pytest.approx(7.5)
+    assert printed["additive_error_ps"] == pytest.approx(15.0)
     table = np.loadtxt(corner["dir"] / "dqs_delay_table.txt")
     assert table[127] == pytest.approx([127, 2000 + 1270 + 15, 2050 + 1524 - 9])
 
