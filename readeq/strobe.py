@@ -36,6 +36,11 @@ SWEEP_STEP = 5e-12
 ANCHOR_STEP = 5e-12
 CODES = 128
 
+# Edges of one clock come a period apart, so the nearest one is unambiguous
+# within half a period. A basis sweep moves the delay by a whole thermometer
+# step at once (245 ps at slow), too close to 0.4 UI.
+TRACK_LIMIT = 0.4 * PERIOD
+
 # Last line node that the loads of each group of code bits reach in
 # dqs_delay, and the way a falling strobe edge crosses it. Bits 0 to 2 load
 # n1 to n5 and bit 3 n7 to n11; the upper bits go through the decoder, whose
@@ -340,7 +345,7 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
     Where lead is given, the upper bits lead the edge by lead and the low
     bits by the smaller of lead and SETUP.
     Each measured edge is then the clock edge nearest the previous code's
-    delay, which a step far below one UI keeps unambiguous.
+    delay, which a step below TRACK_LIMIT keeps unambiguous.
 
     A primer code is held from the operating point until just before the
     first strobe edge enters the line.
@@ -410,14 +415,14 @@ def path_rows(wave, vdd, codes, measured, launches, changes, name, upper=None):
               "falling": edges_after_start(time, wave["v(clk_o)"], vdd / 2, "rising")}
     try:
         tracked = {direction: sampling.track_edges(found["line", direction], clocks[direction],
-                                                   measured, 0.4 * UI)
+                                                   measured, TRACK_LIMIT)
                    for direction in ("rising", "falling")}
         passed = np.full((len(codes), len(REACH)), np.nan)
         if inside:
             passed = np.column_stack([
                 sampling.track_edges(found["line", "falling"],
                                      edges_after_start(time, wave[node], vdd / 2, direction),
-                                     measured, 0.4 * UI)
+                                     measured, TRACK_LIMIT)
                 for _, node, direction in REACH])
     except ValueError as error:
         raise spice.SimulationError(f"{name}: {error}") from None
@@ -639,6 +644,8 @@ def sweep(corner, folder, step=SWEEP_STEP, codes=None):
     # the operating point's voltage on its gate, and the first connection
     # then took up to 2 ps off the next rising edge.
     codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
+    if np.any(np.abs(np.diff(codes >> UPPER)) > 1):
+        raise ValueError("a sweep moves the thermometer one step at a time")
     holds = hold_periods(codes, occupancy)
     rows, edges = path_run(corner, folder, list(map(int, codes)), holds, entry, "strobe_sweep", step,
                            "line", tail=SWEEP_TAIL, primer=CODES - 1,
@@ -657,9 +664,13 @@ def table(corner, folder, step=SWEEP_STEP):
     """Columns: code, then clk_e and clk_o from their launch and from the DQS pad crossing.
 
     Only the basis codes are swept, and the dqs_delay bench holds the sum
-    of the others to the full sweep.
+    of the others to the full sweep. A sweep that adds or drops a clock
+    edge fails.
     """
     record = check_record(sweep(corner, folder, step, BASIS), "strobe sweep")
+    if np.any(record["edges"] != 0):
+        raise spice.SimulationError(f"strobe sweep: {int(record['edges'].sum())} clock edges added "
+                                    "or dropped")
     return record["table"], record["mismatch"]
 
 

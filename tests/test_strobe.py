@@ -243,6 +243,20 @@ def test_measured_edges_after_a_longer_preamble():
         strobe.measured_edges([4], preamble=0)
 
 
+def test_path_rows_follow_a_thermometer_step_and_lose_a_longer_jump():
+    codes = [0, 16]
+    # 16 codes of 25 ps are 400 ps, more than 0.4 UI and less than 0.4 of a period
+    wave, measured, launches, changes = path_wave(codes, [3, 3], even=lambda code: 2.0 * NS + 25 * PS * code,
+                                                  odd=lambda code: 2.2 * NS + 25 * PS * code)
+    rows = strobe.path_rows(wave, VDD, codes, measured, launches, changes, "step")
+    assert rows[:, 3] == pytest.approx([2.0 * NS, 2.4 * NS], abs=0.1 * PS)
+    assert rows[:, 4] == pytest.approx([2.2 * NS, 2.6 * NS], abs=0.1 * PS)
+    # 560 ps is beyond the limit
+    wave, measured, launches, changes = path_wave(codes, [3, 3], even=lambda code: 2.0 * NS + 35 * PS * code)
+    with pytest.raises(SimulationError, match="lost the edge"):
+        strobe.path_rows(wave, VDD, codes, measured, launches, changes, "jump")
+
+
 def test_path_rows_refuse_a_change_inside_the_line():
     codes = [0, 1]
     wave, measured, launches, changes = path_wave(codes, [1, 1], reach=(900 * PS, 1.0 * NS, 1.9 * NS))
@@ -700,6 +714,27 @@ def test_sweep_keeps_every_code_for_the_delay_line(tmp_path, monkeypatch):
     assert record["line"][7] == pytest.approx(line[7], abs=1e-16)
     assert record["line"][[15, 23, 127], 0] == pytest.approx(line[[15, 23, 127], 0] + 2 * PS, abs=1e-16)
     assert record["line"][[15, 23, 127], 1] == pytest.approx(line[[15, 23, 127], 1], abs=1e-16)
+
+
+def test_table_fails_on_an_edge_added_or_dropped(tmp_path, monkeypatch):
+    run, _ = fake_runs(summed_line())
+
+    def counted(*args, **options):
+        rows, _ = run(*args, **options)
+        return rows, np.array([0, 1]) if args[5] == "strobe_sweep" else np.array([0, 0])
+    monkeypatch.setattr(strobe, "path_run", counted)
+    with pytest.raises(SimulationError, match="1 clock edges"):
+        strobe.table({"vdd": VDD}, tmp_path)
+
+
+def test_sweep_moves_the_thermometer_one_step_at_a_time(tmp_path, monkeypatch):
+    run, asked = fake_runs(summed_line())
+    monkeypatch.setattr(strobe, "path_run", run)
+    with pytest.raises(ValueError, match="one step"):
+        strobe.sweep({"vdd": VDD}, tmp_path, codes=list(range(9)) + [32, 48, 64, 80, 96, 112, 16])
+    with pytest.raises(ValueError, match="one step"):
+        strobe.sweep({"vdd": VDD}, tmp_path, codes=[*strobe.BASIS[:9], 96, *strobe.BASIS[9:]])
+    assert "strobe_sweep" not in asked
 
 
 def test_sweep_refuses_a_subset_without_the_basis(tmp_path, monkeypatch):
