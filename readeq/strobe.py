@@ -644,6 +644,8 @@ def sweep(corner, folder, step=SWEEP_STEP, codes=None):
     # the operating point's voltage on its gate, and the first connection
     # then took up to 2 ps off the next rising edge.
     codes = np.arange(CODES) if codes is None else np.asarray(codes, dtype=int)
+    # A jump from code 8 to 96 moved the delay by about a period, and the
+    # tracked clock edge came out one period off at typical.
     if np.any(np.abs(np.diff(codes >> UPPER)) > 1):
         raise ValueError("a sweep moves the thermometer one step at a time")
     holds = hold_periods(codes, occupancy)
