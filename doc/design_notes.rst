@@ -1491,3 +1491,26 @@ schedule if a step is still changing at its last settle decision. On all 20
 samples (`signoff sim signoff/readeq.toml slicer_offset --samples 20`,
 3b9c55f against 404f754) the offsets, codes and residuals were identical,
 the worst residual 7.5 mV, at 6.37 M kit-device time points a sample.
+
+80. Strobe table from sixteen swept codes
+=========================================
+
+The lane and model benches swept all 128 delay codes at every corner,
+45,864 time points on 468 kit transistors at typical and 77,968 at slow. The
+dqs_delay bench keeps the full sweep and now prints additive_error_ps, the
+largest miss at any code and either edge of a table built from codes 0 to 8
+and the thermometer codes 16 to 112, each code being its bits 0 to 2 as
+measured plus the change that bit 3 and its thermometer step each make from
+code 0. Building bits 0 to 2 from codes 1, 2 and 4 missed by up to 5.5, 7.4
+and 5.2 ps at typical, slow and fast, because those bits load the same
+nodes n1 and n2, and was not taken. With codes 0 to 8 measured the miss is
+0.39, 0.56 and 0.29 ps (`signoff sim signoff/readeq.toml dqs_delay`,
+df8bd69), held by a project row of 1 ps. The lane and model benches sweep
+the sixteen codes in one transient on the same deck, in 13,965, 17,936 and
+13,964 points. A basis of codes 0 to 8, 96 and 112 was dropped, because the
+jump from code 8 to 96 moved the delay by about a period and the tracked
+edge came out one period off. The sweep now moves the thermometer one step
+at a time and tracks edges within 0.4 of a period, and a table with an edge
+added or dropped fails. In an A/B at typical and slow the trained codes and
+the lane's waves and bits (no errors in 136 and 144) were identical, the DFE
+eye moved by 0.1 mV at most and the worst margin by 0.0001 UI.
