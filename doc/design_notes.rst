@@ -1514,3 +1514,22 @@ at a time and tracks edges within 0.4 of a period, and a table with an edge
 added or dropped fails. In an A/B at typical and slow the trained codes and
 the lane's waves and bits (no errors in 136 and 144) were identical, the DFE
 eye moved by 0.1 mV at most and the worst margin by 0.0001 UI.
+
+81. Crossed corners on the new DAC and StrongARM
+================================================
+
+With the former DAC the slicer bench stopped at ss_n40C_1v71, because at
+code 15 the DAC held slicer 3's integrating node 0.7 V below its partner at
+the end of reset and the threshold lay 303 mV below vref, where that slicer
+then missed a 20 mV input after a full-swing low bit. At ff_125C_1v71 the
+step was 5.69 mV. On the new DAC and StrongARM, run once outside CI
+(`signoff sim bench/cross_corners.toml slicer dac --corner NAME`, 6e0f2a2),
+every slicer decides 20 mV at both corners. At ss_n40C_1v71 the step is
+7.87 mV, the resolve time 368 ps, the loop slack 130 ps against a measured
+setup of 181 ps, the DAC's park move 1.88 mV and its smallest saturation
+margin 184 mV. At ff_125C_1v71 the step is 6.60 mV, under the 7 mV that
+row dac_lsb_all holds at the sign-off corners, the park move 0.40 mV and
+the saturation margin 90 mV, under the architecture's 100 mV. The bias
+tracks (vdd - Vgs)/R, which falls at low supply and high temperature while
+the fast slicer's gain does not. The lane has not been run at either
+crossed corner.
