@@ -1523,7 +1523,7 @@ code 15 the DAC held slicer 3's integrating node 0.7 V below its partner at
 the end of reset and the threshold lay 303 mV below vref, where that slicer
 then missed a 20 mV input after a full-swing low bit. At ff_125C_1v71 the
 step was 5.69 mV. On the new DAC and StrongARM, run once outside CI
-(`signoff sim bench/cross_corners.toml slicer dac --corner NAME`, 6e0f2a2),
+(`signoff sim bench/cross_corners.toml slicer dac --corner NAME`, 6f508f8),
 every slicer decides 20 mV at both corners. At ss_n40C_1v71 the step is
 7.87 mV, the resolve time 368 ps, the loop slack 130 ps against a measured
 setup of 181 ps, the DAC's park move 1.88 mV and its smallest saturation
