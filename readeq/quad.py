@@ -159,7 +159,7 @@ def evaluate(expression, values):
 
 
 def pin_loads(cells, name, nets, values, inputs, found):
-    """Transistors of cell name, mapped onto nets, whose gate is one of the inputs."""
+    """Transistors of cell name, mapped onto nets, whose gate or channel is on one of the inputs."""
     ports, defaults, body = cells[name]
     for words in body:
         element = words[0].lower()
@@ -180,8 +180,14 @@ def pin_loads(cells, name, nets, values, inputs, found):
             pin_loads(cells, model, inner, passed, inputs, found)
         elif model.startswith("sky130_fd_pr__"):
             gate = nets.get(terms[1])
+            size = (evaluate(given["w"], scope), evaluate(given["l"], scope))
             if gate in inputs:
-                found.append((model, gate, evaluate(given["w"], scope), evaluate(given["l"], scope)))
+                found.append((model, gate, *size))
+                continue
+            # a channel on an input, as the StrongARM's reference charge device
+            for pin in dict.fromkeys(nets.get(term) for term in (terms[0], terms[2])):
+                if pin in inputs:
+                    found.append(("channel", model, pin, *size))
         else:
             raise ValueError(f"{name}: unknown model {model}")
     return found
@@ -200,7 +206,7 @@ def deser_pins(text):
 
 def pin_lines(loads):
     """SPICE lines of pin loads, equal gates on one pin as one multiplied device,
-    each channel tied to its rail."""
+    each channel tied to its rail, and each channel on a pin kept on it."""
     counts = {}
     for load in loads:
         counts[load] = counts.get(load, 0) + 1
@@ -210,9 +216,18 @@ def pin_lines(loads):
         if load[0] == "c":
             lines.append(f"cpin{k} {load[1]} vss {load[2]}{many}")
             continue
-        model, gate, width, length = load
-        rail = "vdd" if "pfet" in model else "vss"
-        lines.append(f"xpin{k} {rail} {gate} {rail} {rail} {model} w={width:g} l={length:g} "
+        if load[0] == "channel":
+            # The gate goes to the rail that turns the channel on. A gate held
+            # below that rail in the cell (the StrongARM's at vref) turns off
+            # earlier in the clock's swing, so the load is a little heavier here.
+            _, model, pin, width, length = load
+            rail, on = ("vdd", "vss") if "pfet" in model else ("vss", "vdd")
+            drain, gate, source = pin, on, pin
+        else:
+            model, gate, width, length = load
+            rail = "vdd" if "pfet" in model else "vss"
+            drain, source = rail, rail
+        lines.append(f"xpin{k} {drain} {gate} {source} {rail} {model} w={width:g} l={length:g} "
                      f"ad={width * 0.29:.4g} as={width * 0.29:.4g} pd={2 * (width + 0.29):.4g} "
                      f"ps={2 * (width + 0.29):.4g} nf=1" + (f"{many} mult={count}" if count > 1 else ""))
     return lines

@@ -834,3 +834,22 @@ def test_main_fails_on_a_garbled_sweep(tmp_path, monkeypatch):
     monkeypatch.setattr(strobe, "sweep", lambda corner, folder: record)
     with pytest.raises(SimulationError, match="line"):
         strobe.main()
+
+
+def test_clock_pins_keep_a_channel_on_the_clock():
+    text = """\
+.subckt slicer_quad clk_e clk_o vdd vss
+xkick clk_e inn clk_e vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15
+xp clk_o inn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
+xtail tail clk_o vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15
+.ends slicer_quad
+.subckt deser clk clk_n vdd vss
+.ends deser
+"""
+    lines = strobe.clock_pins(text).splitlines()
+    kick = next(line.split() for line in lines if "nfet_01v8_lvt" in line)
+    assert kick[1:5] == ["clk_e", "vdd", "clk_e", "vss"] and "w=4" in kick
+    pfet = next(line.split() for line in lines if "pfet" in line)
+    assert pfet[1:5] == ["clk_o", "vss", "clk_o", "vdd"] and "w=2" in pfet
+    tail = next(line.split() for line in lines if "w=3 " in line)
+    assert tail[1:5] == ["vss", "clk_o", "vss", "vss"]
