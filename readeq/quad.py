@@ -1070,9 +1070,10 @@ def aperture_search(transient, thresholds):
 # Each DAC is read while its own half is in reset, so its outputs sit at the
 # integrating nodes' reset level as they do between decisions. One DC sweep of
 # the code runs with the bench clock held low, for the even half, and one
-# with it held high, for the odd half.
+# with it held high, for the odd half. The current out of each integrating
+# node is read in the DAC's feed device, which carries it in reset.
 
-OUTPUT_CURRENT = "@m.xlane.xdac{slicer}.xout{side}.msky130_fd_pr__nfet_01v8[id]"
+OUTPUT_CURRENT = "@m.xlane.xdac{slicer}.xfeed{side}.msky130_fd_pr__nfet_01v8[id]"
 CODE_SWEEP = f"dc vcode 0.5 {CODES - 0.5} 1"
 
 

@@ -1048,7 +1048,7 @@ class SweptSession:
                 columns = [self.codes]
                 columns += [np.full(64, self.clock), np.full(64, VDD - self.clock)]
                 for name in names[3:]:
-                    slicer, side = int(name.split("xdac")[1][0]), name.split(".xout")[1][0]
+                    slicer, side = int(name.split("xdac")[1][0]), name.split(".xfeed")[1][0]
                     live = slicer // 2 == reset
                     flow = 70e-6 + (0.5 if side == "n" else -0.5) * self.steps * (1 + 0.01 * slicer)
                     columns.append(flow if live else np.full(64, 1e-10))
