@@ -443,17 +443,138 @@ below keeps the findings.
        gain taken from the operating point reads low and a burst after a
        parked strobe starts with thresholds off.
      - medium, high for reads
-     - The threshold tables are still searched in the clocked state after
-       a warm-up of 24 cycles, so the gain is taken with the clocked
-       current. Three cascoded DACs cut the clocked move but raised the
-       step at slow to 9.5 to 10.2 mV and were not taken (design note 58).
-       The slicers are not clocked while the strobe is parked.
-     - The slicer bench's park deck at slow prints the thresholds at codes
-       14 and 52 at the 1st, 8th and 64th decision after 100 ns parked
-       (design note 58). Pending key ``review_dac_clocked``.
+     - The DAC was rebuilt so that its clocked current is its DC current
+       (design note 71, and R1 and D1 to D3 below).
+     - The dac bench at the three corners and row ``dac_park``.
    * - P5
      - Training starts its stream with the strobe already running, so the
        slips it finds do not hold in reads that restart the dividers.
      - high for reads
      - Training starts its stream as a read burst starts. Not built yet.
      - Pending key ``review_read_slips``.
+
+6. Review of the bench-cost work
+================================
+
+The work that made every bench measure its own blocks was read by one
+reviewer who had no part in it, with the logs of a clean-clone CI run of
+d3b7840. The table below keeps the findings, whose IDs follow that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - After 100 ns of parked strobe the odd slicer's threshold at code 52
+       sat 27, 7.5 and 36.75 mV off its steady value at the first decision
+       at typical, slow and fast, and the figure was printed at slow alone.
+     - high for reads
+     - A DAC whose mirror diodes carry a constant current and whose
+       outputs stay saturated through every evaluation (design note 71),
+       and a StrongARM whose tail is precharged in reset (design note 78).
+     - The dac bench at the three corners, row ``dac_park`` (2 mV), and
+       the code-step figures. The bisected first decision at slow still
+       moves 2.5 mV at one code and half, pending key
+       ``review_parked_first_decision``.
+   * - R2
+     - The tables stopped at a fixed ±400 mV and left code 63 unmeasured,
+       while the pad reaches about 527 mV above vref.
+     - medium
+     - The search's limit is the pad's DC range at the corner (design
+       note 77).
+     - A pytest case with code 63 at 330 mV, which must be measured, and
+       the tables printed by the lane and model benches.
+   * - R3
+     - The resolve, mux and loop figures came from clock drivers that the
+       lane does not have, with an assumed 60 ps setup.
+     - medium
+     - clk_gen drives the quad and both deser in both slicer decks, and the
+       retime setup is bisected (design note 74).
+     - The slicer bench at the three corners, rows ``slicer_resolve_all``
+       and ``loop_slack``.
+   * - R4
+     - The DAC fault reran the whole model bench at slow, and the tables
+       were widened for it.
+     - medium
+     - The fault ``dac_clamp_level`` is caught by the dac bench, and the
+       tables' codes are set by the pad's reach.
+     - signoff's faults check, with the faults' counts printed by CI.
+   * - R5
+     - The residual offset was not trimmed on the logic's calibration
+       path.
+     - low
+     - The mismatch bench trims through vref_gen's shunt on a clocked
+       slicer in one transient (design note 79).
+     - slicer_offset on 20 samples, row ``slicer_offset``.
+   * - R6
+     - CPU-minutes are no budget, because machines of this kind differ
+       8.5 times.
+     - high on a slow machine
+     - Budgets in kit-device time points (design note 76), the new DAC,
+       six codes a table, a strobe table of sixteen codes (design note 80).
+     - Every bench prints its counts and CI prints the total. Pending key
+       ``ci_time`` while the total is over its aim.
+
+7. Review of the changed DAC plan
+=================================
+
+The DAC and budget changes that the bench-cost review brought to the plan
+were read by one more reviewer, by reading the cells and by hand
+calculation. The table below keeps the findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - A cascode does not keep the mirror gates still, because its source
+       falls with the integrating node.
+     - high for reads
+     - A static cascode on each side whose drain is fed from the
+       integrating node while it is up and from vdd by a matched dump once
+       it has fallen, with a clamp during the hand-over (design note 71).
+       The cause of the move at code 32 was the bench's reference (design
+       note 73).
+     - The dac bench's park figures at codes 14, 32 and 52, and the planted
+       fault ``dac_clamp_level``.
+   * - D2
+     - A code step that moves a mirror gate cannot settle within a few
+       decisions and still hold the gate through a park.
+     - high
+     - One mirror diode with a constant current, the code steering the
+       binary-weighted outputs.
+     - The dac bench's full-scale code steps, decisions 1 to 8, and the
+       mirror-gate voltage during the step.
+   * - D3
+     - A standing current on inj shrinks the slicer's integration window.
+     - medium
+     - No standing current is added. Both sides together carry 64 units at
+       every code.
+     - The dac bench's reset level, resolve time and kickback at codes 0,
+       32 and 63, and its common current.
+   * - D4
+     - One reference cannot hold 7 to 9 mV at the mission and both training
+       references.
+     - medium
+     - Rows ``dac_lsb`` and ``dac_lsb_all`` hold the mission step, and the
+       training steps are printed.
+     - The slicer bench's lsb_mv, lsb_hi_mv and lsb_lo_mv at the three
+       corners.
+   * - D5
+     - Half of the reference run's count could not be reached with the
+       named levers.
+     - high on cost
+     - The park and code-step figures as DAC charge in one transient, each
+       deck's count derived before it was built and checked at one corner.
+     - CI's total against two thirds of the reference run's. Pending key
+       ``ci_time`` while it is over.
