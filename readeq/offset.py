@@ -31,9 +31,12 @@ REFERENCE_TAP = 29 / 41
 
 # Each decision is read just before the next clock edge, as the deser
 # retimes it. A transient stops STOP_LATE after the nominal CK crossing of
-# that edge, which covers clk_gen's delay.
+# that edge, which covers clk_gen's delay: clk_e rose 300.3 ps after CK in
+# mismatch sample 2 at typical, once the clock pins carried the StrongARM's
+# reference charge device, and 300 ps lost its last edge. The pause still
+# falls 150 ps before the next step's code edge starts.
 READ_AHEAD = 60e-12
-STOP_LATE = 300e-12
+STOP_LATE = 450e-12
 EDGE_SLACK = 0.1
 
 # ------------------------------------------------------------------------------

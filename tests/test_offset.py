@@ -336,6 +336,16 @@ def test_code_steps_sit_half_a_cycle_before_the_step():
             offset.code_step_time(step)
 
 
+def test_the_pause_falls_before_the_next_code_edge():
+    # clk_e lags CK by about 300 ps, so the pause is later than that, and
+    # still before the next step's code edge in both schedules
+    assert offset.STOP_LATE > 300.3e-12
+    for schedule in (offset.LOGIC_SCHEDULE, offset.TRIM_SCHEDULE):
+        for step in range(1, schedule.steps):
+            pause = offset.ck_rise(offset.observed_edges(step - 1, schedule)[-1] + 1) + offset.STOP_LATE
+            assert pause < offset.code_step_time(step, schedule) - offset.CODE_EDGE / 2
+
+
 def test_code_points_move_each_bit_on_its_own_changes():
     half = offset.CODE_EDGE / 2
     changes = [(0.0, 32), (100e-9, 33), (200e-9, 31)]
