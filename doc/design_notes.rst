@@ -1533,3 +1533,17 @@ the saturation margin 90 mV, under the architecture's 100 mV. The bias
 tracks (vdd - Vgs)/R, which falls at low supply and high temperature while
 the fast slicer's gain does not. The lane has not been run at either
 crossed corner.
+
+82. Last clock edge of an offset trim step
+==========================================
+
+The clean-clone CI of 14d1880 ended in `SIGNOFF FAIL`. Three of the 20
+mismatch samples of slicer_offset stopped with "31 clock edges where 32
+were expected" or "2 where 3": each transient paused 300 ps after the
+nominal CK edge behind its last counted decision, and clk_gen's clk_e rose
+300.3 ps after CK in sample 2 at typical, once the clock pins also carried
+the StrongARM's reference charge device (a7e62ab), so the edge whose
+decision is read fell just past the pause. The pause is now 450 ps after
+the CK edge, still 150 ps before the next step's code edge begins, which a
+pytest case checks for both schedules. Sample 2 then ran through with the
+same figures as before the clock load (ce9ddba, run alone at typical).
