@@ -1545,5 +1545,6 @@ nominal CK edge behind its last counted decision, and clk_gen's clk_e rose
 the StrongARM's reference charge device (a7e62ab), so the edge whose
 decision is read fell just past the pause. The pause is now 450 ps after
 the CK edge, still 150 ps before the next step's code edge begins, which a
-pytest case checks for both schedules. Sample 2 then ran through with the
-same figures as before the clock load (ce9ddba, run alone at typical).
+pytest case checks for both schedules. Sample 2, run alone at typical on
+ce9ddba, then trimmed its 23.5 mV offset to code 30 with a residual of
+5.5 mV in 6.55 M kit-device time points.
