@@ -167,10 +167,10 @@ benches. The ports are listed below.
 | odt | 48 ohm pull-up of res_high_po legs with PMOS enables | pad, odt_en_n, vdd, vss |
 | vref_gen | Ladder at 29/41 of VDD with training taps, per-half select, calibration shunt | vref_e, vref_o, sel_e[1:0], sel_o[1:0], cal_en, pad, vdd, vss |
 | slicer_quad | Four StrongARM slicers with SR latches and two DFE muxes | din, vref_e, vref_o, clk_e, clk_o, inj_p[3:0], inj_n[3:0], q_e, q_o, s[3:0], vdd, vss |
-| dac6 | 6-bit current DAC into one slicer, offset binary, code 32 is zero | code[5:0], inj_p, inj_n, ibias, vdd, vss |
-| dac_bias | Reference currents of the four DACs | ibias[3:0], vdd, vss |
+| dac6 | 6-bit current DAC into one slicer, offset binary, code 32 is zero. One cascoded mirror diode carries two units at every code, and the code steers 64 matched units (w 2, l 4) between inj_p and inj_n below a static cascode on each side, so no code step moves a gate; each cascode's drain is fed from its integrating node while that node is up, from vdd by a matched dump once it has fallen, and held by a clamp between them (design note 71) | code[5:0], inj_p, inj_n, ibias, vdd, vss |
+| dac_bias | Reference currents of the four DACs, from a poly resistor and a diode | ibias[3:0], vdd, vss |
 | dqs_rx | DQS receiver with poly preamplifier loads, and the controller CK selected for calibration | dqs_t, dqs_c, ck, ck_sel, strobe, vdd, vss |
-| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 9.09, 12.77 and 9.90, 31.8 in all | 10 |
+| dqs_delay | Seven-bit switched-load delay line, bits 0 to 3 binary and bits 4 to 6 decoded into a thermometer of seven load steps | in, out, code[6:0], vdd, vss |
 | clk_gen | Even and odd clocks | in, clk_e, clk_o, vdd, vss |
 | deser | 1:4 deserialiser of one half, observation flops, dividers, word clock retimed one phase after them | d, s[1:0], clk, clk_n, q[3:0], obs[1:0], rclk200, rclk100, vdd, vss |
 
@@ -265,7 +265,7 @@ given beside each.
 | model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 48.98, 54.19 and 54.63, 158 in all; the threshold tables took 35.1 to 41.8 of them (ngspice) | 15 |
 | slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes), a resolve and loop deck with both deser cut to the parts that load the nets it times (resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge), and at slow a park deck (thresholds at codes 14 and 52 at the 1st, 8th and 64th decision after 100 ns parked) | 6.56, 22.34 and 7.49, 36.4 in all; the park deck took about 16 of the 22.34 at slow (design notes 58 and 66) | 10 |
 | slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 7.9 of ngspice for the 20 samples | 15 |
-| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped | 9.09, 12.77 and 9.90, 31.8 in all | 10 |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped, and the miss of a table built from 16 basis codes | FIGURES | 10 |
 | odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; signoff runs no row on it, and the lane and model benches run the same deck at their corner | not in the run | 5 with channel and logic |
 | channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | seconds | |
 | logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 10.31 | |
