@@ -26,7 +26,7 @@ Xclsink  vclamp    vg       vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=4 
 * mirror diode
 * Its cascode puts the diode's drain where the outputs' drains sit, so the
 * units copy it without a channel-length error.
-Xmcas    vg        vcas     nd      vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.35 nf=1               ad={0.5*0.29} as={0.5*0.29} pd={2*(0.5+0.29)} ps={2*(0.5+0.29)} $ side cascode density at midscale
+Xmcas    vg        vcas     nd      vss  sky130_fd_pr__nfet_01v8     w=0.55 l=0.35 nf=1               ad={0.55*0.29} as={0.55*0.29} pd={2*(0.55+0.29)} ps={2*(0.55+0.29)} $ a side cascode's density at midscale; w 0.5 fell in a kit bin where Newton failed at every DC step
 Xmdio    nd        vg       vss     vss  sky130_fd_pr__nfet_01v8     w=2    l=4    nf=1 m=2 mult=2    ad={2*0.29} as={2*0.29} pd={2*(2+0.29)} ps={2*(2+0.29)} $ two output units
 
 * cascode and clamp levels
@@ -71,8 +71,8 @@ Xspf     bp        vdd      af      vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.
 * dump are matched followers with their gates at vdd, so s sits at one level
 * in both states. The clamp holds s during the changeover, which the sense
 * inverters reach only after the node has passed s.
-Xcasn    sn        vcas     bn      vss  sky130_fd_pr__nfet_01v8     w=8    l=0.35 nf=1               ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ low saturation voltage at full scale
-Xcasp    sp        vcas     bp      vss  sky130_fd_pr__nfet_01v8     w=8    l=0.35 nf=1               ad={8*0.29} as={8*0.29} pd={2*(8+0.29)} ps={2*(8+0.29)} $ low saturation voltage at full scale
+Xcasn    sn        vcas     bn      vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.35 nf=1               ad={8.8*0.29} as={8.8*0.29} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)} $ low saturation voltage at full scale, 16 times Xmcas
+Xcasp    sp        vcas     bp      vss  sky130_fd_pr__nfet_01v8     w=8.8  l=0.35 nf=1               ad={8.8*0.29} as={8.8*0.29} pd={2*(8.8+0.29)} ps={2*(8.8+0.29)} $ low saturation voltage at full scale, 16 times Xmcas
 Xfeedn   inj_n     gonn     sn      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ small load on inj_n
 Xfeedp   inj_p     gonp     sp      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ small load on inj_p
 Xdumpn   vdd       goffn    sn      vss  sky130_fd_pr__nfet_01v8     w=3    l=0.15 nf=1               ad={3*0.29} as={3*0.29} pd={2*(3+0.29)} ps={2*(3+0.29)} $ matches Xfeedn
