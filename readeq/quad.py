@@ -647,7 +647,7 @@ class Search:
         known = low if side == "above" else high
         if side in self.ends:
             end = self.reach[1] if side == "above" else self.reach[0]
-            raise BeyondReach(f"{self.name}: threshold {side} the pad's reach of {end / self.unit:+.1f} "
+            raise BeyondReach(f"{self.name}: {side} the search's reach of {end / self.unit:+.1f} "
                               f"{self.unit_name}", self.slicer, side)
         self.widenings += 1
         if self.widenings > WIDENINGS and self.reach is None:
@@ -772,14 +772,17 @@ def search_thresholds(trial, guesses, spans, halves=(0, 1), label="quad", invers
 # ------------------------------------------------------------------------------
 # Transient with pauses
 # ------------------------------------------------------------------------------
-# Each DAC's mirror settles under the slicer clock with a time constant of
-# about 10 ns, away from the operating point the transient starts from, which
-# moved thresholds at code 16 by several mV over the first 10 ns. Decisions
-# therefore count only after WARM cycles, and the transient is paused after
-# each group of slots rather than restarted, so the DACs stay settled while
-# the next levels are chosen.
+# Decisions count only after WARM cycles from the operating point that each
+# transient starts from, and the transient is paused after each group of
+# slots rather than restarted, so the DACs stay settled while the next levels
+# are chosen. The DAC's mirror gates no longer move with the clock or the
+# code, and its charge settles within 0.37 mV from the fourth decision after
+# a full-scale code step (dac bench at typical), so eight cycles are enough:
+# against 24 they moved every searched threshold by at most 0.66 mV at
+# typical and 0.72 mV at slow, but for 2.0 mV at the odd training half's
+# code 7, the last that the pad reaches (design note 84).
 
-WARM = 24
+WARM = 8
 # The settling cycles from COARSE_FROM on hold a coarse search that places
 # the first levels. A warm-up too short for COARSE_LEAST slots skips it.
 COARSE_FROM = WARM // 3
@@ -979,6 +982,11 @@ APERTURE_INVERSION = 4e-3
 APERTURE_GUESS = 20e-12
 APERTURE_SPAN = 120e-12
 APERTURE_RAMP = 20e-12
+# A step must lie inside its slot, which the next slot's level move closes
+# MOVE after the edge. An aperture search planned no later than this, after
+# one at code 15 and slow widened from 56 to 270 ps, past its slot, when
+# the slicer's instant was 57 ps.
+APERTURE_REACH = (-MOVE, MOVE - APERTURE_RAMP)
 PAD_LAG = 40e-12
 LAG_CLEAR = 50e-12
 PS = 1e-12
@@ -994,7 +1002,8 @@ def aperture_search(transient, thresholds):
     bench = transient.bench
     codes = transient.codes
     searches = [Search(f"{bench.name} aperture slicer {k}", APERTURE_GUESS, APERTURE_SPAN,
-                       APERTURE_RESOLUTION, PS, "ps", inversion=APERTURE_INVERSION) for k in range(SLICERS)]
+                       APERTURE_RESOLUTION, PS, "ps", inversion=APERTURE_INVERSION, reach=APERTURE_REACH)
+                for k in range(SLICERS)]
     sign = (1.0, -1.0)
     for _ in range(PASSES):
         plans, owners = [], []

@@ -1088,3 +1088,28 @@ def test_dac_currents_refuse_a_short_or_falling_sweep(monkeypatch, tmp_path):
     monkeypatch.setattr(SweptSession, "steps", falling)
     with pytest.raises(SimulationError, match="does not rise"):
         quad.dac_currents(corner, tmp_path)
+
+
+def test_aperture_plans_stay_inside_their_slot():
+    def search(reach):
+        return quad.Search("aperture slicer 1", quad.APERTURE_GUESS, quad.APERTURE_SPAN, quad.APERTURE_RESOLUTION,
+                           quad.PS, "ps", inversion=quad.APERTURE_INVERSION, reach=reach)
+    # seen at 56 ps, so the slicer samples later: the widened plan must stay inside the slot
+    free, bound = search(None), search(quad.APERTURE_REACH)
+    for each in (free, bound):
+        each.add([56e-12], [False])
+    assert free.plan(free.needed()).max() > quad.MOVE
+    levels = bound.plan(bound.needed())
+    assert levels.max() == pytest.approx(quad.APERTURE_REACH[1])
+    assert levels.min() > 56e-12
+    # steps at both ends of the reach fit their slot, with no pad lag
+    edges = np.array([0.0, quad.PERIOD, 2 * quad.PERIOD])
+    for target in quad.APERTURE_REACH:
+        step = edges[1] + target - quad.APERTURE_RAMP / 2
+        quad.slot_corners(edges, [(0.0, 0.0, None), (-0.02, 0.02, step), (0.0, 0.0, None)])
+    with pytest.raises(ValueError):
+        quad.slot_corners(edges, [(0.0, 0.0, None), (-0.02, 0.02, edges[1] + quad.MOVE), (0.0, 0.0, None)])
+    # a slicer still seen at the end of the reach stops the search
+    bound.add(list(levels), [False] * len(levels))
+    with pytest.raises(quad.BeyondReach):
+        bound.plan(bound.needed())
