@@ -516,7 +516,9 @@ d3b7840. The table below keeps the findings, whose IDs follow that review.
        8.5 times.
      - high on a slow machine
      - Budgets in kit-device time points (design note 76), the new DAC,
-       six codes a table, a strobe table of sixteen codes (design note 80).
+       six codes a table, a strobe table of sixteen codes (design note 80)
+       and eight cycles of warm-up in each threshold search (design note
+       84).
      - Every bench prints its counts and CI prints the total. Pending key
        ``ci_time`` while the total is over its aim.
 
