@@ -47,77 +47,69 @@ this length proves no low error rate.
 
 | Figure | Typical | Slow | Fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 140 | 0 in 140 | 0 in 144 | 0 errors, 127 bits or more | schematic |
-| Vertical eye about the selected threshold | 291 mV | 305 mV | 285 mV | 120 mV at slow, extracted | schematic |
-| Same eye, link model | 300 mV | 290 mV | 296 mV |  | model |
-| Model against transistor eye | 3.3 % | 4.9 % | 4.0 % | 20 % at typical | model, schematic |
-| Eye 0.2 UI early and late | 183 and 160 mV | 179 and 200 mV | 184 and 157 mV |  | schematic |
-| Eye centre from the trained strobe code | -0.11 codes | +0.58 codes | -0.40 codes | two codes | schematic |
-| Strobe code and slicer codes trained by the logic | 83; 44, 22, 44, 22 | 7; 39, 15, 39, 15 | 36; 47, 27, 47, 27 |  | RTL on the model |
-| h1 and centre applied, even and odd half | 97, 97 and +23 mV | 98, 97 and -28 mV | 92, 91 and +62 mV |  | schematic |
-| Setup of the deser word registers | 718 ps | 726 ps | 706 ps | 60 ps | schematic |
-| Energy per bit, ODT excluded | 4.00 pJ/bit | 3.14 pJ/bit | 4.12 pJ/bit | 8 pJ/bit at typical | schematic |
-| Training of eight DQs | 149.7 µs | 184.7 µs | 171.7 µs | 2 ms | RTL on the model |
-| Timing margin at 1e-12, worst DQ of the byte | 0.372 UI | 0.385 UI | 0.382 UI | 0.35 UI at slow | model |
-| Timing margin at 1e-12, DQ 0 | 0.395 UI | 0.394 UI | 0.392 UI |  | model |
-| Plain-slicer eye, delay-centred strobe | 88 mV | 22 mV | -6 mV | at most 120 mV at slow | model |
-| DFE eye at DQ 0's codes | 286 mV | 274 mV | 282 mV |  | model |
+| PRBS7 errors at 1.6 Gb/s, in bits compared | 0 in 136 | 0 in 144 | 0 in 144 | 0 errors, 127 bits or more | schematic |
+| Vertical eye about the selected threshold | 285.0 mV | 302.2 mV | 271.8 mV | 120 mV at slow, extracted | schematic |
+| Same eye, link model | 297.3 mV | 297.9 mV | 297.2 mV |  | model |
+| Model against transistor eye | 4.3 % | 1.4 % | 9.3 % | 20 % at typical | model, schematic |
+| Eye 0.2 UI early and late | 187.8 and 149.0 mV | 206.0 and 148.1 mV | 201.2 and 140.4 mV |  | schematic |
+| Eye centre from the trained strobe code | -0.32 codes | -0.75 codes | -1.48 codes | two codes | schematic |
+| Strobe code and slicer codes trained by the logic | 27; 47, 21, 48, 22 | 47; 41, 15, 41, 15 | 34; 51, 27, 51, 27 |  | RTL on the model |
+| h1 and centre applied, even and odd half | 100.8, 100.0 and +22.1 mV | 99.8, 98.9 and -30.8 mV | 98.4, 97.1 and +60.6 mV |  | schematic |
+| Setup of the deser word registers | 715 ps | 727 ps | 706 ps | 60 ps | schematic |
+| Energy per bit, ODT excluded | 4.28 pJ/bit | 3.93 pJ/bit | 4.93 pJ/bit | 8 pJ/bit at typical | schematic |
+| Training of eight DQs | 149.9 µs | 157.5 µs | 169.6 µs | 2 ms | RTL on the model |
+| Timing margin at 1e-12, worst DQ of the byte | 0.384 UI | 0.395 UI | 0.366 UI | 0.35 UI at slow | model |
+| Timing margin at 1e-12, DQ 0 | 0.389 UI | 0.397 UI | 0.387 UI |  | model |
+| Plain-slicer eye, delay-centred strobe | 87 mV | 29 mV | -6 mV | at most 120 mV at slow | model |
+| DFE eye at DQ 0's codes | 282.5 mV | 285.8 mV | 277.7 mV |  | model |
 | Training flags over the byte: window, level, clamped | 0, 0, 0 | 0, 0, 0 | 0, 0, 0 | clamped 0 | RTL on the model |
-| Slicer resolve time, 20 mV, worst case | 254 ps | 340 ps | 195 ps | 450 ps at slow, extracted, and at every corner | schematic |
-| DFE loop slack to the deser's retime edge | 366 ps | 282 ps | 425 ps | 50 ps at every corner | schematic |
+| Threshold table against its held-out code 32, mission and training | 0.69 and 0.55 mV | 0.73 and 1.64 mV | 0.81 and 1.02 mV | 2 mV at every corner | schematic |
+| Slicer resolve time, 20 mV, worst case | 289 ps | 389 ps | 222 ps | 450 ps at slow, extracted, and at every corner | schematic |
+| DFE loop slack to the deser's retime edge | 243 ps | 119 ps | 327 ps | 50 ps at every corner | schematic |
+| Retime flop setup, bisected | 127 ps | 154 ps | 105 ps |  | schematic |
 | Mux delay, data and select | 104 and 86 ps | 128 and 108 ps | 82 and 65 ps |  | schematic |
-| Threshold DAC step, slicer bench | 7.81 mV | 8.34 mV | 7.42 mV | 7 to 9 mV at typical and at every corner | schematic |
-| Threshold move after a 100 ns parked strobe, worst of codes 14 and 52 at the 1st, 8th and 64th decision | | 7.5 mV | | no row yet | schematic |
+| Threshold DAC step at the mission reference, slicer bench | 7.52 mV | 7.49 mV | 7.65 mV | 7 to 9 mV at typical and at every corner | schematic |
+| Same step at the training references, vref_hi and vref_lo | 9.10 and 6.50 mV | 9.22 and 7.05 mV | 8.22 and 7.24 mV |  | schematic |
+| Threshold move after 100 ns parked, worst of codes 14, 32 and 52 at the 1st, 8th and 64th decision, as DAC charge | 0.48 mV | 1.84 mV | 0.09 mV | 2 mV at every corner | schematic |
+| Smallest saturation margin of a DAC unit over all codes | 188 mV | 129 mV | 226 mV |  | schematic |
 | DQS delay range | 1481 ps | 1933 ps | 1150 ps | 625 ps at fast, 1015 ps at fast for a whole window | schematic |
 | Largest and smallest DQS delay step | 13.6 and 7.8 ps | 21.4 and 13.2 ps | 11.1 and 2.2 ps | 25 ps, 0 ps | schematic |
 | Strobe edges added or dropped over the sweep | 0 | 0 | 0 | 0 | schematic |
-| Slicer residual offset after trim, worst of 20 mismatch samples | 8.5 mV | | | 12 mV | schematic |
+| Largest miss of the 16-code strobe table | 0.38 ps | 0.55 ps | 0.28 ps | 1 ps at every corner | schematic |
+| Slicer residual offset after trim, worst of 20 mismatch samples | 5.5 mV | | | 12 mV | schematic |
 
 These figures come from one run of `.ci/run` in a clean clone of commit
-cd5de42 on 2026-12-21, which ended in `SIGNOFF FAIL`. Of the 36 rows of the
-specification 27 passed and the other nine stood in `signoff/pending`, and
-the one failure outside it was the planted fault `lms_sign`, whose patch no
-longer applied to the rewritten rq_lms. The other two faults were caught.
-The patch was made again, and on a copy of the tree with it applied the
-logic bench failed 13 of its 17 cases (design note 70). The eye centre at
-slow now lies +0.58 codes from the trained code, within the project's row
-of two codes, after the third recorded attempt (design note 63): a fine
-window cut at a line end is placed from its found edge and the width of the
-complete window one UI along, and the conditional levels step a quarter
-code, which also lifted the worst margin of the byte at every corner. The
-commits after cd5de42 change the README, the PNGs, `signoff/pending`, the
-design notes and review, the patch of `lms_sign`, and drop a generate
-branch of rq_lms that the fixed two fraction bits never selected (the byte
-trained on stored blocks at typical gave the same codes and time). At each
-corner the lane bench measured the blocks on its own block decks, the
-training logic trained eight DQs on the link model built from them, and the
-transistor lane ran with DQ 0's codes as the logic left them. The model
-bench made its own block decks and training in the same way, and gave the
-same codes at every corner. The slicer figures come from the slicer bench
-and the residual offset from the mismatch bench of 20 samples at typical,
-whose offsets at code 32 spanned -5.5 to 42.5 mV, trimmed to codes 27 to 33
-with a DNL of at most 0.32 LSB at codes 28 to 36 (design note 52). At slow
-the slicer bench also parks the strobe for 100 ns as a read parks it. The
-odd slicer's threshold at code 52 then sits 7.5 mV above its steady state
-at the first decision and 1.9 mV at the 64th, because the DAC's clocked
-current is not its DC current. No row holds that figure until the DAC is
-changed, and three cascoded DACs that cut the move raised the step at slow
-past 9 mV (design note 58, pending `review_dac_clocked`).
-`doc/img/eye_tt.png` shows the two conditional eyes of the typical lane,
-`doc/img/bathtub_ss.png` the bathtub of DQ 0 at slow and
-`doc/img/training_trace.png` the codes of DQ 0 against time at slow, each
-drawn by its bench in that run, and `doc/img/channel_loss.png` is made by
-`make channel`.
+e491b45 on 2026-12-22 with an empty HOME, which ended in `SIGNOFF OPEN` with exit 0 in 6684 s and 544.7 CPU-minutes on 8 cores of an Intel Xeon at 2.0 GHz.
+Of the 40 items of the specification's rows 31 passed and the other nine
+(the AMI, IBIS and flow rows) stand in `signoff/pending`; the three planted faults were caught: `lms_sign` failed 13 logic cases, `dac_ref_units` put the slicer bench's step at 2.49 mV and `dac_clamp_level` the dac bench's park move at 4.22 mV at slow. The
+commits after e491b45 change only the README, the PNGs, `signoff/pending`
+and the design notes. At each corner the lane bench measured the blocks on
+its own block decks, the training logic trained eight DQs on the link
+model built from them, and the transistor lane ran with DQ 0's codes as
+the logic left them. The model bench made its own block decks and training
+in the same way, and gave the same codes at every corner. The slicer
+figures come from the slicer bench, the park move and saturation margin
+from the dac bench, and the residual offset from the mismatch bench of 20
+samples at typical, whose offsets at code 32 were trimmed with residuals
+of 0.5 to 5.5 mV. The DAC's four cells draw 1.14 mW at typical
+against the architecture's 1.0 mW (section 5). `doc/img/eye_tt.png` shows
+the two conditional eyes of the typical lane, `doc/img/bathtub_ss.png` the
+bathtub of DQ 0 at slow and `doc/img/training_trace.png` the codes of DQ 0
+against time at slow, each drawn by its bench in that run, and
+`doc/img/channel_loss.png` is made by `make channel`.
 
-The strobe table now times each clock edge from the pad crossing and launch
+The strobe table times each clock edge from the pad crossing and launch
 that caused it, on a strobe that has run for eight periods (design notes
 39 and 41). The first edges of a burst that starts from a parked strobe
 arrive with a high phase up to 18 ps short at slow, and the link model does
 not estimate the bits that they strobe. The coarse strobe sweep runs with
 the DFE off at several centre terms, so the byte trains at fast although
-the plain eye at vref is closed there (design note 43). The slicer bench
-fails at slow and cold, one of the crossed corners of the specification's
-ranges, which are not sign-off corners (design note 42).
+the plain eye at vref is closed there (design note 43). The slicer and dac
+benches were run once outside CI at the crossed corners ss_n40C_1v71 and
+ff_125C_1v71 on the DAC's former cascode widths: every slicer decided
+20 mV at both, and at ff_125C_1v71 the step was 6.60 mV, under 7 mV
+(design note 81, pending `crossed_corners`). The lane has not been run at
+a crossed corner.
 
 The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
 model blocks written by a committed generator for the corner named, gave
@@ -132,28 +124,47 @@ the figures below in the same run.
 
 Cases that miss and stay in the bench are named with their reasons in
 `tests/cases/logic_listed_misses.txt`, printed apart as `listed_misses` and
-kept out of `failures` (design note 51). The list is empty in this run:
-`closed_plain_ff` and `start_96_ss`, listed before, pass with the
-quarter-code levels and the cut-window rule (design note 63).
+kept out of `failures` (design note 51). The list is empty in this run.
 
 The thresholds are measured on a block deck of the quad with its DACs,
 vref_gen and the deserialisers' input gates, clocked by clk_gen from a
-bench clock, at nine codes from 0 to 63 at the mission reference and eleven
-from 0 to 63 at the training references, each to 1 mV, so that a training
-that runs to the DAC's ends meets measured thresholds (design note 68). A
-code whose threshold lies beyond the input the pad can reach is left
-unmeasured. Against the whole deser the input gates alone put the
-thresholds at codes 16 and 48 2.2 to 4.5 mV off at typical (design note
-69, pending `quad_deck_deser_load`). The aperture is taken where the
-pad itself crosses each slicer's threshold, in the mission table's transient
-at code 32 and again at the codes the lane applies. The delay line and clk_gen are
-stepped through all 128 delay codes in one CK-fed transient, loaded by the
-clock pins of the quad and both deserialisers, and the table is anchored at
+bench clock. Each reference is searched at six codes, each to 1 mV after
+eight clocked cycles of warm-up (design note 84), and filled between them
+as a monotone cubic in each DAC's DC current, which one DC code sweep for
+each half gives at every code (design note 77). Code 32 of each reference
+is searched as well and held against the curve within 2 mV by the project
+rows `table_holdout_mission` and `table_holdout_training`. The searches go
+as far as the pad's DC range from the far-end driver against the ODT at the
+corner, and a code whose threshold lies beyond it is left unmeasured. The
+codes that the lane applies are searched directly. Against the whole
+deser, the input gates alone put the thresholds at codes 16 and 48 2.2 to
+4.5 mV off at typical (design note 69, pending `quad_deck_deser_load`).
+The aperture is taken where the pad itself crosses each slicer's
+threshold, in the mission table's transient at code 32 and again at the
+codes the lane applies, with every step planned inside its slot. The lane
+and model benches sweep the delay line and clk_gen through 16 basis codes
+(0 to 8 and the thermometer codes 16 to 112) in one CK-fed transient,
+loaded by the clock pins of the quad and both deserialisers, and take every
+other code as the sum of its bits' changes. The dqs_delay bench sweeps all
+128 codes and prints the sum's largest miss, which the project row
+`dqs_additive` holds to 1 ps (design note 80). The table is anchored at
 code 0 by DQS through the channel and dqs_rx into the quad and both
-deserialisers cut to their clocked cells (design note 55). Every bench that
-needs the table makes its own sweep. The
-pulse responses come from a deck of the channel into the pad, the ODT and
-the quad's input.
+deserialisers cut to their clocked cells (design note 55). The pulse
+responses come from a deck of the channel into the pad, the ODT and the
+quad's input.
+
+The slicer bench runs the quad and its DACs on the lane's own clocking,
+clk_gen driving the quad and both deserialisers, the latter cut to the
+parts that load the nets it times (design note 74). It searches the DAC
+step at the mission and both training references, and times the resolve,
+the mux and the DFE loop to the retime edge, whose setup it bisects on the
+word-clock flop. The dac bench runs one transient on the same circuit: 100
+ns with the strobe parked and DQ high as the ODT parks it, full-scale code
+steps, and the DC transfer. Its figures are each DAC's charge in the last
+150 ps before each clock edge, turned into threshold at the deck's own
+step (design note 72), held by the project row `dac_park` at 2 mV at every
+corner. The mismatch bench trims one slicer through vref_gen's calibration
+shunt with the logic's search in one transient a sample (design note 79).
 
 ## 3. Blocks
 
@@ -242,56 +253,47 @@ everything that failed is listed in `signoff/pending`, which CI prints.
 
 | Command | What it does |
 |---|---|
-| `make test` | Makes the Python environment, runs pytest, runs `signoff run signoff/readeq.toml` whole and prints `signoff/pending` |
+| `make test` | Makes the Python environment, runs pytest, runs `signoff run signoff/readeq.toml` whole, prints CI's time points and kit-device time points and `signoff/pending` |
 | `make lane` | Runs the lane bench at typical, writes `doc/img/eye_tt.png`, and fails only on a missed row that `signoff/pending` does not hold |
 | `make model` | Runs the model bench at slow and writes `doc/img/bathtub_ss.png` and `doc/img/training_trace.png` |
 | `make channel` | Runs the channel bench and writes `doc/img/channel_loss.png` |
 | `make odt` | Runs the ODT bench at the three corners |
 | `make logic` | Runs the logic bench, every case of the training logic on the link model |
 | `make trace` | Runs the logic bench's typical case and draws its training trace into `build/logic` |
+| `make counts` | Prints the time points and kit-device time points of the last sign-off run, each bench and fault and in all |
 | `make synth` | Synthesises the training logic in Yosys and prints its cells |
 | `bash .ci/run` | Installs what CI needs and calls `make test` |
 
-The benches are listed below, with what they cost in the clean-clone CI
-run of cd5de42, where all of them shared the 8 cores. The lane, model,
-slicer, dqs_delay and logic benches print their own CPU time
-(`bench_cpu_min`, with every process they waited for), the mismatch bench
-its ngspice time, and the architecture's budget for all three corners is
-given beside each.
+The benches are listed below with what they cost in the clean-clone CI
+run of e491b45, where all of them shared the 8 cores: their ngspice time
+points, their kit-device time points (time points times the deck's kit
+transistors, summed over every run), and the CPU-minutes that each bench
+prints (`bench_cpu_min`, with every process it waited for; the mismatch
+bench's is its ngspice time). CI prints the same totals after the verdict
+(`make counts` prints them again).
 
-| Bench | Kind | What it measures | CPU-min in that run | Budget |
-|---|---|---|---|---|
-| lane | command, every corner | Its own block decks at the corner (threshold tables, aperture, strobe sweep, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment of 168 bits at a 6.25 ps step at the trained codes | 67.95, 68.08 and 70.86 at typical, slow and fast, 207 in all; of them a corner, the threshold tables took 31.4 to 35.1 (ngspice) and the search at the applied codes 3.0 to 4.3 | 75 |
-| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time | 48.98, 54.19 and 54.63, 158 in all; the threshold tables took 35.1 to 41.8 of them (ngspice) | 15 |
-| slicer | command, every corner | A threshold deck (DAC step at the mission and training common modes), a resolve and loop deck with both deser cut to the parts that load the nets it times (resolve time at both speculative thresholds and both polarities after a full-swing opposite bit, and the DFE loop from the clock edge to the deser's retime edge), and at slow a park deck (thresholds at codes 14 and 52 at the 1st, 8th and 64th decision after 100 ns parked) | 6.56, 22.34 and 7.49, 36.4 in all; the park deck took about 16 of the 22.34 at slow (design notes 58 and 66) | 10 |
-| slicer_offset | command, 20 mismatch samples at typical | One slicer with its own dac6 and dac_bias: the offset at code 32 by a din search from the operating point, the logic's trim search, the residual at the trimmed code, and the DNL at codes 28 to 36 from the DAC's DC current | 7.9 of ngspice for the 20 samples | 15 |
-| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, largest and smallest step, duty-cycle error, strobe edges added or dropped, and the miss of a table built from 16 basis codes | FIGURES | 10 |
-| odt | deck, by `make odt` | ODT against the far-end driver at DC, with the data centre's distance from vref; signoff runs no row on it, and the lane and model benches run the same deck at their corner | not in the run | 5 with channel and logic |
-| channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, and plain and DFE eyes from the link model on the channel's own pulse | seconds | |
-| logic | command, no corner | 17 cases of the training logic in Icarus, driven by cocotb over eight DQs of the link model, two case processes at a time, and a reset test that counts unknown outputs | 10.31 | |
+| Bench | Kind | What it measures | Time points | Kit-device time points | CPU-min |
+|---|---|---|---|---|---|
+| lane | command, every corner | Its own block decks (threshold tables, aperture, strobe table, pulse responses, ODT), the training logic on the link model, then PRBS7 through the transistor lane in one segment at a 6.25 ps step at the trained codes | 562,559 | 336,486,383 | 168.3 |
+| model | command, every corner | Its own block decks and training, as the lane bench makes them, then the link model's figures: bathtub margin, plain and DFE eyes, training time, table hold-outs | 451,991 | 211,938,747 | 98.6 |
+| slicer | command, every corner | On clk_gen's clocks with both deser: the DAC step at the three references, then resolve, mux, retime setup and DFE loop slack | 178,556 | 135,166,892 | 91.4 |
+| dac | command, every corner | One transient on the slicer bench's circuit: DAC charge through a 100 ns park and full-scale code steps, reset level, kickback, bend, saturation margin | 118,305 | 48,386,745 | 19.2 |
+| slicer_offset | command, 20 mismatch samples at typical | One slicer with its DAC trimmed through vref_gen's shunt by the logic's search in one transient a sample | 849,751 | 154,654,682 | 52.4 |
+| dqs_delay | command, every corner | Its own strobe sweep over all 128 delay codes: range, steps, duty-cycle error, edges added or dropped, and the 16-code table's miss | 184,471 | 92,423,154 | 34.0 |
+| logic | command, no corner | 17 cases of the training logic in Icarus on eight DQs of the link model, and a reset test | 0 | 0 | 11.0 |
+| channel | command, no corner | Insertion loss and crosstalk of the channel model, its pulse against an FFT of S21, model eyes on its pulse | 3,020 | 0 | seconds |
+| odt | deck, by `make odt` | ODT against the far-end driver at DC; no row uses it, and the lane and model benches run the same deck | not run | | |
+| faults | three patched copies | lms_sign on the logic bench, dac_ref_units on the slicer bench at typical, dac_clamp_level on the dac bench | 178,264 | 93,775,708 | |
 
-CI took 5590 s on 8 cores and 525.6 CPU-minutes in the run of cd5de42,
-against the aim of 25 minutes and 150 CPU-minutes (pending `ci_time`). The
-ngspice processes of every bench share seven slots (one for each core and
-3 GB of memory), so the benches queued for them for most of the run. The
-threshold tables of the quad are the largest cost, because each of them is
-searched in the clocked state at 20 codes, each after a warm-up of 24
-cycles for the DAC mirrors (design notes 28 and 65), and both the lane and
-the model bench make them at every corner. The tables reach the DAC's end
-codes, so that a fault that shrinks the DAC's range trains to an end rather
-than stopping the model (design note 68), and the planted fault
-`dac_mirror_units` runs the model bench once more at slow. A table taken
-as the product of the DAC's DC current and a clocked gain missed the
-searched one by up to 71 mV, because the slicer's gain moves with its input
-level (design note 54). Codes stepped within one running transient settled
-more slowly than the warm-up, guesses from the table's bend cut the
-search's points by 16 % (design note 59), and a shorter warm-up saved 7 %
-or moved the thresholds by 4 mV (design note 65). The strobe sweep runs in
-one transient on the clock pins of its load (design note 55), and at a 7.5
-or 10 ps step it missed its A/B (design note 60). The lane transient runs
-in one segment at 6.25 ps (design note 56), and the slicer bench's loop
-deck on a deser cut to the parts it times (design note 66). CI prints its
-wall time and the CPU time of every process it waited for.
+CI counted 1,072,832,311 kit-device time points in all, 83.8 % of the
+1,280,019,579 of the reference run of d3b7840's decks (design note 76),
+against the two thirds (853,346,386) that the architecture sets until the
+drawn quad, the flow, IBIS and AMI come (pending `ci_time`). The threshold
+tables are still the largest part: about 57 M a bench and corner in the
+lane and model benches after the cut to eight cycles of warm-up (design
+note 84). The DAC's DC code sweeps count no time points but took 30 to
+190 CPU s a run before the mirror cascode left the bin that Newton could
+not solve (design note 83).
 
 The lane bench compares the received bits with those sent at one latency
 for both halves. Each received bit carries the index of the bit that was at
@@ -320,12 +322,12 @@ the block's own bench at the corner named.
 
 | Block | Budget | Measured |
 |---|---|---|
-| slicer_quad | Mux 60 ps, select or data to output, slow | 128 ps from data and 108 ps from select; clock to mux output is 476 ps, and the DFE loop keeps 282 ps of slack to the deser's retime edge (design note 53) |
+| slicer_quad | Mux 60 ps, select or data to output, slow | 128 ps from data and 108 ps from select; clock to mux output is 525 ps, and the DFE loop keeps 119 ps of slack to the deser's retime edge, whose bisected setup is 154 ps (slicer bench in the CI run of e491b45) |
 | dqs_rx, dqs_delay, clk_gen | Duty-cycle error 5 ps together | −5.5 ps at slow at code 0 and −8.6 ps at code 91 in the strobe table with the poly-loaded dqs_rx (design note 49); the line alone gives up to 6.5 ps at slow and 9.7 ps at fast over all codes |
 | dqs_delay with clock buffers | 3.0 mW at typical | 3.56 mW at code 127, over budget above about code 79 |
 | vref_gen | 0.5 mW | 0.62 mW at fast (0.48 mW at typical) |
 | vref_gen | Calibration shunt settles in about 30 ns | Pad within 0.5 mV of vref in 26 to 77 ns, within 1 mV absolute in 67 to 148 ns; the logic must wait 200 ns after cal_en |
-| dac6 | 8 mV a step at every common mode | The step at the training taps differs from the mission step by about ±24% (section 2) |
+| dac6 with dac_bias | Four DACs and bias 1.0 mW at typical | 1.14 mW at typical on the slicer bench, most of it the dump current while the integrating nodes are collapsed (design note 71); the step at vref_hi and vref_lo is 9.10 and 6.50 mV against 7.52 mV at vref |
 
 The bench models miss two of their own aims. The far-end driver's rising
 edge is 26 ps at fast, under the 40 ps aimed for, and its pad is 320 fF at
