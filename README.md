@@ -86,8 +86,12 @@ commits after e491b45 change only the README, the PNGs, `signoff/pending`
 and the design notes. At each corner the lane bench measured the blocks on
 its own block decks, the training logic trained eight DQs on the link
 model built from them, and the transistor lane ran with DQ 0's codes as
-the logic left them. The model bench made its own block decks and training
-in the same way, and gave the same codes at every corner. The slicer
+the logic left them. The lane runs start from the operating point, where
+both deserialisers' dividers settle in step; in the other three relative
+divider states that a power-up can leave, the two halves' words do not
+interleave, and PRBS7 on the lane and training fail (pending
+`review_divider_chain`). The model bench made its own block decks and
+training in the same way, and gave the same codes at every corner. The slicer
 figures come from the slicer bench, the park move and saturation margin
 from the dac bench, and the residual offset from the mismatch bench of 20
 samples at typical, whose offsets at code 32 were trimmed with residuals
@@ -109,7 +113,9 @@ benches were run once outside CI at the crossed corners ss_n40C_1v71 and
 ff_125C_1v71 on the DAC's former cascode widths: every slicer decided
 20 mV at both, and at ff_125C_1v71 the step was 6.60 mV, under 7 mV
 (design note 81, pending `crossed_corners`). The lane has not been run at
-a crossed corner.
+every crossed corner. At fast, 1.89 V and 125 °C, training ends with its
+error flag set, because the LMS level of slicer 2 sits at a rail on every
+DQ, although the codes it leaves carry PRBS7 without error.
 
 The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
 model blocks written by a committed generator for the corner named, gave
@@ -196,7 +202,10 @@ DQs at once in the order offset search, coarse strobe sweep with the DFE
 off at several centre terms, checker lock, sign-sign LMS of h1 and the centre term, and fine sweep
 with the DFE on, repeated until the delay code moves by one step or less.
 Every phase has a time-out, and every code is formed in a wider signed
-adder and flagged before it is clamped. The registers are described in the
+adder and flagged before it is clamped. The codes hold at the supply and
+temperature at which training ran: codes trained at -40 °C fail at 125 °C
+at the fast corner, so the byte must be trained again after the die
+temperature changes. The registers are described in the
 register map (Training logic registers, section 1). The modules are listed
 below.
 
