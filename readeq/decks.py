@@ -2,8 +2,11 @@
 # decks.py                 Deck pieces shared by the lane benches
 # ------------------------------------------------------------------------------
 
+import threading
+
 import numpy as np
 
+from readeq import spice
 from readeq.spice import ROOT
 
 UI = 625e-12
@@ -11,8 +14,12 @@ SOURCE_EDGE = 50e-12
 SOURCE_OHM = 50
 START = 1e-9
 
-# Far-end driver legs (pull-down, pull-up) that give 34 ohm, by process corner
-DRIVER_LEGS = {"tt": (66, 60), "ss": (91, 72), "ff": (51, 51)}
+# Far-end driver calibration
+DRIVER_OHM       = 34.0
+PULL_DOWN_PAD    = 0.746
+PULL_UP_PAD      = 1.27
+REFERENCE_LEGS   = 64
+CALIBRATION_SPAN = 2
 
 
 # ------------------------------------------------------------------------------
@@ -67,15 +74,139 @@ def bit_source(name, node, bits, high, low=0.0, start=START, period=UI):
 
 
 # ------------------------------------------------------------------------------
+# Far-end driver calibration
+# ------------------------------------------------------------------------------
+# A DRAM calibrates its driver to 34 ohm (ZQ), so the leg counts are found at
+# the bench's own corner rather than by process letter. The pull-down is the
+# pad voltage over its current with the pad forced to PULL_DOWN_PAD (data
+# low), the pull-up (VDDQ - pad) over its current at PULL_UP_PAD (data high).
+# The idle side of each driver has the count of the side measured.
+#
+# Expanding the kit's transistor subcircuits grows faster than their count
+# (95 counts a side took 270 s), so one driver a side at REFERENCE_LEGS first
+# predicts the count, and the operating point that decides holds only the
+# counts within CALIBRATION_SPAN of it.
+
+def calibration_deck(corner, down_counts, up_counts):
+    lines = [
+        "* far-end driver calibration",
+        f".include {corner['header']}",
+        f".include {ROOT / 'bench' / 'pod_driver.spice'}",
+        "",
+        "vdd_dram vddq 0 {vdd}",
+        "vone     one  0 {vdd}",
+        "vzero    zero 0 0",
+        "",
+    ]
+    prints = []
+    for side, data, pad, counts in (("down", "zero", PULL_DOWN_PAD, down_counts),
+                                    ("up",   "one",  PULL_UP_PAD,   up_counts)):
+        for count in counts:
+            node = f"pad_{side}_{count}"
+            lines += [f"x{side}_{count} {data} one {node} vddq 0 pod_driver legs={count} legs_up={count}",
+                      f"v{side}_{count} {node} 0 {pad}"]
+            # current out of the pad, positive on both sides
+            sign = "-" if side == "down" else ""
+            prints += [f"let {side}_{count} = {sign}i(v{side}_{count})",
+                       f'echo "{side}_current_{count} = $&{side}_{count}"']
+    return "\n".join(lines) + "\n" + spice.control(["op", *prints], []) + "\n.end\n"
+
+
+def calibration_currents(text, down_counts, up_counts):
+    """Pull-down and pull-up pad currents (A) by leg count, from the deck's log."""
+    found = spice.printed_figures(text)
+    currents = {"down": {}, "up": {}}
+    for side, counts in (("down", down_counts), ("up", up_counts)):
+        for count in counts:
+            name = f"{side}_current_{count}"
+            if name not in found:
+                raise spice.SimulationError(f"the calibration deck printed no {name}")
+            currents[side][count] = found[name]
+    return currents
+
+
+def driver_ohms(currents, volts):
+    """Resistance (ohm, to 0.01) by leg count."""
+    ohms = {}
+    for count, current in currents.items():
+        if not np.isfinite(current) or current <= 0:
+            raise spice.SimulationError(f"the driver with {count} legs carries {current} A")
+        ohms[count] = round(volts / current, 2)
+    return ohms
+
+
+def nearest_legs(currents, volts, target=DRIVER_OHM):
+    """The leg count nearest target and its resistance (ohm, to 0.01).
+
+    Counts are compared in tenths of an ohm, ties going to fewer legs. That
+    is how the locked corners' table was chosen: at ss_125C_1v71, 91 legs
+    give 34.20 ohm and 92 give 33.83, and 91 is in the table. The resistance
+    must also cross target within the counts, or the nearest count would only
+    be the end of the range.
+    """
+    ohms = driver_ohms(currents, volts)
+    if not ohms or min(ohms.values()) > target or max(ohms.values()) < target:
+        raise spice.SimulationError(f"no leg count reaches {target} ohm")
+    tenths = {count: abs(round(10 * volts / currents[count]) - round(10 * target)) for count in ohms}
+    count = min(ohms, key=lambda count: (tenths[count], count))
+    return count, ohms[count]
+
+
+def predicted_legs(current, volts, legs=REFERENCE_LEGS, target=DRIVER_OHM):
+    """Leg count for target from one driver, the legs being in parallel."""
+    ohm = driver_ohms({legs: current}, volts)[legs]
+    return max(1 + CALIBRATION_SPAN, round(legs * ohm / target))
+
+
+def span(centre):
+    return range(centre - CALIBRATION_SPAN, centre + CALIBRATION_SPAN + 1)
+
+
+# one calibration for each corner in a bench process
+CALIBRATED = {}
+CALIBRATED_LOCK = threading.Lock()
+
+
+def driver_legs(corner, folder):
+    """Pull-down and pull-up leg counts that make the far-end driver 34 ohm here.
+
+    The first call of a bench runs the calibration decks in folder; later
+    calls of the same bench process take its result, and nothing is kept on
+    disk for another bench.
+    """
+    key = (corner["header"], corner["vdd"])
+    with CALIBRATED_LOCK:
+        if key in CALIBRATED:
+            return CALIBRATED[key]
+        down_volts, up_volts = PULL_DOWN_PAD, corner["vdd"] - PULL_UP_PAD
+        # reference driver
+        counts = [REFERENCE_LEGS]
+        text = spice.run(calibration_deck(corner, counts, counts), folder, "driver_reference")
+        reference = calibration_currents(text, counts, counts)
+        down_counts = span(predicted_legs(reference["down"][REFERENCE_LEGS], down_volts))
+        up_counts = span(predicted_legs(reference["up"][REFERENCE_LEGS], up_volts))
+        # counts about the prediction
+        text = spice.run(calibration_deck(corner, down_counts, up_counts), folder, "driver_calibration")
+        currents = calibration_currents(text, down_counts, up_counts)
+        down, down_ohm = nearest_legs(currents["down"], down_volts)
+        up, up_ohm = nearest_legs(currents["up"], up_volts)
+        print(f"driver calibration {corner['name']}: pull-down {down} legs, {down_ohm:.2f} ohm; "
+              f"pull-up {up} legs, {up_ohm:.2f} ohm", flush=True)
+        CALIBRATED[key] = (down, up)
+        return CALIBRATED[key]
+
+
+# ------------------------------------------------------------------------------
 # Far end and channel
 # ------------------------------------------------------------------------------
 
-def far_end(corner, victim, aggressor1, aggressor2, strobe_bits=None, skews=(0.0, 0.0)):
+def far_end(corner, folder, victim, aggressor1, aggressor2, strobe_bits=None, skews=(0.0, 0.0)):
     """POD drivers on the victim, the aggressors and DQS, through the channels.
 
-    skews delays the two aggressors' streams against the victim, in seconds.
+    The drivers are calibrated at the corner in folder. skews delays the two
+    aggressors' streams against the victim, in seconds.
     """
-    down, up = DRIVER_LEGS[corner["process"] or "tt"]
+    down, up = driver_legs(corner, folder)
     legs = f"legs={down} legs_up={up}"
     vdd = corner["vdd"]
     lines = []

@@ -164,7 +164,7 @@ def clocked_deser(text):
     return "\n".join([*lines, ".ends deser_clocked", ""])
 
 
-def path_deck(corner, strobe_bits, delay_source, title):
+def path_deck(corner, folder, strobe_bits, delay_source, title):
     """DQS through the channel into the whole strobe path, loaded by the quad
     and both deser cut to their clocked cells.
 
@@ -177,7 +177,7 @@ def path_deck(corner, strobe_bits, delay_source, title):
                           flags=re.MULTILINE)
     if count != 2:
         raise ValueError(f"the strobe path holds {count} deser, not 2")
-    body = decks.far_end(corner, None, None, None, strobe_bits=strobe_bits) + path
+    body = decks.far_end(corner, folder, None, None, None, strobe_bits=strobe_bits) + path
     return decks.preamble(corner, title) + cut + body + delay_source
 
 
@@ -364,7 +364,7 @@ def path_run(corner, folder, codes, holds, entry, name, step, feed,
     if feed == "line":
         deck = line_deck(corner, bits, source, "delay line stepped through its codes")
     elif feed == "dqs":
-        deck = path_deck(corner, bits, source, "strobe path from the DQS pads")
+        deck = path_deck(corner, folder, bits, source, "strobe path from the DQS pads")
     else:
         raise ValueError(f"feed must be 'dqs' or 'line', not {feed!r}")
     # the anchor saves what it always has, which keeps its time points
@@ -793,7 +793,7 @@ def pulses(corner, folder, step=PULSE_STEP):
         bits = np.zeros(PULSE_BITS, dtype=int)
         bits[position] = 1
         trains[name] = bits
-    body = decks.far_end(corner, trains["victim"], trains["aggressor1"], trains["aggressor2"])
+    body = decks.far_end(corner, folder, trains["victim"], trains["aggressor1"], trains["aggressor2"])
     stop = START + PULSE_BITS * UI
     vectors = ["v(pad)"]
     data = folder / "pulse.txt"

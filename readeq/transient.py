@@ -67,7 +67,7 @@ def segment_deck(corner, folder, delay_code, slicer_codes, index):
         # an odd start would hand the even bits to clk_o
         raise TransientError(f"segment {index + 1} starts on odd bit {first}")
     victim, aggressor1, aggressor2 = sequences(first, bits)
-    body = decks.far_end(corner, victim, aggressor1, aggressor2,
+    body = decks.far_end(corner, folder, victim, aggressor1, aggressor2,
                          strobe_bits=decks.strobe_pattern(bits))
     body += decks.lane(delay_code, slicer_codes)
     stop = START + bits * UI

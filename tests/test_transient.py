@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from readeq import plots, spice, transient, waveform
+from readeq import decks, plots, spice, transient, waveform
 from readeq.decks import START, UI
 from readeq.prbs import prbs7, prbs9, prbs11
 
@@ -54,7 +54,12 @@ def test_a_segment_of_104_bits_falls_short():
 CORNER = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8, "process": "tt"}
 
 
-def test_the_deck_runs_the_whole_segment_at_the_lane_step(tmp_path):
+@pytest.fixture
+def calibrated(monkeypatch):
+    monkeypatch.setattr(decks, "driver_legs", lambda corner, folder: (66, 60))
+
+
+def test_the_deck_runs_the_whole_segment_at_the_lane_step(tmp_path, calibrated):
     text, name, data, victim = transient.segment_deck(CORNER, tmp_path, 84, [44, 22, 44, 22], 0)
     (first, bits), = transient.SEGMENTS
     assert f".tran {transient.LANE_STEP} {START + bits * UI:.4e}" in text
@@ -63,7 +68,7 @@ def test_the_deck_runs_the_whole_segment_at_the_lane_step(tmp_path):
     assert data == tmp_path / "lane_1.txt"
 
 
-def test_a_segment_on_an_odd_bit_fails(tmp_path, monkeypatch):
+def test_a_segment_on_an_odd_bit_fails(tmp_path, monkeypatch, calibrated):
     monkeypatch.setattr(transient, "SEGMENTS", ((1, 168),))
     with pytest.raises(transient.TransientError):
         transient.segment_deck(CORNER, tmp_path, 84, [44, 22, 44, 22], 0)
@@ -311,7 +316,7 @@ def test_the_lane_saves_every_word_register_node():
 # Missing and garbled inputs
 # ------------------------------------------------------------------------------
 
-def test_a_segment_that_writes_no_waveform_fails(tmp_path, monkeypatch):
+def test_a_segment_that_writes_no_waveform_fails(tmp_path, monkeypatch, calibrated):
     monkeypatch.setattr(spice, "run", lambda text, folder, name: "")
     corner = {"header": "h", "netlist": "n", "vdd": 1.8, "process": "tt"}
     with pytest.raises(waveform.MissingFileError):

@@ -28,19 +28,19 @@ AGGRESSOR_BIT = 39
 BITS = AGGRESSOR_BIT + 2
 
 
-def body(corner):
+def body(corner, folder):
     victim = np.zeros(BITS, dtype=int)
     victim[VICTIM_BIT] = 1
     aggressor = np.zeros(BITS, dtype=int)
     aggressor[AGGRESSOR_BIT] = 1
-    return (decks.far_end(corner, victim, aggressor, victim, skews=(SKEW, 0.0))
+    return (decks.far_end(corner, folder, victim, aggressor, victim, skews=(SKEW, 0.0))
             + decks.lane(64, [32] * 4, ck_sel="vdd", strobe_pads=True))
 
 
 def run(corner, folder):
     """Figures of the run: its time points and its smallest step."""
     stop = START + BITS * UI
-    wave = lane.simulate(corner, "aggressor edge off the grid", body(corner),
+    wave = lane.simulate(corner, "aggressor edge off the grid", body(corner, folder),
                          f"tran {STEP * 1e12:g}p {stop:.4e}", ["v(pad)"], Path(folder), "offgrid")
     time = wave["time"]
     if len(time) < stop / STEP or time[-1] < stop * (1 - 1e-9):
