@@ -11,8 +11,9 @@ odt_dc DC levels and centre of the ODT against the far-end driver
 * The far-end driver is calibrated to 34 ohm, so its leg counts follow the
 * corner. The corner is recognised by its supply (1.71 V slow, 1.89 V fast),
 * which gives 34 ohm at the three locked corners only. A crossed corner such
-* as ff_125C_1v89 gets a driver far from 34 ohm here. The lane bench runs
-* this deck with the counts of decks.driver_legs in place of these two lines.
+* as ff_125C_1v89 gets a driver far from 34 ohm here. The lane and slicer
+* benches run this deck with the counts of decks.driver_legs in place of the
+* last two lines.
 .param legs_slow=91  legs_up_slow=72
 .param legs_typ=66   legs_up_typ=60
 .param legs_fast=51  legs_up_fast=51

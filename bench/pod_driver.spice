@@ -4,8 +4,10 @@
 * Each output leg is a poly ballast resistor in series with a MOSFET. The
 * ballast is about 70% of a pull-down leg and 45% of a pull-up leg, which
 * keeps the pull-down within 10% of 34 ohm from 0.75 V to 1.27 V. A DRAM
-* calibrates its driver, so legs (pull-down) and legs_up (pull-up) are set per
-* corner from the table below. The pull-down is the pad voltage over the pad
+* calibrates its driver, so each bench sets legs (pull-down) and legs_up
+* (pull-up) at its own corner with decks.driver_legs: the counts nearest
+* 34 ohm in tenths of an ohm, ties to fewer legs. The table below gives them
+* at the locked corners. The pull-down is the pad voltage over the pad
 * current and the pull-up is (VDDQ - pad) over the current, both with the pad
 * forced. The low level is against a 48 ohm pull-up to VDDQ, and the pad
 * capacitance is taken at 800 MHz with oe low.

@@ -2,6 +2,7 @@
 # decks.py                 Deck pieces shared by the lane benches
 # ------------------------------------------------------------------------------
 
+import re
 import threading
 
 import numpy as np
@@ -20,6 +21,10 @@ PULL_DOWN_PAD    = 0.746
 PULL_UP_PAD      = 1.27
 REFERENCE_LEGS   = 64
 CALIBRATION_SPAN = 2
+
+# The odt deck's supply rule, which the calibrated counts replace
+ODT_DECK    = ROOT / "bench" / "odt_dc.sp"
+DRIVER_RULE = re.compile(r"^\.param (legs_drv|legs_up_drv)\s*=.*$", re.MULTILINE)
 
 
 # ------------------------------------------------------------------------------
@@ -194,6 +199,22 @@ def driver_legs(corner, folder):
               f"pull-up {up} legs, {up_ohm:.2f} ohm", flush=True)
         CALIBRATED[key] = (down, up)
         return CALIBRATED[key]
+
+
+def calibrated_odt_body(text, legs, legs_up):
+    """The odt deck's text with the driver's calibrated counts in place of its supply rule."""
+    counts = {"legs_drv": legs, "legs_up_drv": legs_up}
+    body, found = DRIVER_RULE.subn(lambda line: f".param {line[1]} = {counts[line[1]]}", text)
+    if found != 2:
+        raise spice.SimulationError(f"the odt deck holds {found} driver count lines, not 2")
+    return body
+
+
+def odt_body(corner, folder):
+    """The odt bench's deck without its title line, the driver calibrated at the corner."""
+    lines = ODT_DECK.read_text().splitlines()
+    body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
+    return calibrated_odt_body(body, *driver_legs(corner, folder))
 
 
 # ------------------------------------------------------------------------------

@@ -2,7 +2,6 @@
 # lane.py                  Lane and model benches: blocks, training, PRBS7
 # ------------------------------------------------------------------------------
 
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,9 +11,6 @@ import numpy as np
 
 from readeq import decks, logic, model, plots, quad, spice, strobe, transient
 from readeq.decks import UI
-
-# The odt deck's supply rule, which the calibrated counts replace
-DRIVER_RULE = re.compile(r"^\.param (legs_drv|legs_up_drv)\s*=.*$", re.MULTILINE)
 
 # One byte on the model. DQ 0 carries no offset, skew or step error of its
 # own, because it stands for the slice that the transistor lane simulates;
@@ -35,20 +31,9 @@ BYTE = [
 # Block runs
 # ------------------------------------------------------------------------------
 
-def calibrated_odt_body(text, legs, legs_up):
-    """The odt deck's body with the driver's calibrated counts in place of its supply rule."""
-    counts = {"legs_drv": legs, "legs_up_drv": legs_up}
-    body, found = DRIVER_RULE.subn(lambda line: f".param {line[1]} = {counts[line[1]]}", text)
-    if found != 2:
-        raise spice.SimulationError(f"the odt deck holds {found} driver count lines, not 2")
-    return body
-
-
 def odt_centre(corner, folder):
     """The odt bench's deck at this corner: data centre against vref at DC, in mV."""
-    lines = (spice.ROOT / "bench" / "odt_dc.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
-    body = calibrated_odt_body(body, *decks.driver_legs(corner, folder))
+    body = decks.odt_body(corner, folder)
     deck = (f"* ODT against the far-end driver at DC\n.include {corner['header']}\n"
             f".include {corner['netlist']}\n{body}\n")
     found = spice.printed_figures(spice.run(deck, folder, "odt_dc"))

@@ -1139,8 +1139,7 @@ def dac_currents(corner, folder):
 def pad_levels(corner, folder):
     """The pad's lowest and highest DC level in the lane: the far-end driver, low and high,
     against the ODT."""
-    lines = (spice.ROOT / "bench" / "odt_dc.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
+    body = decks.odt_body(corner, folder)
     deck = (f"* pad levels of the far-end driver against the ODT\n.include {corner['header']}\n"
             f".include {corner['netlist']}\n{body}\n")
     found = spice.printed_figures(spice.run(deck, folder, "pad_levels"))

@@ -4,7 +4,7 @@
 
 import pytest
 
-from readeq import decks, lane, spice
+from readeq import decks, spice
 
 DOWN = decks.PULL_DOWN_PAD
 
@@ -73,9 +73,8 @@ def test_the_deck_holds_a_forced_driver_for_each_count():
 
 
 def test_the_odt_deck_takes_the_calibrated_counts():
-    text = (spice.ROOT / "bench" / "odt_dc.sp").read_text()
-    body = lane.calibrated_odt_body(text, 66, 55)
+    body = decks.calibrated_odt_body(decks.ODT_DECK.read_text(), 66, 55)
     assert ".param legs_drv = 66" in body and ".param legs_up_drv = 55" in body
     assert "legs_fast    : legs_typ" not in body
     with pytest.raises(spice.SimulationError):
-        lane.calibrated_odt_body("* no rule here\n", 66, 55)
+        decks.calibrated_odt_body("* no rule here\n", 66, 55)

@@ -907,6 +907,7 @@ def test_swept_deck_holds_no_fixed_code_source():
 def test_pad_levels_read_from_the_odt_deck(monkeypatch, tmp_path):
     printed = {"text": "low_v = 0.747454\nhigh_v = 1.8\ncentre_v = 1.27373\n"}
     monkeypatch.setattr(quad.spice, "run", lambda deck, folder, name: printed["text"])
+    monkeypatch.setattr(quad.decks, "driver_legs", lambda corner, folder: (66, 60))
     corner = {"header": "header.spice", "netlist": "cells.spice", "vdd": VDD}
     assert quad.pad_levels(corner, tmp_path) == (0.747454, 1.8)
     printed["text"] = "low_v = 0.747454\n"
