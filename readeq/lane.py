@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from readeq import logic, model, plots, quad, spice, strobe, transient
+from readeq import decks, logic, model, plots, quad, spice, strobe, transient
 from readeq.decks import UI
 
 # One byte on the model. DQ 0 carries no offset, skew or step error of its
@@ -33,8 +33,7 @@ BYTE = [
 
 def odt_centre(corner, folder):
     """The odt bench's deck at this corner: data centre against vref at DC, in mV."""
-    lines = (spice.ROOT / "bench" / "odt_dc.sp").read_text().splitlines()
-    body = "\n".join(lines[1:]).replace("$ROOT", str(spice.ROOT))
+    body = decks.odt_body(corner, folder)
     deck = (f"* ODT against the far-end driver at DC\n.include {corner['header']}\n"
             f".include {corner['netlist']}\n{body}\n")
     found = spice.printed_figures(spice.run(deck, folder, "odt_dc"))
