@@ -1593,3 +1593,63 @@ aperture search at codes 41 and 15: slicer 1 saw a step at 56 ps, and the
 widened plan (90 to 270 ps) left the slot that the next level move closes
 250 ps after the edge. Aperture searches now keep their plan within -250
 to 230 ps, and the same search found 57.1 ps on 14d1880's cells.
+
+85. Every block at the crossed corners, passives against transistors
+====================================================================
+
+Each block's shortest bench and the lane were run once outside CI on
+6155eeb (`signoff sim bench/cross_corners.toml BENCH --corner NAME`,
+schematic) at ss_n40C_1v71 and ff_125C_1v71 with the passives of their
+locked corner, at ss_125C_1v71 and ff_n40C_1v89 with the kit's resistors
+and capacitors against the transistors, and the lane also at ff_125C_1v89.
+dqs_delay met its rows at all four block corners, the ODT lay between 43.6
+and 53.4 ohm, slicer_offset without mismatch left 0.5 to 6.5 mV, and every
+slicer resolved 20 mV within 391 ps with at least 120 ps of loop slack.
+The DAC step (5.25 to 10.86 mV) and the dac bench failed, as note 87 gives.
+The lane carried PRBS7 without error at ss_125C_1v71_rclow (144 bits, no
+flag) and at ff_125C_1v71 (136 bits, with a level flag on every DQ and a
+window flag on four). At ss_n40C_1v71, ff_125C_1v89 and
+ff_n40C_1v89_rchigh it stopped in training on the model, when a slicer code
+walked past the end of its training table or vref_lo's table held no code
+below 26. Note 86 mends the first two.
+
+86. Far-end driver calibrated at each corner
+============================================
+
+The bench's POD driver took its leg counts from a table keyed by process,
+and the odt deck from a rule keyed by supply, which give 34 ohm at the
+three locked corners alone. At ff_125C_1v89 it kept the cold fast corner's
+51 legs, so the pad's low level sat at 0.96 V (0.51 VDDQ), 55 mV under
+vref_lo, and at ss_n40C_1v71 its 91 legs drove the pad to 0.56 V. A DRAM
+calibrates its driver (ZQ), so each bench now calibrates it at its own
+corner: one .op predicts the count from 64 legs, and a second holds that
+count and two either side with the pad forced at 0.746 V (pull-down) and
+1.27 V (pull-up), taking the count nearest 34 ohm in tenths of an ohm,
+ties to fewer legs. At the locked corners it returns the table's 66/60,
+91/72 and 51/51, so no sign-off deck changes. On 75ec4d4 the lane then
+trained with no flag and carried PRBS7 without error at ff_125C_1v89 (136
+bits, eye 279.1 mV), ff_125C_1v71 (136 bits, 250.3 mV) and ss_n40C_1v71
+(144 bits, 271.5 mV). The odt bench's own deck keeps its supply rule.
+
+87. DAC step against the poly resistor's corner
+===============================================
+
+On 6155eeb the slicer bench gave a DAC step of 5.25 mV at ff_n40C_1v89 with
+slow passives, 6.43 mV at ss_n40C_1v71, 7.98 mV at ff_125C_1v71 and
+10.86 mV at ss_125C_1v71 with fast passives, against the 7 to 9 mV of
+dac_lsb_all. dac_bias makes the unit current as (vdd - Vgs) over a
+res_high_po resistor, and the locked corners pair a high R with slow
+transistors, which hides the spread. The dac bench stopped at
+ss_125C_1v71 with fast passives, where slicer 0 did not resolve at codes 0
+and 63, about 350 mV from vref, and a unit kept 76 mV of saturation margin
+at ff_125C_1v71 against the architecture's 100 mV. Attempt 1, a candidate
+cell on a side branch (d752237), made the unit current with a
+weak-inversion beta multiplier on an NMOS resistor and took dac6's cascode
+level from an overdrive. The slicer bench gave 6.25 mV with fast passives
+and 8.76 mV with slow ones, and the dac bench 135 mV of saturation margin
+and a 0.72 mV park move with fast passives. The step goes as about the
+1.55th power of the unit current, not linearly, and the candidate's
+current still moves 17 % over the supply range against about 6 % in the
+slicer's gain, so both 1.71 V corners stay short. It was not taken. The
+next attempt needs a unit current that holds over supply with the same
+process and temperature slope, at no more current at typical.
