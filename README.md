@@ -108,14 +108,20 @@ that caused it, on a strobe that has run for eight periods (design notes
 arrive with a high phase up to 18 ps short at slow, and the link model does
 not estimate the bits that they strobe. The coarse strobe sweep runs with
 the DFE off at several centre terms, so the byte trains at fast although
-the plain eye at vref is closed there (design note 43). The slicer and dac
-benches were run once outside CI at the crossed corners ss_n40C_1v71 and
-ff_125C_1v71 on the DAC's former cascode widths: every slicer decided
-20 mV at both, and at ff_125C_1v71 the step was 6.60 mV, under 7 mV
-(design note 81, pending `crossed_corners`). The lane has not been run at
-every crossed corner. At fast, 1.89 V and 125 °C, training ends with its
-error flag set, because the LMS level of slicer 2 sits at a rail on every
-DQ, although the codes it leaves carry PRBS7 without error.
+the plain eye at vref is closed there (design note 43).
+
+Each block's shortest bench and the lane were run once outside CI at the
+crossings that the supply and temperature ranges allow beside the locked
+corners, kept in `bench/cross_corners.toml`: slow and cold, fast and hot at
+1.71 and 1.89 V, and the kit's passives against its transistors (design
+notes 85 to 87). With the far-end driver calibrated at each corner (design
+note 86, a3d5487 and 75ec4d4), the lane trained with no flag and carried
+PRBS7 without error at ss_n40C_1v71, ff_125C_1v71 and ff_125C_1v89, and
+with the former table of driver legs (6155eeb) at ss_125C_1v71 with fast
+passives. At ff_n40C_1v89 with slow passives it stops in training, because
+the DAC step follows the poly resistor's corner (5.25 mV there, 10.86 mV at
+ss_125C_1v71 with fast passives) and an LMS level walks past the end of its
+training table (pending `crossed_corners`).
 
 The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
 model blocks written by a committed generator for the corner named, gave
@@ -316,8 +322,11 @@ The channel, far-end driver and DRAM pad are bench models in `bench/`, not
 cells of the IP. The channel is the project's own RLGC model of a
 controller package, a board trace, a DIMM connector with a via stub and a
 DRAM package, with two coupled aggressors. No compliance with a standard is
-claimed. The far end is a transistor POD driver of 34 ohm at every corner,
-as a calibrated DRAM driver is, with a 250 fF pad.
+claimed. The far end is a transistor POD driver with a 250 fF pad. Every
+bench that uses it calibrates its leg counts to 34 ohm at its own corner,
+as a DRAM's ZQ calibration does, which gives 66/60, 91/72 and 51/51 pull-down and pull-up
+legs at the three locked corners. The odt deck, run by `make odt`, keeps
+those three pairs by supply.
 
 ## 5. Open items
 
