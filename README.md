@@ -115,7 +115,7 @@ crossings that the supply and temperature ranges allow beside the locked
 corners, kept in `bench/cross_corners.toml`: slow and cold, fast and hot at
 1.71 and 1.89 V, and the kit's passives against its transistors (design
 notes 85 to 87). With the far-end driver calibrated at each corner (design
-note 86, a3d5487 and 75ec4d4), the lane trained with no flag and carried
+note 86, 75ec4d4), the lane trained with no flag and carried
 PRBS7 without error at ss_n40C_1v71, ff_125C_1v71 and ff_125C_1v89, and
 with the former table of driver legs (6155eeb) at ss_125C_1v71 with fast
 passives. At ff_n40C_1v89 with slow passives it stops in training, because
