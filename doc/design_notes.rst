@@ -1629,7 +1629,10 @@ ties to fewer legs. At the locked corners it returns the table's 66/60,
 91/72 and 51/51, so no sign-off deck changes. On 75ec4d4 the lane then
 trained with no flag and carried PRBS7 without error at ff_125C_1v89 (136
 bits, eye 279.1 mV), ff_125C_1v71 (136 bits, 250.3 mV) and ss_n40C_1v71
-(144 bits, 271.5 mV). The odt bench's own deck keeps its supply rule.
+(144 bits, 271.5 mV), and on a3d5487 at ss_125C_1v71 with fast passives
+(140 bits, 198.7 mV), where the eye's middle lay 2.41 codes from the
+trained strobe code against the two of row eye_centre. The odt bench's own
+deck keeps its supply rule.
 
 87. DAC step against the poly resistor's corner
 ===============================================
