@@ -82,8 +82,14 @@ These figures come from one run of `.ci/run` in a clean clone of commit
 e491b45 on 2026-12-22 with an empty HOME, which ended in `SIGNOFF OPEN` with exit 0 in 6684 s and 544.7 CPU-minutes on 8 cores of an Intel Xeon at 2.0 GHz.
 Of the 40 items of the specification's rows 31 passed and the other nine
 (the AMI, IBIS and flow rows) stand in `signoff/pending`; the three planted faults were caught: `lms_sign` failed 13 logic cases, `dac_ref_units` put the slicer bench's step at 2.49 mV and `dac_clamp_level` the dac bench's park move at 4.22 mV at slow. The
-commits after e491b45 change only the README, the PNGs, `signoff/pending`
-and the design notes. At each corner the lane bench measured the blocks on
+commits after e491b45 up to 6155eeb change only the README, the PNGs,
+`signoff/pending`, the design notes and `bench/cross_corners.toml`. The
+far-end driver's calibration (design note 86) came next, and a clean-clone
+run of `.ci/run` on cb0a868 with an empty HOME gave every figure of the
+table again, 1,072,832,311 kit-device time points and the three faults
+caught, and ended in `SIGNOFF OPEN` with exit 0 in 5521 s and 475.5
+CPU-minutes on 8 cores of an AMD EPYC at 2.0 GHz; one lane bench of the
+crossed corners shared the machine for its first 25 minutes. At each corner the lane bench measured the blocks on
 its own block decks, the training logic trained eight DQs on the link
 model built from them, and the transistor lane ran with DQ 0's codes as
 the logic left them. The lane runs start from the operating point, where
