@@ -210,11 +210,12 @@ def calibrated_odt_body(text, legs, legs_up):
     return body
 
 
-def odt_body(corner, folder):
-    """The odt bench's deck without its title line, the driver calibrated at the corner."""
+def odt_deck(corner, folder, title):
+    """The odt bench's deck at the corner under a title of its own, the driver calibrated there."""
     lines = ODT_DECK.read_text().splitlines()
     body = "\n".join(lines[1:]).replace("$ROOT", str(ROOT))
-    return calibrated_odt_body(body, *driver_legs(corner, folder))
+    body = calibrated_odt_body(body, *driver_legs(corner, folder))
+    return f"* {title}\n.include {corner['header']}\n.include {corner['netlist']}\n{body}\n"
 
 
 # ------------------------------------------------------------------------------

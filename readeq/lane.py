@@ -33,9 +33,7 @@ BYTE = [
 
 def odt_centre(corner, folder):
     """The odt bench's deck at this corner: data centre against vref at DC, in mV."""
-    body = decks.odt_body(corner, folder)
-    deck = (f"* ODT against the far-end driver at DC\n.include {corner['header']}\n"
-            f".include {corner['netlist']}\n{body}\n")
+    deck = decks.odt_deck(corner, folder, "ODT against the far-end driver at DC")
     found = spice.printed_figures(spice.run(deck, folder, "odt_dc"))
     if "centre_error_mv" not in found:
         raise spice.SimulationError("the ODT deck printed no centre error")

@@ -1139,9 +1139,7 @@ def dac_currents(corner, folder):
 def pad_levels(corner, folder):
     """The pad's lowest and highest DC level in the lane: the far-end driver, low and high,
     against the ODT."""
-    body = decks.odt_body(corner, folder)
-    deck = (f"* pad levels of the far-end driver against the ODT\n.include {corner['header']}\n"
-            f".include {corner['netlist']}\n{body}\n")
+    deck = decks.odt_deck(corner, folder, "pad levels of the far-end driver against the ODT")
     found = spice.printed_figures(spice.run(deck, folder, "pad_levels"))
     if "low_v" not in found or "high_v" not in found:
         raise spice.SimulationError("the ODT deck printed no pad levels")
