@@ -116,7 +116,8 @@ not estimate the bits that they strobe. The coarse strobe sweep runs with
 the DFE off at several centre terms, so the byte trains at fast although
 the plain eye at vref is closed there (design note 43).
 
-Each block's shortest bench and the lane were run once outside CI at the
+Each block's shortest bench and the lane were run once outside CI, on the
+schematic, at the
 crossings that the supply and temperature ranges allow beside the locked
 corners, kept in `bench/cross_corners.toml`: slow and cold, fast and hot at
 1.71 and 1.89 V, and the kit's passives against its transistors (design
