@@ -1656,3 +1656,28 @@ current still moves 17 % over the supply range against about 6 % in the
 slicer's gain, so both 1.71 V corners stay short. It was not taken. The
 next attempt needs a unit current that holds over supply with the same
 process and temperature slope, at no more current at typical.
+
+88. DAC reference on replicas of the precharge devices
+======================================================
+
+Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1).
+Run at two unit currents a corner on 6155eeb, the slicer bench put the step
+at the 1.5th to 1.9th power of the current, and the current that gives 8 mV
+followed the transistors' corner alone. The candidate dac_bias holds 3 % of
+vdd plus 3 % of a PMOS threshold across two replicas of the slicers'
+precharge devices, through which the DAC current acts, with an amplifier
+and a low-threshold cascode, so its resistors set ratios only. dac6's clamp
+level, one unit through a poly resistor, then took 10 % off the step at
+ss_125C_1v71 with fast passives, so it came from eight PMOS devices with
+their gates at vss. The slicer bench gave 7.18 to 8.62 mV at all seven
+corners (5.25 to 10.86 mV before), and the dac bench kept the locked
+corners' park move (0.61, 1.84 and 0.11 mV) and saturation margin (206, 132
+and 254 mV). It was not taken, because the lane at typical trained codes 45,
+21, 46 and 22 and stopped in the aperture search there, where slicer 0
+decided 1 with the step at 20 ps and 0 at 31 ps, beyond the search's 4 ps.
+The candidate reference with the former dac6 stopped in the same way, and
+the former reference with the new clamp level trained 47, 21, 48 and 22 and
+passed; the cause is not found yet. The candidate also moved the first
+decision after a park by 2.30 mV at ss_n40C_1v71, and left 76 and 41 mV of
+saturation margin at ff_125C_1v71 and at ss_125C_1v71 with fast passives,
+where the cascode level still comes from a poly resistor.

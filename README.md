@@ -120,7 +120,7 @@ Each block's shortest bench and the lane were run once outside CI, on the
 schematic, at the crossings that the supply and temperature ranges allow
 beside the locked corners, kept in `bench/cross_corners.toml`: slow and
 cold, fast and hot at 1.71 and 1.89 V, and the kit's passives against its
-transistors (design notes 85 to 87). With the far-end driver calibrated at
+transistors (design notes 85 to 88). With the far-end driver calibrated at
 each corner (design note 86, 75ec4d4), the lane trained with no flag and
 carried PRBS7 without error at ss_n40C_1v71, ff_125C_1v71 and ff_125C_1v89,
 and on a3d5487 at ss_125C_1v71 with fast passives, where the middle of its
@@ -128,7 +128,10 @@ eye lay 2.41 codes from the trained strobe code against the two codes of
 row eye_centre. At ff_n40C_1v89 with slow passives it stops in training,
 because the DAC step follows the poly resistor's corner (5.25 mV there,
 10.86 mV at ss_125C_1v71 with fast passives) and an LMS level walks past
-the end of its training table (pending `crossed_corners`).
+the end of its training table (pending `crossed_corners`). A reference
+held on replicas of the slicers' precharge devices put the step at 7.18 to
+8.62 mV at all seven corners, but the lane at typical then stopped in its
+aperture search, and it was not taken (design note 88).
 
 The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
 model blocks written by a committed generator for the corner named, gave
