@@ -1675,9 +1675,10 @@ corners' park move (0.61, 1.84 and 0.11 mV) and saturation margin (206, 132
 and 254 mV). It was not taken, because the lane at typical trained codes 45,
 21, 46 and 22 and stopped in the aperture search there, where slicer 0
 decided 1 with the step at 20 ps and 0 at 31 ps, beyond the search's 4 ps.
-The candidate reference with the former dac6 stopped in the same way, and
-the former reference with the new clamp level trained 47, 21, 48 and 22 and
-passed; the cause is not found yet. The candidate also moved the first
+The same search passed at these codes with the former reference and dac6,
+and with the candidate at 47, 21, 48 and 22, which the former reference
+with the new clamp level trained, so it needs both the candidate's 7 % more
+current at typical and code 45; the cause is not found yet. The candidate also moved the first
 decision after a park by 2.30 mV at ss_n40C_1v71, and left 76 and 41 mV of
 saturation margin at ff_125C_1v71 and at ss_125C_1v71 with fast passives,
 where the cascode level still comes from a poly resistor.
