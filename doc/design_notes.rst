@@ -1660,25 +1660,20 @@ process and temperature slope, at no more current at typical.
 88. DAC reference on replicas of the precharge devices
 ======================================================
 
-Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1).
-Run at two unit currents a corner on 6155eeb, the slicer bench put the step
-at the 1.5th to 1.9th power of the current, and the current that gives 8 mV
-followed the transistors' corner alone. The candidate dac_bias holds 3 % of
-vdd plus 3 % of a PMOS threshold across two replicas of the slicers'
-precharge devices, through which the DAC current acts, with an amplifier
-and a low-threshold cascode, so its resistors set ratios only. dac6's clamp
-level, one unit through a poly resistor, then took 10 % off the step at
-ss_125C_1v71 with fast passives, so it came from eight PMOS devices with
-their gates at vss. The slicer bench gave 7.18 to 8.62 mV at all seven
-corners (5.25 to 10.86 mV before), and the dac bench kept the locked
-corners' park move (0.61, 1.84 and 0.11 mV) and saturation margin (206, 132
-and 254 mV). It was not taken, because the lane at typical trained codes 45,
-21, 46 and 22 and stopped in the aperture search there, where slicer 0
-decided 1 with the step at 20 ps and 0 at 31 ps, beyond the search's 4 ps.
-The same search passed at these codes with the former reference and dac6,
-and with the candidate at 47, 21, 48 and 22, which the former reference
-with the new clamp level trained, so it needs both the candidate's 7 % more
-current at typical and code 45; the cause is not found yet. The candidate also moved the first
-decision after a park by 2.30 mV at ss_n40C_1v71, and left 76 and 41 mV of
-saturation margin at ff_125C_1v71 and at ss_125C_1v71 with fast passives,
-where the cascode level still comes from a poly resistor.
+Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1),
+run outside CI on the schematic (`signoff sim BENCH --corner NAME`). The DAC
+current moves the threshold through the slicers' precharge devices, and the
+step went as the 1.5th to 1.9th power of the unit current (two currents a
+corner on 6155eeb). The candidate dac_bias holds a share of vdd and of a
+diode-connected PMOS's source-gate voltage across two replicas of those
+devices, and dac6 takes its clamp level from PMOS devices in place of a
+poly resistor. The slicer bench gave steps within 7 to 9 mV at all seven
+corners (7.18 mV at ss_n40C_1v71 to 8.62 mV at ff_n40C_1v89). The dac bench
+met the 2 mV park move and the 100 mV saturation margin at the locked
+corners, but gave 2.30 mV at ss_n40C_1v71, and 76 and 41 mV at ff_125C_1v71
+and at ss_125C_1v71 with fast passives. It was not taken, because the lane
+at typical trained codes 45, 21, 46 and 22 and stopped in the aperture
+search, where slicer 0 decided 1 with the step at 20 ps and 0 at 31 ps,
+beyond the 4 ps allowed. The search passed at those codes with the former
+reference and dac6, and with the candidate at 47, 21, 48 and 22. The cause
+was not found.

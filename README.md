@@ -128,10 +128,10 @@ eye lay 2.41 codes from the trained strobe code against the two codes of
 row eye_centre. At ff_n40C_1v89 with slow passives it stops in training,
 because the DAC step follows the poly resistor's corner (5.25 mV there,
 10.86 mV at ss_125C_1v71 with fast passives) and an LMS level walks past
-the end of its training table (pending `crossed_corners`). A reference
-held on replicas of the slicers' precharge devices put the step at 7.18 to
-8.62 mV at all seven corners, but the lane at typical then stopped in its
-aperture search, and it was not taken (design note 88).
+the end of its training table (pending `crossed_corners`). A second
+reference, on replicas of the slicers' precharge devices, brought the step
+within 7 to 9 mV at all seven corners, but the typical lane then stopped in
+its aperture search, so it was not taken (design note 88).
 
 The training logic's own cases, with 10 ps rms jitter and 5 mV rms noise on
 model blocks written by a committed generator for the corner named, gave
