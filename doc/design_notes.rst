@@ -1661,7 +1661,7 @@ process and temperature slope, at no more current at typical.
 ======================================================
 
 Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1),
-run outside CI on the schematic (`signoff sim BENCH --corner NAME`). The DAC
+run outside CI on the schematic (`signoff sim CONFIG BENCH --corner NAME`). The DAC
 current moves the threshold through the slicers' precharge devices, and the
 step went as the 1.5th to 1.9th power of the unit current (two currents a
 corner on 6155eeb). The candidate dac_bias holds a share of vdd and of a
