@@ -1661,10 +1661,10 @@ process and temperature slope, at no more current at typical.
 ======================================================
 
 Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1),
-run outside CI on the schematic (`signoff sim CONFIG BENCH --corner NAME`). The DAC
-current moves the threshold through the slicers' precharge devices, and the
-step went as the 1.5th to 1.9th power of the unit current (two currents a
-corner on 6155eeb). The candidate dac_bias holds a share of vdd and of a
+run outside CI on the schematic (`signoff sim CONFIG BENCH --corner NAME`).
+The DAC current moves the threshold through the slicers' precharge devices,
+and the step went as the 1.5th to 1.9th power of the unit current (two
+currents a corner on 7252124, whose slicer cells are 6155eeb's). The candidate dac_bias holds a share of vdd and of a
 diode-connected PMOS's source-gate voltage across two replicas of those
 devices, and dac6 takes its clamp level from PMOS devices in place of a
 poly resistor. The slicer bench gave steps within 7 to 9 mV at all seven
