@@ -1664,16 +1664,16 @@ Attempt 2 on the DAC step of note 87, on the side branch h/bias2 (3c1f2b1),
 run outside CI on the schematic (`signoff sim CONFIG BENCH --corner NAME`).
 The DAC current moves the threshold through the slicers' precharge devices,
 and the step went as the 1.5th to 1.9th power of the unit current (two
-currents a corner on 7252124, whose slicer cells are 6155eeb's). The candidate dac_bias holds a share of vdd and of a
-diode-connected PMOS's source-gate voltage across two replicas of those
-devices, and dac6 takes its clamp level from PMOS devices in place of a
-poly resistor. The slicer bench gave steps within 7 to 9 mV at all seven
-corners (7.18 mV at ss_n40C_1v71 to 8.62 mV at ff_n40C_1v89). The dac bench
-met the 2 mV park move and the 100 mV saturation margin at the locked
-corners, but gave 2.30 mV at ss_n40C_1v71, and 76 and 41 mV at ff_125C_1v71
-and at ss_125C_1v71 with fast passives. It was not taken, because the lane
-at typical trained codes 45, 21, 46 and 22 and stopped in the aperture
-search, where slicer 0 decided 1 with the step at 20 ps and 0 at 31 ps,
-beyond the 4 ps allowed. The search passed at those codes with the former
-reference and dac6, and with the candidate at 47, 21, 48 and 22. The cause
-was not found.
+currents a corner on 7252124, whose slicer cells are 6155eeb's). The
+candidate dac_bias holds a share of vdd and of a diode-connected PMOS's
+source-gate voltage across two replicas of those devices, and dac6 takes its
+clamp level from PMOS devices in place of a poly resistor. The slicer bench
+gave steps within 7 to 9 mV at all seven corners (7.18 mV at ss_n40C_1v71 to
+8.62 mV at ff_n40C_1v89). The dac bench met the 2 mV park move and the 100
+mV saturation margin at the locked corners, but gave 2.30 mV at
+ss_n40C_1v71, and 76 and 41 mV at ff_125C_1v71 and at ss_125C_1v71 with fast
+passives. It was not taken, because the lane at typical trained codes 45,
+21, 46 and 22 and stopped in the aperture search, where slicer 0 decided 1
+with the step at 20 ps and 0 at 31 ps, beyond the 4 ps allowed. The search
+passed at those codes with the former reference and dac6, and with the
+candidate at 47, 21, 48 and 22. The cause was not found.
